@@ -1,0 +1,451 @@
+import dataclasses
+import hashlib
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice, tables, waveform
+from .stimulus import Planner
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SLEW_POINTS = 7
+LOAD_POINTS = 7
+LEAST_SLEW = 10e-12
+LEAST_LOAD = 0.5e-15
+MAX_POINTS = 12
+REFINE_PCT, REFINE_FLOOR = 3.0, 1e-12
+HELDOUT_PCT, HELDOUT_FLOOR = 5.0, 2e-12
+CONVERGENCE_LIMIT = 0.2e-12
+SETTLED = 0.02               # share of the supply within which an output counts as settled on its rail
+QUICK_RAMP = 100e-12         # rail-to-rail ramp of the edges that only set the state
+QUIET_GAP = 0.5e-9           # after a set-up edge that moves no output
+START = 0.2e-9
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+
+# ARC LIST
+
+@dataclasses.dataclass
+class Arc:
+    cell: str
+    pin: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    edges: dict                  # output edge -> list of input edges that can cause it
+    data: str = None             # the input whose value an edge-sensitive path passes on
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.output}"
+
+
+def arcs_from_declared(cell, declared):
+    """The delay arcs of a cell from the kit's specify paths."""
+    found = []
+    for entry in declared:
+        if entry["kind"] != "path":
+            continue
+        edge, sense = entry.get("edge"), entry.get("sense")
+        if edge:
+            timing_type = {"posedge": "rising_edge", "negedge": "falling_edge"}[edge]
+            pin_edge = "rise" if edge == "posedge" else "fall"
+            found.append(Arc(cell, entry["from"], entry["to"], timing_type, "non_unate",
+                             {"rise": [pin_edge], "fall": [pin_edge]}, entry.get("data")))
+        elif sense == "positive":
+            found.append(Arc(cell, entry["from"], entry["to"], "combinational", "positive_unate",
+                             {"rise": ["rise"], "fall": ["fall"]}))
+        elif sense == "negative":
+            found.append(Arc(cell, entry["from"], entry["to"], "combinational", "negative_unate",
+                             {"rise": ["fall"], "fall": ["rise"]}))
+        else:
+            found.append(Arc(cell, entry["from"], entry["to"], "combinational", "non_unate",
+                             {"rise": ["rise", "fall"], "fall": ["rise", "fall"]}))
+    return found
+
+
+# STIMULUS
+
+@dataclasses.dataclass
+class Setting:
+    """What a cell's points share: its netlist, pins, corner and the Liberty thresholds."""
+    cell: str
+    corner: str
+    section: str
+    vdd: float
+    temp: float
+    netlist: Path
+    models: Path
+    ports: list
+    inputs: list
+    outputs: list
+    thresholds: dict             # delay, low and high fractions of the supply by edge, and the slew derate
+
+    def supplies(self):
+        levels = {"VPWR": self.vdd, "VPB": self.vdd, "VGND": 0.0, "VNB": 0.0}
+        return [(port, levels[port]) for port in self.ports if port in levels]
+
+
+def ramp(slew, thresholds, edge):
+    """Rail-to-rail time of a linear input ramp whose lower-to-upper threshold time is slew."""
+    low, high = thresholds["slew"][edge]
+    return slew * thresholds["derate"] / (high - low)
+
+
+class Timeline:
+    def __init__(self, setting, start_inputs):
+        self.setting = setting
+        self.levels = dict(start_inputs)
+        self.pairs = {pin: [(0.0, self.levels[pin])] for pin in setting.inputs}
+        self.time = START
+        self.measured = []
+
+    def move(self, pin, value, ramp_time):
+        old = self.pairs[pin][-1][1]
+        self.pairs[pin] += [(self.time, old), (self.time + ramp_time, value)]
+        self.levels[pin] = value
+
+    def sources(self):
+        # every source ends on a point far past the transient, so that no PWL is a single pair
+        vdd = self.setting.vdd
+        return [(pin, " ".join(f"{time:.6e} {vdd * float(value):.4g}" for time, value in pairs + [(1.0, pairs[-1][1])]))
+                for pin, pairs in self.pairs.items()]
+
+
+def settle_time(load, scale):
+    """Time an output needs to reach its rail after its input edge ends."""
+    return 0.5e-9 + scale * load
+
+
+def build_point(setting, planner, sides, slew, load, scale):
+    """One transient: the set-up moves and measured edge for each side state in turn."""
+    here = planner.start()
+    timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
+    events = []
+    for side in sides:
+        for pin, value in planner.path(here, side.before):
+            after = planner.apply(here, pin, value)
+            moved = any(after.value(out) != here.value(out) for out in setting.outputs)
+            timeline.move(pin, value, QUICK_RAMP)
+            timeline.time += QUICK_RAMP + (settle_time(load, scale) if moved else QUIET_GAP)
+            here = after
+        edge_ramp = ramp(slew, setting.thresholds, side.pin_edge)
+        new = "1" if side.pin_edge == "rise" else "0"
+        timeline.move(side.pin, new, edge_ramp)
+        end = timeline.time + edge_ramp + settle_time(load, scale)
+        events.append({"pin": side.pin, "pin_edge": side.pin_edge, "output": side.output,
+                       "output_edge": side.output_edge, "start": timeline.time, "end": end})
+        timeline.time = end
+        here = planner.apply(here, side.pin, new)
+    shortest = min(ramp(slew, setting.thresholds, side.pin_edge) for side in sides)
+    step = min(shortest / 20, 10e-12)
+    return {"sources": timeline.sources(), "loads": [(out, f"{load:.6e}") for out in setting.outputs],
+            "tstop": f"{timeline.time:.6e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
+            "step": step}
+
+
+# MEASUREMENT
+
+def measure_edges(vdd, thresholds, events):
+    """A picklable measure for ngspice.run: delay and transition of every event of a point."""
+    return EdgeMeasure(vdd, thresholds, events)
+
+
+@dataclasses.dataclass
+class EdgeMeasure:
+    vdd: float
+    thresholds: dict
+    events: list                 # per point, the list of its events
+
+    def __call__(self, index, plots):
+        if len(plots) != 1:
+            raise ngspice.SimulationError(f"point {index} wrote {len(plots)} plots, expected 1")
+        plot = plots[0]
+        time = plot.time
+        found = []
+        for event in self.events[index]:
+            found.append(measure_event(time, plot[f"v({event['pin'].lower()})"], plot[f"v({event['output'].lower()})"],
+                                       event, self.vdd, self.thresholds))
+        return found
+
+
+def measure_event(time, source, output, event, vdd, thresholds):
+    """Delay and output transition of one measured edge, after checking the output starts and ends on its rails."""
+    start, end = event["start"], event["end"]
+    out_edge, pin_edge = event["output_edge"], event["pin_edge"]
+    old, new = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+    before = float(np.interp(start, time, output))
+    after = float(np.interp(end, time, output))
+    if abs(before - old) > SETTLED * vdd:
+        raise waveform.CrossingError(f"{event['output']} is at {before:.3f} V, not on its {old:.2f} V rail, "
+                                     f"when {event['pin']} starts to {pin_edge} at {start:.4e} s")
+    if abs(after - new) > SETTLED * vdd:
+        raise waveform.CrossingError(f"{event['output']} is at {after:.3f} V, not settled on its {new:.2f} V rail, "
+                                     f"at {end:.4e} s after {event['pin']} {pin_edge}")
+    reference = waveform.crossing(time, source, thresholds["input"][pin_edge] * vdd, pin_edge, after=start, before=end)
+    arrival = waveform.crossing(time, output, thresholds["output"][out_edge] * vdd, out_edge, after=start, before=end)
+    low, high = thresholds["slew"][out_edge]
+    slew = waveform.transition(time, output, low * vdd, high * vdd, out_edge, after=start, before=end)
+    return {"output_edge": out_edge, "delay": arrival - reference, "transition": slew / thresholds["derate"]}
+
+
+def code_salt():
+    """Part of every cache key: the measuring code, so that a change to it is never answered from the cache."""
+    digest = hashlib.sha256()
+    for module in ("arcs.py", "waveform.py", "rawfile.py", "stimulus.py", "vericell.py", "decks/transient.sp"):
+        digest.update((Path(__file__).parent / module).read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def deck_for(setting, job, points, vectors):
+    raws = [f"p{index}.raw" for index in range(len(points))]
+    text = ngspice.render(
+        "transient.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
+        section=setting.section, netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS,
+        supplies=setting.supplies(), inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports,
+        cell=setting.cell, vectors=vectors,
+        points=[dict(point, raw=raw) for point, raw in zip(points, raws)])
+    return ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)
+
+
+def edge_request(setting, job, points):
+    vectors = [f"v({pin.lower()})" for pin in setting.inputs + setting.outputs]
+    deck = deck_for(setting, job, points, vectors)
+    measure = EdgeMeasure(setting.vdd, setting.thresholds, [point["events"] for point in points])
+    return deck, measure, code_salt()
+
+
+def table_values(found):
+    """The four table entries of one point from its measured events."""
+    values = {}
+    for event in found:
+        edge = event["output_edge"]
+        values[f"cell_{edge}"] = event["delay"]
+        values[f"{edge}_transition"] = event["transition"]
+    return values
+
+
+# CHARACTERISATION OF ONE ARC
+
+@dataclasses.dataclass
+class Scan:
+    """The side states of an arc measured at the grid's corners, and how the timing groups split them."""
+    arc: Arc
+    slews: list
+    loads: list
+    delays: dict                 # output edge -> side-state label -> delays at the four corners
+    groups: list                 # (when or None, {output edge: chosen SideState})
+    convergence: dict
+
+
+@dataclasses.dataclass
+class ArcResult:
+    arc: Arc
+    when: str
+    sides: dict
+    scan: Scan
+    slews: list
+    loads: list
+    values: dict
+    heldout: dict
+    refinement: dict
+
+
+def pair_sides(rise_sides, fall_sides):
+    count = max(len(rise_sides), len(fall_sides), 1)
+    pairs = []
+    for index in range(count):
+        pair = []
+        if rise_sides:
+            pair.append(rise_sides[index % len(rise_sides)])
+        if fall_sides:
+            pair.append(fall_sides[index % len(fall_sides)])
+        pairs.append(tuple(pair))
+    return pairs
+
+
+def all_sides(planner, arc):
+    sides = {edge: [side for pin_edge in arc.edges[edge]
+                    for side in planner.side_states(arc.pin, pin_edge, arc.output, edge)] for edge in ("rise", "fall")}
+    for edge, found in sides.items():
+        if not found:
+            raise ValueError(f"{arc.cell} {arc.name}: no side state lets {arc.pin} move {arc.output} to {edge}")
+    return sides
+
+
+def slowest(candidates, delays):
+    """The side state whose delay is the largest at most corners, then the largest in sum."""
+    def rank(side):
+        values = delays[side]
+        wins = sum(value >= max(delays[other][corner] for other in candidates)
+                   for corner, value in enumerate(values))
+        return wins, sum(values)
+    return max(candidates, key=rank)
+
+
+def spread_exceeds(values_by_side, pct, floor):
+    """True where, at some corner, the side states' delays differ by more than the bound of the slowest."""
+    columns = zip(*values_by_side)
+    return any(max(column) - min(column) > tables.bound(max(column), pct, floor) for column in columns)
+
+
+def group_sides(model, sides, delays, pct=HELDOUT_PCT, floor=HELDOUT_FLOOR):
+    """(when, {edge: side}) groups: one when the side states agree within the bound, else one per when condition."""
+    split = any(spread_exceeds([delays[side] for side in found], pct, floor) for found in sides.values())
+    if not split:
+        return [(None, {edge: slowest(found, delays) for edge, found in sides.items()})]
+    conditions = sorted({side.when(model) for found in sides.values() for side in found})
+    groups = []
+    for when in conditions:
+        chosen = {}
+        for edge, found in sides.items():
+            matching = [side for side in found if side.when(model) == when]
+            if matching:
+                chosen[edge] = slowest(matching, delays)
+        groups.append((when, chosen))
+    return groups
+
+
+def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
+    """A generator of (job, points) requests that measures every side state at the grid's corners; returns a Scan."""
+    sides = all_sides(planner, arc)
+    slews = tables.geometric_axis(LEAST_SLEW, max_slew, SLEW_POINTS)
+    loads = tables.geometric_axis(LEAST_LOAD, max_capacitance, LOAD_POINTS)
+    corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+    pairs = pair_sides(sides["rise"], sides["fall"])
+
+    # SIDE STATES AT THE CORNERS, AND THE STEP HALVED AT TWO OF THEM
+    points, keys = [], []
+    for slew, load in corners:
+        for number, pair in enumerate(pairs):
+            points.append(build_point(setting, planner, pair, slew, load, scale))
+            keys.append(("scan", slew, load, number))
+    for slew, load in (corners[0], corners[-1]):
+        for number, pair in enumerate(pairs):
+            point = build_point(setting, planner, pair, slew, load, scale)
+            points.append(dict(point, tmax=f"{point['step'] / 2:.4e}", tstep=f"{point['step'] / 2:.4e}"))
+            keys.append(("halved", slew, load, number))
+    found = yield "scan", points
+    measured = dict(zip(keys, found))
+
+    delays = {}
+    for number, pair in enumerate(pairs):
+        for side, event_number in zip(pair, range(len(pair))):
+            if side in delays:
+                continue
+            delays[side] = [measured[("scan", slew, load, number)][event_number]["delay"] for slew, load in corners]
+    labels = {edge: {side.label(planner.model): delays[side] for side in found} for edge, found in sides.items()}
+
+    convergence = {}
+    for slew, load in (corners[0], corners[-1]):
+        for number, pair in enumerate(pairs):
+            normal, halved = measured[("scan", slew, load, number)], measured[("halved", slew, load, number)]
+            for side, one, two in zip(pair, normal, halved):
+                for quantity in ("delay", "transition"):
+                    key = (f"{one['output_edge']} {quantity} at {slew / 1e-12:.1f} ps, {load / 1e-15:.2f} fF, "
+                           f"{side.label(planner.model)}")
+                    convergence[key] = abs(one[quantity] - two[quantity])
+
+    groups = group_sides(planner.model, sides, delays)
+    return Scan(arc, list(slews), list(loads), labels, groups, convergence)
+
+
+def table_flow(setting, planner, scan, when, chosen, scale):
+    """A generator of (job, points) requests that refines and checks one timing group's tables; returns ArcResult."""
+    order = [edge for edge in ("rise", "fall") if edge in chosen]
+    names = [name for edge in order for name in (f"cell_{edge}", f"{edge}_transition")]
+    pair = tuple(chosen[edge] for edge in order)
+    refinement = tables.Refinement(scan.slews, scan.loads, names, max_points=MAX_POINTS, pct=REFINE_PCT,
+                                   floor=REFINE_FLOOR)
+
+    # GRID AND MIDPOINT REFINEMENT
+    rounds = 0
+    while True:
+        wanted = refinement.pending()
+        found = yield f"grid{rounds}", [build_point(setting, planner, pair, slew, load, scale) for slew, load in wanted]
+        refinement.add({point: table_values(events) for point, events in zip(wanted, found)})
+        rounds += 1
+        if not refinement.step():
+            break
+
+    # HELD-OUT POINTS
+    heldout = tables.heldout_points(refinement.slews, refinement.loads)
+    found = yield "heldout", [build_point(setting, planner, pair, slew, load, scale) for slew, load in heldout]
+    direct = {point: table_values(events) for point, events in zip(heldout, found)}
+    grids = {name: refinement.values(name) for name in names}
+    report = tables.heldout_report(refinement.slews, refinement.loads, grids, direct, pct=HELDOUT_PCT,
+                                   floor=HELDOUT_FLOOR)
+    return ArcResult(scan.arc, when, {edge: side.label(planner.model) for edge, side in chosen.items()}, scan,
+                     [float(x) for x in refinement.slews], [float(x) for x in refinement.loads],
+                     {name: grids[name].tolist() for name in names}, report,
+                     {"rounds": rounds, "fit_points": len(refinement.fit_points), "midpoints": len(refinement.checked),
+                      "limited": refinement.limited})
+
+
+def convergence_ok(convergence, limit=CONVERGENCE_LIMIT):
+    """(ok, worst key, worst change) over the step-halving comparisons."""
+    if not convergence:
+        raise ValueError("no step-halving comparison was made")
+    worst = max(convergence, key=convergence.get)
+    return convergence[worst] < limit, worst, convergence[worst]
+
+
+def finite(value):
+    return isinstance(value, float) and math.isfinite(value)
+
+
+# MAXIMUM CAPACITANCE
+
+FIRST_LOADS = (20e-15, 60e-15, 180e-15, 540e-15)
+SWEEP_SCALE = 25e-9 / 1e-12  # settle time per farad before the drive of the output is known
+MAX_CAP_ROUNDS = 6
+MAX_CAP_TOLERANCE = 0.002
+
+
+def next_load(loads, slews, target):
+    """The load at which the output slew reaches target, by a line through the two nearest measurements."""
+    order = np.argsort(loads)
+    loads, slews = np.asarray(loads, float)[order], np.asarray(slews, float)[order]
+    if not np.all(np.diff(slews) > 0):
+        raise ValueError(f"output slew does not grow with load: {slews.tolist()} at {loads.tolist()}")
+    if loads.size < 2:
+        raise ValueError("a line through the slews needs two loads")
+    above = np.flatnonzero(slews >= target)
+    if not above.size:
+        low = loads.size - 2
+    else:
+        low = max(above[0] - 1, 0)
+    high = low + 1
+    slope = (slews[high] - slews[low]) / (loads[high] - loads[low])
+    return float(loads[low] + (target - slews[low]) / slope)
+
+
+def max_capacitance_flow(setting, planner, arcs, max_slew, max_transition):
+    """A generator of (job, points) requests; returns the load at which the slowest output edge reaches max_transition."""
+    pairs = []
+    for arc in arcs:
+        sides = all_sides(planner, arc)
+        pairs += pair_sides(sides["rise"], sides["fall"])
+
+    def largest_slew(found):
+        return max(event["transition"] for events in found for event in events)
+
+    loads, slews = [], []
+    points = [build_point(setting, planner, pair, max_slew, load, SWEEP_SCALE) for load in FIRST_LOADS for pair in pairs]
+    found = yield "maxcap0", points
+    for number, load in enumerate(FIRST_LOADS):
+        loads.append(load)
+        slews.append(largest_slew(found[number * len(pairs):(number + 1) * len(pairs)]))
+
+    for round_number in range(1, MAX_CAP_ROUNDS + 1):
+        load = next_load(loads, slews, max_transition)
+        if load <= 0:
+            raise ValueError(f"no positive load reaches {max_transition:.3e} s: slews {slews} at {loads}")
+        found = yield f"maxcap{round_number}", [build_point(setting, planner, pair, max_slew, load, SWEEP_SCALE)
+                                                for pair in pairs]
+        loads.append(load)
+        slews.append(largest_slew(found))
+        if abs(slews[-1] / max_transition - 1) <= MAX_CAP_TOLERANCE:
+            return {"max_capacitance": load, "slew": slews[-1], "loads": loads, "slews": slews}
+    raise ValueError(f"max_capacitance did not converge in {MAX_CAP_ROUNDS} rounds: slews {slews} at loads {loads}")

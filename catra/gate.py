@@ -1,0 +1,53 @@
+from .arcs import CONVERGENCE_LIMIT
+
+PS = 1e-12
+
+
+def table_misses(record):
+    """(arc, table, report) for every table whose worst held-out point lies outside its bound."""
+    found = []
+    for arc in record["arcs"]:
+        for table in arc["values"]:
+            report = arc["heldout"].get(table)
+            if report is None:
+                raise ValueError(f"{record['cell']} {arc['pin']}->{arc['output']} has no held-out report for {table}")
+            if not report["ok"]:
+                found.append((arc, table, report))
+    return found
+
+
+def convergence_misses(record, limit=CONVERGENCE_LIMIT):
+    found = []
+    for arc in record["arcs"]:
+        if not arc["convergence"]:
+            raise ValueError(f"{record['cell']} {arc['pin']}->{arc['output']} has no step-halving comparison")
+        for key, change in arc["convergence"].items():
+            if not change < limit:
+                found.append((arc, key, change))
+    return found
+
+
+def misses(records):
+    lines = []
+    for record in records:
+        for arc, table, report in table_misses(record):
+            slew, load = report["worst_point"]
+            lines.append(f"{record['cell']} {arc['pin']}->{arc['output']} {table}: held-out error "
+                         f"{report['worst_error'] / PS:.2f} ps over its bound {report['bound'] / PS:.2f} ps "
+                         f"at {slew / PS:.1f} ps, {load * 1e15:.2f} fF")
+        for arc, key, change in convergence_misses(record):
+            lines.append(f"{record['cell']} {arc['pin']}->{arc['output']} {key}: halving the step moved it "
+                         f"{change / PS:.3f} ps, not under {CONVERGENCE_LIMIT / PS:.1f} ps")
+    return lines
+
+
+def summary(records):
+    lines = []
+    for record in records:
+        for arc in record["arcs"]:
+            worst = max(arc["convergence"].values())
+            parts = [f"{table} {arc['heldout'][table]['worst_error'] / PS:.2f}/{arc['heldout'][table]['bound'] / PS:.2f} ps"
+                     for table in arc["values"]]
+            lines.append(f"{record['cell']} {arc['pin']}->{arc['output']} {len(arc['slews'])}x{len(arc['loads'])}: "
+                         + ", ".join(parts) + f"; step halving {worst / PS:.3f} ps")
+    return lines

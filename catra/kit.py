@@ -1,0 +1,714 @@
+import json
+import os
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str  # section of the combined model library
+    vdd: float
+    temp: float
+    liberty: str  # kit library name, also the file stem
+
+
+CORNERS = {
+    "tt": Corner(name="tt", section="tt", vdd=1.80, temp=25.0, liberty="sky130_fd_sc_hd__tt_025C_1v80"),
+    "ss": Corner(name="ss", section="ss", vdd=1.60, temp=100.0, liberty="sky130_fd_sc_hd__ss_100C_1v60"),
+    "ff": Corner(name="ff", section="ff", vdd=1.95, temp=-40.0, liberty="sky130_fd_sc_hd__ff_n40C_1v95"),
+}
+
+KITS = {
+    "sky130hd": {
+        "prefix": "sky130_fd_sc_hd__",
+        "library": "sky130A/libs.ref/sky130_fd_sc_hd",
+        "spice": "spice/sky130_fd_sc_hd.spice",
+        "verilog": "verilog/sky130_fd_sc_hd.v",
+        "primitives": "verilog/primitives.v",
+        "lef": "lef/sky130_fd_sc_hd.lef",
+        "liberty": "lib",
+        "models": "sky130A/libs.tech/combined/sky130.lib.spice",
+    },
+}
+
+
+def corner(name):
+    """Return the Corner called name."""
+    if isinstance(name, Corner):
+        return name
+    if name not in CORNERS:
+        raise KitError(f"unknown corner {name!r}; known corners: {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+# NETLISTS
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float  # um
+    l: float  # um
+    kind: str  # "n" or "p"
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    text: str
+    devices: list
+
+
+TRANSISTOR_KINDS = (
+    ("sky130_fd_pr__nfet_", "n"),
+    ("sky130_fd_pr__special_nfet_", "n"),
+    ("sky130_fd_pr__pfet_", "p"),
+    ("sky130_fd_pr__special_pfet_", "p"),
+)
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """Return the value of a SPICE number such as 420000u or 1e+06u."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise KitError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def transistor_kind(model):
+    """Return "n" or "p" for a kit transistor model name."""
+    for prefix, kind in TRANSISTOR_KINDS:
+        if model.startswith(prefix):
+            return kind
+    raise KitError(f"unknown transistor model {model!r}")
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise KitError(f"continuation line with nothing to continue: {line!r}")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse_subckt(text):
+    """Return the Subckt of one `.subckt ... .ends` block."""
+    lines = _logical_lines(text)
+    if not lines or not lines[0].lower().startswith(".subckt"):
+        raise KitError("text does not start with .subckt")
+    if not lines[-1].lower().startswith(".ends"):
+        raise KitError("text does not end with .ends")
+    header = lines[0].split()
+    if len(header) < 2:
+        raise KitError(f"subcircuit without a name: {lines[0]!r}")
+    name, ports = header[1], [port for port in header[2:] if "=" not in port]
+
+    devices = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if fields[0][0].upper() not in "XM":
+            raise KitError(f"{name}: unsupported element {fields[0]!r}")
+        params = {}
+        terminals = []
+        for field in fields[1:]:
+            if "=" in field:
+                key, _, value = field.partition("=")
+                params[key.lower()] = value
+            else:
+                terminals.append(field)
+        if not terminals:
+            raise KitError(f"{name}: element {fields[0]} has no model")
+        model = terminals.pop()
+        kind = transistor_kind(model)
+        if len(terminals) != 4:
+            raise KitError(f"{name}: transistor {fields[0]} has {len(terminals)} terminals, expected 4")
+        if "w" not in params or "l" not in params:
+            raise KitError(f"{name}: transistor {fields[0]} lacks w or l")
+        # The kit's device models set `.option scale=1.0u`, so w=420000u means 0.42 um.
+        devices.append(Device(fields[0], *terminals, model, spice_number(params["w"]), spice_number(params["l"]), kind))
+    return Subckt(name, ports, text, devices)
+
+
+def read_subckt(path, cell):
+    """Return the Subckt called cell from the SPICE file at path."""
+    blocks = _subckt_blocks(Path(path).read_text())
+    if cell not in blocks:
+        raise KitError(f"cell {cell} is not in {path}")
+    return parse_subckt(blocks[cell])
+
+
+def _subckt_blocks(text):
+    blocks = {}
+    pattern = re.compile(r"^\.subckt[ \t]+(\S+).*?^\.ends\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    for match in pattern.finditer(text):
+        blocks.setdefault(match.group(1), match.group(0))
+    return blocks
+
+
+# VERILOG PREPROCESSOR
+
+_DIRECTIVE = re.compile(r"//[^\n]*|/\*.*?\*/|`[A-Za-z_]\w*", re.DOTALL)
+_NAME = re.compile(r"[ \t]*([A-Za-z_]\w*)")
+_DROPPED = {"celldefine", "endcelldefine", "resetall", "nounconnected_drive"}
+
+
+def preprocess(text, defines=()):
+    """Return text with conditionals resolved, macros expanded and comments removed."""
+    macros = {name: "" for name in defines}
+    stack = []  # [active before the block, branch taken, this branch active]
+    active = True
+    out = []
+    pos = 0
+
+    def where(offset):
+        return f"line {text.count(chr(10), 0, offset) + 1}"
+
+    def name_at(offset, directive):
+        match = _NAME.match(text, offset)
+        if not match:
+            raise KitError(f"`{directive} without a name at {where(offset)}")
+        return match.group(1), match.end()
+
+    def line_end(offset):
+        end = text.find("\n", offset)
+        return len(text) if end < 0 else end
+
+    while True:
+        match = _DIRECTIVE.search(text, pos)
+        if not match:
+            if active:
+                out.append(text[pos:])
+            break
+        if active:
+            out.append(text[pos:match.start()])
+        token = match.group()
+        pos = match.end()
+
+        # comments
+        if token.startswith("/"):
+            if active and token.startswith("/*"):
+                out.append("\n" * token.count("\n"))
+            continue
+
+        # conditionals
+        directive = token[1:]
+        if directive in ("ifdef", "ifndef"):
+            name, pos = name_at(pos, directive)
+            taken = (name in macros) == (directive == "ifdef")
+            stack.append([active, taken, active and taken])
+            active = active and taken
+        elif directive == "elsif":
+            name, pos = name_at(pos, directive)
+            if not stack:
+                raise KitError(f"`elsif without `ifdef at {where(pos)}")
+            frame = stack[-1]
+            branch = not frame[1] and name in macros
+            frame[1] = frame[1] or branch
+            active = frame[0] and branch
+        elif directive == "else":
+            if not stack:
+                raise KitError(f"`else without `ifdef at {where(pos)}")
+            frame = stack[-1]
+            active = frame[0] and not frame[1]
+            frame[1] = True
+        elif directive == "endif":
+            if not stack:
+                raise KitError(f"`endif without `ifdef at {where(pos)}")
+            active = stack.pop()[0]
+
+        # definitions and dropped directives
+        elif directive == "define":
+            name, pos = name_at(pos, directive)
+            end = line_end(pos)
+            if active:
+                macros[name] = re.sub(r"//.*", "", text[pos:end]).strip()
+            pos = end
+        elif directive == "undef":
+            name, pos = name_at(pos, directive)
+            if active:
+                macros.pop(name, None)
+        elif directive == "timescale":
+            pos = line_end(pos)
+        elif directive == "default_nettype":
+            _, pos = name_at(pos, directive)
+        elif directive in _DROPPED:
+            pass
+        elif directive == "include":
+            if active:
+                raise KitError(f"`include is not supported ({where(pos)})")
+            pos = line_end(pos)
+        elif active:
+            # An undefined macro such as `UNIT_DELAY expands to nothing, as the kit's models intend.
+            out.append(macros.get(directive, ""))
+
+    if stack:
+        raise KitError(f"{len(stack)} `ifdef block(s) left open at the end of the text")
+    return "".join(out)
+
+
+def _tidy(text):
+    lines = [line.rstrip() for line in text.strip("\n").splitlines()]
+    tidy = []
+    for line in lines:
+        if line or (tidy and tidy[-1]):
+            tidy.append(line)
+    return "\n".join(tidy).strip("\n") + "\n"
+
+
+def _blocks(text, keyword):
+    blocks = {}
+    pattern = re.compile(rf"\b{keyword}\s+([A-Za-z_][\w$]*)\b.*?\bend{keyword}\b", re.DOTALL)
+    for match in pattern.finditer(text):
+        blocks.setdefault(match.group(1), []).append(_tidy(match.group(0)))
+    return blocks
+
+
+def _single(blocks, name, what):
+    if name not in blocks:
+        raise KitError(f"{what} {name} is not in the kit Verilog")
+    if len(blocks[name]) > 1:
+        raise KitError(f"{what} {name} is defined {len(blocks[name])} times in the kit Verilog")
+    return blocks[name][0]
+
+
+# SPECIFY BLOCKS
+
+_EDGE = r"(posedge|negedge)"
+_ID = r"([A-Za-z_][\w$]*)"
+_PATH_SIMPLE = re.compile(rf"\(\s*{_ID}\s*([+-]?)\s*([=*])>\s*{_ID}\s*\)\s*=\s*\(.*\)")
+_PATH_EDGE = re.compile(
+    rf"\(\s*(?:{_EDGE}\s+)?{_ID}\s*([=*])>\s*\(\s*{_ID}\s*([+-]?)\s*:\s*{_ID}\s*\)\s*\)\s*=\s*\(.*\)"
+)
+_EVENT = re.compile(rf"(?:{_EDGE}\s+)?{_ID}(?:\s*&&&\s*(.+))?")
+_CHECKS = {"setuphold", "setup", "hold", "recrem", "recovery", "removal"}
+_SENSE = {"+": "positive", "-": "negative", "": None}
+
+
+def _split_arguments(text):
+    parts, depth, current = [], 0, []
+    for char in text:
+        if char == "," and depth == 0:
+            parts.append("".join(current).strip())
+            current = []
+            continue
+        depth += char in "([{"
+        depth -= char in ")]}"
+        current.append(char)
+    parts.append("".join(current).strip())
+    return parts
+
+
+def _strip_parentheses(text):
+    text = text.strip()
+    while text.startswith("(") and text.endswith(")"):
+        depth = 0
+        for index, char in enumerate(text):
+            depth += char == "("
+            depth -= char == ")"
+            if depth == 0 and index < len(text) - 1:
+                return text
+        text = text[1:-1].strip()
+    return text
+
+
+def _event(text, statement):
+    match = _EVENT.fullmatch(text.strip())
+    if not match:
+        raise KitError(f"unparsed timing check event {text!r} in: {statement}")
+    edge, pin, condition = match.groups()
+    return edge, pin, (condition.strip() if condition else None)
+
+
+def _specify_statement(statement):
+    text = " ".join(statement.split())
+    condition = None
+    if text.startswith("specparam "):
+        return None
+    if text.startswith("if"):
+        match = re.match(r"if\s*\(", text)
+        if not match:
+            raise KitError(f"unparsed specify statement: {statement}")
+        depth, index = 1, match.end()
+        while depth and index < len(text):
+            depth += text[index] == "("
+            depth -= text[index] == ")"
+            index += 1
+        if depth:
+            raise KitError(f"unbalanced condition in: {statement}")
+        condition = _strip_parentheses(text[match.end() - 1:index])
+        text = text[index:].strip()
+    elif text.startswith("ifnone"):
+        raise KitError(f"ifnone paths are not supported: {statement}")
+
+    match = _PATH_SIMPLE.fullmatch(text)
+    if match:
+        source, sense, _, target = match.groups()
+        entry = {"kind": "path", "from": source, "to": target, "edge": None, "sense": _SENSE[sense]}
+        if condition:
+            entry["condition"] = condition
+        return entry
+    match = _PATH_EDGE.fullmatch(text)
+    if match:
+        edge, source, _, target, sense, data = match.groups()
+        entry = {"kind": "path", "from": source, "to": target, "edge": edge, "data": data, "sense": _SENSE[sense]}
+        if condition:
+            entry["condition"] = condition
+        return entry
+    if condition:
+        raise KitError(f"unparsed conditional path: {statement}")
+
+    match = re.fullmatch(r"\$(\w+)\s*\((.*)\)", text)
+    if not match:
+        raise KitError(f"unparsed specify statement: {statement}")
+    task, arguments = match.group(1), _split_arguments(match.group(2))
+    if task == "width":
+        edge, pin, condition = _event(arguments[0], statement)
+        if edge is None:
+            raise KitError(f"$width without an edge: {statement}")
+        entry = {"kind": "width", "pin": pin, "edge": edge}
+        if condition:
+            entry["condition"] = condition
+        return entry
+    if task in _CHECKS:
+        if len(arguments) < 3:
+            raise KitError(f"${task} with too few arguments: {statement}")
+        first, second = _event(arguments[0], statement), _event(arguments[1], statement)
+        # $setup names the data event first; every other check names the reference event first.
+        reference, pin = (second, first) if task == "setup" else (first, second)
+        entry = {"kind": task, "reference": reference[1], "reference_edge": reference[0],
+                 "pin": pin[1], "pin_edge": pin[0]}
+        conditions = [part[2] for part in (reference, pin) if part[2]]
+        if conditions:
+            entry["condition"] = " & ".join(conditions)
+        return entry
+    raise KitError(f"unsupported timing check ${task}: {statement}")
+
+
+def parse_specify(text):
+    """Return the paths and timing checks of the `specify` block in text."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.DOTALL)
+    match = re.search(r"\bspecify\b(.*?)\bendspecify\b", text, re.DOTALL)
+    if not match:
+        raise KitError("no specify ... endspecify block in the text")
+    entries = []
+    statements = match.group(1).split(";")
+    if statements[-1].strip():
+        raise KitError(f"specify statement without a semicolon: {statements[-1].strip()}")
+    for statement in statements[:-1]:
+        if not statement.strip():
+            continue
+        entry = _specify_statement(statement.strip())
+        if entry is not None:
+            entries.append(entry)
+    return entries
+
+
+@dataclass
+class VerilogView:
+    module: str
+    udps: dict
+    timing_module: str
+    declared: list
+
+
+# LIBERTY HEADER
+
+_LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
+THRESHOLDS = [
+    f"{kind}_pct_{edge}"
+    for kind in ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold")
+    for edge in ("rise", "fall")
+]
+
+
+def _liberty_value(token):
+    if token.startswith('"'):
+        return token[1:-1]
+    try:
+        return float(token)
+    except ValueError:
+        return token
+
+
+def _liberty_numbers(text, what):
+    try:
+        return [float(part) for part in text.split(",") if part.strip()]
+    except ValueError:
+        raise KitError(f"{what}: not a list of numbers: {text!r}") from None
+
+
+def _liberty_group(tokens, index, depth):
+    """Parse statements from tokens[index]; return (statements, next index)."""
+    statements = []
+    while index < len(tokens):
+        token = tokens[index]
+        if token == "}":
+            if depth == 0:
+                raise KitError("unbalanced } in the Liberty header")
+            return statements, index + 1
+        if index + 1 >= len(tokens):
+            raise KitError(f"Liberty statement {token!r} ends early")
+        following = tokens[index + 1]
+        if following == ":":
+            try:
+                end = tokens.index(";", index)
+            except ValueError:
+                raise KitError(f"Liberty attribute {token} has no ;") from None
+            values = tokens[index + 2:end]
+            if len(values) != 1:
+                raise KitError(f"Liberty attribute {token} has {len(values)} values")
+            statements.append(("simple", token, _liberty_value(values[0])))
+            index = end + 1
+        elif following == "(":
+            close = index + 2
+            while close < len(tokens) and tokens[close] != ")":
+                close += 1
+            if close >= len(tokens):
+                raise KitError(f"Liberty statement {token} has no )")
+            arguments = [_liberty_value(part) for part in tokens[index + 2:close] if part != ","]
+            after = tokens[close + 1] if close + 1 < len(tokens) else ";"
+            if after == "{":
+                body, index = _liberty_group(tokens, close + 2, depth + 1)
+                statements.append(("group", token, arguments, body))
+            elif after == ";":
+                statements.append(("complex", token, arguments))
+                index = close + 2
+            else:
+                statements.append(("complex", token, arguments))
+                index = close + 1
+        else:
+            raise KitError(f"unparsed Liberty statement at {token!r} {following!r}")
+    return statements, index
+
+
+def parse_liberty_header(text):
+    """Return the library-level attributes of a Liberty header (the text before the first cell)."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL).replace("\\\n", " ")
+    tokens = _LIBERTY_TOKEN.findall(text)
+    if len(tokens) < 5 or tokens[0] != "library" or tokens[1] != "(" or tokens[3] != ")" or tokens[4] != "{":
+        raise KitError("the Liberty text does not start with library (NAME) {")
+    statements, _ = _liberty_group(tokens, 5, 1)
+    header = {"library": _liberty_value(tokens[2])}
+    voltage_map = []
+    conditions = {}
+    for statement in statements:
+        kind, name = statement[0], statement[1]
+        if kind == "simple":
+            header[name] = statement[2]
+        elif kind == "complex" and name == "capacitive_load_unit":
+            header[name] = [float(statement[2][0]), str(statement[2][1])]
+        elif kind == "complex" and name == "voltage_map":
+            voltage_map.append([str(statement[2][0]), float(statement[2][1])])
+        elif kind == "complex" and name in ("technology", "library_features"):
+            header[name] = statement[2][0] if len(statement[2]) == 1 else statement[2]
+        elif kind == "group" and name == "operating_conditions":
+            group = {"name": statement[2][0]}
+            group.update({entry[1]: entry[2] for entry in statement[3] if entry[0] == "simple"})
+            conditions[group["name"]] = group
+        elif kind == "group" and name == "normalized_driver_waveform":
+            group = {"template": statement[2][0] if statement[2] else None}
+            for entry in statement[3]:
+                if entry[0] == "simple":
+                    group[entry[1]] = entry[2]
+                elif entry[1] in ("index_1", "index_2"):
+                    group[entry[1]] = _liberty_numbers(entry[2][0], entry[1])
+                elif entry[1] == "values":
+                    group["values"] = [_liberty_numbers(row, "values") for row in entry[2]]
+            header[name] = group
+    if voltage_map:
+        header["voltage_map"] = voltage_map
+    if conditions:
+        default = header.get("default_operating_conditions")
+        if default not in conditions:
+            raise KitError(f"default_operating_conditions {default!r} has no operating_conditions group")
+        header["operating_conditions"] = conditions[default]
+    missing = [name for name in THRESHOLDS if name not in header]
+    if missing:
+        raise KitError(f"Liberty header of {header['library']} lacks {', '.join(missing)}")
+    return header
+
+
+# KIT
+
+class Kit:
+    def __init__(self, name="sky130hd", pdk_root=None):
+        if name not in KITS:
+            raise KitError(f"unknown kit {name!r}; known kits: {', '.join(KITS)}")
+        if pdk_root is None:
+            if "PDK_ROOT" not in os.environ:
+                raise KitError("PDK_ROOT is not set and no pdk_root was given")
+            pdk_root = os.environ["PDK_ROOT"]
+        self.name = name
+        self.pdk_root = Path(pdk_root)
+        if not self.pdk_root.is_dir():
+            raise KitError(f"PDK root {self.pdk_root} does not exist")
+        layout = KITS[name]
+        self.prefix = layout["prefix"]
+        self.library = self.pdk_root / layout["library"]
+        self.spice = self.library / layout["spice"]
+        self.verilog_file = self.library / layout["verilog"]
+        self.primitives = self.library / layout["primitives"]
+        self.lef = self.library / layout["lef"]
+        self.liberty_dir = self.library / layout["liberty"]
+        self.models = self.pdk_root / layout["models"]
+        for path in (self.spice, self.verilog_file, self.primitives, self.lef, self.models):
+            if not path.is_file():
+                raise KitError(f"kit {name}: missing file {path}")
+        if not self.liberty_dir.is_dir():
+            raise KitError(f"kit {name}: missing folder {self.liberty_dir}")
+        self._cache = {}
+
+    def cell_name(self, short):
+        """Return the full cell name for a short or full name."""
+        return short if "__" in short else self.prefix + short
+
+    def relative(self, path):
+        """Return path relative to the PDK root, as a string."""
+        return str(Path(path).relative_to(self.pdk_root))
+
+    def _cached(self, key, build):
+        if key not in self._cache:
+            self._cache[key] = build()
+        return self._cache[key]
+
+    # netlists
+    def subckt(self, cell):
+        """Return the kit's Subckt for cell."""
+        cell = self.cell_name(cell)
+        blocks = self._cached("spice", lambda: _subckt_blocks(self.spice.read_text()))
+        if cell not in blocks:
+            raise KitError(f"cell {cell} is not in {self.spice}")
+        return parse_subckt(blocks[cell])
+
+    # Verilog
+    def _verilog_blocks(self):
+        text = self.verilog_file.read_text()
+        return {
+            "functional": _blocks(preprocess(text, ["FUNCTIONAL"]), "module"),
+            "timing": _blocks(preprocess(text), "module"),
+            "udps": _blocks(preprocess(self.primitives.read_text()), "primitive"),
+        }
+
+    def cells(self):
+        """Return the names of the cells in the kit Verilog, sorted."""
+        return sorted(self._cached("verilog", self._verilog_blocks)["functional"])
+
+    def udp(self, name):
+        """Return the text of the kit UDP called name."""
+        return _single(self._cached("verilog", self._verilog_blocks)["udps"], name, "primitive")
+
+    def verilog(self, cell):
+        """Return the VerilogView of cell: functional module, its UDPs, timing module and declared arcs."""
+        cell = self.cell_name(cell)
+        blocks = self._cached("verilog", self._verilog_blocks)
+        module = _single(blocks["functional"], cell, "module")
+        timing = _single(blocks["timing"], cell, "module")
+        used = []
+        for name in blocks["udps"]:
+            found = re.search(rf"(?<![\w$]){re.escape(name)}(?![\w$])", module)
+            if found:
+                used.append((found.start(), name))
+        udps = {name: _single(blocks["udps"], name, "primitive") for _, name in sorted(used)}
+        declared = parse_specify(timing) if re.search(r"\bspecify\b", timing) else []
+        return VerilogView(module, udps, timing, declared)
+
+    # Liberty and LEF
+    def liberty_file(self, corner_name):
+        """Return the path of the kit Liberty for a corner."""
+        path = self.liberty_dir / f"{corner(corner_name).liberty}.lib"
+        if not path.is_file():
+            raise KitError(f"kit {self.name}: missing Liberty file {path}")
+        return path
+
+    def liberty_header(self, corner_name):
+        """Return the parsed header of the kit Liberty for a corner."""
+        path = self.liberty_file(corner_name)
+        lines = []
+        with path.open() as handle:
+            for line in handle:
+                if re.match(r"\s*cell\s*\(", line):
+                    break
+                lines.append(line)
+            else:
+                raise KitError(f"{path} has no cell group")
+        return parse_liberty_header("".join(lines))
+
+    def lef_size(self, cell):
+        """Return (width, height) in um from the cell's LEF MACRO."""
+        cell = self.cell_name(cell)
+        text = self._cached("lef", self.lef.read_text)
+        macro = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+        if not macro:
+            raise KitError(f"cell {cell} is not in {self.lef}")
+        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+        if not size:
+            raise KitError(f"MACRO {cell} in {self.lef} has no SIZE")
+        return float(size.group(1)), float(size.group(2))
+
+
+# VIEWS
+
+def write_views(kit, cells, corner_name, out_dir):
+    """Write the SPICE, Verilog and JSON views of cells and the corner's Liberty header; return the paths."""
+    from catra.vericell import parse_module, parse_udp
+
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for short in cells:
+        cell = kit.cell_name(short)
+        subckt = kit.subckt(cell)
+        view = kit.verilog(cell)
+        module = parse_module(view.module, {name: parse_udp(text) for name, text in view.udps.items()})
+        width, height = kit.lef_size(cell)
+
+        # pins
+        missing = [port for port in module.ports if port not in subckt.ports]
+        if missing:
+            raise KitError(f"{cell}: Verilog ports {missing} are not in the SPICE subcircuit")
+        directions = {port: ("output" if port in module.outputs else "input") for port in module.ports}
+        power = [port for port in subckt.ports if port not in module.ports]
+
+        spice_path = out_dir / f"{cell}.spice"
+        spice_path.write_text(f"* {cell} from {kit.relative(kit.spice)}, written by catra.kit\n{subckt.text}\n")
+        verilog_path = out_dir / f"{cell}.v"
+        verilog_path.write_text("`timescale 1ns / 1ps\n\n" + "\n".join(list(view.udps.values()) + [view.module]))
+        json_path = out_dir / f"{cell}.json"
+        description = {
+            "name": cell,
+            "ports": subckt.ports,
+            "directions": directions,
+            "power_pins": power,
+            "width": width,
+            "height": height,
+            "area": round(width * height, 6),
+            "declared": view.declared,
+            "devices": [asdict(device) for device in subckt.devices],
+        }
+        json_path.write_text(json.dumps(description, indent=1) + "\n")
+        written += [spice_path, verilog_path, json_path]
+
+    header_path = out_dir / f"header.{corner(corner_name).name}.json"
+    header_path.write_text(json.dumps(kit.liberty_header(corner_name), indent=1) + "\n")
+    written.append(header_path)
+    return written

@@ -1,0 +1,243 @@
+import json
+from pathlib import Path
+
+TIME, CAPACITANCE = 1e-9, 1e-12        # Liberty's ns and pF, from SI
+THRESHOLDS = ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"]
+SUPPLIES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"), "VPB": ("nwell", None),
+            "VNB": ("pwell", None)}
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# FORMATTING
+
+def number(value):
+    return f"{value:.7f}".rstrip("0").rstrip(".") if abs(value) >= 1e-4 or value == 0 else f"{value:.7e}"
+
+
+def quoted(values, scale):
+    return '"' + ", ".join(f"{value / scale:.7f}" for value in values) + '"'
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("    " * self.depth + text)
+
+    def attribute(self, name, value):
+        self.line(f"{name} : {value};")
+
+    def open(self, head):
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+# TABLES
+
+def template_name(arc):
+    name = f"catra_{arc['cell'].split('__')[-1]}_{arc['pin']}_{arc['output']}"
+    if arc.get("when"):
+        name += "_when_" + arc["when"].replace("!", "not_").replace("&", "_and_")
+    return name
+
+
+def write_table(writer, name, template, arc, values):
+    writer.open(f'{name} ("{template}")')
+    writer.line(f"index_1({quoted(arc['slews'], TIME)});")
+    writer.line(f"index_2({quoted(arc['loads'], CAPACITANCE)});")
+    rows = [quoted(row, TIME) for row in values]
+    writer.line("values( \\")
+    writer.depth += 1
+    for number_of_row, row in enumerate(rows):
+        writer.line(row + (", \\" if number_of_row < len(rows) - 1 else ");"))
+    writer.depth -= 1
+    writer.close()
+
+
+def gated_tables(arc):
+    """The tables of an arc that passed their held-out check; the others are left out."""
+    return {name: values for name, values in arc["values"].items() if arc["heldout"][name]["ok"]}
+
+
+# LIBRARY
+
+def header(writer, name, view_header, corner, slews):
+    writer.attribute("delay_model", "table_lookup")
+    for unit in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        writer.attribute(unit, f'"{view_header[unit]}"')
+    value, unit = view_header["capacitive_load_unit"]
+    writer.line(f'capacitive_load_unit ({number(float(value))}, "{unit}");')
+    for key in THRESHOLDS:
+        writer.attribute(key, number(float(view_header[key])))
+    writer.attribute("slew_derate_from_library", number(float(view_header["slew_derate_from_library"])))
+    writer.attribute("default_max_transition", number(float(view_header["default_max_transition"])))
+    writer.attribute("nom_process", number(float(view_header["nom_process"])))
+    writer.attribute("nom_temperature", number(float(view_header["nom_temperature"])))
+    writer.attribute("nom_voltage", number(float(view_header["nom_voltage"])))
+    conditions = view_header["operating_conditions"]
+    writer.open(f'operating_conditions ("{conditions["name"]}")')
+    for key in ("process", "temperature", "voltage"):
+        writer.attribute(key, number(float(conditions[key])))
+    writer.attribute("tree_type", f'"{conditions.get("tree_type", "balanced_tree")}"')
+    writer.close()
+    writer.attribute("default_operating_conditions", f'"{conditions["name"]}"')
+    for supply, volts in (("VPWR", corner["vdd"]), ("VPB", corner["vdd"]), ("VGND", 0.0), ("VNB", 0.0)):
+        writer.line(f'voltage_map ("{supply}", {number(volts)});')
+
+    # the kit's driver is a straight ramp from rail to rail over slew / (upper - lower threshold)
+    low = float(view_header["slew_lower_threshold_pct_rise"]) / 100
+    high = float(view_header["slew_upper_threshold_pct_rise"]) / 100
+    writer.open('lu_table_template ("catra_driver_waveform")')
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "normalized_voltage")
+    writer.line(f'index_1("{", ".join(str(number + 1) for number in range(len(slews)))}");')
+    writer.line('index_2("0, 0.5, 1");')
+    writer.close()
+    writer.open('normalized_driver_waveform ("catra_driver_waveform")')
+    writer.attribute("driver_waveform_name", '"ramp"')
+    writer.line(f"index_1({quoted(slews, TIME)});")
+    writer.line('index_2("0, 0.5, 1");')
+    rows = []
+    for slew in slews:
+        full = slew / (high - low) / TIME
+        rows.append(f'"0, {full / 2:.7f}, {full:.7f}"')
+    writer.line("values( \\")
+    writer.depth += 1
+    for index, row in enumerate(rows):
+        writer.line(row + (", \\" if index < len(rows) - 1 else ");"))
+    writer.depth -= 1
+    writer.close()
+
+
+def templates(writer, measured):
+    for cell in measured:
+        for arc in cell["arcs"]:
+            writer.open(f'lu_table_template ("{template_name(arc)}")')
+            writer.attribute("variable_1", "input_net_transition")
+            writer.attribute("variable_2", "total_output_net_capacitance")
+            writer.line(f"index_1({quoted(arc['slews'], TIME)});")
+            writer.line(f"index_2({quoted(arc['loads'], CAPACITANCE)});")
+            writer.close()
+
+
+def power_pins(writer, ports):
+    for supply in [port for port in ports if port in SUPPLIES]:
+        kind, bias = SUPPLIES[supply]
+        writer.open(f'pg_pin ("{supply}")')
+        writer.attribute("pg_type", kind)
+        writer.attribute("voltage_name", f'"{supply}"')
+        if bias and bias in ports:
+            writer.attribute("related_bias_pin", f'"{bias}"')
+        writer.close()
+
+
+def input_pin(writer, name, caps, function, max_transition):
+    writer.open(f'pin ("{name}")')
+    writer.attribute("direction", "input")
+    for attribute in function.get("pin_attributes", {}).get(name, []):
+        writer.attribute(*attribute)
+    writer.attribute("capacitance", number(caps["capacitance"] / CAPACITANCE))
+    writer.attribute("rise_capacitance", number(caps["rise_capacitance"] / CAPACITANCE))
+    writer.attribute("fall_capacitance", number(caps["fall_capacitance"] / CAPACITANCE))
+    writer.attribute("max_transition", number(max_transition))
+    writer.attribute("related_power_pin", '"VPWR"')
+    writer.attribute("related_ground_pin", '"VGND"')
+    writer.close()
+
+
+def output_pin(writer, name, cell, function):
+    writer.open(f'pin ("{name}")')
+    writer.attribute("direction", "output")
+    for attribute in function.get("pin_attributes", {}).get(name, []):
+        writer.attribute(*attribute)
+    writer.attribute("max_capacitance", number(cell["max_capacitance"][name]["max_capacitance"] / CAPACITANCE))
+    writer.attribute("related_power_pin", '"VPWR"')
+    writer.attribute("related_ground_pin", '"VGND"')
+    for arc in cell["arcs"]:
+        if arc["output"] != name:
+            continue
+        kept = gated_tables(arc)
+        if not kept:
+            continue
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{arc["pin"]}"')
+        writer.attribute("timing_sense", arc["timing_sense"])
+        writer.attribute("timing_type", arc["timing_type"])
+        if arc.get("when"):
+            writer.attribute("when", f'"{arc["when"]}"')
+        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if table in kept:
+                write_table(writer, table, template_name(arc), arc, kept[table])
+        writer.close()
+    writer.close()
+
+
+def cell_group(writer, cell, view, function, max_transition):
+    writer.open(f'cell ("{cell["cell"]}")')
+    writer.attribute("area", number(view["area"]))
+    for attribute in function.get("cell_attributes", []):
+        writer.attribute(*attribute)
+    power_pins(writer, view["ports"])
+    if function.get("latch"):
+        latch = function["latch"]
+        writer.open(f'latch ("{latch["state"]}", "{latch["state"]}_N")')
+        writer.attribute("enable", f'"{latch["enable"]}"')
+        writer.attribute("data_in", f'"{latch["data_in"]}"')
+        writer.close()
+    for pin in cell["inputs"]:
+        input_pin(writer, pin, cell["capacitance"][pin], function, max_transition)
+    for pin in cell["outputs"]:
+        output_pin(writer, pin, cell, function)
+    for internal in function.get("internal_pins", []):
+        writer.open(f'pin ("{internal}")')
+        writer.attribute("direction", "internal")
+        writer.attribute("internal_node", f'"{internal}"')
+        writer.close()
+    if function.get("statetable"):
+        table = function["statetable"]
+        writer.open(f'statetable ("{" ".join(table["inputs"])}", "{table["internal"]}")')
+        writer.attribute("table", f'"{table["table"]}"')
+        writer.close()
+    writer.close()
+
+
+def library_text(name, corner, view_header, measured, views, functions):
+    slews = sorted({slew for cell in measured for arc in cell["arcs"] for slew in arc["slews"]})
+    if not measured:
+        raise LibertyError("no measured cell to write")
+    writer = Writer()
+    writer.line(f"/* {name}: written by catra.liberty from CATRA's own ngspice runs at corner {corner['name']} */")
+    writer.open(f'library ("{name}")')
+    header(writer, name, view_header, corner, slews)
+    templates(writer, measured)
+    for cell in measured:
+        cell_group(writer, cell, views[cell["cell"]], functions[cell["cell"]],
+                   float(view_header["default_max_transition"]))
+    writer.close()
+    return writer.text()
+
+
+def write(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def load_json(path: Path):
+    if not path.exists():
+        raise LibertyError(f"{path} does not exist; run the stage that writes it first")
+    return json.loads(path.read_text())

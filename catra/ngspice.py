@@ -1,0 +1,148 @@
+import dataclasses
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from functools import cache
+from pathlib import Path
+
+import jinja2
+
+from . import rawfile
+
+DECKS = Path(__file__).parent / "decks"
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set filetype=binary"]
+
+# ngspice keeps going after many failures inside a .control script, so the log is read as well as the exit code
+FAILURES = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|simulation interrupted|could not find|"
+    r"unknown (subckt|model|device|parameter)|no such vector|singular matrix|not a valid|can't find|cannot find|"
+    r"no convergence|gmin stepping failed|source stepping failed",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Deck:
+    cell: str
+    corner: str
+    job: str                 # unique name of this deck within its cell and corner
+    text: str
+    raws: list[str]          # raw files the control script writes, one for each point
+    netlist: Path
+    models: Path
+
+
+def pool_size(requested: int | None = None) -> int:
+    """Workers for the deck pool: the cores this process may run on, unless asked for fewer."""
+    cores = len(os.sched_getaffinity(0))
+    if requested is None:
+        return cores
+    if requested < 1:
+        raise ValueError(f"the pool needs at least one worker, not {requested}")
+    return requested
+
+
+@cache
+def version() -> str:
+    found = shutil.which("ngspice")
+    if not found:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run([found, "--version"], capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    if result.returncode != 0 or not lines:
+        raise SimulationError(f"ngspice --version failed: {result.stdout}{result.stderr}")
+    return lines[0].strip(" *")
+
+
+def render(template: str, **context) -> str:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template(template).render(**context)
+
+
+def deck_key(deck: Deck, salt: str = "") -> str:
+    """SHA-256 of the deck, the netlist it includes, the model file's path and size, ngspice's version and the salt."""
+    digest = hashlib.sha256()
+    for part in (deck.text, deck.netlist.read_text(), str(deck.models), str(deck.models.stat().st_size), version(), salt):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def check_log(text: str, returncode: int, where: str) -> None:
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode} in {where}: {tail(text)}")
+    found = FAILURES.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise SimulationError(f"ngspice reported '{line.strip()}' in {where}")
+
+
+def tail(text: str, lines: int = 8) -> str:
+    return " | ".join(text.strip().splitlines()[-lines:])
+
+
+def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False, salt: str = ""):
+    """Measurements of every point of the deck, from the cache or from a fresh ngspice run.
+
+    measure(index, plots) turns the plots of point index into a JSON-able value. Any ngspice error, a missing raw file
+    or a failed measurement voids the whole deck and writes no cache entry."""
+    key = deck_key(deck, salt)
+    entry = root / "cache" / f"{key}.json"
+    if entry.exists():
+        return json.loads(entry.read_text())["points"]
+
+    folder = root / "runs" / deck.cell / deck.corner / deck.job
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "deck.sp").write_text(deck.text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    check_log(log, result.returncode, str(folder / "deck.sp"))
+
+    points = []
+    for index, name in enumerate(deck.raws):
+        path = folder / name
+        if not path.exists():
+            raise SimulationError(f"{folder / 'deck.sp'} wrote no {name}; the deck is void")
+        plots = rawfile.read(path)
+        points.append(measure(index, plots))
+        if not keep_raw:
+            path.unlink()
+    extra = sorted(path.name for path in folder.glob("*.raw") if path.name not in deck.raws)
+    if extra:
+        raise SimulationError(f"{folder / 'deck.sp'} wrote raw files that no point expects: {extra}")
+
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    temporary = entry.with_suffix(".tmp")
+    temporary.write_text(json.dumps({"cell": deck.cell, "corner": deck.corner, "job": deck.job, "points": points}))
+    temporary.replace(entry)
+    return points
+
+
+def run_all(requests, jobs: int | None = None, root: Path = Path("build"), keep_raw: bool = False):
+    """Run (deck, measure, salt) requests in a pool of worker processes; returns their results in order."""
+    workers = pool_size(jobs)
+    results = [None] * len(requests)
+    if workers == 1 or len(requests) == 1:
+        for index, (deck, measure, salt) in enumerate(requests):
+            results[index] = run(deck, measure, root, keep_raw, salt)
+        return results
+    with ProcessPoolExecutor(max_workers=min(workers, len(requests))) as pool:
+        futures = {pool.submit(run, deck, measure, root, keep_raw, salt): index
+                   for index, (deck, measure, salt) in enumerate(requests)}
+        while futures:
+            done, _ = wait(futures, return_when=FIRST_COMPLETED)
+            for future in done:
+                results[futures.pop(future)] = future.result()
+    return results

@@ -1,0 +1,345 @@
+import json
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from catra.kit import (
+    CORNERS,
+    Kit,
+    KitError,
+    parse_liberty_header,
+    parse_specify,
+    preprocess,
+    read_subckt,
+    spice_number,
+    write_views,
+)
+
+CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+# KIT AND CORNERS
+
+def test_unknown_kit_raises():
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+
+
+def test_absent_pdk_root_raises(tmp_path):
+    with pytest.raises(KitError, match="does not exist"):
+        Kit(pdk_root=tmp_path / "absent")
+
+
+def test_unset_pdk_root_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit()
+
+
+def test_missing_kit_file_is_named(tmp_path):
+    (tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/spice").mkdir(parents=True)
+    with pytest.raises(KitError, match=r"sky130_fd_sc_hd\.spice"):
+        Kit(pdk_root=tmp_path)
+
+
+def test_corners():
+    assert CORNERS["tt"].vdd == 1.80 and CORNERS["tt"].temp == 25.0
+    assert CORNERS["ss"].liberty == "sky130_fd_sc_hd__ss_100C_1v60"
+    assert CORNERS["ff"].temp == -40.0 and CORNERS["ff"].section == "ff"
+    with pytest.raises(Exception):
+        CORNERS["tt"].vdd = 1.9
+
+
+def test_unknown_corner_raises(kit):
+    with pytest.raises(KitError, match="unknown corner"):
+        kit.liberty_header("sf")
+
+
+def test_cell_names(kit):
+    assert kit.cell_name("dlxtp_1") == "sky130_fd_sc_hd__dlxtp_1"
+    assert kit.cell_name("sky130_fd_sc_hd__dlxtp_1") == "sky130_fd_sc_hd__dlxtp_1"
+    assert kit.models.name == "sky130.lib.spice" and kit.models.is_file()
+
+
+# NETLISTS
+
+def test_spice_numbers():
+    assert spice_number("420000u") == pytest.approx(0.42)
+    assert spice_number("1e+06u") == pytest.approx(1.0)
+    assert spice_number("150000u") == pytest.approx(0.15)
+    with pytest.raises(KitError):
+        spice_number("wide")
+
+
+def test_subckt_dlxtp_1(kit):
+    subckt = kit.subckt("dlxtp_1")
+    assert subckt.name == "sky130_fd_sc_hd__dlxtp_1"
+    assert subckt.ports == ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert len(subckt.devices) == 18
+    first = subckt.devices[0]
+    assert (first.name, first.drain, first.gate, first.source, first.bulk) == (
+        "X0", "a_560_47#", "a_193_47#", "a_644_413#", "VPB")
+    assert (first.kind, first.w, first.l) == ("p", pytest.approx(0.42), pytest.approx(0.15))
+    special = subckt.devices[2]
+    assert special.model == "sky130_fd_pr__special_nfet_01v8" and special.kind == "n"
+    assert special.w == pytest.approx(0.36)
+    assert {device.kind for device in subckt.devices} == {"n", "p"}
+
+
+def test_subckt_text_is_exact(kit):
+    subckt = kit.subckt("dlxtp_1")
+    assert subckt.text.startswith(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\n")
+    assert subckt.text.endswith(".ends")
+    assert subckt.text in kit.spice.read_text()
+
+
+def test_continuation_lines(kit):
+    subckt = kit.subckt("sdfbbn_1")
+    assert subckt.ports[-2:] == ["Q", "Q_N"]
+    assert "VPWR\n+ Q Q_N\n" in subckt.text
+
+
+def test_unknown_cell_raises(kit):
+    with pytest.raises(KitError, match="dlxtp_9"):
+        kit.subckt("dlxtp_9")
+    with pytest.raises(KitError, match="dlxtp_9"):
+        kit.verilog("dlxtp_9")
+    with pytest.raises(KitError, match="dlxtp_9"):
+        kit.lef_size("dlxtp_9")
+
+
+def test_unknown_transistor_model_raises():
+    with pytest.raises(KitError, match="unknown transistor model"):
+        read_subckt(CASES / "kit_unknown_model.spice", "case_inverter")
+
+
+def test_kit_resistor_cell_raises(kit):
+    with pytest.raises(KitError, match="unknown transistor model"):
+        kit.subckt("conb_1")
+
+
+def test_lef_size(kit):
+    assert kit.lef_size("dlxtp_1") == (5.52, 2.72)
+    assert kit.lef_size("dlclkp_4") == (7.82, 2.72)
+
+
+# VERILOG
+
+def test_preprocessor_branches():
+    text = (
+        "`ifdef A a1 `elsif B b1 `else c1 `endif\n"
+        "`ifndef A na `endif\n"
+        "`define W wide // comment\n"
+        "`W `UNIT_DELAY end\n"
+        "`undef W\n`ifdef W w_still `else w_gone `endif\n"
+        "`ifdef A `ifdef B ab `else a_not_b `endif `endif\n"
+    )
+    assert preprocess(text).split() == ["c1", "na", "wide", "end", "w_gone"]
+    assert preprocess(text, ["B"]).split() == ["b1", "na", "wide", "end", "w_gone"]
+    assert preprocess(text, ["A"]).split() == ["a1", "wide", "end", "w_gone", "a_not_b"]
+    assert preprocess(text, ["A", "B"]).split() == ["a1", "wide", "end", "w_gone", "ab"]
+
+
+def test_preprocessor_drops_directives_and_comments():
+    text = "`timescale 1ns / 1ps\n`default_nettype none\n`celldefine\nkeep /* `ifdef X */ // `endif\n`endcelldefine\n"
+    assert preprocess(text).split() == ["keep"]
+
+
+def test_preprocessor_unbalanced_raises():
+    with pytest.raises(KitError, match="left open"):
+        preprocess("`ifdef A a")
+    with pytest.raises(KitError, match="without"):
+        preprocess("a `endif")
+    with pytest.raises(KitError, match="without"):
+        preprocess("`else a")
+
+
+def test_verilog_view_dlxtp_1(kit):
+    view = kit.verilog("dlxtp_1")
+    assert view.module.startswith("module sky130_fd_sc_hd__dlxtp_1 (")
+    assert "VPWR" not in view.module and "specify" not in view.module
+    assert "sky130_fd_sc_hd__udp_dlatch$P dlatch0" in view.module
+    assert list(view.udps) == ["sky130_fd_sc_hd__udp_dlatch$P"]
+    assert view.udps["sky130_fd_sc_hd__udp_dlatch$P"].startswith("primitive sky130_fd_sc_hd__udp_dlatch$P (")
+    assert "specify" in view.timing_module and "supply1 VPWR" in view.timing_module
+
+
+def test_verilog_view_sedfxtp_1_udps(kit):
+    view = kit.verilog("sedfxtp_1")
+    assert list(view.udps) == ["sky130_fd_sc_hd__udp_mux_2to1", "sky130_fd_sc_hd__udp_dff$P"]
+    assert "`" not in view.module
+
+
+def test_verilog_preprocessing_time():
+    started = time.monotonic()
+    Kit().verilog("dlxtp_1")
+    assert time.monotonic() - started < 5.0
+
+
+# SPECIFY
+
+def test_specify_dlxtp_1(kit):
+    assert kit.verilog("dlxtp_1").declared == [
+        {"kind": "path", "from": "D", "to": "Q", "edge": None, "sense": "positive"},
+        {"kind": "path", "from": "GATE", "to": "Q", "edge": "posedge", "data": "D", "sense": "positive"},
+        {"kind": "width", "pin": "GATE", "edge": "posedge", "condition": "awake"},
+        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "posedge"},
+        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "negedge"},
+    ]
+
+
+def test_specify_dlclkp_4(kit):
+    declared = kit.verilog("dlclkp_4").declared
+    paths = [entry for entry in declared if entry["kind"] == "path"]
+    assert paths == [{"kind": "path", "from": "CLK", "to": "GCLK", "edge": None, "sense": "positive"}]
+    assert [entry["pin_edge"] for entry in declared if entry["kind"] == "setuphold"] == ["posedge", "negedge"]
+    assert all(entry["reference"] == "CLK" for entry in declared if entry["kind"] == "setuphold")
+    assert [(entry["pin"], entry["edge"]) for entry in declared if entry["kind"] == "width"] == [("CLK", "negedge")]
+    assert len(declared) == 4
+
+
+def test_specify_senses_and_conditions():
+    declared = parse_specify(
+        "specify\n"
+        "(A -=> Y) = (0:0:0,0:0:0);\n"
+        "(B => Y) = (0:0:0,0:0:0);\n"
+        "if ((A1&!A2)) (B1 +=> X) = (0:0:0,0:0:0);\n"
+        "( posedge CLK => ( Q : CLK ) ) = ( 0:0:0 , 0:0:0 ) ;\n"
+        "( negedge GATE_N => ( Q -: D ) ) = ( 0:0:0 ) ;\n"
+        "$recrem ( posedge RESET_B , posedge CLK , 0:0:0 , 0:0:0 , notifier , awake , awake , R , C ) ;\n"
+        "specparam PATHPULSE = \"0\";\n"
+        "endspecify\n"
+    )
+    assert declared[0]["sense"] == "negative" and declared[1]["sense"] is None
+    assert declared[2] == {"kind": "path", "from": "B1", "to": "X", "edge": None, "sense": "positive",
+                           "condition": "A1&!A2"}
+    assert (declared[3]["edge"], declared[3]["data"], declared[3]["sense"]) == ("posedge", "CLK", None)
+    assert (declared[4]["edge"], declared[4]["sense"]) == ("negedge", "negative")
+    assert declared[5] == {"kind": "recrem", "reference": "RESET_B", "reference_edge": "posedge",
+                           "pin": "CLK", "pin_edge": "posedge"}
+    assert len(declared) == 6
+
+
+def test_setup_and_hold_argument_order():
+    setup, hold = parse_specify(
+        "specify $setup(posedge D, posedge CLK, 1); $hold(posedge CLK, negedge D, 1); endspecify"
+    )
+    assert (setup["reference"], setup["pin"], setup["pin_edge"]) == ("CLK", "D", "posedge")
+    assert (hold["reference"], hold["pin"], hold["pin_edge"]) == ("CLK", "D", "negedge")
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "specify ( D +=> ) = (0:0:0); endspecify",
+        "specify $nochange(posedge CLK, D, 0, 0); endspecify",
+        "specify (D +=> Q) = (0:0:0) endspecify",
+        "( D +=> Q ) = ( 0:0:0 );",
+        "specify $width(GATE, 1, 0, notifier); endspecify",
+    ],
+)
+def test_garbled_specify_raises(text):
+    with pytest.raises(KitError):
+        parse_specify(text)
+
+
+def test_every_kit_specify_block_parses(kit):
+    kinds = {}
+    for cell in kit.cells():
+        for entry in kit.verilog(cell).declared:
+            kinds[entry["kind"]] = kinds.get(entry["kind"], 0) + 1
+    assert set(kinds) == {"path", "setuphold", "recrem", "width"}
+    assert kinds["setuphold"] > 100 and kinds["recrem"] > 10
+
+
+# LIBERTY HEADER
+
+def test_tt_header(kit):
+    header = kit.liberty_header("tt")
+    assert header["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
+    for edge in ("rise", "fall"):
+        assert header[f"input_threshold_pct_{edge}"] == 50.0
+        assert header[f"output_threshold_pct_{edge}"] == 50.0
+        assert header[f"slew_lower_threshold_pct_{edge}"] == 20.0
+        assert header[f"slew_upper_threshold_pct_{edge}"] == 80.0
+    assert header["default_max_transition"] == 1.5
+    assert header["slew_derate_from_library"] == 1.0
+    assert header["time_unit"] == "1ns" and header["delay_model"] == "table_lookup"
+    assert header["capacitive_load_unit"] == [1.0, "pf"]
+    assert header["operating_conditions"] == {"name": "tt_025C_1v80", "voltage": 1.8, "process": 1.0,
+                                              "temperature": 25.0, "tree_type": "balanced_tree"}
+    assert ["VPWR", 1.8] in header["voltage_map"] and ["VGND", 0.0] in header["voltage_map"]
+    waveform = header["normalized_driver_waveform"]
+    assert waveform["driver_waveform_name"] == "ramp"
+    assert len(waveform["index_1"]) == 8 and waveform["index_2"] == [0.0, 0.5, 1.0]
+    assert len(waveform["values"]) == 8 and waveform["values"][-1] == [0.0, 1.25, 2.5]
+
+
+def test_ss_header_differs_from_tt(kit):
+    slow, typical = kit.liberty_header("ss"), kit.liberty_header("tt")
+    assert (slow["nom_voltage"], typical["nom_voltage"]) == (1.6, 1.8)
+    assert (slow["nom_temperature"], typical["nom_temperature"]) == (100.0, 25.0)
+
+
+def test_header_fixture_matches_kit(kit):
+    assert parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text()) == kit.liberty_header("tt")
+
+
+def test_missing_threshold_raises():
+    text = (FIXTURES / "kit_tt_header.lib").read_text()
+    lines = [line for line in text.splitlines() if "slew_upper_threshold_pct_rise" not in line]
+    with pytest.raises(KitError, match="slew_upper_threshold_pct_rise"):
+        parse_liberty_header("\n".join(lines))
+
+
+def test_garbled_header_raises():
+    text = (FIXTURES / "kit_tt_header.lib").read_text()
+    with pytest.raises(KitError):
+        parse_liberty_header(text.replace('time_unit : "1ns";', 'time_unit : "1ns" "2ns";'))
+    with pytest.raises(KitError):
+        parse_liberty_header(text.replace('library ("sky130_fd_sc_hd__tt_025C_1v80") {', "library {"))
+
+
+# VIEWS
+
+def test_write_views(kit, tmp_path):
+    written = write_views(kit, ["dlxtp_1", "dlclkp_4"], "tt", tmp_path / "views")
+    names = sorted(path.name for path in written)
+    assert names == sorted(
+        [f"sky130_fd_sc_hd__{cell}.{suffix}" for cell in ("dlxtp_1", "dlclkp_4") for suffix in ("spice", "v", "json")]
+        + ["header.tt.json"]
+    )
+
+    for path in written:
+        if path.suffix == ".v":
+            result = subprocess.run(["iverilog", "-o", "/dev/null", str(path)], capture_output=True, text=True)
+            assert result.returncode == 0, result.stderr
+
+    spice = (tmp_path / "views/sky130_fd_sc_hd__dlxtp_1.spice").read_text().splitlines()
+    assert spice[0] == ("* sky130_fd_sc_hd__dlxtp_1 from sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, "
+                        "written by catra.kit")
+    assert spice[1].startswith(".subckt sky130_fd_sc_hd__dlxtp_1 ")
+
+    view = (tmp_path / "views/sky130_fd_sc_hd__dlclkp_4.v").read_text()
+    assert view.startswith("`timescale 1ns / 1ps")
+    assert view.index("primitive sky130_fd_sc_hd__udp_dlatch$P") < view.index("module sky130_fd_sc_hd__dlclkp_4")
+
+    description = json.loads((tmp_path / "views/sky130_fd_sc_hd__dlxtp_1.json").read_text())
+    assert description["ports"] == ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert description["directions"] == {"Q": "output", "D": "input", "GATE": "input"}
+    assert description["power_pins"] == ["VGND", "VNB", "VPB", "VPWR"]
+    assert (description["width"], description["height"]) == (5.52, 2.72)
+    assert description["area"] == pytest.approx(15.0144)
+    assert len(description["declared"]) == 5 and len(description["devices"]) == 18
+    assert description["devices"][0]["w"] == pytest.approx(0.42)
+
+    header = json.loads((tmp_path / "views/header.tt.json").read_text())
+    assert header["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
