@@ -1,6 +1,12 @@
-from .arcs import CONVERGENCE_LIMIT
+from .arcs import CONVERGENCE_LIMIT, HELDOUT_FLOOR, HELDOUT_PCT
+from .tables import bound
 
 PS = 1e-12
+
+
+def label(record, arc):
+    text = f"{record['cell']} {arc['pin']}->{arc['output']}"
+    return text + (f" when {arc['when']}" if arc.get("when") else "")
 
 
 def table_misses(record):
@@ -10,7 +16,7 @@ def table_misses(record):
         for table in arc["values"]:
             report = arc["heldout"].get(table)
             if report is None:
-                raise ValueError(f"{record['cell']} {arc['pin']}->{arc['output']} has no held-out report for {table}")
+                raise ValueError(f"{label(record, arc)} has no held-out report for {table}")
             if not report["ok"]:
                 found.append((arc, table, report))
     return found
@@ -20,10 +26,24 @@ def convergence_misses(record, limit=CONVERGENCE_LIMIT):
     found = []
     for arc in record["arcs"]:
         if not arc["convergence"]:
-            raise ValueError(f"{record['cell']} {arc['pin']}->{arc['output']} has no step-halving comparison")
+            raise ValueError(f"{label(record, arc)} has no step-halving comparison")
         for key, change in arc["convergence"].items():
             if not change < limit:
                 found.append((arc, key, change))
+    return found
+
+
+def limited_misses(record, pct=HELDOUT_PCT, floor=HELDOUT_FLOOR):
+    """Cells that refinement could not split at its point limit and whose midpoint misses the held-out bound.
+
+    The held-out points sample only three intervals of each axis, so such a cell could otherwise ship unseen."""
+    found = []
+    for arc in record["arcs"]:
+        for cell in arc["refinement"]["limited"]:
+            for table, error in cell["errors"].items():
+                limit = bound(cell["measured"][table], pct, floor)
+                if error > limit:
+                    found.append((arc, table, cell, error, limit))
     return found
 
 
@@ -32,11 +52,15 @@ def misses(records):
     for record in records:
         for arc, table, report in table_misses(record):
             slew, load = report["worst_point"]
-            lines.append(f"{record['cell']} {arc['pin']}->{arc['output']} {table}: held-out error "
+            lines.append(f"{label(record, arc)} {table}: held-out error "
                          f"{report['worst_error'] / PS:.2f} ps over its bound {report['bound'] / PS:.2f} ps "
                          f"at {slew / PS:.1f} ps, {load * 1e15:.2f} fF")
+        for arc, table, cell, error, limit in limited_misses(record):
+            slew, load = cell["midpoint"]
+            lines.append(f"{label(record, arc)} {table}: midpoint error {error / PS:.2f} ps "
+                         f"over {limit / PS:.2f} ps at {slew / PS:.1f} ps, {load * 1e15:.2f} fF, left at the point limit")
         for arc, key, change in convergence_misses(record):
-            lines.append(f"{record['cell']} {arc['pin']}->{arc['output']} {key}: halving the step moved it "
+            lines.append(f"{label(record, arc)} {key}: halving the step moved it "
                          f"{change / PS:.3f} ps, not under {CONVERGENCE_LIMIT / PS:.1f} ps")
     return lines
 
@@ -48,6 +72,6 @@ def summary(records):
             worst = max(arc["convergence"].values())
             parts = [f"{table} {arc['heldout'][table]['worst_error'] / PS:.2f}/{arc['heldout'][table]['bound'] / PS:.2f} ps"
                      for table in arc["values"]]
-            lines.append(f"{record['cell']} {arc['pin']}->{arc['output']} {len(arc['slews'])}x{len(arc['loads'])}: "
+            lines.append(f"{label(record, arc)} {len(arc['slews'])}x{len(arc['loads'])}: "
                          + ", ".join(parts) + f"; step halving {worst / PS:.3f} ps")
     return lines

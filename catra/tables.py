@@ -250,6 +250,7 @@ class Refinement:
                         "load_interval": (float(self.loads[j]), float(self.loads[j + 1])),
                         "errors": {table: error for table, (error, _) in failing.items()},
                         "bounds": {table: limit for table, (_, limit) in failing.items()},
+                        "measured": {table: self.results[centre][table] for table in failing},
                     })
                     continue
                 new_points[axis].add(value)
