@@ -1,6 +1,5 @@
 import dataclasses
 import hashlib
-import math
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +7,6 @@ import numpy as np
 from . import ngspice, tables, waveform
 from .stimulus import Planner
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW_POINTS = 7
 LOAD_POINTS = 7
 LEAST_SLEW = 10e-12
@@ -96,20 +94,17 @@ def ramp(slew, thresholds, edge):
 class Timeline:
     def __init__(self, setting, start_inputs):
         self.setting = setting
-        self.levels = dict(start_inputs)
-        self.pairs = {pin: [(0.0, self.levels[pin])] for pin in setting.inputs}
+        self.pairs = {pin: [(0.0, start_inputs[pin])] for pin in setting.inputs}
         self.time = START
-        self.measured = []
 
     def move(self, pin, value, ramp_time):
         old = self.pairs[pin][-1][1]
         self.pairs[pin] += [(self.time, old), (self.time + ramp_time, value)]
-        self.levels[pin] = value
 
     def sources(self):
         # every source ends on a point far past the transient, so that no PWL is a single pair
         vdd = self.setting.vdd
-        return [(pin, " ".join(f"{time:.6e} {vdd * float(value):.4g}" for time, value in pairs + [(1.0, pairs[-1][1])]))
+        return [(pin, " ".join(f"{time:.9e} {vdd * float(value):.4g}" for time, value in pairs + [(1.0, pairs[-1][1])]))
                 for pin, pairs in self.pairs.items()]
 
 
@@ -147,13 +142,9 @@ def build_point(setting, planner, sides, slew, load, scale):
 
 # MEASUREMENT
 
-def measure_edges(vdd, thresholds, events):
-    """A picklable measure for ngspice.run: delay and transition of every event of a point."""
-    return EdgeMeasure(vdd, thresholds, events)
-
-
 @dataclasses.dataclass
 class EdgeMeasure:
+    """Delay and transition of every measured edge of a point; a class, so that worker processes can take it."""
     vdd: float
     thresholds: dict
     events: list                 # per point, the list of its events
@@ -193,7 +184,8 @@ def measure_event(time, source, output, event, vdd, thresholds):
 def code_salt():
     """Part of every cache key: the measuring code, so that a change to it is never answered from the cache."""
     digest = hashlib.sha256()
-    for module in ("arcs.py", "waveform.py", "rawfile.py", "stimulus.py", "vericell.py", "decks/transient.sp"):
+    for module in ("arcs.py", "capacitance.py", "waveform.py", "rawfile.py", "stimulus.py", "vericell.py",
+                   "decks/transient.sp"):
         digest.update((Path(__file__).parent / module).read_bytes())
     return digest.hexdigest()[:16]
 
@@ -391,10 +383,6 @@ def convergence_ok(convergence, limit=CONVERGENCE_LIMIT):
     return convergence[worst] < limit, worst, convergence[worst]
 
 
-def finite(value):
-    return isinstance(value, float) and math.isfinite(value)
-
-
 # MAXIMUM CAPACITANCE
 
 FIRST_LOADS = (20e-15, 60e-15, 180e-15, 540e-15)
@@ -404,7 +392,7 @@ MAX_CAP_TOLERANCE = 0.002
 
 
 def next_load(loads, slews, target):
-    """The load at which the output slew reaches target, by a line through the two nearest measurements."""
+    """The load at which the output slew reaches target, by a line through the measurements either side of it."""
     order = np.argsort(loads)
     loads, slews = np.asarray(loads, float)[order], np.asarray(slews, float)[order]
     if not np.all(np.diff(slews) > 0):

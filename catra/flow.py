@@ -59,7 +59,7 @@ def split(points, pieces):
 class Driver:
     """Runs flows (generators of (job, points) requests) in rounds over one pool of ngspice workers."""
 
-    def __init__(self, jobs, root: Path, keep_raw=False, log=print):
+    def __init__(self, jobs, root: Path, keep_raw=False, log=lambda text: print(text, flush=True)):
         self.workers = ngspice.pool_size(jobs)
         self.root = root
         self.keep_raw = keep_raw
@@ -113,7 +113,8 @@ class Driver:
             round_number += 1
 
 
-def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Path("build"), keep_raw=False, log=print):
+def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Path("build"), keep_raw=False,
+                 log=lambda text: print(text, flush=True)):
     kit = Kit()
     works, header = {}, None
     for cell in cells:

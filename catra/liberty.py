@@ -7,6 +7,7 @@ THRESHOLDS = ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"]
 SUPPLIES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"), "VPB": ("nwell", None),
             "VNB": ("pwell", None)}
+POWER_DOWN = "(!VPWR + VGND)"
 
 
 class LibertyError(ValueError):
@@ -75,8 +76,14 @@ def gated_tables(arc):
 
 # LIBRARY
 
+DEFAULTS = ["default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+            "default_leakage_power_density", "default_output_pin_cap"]
+
+
 def header(writer, name, view_header, corner, slews):
+    writer.line('technology ("cmos");')
     writer.attribute("delay_model", "table_lookup")
+    writer.attribute("bus_naming_style", '"%s[%d]"')
     for unit in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
         writer.attribute(unit, f'"{view_header[unit]}"')
     value, unit = view_header["capacitive_load_unit"]
@@ -85,6 +92,8 @@ def header(writer, name, view_header, corner, slews):
         writer.attribute(key, number(float(view_header[key])))
     writer.attribute("slew_derate_from_library", number(float(view_header["slew_derate_from_library"])))
     writer.attribute("default_max_transition", number(float(view_header["default_max_transition"])))
+    for key in DEFAULTS:
+        writer.attribute(key, number(float(view_header[key])))
     writer.attribute("nom_process", number(float(view_header["nom_process"])))
     writer.attribute("nom_temperature", number(float(view_header["nom_temperature"])))
     writer.attribute("nom_voltage", number(float(view_header["nom_voltage"])))
@@ -142,6 +151,8 @@ def power_pins(writer, ports):
         writer.attribute("voltage_name", f'"{supply}"')
         if bias and bias in ports:
             writer.attribute("related_bias_pin", f'"{bias}"')
+        if kind in ("nwell", "pwell"):
+            writer.attribute("physical_connection", "device_layer")
         writer.close()
 
 
@@ -165,6 +176,7 @@ def output_pin(writer, name, cell, function):
     for attribute in function.get("pin_attributes", {}).get(name, []):
         writer.attribute(*attribute)
     writer.attribute("max_capacitance", number(cell["max_capacitance"][name]["max_capacitance"] / CAPACITANCE))
+    writer.attribute("power_down_function", f'"{POWER_DOWN}"')
     writer.attribute("related_power_pin", '"VPWR"')
     writer.attribute("related_ground_pin", '"VGND"')
     for arc in cell["arcs"]:

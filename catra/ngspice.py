@@ -68,9 +68,10 @@ def render(template: str, **context) -> str:
 
 
 def deck_key(deck: Deck, salt: str = "") -> str:
-    """SHA-256 of the deck, the netlist it includes, the model file's path and size, ngspice's version and the salt."""
+    """SHA-256 of the deck, .spiceinit, the netlist, the model file's path and size, ngspice's version and the salt."""
     digest = hashlib.sha256()
-    for part in (deck.text, deck.netlist.read_text(), str(deck.models), str(deck.models.stat().st_size), version(), salt):
+    for part in (deck.text, "\n".join(SPICEINIT), deck.netlist.read_text(), str(deck.models),
+                 str(deck.models.stat().st_size), version(), salt):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -94,7 +95,7 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
 
     measure(index, plots) turns the plots of point index into a JSON-able value. Any ngspice error, a missing raw file
     or a failed measurement voids the whole deck and writes no cache entry."""
-    key = deck_key(deck, salt)
+    key = deck_key(deck, salt + repr(measure))
     entry = root / "cache" / f"{key}.json"
     if entry.exists():
         return json.loads(entry.read_text())["points"]

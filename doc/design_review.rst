@@ -1,0 +1,123 @@
+Design review findings
+======================
+
+The findings below come from the design review of the plan (R1 to R11) and from a second review of the plan and the
+specification (S1 and S2). Every finding has a row with the part that answers it. A finding whose part is not built yet
+says so, and its part stands in ``signoff/pending`` until it is built.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - In dlxtp_1 only the stack nodes float, so "nets that can float" as state bits leaves a_644_413# at X in one
+       order of (D falls, GATE rises) and predicts a check on the opening edge that no cell needs.
+     - high
+     - State bits are the nets that drive a transistor gate inside their own strongly connected component of the
+       component graph. Not built yet: the switch-level model is the next part of the study.
+     - Not built yet (pending ``study:switchlevel:extraction``). The test that comes with the model requires dlxtp_1's
+       state bits to be exactly a_560_47# and a_713_21#, and (D, GATE rising) to be order-independent.
+   * - R2
+     - The stack nodes of dlxtp_1 sit between 0.6 and 1.4 V in ngspice, so a sweep that judges every net voids every
+       window.
+     - high
+     - Judge only the outputs and the nets that drive a gate, and read the stored value back through the output.
+       Not built yet.
+     - Not built yet (pending ``study:skew:sweep``). The run that comes with it sweeps dlxtp_1 with no void window and
+       sees (D, GATE falling) as order-dependent.
+   * - R3
+     - dlclkp_4's GATE hold has no GCLK edge in its passing case, so a 10% pushout deadline borrowed from the enabled
+       case passes a run with a full false GCLK pulse.
+     - high
+     - Two pass tests by class: pushout where the output switches, a glitch bound of 10% of VDD and a read-back where
+       it must stay. Not built yet.
+     - Not built yet (pending ``study:constraints:sky130_fd_sc_hd__dlclkp_4/GATE/hold_rising``).
+   * - R4
+     - 3 by 3 constraint tables miss the 3 ps held-out bound by up to 37 ps (sedfxtp_1 D setup).
+     - high
+     - Refined constraint axes, seeded brackets, 0.4 ps resolution. Not built yet, and the refinement rule itself is
+       changed by case S2 below.
+     - Not built yet (pending rows under ``study:constraints``).
+   * - R5
+     - Yosys ``sat`` fails at step 1 from undefined states and stops at the first ``$dlatch``.
+     - high
+     - ``clk2fflogic`` before ``sat`` and a start from the initialised state pair, with a self-miter as a set-up
+       test. Not built yet.
+     - Not built yet (pending ``study:equivalence:vericell-switch``).
+   * - R6
+     - The CI budget was counted per transient rather than per simulated nanosecond and came to about twice the plan.
+     - high
+     - Cost counted per simulated nanosecond, a fixed CI sample, the full library in ``make library``.
+     - ``.ci/run`` timed on this machine and under ``taskset -c 0,1``; both figures are in ``reports/tt.md``.
+   * - R7
+     - A held-out point at the centre of the last load interval repeats a midpoint run that refinement already
+       accepted, so the gate cannot fail there.
+     - medium
+     - Held-out points lie one third across a cell on both axes, in the first, a middle and the last interval, and
+       are never run during refinement. ``Refinement.add`` refuses any point that is not a grid point or a cell centre.
+     - ``tests/test_tables.py``: ``test_heldout_points_avoid_grid_and_fit_points``,
+       ``test_heldout_points_seven_by_seven``, ``test_refinement_garbled_input_raises``.
+   * - R8
+     - A flat 10 ps step puts dlclkp_4's fastest CLK to GCLK edge about 1 ps off the converged answer.
+     - medium
+     - Gear integration with ``trtol=0.15`` and ``chgtol=1e-16``, and a maximum step of a twentieth of the input ramp,
+       never above 10 ps. Every arc's scan runs its fastest and slowest grid corners again at half the step, and
+       ``catra gate`` fails when a delay or slew moves by 0.2 ps or more.
+     - The step-halving figures of every arc in ``reports/tt.md``; ``tests/test_gate.py``:
+       ``test_convergence_just_past_the_limit_is_a_miss``; ``tests/test_arcs.py``: ``convergence_ok`` tests.
+   * - R9
+     - The default save writes 164 vectors, ngspice keeps every plot across ``reset``, and ``os.cpu_count()`` ignores
+       ``taskset``.
+     - medium
+     - Each point saves only the vectors it needs and ends with ``destroy all``; raw files are deleted once parsed;
+       the pool size comes from ``os.sched_getaffinity``.
+     - ``tests/test_ngspice.py`` (pool size under a narrowed affinity, raw files deleted after parsing);
+       ``.ci/run`` prints the size of ``build/``.
+   * - R10
+     - With about 100 ps borrowed, tables that are all 2% slow fail the 10% borrowed-time gate.
+     - medium
+     - The path clock makes the borrowed time at least half the arrival at the latch. Not built yet.
+     - Not built yet (pending ``study:path:time-borrowing``).
+   * - R11
+     - ``clockgate -liberty`` always picks dlclkp_4, so sdlclkp_2 and sedfxtp_1 never appear in the mapped design.
+     - medium
+     - A second ``clockgate`` pass on a named submodule and ``-min_net_size``. Not built yet.
+     - Not built yet (pending ``study:mapping:yosys``).
+
+Cases of the second review
+--------------------------
+
+Both cases were found by reading. Neither part is built yet, so no simulation could show them. Both held for the plan
+as written, and the rule each needs is written into the part's notes (:doc:`models` and :doc:`measurement`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - id
+     - case
+     - rule
+     - status
+   * - S1
+     - Two-phase ternary settling sets the clock to X in phase one, so both latches of sdfxtp_4 and sedfxtp_1 take X
+       on an ordinary falling clock edge, and the closed slave keeps it. Q ends at X where the cell holds its value.
+     - The next state comes from a settle with unit gate delays from the old stable state. The ternary result is
+       kept only as a list of internal races, and the report states the delay assumption.
+     - Not built yet (pending ``study:switchlevel:settling``).
+   * - S2
+     - The delay tables' midpoint rule (1 ps or 3%) on constraint tables admits a midpoint 10 ps off at 337 ps,
+       against a 3 ps bound, and held-out points sample only three intervals of each axis.
+     - Constraint tables split on a midpoint error above 2 ps with no percentage term, and a table still above 3 ps
+       at its point limit is a miss.
+     - Not built yet (pending ``study:constraints:refinement-rule``). The same gap in the delay tables is closed:
+       ``catra gate`` fails on a cell left at the 12-point limit whose midpoint misses the held-out bound
+       (``tests/test_gate.py``: ``test_limited_cell_past_the_heldout_bound_is_a_miss``,
+       ``test_limited_cell_uses_the_floor_on_small_values``).

@@ -1,0 +1,112 @@
+Measurement
+===========
+
+Every delay, slew and capacitance in the library comes from our own ngspice runs of the kit's plain SPICE subcircuits
+with the device models of ``libs.tech/combined/sky130.lib.spice``. ``signoff`` simulates the same netlist copy
+(``build/views/CELL.spice``) with the same models.
+
+Decks and runs
+--------------
+
+A deck holds one cell at one corner. It loads the models once and runs all its points from the ``.control`` script.
+Each point alters the input sources' PWL and the output load, runs ``tran``, writes a binary raw file with only the
+input and output voltages (or the input currents, for charge), and ends with ``destroy all``. Every PWL ends on a point
+far past the transient, so that no source is ever left with a single pair.
+
+The simulator options are Gear integration, ``reltol=1e-3``, ``chgtol=1e-16`` and ``trtol=0.15``. The maximum step of a
+point is a twentieth of its input ramp, never above 10 ps. ``.spiceinit`` sets one thread, ``ng_nomodcheck`` and the
+``hsa`` compatibility mode.
+
+``catra.ngspice`` runs each deck in its own folder under ``build/runs/CELL/CORNER/JOB/`` and reads the log as well as
+the exit code, because ngspice carries on after many errors inside a control script. Any error, a missing raw file or a
+failed measurement voids the whole deck, and nothing is filled in. Raw files are deleted once parsed unless
+``--keep-raw`` is given. Results are cached in ``build/cache/`` under the SHA-256 of the deck, the netlist text, the
+model file's path and size, ngspice's version and the measuring code, so a change to any of them runs the deck again.
+
+The pool runs one deck a worker, sized from ``os.sched_getaffinity``. Work proceeds in rounds: every flow (a
+capacitance set, a maximum-capacitance search, a side-state scan, a table) asks for its next points, and a round splits
+large requests so that no worker stands idle while a deck would still hold six points or more.
+
+Stimulus
+--------
+
+The stimulus comes from the VeriCell model, not from hand-written sequences. The planner settles the model from the
+all-X state with every input at 0, searches single input changes breadth-first, and lists the side states of an arc: the
+defined states in which the related pin's edge alone moves the output the wanted way. The path to each side state becomes
+set-up edges of 100 ps, followed by 0.5 ns where no output moves, or by the output's settle time where one does. The
+measured edge is a linear ramp from rail to rail over slew / 0.6, which is the kit's ``ramp`` driver waveform.
+
+Each measured edge is checked before it is used. The output must lie within 2% of VDD of its old rail when the edge
+starts and within 2% of its new rail when the window ends, and both crossings must exist in the window.
+
+Delay and slew tables
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input 50% to output 50%, from the kit header's thresholds
+   * - transition
+     - output 20% to 80%, divided by ``slew_derate_from_library`` (1.0)
+   * - starting grid
+     - 7 slews from 10 ps to ``default_max_transition`` (1.5 ns), 7 loads from 0.5 fF to ``max_capacitance``, both
+       geometric
+   * - refinement
+     - the centre of every grid cell is run and compared with the bilinear value; a cell off by more than 1 ps or 3%
+       is split along the axis whose curvature explains the error, at most 12 points an axis
+   * - held-out points
+     - one third across a cell on both axes, in the first, a middle and the last interval of each axis, run only
+       after the table is final
+   * - accuracy gate
+     - the worst held-out error of every table within 5% or 2 ps, whichever is larger
+   * - step convergence
+     - the fastest and slowest grid corners run again at half the maximum step move no delay or slew by 0.2 ps or more
+
+A cell that refinement could not split at the 12-point limit is never sampled by a held-out point unless it happens to
+lie in one of the three sampled intervals. ``catra gate`` therefore also fails on such a cell when its midpoint misses
+the held-out bound. A table that misses is left out of the written library and named with its error by ``catra gate``,
+which fails CI.
+
+Side states and timing groups
+-----------------------------
+
+Every legal side state of an arc is run at the grid's four corners. When the states agree within the held-out bound at
+every corner, the slowest one (the largest delay at most corners, then the largest sum) gives the arc's single timing
+group. When they differ by more, each ``when`` condition of the other inputs gets its own timing group with its own
+grid, refinement and held-out points. In this release dlclkp_4's falling GCLK splits this way: with GATE low while CLK
+is high, the latch opens during a slow falling CLK and pulls GCLK down sooner, so ``when : "!GATE"`` is up to 61 ps
+faster than ``when : "GATE"`` at a 1.5 ns clock slew and the largest load.
+
+Pins
+----
+
+Input capacitance is the charge delivered by the pin's source over one edge and 1 ns after it, divided by VDD, at the
+middle slew of the grid (122 ps). Each pin is moved up and down once in every combination of the other inputs that the
+cell can reach. ``rise_capacitance`` and ``fall_capacitance`` are the largest over those states and ``capacitance`` is
+their mean.
+
+``max_capacitance`` is the load at which the slowest output edge of any arc reaches ``default_max_transition`` at the
+largest input slew. Four loads from 20 fF to 540 fF give a first line through slew against load, and secant steps on the
+two measurements either side of 1.5 ns follow until the slew lies within 0.2% of it, at most six rounds.
+
+Constraint tables (not built yet)
+---------------------------------
+
+Setup, hold and clock-gating tables come with the constraint work. Their refinement must not reuse the delay tables'
+rule, whose 3% term admits about 10 ps at a 337 ps setup against a 3 ps bound. A constraint cell is split when its
+midpoint is off by more than 2 ps, with no percentage term, and a table that is still more than 3 ps off at its point
+limit is a miss.
+
+Liberty and Verilog views
+-------------------------
+
+``catra liberty`` writes ``build/lib/tt/catra_tt.lib`` with the kit header's units and thresholds, its own table
+templates, a ``ramp`` driver waveform built from the slew axis, ``pg_pin`` groups, the ``latch`` group of dlxtp_1 and
+the ``clock_gating_integrated_cell``, ``statetable`` and ``state_function`` of dlclkp_4, all taken from the functions
+derived from the VeriCell model. It also writes ``build/lib/verilog/CELL.v``: the extracted functional module with a
+``specify`` block whose delays are the minimum, the middle entry and the maximum of the written tables. ``signoff``'s
+``liberty`` check requires every Liberty arc to have such a delay in the Verilog model, so ``[library] verilog`` points
+at these files rather than at the bare views.

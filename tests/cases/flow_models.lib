@@ -1,0 +1,3 @@
+* An empty model section: the flow test cells hold only resistors and capacitors.
+.lib tt
+.endl tt

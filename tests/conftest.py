@@ -1,0 +1,39 @@
+from pathlib import Path
+
+import pytest
+
+from catra import arcs, vericell
+from catra.flow import thresholds_from
+from catra.kit import parse_liberty_header
+from catra.stimulus import Planner
+
+CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
+FLOW_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+@pytest.fixture(scope="session")
+def kit_thresholds():
+    """Delay and slew thresholds of the kit's tt Liberty header."""
+    return thresholds_from(parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text()))
+
+
+@pytest.fixture(scope="session")
+def flow_setting(kit_thresholds):
+    """A maker of tt Settings for the R and C cells in tests/cases."""
+    def make(cell, netlist):
+        return arcs.Setting(cell=cell, corner="tt", section="tt", vdd=1.8, temp=25.0, netlist=Path(netlist),
+                            models=CASES / "flow_models.lib", ports=list(FLOW_PORTS), inputs=["A"], outputs=["Y"],
+                            thresholds=kit_thresholds)
+    return make
+
+
+@pytest.fixture(scope="session")
+def rc_planner():
+    return Planner(vericell.load(CASES / "flow_rc.v"))
+
+
+@pytest.fixture(scope="session")
+def rc_sides(rc_planner):
+    """The one rise and one fall side state of the flow_rc buffer."""
+    return {edge: rc_planner.side_states("A", edge, "Y", edge) for edge in ("rise", "fall")}

@@ -1,0 +1,304 @@
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from catra import arcs, ngspice, waveform
+from catra.arcs import Arc
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+FF = 1e-15
+VDD = 1.8
+RESISTANCE = 10e3            # flow_rc, A to Y
+LOAD = 100 * FF
+TAU = RESISTANCE * LOAD
+SETTLE_SCALE = 6 * RESISTANCE  # six time constants after each edge, so the output ends well inside 2% of its rail
+
+
+# HAND CALCULATION
+
+def ramp_response(elapsed):
+    """RC output for a unit-slope input ramp that starts at elapsed = 0."""
+    elapsed = np.maximum(elapsed, 0.0)
+    return elapsed - TAU * -np.expm1(-elapsed / TAU)
+
+
+def rc_output(time, rise_start, fall_start, ramp_time):
+    # up and down ramps are each the difference of two unit ramps, so the response is a sum of four
+    slope = VDD / ramp_time
+    return slope * (ramp_response(time - rise_start) - ramp_response(time - rise_start - ramp_time)
+                    - ramp_response(time - fall_start) + ramp_response(time - fall_start - ramp_time))
+
+
+def hand_edges(rise_start, fall_start, ramp_time, stop):
+    def when(level, low, high):
+        return brentq(lambda time: rc_output(time, rise_start, fall_start, ramp_time) - level, low, high, xtol=1e-18)
+
+    rise = (rise_start, fall_start)
+    fall = (fall_start, stop)
+    return {"cell_rise": when(0.5 * VDD, *rise) - (rise_start + ramp_time / 2),
+            "rise_transition": when(0.8 * VDD, *rise) - when(0.2 * VDD, *rise),
+            "cell_fall": when(0.5 * VDD, *fall) - (fall_start + ramp_time / 2),
+            "fall_transition": when(0.2 * VDD, *fall) - when(0.8 * VDD, *fall)}
+
+
+# DELAY AND SLEW OF AN RC AGAINST THE CLOSED FORM
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("slew", [10 * PS, 500 * PS])
+def test_rc_delay_and_slew_match_hand_calculation(tmp_path, flow_setting, rc_planner, rc_sides, slew):
+    setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
+    (rise,), (fall,) = rc_sides["rise"], rc_sides["fall"]
+    point = arcs.build_point(setting, rc_planner, (rise, fall), slew, LOAD, SETTLE_SCALE)
+
+    ramp_time = slew / (0.8 - 0.2)
+    assert arcs.ramp(slew, setting.thresholds, "rise") == pytest.approx(ramp_time, rel=1e-12, abs=0)
+    assert point["step"] == pytest.approx(min(ramp_time / 20, 10 * PS), rel=1e-12, abs=0)
+    assert float(point["tmax"]) == pytest.approx(point["step"], rel=1e-4, abs=0)
+
+    deck, measure, salt = arcs.edge_request(setting, f"rc_{slew / PS:.0f}ps", [point])
+    (found,) = ngspice.run(deck, measure, root=tmp_path, salt=salt)
+    measured = arcs.table_values(found)
+
+    rise_event, fall_event = point["events"]
+    expected = hand_edges(rise_event["start"], fall_event["start"], ramp_time, float(point["tstop"]))
+    assert [event["output_edge"] for event in found] == ["rise", "fall"]
+    for name, value in expected.items():
+        assert abs(measured[name] - value) < 0.2 * PS, (
+            f"{name} at {slew / PS:.0f} ps: measured {measured[name] / PS:.4f} ps, hand {value / PS:.4f} ps")
+
+
+# EDGE CHECKS ON SYNTHETIC WAVEFORMS
+
+TIME = np.linspace(0.0, 10e-9, 2001)
+EVENT_START, EVENT_END = 1e-9, 9e-9
+OUTPUT_FROM, OUTPUT_TO = 2e-9, 4e-9
+
+
+def synthetic(edge, away_before=0.0, short_after=0.0, source_moves=True):
+    """(event, source, output): the output starts away_before off its old rail and ends short_after off the new."""
+    source = np.interp(TIME, [0, EVENT_START, EVENT_START + 0.1e-9, 10e-9], [0, 0, VDD, VDD])
+    if not source_moves:
+        source = np.zeros_like(TIME)
+    output = np.interp(TIME, [0, OUTPUT_FROM, OUTPUT_TO, 10e-9],
+                       [away_before, away_before, VDD - short_after, VDD - short_after])
+    if edge == "fall":
+        source, output = VDD - source, VDD - output
+    event = {"pin": "A", "pin_edge": edge, "output": "Y", "output_edge": edge, "start": EVENT_START, "end": EVENT_END}
+    return event, source, output
+
+
+def expected_edge(away_before, short_after):
+    slope = (VDD - short_after - away_before) / (OUTPUT_TO - OUTPUT_FROM)
+    arrival = OUTPUT_FROM + (0.5 * VDD - away_before) / slope
+    return arrival - (EVENT_START + 0.05e-9), 0.6 * VDD / slope
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("share", [0.0, 0.0199])
+def test_measure_event_start_within_settle_limit(kit_thresholds, edge, share):
+    event, source, output = synthetic(edge, away_before=share * VDD)
+    found = arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
+    delay, transition = expected_edge(share * VDD, 0.0)
+    assert found["output_edge"] == edge
+    assert found["delay"] == pytest.approx(delay, abs=1e-18)
+    assert found["transition"] == pytest.approx(transition, abs=1e-18)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_measure_event_start_past_settle_limit(kit_thresholds, edge):
+    event, source, output = synthetic(edge, away_before=0.0201 * VDD)
+    with pytest.raises(waveform.CrossingError, match="not on its"):
+        arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_measure_event_end_within_settle_limit(kit_thresholds, edge):
+    event, source, output = synthetic(edge, short_after=0.0199 * VDD)
+    found = arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
+    delay, transition = expected_edge(0.0, 0.0199 * VDD)
+    assert found["delay"] == pytest.approx(delay, abs=1e-18)
+    assert found["transition"] == pytest.approx(transition, abs=1e-18)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_measure_event_end_past_settle_limit(kit_thresholds, edge):
+    event, source, output = synthetic(edge, short_after=0.0201 * VDD)
+    with pytest.raises(waveform.CrossingError, match="not settled"):
+        arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_measure_event_source_that_never_moves(kit_thresholds, edge):
+    event, source, output = synthetic(edge, source_moves=False)
+    with pytest.raises(waveform.CrossingError, match="no"):
+        arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
+
+
+def test_measure_event_source_moving_the_other_way(kit_thresholds):
+    event, _, output = synthetic("rise")
+    _, falling_source, _ = synthetic("fall")
+    with pytest.raises(waveform.CrossingError, match="rise crossing"):
+        arcs.measure_event(TIME, falling_source, output, event, VDD, kit_thresholds)
+
+
+def test_edge_measure_wants_one_plot(kit_thresholds):
+    measure = arcs.EdgeMeasure(VDD, kit_thresholds, [[]])
+    with pytest.raises(ngspice.SimulationError, match="0 plots"):
+        measure(0, [])
+
+
+# ARCS FROM SPECIFY PATHS
+
+def test_arcs_from_declared():
+    declared = [
+        {"kind": "path", "from": "A", "to": "X", "edge": None, "sense": "positive"},
+        {"kind": "path", "from": "B", "to": "X", "edge": None, "sense": "negative"},
+        {"kind": "path", "from": "C", "to": "X", "edge": None, "sense": None},
+        {"kind": "width", "pin": "GATE", "edge": "posedge", "condition": "awake"},
+        {"kind": "path", "from": "GATE", "to": "Q", "edge": "posedge", "data": "D", "sense": "positive"},
+        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "posedge"},
+        {"kind": "path", "from": "CLK_N", "to": "Q", "edge": "negedge", "data": "D", "sense": None},
+    ]
+    assert arcs.arcs_from_declared("cell", declared) == [
+        Arc("cell", "A", "X", "combinational", "positive_unate", {"rise": ["rise"], "fall": ["fall"]}),
+        Arc("cell", "B", "X", "combinational", "negative_unate", {"rise": ["fall"], "fall": ["rise"]}),
+        Arc("cell", "C", "X", "combinational", "non_unate", {"rise": ["rise", "fall"], "fall": ["rise", "fall"]}),
+        Arc("cell", "GATE", "Q", "rising_edge", "non_unate", {"rise": ["rise"], "fall": ["rise"]}, "D"),
+        Arc("cell", "CLK_N", "Q", "falling_edge", "non_unate", {"rise": ["fall"], "fall": ["fall"]}, "D"),
+    ]
+
+
+def test_arcs_from_declared_checks_only():
+    declared = [{"kind": "width", "pin": "CLK", "edge": "negedge"},
+                {"kind": "setuphold", "reference": "CLK", "reference_edge": "posedge", "pin": "GATE",
+                 "pin_edge": "negedge"}]
+    assert arcs.arcs_from_declared("cell", declared) == []
+
+
+# SLOWEST SIDE STATE AND TIMING GROUPS
+
+@dataclasses.dataclass(frozen=True)
+class FakeSide:
+    name: str
+    condition: str
+
+    def when(self, model):
+        return self.condition
+
+
+FIRST, SECOND = FakeSide("first", "GATE"), FakeSide("second", "!GATE")
+
+
+@pytest.mark.parametrize("delays, slowest", [
+    ({FIRST: [100 * PS, 200 * PS, 300 * PS, 400 * PS], SECOND: [101 * PS, 199 * PS, 301 * PS, 401 * PS]}, SECOND),
+    ({FIRST: [101 * PS, 201 * PS, 301 * PS, 400 * PS], SECOND: [100 * PS, 200 * PS, 300 * PS, 500 * PS]}, FIRST),
+    ({FIRST: [10 * PS, 10 * PS, 30 * PS, 30 * PS], SECOND: [20 * PS, 20 * PS, 5 * PS, 5 * PS]}, FIRST),
+], ids=["most corners", "corners before sum", "sum breaks a tie in corners"])
+def test_slowest_in_both_orders(delays, slowest):
+    assert arcs.slowest([FIRST, SECOND], delays) == slowest
+    assert arcs.slowest([SECOND, FIRST], delays) == slowest
+
+
+@pytest.mark.parametrize("base, gap, exceeds", [
+    (100 * PS, 5.01 * PS, True),
+    (100 * PS, 4.99 * PS, False),
+    (10 * PS, 2.01 * PS, True),
+    (10 * PS, 1.99 * PS, False),
+], ids=["5% past", "5% inside", "floor past", "floor inside"])
+def test_spread_exceeds(base, gap, exceeds):
+    slow = [base] * 4
+    fast = [base] * 3 + [base - gap]
+    assert arcs.spread_exceeds([slow, fast], 5.0, 2 * PS) is exceeds
+    assert arcs.spread_exceeds([fast, slow], 5.0, 2 * PS) is exceeds
+
+
+def group_case(gap):
+    rise_first, rise_second = FakeSide("rise first", "GATE"), FakeSide("rise second", "!GATE")
+    fall_first, fall_second = FakeSide("fall first", "GATE"), FakeSide("fall second", "!GATE")
+    delays = {rise_first: [100 * PS] * 4, rise_second: [100 * PS - gap] * 4,
+              fall_first: [80 * PS] * 4, fall_second: [81 * PS] * 4}
+    sides = {"rise": [rise_first, rise_second], "fall": [fall_first, fall_second]}
+    return sides, delays, (rise_first, rise_second, fall_first, fall_second)
+
+
+def test_group_sides_within_bound():
+    sides, delays, (rise_first, _, _, fall_second) = group_case(4.9 * PS)
+    assert arcs.group_sides(None, sides, delays) == [(None, {"rise": rise_first, "fall": fall_second})]
+
+
+def test_group_sides_split_by_when():
+    sides, delays, (rise_first, rise_second, fall_first, fall_second) = group_case(5.1 * PS)
+    assert arcs.group_sides(None, sides, delays) == [("!GATE", {"rise": rise_second, "fall": fall_second}),
+                                                     ("GATE", {"rise": rise_first, "fall": fall_first})]
+
+
+# MAXIMUM CAPACITANCE SEARCH
+
+def test_next_load_exact_on_a_line():
+    loads = [20 * FF, 60 * FF, 180 * FF]
+    slews = [30 * PS + 5e3 * load for load in loads]
+    target = 30 * PS + 5e3 * 100 * FF
+    assert arcs.next_load(loads, slews, target) == pytest.approx(100 * FF, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("target, load", [
+    (100 * PS, 6 * FF),    # above the range: the line through the two largest loads
+    (5 * PS, 0.5 * FF),    # below the range: the line through the two smallest
+    (30 * PS, 2.5 * FF),   # inside: the line through the bracketing pair
+])
+def test_next_load_picks_the_nearest_pair(target, load):
+    loads, slews = [4 * FF, 1 * FF, 2 * FF], [60 * PS, 10 * PS, 20 * PS]
+    assert arcs.next_load(loads, slews, target) == pytest.approx(load, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("slews", [[10 * PS, 10 * PS, 20 * PS], [10 * PS, 30 * PS, 20 * PS]])
+def test_next_load_slews_that_do_not_grow(slews):
+    with pytest.raises(ValueError, match="does not grow"):
+        arcs.next_load([1 * FF, 2 * FF, 4 * FF], slews, 15 * PS)
+
+
+@pytest.mark.parametrize("loads, slews", [([1 * FF], [10 * PS]), ([], [])])
+def test_next_load_needs_two_loads(loads, slews):
+    with pytest.raises(ValueError, match="two loads"):
+        arcs.next_load(loads, slews, 15 * PS)
+
+
+# STEP-HALVING CONVERGENCE
+
+def test_convergence_just_under_limit():
+    ok, worst, change = arcs.convergence_ok({"rise delay": 0.05 * PS, "fall delay": 0.199 * PS})
+    assert ok and worst == "fall delay" and change == 0.199 * PS
+
+
+def test_convergence_just_over_limit():
+    ok, worst, change = arcs.convergence_ok({"rise delay": 0.05 * PS, "fall delay": 0.201 * PS})
+    assert not ok and worst == "fall delay" and change == 0.201 * PS
+
+
+def test_convergence_worst_in_both_orders():
+    first = {"a": 0.3 * PS, "b": 0.1 * PS}
+    second = {"b": 0.1 * PS, "a": 0.3 * PS}
+    assert arcs.convergence_ok(first) == arcs.convergence_ok(second) == (False, "a", 0.3 * PS)
+
+
+def test_convergence_needs_a_comparison():
+    with pytest.raises(ValueError, match="no step-halving"):
+        arcs.convergence_ok({})
+
+
+# PAIRS OF SIDE STATES
+
+def test_pair_sides_more_rises():
+    assert arcs.pair_sides(["r0", "r1", "r2"], ["f0"]) == [("r0", "f0"), ("r1", "f0"), ("r2", "f0")]
+
+
+def test_pair_sides_more_falls():
+    assert arcs.pair_sides(["r0"], ["f0", "f1"]) == [("r0", "f0"), ("r0", "f1")]
+
+
+def test_pair_sides_one_edge_only():
+    assert arcs.pair_sides([], ["f0", "f1"]) == [("f0",), ("f1",)]

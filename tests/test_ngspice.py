@@ -1,0 +1,222 @@
+import dataclasses
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from catra import arcs, ngspice
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+FF = 1e-15
+
+# Log texts below are excerpts of ngspice 45 runs on small decks of our own.
+CLEAN_LOG = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * flow_rc tt rc
+
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+a                                            0
+y                                            0
+va#branch                                    0
+
+
+No. of Data Rows : 1507
+binary raw file "p1.raw"
+ngspice-45 done
+"""
+
+UNKNOWN_SUBCKT = """Error: unknown subckt: x1 a 0 nocell
+    in line no. 3 from file subckt.sp
+    Simulation interrupted due to error!
+"""
+
+TIMESTEP = """doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 4.52024e-26: trouble with node "b"
+"""
+
+ABORTED = """tran simulation(s) aborted
+"""
+
+UNKNOWN_MODEL = """Error on line 3 or its substitute:
+  m.xdut.m1 y a vpwr vpb nofet_p w=1u l=0.15u
+could not find a valid modelname
+"""
+
+
+# POOL SIZE
+
+def test_pool_size_follows_narrowed_affinity():
+    probe = "import os; from catra.ngspice import pool_size; print(pool_size(), os.cpu_count())"
+    result = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", probe], capture_output=True, text=True,
+                            cwd=Path(__file__).parent.parent, timeout=60)
+    assert result.returncode == 0, result.stderr
+    workers, cpu_count = (int(word) for word in result.stdout.split())
+    assert workers == 1
+    assert cpu_count == os.cpu_count()
+
+
+def test_pool_size_default_is_the_affinity():
+    assert ngspice.pool_size() == len(os.sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("requested", [1, 3, 64])
+def test_pool_size_explicit_request(requested):
+    assert ngspice.pool_size(requested) == requested
+
+
+@pytest.mark.parametrize("requested", [0, -2])
+def test_pool_size_needs_a_worker(requested):
+    with pytest.raises(ValueError, match="at least one worker"):
+        ngspice.pool_size(requested)
+
+
+# LOG CHECK
+
+def test_check_log_clean():
+    ngspice.check_log(CLEAN_LOG, 0, "deck.sp")
+
+
+def test_check_log_nonzero_exit():
+    with pytest.raises(ngspice.SimulationError, match="exited with 1"):
+        ngspice.check_log(CLEAN_LOG, 1, "deck.sp")
+
+
+@pytest.mark.parametrize("excerpt, line", [
+    (UNKNOWN_SUBCKT, "Error: unknown subckt: x1 a 0 nocell"),
+    (TIMESTEP, "doAnalyses: TRAN:  Timestep too small"),
+    (ABORTED, "tran simulation(s) aborted"),
+    (UNKNOWN_MODEL, "Error on line 3 or its substitute:"),
+], ids=["unknown subckt", "timestep too small", "aborted", "unknown model"])
+def test_check_log_error_line_with_zero_exit(excerpt, line):
+    head, tail = CLEAN_LOG.split("No. of Data Rows")
+    with pytest.raises(ngspice.SimulationError) as failure:
+        ngspice.check_log(head + excerpt + "\nNo. of Data Rows" + tail, 0, "deck.sp")
+    assert line in str(failure.value)
+
+
+# RUNS AND THE CACHE
+
+def rc_deck(setting, planner, sides, job, loads=(100 * FF,), slew=10 * PS):
+    points = [arcs.build_point(setting, planner, (sides["rise"][0], sides["fall"][0]), slew, load, 6e4)
+              for load in loads]
+    return arcs.edge_request(setting, job, points)
+
+
+def cache_entries(root):
+    return sorted((root / "cache").glob("*")) if (root / "cache").exists() else []
+
+
+@pytest.fixture
+def rc_setting(flow_setting):
+    return flow_setting("flow_rc", CASES / "flow_rc.spice")
+
+
+@pytest.mark.ngspice
+def test_run_unknown_model(tmp_path, flow_setting, rc_planner, rc_sides):
+    setting = flow_setting("flow_unknown_model", CASES / "flow_unknown_model.spice")
+    deck, measure, salt = rc_deck(setting, rc_planner, rc_sides, "unknown")
+    with pytest.raises(ngspice.SimulationError, match="could not find a valid modelname"):
+        ngspice.run(deck, measure, root=tmp_path, salt=salt)
+    assert cache_entries(tmp_path) == []
+
+
+@pytest.mark.ngspice
+def test_run_raw_file_never_written(tmp_path, rc_setting, rc_planner, rc_sides):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "missing")
+    deck = dataclasses.replace(deck, raws=deck.raws + ["p1.raw"])
+    with pytest.raises(ngspice.SimulationError, match="wrote no p1.raw"):
+        ngspice.run(deck, measure, root=tmp_path, salt=salt)
+    assert cache_entries(tmp_path) == []
+
+
+@pytest.mark.ngspice
+def test_run_raw_file_no_point_expects(tmp_path, rc_setting, rc_planner, rc_sides):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "extra", loads=(100 * FF, 50 * FF))
+    deck = dataclasses.replace(deck, raws=deck.raws[:1])
+    with pytest.raises(ngspice.SimulationError, match=r"no point expects: \['p1.raw'\]"):
+        ngspice.run(deck, measure, root=tmp_path, salt=salt)
+    assert cache_entries(tmp_path) == []
+
+
+@pytest.mark.ngspice
+def test_run_caches_under_the_deck_hash(tmp_path, rc_setting, rc_planner, rc_sides, monkeypatch):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "cached")
+    points = ngspice.run(deck, measure, root=tmp_path, salt=salt)
+
+    digest = hashlib.sha256()
+    for part in (deck.text, "\n".join(ngspice.SPICEINIT), deck.netlist.read_text(), str(deck.models),
+                 str(deck.models.stat().st_size), ngspice.version(), salt + repr(measure)):
+        digest.update(part.encode() + b"\0")
+    entry = tmp_path / "cache" / f"{digest.hexdigest()}.json"
+    assert cache_entries(tmp_path) == [entry]
+    assert json.loads(entry.read_text())["points"] == points
+
+    # a second run must come from the cache alone
+    def no_ngspice(*args, **kwargs):
+        raise AssertionError(f"ngspice started again: {args}")
+    monkeypatch.setattr(ngspice.subprocess, "run", no_ngspice)
+    shutil.rmtree(tmp_path / "runs")
+    assert ngspice.run(deck, measure, root=tmp_path, salt=salt) == points
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.ngspice
+def test_deck_key_follows_the_netlist_text(tmp_path, flow_setting, rc_planner, rc_sides):
+    netlist = tmp_path / "flow_rc.spice"
+    shutil.copy(CASES / "flow_rc.spice", netlist)
+    deck, _, salt = rc_deck(flow_setting("flow_rc", netlist), rc_planner, rc_sides, "key")
+    first = ngspice.deck_key(deck, salt)
+    assert ngspice.deck_key(deck, salt) == first
+    assert ngspice.deck_key(deck, salt + "x") != first
+
+    netlist.write_text(netlist.read_text().replace("10k", "10.1k"))
+    edited, _, _ = rc_deck(flow_setting("flow_rc", netlist), rc_planner, rc_sides, "key")
+    assert edited.text == deck.text
+    assert ngspice.deck_key(edited, salt) != first
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("keep_raw", [False, True])
+def test_run_raw_files_kept_only_when_asked(tmp_path, rc_setting, rc_planner, rc_sides, keep_raw):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "raw", loads=(100 * FF, 50 * FF))
+    ngspice.run(deck, measure, root=tmp_path, keep_raw=keep_raw, salt=salt)
+    folder = tmp_path / "runs" / deck.cell / deck.corner / deck.job
+    assert (folder / "ngspice.log").is_file()
+    assert sorted(path.name for path in folder.glob("*.raw")) == (["p0.raw", "p1.raw"] if keep_raw else [])
+
+
+@pytest.mark.ngspice
+def test_run_all_keeps_request_order(tmp_path, rc_setting, rc_planner, rc_sides):
+    # the first request is the longest, so that the pool finishes the second one first
+    requests = [rc_deck(rc_setting, rc_planner, rc_sides, "slow", loads=(100 * FF, 80 * FF, 60 * FF)),
+                rc_deck(rc_setting, rc_planner, rc_sides, "fast", loads=(10 * FF,))]
+    pooled = ngspice.run_all(requests, jobs=2, root=tmp_path / "pool")
+    serial = [ngspice.run(deck, measure, tmp_path / "serial", salt=salt) for deck, measure, salt in requests]
+    assert pooled == serial
+    assert [len(points) for points in pooled] == [3, 1]
+    assert pooled[0][0][0]["delay"] > 5 * pooled[1][0][0]["delay"]
+
+
+@pytest.mark.ngspice
+def test_measure_settings_enter_the_key(tmp_path, rc_setting, rc_planner, rc_sides):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "thresholds")
+    first = ngspice.run(deck, measure, root=tmp_path, salt=salt)
+    thresholds = dict(measure.thresholds, output={"rise": 0.4, "fall": 0.4})
+    second = ngspice.run(deck, dataclasses.replace(measure, thresholds=thresholds), root=tmp_path, salt=salt)
+    assert len(cache_entries(tmp_path)) == 2
+    assert first[0][0]["delay"] != second[0][0]["delay"]

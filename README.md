@@ -1,0 +1,51 @@
+# CATRA
+
+CATRA (Cell Arc and Timing-check Race Analysis) is a study of one claim: the arcs and timing checks that a sequential
+standard cell needs can be decided from its Verilog model and its transistor netlist before any analog run. It derives
+them for clock gates, latches and scan flip-flops of sky130_fd_sc_hd, measures them in ngspice, compares the two, and
+writes Liberty that OpenSTA and Yosys read.
+
+This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q) and
+sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK). Everything else of the study stands in `signoff/pending`, a row each.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make test` | the tests, then the CI sample characterised afresh, its Liberty written and `signoff run signoff/ci.toml` run whole |
+| `make library` | the main job: every built cell characterised and `signoff run signoff/catra.toml` run whole |
+| `make report` | `reports/tt.md` from the last run |
+
+`make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy
+gate (`python -m catra gate`) and `signoff run` included. `JOBS=N` sets the number of ngspice workers; the default is
+the number of cores this process may use.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with numpy, scipy, networkx, spicelib, jinja2, matplotlib, pytest | the package and its tests |
+| ngspice 45 | every delay, slew and capacitance |
+| iverilog, OpenSTA (`sta`), Yosys | tests of the written Verilog and Liberty |
+| `signoff` | the project's sign-off |
+| the sky130A PDK in `$PDK_ROOT` | the cells' SPICE, Verilog, LEF and Liberty headers, and the device models |
+
+`signoff` is a tool the project needs. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all
+that failed stands in `signoff/pending`. Every package named above was served by PyPI; none had to be replaced.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| catra/ | the Python package, one module a stage |
+| catra/decks/ | the SPICE deck template |
+| signoff/ | `ci.toml`, `catra.toml`, the locked `catra.limits.toml` and `pending` |
+| tests/ | pytest tests; `cases/` own inputs, `fixtures/` extracts of kit files, `faults/` planted-bug patches |
+| doc/ | engineering notes, `design_review.rst` among them |
+| reports/ | short generated reports with the records they were made from |
+| build/ | everything generated (not in git) |
+
+## Development
+
+The locked limits are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`, run from the
+project's root; `signoff run` compares the copy with the lock. CI never copies them.
