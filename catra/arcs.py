@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice, tables, waveform
-from .stimulus import Planner
 
 SLEW_POINTS = 7
 LOAD_POINTS = 7

@@ -4,16 +4,11 @@ import math
 import time
 from pathlib import Path
 
-from . import arcs, capacitance, ngspice, vericell
+from . import arcs, capacitance, ngspice, tables, vericell
 from .kit import CORNERS, Kit
 from .stimulus import Planner
 
 SMALLEST_DECK = 6            # points; fewer share a model load badly
-
-
-def load_model(path: Path):
-    """The VeriCell model of a cell from its extracted Verilog view."""
-    return vericell.load(path)
 
 
 def thresholds_from(header):
@@ -41,7 +36,7 @@ def prepare(cell, corner_name, views: Path, kit: Kit):
     corner = CORNERS[corner_name]
     view = json.loads((views / f"{cell}.json").read_text())
     header = json.loads((views / f"header.{corner_name}.json").read_text())
-    model = load_model(views / f"{cell}.v")
+    model = vericell.load(views / f"{cell}.v")
     setting = arcs.Setting(cell=cell, corner=corner_name, section=corner.section, vdd=corner.vdd, temp=corner.temp,
                            netlist=views / f"{cell}.spice", models=kit.models, ports=view["ports"],
                            inputs=list(model.inputs), outputs=list(model.outputs), thresholds=thresholds_from(header))
@@ -67,21 +62,19 @@ class Driver:
 
     def run(self, flows):
         """flows: {name: (generator, request maker, on_done)}; on_done may return new flows."""
-        active, sent = {}, {}
-        for name, (generator, maker, done) in flows.items():
-            active[name] = (generator, maker, done)
-            sent[name] = None
+        active = dict(flows)
+        sent = {name: None for name in flows}
         round_number = 0
         while active:
             asks = {}
             finished = []
-            for name, (generator, maker, done) in list(active.items()):
+            for name, (generator, _, _) in list(active.items()):
                 try:
                     asks[name] = generator.send(sent[name])
                 except StopIteration as stop:
                     finished.append((name, stop.value))
             for name, value in finished:
-                generator, maker, done = active.pop(name)
+                done = active.pop(name)[2]
                 sent.pop(name)
                 for new_name, new_flow in (done(value) or {}).items():
                     active[new_name] = new_flow
@@ -126,7 +119,7 @@ def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Pat
         setting, planner = work.setting, work.planner
         maker = lambda job, points, setting=setting: arcs.edge_request(setting, job, points)
         charge_maker = lambda job, points, setting=setting: capacitance.charge_request(setting, job, points)
-        cap_slew = arcs.tables.geometric_axis(arcs.LEAST_SLEW, max_slew, arcs.SLEW_POINTS)[arcs.SLEW_POINTS // 2]
+        cap_slew = tables.geometric_axis(arcs.LEAST_SLEW, max_slew, arcs.SLEW_POINTS)[arcs.SLEW_POINTS // 2]
 
         def cap_done(value, work=work):
             work.capacitance = value

@@ -71,10 +71,11 @@ def kit_section(signoff_report, reference_csv):
 def time_section(paths):
     if not paths:
         raise ValueError("no wall-time record of .ci/run was given")
-    lines = ["| usable cores | wall time of .ci/run (min) | exit status |", "|---|---|---|"]
+    lines = ["| usable cores | wall time of .ci/run (min) | exit status | commit | date |", "|---|---|---|---|---|"]
     for path in paths:
         record = read_json(path, "it is written by .ci/run")
-        lines.append(f"| {record['cores']} | {record['seconds'] / 60:.1f} | {record['status']} |")
+        lines.append(f"| {record['cores']} | {record['seconds'] / 60:.1f} | {record['status']} | {record['commit']} | "
+                     f"{record['date']} |")
     return lines
 
 
