@@ -56,16 +56,19 @@ def template_name(arc):
     return name
 
 
+def write_values(writer, rows):
+    writer.line("values( \\")
+    writer.depth += 1
+    for index, row in enumerate(rows):
+        writer.line(row + (", \\" if index < len(rows) - 1 else ");"))
+    writer.depth -= 1
+
+
 def write_table(writer, name, template, arc, values):
     writer.open(f'{name} ("{template}")')
     writer.line(f"index_1({quoted(arc['slews'], TIME)});")
     writer.line(f"index_2({quoted(arc['loads'], CAPACITANCE)});")
-    rows = [quoted(row, TIME) for row in values]
-    writer.line("values( \\")
-    writer.depth += 1
-    for number_of_row, row in enumerate(rows):
-        writer.line(row + (", \\" if number_of_row < len(rows) - 1 else ");"))
-    writer.depth -= 1
+    write_values(writer, [quoted(row, TIME) for row in values])
     writer.close()
 
 
@@ -124,11 +127,7 @@ def header(writer, name, view_header, corner, slews):
     for slew in slews:
         full = slew / (high - low) / TIME
         rows.append(f'"0, {full / 2:.7f}, {full:.7f}"')
-    writer.line("values( \\")
-    writer.depth += 1
-    for index, row in enumerate(rows):
-        writer.line(row + (", \\" if index < len(rows) - 1 else ");"))
-    writer.depth -= 1
+    write_values(writer, rows)
     writer.close()
 
 

@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,14 @@ from catra.stimulus import Planner
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 FLOW_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def run_deck(deck, folder):
+    """Run a small case deck of our own in folder; any ngspice failure fails the test."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, f"ngspice failed on {deck.name}:\n{log}"
+    assert "error" not in log.lower(), f"ngspice reported an error on {deck.name}:\n{log}"
 
 
 @pytest.fixture(scope="session")

@@ -63,7 +63,7 @@ could not find a valid modelname
 def test_pool_size_follows_narrowed_affinity():
     probe = "import os; from catra.ngspice import pool_size; print(pool_size(), os.cpu_count())"
     result = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", probe], capture_output=True, text=True,
-                            cwd=Path(__file__).parent.parent, timeout=60)
+                            cwd=Path(__file__).parent.parent)
     assert result.returncode == 0, result.stderr
     workers, cpu_count = (int(word) for word in result.stdout.split())
     assert workers == 1

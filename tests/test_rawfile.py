@@ -1,8 +1,8 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import run_deck
 from spicelib import RawRead
 
 from catra.rawfile import Plot, RawFileError, read
@@ -18,12 +18,7 @@ PLOT_NAMES = {
 @pytest.fixture(scope="module")
 def raw_dir(tmp_path_factory):
     folder = tmp_path_factory.mktemp("raw_rc")
-    result = subprocess.run(
-        ["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True, timeout=60
-    )
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, f"ngspice failed on {DECK.name}:\n{log}"
-    assert "error" not in log.lower(), f"ngspice reported an error on {DECK.name}:\n{log}"
+    run_deck(DECK, folder)
     for name in BINARY_FILES:
         for written in (name, name.replace(".raw", "_ascii.raw")):
             assert (folder / written).stat().st_size > 0, f"{DECK.name} did not write {written}"

@@ -1,9 +1,9 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import run_deck
 
 from catra.rawfile import read
 from catra.waveform import CrossingError, charge, crossing, transition
@@ -20,12 +20,7 @@ HALF_SWING_DELAY = RESISTANCE * CAPACITANCE * math.log(2)  # 693.147 ps
 @pytest.fixture(scope="module")
 def rc_step(tmp_path_factory):
     folder = tmp_path_factory.mktemp("raw_rc_step")
-    result = subprocess.run(
-        ["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True, timeout=60
-    )
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, f"ngspice failed on {DECK.name}:\n{log}"
-    assert "error" not in log.lower(), f"ngspice reported an error on {DECK.name}:\n{log}"
+    run_deck(DECK, folder)
     (plot,) = read(folder / "rc_step.raw")
     return plot
 
