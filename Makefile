@@ -28,7 +28,7 @@ characterise:
 	$(CATRA) gate --corner $(CORNER) $(CELLS)
 
 report:
-	$(CATRA) report --corner $(CORNER) $(CI_CELLS) --times $(wildcard build/ci-time*.json)
+	$(CATRA) report --corner $(CORNER) $(CI_CELLS) --times $(sort $(wildcard reports/ci-time-*.json))
 
 clean:
 	rm -rf build

@@ -23,15 +23,23 @@ def arc_section(record):
     lines = []
     for arc in record["arcs"]:
         lines += [f"### {label(record, arc)}", "",
-                  f"{arc['timing_type']}, {arc['timing_sense']}; side state {', '.join(f'{edge}: {side}' for edge, side in arc['sides'].items())}.",
-                  f"Grid {len(arc['slews'])} slews by {len(arc['loads'])} loads after {arc['refinement']['rounds']} rounds, "
-                  f"{arc['refinement']['fit_points']} fit points, {len(arc['refinement']['limited'])} cells left at the point limit.",
+                  f"{arc['timing_type']}, {arc['timing_sense']}; side state "
+                  + ", ".join(f"{edge}: {side}" for edge, side in arc["sides"].items()) + ".",
+                  f"Grid of {len(arc['slews'])} slews by {len(arc['loads'])} loads; refinement rounds: "
+                  f"{arc['refinement']['rounds']}; fit points: {arc['refinement']['fit_points']}; "
+                  f"cells left at the point limit: {len(arc['refinement']['limited'])}.",
                   "", f"- slews (ps): {axis(arc['slews'], PS, 1)}", f"- loads (fF): {axis(arc['loads'], FF, 2)}", "",
                   "| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |", "|---|---|---|---|"]
         for table, report in arc["heldout"].items():
             slew, load = report["worst_point"]
             lines.append(f"| {table} | {report['worst_error'] / PS:.2f} | {report['bound'] / PS:.2f} | "
                          f"{slew / PS:.1f}, {load / FF:.2f} |")
+        lines += ["", "Delays of every side state at the grid corners (ps), from the scan that chose the groups:", "",
+                  "| edge | side state | fastest slew, least load | fastest slew, most load | slowest slew, least load "
+                  "| slowest slew, most load |", "|---|---|---|---|---|---|"]
+        for edge, states in arc["scan"]["delays"].items():
+            for side, delays in states.items():
+                lines.append(f"| {edge} | {side} | " + " | ".join(f"{delay / PS:.1f}" for delay in delays) + " |")
         lines += ["", f"Halving the time step moved no delay or slew by more than {max(arc['convergence'].values()) / PS:.3f} ps "
                   "at the fastest and slowest grid corners.", ""]
     return lines
@@ -71,11 +79,12 @@ def kit_section(signoff_report, reference_csv):
 def time_section(paths):
     if not paths:
         raise ValueError("no wall-time record of .ci/run was given")
-    lines = ["| usable cores | wall time of .ci/run (min) | exit status | commit | date |", "|---|---|---|---|---|"]
+    lines = ["| CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |",
+             "|---|---|---|---|---|---|"]
     for path in paths:
         record = read_json(path, "it is written by .ci/run")
-        lines.append(f"| {record['cores']} | {record['seconds'] / 60:.1f} | {record['status']} | {record['commit']} | "
-                     f"{record['date']} |")
+        lines.append(f"| {record['cpus']} | {record['cores']} | {record['seconds'] / 60:.1f} | {record['status']} | "
+                     f"{record['commit']} | {record['date']} |")
     return lines
 
 
@@ -86,9 +95,11 @@ def write_report(arguments):
     reference_csv = Path(arguments.signoff).parent / "models" / f"reference.{arguments.corner}.csv"
     command = (f"python -m catra report --corner {arguments.corner} {' '.join(arguments.cells)} "
                f"--times {' '.join(arguments.times)}")
+    built = read_json(Path(arguments.signoff).parents[2] / "ci-time.json", "it is written by .ci/run")
     lines = [f"# CATRA at {arguments.corner}", "",
              f"Written by `{command}` from the tables of `catra characterise`, signoff's report of "
-             f"`{arguments.signoff}` and the wall-time records of `.ci/run`.", "",
+             f"`{arguments.signoff}` and the wall-time records of `.ci/run`. The tables and signoff's figures come "
+             f"from the `.ci/run` of commit {built['commit']} on {built['cpus']}, dated {built['date']}.", "",
              "## Arcs", ""]
     for record in records:
         lines += arc_section(record)

@@ -76,9 +76,9 @@ Side states and timing groups
 Every legal side state of an arc is run at the grid's four corners. When the states agree within the held-out bound at
 every corner, the slowest one (the largest delay at most corners, then the largest sum) gives the arc's single timing
 group. When they differ by more, each ``when`` condition of the other inputs gets its own timing group with its own
-grid, refinement and held-out points. In this release dlclkp_4's falling GCLK splits this way: with GATE low while CLK
-is high, the latch opens during a slow falling CLK and pulls GCLK down sooner, so ``when : "!GATE"`` is up to 61 ps
-faster than ``when : "GATE"`` at a 1.5 ns clock slew and the largest load.
+grid, refinement and held-out points. In this release dlclkp_4's falling GCLK splits this way. With GATE low while CLK
+is high, the latch opens during a slow falling CLK and pulls GCLK down sooner. The scan table of ``reports/tt.md``
+gives the two delays at a 1.5 ns clock slew and the largest load, where they differ by more than 5%.
 
 Pins
 ----

@@ -12,6 +12,7 @@ def arc():
     report = {"worst_error": 1.5 * PS, "bound": 2 * PS, "worst_point": [23e-12, 3.3e-15], "ok": True}
     return {"pin": "D", "output": "Q", "when": None, "timing_type": "combinational", "timing_sense": "positive_unate",
             "sides": {"rise": "GATE=1 buf_Q=0"}, "slews": [10e-12, 1.5e-9], "loads": [0.5e-15, 142e-15],
+            "scan": {"delays": {"rise": {"GATE=1 buf_Q=0": [209e-12, 1260e-12, 241e-12, 1292e-12]}}},
             "values": {"cell_rise": [[0, 0], [0, 0]]}, "heldout": {"cell_rise": report},
             "convergence": {"a": 0.05 * PS, "b": 0.12 * PS},
             "refinement": {"rounds": 1, "fit_points": 85, "limited": []}}
@@ -33,8 +34,9 @@ def project(tmp_path, figure=16.4):
         "cell_a,D-Q,combinational,cell_rise,0 0,90,100\n"
         "cell_a,D-Q,combinational,cell_rise,0 1,130,100\n"
         "cell_a,D-Q,combinational,cell_rise,1 0,100,100\n")
-    time = tmp_path / "ci-time.json"
-    time.write_text(json.dumps({"seconds": 600, "cores": 2, "status": 0, "commit": "abc1234", "date": "2026-12-20"}))
+    time = tmp_path / "build" / "ci-time.json"
+    time.write_text(json.dumps({"seconds": 600, "cores": 2, "cpus": "0,1", "status": 0, "commit": "abc1234",
+                                "date": "2026-12-20"}))
     return argparse.Namespace(corner="tt", cells=["cell_a"], tables=str(tmp_path / "build" / "tables"),
                               signoff=str(signoff / "report.json"), times=[str(time)], out=str(tmp_path / "reports"))
 
@@ -43,10 +45,12 @@ def test_report_figures(tmp_path):
     text = write_report(project(tmp_path)).read_text()
     assert "| cell_rise | 1.50 | 2.00 | 23.0, 3.30 |" in text
     assert "0.120 ps" in text
+    assert "| rise | GATE=1 buf_Q=0 | 209.0 | 1260.0 | 241.0 | 1292.0 |" in text
     assert "16.4%" in text
     # errors of 10, 30 and 0 percent have the median 10
     assert "| cell_a | cell_rise | 3 | 10.0 |" in text
-    assert "| 2 | 10.0 | 0 | abc1234 | 2026-12-20 |" in text
+    assert "| 0,1 | 2 | 10.0 | 0 | abc1234 | 2026-12-20 |" in text
+    assert "commit abc1234 on 0,1" in text
 
 
 def test_report_needs_the_kit_median(tmp_path):
