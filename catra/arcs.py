@@ -165,6 +165,9 @@ def measure_event(time, source, output, event, vdd, thresholds):
     start, end = event["start"], event["end"]
     out_edge, pin_edge = event["output_edge"], event["pin_edge"]
     old, new = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+    if end > time[-1] * (1 + 1e-9):
+        raise waveform.CrossingError(f"the transient stops at {time[-1]:.4e} s, before the window of "
+                                     f"{event['pin']} {pin_edge} ends at {end:.4e} s")
     before = float(np.interp(start, time, output))
     after = float(np.interp(end, time, output))
     if abs(before - old) > SETTLED * vdd:

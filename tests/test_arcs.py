@@ -302,3 +302,11 @@ def test_pair_sides_more_falls():
 
 def test_pair_sides_one_edge_only():
     assert arcs.pair_sides([], ["f0", "f1"]) == [("f0",), ("f1",)]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_measure_event_transient_cut_short(kit_thresholds, edge):
+    event, source, output = synthetic(edge)
+    cut = TIME <= EVENT_END - 0.5e-9
+    with pytest.raises(waveform.CrossingError, match="transient stops"):
+        arcs.measure_event(TIME[cut], source[cut], output[cut], event, VDD, kit_thresholds)
