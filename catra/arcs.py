@@ -135,7 +135,7 @@ def build_point(setting, planner, sides, slew, load, scale):
     shortest = min(ramp(slew, setting.thresholds, side.pin_edge) for side in sides)
     step = min(shortest / 20, 10e-12)
     return {"sources": timeline.sources(), "loads": [(out, f"{load:.6e}") for out in setting.outputs],
-            "tstop": f"{timeline.time:.6e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
+            "tstop": f"{timeline.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
             "step": step}
 
 

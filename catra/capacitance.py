@@ -54,7 +54,7 @@ def pin_points(setting, planner, pin, slew, load):
             timeline.time = end + QUIET_GAP
         step = min(ramp(slew, setting.thresholds, "rise") / 20, 10e-12)
         points.append({"sources": timeline.sources(), "loads": [(out, f"{load:.6e}") for out in setting.outputs],
-                       "tstop": f"{timeline.time:.6e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}",
+                       "tstop": f"{timeline.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}",
                        "events": events})
     return points
 
