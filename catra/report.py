@@ -99,7 +99,7 @@ def write_report(arguments):
     lines = [f"# CATRA at {arguments.corner}", "",
              f"Written by `{command}` from the tables of `catra characterise`, signoff's report of "
              f"`{arguments.signoff}` and the wall-time records of `.ci/run`. The tables and signoff's figures come "
-             f"from the `.ci/run` of commit {built['commit']} on {built['cpus']}, dated {built['date']}.", "",
+             f"from the `.ci/run` of commit {built['commit']} on CPUs {built['cpus']}, dated {built['date']}.", "",
              "## Arcs", ""]
     for record in records:
         lines += arc_section(record)

@@ -50,7 +50,7 @@ def test_report_figures(tmp_path):
     # errors of 10, 30 and 0 percent have the median 10
     assert "| cell_a | cell_rise | 3 | 10.0 |" in text
     assert "| 0,1 | 2 | 10.0 | 0 | abc1234 | 2026-12-20 |" in text
-    assert "commit abc1234 on 0,1" in text
+    assert "commit abc1234 on CPUs 0,1" in text
 
 
 def test_report_needs_the_kit_median(tmp_path):
