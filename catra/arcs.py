@@ -100,11 +100,32 @@ class Timeline:
         old = self.pairs[pin][-1][1]
         self.pairs[pin] += [(self.time, old), (self.time + ramp_time, value)]
 
+    def walk(self, planner, here, target, gap):
+        """Set-up edges from here to target; gap(moved) is the wait after each, by whether an output moved."""
+        for pin, value in planner.path(here, target):
+            after = planner.apply(here, pin, value)
+            moved = any(after.value(out) != here.value(out) for out in self.setting.outputs)
+            self.move(pin, value, QUICK_RAMP)
+            self.time += QUICK_RAMP + gap(moved)
+            here = after
+        return here
+
+    def point(self, load, step, events):
+        """The deck's description of this transient, with its output load and maximum step."""
+        return {"sources": self.sources(), "loads": [(out, f"{load:.6e}") for out in self.setting.outputs],
+                "tstop": f"{self.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
+                "step": step}
+
     def sources(self):
         # every source ends on a point far past the transient, so that no PWL is a single pair
         vdd = self.setting.vdd
         return [(pin, " ".join(f"{time:.9e} {vdd * float(value):.4g}" for time, value in pairs + [(1.0, pairs[-1][1])]))
                 for pin, pairs in self.pairs.items()]
+
+
+def max_step(ramp_time):
+    """A twentieth of the input ramp, never above 10 ps."""
+    return min(ramp_time / 20, 10e-12)
 
 
 def settle_time(load, scale):
@@ -118,12 +139,8 @@ def build_point(setting, planner, sides, slew, load, scale):
     timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
     events = []
     for side in sides:
-        for pin, value in planner.path(here, side.before):
-            after = planner.apply(here, pin, value)
-            moved = any(after.value(out) != here.value(out) for out in setting.outputs)
-            timeline.move(pin, value, QUICK_RAMP)
-            timeline.time += QUICK_RAMP + (settle_time(load, scale) if moved else QUIET_GAP)
-            here = after
+        here = timeline.walk(planner, here, side.before,
+                             lambda moved: settle_time(load, scale) if moved else QUIET_GAP)
         edge_ramp = ramp(slew, setting.thresholds, side.pin_edge)
         new = "1" if side.pin_edge == "rise" else "0"
         timeline.move(side.pin, new, edge_ramp)
@@ -133,10 +150,7 @@ def build_point(setting, planner, sides, slew, load, scale):
         timeline.time = end
         here = planner.apply(here, side.pin, new)
     shortest = min(ramp(slew, setting.thresholds, side.pin_edge) for side in sides)
-    step = min(shortest / 20, 10e-12)
-    return {"sources": timeline.sources(), "loads": [(out, f"{load:.6e}") for out in setting.outputs],
-            "tstop": f"{timeline.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
-            "step": step}
+    return timeline.point(load, max_step(shortest), events)
 
 
 # MEASUREMENT
@@ -325,7 +339,7 @@ def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
 
     delays = {}
     for number, pair in enumerate(pairs):
-        for side, event_number in zip(pair, range(len(pair))):
+        for event_number, side in enumerate(pair):
             if side in delays:
                 continue
             delays[side] = [measured[("scan", slew, load, number)][event_number]["delay"] for slew, load in corners]

@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 
 from . import ngspice, waveform
-from .arcs import QUICK_RAMP, QUIET_GAP, Timeline, code_salt, deck_for, ramp
+from .arcs import QUIET_GAP, Timeline, code_salt, deck_for, max_step, ramp
 
 SETTLE = 1.0e-9              # after the ramp, for the pin's charge to finish flowing
 
@@ -40,10 +40,7 @@ def pin_points(setting, planner, pin, slew, load):
     for others, situation in sorted(chosen.items()):
         here = planner.start()
         timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
-        for moved_pin, value in planner.path(here, situation):
-            timeline.move(moved_pin, value, QUICK_RAMP)
-            timeline.time += QUICK_RAMP + QUIET_GAP + SETTLE
-            here = planner.apply(here, moved_pin, value)
+        timeline.walk(planner, here, situation, lambda moved: QUIET_GAP + SETTLE)
         label = " ".join(f"{name}={value}" for name, value in zip(planner.inputs, situation.inputs) if name != pin)
         events = []
         for edge, value in (("rise", "1"), ("fall", "0")):
@@ -52,10 +49,7 @@ def pin_points(setting, planner, pin, slew, load):
             end = timeline.time + edge_ramp + SETTLE
             events.append({"pin": pin, "pin_edge": edge, "state": label, "start": timeline.time, "end": end})
             timeline.time = end + QUIET_GAP
-        step = min(ramp(slew, setting.thresholds, "rise") / 20, 10e-12)
-        points.append({"sources": timeline.sources(), "loads": [(out, f"{load:.6e}") for out in setting.outputs],
-                       "tstop": f"{timeline.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}",
-                       "events": events})
+        points.append(timeline.point(load, max_step(ramp(slew, setting.thresholds, "rise")), events))
     return points
 
 

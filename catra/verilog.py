@@ -1,7 +1,5 @@
 import re
 
-from . import tables
-
 NS = 1e-9
 
 
@@ -10,9 +8,9 @@ def triple(values, middle):
 
 
 def middle_value(arc, table):
-    """The table's value at its middle slew and middle load."""
-    slews, loads = arc["slews"], arc["loads"]
-    return tables.bilinear(slews, loads, arc["values"][table], slews[len(slews) // 2], loads[len(loads) // 2])
+    """The table's entry at its middle slew and middle load."""
+    values = arc["values"][table]
+    return values[len(values) // 2][len(values[0]) // 2]
 
 
 def path_delays(groups, edge):

@@ -98,36 +98,21 @@ def expected_edge(away_before, short_after):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("share", [0.0, 0.0199])
-def test_measure_event_start_within_settle_limit(kit_thresholds, edge, share):
-    event, source, output = synthetic(edge, away_before=share * VDD)
+@pytest.mark.parametrize("away, short", [(0.0, 0.0), (0.0199, 0.0), (0.0, 0.0199)])
+def test_measure_event_within_settle_limits(kit_thresholds, edge, away, short):
+    event, source, output = synthetic(edge, away_before=away * VDD, short_after=short * VDD)
     found = arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
-    delay, transition = expected_edge(share * VDD, 0.0)
+    delay, transition = expected_edge(away * VDD, short * VDD)
     assert found["output_edge"] == edge
     assert found["delay"] == pytest.approx(delay, abs=1e-18)
     assert found["transition"] == pytest.approx(transition, abs=1e-18)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_measure_event_start_past_settle_limit(kit_thresholds, edge):
-    event, source, output = synthetic(edge, away_before=0.0201 * VDD)
-    with pytest.raises(waveform.CrossingError, match="not on its"):
-        arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_measure_event_end_within_settle_limit(kit_thresholds, edge):
-    event, source, output = synthetic(edge, short_after=0.0199 * VDD)
-    found = arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
-    delay, transition = expected_edge(0.0, 0.0199 * VDD)
-    assert found["delay"] == pytest.approx(delay, abs=1e-18)
-    assert found["transition"] == pytest.approx(transition, abs=1e-18)
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_measure_event_end_past_settle_limit(kit_thresholds, edge):
-    event, source, output = synthetic(edge, short_after=0.0201 * VDD)
-    with pytest.raises(waveform.CrossingError, match="not settled"):
+@pytest.mark.parametrize("away, short, message", [(0.0201, 0.0, "not on its"), (0.0, 0.0201, "not settled")])
+def test_measure_event_past_settle_limits(kit_thresholds, edge, away, short, message):
+    event, source, output = synthetic(edge, away_before=away * VDD, short_after=short * VDD)
+    with pytest.raises(waveform.CrossingError, match=message):
         arcs.measure_event(TIME, source, output, event, VDD, kit_thresholds)
 
 
