@@ -4,6 +4,8 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from .netlist import parse_subckt, subckt_blocks
+
 
 class KitError(Exception):
     pass
@@ -45,124 +47,6 @@ def corner(name):
     if name not in CORNERS:
         raise KitError(f"unknown corner {name!r}; known corners: {', '.join(CORNERS)}")
     return CORNERS[name]
-
-
-# NETLISTS
-
-@dataclass
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    w: float  # um
-    l: float  # um
-    kind: str  # "n" or "p"
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    text: str
-    devices: list
-
-
-TRANSISTOR_KINDS = (
-    ("sky130_fd_pr__nfet_", "n"),
-    ("sky130_fd_pr__special_nfet_", "n"),
-    ("sky130_fd_pr__pfet_", "p"),
-    ("sky130_fd_pr__special_pfet_", "p"),
-)
-
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """Return the value of a SPICE number such as 420000u or 1e+06u."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise KitError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
-
-
-def transistor_kind(model):
-    """Return "n" or "p" for a kit transistor model name."""
-    for prefix, kind in TRANSISTOR_KINDS:
-        if model.startswith(prefix):
-            return kind
-    raise KitError(f"unknown transistor model {model!r}")
-
-
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise KitError(f"continuation line with nothing to continue: {line!r}")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def parse_subckt(text):
-    """Return the Subckt of one `.subckt ... .ends` block."""
-    lines = _logical_lines(text)
-    if not lines or not lines[0].lower().startswith(".subckt"):
-        raise KitError("text does not start with .subckt")
-    if not lines[-1].lower().startswith(".ends"):
-        raise KitError("text does not end with .ends")
-    header = lines[0].split()
-    if len(header) < 2:
-        raise KitError(f"subcircuit without a name: {lines[0]!r}")
-    name, ports = header[1], [port for port in header[2:] if "=" not in port]
-
-    devices = []
-    for line in lines[1:-1]:
-        fields = line.split()
-        if fields[0][0].upper() not in "XM":
-            raise KitError(f"{name}: unsupported element {fields[0]!r}")
-        params = {}
-        terminals = []
-        for field in fields[1:]:
-            if "=" in field:
-                key, _, value = field.partition("=")
-                params[key.lower()] = value
-            else:
-                terminals.append(field)
-        if not terminals:
-            raise KitError(f"{name}: element {fields[0]} has no model")
-        model = terminals.pop()
-        kind = transistor_kind(model)
-        if len(terminals) != 4:
-            raise KitError(f"{name}: transistor {fields[0]} has {len(terminals)} terminals, expected 4")
-        if "w" not in params or "l" not in params:
-            raise KitError(f"{name}: transistor {fields[0]} lacks w or l")
-        # The kit's device models set `.option scale=1.0u`, so w=420000u means 0.42 um.
-        devices.append(Device(fields[0], *terminals, model, spice_number(params["w"]), spice_number(params["l"]), kind))
-    return Subckt(name, ports, text, devices)
-
-
-def read_subckt(path, cell):
-    """Return the Subckt called cell from the SPICE file at path."""
-    blocks = _subckt_blocks(Path(path).read_text())
-    if cell not in blocks:
-        raise KitError(f"cell {cell} is not in {path}")
-    return parse_subckt(blocks[cell])
-
-
-def _subckt_blocks(text):
-    blocks = {}
-    pattern = re.compile(r"^\.subckt[ \t]+(\S+).*?^\.ends\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    for match in pattern.finditer(text):
-        blocks.setdefault(match.group(1), match.group(0))
-    return blocks
 
 
 # VERILOG PREPROCESSOR
@@ -595,7 +479,7 @@ class Kit:
     def subckt(self, cell):
         """Return the kit's Subckt for cell."""
         cell = self.cell_name(cell)
-        blocks = self._cached("spice", lambda: _subckt_blocks(self.spice.read_text()))
+        blocks = self._cached("spice", lambda: subckt_blocks(self.spice.read_text()))
         if cell not in blocks:
             raise KitError(f"cell {cell} is not in {self.spice}")
         return parse_subckt(blocks[cell])
@@ -672,9 +556,10 @@ def write_views(kit, cells, corner_name, out_dir):
     """Write the SPICE, Verilog and JSON views of cells and the corner's Liberty header; return the paths."""
     from catra.vericell import parse_module, parse_udp
 
+    # read and check every input
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
+    header = kit.liberty_header(corner_name)
+    texts = []
     for short in cells:
         cell = kit.cell_name(short)
         subckt = kit.subckt(cell)
@@ -689,11 +574,7 @@ def write_views(kit, cells, corner_name, out_dir):
         directions = {port: ("output" if port in module.outputs else "input") for port in module.ports}
         power = [port for port in subckt.ports if port not in module.ports]
 
-        spice_path = out_dir / f"{cell}.spice"
-        spice_path.write_text(f"* {cell} from {kit.relative(kit.spice)}, written by catra.kit\n{subckt.text}\n")
-        verilog_path = out_dir / f"{cell}.v"
-        verilog_path.write_text("`timescale 1ns / 1ps\n\n" + "\n".join(list(view.udps.values()) + [view.module]))
-        json_path = out_dir / f"{cell}.json"
+        # view texts
         description = {
             "name": cell,
             "ports": subckt.ports,
@@ -705,10 +586,17 @@ def write_views(kit, cells, corner_name, out_dir):
             "declared": view.declared,
             "devices": [asdict(device) for device in subckt.devices],
         }
-        json_path.write_text(json.dumps(description, indent=1) + "\n")
-        written += [spice_path, verilog_path, json_path]
+        spice = f"* {cell} from {kit.relative(kit.spice)}, written by catra.kit\n{subckt.text}\n"
+        verilog = "`timescale 1ns / 1ps\n\n" + "\n".join(list(view.udps.values()) + [view.module])
+        texts += [
+            (out_dir / f"{cell}.spice", spice),
+            (out_dir / f"{cell}.v", verilog),
+            (out_dir / f"{cell}.json", json.dumps(description, indent=1) + "\n"),
+        ]
+    texts.append((out_dir / f"header.{corner(corner_name).name}.json", json.dumps(header, indent=1) + "\n"))
 
-    header_path = out_dir / f"header.{corner(corner_name).name}.json"
-    header_path.write_text(json.dumps(kit.liberty_header(corner_name), indent=1) + "\n")
-    written.append(header_path)
-    return written
+    # write
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for path, text in texts:
+        path.write_text(text)
+    return [path for path, _ in texts]

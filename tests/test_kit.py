@@ -1,4 +1,6 @@
 import json
+import os
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -9,13 +11,13 @@ from catra.kit import (
     CORNERS,
     Kit,
     KitError,
+    _strip_parentheses,
     parse_liberty_header,
     parse_specify,
     preprocess,
-    read_subckt,
-    spice_number,
     write_views,
 )
+from catra.netlist import NetlistError, read_subckt
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -71,40 +73,11 @@ def test_cell_names(kit):
 
 # NETLISTS
 
-def test_spice_numbers():
-    assert spice_number("420000u") == pytest.approx(0.42)
-    assert spice_number("1e+06u") == pytest.approx(1.0)
-    assert spice_number("150000u") == pytest.approx(0.15)
-    with pytest.raises(KitError):
-        spice_number("wide")
-
-
-def test_subckt_dlxtp_1(kit):
-    subckt = kit.subckt("dlxtp_1")
-    assert subckt.name == "sky130_fd_sc_hd__dlxtp_1"
-    assert subckt.ports == ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    assert len(subckt.devices) == 18
-    first = subckt.devices[0]
-    assert (first.name, first.drain, first.gate, first.source, first.bulk) == (
-        "X0", "a_560_47#", "a_193_47#", "a_644_413#", "VPB")
-    assert (first.kind, first.w, first.l) == ("p", pytest.approx(0.42), pytest.approx(0.15))
-    special = subckt.devices[2]
-    assert special.model == "sky130_fd_pr__special_nfet_01v8" and special.kind == "n"
-    assert special.w == pytest.approx(0.36)
-    assert {device.kind for device in subckt.devices} == {"n", "p"}
-
-
 def test_subckt_text_is_exact(kit):
     subckt = kit.subckt("dlxtp_1")
     assert subckt.text.startswith(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\n")
     assert subckt.text.endswith(".ends")
     assert subckt.text in kit.spice.read_text()
-
-
-def test_continuation_lines(kit):
-    subckt = kit.subckt("sdfbbn_1")
-    assert subckt.ports[-2:] == ["Q", "Q_N"]
-    assert "VPWR\n+ Q Q_N\n" in subckt.text
 
 
 def test_unknown_cell_raises(kit):
@@ -116,13 +89,9 @@ def test_unknown_cell_raises(kit):
         kit.lef_size("dlxtp_9")
 
 
-def test_unknown_transistor_model_raises():
-    with pytest.raises(KitError, match="unknown transistor model"):
-        read_subckt(CASES / "kit_unknown_model.spice", "case_inverter")
-
-
-def test_kit_resistor_cell_raises(kit):
-    with pytest.raises(KitError, match="unknown transistor model"):
+def test_kit_subckt_is_the_parsed_block(kit):
+    assert kit.subckt("dlxtp_1") == read_subckt(kit.spice, "sky130_fd_sc_hd__dlxtp_1")
+    with pytest.raises(NetlistError, match="unknown transistor model"):
         kit.subckt("conb_1")
 
 
@@ -237,6 +206,35 @@ def test_setup_and_hold_argument_order():
 
 
 @pytest.mark.parametrize(
+    "text, stripped",
+    [
+        ("((A) & (B))", "(A) & (B)"),
+        ("(A) & (B)", "(A) & (B)"),
+        ("((A))", "A"),
+        (" ( (A) ) ", "A"),
+        ("(A & (B))", "A & (B)"),
+        ("(A) & B", "(A) & B"),
+        ("A & (B)", "A & (B)"),
+        ("A", "A"),
+    ],
+)
+def test_strip_parentheses(text, stripped):
+    assert _strip_parentheses(text) == stripped
+
+
+def test_specify_condition_with_nested_parentheses():
+    declared = parse_specify(
+        "specify\n"
+        "if ((A) & (B)) (C +=> Y) = (0:0:0,0:0:0);\n"
+        "if (((A) & (B))) (D +=> Y) = (0:0:0,0:0:0);\n"
+        "if ((!A)|(B&C)) (E -=> Y) = (0:0:0,0:0:0);\n"
+        "endspecify\n"
+    )
+    assert [entry["condition"] for entry in declared] == ["(A) & (B)", "(A) & (B)", "(!A)|(B&C)"]
+    assert [entry["from"] for entry in declared] == ["C", "D", "E"]
+
+
+@pytest.mark.parametrize(
     "text",
     [
         "specify ( D +=> ) = (0:0:0); endspecify",
@@ -293,6 +291,49 @@ def test_header_fixture_matches_kit(kit):
     assert parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text()) == kit.liberty_header("tt")
 
 
+def test_single_argument_technology_and_features(kit):
+    header = kit.liberty_header("tt")
+    assert header["technology"] == "cmos"
+    assert header["library_features"] == "report_delay_calculation"
+
+
+def _case_header(technology, features):
+    text = (CASES / "kit_multi_argument_header.lib").read_text()
+    for name, values in (("technology", technology), ("library_features", features)):
+        arguments = ", ".join(f'"{value}"' for value in values)
+        text, count = re.subn(rf"^(\s*{name}) \(.*\);$", rf"\1 ({arguments});", text, flags=re.MULTILINE)
+        assert count == 1, name
+    return parse_liberty_header(text)
+
+
+@pytest.mark.parametrize(
+    "technology, features",
+    [
+        (["cmos", "other"], ["report_delay_calculation", "report_power_calculation"]),
+        (["other", "cmos"], ["report_power_calculation", "report_delay_calculation"]),
+    ],
+)
+def test_multi_argument_technology_and_features(technology, features):
+    header = _case_header(technology, features)
+    assert header["library"] == "case_multi_argument"
+    assert header["technology"] == technology
+    assert header["library_features"] == features
+    assert header["capacitive_load_unit"] == [1.0, "pf"]
+
+
+def test_multi_argument_case_as_written():
+    header = parse_liberty_header((CASES / "kit_multi_argument_header.lib").read_text())
+    assert header["technology"] == ["cmos", "other"]
+    assert header["library_features"] == ["report_delay_calculation", "report_power_calculation"]
+
+
+@pytest.mark.parametrize("technology, features", [("cmos", "report_power_calculation"), ("other", "no_features")])
+def test_single_argument_forms_of_the_case(technology, features):
+    header = _case_header([technology], [features])
+    assert header["technology"] == technology
+    assert header["library_features"] == features
+
+
 def test_missing_threshold_raises():
     text = (FIXTURES / "kit_tt_header.lib").read_text()
     lines = [line for line in text.splitlines() if "slew_upper_threshold_pct_rise" not in line]
@@ -343,3 +384,53 @@ def test_write_views(kit, tmp_path):
 
     header = json.loads((tmp_path / "views/header.tt.json").read_text())
     assert header["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
+
+
+def _snapshot(folder):
+    return {path.name: (path.read_bytes(), path.stat().st_mtime_ns) for path in folder.iterdir()}
+
+
+@pytest.mark.parametrize(
+    "cells, error, message",
+    [
+        (["dlxtp_1", "nokit_1"], KitError, "sky130_fd_sc_hd__nokit_1"),
+        (["nokit_1", "dlxtp_1"], KitError, "sky130_fd_sc_hd__nokit_1"),
+        (["dlxtp_1", "conb_1"], NetlistError, "unknown transistor model"),
+    ],
+)
+def test_write_views_with_a_bad_cell_writes_nothing(kit, tmp_path, cells, error, message):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(error, match=message):
+        write_views(kit, cells, "tt", empty)
+    assert list(empty.iterdir()) == []
+
+    absent = tmp_path / "absent"
+    with pytest.raises(error, match=message):
+        write_views(kit, cells, "tt", absent)
+    assert not absent.exists()
+
+
+def test_write_views_with_a_bad_cell_leaves_existing_views(kit, tmp_path):
+    folder = tmp_path / "views"
+    for path in write_views(kit, ["dlxtp_1", "dlclkp_4"], "tt", folder):
+        path.write_text(f"earlier {path.name}\n")
+        os.utime(path, ns=(1_000_000_000, 1_000_000_000))
+    before = _snapshot(folder)
+    assert len(before) == 7
+
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__nokit_1"):
+        write_views(kit, ["dlxtp_1", "nokit_1"], "tt", folder)
+    assert _snapshot(folder) == before
+
+
+def test_write_views_unknown_corner_writes_nothing(kit, tmp_path):
+    with pytest.raises(KitError, match="unknown corner 'nokit'"):
+        write_views(kit, ["dlxtp_1"], "nokit", tmp_path / "absent")
+    assert not (tmp_path / "absent").exists()
+
+    folder = tmp_path / "views"
+    folder.mkdir()
+    with pytest.raises(KitError, match="unknown corner 'nokit'"):
+        write_views(kit, ["dlxtp_1"], "nokit", folder)
+    assert list(folder.iterdir()) == []
