@@ -1,10 +1,10 @@
 import dataclasses
-import hashlib
-from pathlib import Path
 
 import numpy as np
 
 from . import ngspice, tables, waveform
+from .records import ArcTables, MaxCapacitance, RefinementSummary, ScanRecord, ScanRow
+from .stimulus import QUIET_GAP, Timeline, code_salt, deck_for, max_step, ramp
 
 SLEW_POINTS = 7
 LOAD_POINTS = 7
@@ -15,10 +15,6 @@ REFINE_PCT, REFINE_FLOOR = 3.0, 1e-12
 HELDOUT_PCT, HELDOUT_FLOOR = 5.0, 2e-12
 CONVERGENCE_LIMIT = 0.2e-12
 SETTLED = 0.02               # share of the supply within which an output counts as settled on its rail
-QUICK_RAMP = 100e-12         # rail-to-rail ramp of the edges that only set the state
-QUIET_GAP = 0.5e-9           # after a set-up edge that moves no output
-START = 0.2e-9
-OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 
 # ARC LIST
@@ -38,94 +34,25 @@ class Arc:
         return f"{self.pin}_{self.output}"
 
 
-def arcs_from_declared(cell, declared):
+def arcs_from_declared(cell, paths):
     """The delay arcs of a cell from the kit's specify paths."""
     found = []
-    for entry in declared:
-        if entry["kind"] != "path":
-            continue
-        edge, sense = entry.get("edge"), entry.get("sense")
-        if edge:
-            timing_type = {"posedge": "rising_edge", "negedge": "falling_edge"}[edge]
-            pin_edge = "rise" if edge == "posedge" else "fall"
-            found.append(Arc(cell, entry["from"], entry["to"], timing_type, "non_unate",
-                             {"rise": [pin_edge], "fall": [pin_edge]}, entry.get("data")))
-        elif sense == "positive":
-            found.append(Arc(cell, entry["from"], entry["to"], "combinational", "positive_unate",
+    for path in paths:
+        if path.edge:
+            timing_type = {"posedge": "rising_edge", "negedge": "falling_edge"}[path.edge]
+            pin_edge = "rise" if path.edge == "posedge" else "fall"
+            found.append(Arc(cell, path.source, path.target, timing_type, "non_unate",
+                             {"rise": [pin_edge], "fall": [pin_edge]}, path.data))
+        elif path.sense == "positive":
+            found.append(Arc(cell, path.source, path.target, "combinational", "positive_unate",
                              {"rise": ["rise"], "fall": ["fall"]}))
-        elif sense == "negative":
-            found.append(Arc(cell, entry["from"], entry["to"], "combinational", "negative_unate",
+        elif path.sense == "negative":
+            found.append(Arc(cell, path.source, path.target, "combinational", "negative_unate",
                              {"rise": ["fall"], "fall": ["rise"]}))
         else:
-            found.append(Arc(cell, entry["from"], entry["to"], "combinational", "non_unate",
+            found.append(Arc(cell, path.source, path.target, "combinational", "non_unate",
                              {"rise": ["rise", "fall"], "fall": ["rise", "fall"]}))
     return found
-
-
-# STIMULUS
-
-@dataclasses.dataclass
-class Setting:
-    """What a cell's points share: its netlist, pins, corner and the Liberty thresholds."""
-    cell: str
-    corner: str
-    section: str
-    vdd: float
-    temp: float
-    netlist: Path
-    models: Path
-    ports: list
-    inputs: list
-    outputs: list
-    thresholds: dict             # delay, low and high fractions of the supply by edge, and the slew derate
-
-    def supplies(self):
-        levels = {"VPWR": self.vdd, "VPB": self.vdd, "VGND": 0.0, "VNB": 0.0}
-        return [(port, levels[port]) for port in self.ports if port in levels]
-
-
-def ramp(slew, thresholds, edge):
-    """Rail-to-rail time of a linear input ramp whose lower-to-upper threshold time is slew."""
-    low, high = thresholds["slew"][edge]
-    return slew * thresholds["derate"] / (high - low)
-
-
-class Timeline:
-    def __init__(self, setting, start_inputs):
-        self.setting = setting
-        self.pairs = {pin: [(0.0, start_inputs[pin])] for pin in setting.inputs}
-        self.time = START
-
-    def move(self, pin, value, ramp_time):
-        old = self.pairs[pin][-1][1]
-        self.pairs[pin] += [(self.time, old), (self.time + ramp_time, value)]
-
-    def walk(self, planner, here, target, gap):
-        """Set-up edges from here to target; gap(moved) is the wait after each, by whether an output moved."""
-        for pin, value in planner.path(here, target):
-            after = planner.apply(here, pin, value)
-            moved = any(after.value(out) != here.value(out) for out in self.setting.outputs)
-            self.move(pin, value, QUICK_RAMP)
-            self.time += QUICK_RAMP + gap(moved)
-            here = after
-        return here
-
-    def point(self, load, step, events):
-        """The deck's description of this transient, with its output load and maximum step."""
-        return {"sources": self.sources(), "loads": [(out, f"{load:.6e}") for out in self.setting.outputs],
-                "tstop": f"{self.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
-                "step": step}
-
-    def sources(self):
-        # every source ends on a point far past the transient, so that no PWL is a single pair
-        vdd = self.setting.vdd
-        return [(pin, " ".join(f"{time:.9e} {vdd * float(value):.4g}" for time, value in pairs + [(1.0, pairs[-1][1])]))
-                for pin, pairs in self.pairs.items()]
-
-
-def max_step(ramp_time):
-    """A twentieth of the input ramp, never above 10 ps."""
-    return min(ramp_time / 20, 10e-12)
 
 
 def settle_time(load, scale):
@@ -190,31 +117,11 @@ def measure_event(time, source, output, event, vdd, thresholds):
     if abs(after - new) > SETTLED * vdd:
         raise waveform.CrossingError(f"{event['output']} is at {after:.3f} V, not settled on its {new:.2f} V rail, "
                                      f"at {end:.4e} s after {event['pin']} {pin_edge}")
-    reference = waveform.crossing(time, source, thresholds["input"][pin_edge] * vdd, pin_edge, after=start, before=end)
-    arrival = waveform.crossing(time, output, thresholds["output"][out_edge] * vdd, out_edge, after=start, before=end)
-    low, high = thresholds["slew"][out_edge]
+    reference = waveform.crossing(time, source, thresholds.input[pin_edge] * vdd, pin_edge, after=start, before=end)
+    arrival = waveform.crossing(time, output, thresholds.output[out_edge] * vdd, out_edge, after=start, before=end)
+    low, high = thresholds.slew[out_edge]
     slew = waveform.transition(time, output, low * vdd, high * vdd, out_edge, after=start, before=end)
-    return {"output_edge": out_edge, "delay": arrival - reference, "transition": slew / thresholds["derate"]}
-
-
-def code_salt():
-    """Part of every cache key: the measuring code, so that a change to it is never answered from the cache."""
-    digest = hashlib.sha256()
-    for module in ("arcs.py", "capacitance.py", "waveform.py", "rawfile.py", "stimulus.py", "vericell.py",
-                   "decks/transient.sp"):
-        digest.update((Path(__file__).parent / module).read_bytes())
-    return digest.hexdigest()[:16]
-
-
-def deck_for(setting, job, points, vectors):
-    raws = [f"p{index}.raw" for index in range(len(points))]
-    text = ngspice.render(
-        "transient.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
-        section=setting.section, netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS,
-        supplies=setting.supplies(), inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports,
-        cell=setting.cell, vectors=vectors,
-        points=[dict(point, raw=raw) for point, raw in zip(points, raws)])
-    return ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)
+    return {"output_edge": out_edge, "delay": arrival - reference, "transition": slew / thresholds.derate}
 
 
 def edge_request(setting, job, points):
@@ -242,22 +149,20 @@ class Scan:
     arc: Arc
     slews: list
     loads: list
-    delays: dict                 # output edge -> side-state label -> delays at the four corners
+    corners: list                # (slew, load) of each delay in a row
+    rows: list                   # a ScanRow for every side state
     groups: list                 # (when or None, {output edge: chosen SideState})
     convergence: dict
 
+    def record(self, when):
+        """The scan as the timing group of when reports it: its own side states only."""
+        rows = [row for row in self.rows if when is None or row.when == when]
+        return ScanRecord([tuple(corner) for corner in self.corners], rows)
 
-@dataclasses.dataclass
-class ArcResult:
-    arc: Arc
-    when: str
-    sides: dict
-    scan: Scan
-    slews: list
-    loads: list
-    values: dict
-    heldout: dict
-    refinement: dict
+
+def grid_corners(slews, loads):
+    """The four corners of a grid, in the order fastest slew first and least load first."""
+    return [(float(slew), float(load)) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
 
 
 def pair_sides(rise_sides, fall_sides):
@@ -320,7 +225,7 @@ def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
     sides = all_sides(planner, arc)
     slews = tables.geometric_axis(LEAST_SLEW, max_slew, SLEW_POINTS)
     loads = tables.geometric_axis(LEAST_LOAD, max_capacitance, LOAD_POINTS)
-    corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+    corners = grid_corners(slews, loads)
     pairs = pair_sides(sides["rise"], sides["fall"])
 
     # SIDE STATES AT THE CORNERS, AND THE STEP HALVED AT TWO OF THEM
@@ -343,7 +248,9 @@ def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
             if side in delays:
                 continue
             delays[side] = [measured[("scan", slew, load, number)][event_number]["delay"] for slew, load in corners]
-    labels = {edge: {side.label(planner.model): delays[side] for side in found} for edge, found in sides.items()}
+    model = planner.model
+    rows = [ScanRow(edge, side.label(model), side.when(model), delays[side]) for edge, found in sides.items()
+            for side in found]
 
     convergence = {}
     for slew, load in (corners[0], corners[-1]):
@@ -352,15 +259,16 @@ def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
             for side, one, two in zip(pair, normal, halved):
                 for quantity in ("delay", "transition"):
                     key = (f"{one['output_edge']} {quantity} at {slew / 1e-12:.1f} ps, {load / 1e-15:.2f} fF, "
-                           f"{side.label(planner.model)}")
+                           f"{side.label(model)}")
                     convergence[key] = abs(one[quantity] - two[quantity])
 
-    groups = group_sides(planner.model, sides, delays)
-    return Scan(arc, list(slews), list(loads), labels, groups, convergence)
+    groups = group_sides(model, sides, delays)
+    return Scan(arc, [float(slew) for slew in slews], [float(load) for load in loads], corners, rows, groups,
+                convergence)
 
 
 def table_flow(setting, planner, scan, when, chosen, scale):
-    """A generator of (job, points) requests that refines and checks one timing group's tables; returns ArcResult."""
+    """A generator of (job, points) requests that refines and checks one timing group's tables; returns ArcTables."""
     order = [edge for edge in ("rise", "fall") if edge in chosen]
     names = [name for edge in order for name in (f"cell_{edge}", f"{edge}_transition")]
     pair = tuple(chosen[edge] for edge in order)
@@ -384,11 +292,14 @@ def table_flow(setting, planner, scan, when, chosen, scale):
     grids = {name: refinement.values(name) for name in names}
     report = tables.heldout_report(refinement.slews, refinement.loads, grids, direct, pct=HELDOUT_PCT,
                                    floor=HELDOUT_FLOOR)
-    return ArcResult(scan.arc, when, {edge: side.label(planner.model) for edge, side in chosen.items()}, scan,
-                     [float(x) for x in refinement.slews], [float(x) for x in refinement.loads],
-                     {name: grids[name].tolist() for name in names}, report,
-                     {"rounds": rounds, "fit_points": len(refinement.fit_points), "midpoints": len(refinement.checked),
-                      "limited": refinement.limited})
+    arc = scan.arc
+    return ArcTables(
+        cell=arc.cell, pin=arc.pin, output=arc.output, timing_type=arc.timing_type, timing_sense=arc.timing_sense,
+        data=arc.data, when=when, sides={edge: side.label(planner.model) for edge, side in chosen.items()},
+        scan=scan.record(when), slews=[float(x) for x in refinement.slews], loads=[float(x) for x in refinement.loads],
+        values={name: grids[name].tolist() for name in names}, heldout=report, convergence=dict(scan.convergence),
+        refinement=RefinementSummary(rounds=rounds, fit_points=len(refinement.fit_points),
+                                     midpoints=len(refinement.checked), limited=list(refinement.limited)))
 
 
 def convergence_ok(convergence, limit=CONVERGENCE_LIMIT):
@@ -451,5 +362,5 @@ def max_capacitance_flow(setting, planner, arcs, max_slew, max_transition):
         loads.append(load)
         slews.append(largest_slew(found))
         if abs(slews[-1] / max_transition - 1) <= MAX_CAP_TOLERANCE:
-            return {"max_capacitance": load, "slew": slews[-1], "loads": loads, "slews": slews}
+            return MaxCapacitance(max_capacitance=load, slew=slews[-1], loads=loads, slews=slews)
     raise ValueError(f"max_capacitance did not converge in {MAX_CAP_ROUNDS} rounds: slews {slews} at loads {loads}")

@@ -3,7 +3,8 @@ import dataclasses
 import numpy as np
 
 from . import ngspice, waveform
-from .arcs import QUIET_GAP, Timeline, code_salt, deck_for, max_step, ramp
+from .records import ChargeEdge, PinCapacitance
+from .stimulus import QUIET_GAP, Timeline, code_salt, deck_for, max_step, ramp
 
 SETTLE = 1.0e-9              # after the ramp, for the pin's charge to finish flowing
 
@@ -78,8 +79,9 @@ def summarise(rise, fall, edges):
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError(f"pin charges must be positive and finite, got {values.tolist()}")
     rise_capacitance, fall_capacitance = max(rise), max(fall)
-    return {"rise_capacitance": rise_capacitance, "fall_capacitance": fall_capacitance,
-            "capacitance": (rise_capacitance + fall_capacitance) / 2, "states": edges}
+    return PinCapacitance(capacitance=(rise_capacitance + fall_capacitance) / 2, rise_capacitance=rise_capacitance,
+                          fall_capacitance=fall_capacitance,
+                          states=[ChargeEdge(edge["pin_edge"], edge["state"], edge["capacitance"]) for edge in edges])
 
 
 def charge_request(setting, job, points):

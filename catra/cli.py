@@ -1,21 +1,31 @@
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
 
-from . import gate, liberty
+from . import gate, liberty, ngspice, records
+from .functions import FunctionError, derive
+from .kit import CORNERS, Kit, KitError, corner, write_views
+from .netlist import NetlistError
+from .records import CellTables, CellView, KitHeader
+from .vericell import VeriCellError, load
+
+# Errors of bad arguments and inputs end a command with one line; anything else is a fault of catra and keeps its trace.
+INPUT_ERRORS = (KitError, NetlistError, VeriCellError, FunctionError, records.RecordError, liberty.LibertyError,
+                ngspice.SimulationError, ValueError, OSError)
 
 
 def views_command(arguments):
-    from .kit import Kit, write_views
-    kit = Kit(arguments.kit)
-    for path in write_views(kit, arguments.cells, arguments.corner, Path(arguments.views)):
+    corner(arguments.corner)
+    for path in write_views(Kit(arguments.kit), arguments.cells, arguments.corner, Path(arguments.views)):
         print(path)
 
 
 def characterise_command(arguments):
     from .flow import characterise
+    corner(arguments.corner)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise ValueError(f"--jobs must be at least 1, not {arguments.jobs}")
     started = time.monotonic()
     for path in characterise(arguments.cells, arguments.corner, Path(arguments.views), Path(arguments.tables),
                              jobs=arguments.jobs, keep_raw=arguments.keep_raw):
@@ -24,73 +34,89 @@ def characterise_command(arguments):
 
 
 def gate_command(arguments):
-    records = [json.loads((Path(arguments.tables) / arguments.corner / f"{cell}.json").read_text())
-               for cell in arguments.cells]
-    misses = gate.misses(records)
-    for line in gate.summary(records):
+    corner(arguments.corner)
+    tables = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
+    misses = gate.misses(tables)
+    for line in gate.summary(tables):
         print(line)
     if misses:
         for miss in misses:
             print(f"MISS {miss}")
         return 1
-    print(f"accuracy gate: every table of {len(records)} cells within its bound")
+    print(f"accuracy gate: every table of {len(tables)} cells within its bound")
     return 0
 
 
 def liberty_command(arguments):
-    from .functions import liberty_functions
-    views = Path(arguments.views)
-    tables = Path(arguments.tables) / arguments.corner
-    header = liberty.load_json(views / f"header.{arguments.corner}.json")
-    measured = [liberty.load_json(tables / f"{cell}.json") for cell in arguments.cells]
-    cell_views = {cell: liberty.load_json(views / f"{cell}.json") for cell in arguments.cells}
-    functions = {cell: liberty_functions(views / f"{cell}.v") for cell in arguments.cells}
-    from .kit import CORNERS
-    corner = CORNERS[arguments.corner]
-    name = f"catra_{arguments.corner}"
-    text = liberty.library_text(name, {"name": corner.name, "vdd": corner.vdd}, header, measured, cell_views, functions)
-    print(liberty.write(Path(arguments.out) / arguments.corner / f"{name}.lib", text))
-
-    # the Verilog views that go with the library carry its delays in their specify blocks
     from .verilog import timing_view
+    corner_record = corner(arguments.corner)
+    views = Path(arguments.views)
+    header = KitHeader.load(views / f"header.{arguments.corner}.json")
+    measured = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
+    cell_views = {cell: CellView.load(views / f"{cell}.json") for cell in arguments.cells}
+    functional = {}
+    for cell in arguments.cells:
+        path = views / f"{cell}.v"
+        if not path.is_file():
+            raise records.RecordError(f"{path} does not exist; run `catra views` first")
+        functional[cell] = path.read_text()
+    functions = {cell: derive(load(views / f"{cell}.v")) for cell in arguments.cells}
+
+    # every text is made before the first file is written
+    name = f"catra_{arguments.corner}"
+    out = Path(arguments.out)
+    texts = {out / arguments.corner / f"{name}.lib":
+             liberty.library_text(name, corner_record, header, measured, cell_views, functions)}
     for record in measured:
-        functional = (views / f"{record['cell']}.v").read_text()
-        print(liberty.write(Path(arguments.out) / "verilog" / f"{record['cell']}.v", timing_view(functional, record["arcs"])))
+        texts[out / "verilog" / f"{record.cell}.v"] = timing_view(functional[record.cell], record.arcs)
+    for path, text in texts.items():
+        print(liberty.write(path, text))
 
 
 def report_command(arguments):
     from .report import write_report
+    corner(arguments.corner)
     print(write_report(arguments))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="catra")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    top = argparse.ArgumentParser(prog="catra", description="Characterise sequential cells of the kit in ngspice.")
+    commands = top.add_subparsers(dest="command", required=True)
 
     def add(name, function, help_text):
-        command = commands.add_parser(name, help=help_text)
+        command = commands.add_parser(name, help=help_text, description=help_text,
+                                      formatter_class=argparse.ArgumentDefaultsHelpFormatter)
         command.set_defaults(function=function)
-        command.add_argument("cells", nargs="+", help="full cell names")
-        command.add_argument("--corner", default="tt")
-        command.add_argument("--views", default="build/views")
-        command.add_argument("--tables", default="build/tables")
+        command.add_argument("cells", nargs="+", help="full cell names, such as sky130_fd_sc_hd__dlxtp_1")
+        command.add_argument("--corner", default="tt", help=f"corner, one of {', '.join(CORNERS)}")
+        command.add_argument("--views", default="build/views", help="folder of the extracted kit views")
+        command.add_argument("--tables", default="build/tables", help="folder of the measured tables, by corner")
         return command
 
     views = add("views", views_command, "extract the kit views of cells")
-    views.add_argument("--kit", default="sky130hd")
+    views.add_argument("--kit", default="sky130hd", help="kit whose cells are read")
     measure = add("characterise", characterise_command, "measure delay, slew and capacitance in ngspice")
-    measure.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: usable cores)")
-    measure.add_argument("--keep-raw", action="store_true", help="keep raw files after parsing")
-    add("gate", gate_command, "the held-out and step-convergence gates")
-    library = add("liberty", liberty_command, "write the corner's Liberty library")
-    library.add_argument("--out", default="build/lib")
+    measure.add_argument("-j", "--jobs", type=int, default=None,
+                         help="ngspice workers; none given means one for each core this process may use")
+    measure.add_argument("--keep-raw", action="store_true", help="keep the raw files after they are read")
+    add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound")
+    library = add("liberty", liberty_command, "write the corner's Liberty library and the Verilog views")
+    library.add_argument("--out", default="build/lib", help="folder of the written library and Verilog views")
     report = add("report", report_command, "write reports/CORNER.md")
-    report.add_argument("--signoff", default="build/signoff/ci/report.json")
+    report.add_argument("--signoff", default="build/signoff/ci/report.json", help="signoff's report of the run")
     report.add_argument("--times", nargs="*", default=[], help="wall-time records written by .ci/run")
-    report.add_argument("--out", default="reports")
+    report.add_argument("--out", default="reports", help="folder of the report")
+    return top
 
-    arguments = parser.parse_args(argv)
-    return arguments.function(arguments) or 0
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.function(arguments) or 0
+    except INPUT_ERRORS as error:
+        message = str(error).strip().splitlines() or [type(error).__name__]
+        print(f"catra {arguments.command}: {' '.join(line.strip() for line in message)}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

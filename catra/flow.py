@@ -1,50 +1,164 @@
 import dataclasses
-import json
+import datetime
+import functools
 import math
+import os
+import subprocess
 import time
+from collections import Counter
 from pathlib import Path
 
-from . import arcs, capacitance, ngspice, tables, vericell
+from . import arcs, capacitance, ngspice, records, tables, vericell
 from .kit import CORNERS, Kit
-from .stimulus import Planner
+from .records import CellTables, CellView, KitHeader, RunOrigin, RunShare
+from .stimulus import Planner, Setting
 
 SMALLEST_DECK = 6            # points; fewer share a model load badly
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def thresholds_from(header):
-    fraction = lambda key: float(header[key]) / 100
-    return {"input": {"rise": fraction("input_threshold_pct_rise"), "fall": fraction("input_threshold_pct_fall")},
-            "output": {"rise": fraction("output_threshold_pct_rise"), "fall": fraction("output_threshold_pct_fall")},
-            "slew": {"rise": (fraction("slew_lower_threshold_pct_rise"), fraction("slew_upper_threshold_pct_rise")),
-                     "fall": (fraction("slew_lower_threshold_pct_fall"), fraction("slew_upper_threshold_pct_fall"))},
-            "derate": float(header["slew_derate_from_library"])}
+# RUN ORIGIN
 
+def cpu_list(cpus):
+    """The CPU numbers as taskset prints them, ranges joined by dashes."""
+    cpus = sorted(cpus)
+    spans, start = [], None
+    for index, cpu in enumerate(cpus):
+        if start is None:
+            start = cpu
+        if index + 1 == len(cpus) or cpus[index + 1] != cpu + 1:
+            spans.append(str(start) if start == cpu else f"{start}-{cpu}")
+            start = None
+    return ",".join(spans)
+
+
+def current_origin(workers, root=ROOT):
+    """This run: the commit of the tree it runs from, marked dirty when tracked files differ from it."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else None
+
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    if commit != "unknown" and git("status", "--porcelain", "--untracked-files=no"):
+        commit += "-dirty"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+    return RunOrigin(commit=commit, date=date, cpus=cpu_list(os.sched_getaffinity(0)), workers=workers)
+
+
+# CELL WORK
 
 @dataclasses.dataclass
 class CellWork:
     cell: str
-    view: dict
-    setting: arcs.Setting
+    setting: Setting
     planner: Planner
     arcs: list
-    max_capacitance: dict = dataclasses.field(default_factory=dict)
+    max_slew: float
     capacitance: dict = None
-    results: list = dataclasses.field(default_factory=list)
+    max_capacitance: dict = None
+    scans: dict = None
+    groups: list = None
 
 
 def prepare(cell, corner_name, views: Path, kit: Kit):
+    """A cell's work from its views; every input is read here, before any deck runs."""
     corner = CORNERS[corner_name]
-    view = json.loads((views / f"{cell}.json").read_text())
-    header = json.loads((views / f"header.{corner_name}.json").read_text())
+    view = CellView.load(views / f"{cell}.json")
+    header = KitHeader.load(views / f"header.{corner_name}.json")
     model = vericell.load(views / f"{cell}.v")
-    setting = arcs.Setting(cell=cell, corner=corner_name, section=corner.section, vdd=corner.vdd, temp=corner.temp,
-                           netlist=views / f"{cell}.spice", models=kit.models, ports=view["ports"],
-                           inputs=list(model.inputs), outputs=list(model.outputs), thresholds=thresholds_from(header))
-    declared = arcs.arcs_from_declared(cell, view["declared"])
+    netlist = views / f"{cell}.spice"
+    if not netlist.is_file():
+        raise records.RecordError(f"{netlist} does not exist; run `catra views` first")
+    setting = Setting(cell=cell, corner=corner_name, section=corner.section, vdd=corner.vdd, temp=corner.temp,
+                      netlist=netlist, models=kit.models, ports=view.ports, inputs=list(model.inputs),
+                      outputs=list(model.outputs), thresholds=header.thresholds)
+    declared = arcs.arcs_from_declared(cell, view.paths)
     if not declared:
         raise ValueError(f"{cell} declares no delay path in its specify block")
-    return CellWork(cell, view, setting, Planner(model), declared), header
+    return CellWork(cell, setting, Planner(model), declared, header.max_transition)
 
+
+# STAGES
+
+def asking(flow, maker):
+    """The requests of a measurement flow, each with the maker that turns it into a deck."""
+    found = None
+    while True:
+        try:
+            job, points = flow.send(found)
+        except StopIteration as stop:
+            return stop.value
+        found = yield job, points, maker
+
+
+def parallel(flows):
+    """Named flows side by side: each round asks {name: (job, points, maker)}; returns {name: result}."""
+    results = {}
+    active = dict(flows)
+    found = {}
+    while active:
+        asks = {}
+        for name, flow in list(active.items()):
+            try:
+                asks[name] = flow.send(found.get(name))
+            except StopIteration as stop:
+                results[name] = stop.value
+                del active[name]
+        if asks:
+            found = yield asks
+    return {name: results[name] for name in flows}
+
+
+def load_scale(work, output):
+    """Settle time per farad of load on an output, from its drive at max_capacitance."""
+    return 4 * work.max_slew / work.max_capacitance[output].max_capacitance
+
+
+def pin_stage(work):
+    edges = functools.partial(arcs.edge_request, work.setting)
+    charges = functools.partial(capacitance.charge_request, work.setting)
+    middle_slew = tables.geometric_axis(arcs.LEAST_SLEW, work.max_slew, arcs.SLEW_POINTS)[arcs.SLEW_POINTS // 2]
+    flows = {"capacitance": asking(capacitance.capacitance_flow(work.setting, work.planner, middle_slew,
+                                                                arcs.LEAST_LOAD), charges)}
+    for output in work.setting.outputs:
+        owned = [arc for arc in work.arcs if arc.output == output]
+        flows[f"maxcap_{output}"] = asking(arcs.max_capacitance_flow(work.setting, work.planner, owned, work.max_slew,
+                                                                     work.max_slew), edges)
+    found = yield from parallel(flows)
+    work.capacitance = found["capacitance"]
+    work.max_capacitance = {output: found[f"maxcap_{output}"] for output in work.setting.outputs}
+
+
+def scan_stage(work):
+    edges = functools.partial(arcs.edge_request, work.setting)
+    flows = {arc.name: asking(arcs.scan_flow(work.setting, work.planner, arc,
+                                             work.max_capacitance[arc.output].max_capacitance,
+                                             load_scale(work, arc.output), work.max_slew), edges)
+             for arc in work.arcs}
+    work.scans = yield from parallel(flows)
+
+
+def table_stage(work):
+    edges = functools.partial(arcs.edge_request, work.setting)
+    flows = {}
+    for arc in work.arcs:
+        scan = work.scans[arc.name]
+        for number, (when, chosen) in enumerate(scan.groups):
+            flows[f"{arc.name}.{number}"] = asking(arcs.table_flow(work.setting, work.planner, scan, when, chosen,
+                                                                   load_scale(work, arc.output)), edges)
+    found = yield from parallel(flows)
+    work.groups = list(found.values())
+
+
+STAGES = (pin_stage, scan_stage, table_stage)
+
+
+def cell_flow(work):
+    for stage in STAGES:
+        yield from stage(work)
+
+
+# ROUNDS
 
 def split(points, pieces):
     size = math.ceil(len(points) / pieces)
@@ -52,122 +166,67 @@ def split(points, pieces):
 
 
 class Driver:
-    """Runs flows (generators of (job, points) requests) in rounds over one pool of ngspice workers."""
+    """Runs every cell's flow in rounds over one pool of ngspice workers."""
 
-    def __init__(self, jobs, root: Path, keep_raw=False, log=lambda text: print(text, flush=True)):
+    def __init__(self, jobs, root: Path, keep_raw=False, origin=None, log=lambda text: print(text, flush=True)):
         self.workers = ngspice.pool_size(jobs)
         self.root = root
         self.keep_raw = keep_raw
+        self.origin = origin or current_origin(self.workers)
         self.log = log
 
     def run(self, flows):
-        """flows: {name: (generator, request maker, on_done)}; on_done may return new flows."""
+        """flows: {cell: flow}; returns {cell: Counter of points by the run that simulated them}."""
         active = dict(flows)
-        sent = {name: None for name in flows}
+        sent = {cell: None for cell in flows}
+        shares = {cell: Counter() for cell in flows}
         round_number = 0
         while active:
             asks = {}
-            finished = []
-            for name, (generator, _, _) in list(active.items()):
+            for cell, flow in list(active.items()):
                 try:
-                    asks[name] = generator.send(sent[name])
-                except StopIteration as stop:
-                    finished.append((name, stop.value))
-            for name, value in finished:
-                done = active.pop(name)[2]
-                sent.pop(name)
-                for new_name, new_flow in (done(value) or {}).items():
-                    active[new_name] = new_flow
-                    sent[new_name] = None
-                    try:
-                        asks[new_name] = new_flow[0].send(None)
-                    except StopIteration as stop:
-                        raise ValueError(f"flow {new_name} asked for nothing") from stop
+                    asks[cell] = flow.send(sent[cell])
+                except StopIteration:
+                    del active[cell]
             if not asks:
                 continue
 
-            # one deck for each flow, split further while workers would stand idle
-            total = sum(len(points) for _, points in asks.values())
+            # one deck a flow, split further while workers would stand idle
+            total = sum(len(points) for named in asks.values() for _, points, _ in named.values())
             requests, owners = [], []
-            for name, (job, points) in asks.items():
-                pieces = max(1, min(round(self.workers * len(points) / total), len(points) // SMALLEST_DECK))
-                for number, chunk in enumerate(split(points, pieces)):
-                    maker = active[name][1]
-                    requests.append(maker(f"{name.split(':')[-1]}-{job}-{number}", chunk))
-                    owners.append(name)
+            for cell, named in asks.items():
+                for name, (job, points, maker) in named.items():
+                    pieces = max(1, min(round(self.workers * len(points) / total), len(points) // SMALLEST_DECK))
+                    for number, chunk in enumerate(split(points, pieces)):
+                        requests.append(maker(f"{name}-{job}-{number}", chunk))
+                        owners.append((cell, name))
             started = time.monotonic()
-            results = ngspice.run_all(requests, self.workers, self.root, self.keep_raw)
-            self.log(f"round {round_number}: {len(requests)} decks, {total} points, {time.monotonic() - started:.1f} s")
-            gathered = {name: [] for name in asks}
-            for name, result in zip(owners, results):
-                gathered[name] += result
-            for name in asks:
-                sent[name] = gathered[name]
+            results = ngspice.run_all(requests, self.workers, self.root, self.keep_raw, self.origin)
+            cached = sum(len(result.points) for result in results if result.cached)
+            self.log(f"round {round_number}: {len(requests)} decks, {total} points ({total - cached} simulated, "
+                     f"{cached} from the cache), {time.monotonic() - started:.1f} s")
+
+            sent = {cell: {name: [] for name in named} for cell, named in asks.items()}
+            for (cell, name), result in zip(owners, results):
+                sent[cell][name] += result.points
+                shares[cell][result.origin] += len(result.points)
             round_number += 1
+        return shares
 
 
 def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Path("build"), keep_raw=False,
                  log=lambda text: print(text, flush=True)):
     kit = Kit()
-    works, header = {}, None
-    for cell in cells:
-        works[cell], header = prepare(cell, corner_name, views, kit)
-    max_slew = float(header["default_max_transition"]) * 1e-9
-    flows = {}
-
-    for cell, work in works.items():
-        setting, planner = work.setting, work.planner
-        maker = lambda job, points, setting=setting: arcs.edge_request(setting, job, points)
-        charge_maker = lambda job, points, setting=setting: capacitance.charge_request(setting, job, points)
-        cap_slew = tables.geometric_axis(arcs.LEAST_SLEW, max_slew, arcs.SLEW_POINTS)[arcs.SLEW_POINTS // 2]
-
-        def cap_done(value, work=work):
-            work.capacitance = value
-        flows[f"{cell}:capacitance"] = (capacitance.capacitance_flow(setting, planner, cap_slew, arcs.LEAST_LOAD),
-                                        charge_maker, cap_done)
-
-        for output in setting.outputs:
-            owned = [arc for arc in work.arcs if arc.output == output]
-
-            def maxcap_done(value, work=work, owned=owned, maker=maker, output=output):
-                work.max_capacitance[output] = value
-                scale = 4 * max_slew / value["max_capacitance"]
-                started = {}
-                for arc in owned:
-                    def scan_done(scan, work=work, maker=maker, scale=scale):
-                        groups = {}
-                        for number, (when, chosen) in enumerate(scan.groups):
-                            flow = arcs.table_flow(work.setting, work.planner, scan, when, chosen, scale)
-                            groups[f"{work.cell}:{scan.arc.name}.{number}"] = (flow, maker, work.results.append)
-                        return groups
-                    flow = arcs.scan_flow(work.setting, work.planner, arc, value["max_capacitance"], scale, max_slew)
-                    started[f"{work.cell}:{arc.name}"] = (flow, maker, scan_done)
-                return started
-            flows[f"{cell}:maxcap_{output}"] = (
-                arcs.max_capacitance_flow(setting, planner, owned, max_slew, max_slew), maker, maxcap_done)
-
-    Driver(jobs, root, keep_raw, log).run(flows)
+    works = [prepare(cell, corner_name, views, kit) for cell in cells]
+    driver = Driver(jobs, root, keep_raw, log=log)
+    shares = driver.run({work.cell: cell_flow(work) for work in works})
 
     written = []
-    for cell, work in works.items():
-        order = {arc.name: index for index, arc in enumerate(work.arcs)}
-        record = {
-            "cell": cell, "corner": corner_name, "inputs": work.setting.inputs, "outputs": work.setting.outputs,
-            "capacitance": work.capacitance, "max_capacitance": work.max_capacitance,
-            "arcs": [arc_record(cell, result) for result in
-                     sorted(work.results, key=lambda r: (order[r.arc.name], r.when or ""))],
-        }
-        path = out / corner_name / f"{cell}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(record, indent=1, default=float) + "\n")
-        written.append(path)
+    for work in works:
+        record = CellTables(
+            cell=work.cell, corner=corner_name, inputs=work.setting.inputs, outputs=work.setting.outputs,
+            capacitance=work.capacitance, max_capacitance=work.max_capacitance, arcs=work.groups,
+            read_by=driver.origin,
+            simulated_by=[RunShare(origin, count) for origin, count in shares[work.cell].most_common()])
+        written.append(records.save(record, out / corner_name / f"{work.cell}.json"))
     return written
-
-
-def arc_record(cell, result):
-    arc, scan = result.arc, result.scan
-    return {"cell": cell, "pin": arc.pin, "output": arc.output, "timing_type": arc.timing_type,
-            "timing_sense": arc.timing_sense, "data": arc.data, "when": result.when, "sides": result.sides,
-            "scan": {"slews": scan.slews, "loads": scan.loads, "delays": scan.delays},
-            "slews": result.slews, "loads": result.loads, "values": result.values, "heldout": result.heldout,
-            "convergence": scan.convergence, "refinement": result.refinement}

@@ -1,10 +1,9 @@
-import json
 from pathlib import Path
 
+from .functions import ClockGateFunction, LatchFunction
+from .records import HEADER_DEFAULTS, HEADER_THRESHOLDS, HEADER_UNITS
+
 TIME, CAPACITANCE = 1e-9, 1e-12        # Liberty's ns and pF, from SI
-THRESHOLDS = ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"]
 SUPPLIES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"), "VPB": ("nwell", None),
             "VNB": ("pwell", None)}
 POWER_DOWN = "(!VPWR + VGND)"
@@ -50,9 +49,9 @@ class Writer:
 # TABLES
 
 def template_name(arc):
-    name = f"catra_{arc['cell'].split('__')[-1]}_{arc['pin']}_{arc['output']}"
-    if arc.get("when"):
-        name += "_when_" + arc["when"].replace("!", "not_").replace("&", "_and_")
+    name = f"catra_{arc.cell.split('__')[-1]}_{arc.pin}_{arc.output}"
+    if arc.when:
+        name += "_when_" + arc.when.replace("!", "not_").replace("&", "_and_")
     return name
 
 
@@ -66,53 +65,77 @@ def write_values(writer, rows):
 
 def write_table(writer, name, template, arc, values):
     writer.open(f'{name} ("{template}")')
-    writer.line(f"index_1({quoted(arc['slews'], TIME)});")
-    writer.line(f"index_2({quoted(arc['loads'], CAPACITANCE)});")
+    writer.line(f"index_1({quoted(arc.slews, TIME)});")
+    writer.line(f"index_2({quoted(arc.loads, CAPACITANCE)});")
     write_values(writer, [quoted(row, TIME) for row in values])
     writer.close()
 
 
-def gated_tables(arc):
-    """The tables of an arc that passed their held-out check; the others are left out."""
-    return {name: values for name, values in arc["values"].items() if arc["heldout"][name]["ok"]}
+def sdf_condition(when):
+    """The SDF form of a when condition, a conjunction of pins and negated pins."""
+    terms = []
+    for term in when.split("&"):
+        term = term.strip()
+        pin, level = (term[1:].strip(), "1'b0") if term.startswith("!") else (term, "1'b1")
+        if not pin or not pin.replace("_", "").isalnum():
+            raise LibertyError(f"cannot write {when!r} as an SDF condition: {term!r} is not a pin or its negation")
+        terms.append(f"{pin} == {level}")
+    return " && ".join(terms)
+
+
+# FUNCTIONS
+
+def pin_attributes(function, inputs):
+    """Liberty pin attributes that follow from a cell's derived function, by pin."""
+    if isinstance(function, ClockGateFunction):
+        pins = {function.clock: [("clock_gate_clock_pin", "true"), ("clock", "true")],
+                function.enable: [("clock_gate_enable_pin", "true"), ("clock", "false")],
+                function.output: [("clock_gate_out_pin", "true"), ("state_function", f'"{function.state_function}"')]}
+        if function.test:
+            pins[function.test] = [("clock_gate_test_pin", "true"), ("clock", "false")]
+        return pins
+    if isinstance(function, LatchFunction):
+        enable_pins = function.enable.replace("!", " ").replace("&", " ").replace("|", " ").replace("(", " ")
+        enable_pins = set(enable_pins.replace(")", " ").split())
+        pins = {pin: [("clock", "true" if pin in enable_pins else "false")] for pin in inputs}
+        for output, expression in function.outputs.items():
+            pins[output] = [("function", f'"{expression}"')]
+        return pins
+    raise LibertyError(f"no Liberty form for a derived function of type {type(function).__name__}")
 
 
 # LIBRARY
 
-DEFAULTS = ["default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
-            "default_leakage_power_density", "default_output_pin_cap"]
-
-
-def header(writer, name, view_header, corner, slews):
+def header(writer, view_header, corner, slews):
     writer.line('technology ("cmos");')
     writer.attribute("delay_model", "table_lookup")
     writer.attribute("bus_naming_style", '"%s[%d]"')
-    for unit in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
-        writer.attribute(unit, f'"{view_header[unit]}"')
-    value, unit = view_header["capacitive_load_unit"]
-    writer.line(f'capacitive_load_unit ({number(float(value))}, "{unit}");')
-    for key in THRESHOLDS:
-        writer.attribute(key, number(float(view_header[key])))
-    writer.attribute("slew_derate_from_library", number(float(view_header["slew_derate_from_library"])))
-    writer.attribute("default_max_transition", number(float(view_header["default_max_transition"])))
-    for key in DEFAULTS:
-        writer.attribute(key, number(float(view_header[key])))
-    writer.attribute("nom_process", number(float(view_header["nom_process"])))
-    writer.attribute("nom_temperature", number(float(view_header["nom_temperature"])))
-    writer.attribute("nom_voltage", number(float(view_header["nom_voltage"])))
-    conditions = view_header["operating_conditions"]
-    writer.open(f'operating_conditions ("{conditions["name"]}")')
-    for key in ("process", "temperature", "voltage"):
-        writer.attribute(key, number(float(conditions[key])))
-    writer.attribute("tree_type", f'"{conditions.get("tree_type", "balanced_tree")}"')
+    for unit in HEADER_UNITS:
+        writer.attribute(unit, f'"{view_header.units[unit]}"')
+    value, unit = view_header.capacitive_load_unit
+    writer.line(f'capacitive_load_unit ({number(value)}, "{unit}");')
+    for key in HEADER_THRESHOLDS:
+        writer.attribute(key, number(view_header.threshold_pct[key]))
+    writer.attribute("slew_derate_from_library", number(view_header.slew_derate_from_library))
+    writer.attribute("default_max_transition", number(view_header.default_max_transition))
+    for key in HEADER_DEFAULTS:
+        writer.attribute(key, number(view_header.defaults[key]))
+    for key in ("nom_process", "nom_temperature", "nom_voltage"):
+        writer.attribute(key, number(view_header.nominal[key]))
+    conditions = view_header.operating_conditions
+    writer.open(f'operating_conditions ("{conditions.name}")')
+    writer.attribute("process", number(conditions.process))
+    writer.attribute("temperature", number(conditions.temperature))
+    writer.attribute("voltage", number(conditions.voltage))
+    writer.attribute("tree_type", f'"{conditions.tree_type}"')
     writer.close()
-    writer.attribute("default_operating_conditions", f'"{conditions["name"]}"')
-    for supply, volts in (("VPWR", corner["vdd"]), ("VPB", corner["vdd"]), ("VGND", 0.0), ("VNB", 0.0)):
+    writer.attribute("default_operating_conditions", f'"{conditions.name}"')
+    for supply, volts in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)):
         writer.line(f'voltage_map ("{supply}", {number(volts)});')
 
     # the kit's driver is a straight ramp from rail to rail over slew / (upper - lower threshold)
-    low = float(view_header["slew_lower_threshold_pct_rise"]) / 100
-    high = float(view_header["slew_upper_threshold_pct_rise"]) / 100
+    low = view_header.threshold_pct["slew_lower_threshold_pct_rise"] / 100
+    high = view_header.threshold_pct["slew_upper_threshold_pct_rise"] / 100
     writer.open('lu_table_template ("catra_driver_waveform")')
     writer.attribute("variable_1", "input_net_transition")
     writer.attribute("variable_2", "normalized_voltage")
@@ -133,12 +156,12 @@ def header(writer, name, view_header, corner, slews):
 
 def templates(writer, measured):
     for cell in measured:
-        for arc in cell["arcs"]:
+        for arc in cell.arcs:
             writer.open(f'lu_table_template ("{template_name(arc)}")')
             writer.attribute("variable_1", "input_net_transition")
             writer.attribute("variable_2", "total_output_net_capacitance")
-            writer.line(f"index_1({quoted(arc['slews'], TIME)});")
-            writer.line(f"index_2({quoted(arc['loads'], CAPACITANCE)});")
+            writer.line(f"index_1({quoted(arc.slews, TIME)});")
+            writer.line(f"index_2({quoted(arc.loads, CAPACITANCE)});")
             writer.close()
 
 
@@ -155,41 +178,42 @@ def power_pins(writer, ports):
         writer.close()
 
 
-def input_pin(writer, name, caps, function, max_transition):
+def input_pin(writer, name, caps, attributes, max_transition):
     writer.open(f'pin ("{name}")')
     writer.attribute("direction", "input")
-    for attribute in function.get("pin_attributes", {}).get(name, []):
+    for attribute in attributes.get(name, []):
         writer.attribute(*attribute)
-    writer.attribute("capacitance", number(caps["capacitance"] / CAPACITANCE))
-    writer.attribute("rise_capacitance", number(caps["rise_capacitance"] / CAPACITANCE))
-    writer.attribute("fall_capacitance", number(caps["fall_capacitance"] / CAPACITANCE))
+    writer.attribute("capacitance", number(caps.capacitance / CAPACITANCE))
+    writer.attribute("rise_capacitance", number(caps.rise_capacitance / CAPACITANCE))
+    writer.attribute("fall_capacitance", number(caps.fall_capacitance / CAPACITANCE))
     writer.attribute("max_transition", number(max_transition))
     writer.attribute("related_power_pin", '"VPWR"')
     writer.attribute("related_ground_pin", '"VGND"')
     writer.close()
 
 
-def output_pin(writer, name, cell, function):
+def output_pin(writer, name, cell, attributes):
     writer.open(f'pin ("{name}")')
     writer.attribute("direction", "output")
-    for attribute in function.get("pin_attributes", {}).get(name, []):
+    for attribute in attributes.get(name, []):
         writer.attribute(*attribute)
-    writer.attribute("max_capacitance", number(cell["max_capacitance"][name]["max_capacitance"] / CAPACITANCE))
+    writer.attribute("max_capacitance", number(cell.max_capacitance[name].max_capacitance / CAPACITANCE))
     writer.attribute("power_down_function", f'"{POWER_DOWN}"')
     writer.attribute("related_power_pin", '"VPWR"')
     writer.attribute("related_ground_pin", '"VGND"')
-    for arc in cell["arcs"]:
-        if arc["output"] != name:
+    for arc in cell.arcs:
+        if arc.output != name:
             continue
-        kept = gated_tables(arc)
+        kept = arc.kept()
         if not kept:
             continue
         writer.open("timing ()")
-        writer.attribute("related_pin", f'"{arc["pin"]}"')
-        writer.attribute("timing_sense", arc["timing_sense"])
-        writer.attribute("timing_type", arc["timing_type"])
-        if arc.get("when"):
-            writer.attribute("when", f'"{arc["when"]}"')
+        writer.attribute("related_pin", f'"{arc.pin}"')
+        writer.attribute("timing_sense", arc.timing_sense)
+        writer.attribute("timing_type", arc.timing_type)
+        if arc.when:
+            writer.attribute("when", f'"{arc.when}"')
+            writer.attribute("sdf_cond", f'"{sdf_condition(arc.when)}"')
         for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if table in kept:
                 write_table(writer, table, template_name(arc), arc, kept[table])
@@ -198,46 +222,44 @@ def output_pin(writer, name, cell, function):
 
 
 def cell_group(writer, cell, view, function, max_transition):
-    writer.open(f'cell ("{cell["cell"]}")')
-    writer.attribute("area", number(view["area"]))
-    for attribute in function.get("cell_attributes", []):
-        writer.attribute(*attribute)
-    power_pins(writer, view["ports"])
-    if function.get("latch"):
-        latch = function["latch"]
-        writer.open(f'latch ("{latch["state"]}", "{latch["state"]}_N")')
-        writer.attribute("enable", f'"{latch["enable"]}"')
-        writer.attribute("data_in", f'"{latch["data_in"]}"')
+    attributes = pin_attributes(function, cell.inputs)
+    writer.open(f'cell ("{cell.cell}")')
+    writer.attribute("area", number(view.area))
+    if isinstance(function, ClockGateFunction):
+        writer.attribute("clock_gating_integrated_cell", f'"{function.kind}"')
+    power_pins(writer, view.ports)
+    if isinstance(function, LatchFunction):
+        writer.open(f'latch ("{function.state}", "{function.state}_N")')
+        writer.attribute("enable", f'"{function.enable}"')
+        writer.attribute("data_in", f'"{function.data_in}"')
         writer.close()
-    for pin in cell["inputs"]:
-        input_pin(writer, pin, cell["capacitance"][pin], function, max_transition)
-    for pin in cell["outputs"]:
-        output_pin(writer, pin, cell, function)
-    for internal in function.get("internal_pins", []):
-        writer.open(f'pin ("{internal}")')
+    for pin in cell.inputs:
+        input_pin(writer, pin, cell.capacitance[pin], attributes, max_transition)
+    for pin in cell.outputs:
+        output_pin(writer, pin, cell, attributes)
+    if isinstance(function, ClockGateFunction):
+        writer.open(f'pin ("{function.internal}")')
         writer.attribute("direction", "internal")
-        writer.attribute("internal_node", f'"{internal}"')
+        writer.attribute("internal_node", f'"{function.internal}"')
         writer.close()
-    if function.get("statetable"):
-        table = function["statetable"]
-        writer.open(f'statetable ("{" ".join(table["inputs"])}", "{table["internal"]}")')
-        writer.attribute("table", f'"{table["table"]}"')
+        writer.open(f'statetable ("{" ".join(function.statetable_inputs)}", "{function.internal}")')
+        writer.attribute("table", f'"{function.statetable}"')
         writer.close()
     writer.close()
 
 
 def library_text(name, corner, view_header, measured, views, functions):
-    slews = sorted({slew for cell in measured for arc in cell["arcs"] for slew in arc["slews"]})
+    """The library of measured cells (CellTables) with their views (CellView) and derived functions."""
     if not measured:
         raise LibertyError("no measured cell to write")
+    slews = sorted({slew for cell in measured for arc in cell.arcs for slew in arc.slews})
     writer = Writer()
-    writer.line(f"/* {name}: written by catra.liberty from CATRA's own ngspice runs at corner {corner['name']} */")
+    writer.line(f"/* {name}: written by catra.liberty from CATRA's own ngspice runs at corner {corner.name} */")
     writer.open(f'library ("{name}")')
-    header(writer, name, view_header, corner, slews)
+    header(writer, view_header, corner, slews)
     templates(writer, measured)
     for cell in measured:
-        cell_group(writer, cell, views[cell["cell"]], functions[cell["cell"]],
-                   float(view_header["default_max_transition"]))
+        cell_group(writer, cell, views[cell.cell], functions[cell.cell], view_header.default_max_transition)
     writer.close()
     return writer.text()
 
@@ -246,9 +268,3 @@ def write(path: Path, text: str):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
-
-
-def load_json(path: Path):
-    if not path.exists():
-        raise LibertyError(f"{path} does not exist; run the stage that writes it first")
-    return json.loads(path.read_text())

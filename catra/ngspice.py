@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from . import rawfile
+from .records import RecordError, RunOrigin, from_json, to_json
 
 DECKS = Path(__file__).parent / "decks"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set filetype=binary"]
@@ -37,6 +38,13 @@ class Deck:
     raws: list[str]          # raw files the control script writes, one for each point
     netlist: Path
     models: Path
+
+
+@dataclasses.dataclass
+class DeckResult:
+    points: list             # one measurement for each point of the deck
+    origin: RunOrigin        # the run that simulated the deck
+    cached: bool             # read from the cache rather than simulated by this run
 
 
 def pool_size(requested: int | None = None) -> int:
@@ -90,15 +98,21 @@ def tail(text: str, lines: int = 8) -> str:
     return " | ".join(text.strip().splitlines()[-lines:])
 
 
-def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False, salt: str = ""):
-    """Measurements of every point of the deck, from the cache or from a fresh ngspice run.
+def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False, salt: str = "",
+        origin: RunOrigin = None) -> DeckResult:
+    """Measurements of every point of the deck, from the cache or from a fresh ngspice run by origin.
 
     measure(index, plots) turns the plots of point index into a JSON-able value. Any ngspice error, a missing raw file
     or a failed measurement voids the whole deck and writes no cache entry."""
+    if origin is None:
+        raise ValueError("a deck runs on behalf of a run; give its origin")
     key = deck_key(deck, salt + repr(measure))
     entry = root / "cache" / f"{key}.json"
     if entry.exists():
-        return json.loads(entry.read_text())["points"]
+        stored = json.loads(entry.read_text())
+        if "origin" not in stored or "points" not in stored:
+            raise RecordError(f"cache entry {entry} lacks the run that simulated it; delete build/cache")
+        return DeckResult(stored["points"], from_json(RunOrigin, stored["origin"], str(entry)), True)
 
     folder = root / "runs" / deck.cell / deck.corner / deck.job
     if folder.exists():
@@ -126,21 +140,23 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
 
     entry.parent.mkdir(parents=True, exist_ok=True)
     temporary = entry.with_suffix(".tmp")
-    temporary.write_text(json.dumps({"cell": deck.cell, "corner": deck.corner, "job": deck.job, "points": points}))
+    temporary.write_text(json.dumps({"cell": deck.cell, "corner": deck.corner, "job": deck.job,
+                                     "origin": to_json(origin), "points": points}))
     temporary.replace(entry)
-    return points
+    return DeckResult(points, origin, False)
 
 
-def run_all(requests, jobs: int | None = None, root: Path = Path("build"), keep_raw: bool = False):
-    """Run (deck, measure, salt) requests in a pool of worker processes; returns their results in order."""
+def run_all(requests, jobs: int | None = None, root: Path = Path("build"), keep_raw: bool = False,
+            origin: RunOrigin = None):
+    """Run (deck, measure, salt) requests in a pool of worker processes; returns their DeckResults in order."""
     workers = pool_size(jobs)
     results = [None] * len(requests)
     if workers == 1 or len(requests) == 1:
         for index, (deck, measure, salt) in enumerate(requests):
-            results[index] = run(deck, measure, root, keep_raw, salt)
+            results[index] = run(deck, measure, root, keep_raw, salt, origin)
         return results
     with ProcessPoolExecutor(max_workers=min(workers, len(requests))) as pool:
-        futures = {pool.submit(run, deck, measure, root, keep_raw, salt): index
+        futures = {pool.submit(run, deck, measure, root, keep_raw, salt, origin): index
                    for index, (deck, measure, salt) in enumerate(requests)}
         while futures:
             done, _ = wait(futures, return_when=FIRST_COMPLETED)

@@ -4,81 +4,122 @@ import statistics
 from pathlib import Path
 
 from .gate import label
+from .records import CellTables
 
 PS, FF = 1e-12, 1e-15
 
 
+class ReportError(ValueError):
+    pass
+
+
 def read_json(path, what):
     path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} does not exist; {what}")
-    return json.loads(path.read_text())
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist; {what}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is not JSON: {error}") from None
 
 
 def axis(values, unit, digits):
     return ", ".join(f"{value / unit:.{digits}f}" for value in values)
 
 
+# PROVENANCE
+
+def origin_section(records):
+    lines = ["| cell | tables written by | points simulated by |", "|---|---|---|"]
+    for record in records:
+        shares = "; ".join(f"{share.origin.describe()}: {share.points} points" for share in record.simulated_by)
+        lines.append(f"| {record.cell} | {record.read_by.describe()} | {shares} |")
+    return lines
+
+
+# ARCS
+
 def arc_section(record):
     lines = []
-    for arc in record["arcs"]:
+    for arc in record.arcs:
+        refinement = arc.refinement
         lines += [f"### {label(record, arc)}", "",
-                  f"{arc['timing_type']}, {arc['timing_sense']}; side state "
-                  + ", ".join(f"{edge}: {side}" for edge, side in arc["sides"].items()) + ".",
-                  f"Grid of {len(arc['slews'])} slews by {len(arc['loads'])} loads; refinement rounds: "
-                  f"{arc['refinement']['rounds']}; fit points: {arc['refinement']['fit_points']}; "
-                  f"cells left at the point limit: {len(arc['refinement']['limited'])}.",
-                  "", f"- slews (ps): {axis(arc['slews'], PS, 1)}", f"- loads (fF): {axis(arc['loads'], FF, 2)}", "",
+                  f"{arc.timing_type}, {arc.timing_sense}; side state "
+                  + ", ".join(f"{edge}: {side}" for edge, side in arc.sides.items()) + ".",
+                  f"Grid of {len(arc.slews)} slews by {len(arc.loads)} loads; refinement rounds: "
+                  f"{refinement.rounds}; fit points: {refinement.fit_points}; "
+                  f"cells left at the point limit: {len(refinement.limited)}.",
+                  "", f"- slews (ps): {axis(arc.slews, PS, 1)}", f"- loads (fF): {axis(arc.loads, FF, 2)}", "",
                   "| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |", "|---|---|---|---|"]
-        for table, report in arc["heldout"].items():
-            slew, load = report["worst_point"]
-            lines.append(f"| {table} | {report['worst_error'] / PS:.2f} | {report['bound'] / PS:.2f} | "
+        for table, report in arc.heldout.items():
+            slew, load = report.worst_point
+            lines.append(f"| {table} | {report.worst_error / PS:.2f} | {report.bound / PS:.2f} | "
                          f"{slew / PS:.1f}, {load / FF:.2f} |")
-        lines += ["", "Delays of every side state at the grid corners (ps), from the scan that chose the groups:", "",
-                  "| edge | side state | fastest slew, least load | fastest slew, most load | slowest slew, least load "
-                  "| slowest slew, most load |", "|---|---|---|---|---|---|"]
-        for edge, states in arc["scan"]["delays"].items():
-            for side, delays in states.items():
-                lines.append(f"| {edge} | {side} | " + " | ".join(f"{delay / PS:.1f}" for delay in delays) + " |")
-        lines += ["", f"Halving the time step moved no delay or slew by more than {max(arc['convergence'].values()) / PS:.3f} ps "
-                  "at the fastest and slowest grid corners.", ""]
+        scope = f"the side states that `when {arc.when}` allows" if arc.when else "every side state"
+        corners = " | ".join(f"{slew / PS:.1f} ps, {load / FF:.2f} fF" for slew, load in arc.scan.corners)
+        lines += ["", f"Delays of {scope} at the grid corners (ps), from the scan that chose the groups:", "",
+                  f"| edge | side state | {corners} |", "|---|---|" + "---|" * len(arc.scan.corners)]
+        for row in arc.scan.rows:
+            lines.append(f"| {row.edge} | {row.side} | " + " | ".join(f"{delay / PS:.1f}" for delay in row.delays) + " |")
+        lines += ["", f"Halving the time step moved no delay or slew by more than {max(arc.convergence.values()) / PS:.3f} "
+                  "ps at the fastest and slowest grid corners.", ""]
     return lines
 
 
 def pin_section(records):
     lines = ["| cell | pin | capacitance (fF) | rise (fF) | fall (fF) | max_capacitance (fF) |", "|---|---|---|---|---|---|"]
     for record in records:
-        for pin, caps in record["capacitance"].items():
-            lines.append(f"| {record['cell']} | {pin} | {caps['capacitance'] / FF:.3f} | {caps['rise_capacitance'] / FF:.3f} | "
-                         f"{caps['fall_capacitance'] / FF:.3f} | |")
-        for pin, found in record["max_capacitance"].items():
-            lines.append(f"| {record['cell']} | {pin} | | | | {found['max_capacitance'] / FF:.1f} |")
+        for pin, caps in record.capacitance.items():
+            lines.append(f"| {record.cell} | {pin} | {caps.capacitance / FF:.3f} | {caps.rise_capacitance / FF:.3f} | "
+                         f"{caps.fall_capacitance / FF:.3f} | |")
+        for pin, found in record.max_capacitance.items():
+            lines.append(f"| {record.cell} | {pin} | | | | {found.max_capacitance / FF:.1f} |")
+    return lines
+
+
+# SIGNOFF
+
+def check_section(signoff_report):
+    checks = signoff_report.get("checks")
+    if not isinstance(checks, dict) or not checks:
+        raise ReportError("signoff's report lists no checks")
+    lines = ["| check | status |", "|---|---|"]
+    for name, check in checks.items():
+        lines.append(f"| {name} | {check['status']} |")
+    lines += ["", f"The run's verdict is {signoff_report['verdict']}: a check that stands open fails only on rows of "
+              "`signoff/pending`."]
     return lines
 
 
 def kit_section(signoff_report, reference_csv):
-    figures = signoff_report["figures"]
+    figures = signoff_report.get("figures", {})
     median = figures.get("kit_median_error_tt_plain_pct")
-    if median is None:
-        raise KeyError("signoff's report has no kit_median_error_tt_plain_pct figure")
-    lines = [f"signoff's `reference` check gives a median error of {median:.1f}% against the kit's tt tables "
-             f"(bound 25%), verdict of that run: {signoff_report['verdict']}.", "",
+    reference = signoff_report.get("checks", {}).get("reference")
+    if median is None or reference is None:
+        raise ReportError("signoff's report has no reference check with a kit_median_error_tt_plain_pct figure")
+    items = "; ".join(f"{item['name']}: {item['text']}" for item in reference.get("items", []))
+    lines = [f"signoff's `reference` check, status {reference['status']}, gives a median error of {median:.1f}% against "
+             f"the kit's tt tables ({items}).", "",
              "| cell | table | entries | median error against the kit (%) |", "|---|---|---|---|"]
     groups = {}
+    if not Path(reference_csv).is_file():
+        raise ReportError(f"{reference_csv} does not exist; it is written by signoff's reference check")
     with open(reference_csv) as handle:
         for row in csv.DictReader(handle):
             kit = float(row["kit_ps"])
             groups.setdefault((row["cell"], row["table"]), []).append(abs(float(row["own_ps"]) - kit) / abs(kit) * 100)
     if not groups:
-        raise ValueError(f"{reference_csv} holds no entries")
+        raise ReportError(f"{reference_csv} holds no entries")
     for (cell, table), errors in sorted(groups.items()):
         lines.append(f"| {cell} | {table} | {len(errors)} | {statistics.median(errors):.1f} |")
     return lines
 
 
+# RUN TIME
+
 def time_section(paths):
     if not paths:
-        raise ValueError("no wall-time record of .ci/run was given")
+        return ["No wall-time record of `.ci/run` was given, so this report has no run-time table."]
     lines = ["| CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |",
              "|---|---|---|---|---|---|"]
     for path in paths:
@@ -89,24 +130,31 @@ def time_section(paths):
 
 
 def write_report(arguments):
-    tables = Path(arguments.tables) / arguments.corner
-    records = [read_json(tables / f"{cell}.json", "run catra characterise first") for cell in arguments.cells]
+    """reports/CORNER.md from the characterised tables, signoff's report and the wall-time records; reads all first."""
+    records = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
     signoff_report = read_json(arguments.signoff, "run signoff first")
     reference_csv = Path(arguments.signoff).parent / "models" / f"reference.{arguments.corner}.csv"
-    command = (f"python -m catra report --corner {arguments.corner} {' '.join(arguments.cells)} "
-               f"--times {' '.join(arguments.times)}")
-    built = read_json(Path(arguments.signoff).parents[2] / "ci-time.json", "it is written by .ci/run")
+    times = time_section(arguments.times)
+    kit = kit_section(signoff_report, reference_csv)
+    checks = check_section(signoff_report)
+
+    command = f"python -m catra report --corner {arguments.corner} {' '.join(arguments.cells)}"
+    if arguments.times:
+        command += f" --times {' '.join(arguments.times)}"
     lines = [f"# CATRA at {arguments.corner}", "",
-             f"Written by `{command}` from the tables of `catra characterise`, signoff's report of "
-             f"`{arguments.signoff}` and the wall-time records of `.ci/run`. The tables and signoff's figures come "
-             f"from the `.ci/run` of commit {built['commit']} on CPUs {built['cpus']}, dated {built['date']}.", "",
-             "## Arcs", ""]
+             f"Written by `{command}` from the tables of `catra characterise`, signoff's report "
+             f"`{arguments.signoff}` and the wall-time records of `.ci/run`. The run that wrote a cell's tables is not "
+             "always the one that simulated them, because decks already in `build/cache` are read, not run again:", ""]
+    lines += origin_section(records)
+    lines += ["", "## Arcs", ""]
     for record in records:
         lines += arc_section(record)
     lines += ["## Pins", ""] + pin_section(records)
-    lines += ["", "## Against the kit", ""] + kit_section(signoff_report, reference_csv)
-    lines += ["", "## Run time", ""] + time_section(arguments.times)
+    lines += ["", "## Sign-off", ""] + checks
+    lines += ["", "## Against the kit", ""] + kit
+    lines += ["", "## Run time", ""] + times
     out = Path(arguments.out) / f"{arguments.corner}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
+

@@ -1,5 +1,15 @@
 import dataclasses
+import hashlib
 from collections import deque
+from pathlib import Path
+
+from . import ngspice
+from .records import Thresholds
+
+START = 0.2e-9
+QUICK_RAMP = 100e-12         # rail-to-rail ramp of the edges that only set the state
+QUIET_GAP = 0.5e-9           # after a set-up edge that moves no output
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 
 class PlanError(ValueError):
@@ -111,3 +121,91 @@ class Planner:
             if after.value(output) == out_new and self.defined(after):
                 found.append(SideState(pin, pin_edge, output, output_edge, situation))
         return sorted(found, key=lambda side: (side.before.inputs, side.before.nets))
+
+
+# POINT TIMELINES
+
+@dataclasses.dataclass
+class Setting:
+    """What a cell's points share: its netlist, pins, corner and the Liberty thresholds."""
+    cell: str
+    corner: str
+    section: str
+    vdd: float
+    temp: float
+    netlist: Path
+    models: Path
+    ports: list
+    inputs: list
+    outputs: list
+    thresholds: Thresholds
+
+    def supplies(self):
+        levels = {"VPWR": self.vdd, "VPB": self.vdd, "VGND": 0.0, "VNB": 0.0}
+        return [(port, levels[port]) for port in self.ports if port in levels]
+
+
+def ramp(slew, thresholds, edge):
+    """Rail-to-rail time of a linear input ramp whose lower-to-upper threshold time is slew."""
+    low, high = thresholds.slew[edge]
+    return slew * thresholds.derate / (high - low)
+
+
+def max_step(ramp_time):
+    """A twentieth of the input ramp, never above 10 ps."""
+    return min(ramp_time / 20, 10e-12)
+
+
+class Timeline:
+    def __init__(self, setting, start_inputs):
+        self.setting = setting
+        self.pairs = {pin: [(0.0, start_inputs[pin])] for pin in setting.inputs}
+        self.time = START
+
+    def move(self, pin, value, ramp_time):
+        old = self.pairs[pin][-1][1]
+        self.pairs[pin] += [(self.time, old), (self.time + ramp_time, value)]
+
+    def walk(self, planner, here, target, gap):
+        """Set-up edges from here to target; gap(moved) is the wait after each, by whether an output moved."""
+        for pin, value in planner.path(here, target):
+            after = planner.apply(here, pin, value)
+            moved = any(after.value(out) != here.value(out) for out in self.setting.outputs)
+            self.move(pin, value, QUICK_RAMP)
+            self.time += QUICK_RAMP + gap(moved)
+            here = after
+        return here
+
+    def point(self, load, step, events):
+        """The deck's description of this transient, with its output load and maximum step."""
+        return {"sources": self.sources(), "loads": [(out, f"{load:.6e}") for out in self.setting.outputs],
+                "tstop": f"{self.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
+                "step": step}
+
+    def sources(self):
+        # every source ends on a point far past the transient, so that no PWL is a single pair
+        vdd = self.setting.vdd
+        return [(pin, " ".join(f"{time:.9e} {vdd * float(value):.4g}" for time, value in pairs + [(1.0, pairs[-1][1])]))
+                for pin, pairs in self.pairs.items()]
+
+
+# DECKS
+
+def code_salt():
+    """Part of every cache key: the measuring code, so that a change to it is never answered from the cache."""
+    digest = hashlib.sha256()
+    for module in ("arcs.py", "capacitance.py", "waveform.py", "rawfile.py", "stimulus.py", "vericell.py",
+                   "records.py", "decks/transient.sp"):
+        digest.update((Path(__file__).parent / module).read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def deck_for(setting, job, points, vectors):
+    raws = [f"p{index}.raw" for index in range(len(points))]
+    text = ngspice.render(
+        "transient.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
+        section=setting.section, netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS,
+        supplies=setting.supplies(), inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports,
+        cell=setting.cell, vectors=vectors,
+        points=[dict(point, raw=raw) for point, raw in zip(points, raws)])
+    return ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)

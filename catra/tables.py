@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from .records import HeldoutPoint, HeldoutReport, LimitedCell
+
 EDGE_TOLERANCE = 1e-9  # relative, for points on the table's edge
 TIE_TOLERANCE = 1e-9  # in units of the bound, for comparing curvature estimates
 
@@ -119,7 +121,7 @@ class Refinement:
         self.floor = floor
         self.results: dict[tuple[float, float], dict[str, float]] = {}
         self.checked: dict[tuple[float, float], dict[str, float]] = {}
-        self.limited: list[dict] = []
+        self.limited: list[LimitedCell] = []
 
     @property
     def fit_points(self) -> list[tuple[float, float]]:
@@ -243,15 +245,15 @@ class Refinement:
                 if value in new_points[axis]:
                     continue
                 if sizes[axis] + len(new_points[axis]) >= self.max_points:
-                    self.limited.append({
-                        "axis": axis,
-                        "midpoint": centre,
-                        "slew_interval": (float(self.slews[i]), float(self.slews[i + 1])),
-                        "load_interval": (float(self.loads[j]), float(self.loads[j + 1])),
-                        "errors": {table: error for table, (error, _) in failing.items()},
-                        "bounds": {table: limit for table, (_, limit) in failing.items()},
-                        "measured": {table: self.results[centre][table] for table in failing},
-                    })
+                    self.limited.append(LimitedCell(
+                        axis=axis,
+                        midpoint=centre,
+                        slew_interval=(float(self.slews[i]), float(self.slews[i + 1])),
+                        load_interval=(float(self.loads[j]), float(self.loads[j + 1])),
+                        errors={table: float(error) for table, (error, _) in failing.items()},
+                        bounds={table: float(limit) for table, (_, limit) in failing.items()},
+                        measured={table: self.results[centre][table] for table in failing},
+                    ))
                     continue
                 new_points[axis].add(value)
 
@@ -286,7 +288,7 @@ def _direct_result(direct, point: tuple[float, float]) -> dict[str, float]:
     raise ValueError(f"no direct result for the held-out point {point}")
 
 
-def heldout_report(slews, loads, values, direct, pct: float = 5.0, floor: float = 2e-12) -> dict[str, dict]:
+def heldout_report(slews, loads, values, direct, pct: float = 5.0, floor: float = 2e-12) -> dict[str, HeldoutReport]:
     """Return, per table, the held-out point with the largest error against its bound."""
     slew_axis = _axis(slews, "slews")
     load_axis = _axis(loads, "loads")
@@ -304,10 +306,10 @@ def heldout_report(slews, loads, values, direct, pct: float = 5.0, floor: float 
             measured = float(results[point][table])
             table_value = bilinear(slew_axis, load_axis, grid, *point)
             ok, error, limit = error_within(table_value, measured, pct, floor)
-            rows.append({"point": point, "table_value": table_value, "measured": measured,
-                         "error": error, "bound": limit, "ok": ok})
+            rows.append(HeldoutPoint(point=tuple(point), table_value=table_value, measured=measured,
+                                     error=float(error), bound=float(limit), ok=bool(ok)))
 
-        worst = max(rows, key=lambda row: _ratio(row["error"], row["bound"]))
-        report[table] = {"worst_error": worst["error"], "worst_point": worst["point"], "bound": worst["bound"],
-                         "ok": worst["ok"], "points": rows}
+        worst = max(rows, key=lambda row: _ratio(row.error, row.bound))
+        report[table] = HeldoutReport(worst_error=worst.error, worst_point=worst.point, bound=worst.bound,
+                                      ok=worst.ok, points=rows)
     return report

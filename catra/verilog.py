@@ -9,17 +9,17 @@ def triple(values, middle):
 
 def middle_value(arc, table):
     """The table's entry at its middle slew and middle load."""
-    values = arc["values"][table]
+    values = arc.values[table]
     return values[len(values) // 2][len(values[0]) // 2]
 
 
 def path_delays(groups, edge):
     """min:typ:max over every timing group of one arc; typ is the middle entry of the slowest group."""
     table = f"cell_{edge}"
-    kept = [arc for arc in groups if table in arc["values"] and arc["heldout"][table]["ok"]]
+    kept = [arc for arc in groups if table in arc.kept()]
     if not kept:
         return None
-    values = [value for arc in kept for row in arc["values"][table] for value in row]
+    values = [value for arc in kept for row in arc.values[table] for value in row]
     return triple(values, max(middle_value(arc, table) for arc in kept))
 
 
@@ -28,7 +28,7 @@ def specify_block(records):
     lines = ["    specify"]
     arcs = {}
     for arc in records:
-        arcs.setdefault((arc["pin"], arc["output"], arc["timing_type"], arc["timing_sense"]), []).append(arc)
+        arcs.setdefault((arc.pin, arc.output, arc.timing_type, arc.timing_sense), []).append(arc)
     for (pin, output, timing_type, sense), groups in arcs.items():
         rise, fall = path_delays(groups, "rise"), path_delays(groups, "fall")
         if rise is None or fall is None:
@@ -38,7 +38,7 @@ def specify_block(records):
             lines.append(f"        ({pin} {polarity}=> {output}) = ({rise}, {fall});")
         elif timing_type in ("rising_edge", "falling_edge"):
             edge = "posedge" if timing_type == "rising_edge" else "negedge"
-            data = groups[0].get("data")
+            data = groups[0].data
             target = f"({output} +: {data})" if data else output
             lines.append(f"        ({edge} {pin} => {target}) = ({rise}, {fall});")
         else:

@@ -22,15 +22,22 @@ the exit code, because ngspice carries on after many errors inside a control scr
 failed measurement voids the whole deck, and nothing is filled in. Raw files are deleted once parsed unless
 ``--keep-raw`` is given. Results are cached in ``build/cache/`` under the SHA-256 of the deck, the netlist text, the
 model file's path and size, ngspice's version and the measuring code, so a change to any of them runs the deck again.
+Each cache entry also holds the run that simulated it (commit, with ``-dirty`` when tracked files differed from it, the
+date and the CPU list). A later run that reads the entry passes that origin on, so every table record names the runs
+whose decks gave its points as well as the run that wrote it, and the report shows both.
 
-The pool runs one deck a worker, sized from ``os.sched_getaffinity``. Work proceeds in rounds: every flow (a
-capacitance set, a maximum-capacitance search, a side-state scan, a table) asks for its next points, and a round splits
-large requests so that no worker stands idle while a deck would still hold six points or more.
+The pool runs one deck a worker, sized from ``os.sched_getaffinity``. Each cell goes through a fixed list of stages
+(pin capacitance with the maximum-capacitance search of each output, then the side-state scans, then the tables of every
+timing group). Within a stage every flow asks for its next points in rounds, the cells run side by side, and a round
+splits large requests so that no worker stands idle while a deck would still hold six points or more. Every round
+prints how many of its points were simulated and how many came from the cache.
 
 Stimulus
 --------
 
-The stimulus comes from the VeriCell model, not from hand-written sequences. The planner settles the model from the
+The stimulus comes from the VeriCell model, not from hand-written sequences. ``catra.stimulus`` holds the planner, the
+point timelines with their set-up walks and the deck rendering, which the delay and charge measurements share. The
+planner settles the model from the
 all-X state with every input at 0, searches single input changes breadth-first, and lists the side states of an arc: the
 defined states in which the related pin's edge alone moves the output the wanted way. The path to each side state becomes
 set-up edges of 100 ps, followed by 0.5 ns where no output moves, or by the output's settle time where one does. The
@@ -76,7 +83,8 @@ Side states and timing groups
 Every legal side state of an arc is run at the grid's four corners. When the states agree within the held-out bound at
 every corner, the slowest one (the largest delay at most corners, then the largest sum) gives the arc's single timing
 group. When they differ by more, each ``when`` condition of the other inputs gets its own timing group with its own
-grid, refinement and held-out points. In this release dlclkp_4's falling GCLK splits this way. With GATE low while CLK
+grid, refinement and held-out points. Each such group also carries the same condition as ``sdf_cond`` in SDF form
+(``GATE == 1'b1``, terms joined by ``&&``), so that an SDF file with ``COND`` entries annotates each group on its own. In this release dlclkp_4's falling GCLK splits this way. With GATE low while CLK
 is high, the latch opens during a slow falling CLK and pulls GCLK down sooner. The scan table of ``reports/tt.md``
 gives the two delays at a 1.5 ns clock slew and the largest load, where they differ by more than 5%.
 

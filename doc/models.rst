@@ -29,8 +29,9 @@ views under ``build/views/``. Later stages read only these files.
        table is read
 
 The kit defines each cell module four times, under ``USE_POWER_PINS`` and ``FUNCTIONAL``. A small preprocessor takes
-the functional module with ``FUNCTIONAL`` defined and the timing module with neither defined. A transistor whose model
-is not an ``nfet`` or ``pfet`` of ``sky130_fd_pr`` is an error, and so is a kit name other than ``sky130hd``.
+the functional module with ``FUNCTIONAL`` defined and the timing module with neither defined. The ``.subckt`` parser and
+the device list are in ``catra.netlist``, which the switch-level model will build on. A transistor whose model is not an
+``nfet`` or ``pfet`` of ``sky130_fd_pr`` is an error, and so is a kit name other than ``sky130hd``.
 
 The declared paths are the arc list of this release: D to Q and GATE to Q (rising edge) of dlxtp_1, and CLK to GCLK of
 dlclkp_4.
@@ -44,7 +45,10 @@ with no matching row gives X. Settling is event by event, and more than (primiti
 oscillation and an error. Yosys cannot read UDPs, which is why the reader is our own.
 
 From the model we tabulate, for every input vector and stored value, the next state and the outputs, and reduce them to
-minimal sums of products.
+minimal sums of products. This derivation lives in ``catra.functions`` and reads a model only through the
+``StepMachine`` interface (name, inputs, outputs, state bits, initial values and a settle), so the switch-level model
+can feed it in the same way. It tries a clock gate first and then a latch, and returns a ``ClockGateFunction`` or a
+``LatchFunction`` record.
 
 .. list-table::
    :header-rows: 1

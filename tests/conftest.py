@@ -3,14 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from catra import arcs, vericell
-from catra.flow import thresholds_from
+from catra import vericell
 from catra.kit import parse_liberty_header
-from catra.stimulus import Planner
+from catra.records import KitHeader, RunOrigin
+from catra.stimulus import Planner, Setting
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 FLOW_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+TEST_ORIGIN = RunOrigin(commit="test", date="2026-12-20 00:00:00 UTC", cpus="0", workers=1)
 
 
 def run_deck(deck, folder):
@@ -24,14 +25,14 @@ def run_deck(deck, folder):
 @pytest.fixture(scope="session")
 def kit_thresholds():
     """Delay and slew thresholds of the kit's tt Liberty header."""
-    return thresholds_from(parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text()))
+    return KitHeader.from_kit(parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text())).thresholds
 
 
 @pytest.fixture(scope="session")
 def flow_setting(kit_thresholds):
     """A maker of tt Settings for the R and C cells in tests/cases."""
     def make(cell, netlist):
-        return arcs.Setting(cell=cell, corner="tt", section="tt", vdd=1.8, temp=25.0, netlist=Path(netlist),
+        return Setting(cell=cell, corner="tt", section="tt", vdd=1.8, temp=25.0, netlist=Path(netlist),
                             models=CASES / "flow_models.lib", ports=list(FLOW_PORTS), inputs=["A"], outputs=["Y"],
                             thresholds=kit_thresholds)
     return make

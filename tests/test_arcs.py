@@ -5,8 +5,11 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from catra import arcs, ngspice, waveform
+from catra import arcs, ngspice, stimulus, tables, waveform
 from catra.arcs import Arc
+from catra.records import DeclaredPath
+
+from conftest import TEST_ORIGIN
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -55,12 +58,12 @@ def test_rc_delay_and_slew_match_hand_calculation(tmp_path, flow_setting, rc_pla
     point = arcs.build_point(setting, rc_planner, (rise, fall), slew, LOAD, SETTLE_SCALE)
 
     ramp_time = slew / (0.8 - 0.2)
-    assert arcs.ramp(slew, setting.thresholds, "rise") == pytest.approx(ramp_time, rel=1e-12, abs=0)
+    assert stimulus.ramp(slew, setting.thresholds, "rise") == pytest.approx(ramp_time, rel=1e-12, abs=0)
     assert point["step"] == pytest.approx(min(ramp_time / 20, 10 * PS), rel=1e-12, abs=0)
     assert float(point["tmax"]) == pytest.approx(point["step"], rel=1e-4, abs=0)
 
     deck, measure, salt = arcs.edge_request(setting, f"rc_{slew / PS:.0f}ps", [point])
-    (found,) = ngspice.run(deck, measure, root=tmp_path, salt=salt)
+    (found,) = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points
     measured = arcs.table_values(found)
 
     rise_event, fall_event = point["events"]
@@ -139,29 +142,20 @@ def test_edge_measure_wants_one_plot(kit_thresholds):
 # ARCS FROM SPECIFY PATHS
 
 def test_arcs_from_declared():
-    declared = [
-        {"kind": "path", "from": "A", "to": "X", "edge": None, "sense": "positive"},
-        {"kind": "path", "from": "B", "to": "X", "edge": None, "sense": "negative"},
-        {"kind": "path", "from": "C", "to": "X", "edge": None, "sense": None},
-        {"kind": "width", "pin": "GATE", "edge": "posedge", "condition": "awake"},
-        {"kind": "path", "from": "GATE", "to": "Q", "edge": "posedge", "data": "D", "sense": "positive"},
-        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "posedge"},
-        {"kind": "path", "from": "CLK_N", "to": "Q", "edge": "negedge", "data": "D", "sense": None},
+    paths = [
+        DeclaredPath("A", "X", sense="positive"),
+        DeclaredPath("B", "X", sense="negative"),
+        DeclaredPath("C", "X"),
+        DeclaredPath("GATE", "Q", edge="posedge", sense="positive", data="D"),
+        DeclaredPath("CLK_N", "Q", edge="negedge", data="D"),
     ]
-    assert arcs.arcs_from_declared("cell", declared) == [
+    assert arcs.arcs_from_declared("cell", paths) == [
         Arc("cell", "A", "X", "combinational", "positive_unate", {"rise": ["rise"], "fall": ["fall"]}),
         Arc("cell", "B", "X", "combinational", "negative_unate", {"rise": ["fall"], "fall": ["rise"]}),
         Arc("cell", "C", "X", "combinational", "non_unate", {"rise": ["rise", "fall"], "fall": ["rise", "fall"]}),
         Arc("cell", "GATE", "Q", "rising_edge", "non_unate", {"rise": ["rise"], "fall": ["rise"]}, "D"),
         Arc("cell", "CLK_N", "Q", "falling_edge", "non_unate", {"rise": ["fall"], "fall": ["fall"]}, "D"),
     ]
-
-
-def test_arcs_from_declared_checks_only():
-    declared = [{"kind": "width", "pin": "CLK", "edge": "negedge"},
-                {"kind": "setuphold", "reference": "CLK", "reference_edge": "posedge", "pin": "GATE",
-                 "pin_edge": "negedge"}]
-    assert arcs.arcs_from_declared("cell", declared) == []
 
 
 # SLOWEST SIDE STATE AND TIMING GROUPS
@@ -201,6 +195,15 @@ def test_spread_exceeds(base, gap, exceeds):
     assert arcs.spread_exceeds([fast, slow], 5.0, 2 * PS) is exceeds
 
 
+@pytest.mark.parametrize("slow, fast", [(100.0, 95.0), (10.0, 8.0), (200.0, 190.0)],
+                         ids=["5% exactly", "floor exactly", "5% exactly, larger"])
+def test_spread_equal_to_the_bound_does_not_split(slow, fast):
+    # unit-free values whose spread equals the bound exactly in floating point
+    assert slow - fast == tables.bound(slow, 5.0, 2.0)
+    assert arcs.spread_exceeds([[slow] * 4, [slow] * 3 + [fast]], 5.0, 2.0) is False
+    assert arcs.spread_exceeds([[slow] * 3 + [fast], [slow] * 4], 5.0, 2.0) is False
+
+
 def group_case(gap):
     rise_first, rise_second = FakeSide("rise first", "GATE"), FakeSide("rise second", "!GATE")
     fall_first, fall_second = FakeSide("fall first", "GATE"), FakeSide("fall second", "!GATE")
@@ -219,6 +222,48 @@ def test_group_sides_split_by_when():
     sides, delays, (rise_first, rise_second, fall_first, fall_second) = group_case(5.1 * PS)
     assert arcs.group_sides(None, sides, delays) == [("!GATE", {"rise": rise_second, "fall": fall_second}),
                                                      ("GATE", {"rise": rise_first, "fall": fall_first})]
+
+
+# SIDE-STATE SCAN
+
+def scan_with_recorded_points(monkeypatch, flow_setting, rc_planner):
+    """Drive scan_flow on the flow_rc buffer with a stand-in point builder; each delay encodes its slew and load."""
+    requested = []
+
+    def recording_point(setting, planner, sides, slew, load, scale):
+        requested.append((slew, load))
+        return {"step": 1e-12, "slew": slew, "load": load, "sides": sides}
+    monkeypatch.setattr(arcs, "build_point", recording_point)
+
+    def code(slew, load):
+        return slew + 1e3 * load
+
+    setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
+    arc = Arc("flow_rc", "A", "Y", "combinational", "positive_unate", {"rise": ["rise"], "fall": ["fall"]})
+    flow = arcs.scan_flow(setting, rc_planner, arc, 100 * FF, SETTLE_SCALE, 1.5e-9)
+    job, points = next(flow)
+    found = [[{"output_edge": side.output_edge, "delay": code(point["slew"], point["load"]), "transition": 10 * PS}
+              for side in point["sides"]] for point in points]
+    with pytest.raises(StopIteration) as stop:
+        flow.send(found)
+    return stop.value.value, requested, code
+
+
+def test_scan_runs_each_of_the_four_grid_corners(monkeypatch, flow_setting, rc_planner):
+    scan, requested, code = scan_with_recorded_points(monkeypatch, flow_setting, rc_planner)
+    corners = [(10 * PS, 0.5 * FF), (10 * PS, 100 * FF), (1.5e-9, 0.5 * FF), (1.5e-9, 100 * FF)]
+    assert np.array(scan.corners) == pytest.approx(np.array(corners), rel=1e-12, abs=0)
+    assert len(set(requested)) == 4 and set(requested) == set(scan.corners)
+    for row in scan.rows:
+        assert row.delays == pytest.approx([code(*corner) for corner in corners], rel=1e-12, abs=0)
+
+
+def test_scan_axes_start_at_the_stated_least_slew_and_load(monkeypatch, flow_setting, rc_planner):
+    scan, _, _ = scan_with_recorded_points(monkeypatch, flow_setting, rc_planner)
+    assert len(scan.slews) == 7 and len(scan.loads) == 7
+    assert scan.slews[0] == pytest.approx(10 * PS, rel=1e-12, abs=0) and scan.slews[-1] == 1.5e-9
+    assert scan.loads[0] == pytest.approx(0.5 * FF, rel=1e-12, abs=0) and scan.loads[-1] == 100 * FF
+    assert np.diff(np.log(scan.loads)) == pytest.approx(np.full(6, np.log(200) / 6), rel=1e-9)
 
 
 # MAXIMUM CAPACITANCE SEARCH

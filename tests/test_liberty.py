@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import subprocess
 from pathlib import Path
@@ -6,12 +7,19 @@ import numpy as np
 import pytest
 
 from catra import liberty
-from catra.kit import parse_liberty_header
+from catra.functions import ClockGateFunction, LatchFunction, derive
+from catra.kit import CORNERS, Kit, parse_liberty_header
+from catra.records import (ArcTables, CellTables, CellView, HeldoutReport, KitHeader, MaxCapacitance, PinCapacitance,
+                           RecordError, RefinementSummary, RunShare, ScanRecord)
 from catra.verilog import specify_block, timing_view
+from catra.vericell import model_from_view
+
+from conftest import TEST_ORIGIN
 
 FIXTURES = Path(__file__).parent / "fixtures"
 SLEWS = [10e-12, 100e-12, 1500e-12]
 LOADS = [0.5e-15, 10e-15, 150e-15]
+CELL = "sky130_fd_sc_hd__dlxtp_1"
 
 
 def table(offset):
@@ -19,32 +27,43 @@ def table(offset):
     return [[offset + 1e-12 * (100 * row + 7 * column + row * column) for column in range(3)] for row in range(3)]
 
 
+def heldout(ok):
+    return HeldoutReport(worst_error=0.0, worst_point=(SLEWS[0], LOADS[0]), bound=2e-12, ok=ok, points=[])
+
+
 def arc(pin, output, timing_type, sense, when=None, failed=()):
     values = {"cell_rise": table(200e-12), "rise_transition": table(20e-12), "cell_fall": table(150e-12),
               "fall_transition": table(15e-12)}
-    heldout = {name: {"ok": name not in failed, "worst_error": 0.0, "bound": 2e-12} for name in values}
-    return {"cell": "sky130_fd_sc_hd__dlxtp_1", "pin": pin, "output": output, "timing_type": timing_type,
-            "timing_sense": sense, "data": "D" if timing_type == "rising_edge" else None, "when": when,
-            "slews": SLEWS, "loads": LOADS, "values": values, "heldout": heldout}
+    return ArcTables(cell=CELL, pin=pin, output=output, timing_type=timing_type, timing_sense=sense,
+                     data="D" if timing_type == "rising_edge" else None, when=when, sides={},
+                     scan=ScanRecord(corners=[], rows=[]), slews=SLEWS, loads=LOADS, values=values,
+                     heldout={name: heldout(name not in failed) for name in values}, convergence={},
+                     refinement=RefinementSummary(rounds=1, fit_points=9, midpoints=4, limited=[]))
 
 
-def measured(failed=()):
-    caps = {"capacitance": 1.33e-15, "rise_capacitance": 1.34e-15, "fall_capacitance": 1.32e-15}
-    return {"cell": "sky130_fd_sc_hd__dlxtp_1", "inputs": ["D", "GATE"], "outputs": ["Q"],
-            "capacitance": {"D": caps, "GATE": caps}, "max_capacitance": {"Q": {"max_capacitance": 142e-15}},
-            "arcs": [arc("D", "Q", "combinational", "positive_unate", failed=failed),
-                     arc("GATE", "Q", "rising_edge", "non_unate")]}
+def measured(failed=(), arcs=None):
+    caps = PinCapacitance(capacitance=1.33e-15, rise_capacitance=1.34e-15, fall_capacitance=1.32e-15, states=[])
+    return CellTables(cell=CELL, corner="tt", inputs=["D", "GATE"], outputs=["Q"],
+                      capacitance={"D": caps, "GATE": caps},
+                      max_capacitance={"Q": MaxCapacitance(max_capacitance=142e-15, slew=1.5e-9, loads=[], slews=[])},
+                      arcs=arcs or [arc("D", "Q", "combinational", "positive_unate", failed=failed),
+                                    arc("GATE", "Q", "rising_edge", "non_unate")],
+                      read_by=TEST_ORIGIN, simulated_by=[RunShare(TEST_ORIGIN, 1)])
 
 
-VIEW = {"area": 15.0144, "ports": ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]}
-FUNCTIONS = {"latch": {"state": "IQ", "enable": "GATE", "data_in": "D"},
-             "pin_attributes": {"GATE": [("clock", "true")], "D": [("clock", "false")], "Q": [("function", '"IQ"')]}}
+VIEW = CellView(name=CELL, ports=["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
+                directions={"D": "input", "GATE": "input", "Q": "output"}, power_pins=["VGND", "VNB", "VPB", "VPWR"],
+                width=6.44, height=2.72, area=15.0144, paths=[], checks=[])
+FUNCTION = LatchFunction(state="IQ", enable="GATE", data_in="D", outputs={"Q": "IQ"})
 
 
-def library(failed=()):
-    header = parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text())
-    return liberty.library_text("catra_tt", {"name": "tt", "vdd": 1.8}, header, [measured(failed)],
-                                {"sky130_fd_sc_hd__dlxtp_1": VIEW}, {"sky130_fd_sc_hd__dlxtp_1": FUNCTIONS})
+def kit_header():
+    return KitHeader.from_kit(parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text()))
+
+
+def library(failed=(), cell=None):
+    return liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [cell or measured(failed)], {CELL: VIEW},
+                                {CELL: FUNCTION})
 
 
 def groups(text, kind):
@@ -110,31 +129,63 @@ def test_opensta_and_yosys_read_it_without_warning(tmp_path):
     assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr, result.stdout + result.stderr
 
 
+# ATTRIBUTES FROM THE DERIVED FUNCTIONS
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def derived(kit, cell):
+    return derive(model_from_view(kit.verilog(cell)))
+
+
+def test_pin_attributes_dlxtp_1(kit):
+    assert liberty.pin_attributes(derived(kit, "dlxtp_1"), ["D", "GATE"]) == {
+        "D": [("clock", "false")], "GATE": [("clock", "true")], "Q": [("function", '"IQ"')]}
+
+
+def test_pin_attributes_dlclkp_4(kit):
+    assert liberty.pin_attributes(derived(kit, "dlclkp_4"), ["CLK", "GATE"]) == {
+        "CLK": [("clock_gate_clock_pin", "true"), ("clock", "true")],
+        "GATE": [("clock_gate_enable_pin", "true"), ("clock", "false")],
+        "GCLK": [("clock_gate_out_pin", "true"), ("state_function", '"CLK & M0"')]}
+
+
+def test_pin_attributes_sdlclkp_2(kit):
+    function = derived(kit, "sdlclkp_2")
+    assert liberty.pin_attributes(function, ["CLK", "GATE", "SCE"]) == {
+        "CLK": [("clock_gate_clock_pin", "true"), ("clock", "true")],
+        "GATE": [("clock_gate_enable_pin", "true"), ("clock", "false")],
+        "GCLK": [("clock_gate_out_pin", "true"), ("state_function", '"CLK & !M0"')],
+        "SCE": [("clock_gate_test_pin", "true"), ("clock", "false")]}
+    assert function.statetable_inputs == ["CLK", "SCE", "GATE"]
+    assert function.statetable == "L L L : - : H, L L H : - : L, L H - : - : L, H - - : - : N"
+
+
+def test_pin_attributes_of_an_unknown_function():
+    with pytest.raises(liberty.LibertyError, match="no Liberty form"):
+        liberty.pin_attributes(object(), ["D"])
+
+
 # GARBLED INPUT
 
-def test_missing_stage_output_fails(tmp_path):
-    with pytest.raises(liberty.LibertyError, match="does not exist"):
-        liberty.load_json(tmp_path / "sky130_fd_sc_hd__dlxtp_1.json")
-
-
 def test_no_cell_fails():
-    header = parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text())
     with pytest.raises(liberty.LibertyError):
-        liberty.library_text("catra_tt", {"name": "tt", "vdd": 1.8}, header, [], {}, {})
+        liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [], {}, {})
 
 
 def test_missing_threshold_fails():
-    header = parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text())
-    del header["slew_upper_threshold_pct_rise"]
-    with pytest.raises(KeyError):
-        liberty.library_text("catra_tt", {"name": "tt", "vdd": 1.8}, header, [measured()],
-                             {"sky130_fd_sc_hd__dlxtp_1": VIEW}, {"sky130_fd_sc_hd__dlxtp_1": FUNCTIONS})
+    attributes = parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text())
+    del attributes["slew_upper_threshold_pct_rise"]
+    with pytest.raises(RecordError, match="lacks slew_upper_threshold_pct_rise"):
+        KitHeader.from_kit(attributes)
 
 
 # VERILOG SPECIFY
 
 def test_specify_delays_are_table_extremes_and_middle():
-    block = specify_block(measured()["arcs"])
+    block = specify_block(measured().arcs)
     rise = np.array(table(200e-12))
     fall = np.array(table(150e-12))
     expected = (f"(D +=> Q) = ({rise.min() / 1e-9:.4f}:{rise[1, 1] / 1e-9:.4f}:{rise.max() / 1e-9:.4f}, "
@@ -144,7 +195,7 @@ def test_specify_delays_are_table_extremes_and_middle():
 
 
 def test_specify_leaves_out_an_arc_whose_delay_table_missed():
-    records = measured(failed=("cell_rise",))["arcs"]
+    records = measured(failed=("cell_rise",)).arcs
     assert "(D +=> Q)" not in specify_block(records)
 
 
@@ -152,11 +203,88 @@ def test_timing_view_compiles(tmp_path):
     functional = ("`timescale 1ns / 1ps\nmodule sky130_fd_sc_hd__dlxtp_1 (Q, D, GATE);\n    output Q;\n    input D;\n"
                   "    input GATE;\n    buf b (Q, D);\nendmodule\n")
     path = tmp_path / "cell.v"
-    path.write_text(timing_view(functional, measured()["arcs"]))
+    path.write_text(timing_view(functional, measured().arcs))
     result = subprocess.run(["iverilog", "-o", str(tmp_path / "a.out"), str(path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
 
 def test_timing_view_needs_one_module():
     with pytest.raises(ValueError):
-        timing_view("module a; endmodule\nmodule b; endmodule\n", measured()["arcs"])
+        timing_view("module a; endmodule\nmodule b; endmodule\n", measured().arcs)
+
+
+# CONDITIONAL ARCS IN SDF
+
+@pytest.mark.parametrize("when, condition", [
+    ("GATE", "GATE == 1'b1"),
+    ("!GATE", "GATE == 1'b0"),
+    ("!A&B", "A == 1'b0 && B == 1'b1"),
+    ("SCE & !GATE_N", "SCE == 1'b1 && GATE_N == 1'b0"),
+])
+def test_sdf_condition(when, condition):
+    assert liberty.sdf_condition(when) == condition
+
+
+@pytest.mark.parametrize("when", ["", "A|B", "!", "A&&B", "(A)"])
+def test_sdf_condition_of_a_garbled_when(when):
+    with pytest.raises(liberty.LibertyError, match="SDF condition"):
+        liberty.sdf_condition(when)
+
+
+def clock_gate_library():
+    gate_cell = "sky130_fd_sc_hd__dlclkp_4"
+    enabled = dataclasses.replace(arc("CLK", "GCLK", "combinational", "positive_unate", when="GATE"), cell=gate_cell)
+    disabled = dataclasses.replace(arc("CLK", "GCLK", "combinational", "positive_unate", when="!GATE"), cell=gate_cell)
+    disabled.values = {name: values for name, values in disabled.values.items() if "fall" in name}
+    caps = measured().capacitance["D"]
+    cell = CellTables(cell=gate_cell, corner="tt", inputs=["CLK", "GATE"], outputs=["GCLK"],
+                      capacitance={"CLK": caps, "GATE": caps},
+                      max_capacitance={"GCLK": MaxCapacitance(max_capacitance=500e-15, slew=1.5e-9, loads=[], slews=[])},
+                      arcs=[disabled, enabled], read_by=TEST_ORIGIN, simulated_by=[])
+    view = dataclasses.replace(VIEW, name=gate_cell, ports=["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"],
+                               directions={"CLK": "input", "GATE": "input", "GCLK": "output"})
+    function = ClockGateFunction(kind="latch_posedge", clock="CLK", enable="GATE", test=None, output="GCLK",
+                                 internal="M0", statetable_inputs=["CLK", "GATE"],
+                                 statetable="L L : - : L, L H : - : H, H - : - : N", state_function="CLK & M0")
+    return liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [cell], {gate_cell: view},
+                                {gate_cell: function})
+
+
+def test_every_when_has_its_sdf_cond():
+    text = clock_gate_library()
+    assert re.findall(r'when : "([^"]+)";\s*sdf_cond : "([^"]+)";', text) == [
+        ("!GATE", "GATE == 1'b0"), ("GATE", "GATE == 1'b1")]
+
+
+def test_opensta_annotates_each_conditional_arc_from_sdf(tmp_path):
+    library_path = liberty.write(tmp_path / "catra_tt.lib", clock_gate_library())
+    (tmp_path / "top.v").write_text("module top (clk, en, gclk);\n  input clk, en;\n  output gclk;\n"
+                                    "  sky130_fd_sc_hd__dlclkp_4 gate (.CLK(clk), .GATE(en), .GCLK(gclk));\n"
+                                    "endmodule\n")
+    design = f"read_liberty {library_path}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+
+    def sta(name, commands):
+        script = tmp_path / name
+        script.write_text(design + commands + "exit\n")
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                                text=True, cwd=tmp_path)
+        assert result.returncode == 0, result.stdout + result.stderr
+        return result.stdout + result.stderr
+
+    sta("write.tcl", "write_sdf -no_timestamp written.sdf\n")
+    written = (tmp_path / "written.sdf").read_text()
+    assert re.search(r"\(COND GATE == 1'b0\s*\(IOPATH CLK GCLK \(\) \(", written), written
+    assert re.search(r"\(COND GATE == 1'b1\s*\(IOPATH CLK GCLK \(\S+\) \(", written), written
+
+    # each condition gets values of its own, so an arc annotated from the other condition shows
+    edited = re.sub(r"\(COND GATE == 1'b1\s*\(IOPATH CLK GCLK \([^()\s]+\) \([^()\s]+\)\)",
+                    "(COND GATE == 1'b1 (IOPATH CLK GCLK (0.111::0.111) (0.222::0.222))", written)
+    edited = re.sub(r"\(COND GATE == 1'b0\s*\(IOPATH CLK GCLK \(\) \([^()\s]+\)\)",
+                    "(COND GATE == 1'b0 (IOPATH CLK GCLK () (0.333::0.333))", edited)
+    assert edited.count("0.111::0.111") == 1 and edited.count("0.333::0.333") == 1, edited
+    (tmp_path / "edited.sdf").write_text(edited)
+    report = sta("read.tcl", "read_sdf edited.sdf\nreport_dcalc -from gate/CLK -to gate/GCLK -digits 3\n")
+    sets = [section for section in report.split("Library: catra_tt")[1:]]
+    annotated = sorted(re.findall(r"Annotated value = (\S+)", section) for section in sets)
+    assert annotated == [["0.111", "0.222"], ["0.333"]], report
+    assert all(("CLK ^ -> GCLK ^" in section) == ("0.111" in section) for section in sets), report

@@ -10,6 +10,9 @@ from pathlib import Path
 import pytest
 
 from catra import arcs, ngspice
+from catra.records import RunOrigin
+
+from conftest import TEST_ORIGIN
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -131,7 +134,7 @@ def test_run_unknown_model(tmp_path, flow_setting, rc_planner, rc_sides):
     setting = flow_setting("flow_unknown_model", CASES / "flow_unknown_model.spice")
     deck, measure, salt = rc_deck(setting, rc_planner, rc_sides, "unknown")
     with pytest.raises(ngspice.SimulationError, match="could not find a valid modelname"):
-        ngspice.run(deck, measure, root=tmp_path, salt=salt)
+        ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
     assert cache_entries(tmp_path) == []
 
 
@@ -140,7 +143,7 @@ def test_run_raw_file_never_written(tmp_path, rc_setting, rc_planner, rc_sides):
     deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "missing")
     deck = dataclasses.replace(deck, raws=deck.raws + ["p1.raw"])
     with pytest.raises(ngspice.SimulationError, match="wrote no p1.raw"):
-        ngspice.run(deck, measure, root=tmp_path, salt=salt)
+        ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
     assert cache_entries(tmp_path) == []
 
 
@@ -149,14 +152,16 @@ def test_run_raw_file_no_point_expects(tmp_path, rc_setting, rc_planner, rc_side
     deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "extra", loads=(100 * FF, 50 * FF))
     deck = dataclasses.replace(deck, raws=deck.raws[:1])
     with pytest.raises(ngspice.SimulationError, match=r"no point expects: \['p1.raw'\]"):
-        ngspice.run(deck, measure, root=tmp_path, salt=salt)
+        ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
     assert cache_entries(tmp_path) == []
 
 
 @pytest.mark.ngspice
 def test_run_caches_under_the_deck_hash(tmp_path, rc_setting, rc_planner, rc_sides, monkeypatch):
     deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "cached")
-    points = ngspice.run(deck, measure, root=tmp_path, salt=salt)
+    first = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
+    points = first.points
+    assert not first.cached and first.origin == TEST_ORIGIN
 
     digest = hashlib.sha256()
     for part in (deck.text, "\n".join(ngspice.SPICEINIT), deck.netlist.read_text(), str(deck.models),
@@ -171,7 +176,10 @@ def test_run_caches_under_the_deck_hash(tmp_path, rc_setting, rc_planner, rc_sid
         raise AssertionError(f"ngspice started again: {args}")
     monkeypatch.setattr(ngspice.subprocess, "run", no_ngspice)
     shutil.rmtree(tmp_path / "runs")
-    assert ngspice.run(deck, measure, root=tmp_path, salt=salt) == points
+    later = RunOrigin(commit="later", date="2026-12-21 00:00:00 UTC", cpus="0-7", workers=8)
+    second = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=later)
+    assert second.points == points
+    assert second.cached and second.origin == TEST_ORIGIN
     assert not (tmp_path / "runs").exists()
 
 
@@ -194,7 +202,7 @@ def test_deck_key_follows_the_netlist_text(tmp_path, flow_setting, rc_planner, r
 @pytest.mark.parametrize("keep_raw", [False, True])
 def test_run_raw_files_kept_only_when_asked(tmp_path, rc_setting, rc_planner, rc_sides, keep_raw):
     deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "raw", loads=(100 * FF, 50 * FF))
-    ngspice.run(deck, measure, root=tmp_path, keep_raw=keep_raw, salt=salt)
+    ngspice.run(deck, measure, root=tmp_path, keep_raw=keep_raw, salt=salt, origin=TEST_ORIGIN)
     folder = tmp_path / "runs" / deck.cell / deck.corner / deck.job
     assert (folder / "ngspice.log").is_file()
     assert sorted(path.name for path in folder.glob("*.raw")) == (["p0.raw", "p1.raw"] if keep_raw else [])
@@ -205,8 +213,9 @@ def test_run_all_keeps_request_order(tmp_path, rc_setting, rc_planner, rc_sides)
     # the first request is the longest, so that the pool finishes the second one first
     requests = [rc_deck(rc_setting, rc_planner, rc_sides, "slow", loads=(100 * FF, 80 * FF, 60 * FF)),
                 rc_deck(rc_setting, rc_planner, rc_sides, "fast", loads=(10 * FF,))]
-    pooled = ngspice.run_all(requests, jobs=2, root=tmp_path / "pool")
-    serial = [ngspice.run(deck, measure, tmp_path / "serial", salt=salt) for deck, measure, salt in requests]
+    pooled = [result.points for result in ngspice.run_all(requests, jobs=2, root=tmp_path / "pool", origin=TEST_ORIGIN)]
+    serial = [ngspice.run(deck, measure, tmp_path / "serial", salt=salt, origin=TEST_ORIGIN).points
+              for deck, measure, salt in requests]
     assert pooled == serial
     assert [len(points) for points in pooled] == [3, 1]
     assert pooled[0][0][0]["delay"] > 5 * pooled[1][0][0]["delay"]
@@ -215,8 +224,9 @@ def test_run_all_keeps_request_order(tmp_path, rc_setting, rc_planner, rc_sides)
 @pytest.mark.ngspice
 def test_measure_settings_enter_the_key(tmp_path, rc_setting, rc_planner, rc_sides):
     deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "thresholds")
-    first = ngspice.run(deck, measure, root=tmp_path, salt=salt)
-    thresholds = dict(measure.thresholds, output={"rise": 0.4, "fall": 0.4})
-    second = ngspice.run(deck, dataclasses.replace(measure, thresholds=thresholds), root=tmp_path, salt=salt)
+    first = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points
+    thresholds = dataclasses.replace(measure.thresholds, output={"rise": 0.4, "fall": 0.4})
+    second = ngspice.run(deck, dataclasses.replace(measure, thresholds=thresholds), root=tmp_path, salt=salt,
+                         origin=TEST_ORIGIN).points
     assert len(cache_entries(tmp_path)) == 2
     assert first[0][0]["delay"] != second[0][0]["delay"]

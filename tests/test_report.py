@@ -3,70 +3,128 @@ import json
 
 import pytest
 
-from catra.report import kit_section, write_report
+from catra import records
+from catra.records import (ArcTables, CellTables, HeldoutReport, MaxCapacitance, PinCapacitance, RefinementSummary,
+                           RunOrigin, RunShare, ScanRecord, ScanRow)
+from catra.report import ReportError, kit_section, write_report
+
+from conftest import TEST_ORIGIN
 
 PS, FF = 1e-12, 1e-15
+EARLIER = RunOrigin(commit="abc1234", date="2026-12-19 10:00:00 UTC", cpus="0-7", workers=8)
+CORNERS = [(10e-12, 0.5e-15), (10e-12, 142e-15), (1.5e-9, 0.5e-15), (1.5e-9, 142e-15)]
 
 
-def arc():
-    report = {"worst_error": 1.5 * PS, "bound": 2 * PS, "worst_point": [23e-12, 3.3e-15], "ok": True}
-    return {"pin": "D", "output": "Q", "when": None, "timing_type": "combinational", "timing_sense": "positive_unate",
-            "sides": {"rise": "GATE=1 buf_Q=0"}, "slews": [10e-12, 1.5e-9], "loads": [0.5e-15, 142e-15],
-            "scan": {"delays": {"rise": {"GATE=1 buf_Q=0": [209e-12, 1260e-12, 241e-12, 1292e-12]}}},
-            "values": {"cell_rise": [[0, 0], [0, 0]]}, "heldout": {"cell_rise": report},
-            "convergence": {"a": 0.05 * PS, "b": 0.12 * PS},
-            "refinement": {"rounds": 1, "fit_points": 85, "limited": []}}
+def group(when, rows):
+    report = HeldoutReport(worst_error=1.5 * PS, bound=2 * PS, worst_point=(23e-12, 3.3e-15), ok=True, points=[])
+    return ArcTables(cell="cell_a", pin="CLK", output="GCLK", timing_type="combinational",
+                     timing_sense="positive_unate", data=None, when=when, sides={"fall": rows[0].side},
+                     scan=ScanRecord(corners=CORNERS, rows=rows), slews=[10e-12, 1.5e-9], loads=[0.5e-15, 142e-15],
+                     values={"cell_fall": [[0, 0], [0, 0]]}, heldout={"cell_fall": report},
+                     convergence={"a": 0.05 * PS, "b": 0.12 * PS},
+                     refinement=RefinementSummary(rounds=1, fit_points=85, midpoints=36, limited=[]))
 
 
-def project(tmp_path, figure=16.4):
-    tables = tmp_path / "build" / "tables" / "tt"
-    tables.mkdir(parents=True)
-    caps = {"capacitance": 1.33 * FF, "rise_capacitance": 1.34 * FF, "fall_capacitance": 1.32 * FF}
-    (tables / "cell_a.json").write_text(json.dumps({
-        "cell": "cell_a", "arcs": [arc()], "capacitance": {"D": caps},
-        "max_capacitance": {"Q": {"max_capacitance": 142e-15}}}))
+def project(tmp_path, figure=16.4, times=True, reference=True):
+    low = ScanRow("fall", "GATE=0 m0=1", "!GATE", [209e-12, 1260e-12, 241e-12, 1292e-12])
+    high = ScanRow("fall", "GATE=1 m0=1", "GATE", [200e-12, 1250e-12, 230e-12, 1100e-12])
+    caps = PinCapacitance(capacitance=1.33 * FF, rise_capacitance=1.34 * FF, fall_capacitance=1.32 * FF, states=[])
+    record = CellTables(cell="cell_a", corner="tt", inputs=["CLK", "GATE"], outputs=["GCLK"], capacitance={"CLK": caps},
+                        max_capacitance={"GCLK": MaxCapacitance(142e-15, 1.5e-9, [], [])},
+                        arcs=[group("!GATE", [low]), group("GATE", [high])], read_by=TEST_ORIGIN,
+                        simulated_by=[RunShare(EARLIER, 300), RunShare(TEST_ORIGIN, 21)])
+    records.save(record, tmp_path / "build" / "tables" / "tt" / "cell_a.json")
+
     signoff = tmp_path / "build" / "signoff" / "ci"
     (signoff / "models").mkdir(parents=True)
     figures = {} if figure is None else {"kit_median_error_tt_plain_pct": figure}
-    (signoff / "report.json").write_text(json.dumps({"figures": figures, "verdict": "open"}))
+    checks = {"liberty": {"status": "open"}, "arcs": {"status": "pass"}}
+    if reference:
+        checks["reference"] = {"status": "pass", "items": [{"name": "tt/plain", "text": "16.4 % (at most 25)"}]}
+    (signoff / "report.json").write_text(json.dumps({"figures": figures, "verdict": "OPEN", "checks": checks}))
     (signoff / "models" / "reference.tt.csv").write_text(
         "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
         "cell_a,D-Q,combinational,cell_rise,0 0,90,100\n"
         "cell_a,D-Q,combinational,cell_rise,0 1,130,100\n"
         "cell_a,D-Q,combinational,cell_rise,1 0,100,100\n")
-    time = tmp_path / "build" / "ci-time.json"
+    time = tmp_path / "ci-time-2cores.json"
     time.write_text(json.dumps({"seconds": 600, "cores": 2, "cpus": "0,1", "status": 0, "commit": "abc1234",
                                 "date": "2026-12-20"}))
     return argparse.Namespace(corner="tt", cells=["cell_a"], tables=str(tmp_path / "build" / "tables"),
-                              signoff=str(signoff / "report.json"), times=[str(time)], out=str(tmp_path / "reports"))
+                              signoff=str(signoff / "report.json"), times=[str(time)] if times else [],
+                              out=str(tmp_path / "reports"))
 
 
 def test_report_figures(tmp_path):
     text = write_report(project(tmp_path)).read_text()
-    assert "| cell_rise | 1.50 | 2.00 | 23.0, 3.30 |" in text
+    assert "| cell_fall | 1.50 | 2.00 | 23.0, 3.30 |" in text
     assert "0.120 ps" in text
-    assert "| rise | GATE=1 buf_Q=0 | 209.0 | 1260.0 | 241.0 | 1292.0 |" in text
     assert "16.4%" in text
     # errors of 10, 30 and 0 percent have the median 10
     assert "| cell_a | cell_rise | 3 | 10.0 |" in text
     assert "| 0,1 | 2 | 10.0 | 0 | abc1234 | 2026-12-20 |" in text
-    assert "commit abc1234 on CPUs 0,1" in text
 
+
+def test_each_group_lists_its_own_side_states(tmp_path):
+    text = write_report(project(tmp_path)).read_text()
+    low = text.index("### cell_a CLK->GCLK when !GATE")
+    high = text.index("### cell_a CLK->GCLK when GATE")
+    assert "| fall | GATE=0 m0=1 | 209.0 | 1260.0 | 241.0 | 1292.0 |" in text[low:high]
+    assert "GATE=1 m0=1" not in text[low:high]
+    assert "| fall | GATE=1 m0=1 | 200.0 | 1250.0 | 230.0 | 1100.0 |" in text[high:]
+    assert "GATE=0 m0=1" not in text[high:].split("| edge |")[1]
+    assert "| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.00 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.00 fF |" in text
+
+
+def test_report_names_the_runs_that_simulated_the_tables(tmp_path):
+    text = write_report(project(tmp_path)).read_text()
+    assert (f"| cell_a | {TEST_ORIGIN.describe()} | {EARLIER.describe()}: 300 points; "
+            f"{TEST_ORIGIN.describe()}: 21 points |") in text
+
+
+def test_each_check_has_its_own_status(tmp_path):
+    text = write_report(project(tmp_path)).read_text()
+    assert "| reference | pass |" in text and "| liberty | open |" in text
+    assert "signoff's `reference` check, status pass, gives a median error of 16.4%" in text
+
+
+def test_report_without_time_records_says_so(tmp_path):
+    text = write_report(project(tmp_path, times=False)).read_text()
+    assert "No wall-time record of `.ci/run` was given, so this report has no run-time table." in text
+    assert "wall time of .ci/run" not in text
+
+
+# GARBLED INPUT
 
 def test_report_needs_the_kit_median(tmp_path):
-    with pytest.raises(KeyError, match="kit_median_error_tt_plain_pct"):
+    with pytest.raises(ReportError, match="kit_median_error_tt_plain_pct"):
         write_report(project(tmp_path, figure=None))
 
 
-def test_report_needs_a_time_record(tmp_path):
+def test_report_needs_the_reference_check(tmp_path):
+    with pytest.raises(ReportError, match="no reference check"):
+        write_report(project(tmp_path, reference=False))
+
+
+def test_missing_time_record_fails_and_writes_nothing(tmp_path):
     arguments = project(tmp_path)
-    arguments.times = []
-    with pytest.raises(ValueError, match="wall-time"):
+    arguments.times = [str(tmp_path / "ci-time-absent.json")]
+    with pytest.raises(ReportError, match="does not exist"):
         write_report(arguments)
+    assert not (tmp_path / "reports").exists()
+
+
+def test_cell_never_characterised_fails_and_writes_nothing(tmp_path):
+    arguments = project(tmp_path)
+    arguments.cells = ["cell_a", "nokit_cell"]
+    with pytest.raises(records.RecordError, match="nokit_cell.json does not exist"):
+        write_report(arguments)
+    assert not (tmp_path / "reports").exists()
 
 
 def test_empty_reference_fails(tmp_path):
     csv = tmp_path / "reference.csv"
     csv.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n")
-    with pytest.raises(ValueError, match="no entries"):
-        kit_section({"figures": {"kit_median_error_tt_plain_pct": 10.0}, "verdict": "open"}, csv)
+    with pytest.raises(ReportError, match="no entries"):
+        kit_section({"figures": {"kit_median_error_tt_plain_pct": 10.0}, "checks": {"reference": {"status": "pass"}}},
+                    csv)

@@ -152,8 +152,8 @@ def test_bilinear_shape_mismatch_raises():
 # BOUNDS
 
 def test_bound_larger_of_percentage_and_floor():
-    assert bound(100 * PS, 5.0, 2 * PS) == pytest.approx(5 * PS)
-    assert bound(-100 * PS, 5.0, 2 * PS) == pytest.approx(5 * PS)
+    assert bound(100 * PS, 5.0, 2 * PS) == pytest.approx(5 * PS, rel=1e-12, abs=0)
+    assert bound(-100 * PS, 5.0, 2 * PS) == pytest.approx(5 * PS, rel=1e-12, abs=0)
     assert bound(10 * PS, 5.0, 2 * PS) == 2 * PS
 
 
@@ -171,8 +171,8 @@ def test_error_within_limits(table_value, ok):
     measured = 100 * PS if table_value > 50 * PS else 10 * PS
     result, error, limit = error_within(table_value, measured, 5.0, 2 * PS)
     assert result is ok
-    assert error == pytest.approx(abs(table_value - measured))
-    assert limit == pytest.approx(max(0.05 * measured, 2 * PS))
+    assert error == pytest.approx(abs(table_value - measured), rel=1e-12, abs=0)
+    assert limit == pytest.approx(max(0.05 * measured, 2 * PS), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("table_value, measured", [(math.nan, 1 * PS), (1 * PS, math.inf)])
@@ -238,8 +238,8 @@ def test_refinement_cap_respected_and_reported():
     assert refinement.slews.size == 8
     assert refinement.limited
     for record in refinement.limited:
-        assert record["axis"] == "slew"
-        assert record["errors"]["cell_rise"] > record["bounds"]["cell_rise"]
+        assert record.axis == "slew"
+        assert record.errors["cell_rise"] > record.bounds["cell_rise"]
 
 
 SMALL_SLEWS = [100 * PS, 200 * PS, 300 * PS]
@@ -301,8 +301,8 @@ def test_refinement_worst_cell_splits_first(order, swap):
     winner, loser = (second, first) if swap else (first, second)
     assert refinement.slews.tolist() == sorted(SMALL_SLEWS + [winner[0]])
     assert refinement.loads.tolist() == sorted(SMALL_LOADS + [winner[1]])
-    assert {record["axis"] for record in refinement.limited} == {"slew", "load"}
-    assert all(record["midpoint"] == loser for record in refinement.limited)
+    assert {record.axis for record in refinement.limited} == {"slew", "load"}
+    assert all(record.midpoint == loser for record in refinement.limited)
 
 
 def test_refinement_keeps_midpoints_as_fit_points():
@@ -404,10 +404,10 @@ def report_for(changes, function=linear_delay, order=1):
 def test_heldout_report_percentage(ratio, ok):
     point = heldout_points(SLEWS, LOADS)[-1]
     entry = report_for({point: missing_by(ratio, 5.0)})["cell_rise"]
-    assert entry["ok"] is ok
-    assert entry["worst_point"] == point
-    assert entry["bound"] > 2 * PS
-    assert entry["worst_error"] / entry["bound"] == pytest.approx(ratio, rel=1e-6)
+    assert entry.ok is ok
+    assert entry.worst_point == point
+    assert entry.bound > 2 * PS
+    assert entry.worst_error / entry.bound == pytest.approx(ratio, rel=1e-6)
 
 
 @pytest.mark.parametrize("offset, ok", [(2.001 * PS, False), (1.999 * PS, True)])
@@ -417,9 +417,9 @@ def test_heldout_report_floor(offset, ok):
 
     point = heldout_points(SLEWS, LOADS)[0]
     entry = report_for({point: lambda value: value + offset}, function=small)["cell_rise"]
-    assert entry["ok"] is ok
-    assert entry["bound"] == 2 * PS
-    assert entry["worst_point"] == point
+    assert entry.ok is ok
+    assert entry.bound == 2 * PS
+    assert entry.worst_point == point
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -432,12 +432,12 @@ def test_heldout_report_picks_worst_ratio(order, swap):
     # The first point sits on the 2 ps floor and the last on the 5% bound, so the last always misses by more
     changes = {first: lambda value: value + first_ratio * 2 * PS, last: missing_by(last_ratio, 5.0)}
     entry = report_for(changes, order=order)["cell_rise"]
-    rows = {row["point"]: row for row in entry["points"]}
-    assert entry["worst_point"] == (last if swap else first)
-    assert entry["ok"] is True
+    rows = {row.point: row for row in entry.points}
+    assert entry.worst_point == (last if swap else first)
+    assert entry.ok is True
     assert len(rows) == 9
-    assert rows[last]["error"] > rows[first]["error"]
-    assert rows[first]["bound"] == 2 * PS
+    assert rows[last].error > rows[first].error
+    assert rows[first].bound == 2 * PS
 
 
 def test_heldout_report_missing_result_raises():

@@ -1,4 +1,3 @@
-import itertools
 import random
 import re
 import subprocess
@@ -11,9 +10,6 @@ from catra.vericell import (
     Model,
     OscillationError,
     VeriCellError,
-    clock_gate_function,
-    latch_function,
-    minimal_sop,
     model_from_view,
     parse_module,
     parse_source,
@@ -167,6 +163,7 @@ def test_simultaneous_changes_follow_port_order(kit_udps):
 
 def test_parse_module(kit, kit_udps):
     module = parse_module(kit.verilog("dlclkp_4").module, kit_udps)
+    assert Model(module, kit_udps).name == module.name == kit.cell_name("dlclkp_4")
     assert module.ports == ["GCLK", "GATE", "CLK"]
     assert (module.inputs, module.outputs, module.wires) == (["GATE", "CLK"], ["GCLK"], ["m0", "clkn"])
     assert [(instance.kind, instance.terminals) for instance in module.instances] == [
@@ -290,81 +287,3 @@ def test_model_agrees_with_iverilog(kit, cell, tmp_path):
     printed, expected = _iverilog_trace(kit, cell, tmp_path)
     assert len(printed) == len(expected) > 60
     assert printed == expected
-
-
-# BOOLEAN FUNCTIONS
-
-def test_minimal_sop():
-    assert minimal_sop(["A", "B"], ["11"]) == "A & B"
-    assert minimal_sop(["A", "B"], ["01", "10"]) == "(A & !B) | (!A & B)"
-    assert minimal_sop(["A", "B"], ["10", "11", "01"]) == "A | B"
-    assert minimal_sop(["A", "B"], ["10"], ["11"]) == "A"
-    assert minimal_sop(["A", "B"], []) == "0"
-    assert minimal_sop(["A", "B"], ["00", "01"], ["10", "11"]) == "1"
-    assert minimal_sop(["A", "B", "C"], ["110", "111", "011"]) == "(A & B) | (B & C)"
-
-
-def test_minimal_sop_six_variables():
-    variables = ["A", "B", "C", "D", "E", "F"]
-    generator = random.Random(5)
-    for _ in range(20):
-        minterms = ["".join(bits) for bits in itertools.product("01", repeat=6)]
-        ones = {term for term in minterms if generator.random() < 0.4}
-        cares = {term for term in minterms if generator.random() < 0.8} | ones
-        expression = minimal_sop(variables, ones, set(minterms) - cares)
-        python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-        for term in cares:
-            value = eval(python, {}, {name: bit == "1" for name, bit in zip(variables, term)})
-            assert value == (term in ones), (expression, term)
-
-
-# DERIVED FUNCTIONS
-
-def test_latch_function_dlxtp_1(kit):
-    model = model_from_view(kit.verilog("dlxtp_1"))
-    assert latch_function(model) == {"enable": "GATE", "data_in": "D", "state": "IQ", "output": {"Q": "IQ"}}
-
-
-def test_latch_function_open_low(kit):
-    assert latch_function(case_model("vericell_latch_open_low.v"))["enable"] == "!GATE_N"
-    result = latch_function(model_from_view(kit.verilog("dlxtn_2")))
-    assert (result["enable"], result["data_in"], result["output"]) == ("!GATE_N", "D", {"Q": "IQ"})
-
-
-def test_latch_function_rejects_flip_flop(kit):
-    with pytest.raises(VeriCellError, match="not level-sensitive"):
-        latch_function(model_from_view(kit.verilog("sdfxtp_4")))
-
-
-def test_latch_function_rejects_logic(kit):
-    with pytest.raises(VeriCellError, match="one state bit"):
-        latch_function(model_from_view(kit.verilog("nand2_1")))
-
-
-def test_clock_gate_function_dlclkp_4(kit):
-    model = model_from_view(kit.verilog("dlclkp_4"))
-    assert clock_gate_function(model) == {
-        "clock_gating_integrated_cell": "latch_posedge",
-        "clock": "CLK",
-        "enable": "GATE",
-        "output": "GCLK",
-        "internal": "M0",
-        "statetable": {"inputs": ["CLK", "GATE"], "internal": "M0", "table": "L L : - : L, L H : - : H, H - : - : N"},
-        "state_function": "CLK & M0",
-    }
-
-
-def test_clock_gate_function_sdlclkp_2(kit):
-    result = clock_gate_function(model_from_view(kit.verilog("sdlclkp_2")))
-    assert result["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
-    assert (result["clock"], result["enable"], result["test"]) == ("CLK", "GATE", "SCE")
-    # this cell's latch holds the complement of GATE | SCE, and GCLK reads it inverted
-    assert result["statetable"]["table"] == "L L L : - : H, L L H : - : L, L H - : - : L, H - - : - : N"
-    assert result["state_function"] == "CLK & !M0"
-
-
-def test_clock_gate_function_rejects_latch(kit):
-    with pytest.raises(VeriCellError, match="no input opens the latch"):
-        clock_gate_function(model_from_view(kit.verilog("dlxtp_1")))
-    with pytest.raises(VeriCellError, match="not the AND"):
-        clock_gate_function(model_from_view(kit.verilog("dlxtn_2")))

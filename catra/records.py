@@ -1,0 +1,378 @@
+import dataclasses
+import json
+import types
+import typing
+from pathlib import Path
+
+
+class RecordError(ValueError):
+    pass
+
+
+# JSON CODEC
+
+def to_json(record):
+    return dataclasses.asdict(record)
+
+
+def _decode(kind, value, where):
+    origin, arguments = typing.get_origin(kind), typing.get_args(kind)
+    if origin in (typing.Union, types.UnionType):
+        if value is None and type(None) in arguments:
+            return None
+        (kind,) = [argument for argument in arguments if argument is not type(None)]
+        return _decode(kind, value, where)
+    if dataclasses.is_dataclass(kind):
+        return from_json(kind, value, where)
+    if origin is list:
+        if not isinstance(value, list):
+            raise RecordError(f"{where}: expected a list, got {type(value).__name__}")
+        return [_decode(arguments[0], item, f"{where}[{index}]") for index, item in enumerate(value)]
+    if origin is tuple:
+        if not isinstance(value, (list, tuple)) or len(value) != len(arguments):
+            raise RecordError(f"{where}: expected {len(arguments)} values, got {value!r}")
+        return tuple(_decode(argument, item, where) for argument, item in zip(arguments, value))
+    if origin is dict:
+        if not isinstance(value, dict):
+            raise RecordError(f"{where}: expected a mapping, got {type(value).__name__}")
+        return {key: _decode(arguments[1], item, f"{where}.{key}") for key, item in value.items()}
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RecordError(f"{where}: expected a number, got {value!r}")
+        return float(value)
+    if kind is typing.Any:
+        return value
+    if not isinstance(value, kind):
+        raise RecordError(f"{where}: expected {kind.__name__}, got {value!r}")
+    return value
+
+
+def from_json(kind, data, where=None):
+    """The record of class kind from its JSON form; a missing, unknown or mistyped field is an error."""
+    where = where or kind.__name__
+    if not isinstance(data, dict):
+        raise RecordError(f"{where}: expected a mapping, got {type(data).__name__}")
+    hints = typing.get_type_hints(kind)
+    names = {field.name for field in dataclasses.fields(kind)}
+    unknown = sorted(set(data) - names)
+    if unknown:
+        raise RecordError(f"{where}: unknown fields {', '.join(unknown)}")
+    values = {}
+    for field in dataclasses.fields(kind):
+        if field.name in data:
+            values[field.name] = _decode(hints[field.name], data[field.name], f"{where}.{field.name}")
+        elif field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING:
+            raise RecordError(f"{where}: missing field {field.name}")
+    return kind(**values)
+
+
+def load(kind, path, stage):
+    """The record in a stage's output file; a missing or garbled file names the stage that writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} does not exist; run `{stage}` first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path} is not JSON: {error}") from None
+    return from_json(kind, data, str(path))
+
+
+def save(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(to_json(record), indent=1) + "\n")
+    return path
+
+
+# KIT VIEWS
+
+@dataclasses.dataclass(frozen=True)
+class Thresholds:
+    """Delay and slew thresholds as fractions of the supply, by edge, and the slew derate."""
+    input: dict[str, float]
+    output: dict[str, float]
+    slew: dict[str, tuple[float, float]]
+    derate: float
+
+
+@dataclasses.dataclass(frozen=True)
+class OperatingConditions:
+    name: str
+    process: float
+    temperature: float
+    voltage: float
+    tree_type: str = "balanced_tree"
+
+
+HEADER_UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+HEADER_THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                     "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+HEADER_DEFAULTS = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
+                   "default_input_pin_cap", "default_leakage_power_density", "default_output_pin_cap")
+
+
+@dataclasses.dataclass(frozen=True)
+class KitHeader:
+    """What the library header takes from the kit's Liberty of a corner."""
+    library: str
+    units: dict[str, str]
+    capacitive_load_unit: tuple[float, str]
+    threshold_pct: dict[str, float]
+    slew_derate_from_library: float
+    default_max_transition: float          # in the kit's time unit
+    defaults: dict[str, float]
+    nominal: dict[str, float]              # nom_process, nom_temperature, nom_voltage
+    operating_conditions: OperatingConditions
+
+    @classmethod
+    def from_kit(cls, attributes, where="the kit header"):
+        """The header from the attributes that catra.kit read out of the kit's Liberty."""
+        def get(name):
+            if name not in attributes:
+                raise RecordError(f"{where} lacks {name}")
+            return attributes[name]
+
+        def number(name):
+            value = get(name)
+            try:
+                return float(value)
+            except (TypeError, ValueError):
+                raise RecordError(f"{where}: {name} is not a number: {value!r}") from None
+
+        conditions = get("operating_conditions")
+        value, unit = get("capacitive_load_unit")
+        return cls(library=str(get("library")), units={name: str(get(name)) for name in HEADER_UNITS},
+                   capacitive_load_unit=(float(value), str(unit)),
+                   threshold_pct={name: number(name) for name in HEADER_THRESHOLDS},
+                   slew_derate_from_library=number("slew_derate_from_library"),
+                   default_max_transition=number("default_max_transition"),
+                   defaults={name: number(name) for name in HEADER_DEFAULTS},
+                   nominal={name: number(name) for name in ("nom_process", "nom_temperature", "nom_voltage")},
+                   operating_conditions=OperatingConditions(
+                       name=str(conditions["name"]), process=float(conditions["process"]),
+                       temperature=float(conditions["temperature"]), voltage=float(conditions["voltage"]),
+                       tree_type=str(conditions.get("tree_type", "balanced_tree"))))
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise RecordError(f"{path} does not exist; run `catra views` first")
+        return cls.from_kit(json.loads(path.read_text()), str(path))
+
+    @property
+    def thresholds(self):
+        fraction = lambda name: self.threshold_pct[name] / 100
+        return Thresholds(
+            input={edge: fraction(f"input_threshold_pct_{edge}") for edge in ("rise", "fall")},
+            output={edge: fraction(f"output_threshold_pct_{edge}") for edge in ("rise", "fall")},
+            slew={edge: (fraction(f"slew_lower_threshold_pct_{edge}"), fraction(f"slew_upper_threshold_pct_{edge}"))
+                  for edge in ("rise", "fall")},
+            derate=self.slew_derate_from_library)
+
+    @property
+    def max_transition(self):
+        """default_max_transition in seconds."""
+        scale = {"1ns": 1e-9, "1ps": 1e-12}.get(self.units["time_unit"])
+        if scale is None:
+            raise RecordError(f"unsupported time_unit {self.units['time_unit']!r} in {self.library}")
+        return self.default_max_transition * scale
+
+
+@dataclasses.dataclass(frozen=True)
+class DeclaredPath:
+    """A module path of the kit's specify block."""
+    source: str
+    target: str
+    edge: str | None = None                # posedge or negedge for an edge-sensitive path
+    sense: str | None = None               # positive, negative or None
+    data: str | None = None
+    condition: str | None = None
+
+
+@dataclasses.dataclass(frozen=True)
+class DeclaredCheck:
+    """A timing check or pulse width of the kit's specify block."""
+    kind: str                              # setuphold, setup, hold, recrem, recovery, removal or width
+    pin: str
+    pin_edge: str | None = None
+    reference: str | None = None
+    reference_edge: str | None = None
+    condition: str | None = None
+
+
+@dataclasses.dataclass(frozen=True)
+class CellView:
+    name: str
+    ports: list[str]
+    directions: dict[str, str]
+    power_pins: list[str]
+    width: float
+    height: float
+    area: float
+    paths: list[DeclaredPath]
+    checks: list[DeclaredCheck]
+
+    @classmethod
+    def load(cls, path):
+        """The view that catra.kit wrote; its specify entries become typed paths and checks."""
+        path = Path(path)
+        if not path.is_file():
+            raise RecordError(f"{path} does not exist; run `catra views` first")
+        data = json.loads(path.read_text())
+        paths, checks = [], []
+        for entry in data.pop("declared", None) or []:
+            entry = dict(entry)
+            kind = entry.pop("kind", None)
+            if kind == "path":
+                entry["source"], entry["target"] = entry.pop("from", None), entry.pop("to", None)
+                paths.append(from_json(DeclaredPath, entry, f"{path} path"))
+            elif kind == "width":
+                entry["pin_edge"] = entry.pop("edge", None)
+                checks.append(from_json(DeclaredCheck, dict(entry, kind=kind), f"{path} width"))
+            else:
+                checks.append(from_json(DeclaredCheck, dict(entry, kind=kind), f"{path} {kind}"))
+        data.pop("devices", None)
+        view = from_json(cls, dict(data, paths=[], checks=[]), str(path))
+        return dataclasses.replace(view, paths=paths, checks=checks)
+
+
+# MEASURED TABLES
+
+@dataclasses.dataclass
+class ChargeEdge:
+    pin_edge: str
+    state: str                             # the other inputs, as NAME=VALUE words
+    capacitance: float
+
+
+@dataclasses.dataclass
+class PinCapacitance:
+    capacitance: float
+    rise_capacitance: float
+    fall_capacitance: float
+    states: list[ChargeEdge]
+
+
+@dataclasses.dataclass
+class MaxCapacitance:
+    max_capacitance: float
+    slew: float                            # the output slew measured at max_capacitance
+    loads: list[float]
+    slews: list[float]
+
+
+@dataclasses.dataclass
+class HeldoutPoint:
+    point: tuple[float, float]
+    table_value: float
+    measured: float
+    error: float
+    bound: float
+    ok: bool
+
+
+@dataclasses.dataclass
+class HeldoutReport:
+    """The held-out point of one table with the largest error against its bound, and every point."""
+    worst_error: float
+    worst_point: tuple[float, float]
+    bound: float
+    ok: bool
+    points: list[HeldoutPoint]
+
+
+@dataclasses.dataclass
+class LimitedCell:
+    """A grid cell that refinement wanted to split but could not, at the point limit."""
+    axis: str
+    midpoint: tuple[float, float]
+    slew_interval: tuple[float, float]
+    load_interval: tuple[float, float]
+    errors: dict[str, float]
+    bounds: dict[str, float]
+    measured: dict[str, float]
+
+
+@dataclasses.dataclass
+class RefinementSummary:
+    rounds: int
+    fit_points: int
+    midpoints: int
+    limited: list[LimitedCell]
+
+
+@dataclasses.dataclass
+class ScanRow:
+    """One side state's delays at the grid corners."""
+    edge: str                              # output edge
+    side: str                              # its label: other inputs and state bits
+    when: str                              # the condition on the other inputs
+    delays: list[float]
+
+
+@dataclasses.dataclass
+class ScanRecord:
+    corners: list[tuple[float, float]]     # (slew, load) of each delay in a row
+    rows: list[ScanRow]
+
+
+@dataclasses.dataclass
+class ArcTables:
+    """One timing group of an arc: its side states, final grid, tables and their checks."""
+    cell: str
+    pin: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    data: str | None
+    when: str | None
+    sides: dict[str, str]                  # output edge -> side-state label
+    scan: ScanRecord                       # rows of this group's side states only
+    slews: list[float]
+    loads: list[float]
+    values: dict[str, list[list[float]]]
+    heldout: dict[str, HeldoutReport]
+    convergence: dict[str, float]
+    refinement: RefinementSummary
+
+    def kept(self):
+        """The tables that passed their held-out check."""
+        return {name: values for name, values in self.values.items() if self.heldout[name].ok}
+
+
+@dataclasses.dataclass(frozen=True)
+class RunOrigin:
+    """The characterisation run that simulated a deck."""
+    commit: str                            # short hash, with -dirty when the tree differed from it
+    date: str                              # UTC, to the second
+    cpus: str                              # the affinity list, as taskset prints it
+    workers: int
+
+    def describe(self):
+        return f"commit {self.commit} on CPUs {self.cpus} ({self.workers} workers), {self.date}"
+
+
+@dataclasses.dataclass
+class RunShare:
+    origin: RunOrigin
+    points: int
+
+
+@dataclasses.dataclass
+class CellTables:
+    cell: str
+    corner: str
+    inputs: list[str]
+    outputs: list[str]
+    capacitance: dict[str, PinCapacitance]
+    max_capacitance: dict[str, MaxCapacitance]
+    arcs: list[ArcTables]
+    read_by: RunOrigin                     # the run that wrote this record
+    simulated_by: list[RunShare]           # the runs whose ngspice decks gave its points, cache included
+
+    @classmethod
+    def load(cls, folder, corner, cell):
+        return load(cls, Path(folder) / corner / f"{cell}.json", f"catra characterise --corner {corner} {cell}")
