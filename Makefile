@@ -1,8 +1,14 @@
-PYTHON ?= python
+PYTHON_BASE ?= python3.11
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?=
 CATRA = $(PYTHON) -m catra
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS),)
+SIGNOFF = signoff run -D python=$(PYTHON)
+
+# Only our own .venv is made and kept up to date. An interpreter given as PYTHON is taken as it is.
+SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 
 CI_CELLS = sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
 # the other five cells of the brief stand in signoff/pending until their arcs are built
@@ -12,23 +18,36 @@ LIBRARY_CELLS = $(CI_CELLS)
 
 test: unit
 	$(MAKE) characterise CELLS="$(CI_CELLS)"
-	signoff run signoff/ci.toml
+	$(SIGNOFF) signoff/ci.toml
 
-library:
+library: $(SETUP)
 	$(MAKE) characterise CELLS="$(LIBRARY_CELLS)"
-	signoff run signoff/catra.toml
+	$(SIGNOFF) signoff/catra.toml
 
-unit:
+unit: $(SETUP)
 	$(PYTHON) -m pytest -q
 
-characterise:
+characterise: $(SETUP)
 	$(CATRA) views --corner $(CORNER) $(CELLS)
 	$(CATRA) characterise --corner $(CORNER) $(JOBS_FLAG) $(CELLS)
 	$(CATRA) liberty --corner $(CORNER) $(CELLS)
 	$(CATRA) gate --corner $(CORNER) $(CELLS)
 
-report:
+report: $(SETUP)
 	$(CATRA) report --corner $(CORNER) $(CI_CELLS) --times $(sort $(wildcard reports/ci-time-*.json))
 
 clean:
 	rm -rf build
+
+# PYTHON ENVIRONMENT
+$(VENV)/.installed: pyproject.toml
+	@if [ ! -x $(VENV)/bin/python ]; then \
+	    base=$$($(PYTHON_BASE) -c 'import sys; assert sys.version_info[:2] == (3, 11); print(sys.executable)' 2>/dev/null) \
+	        || { echo "making $(VENV) needs Python 3.11, and $(PYTHON_BASE) is absent or another version (PYTHON_BASE names the interpreter)" >&2; exit 1; }; \
+	    echo "making $(VENV) with $$base"; \
+	    "$$base" -m venv $(VENV); \
+	fi
+	@$(VENV)/bin/python -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
+	    || { echo "$(VENV) is not Python 3.11; remove it and run make again" >&2; exit 1; }
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+	@touch $@

@@ -142,6 +142,9 @@ class KitHeader:
                 raise RecordError(f"{where}: {name} is not a number: {value!r}") from None
 
         conditions = get("operating_conditions")
+        missing = [name for name in ("name", "process", "temperature", "voltage") if name not in conditions]
+        if missing:
+            raise RecordError(f"{where}: operating_conditions lacks {', '.join(missing)}")
         value, unit = get("capacitive_load_unit")
         return cls(library=str(get("library")), units={name: str(get(name)) for name in HEADER_UNITS},
                    capacitive_load_unit=(float(value), str(unit)),

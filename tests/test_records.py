@@ -103,3 +103,10 @@ def test_cell_view_with_a_garbled_entry_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(RecordError, match="source: expected str"):
         CellView.load(path)
+
+
+def test_kit_header_without_operating_voltage_fails():
+    attributes = parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text())
+    del attributes["operating_conditions"]["voltage"]
+    with pytest.raises(RecordError, match="operating_conditions lacks voltage"):
+        KitHeader.from_kit(attributes)

@@ -14,11 +14,18 @@ sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK). Everything else of the study stands in 
 |---|---|
 | `make test` | the tests, then the CI sample characterised afresh, its Liberty written and `signoff run signoff/ci.toml` run whole |
 | `make library` | the main job: every built cell characterised and `signoff run signoff/catra.toml` run whole |
-| `make report` | `reports/tt.md` from the last run |
+| `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
 
 `make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy
 gate (`python -m catra gate`) and `signoff run` included. `JOBS=N` sets the number of ngspice workers; the default is
 the number of cores this process may use.
+
+The first `make test` or `make library` on a machine makes the virtual environment `.venv` with `python3.11` and
+installs the package with its test tools into it from PyPI. It installs them again whenever `pyproject.toml` is newer
+than that install. Besides Python 3.11 it needs the Debian packages that `.ci/run` installs (ngspice, iverilog, yosys,
+patch, rsync, make), OpenSTA, `signoff` on the PATH and the kit in `$PDK_ROOT`. Every command runs `.venv/bin/python`
+whatever the PATH holds, so no environment needs activating. `PYTHON=` names another interpreter that has the packages,
+and `PYTHON_BASE=` another Python 3.11 to make `.venv` with.
 
 ## Tools
 
@@ -49,3 +56,7 @@ that failed stands in `signoff/pending`. Every package named above was served by
 
 The locked limits are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`, run from the
 project's root; `signoff run` compares the copy with the lock. CI never copies them.
+
+The fault commands of `signoff/*.toml` run `$python`, which make sets to its own `PYTHON` with `-D python=...`. A
+`signoff run` called directly takes `.venv/bin/python`. Signoff plants each fault in a copy of the project that has a
+`.venv` of its own, whose editable install points at the copy, so the test imports the patched `catra`.
