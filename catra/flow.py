@@ -9,7 +9,7 @@ from collections import Counter
 from pathlib import Path
 
 from . import arcs, capacitance, ngspice, records, tables, vericell
-from .kit import CORNERS, Kit
+from .kit import Kit, corner as kit_corner
 from .records import CellTables, CellView, KitHeader, RunOrigin, RunShare
 from .stimulus import Planner, Setting
 
@@ -62,7 +62,7 @@ class CellWork:
 
 def prepare(cell, corner_name, views: Path, kit: Kit):
     """A cell's work from its views; every input is read here, before any deck runs."""
-    corner = CORNERS[corner_name]
+    corner = kit_corner(corner_name)
     view = CellView.load(views / f"{cell}.json")
     header = KitHeader.load(views / f"header.{corner_name}.json")
     model = vericell.load(views / f"{cell}.v")
