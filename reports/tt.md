@@ -1,6 +1,11 @@
 # CATRA at tt
 
-Written by `python -m catra report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4 --times reports/ci-time-2cores.json reports/ci-time-8cores.json` from the tables of `catra characterise`, signoff's report of `build/signoff/ci/report.json` and the wall-time records of `.ci/run`. The tables and signoff's figures come from the `.ci/run` of commit 5401019 on CPUs 0-7, dated 2026-12-20.
+Written by `python -m catra report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4 --times reports/ci-time-2cores.json reports/ci-time-8cores.json` from the tables of `catra characterise`, signoff's report `build/signoff/ci/report.json` and the wall-time records of `.ci/run`. The run that wrote a cell's tables is not always the one that simulated them, because decks already in `build/cache` are read, not run again:
+
+| cell | tables written by | points simulated by |
+|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | commit 158dced on CPUs 0-7 (8 workers), 2026-12-20 09:33:56 UTC | commit 158dced on CPUs 0-7 (8 workers), 2026-12-20 09:33:56 UTC: 214 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit 158dced on CPUs 0-7 (8 workers), 2026-12-20 09:33:56 UTC | commit 158dced on CPUs 0-7 (8 workers), 2026-12-20 09:33:56 UTC: 488 points |
 
 ## Arcs
 
@@ -21,7 +26,7 @@ Grid of 7 slews by 7 loads; refinement rounds: 1; fit points: 85; cells left at 
 
 Delays of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | fastest slew, least load | fastest slew, most load | slowest slew, least load | slowest slew, most load |
+| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
 |---|---|---|---|---|---|
 | rise | GATE=1 buf_Q=0 | 209.2 | 1260.2 | 241.1 | 1291.9 |
 | fall | GATE=1 buf_Q=1 | 138.2 | 604.9 | 454.9 | 921.8 |
@@ -45,7 +50,7 @@ Grid of 7 slews by 7 loads; refinement rounds: 1; fit points: 85; cells left at 
 
 Delays of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | fastest slew, least load | fastest slew, most load | slowest slew, least load | slowest slew, most load |
+| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
 |---|---|---|---|---|---|
 | rise | D=1 buf_Q=0 | 187.0 | 1237.1 | 275.9 | 1326.0 |
 | fall | D=0 buf_Q=1 | 146.9 | 613.5 | 218.4 | 685.0 |
@@ -65,13 +70,11 @@ Grid of 12 slews by 12 loads; refinement rounds: 4; fit points: 321; cells left 
 | cell_fall | 0.92 | 27.00 | 1358.5, 0.87 |
 | fall_transition | 0.46 | 2.00 | 1358.5, 12.97 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays of the side states that `when !GATE` allows at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | fastest slew, least load | fastest slew, most load | slowest slew, least load | slowest slew, most load |
+| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
 |---|---|---|---|---|---|
-| rise | GATE=1 m0=1 | 87.9 | 1152.2 | 245.6 | 1340.8 |
 | fall | GATE=0 m0=1 | 101.1 | 591.0 | 565.0 | 1044.1 |
-| fall | GATE=1 m0=1 | 101.2 | 590.1 | 563.1 | 1105.2 |
 
 Halving the time step moved no delay or slew by more than 0.129 ps at the fastest and slowest grid corners.
 
@@ -90,12 +93,11 @@ Grid of 8 slews by 8 loads; refinement rounds: 2; fit points: 123; cells left at
 | cell_fall | 1.94 | 27.25 | 1216.9, 12.97 |
 | fall_transition | 0.62 | 2.00 | 175.8, 0.87 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays of the side states that `when GATE` allows at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | fastest slew, least load | fastest slew, most load | slowest slew, least load | slowest slew, most load |
+| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
 |---|---|---|---|---|---|
 | rise | GATE=1 m0=1 | 87.9 | 1152.2 | 245.6 | 1340.8 |
-| fall | GATE=0 m0=1 | 101.1 | 591.0 | 565.0 | 1044.1 |
 | fall | GATE=1 m0=1 | 101.2 | 590.1 | 563.1 | 1105.2 |
 
 Halving the time step moved no delay or slew by more than 0.129 ps at the fastest and slowest grid corners.
@@ -111,9 +113,25 @@ Halving the time step moved no delay or slew by more than 0.129 ps at the fastes
 | sky130_fd_sc_hd__dlclkp_4 | CLK | 3.328 | 3.330 | 3.327 | |
 | sky130_fd_sc_hd__dlclkp_4 | GCLK | | | | 567.9 |
 
+## Sign-off
+
+| check | status |
+|---|---|
+| lock | pass |
+| logic | pass |
+| liberty | open |
+| arcs | pass |
+| reference | pass |
+| spec | n/a |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | pass |
+
+The run's verdict is OPEN: a check that stands open fails only on rows of `signoff/pending`.
+
 ## Against the kit
 
-signoff's `reference` check gives a median error of 16.4% against the kit's tt tables (bound 25%), verdict of that run: OPEN.
+signoff's `reference` check, status pass, gives a median error of 16.4% against the kit's tt tables (tt/plain: 16.366 % (at most 25), the median of 880 entries; sky130_fd_sc_hd__dlxtp_1 is furthest, at 19.8%).
 
 | cell | table | entries | median error against the kit (%) |
 |---|---|---|---|
@@ -130,5 +148,5 @@ signoff's `reference` check gives a median error of 16.4% against the kit's tt t
 
 | CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |
 |---|---|---|---|---|---|
-| 0,1 | 2 | 6.8 | 0 | 5401019 | 2026-12-20 |
-| 0-7 | 8 | 3.8 | 0 | 5401019 | 2026-12-20 |
+| 0,1 | 2 | 5.3 | 0 | 158dced | 2026-12-20 |
+| 0-7 | 8 | 3.2 | 0 | 158dced | 2026-12-20 |
