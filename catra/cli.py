@@ -54,13 +54,9 @@ def liberty_command(arguments):
     header = KitHeader.load(views / f"header.{arguments.corner}.json")
     measured = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
     cell_views = {cell: CellView.load(views / f"{cell}.json") for cell in arguments.cells}
-    functional = {}
-    for cell in arguments.cells:
-        path = views / f"{cell}.v"
-        if not path.is_file():
-            raise records.RecordError(f"{path} does not exist; run `catra views` first")
-        functional[cell] = path.read_text()
-    functions = {cell: derive(load(views / f"{cell}.v")) for cell in arguments.cells}
+    paths = {cell: records.stage_file(views / f"{cell}.v", "catra views") for cell in arguments.cells}
+    functional = {cell: path.read_text() for cell, path in paths.items()}
+    functions = {cell: derive(load(path)) for cell, path in paths.items()}
 
     # every text is made before the first file is written
     name = f"catra_{arguments.corner}"

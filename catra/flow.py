@@ -66,9 +66,7 @@ def prepare(cell, corner_name, views: Path, kit: Kit):
     view = CellView.load(views / f"{cell}.json")
     header = KitHeader.load(views / f"header.{corner_name}.json")
     model = vericell.load(views / f"{cell}.v")
-    netlist = views / f"{cell}.spice"
-    if not netlist.is_file():
-        raise records.RecordError(f"{netlist} does not exist; run `catra views` first")
+    netlist = records.stage_file(views / f"{cell}.spice", "catra views")
     setting = Setting(cell=cell, corner=corner_name, section=corner.section, vdd=corner.vdd, temp=corner.temp,
                       netlist=netlist, models=kit.models, ports=view.ports, inputs=list(model.inputs),
                       outputs=list(model.outputs), thresholds=header.thresholds)

@@ -66,16 +66,25 @@ def from_json(kind, data, where=None):
     return kind(**values)
 
 
-def load(kind, path, stage):
-    """The record in a stage's output file; a missing or garbled file names the stage that writes it."""
+def stage_file(path, stage):
+    """path, which the stage names must have written; a missing file names that stage."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} does not exist; run `{stage}` first")
+    return path
+
+
+def read_json(path, stage):
+    path = stage_file(path, stage)
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise RecordError(f"{path} is not JSON: {error}") from None
-    return from_json(kind, data, str(path))
+
+
+def load(kind, path, stage):
+    """The record in a stage's output file; a missing or garbled file is an error."""
+    return from_json(kind, read_json(path, stage), str(path))
 
 
 def save(record, path):
@@ -160,10 +169,7 @@ class KitHeader:
 
     @classmethod
     def load(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise RecordError(f"{path} does not exist; run `catra views` first")
-        return cls.from_kit(json.loads(path.read_text()), str(path))
+        return cls.from_kit(read_json(path, "catra views"), str(path))
 
     @property
     def thresholds(self):
@@ -221,10 +227,7 @@ class CellView:
     @classmethod
     def load(cls, path):
         """The view that catra.kit wrote; its specify entries become typed paths and checks."""
-        path = Path(path)
-        if not path.is_file():
-            raise RecordError(f"{path} does not exist; run `catra views` first")
-        data = json.loads(path.read_text())
+        data = read_json(path, "catra views")
         paths, checks = [], []
         for entry in data.pop("declared", None) or []:
             entry = dict(entry)

@@ -1,26 +1,16 @@
 import csv
-import json
 import statistics
 from pathlib import Path
 
 from .gate import label
-from .records import CellTables
+from . import records
+from .records import CellTables, read_json
 
 PS, FF = 1e-12, 1e-15
 
 
 class ReportError(ValueError):
     pass
-
-
-def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} does not exist; {what}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path} is not JSON: {error}") from None
 
 
 def axis(values, unit, digits):
@@ -102,9 +92,7 @@ def kit_section(signoff_report, reference_csv):
              f"the kit's tt tables ({items}).", "",
              "| cell | table | entries | median error against the kit (%) |", "|---|---|---|---|"]
     groups = {}
-    if not Path(reference_csv).is_file():
-        raise ReportError(f"{reference_csv} does not exist; it is written by signoff's reference check")
-    with open(reference_csv) as handle:
+    with open(records.stage_file(reference_csv, "signoff run")) as handle:
         for row in csv.DictReader(handle):
             kit = float(row["kit_ps"])
             groups.setdefault((row["cell"], row["table"]), []).append(abs(float(row["own_ps"]) - kit) / abs(kit) * 100)
@@ -123,7 +111,7 @@ def time_section(paths):
     lines = ["| CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |",
              "|---|---|---|---|---|---|"]
     for path in paths:
-        record = read_json(path, "it is written by .ci/run")
+        record = read_json(path, ".ci/run")
         lines.append(f"| {record['cpus']} | {record['cores']} | {record['seconds'] / 60:.1f} | {record['status']} | "
                      f"{record['commit']} | {record['date']} |")
     return lines
@@ -132,7 +120,7 @@ def time_section(paths):
 def write_report(arguments):
     """reports/CORNER.md from the characterised tables, signoff's report and the wall-time records; reads all first."""
     records = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
-    signoff_report = read_json(arguments.signoff, "run signoff first")
+    signoff_report = read_json(arguments.signoff, "signoff run")
     reference_csv = Path(arguments.signoff).parent / "models" / f"reference.{arguments.corner}.csv"
     times = time_section(arguments.times)
     kit = kit_section(signoff_report, reference_csv)

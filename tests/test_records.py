@@ -110,3 +110,11 @@ def test_kit_header_without_operating_voltage_fails():
     del attributes["operating_conditions"]["voltage"]
     with pytest.raises(RecordError, match="operating_conditions lacks voltage"):
         KitHeader.from_kit(attributes)
+
+
+@pytest.mark.parametrize("kind", [CellView, KitHeader])
+def test_view_that_is_not_json_fails(tmp_path, kind):
+    path = tmp_path / "view.json"
+    path.write_text('{"name": ')
+    with pytest.raises(RecordError, match="is not JSON"):
+        kind.load(path)

@@ -109,7 +109,7 @@ def test_report_needs_the_reference_check(tmp_path):
 def test_missing_time_record_fails_and_writes_nothing(tmp_path):
     arguments = project(tmp_path)
     arguments.times = [str(tmp_path / "ci-time-absent.json")]
-    with pytest.raises(ReportError, match="does not exist"):
+    with pytest.raises(records.RecordError, match="does not exist; run `.ci/run` first"):
         write_report(arguments)
     assert not (tmp_path / "reports").exists()
 
