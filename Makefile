@@ -13,16 +13,25 @@ SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 CI_CELLS = sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
 # the other five cells of the brief stand in signoff/pending until their arcs are built
 LIBRARY_CELLS = $(CI_CELLS)
+# equivalence and playback need no characterisation, so they run on every cell of the study
+MODEL_CELLS = sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 \
+              sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1
 
-.PHONY: test library characterise unit report clean
+.PHONY: test library models characterise unit report equivalence-report clean
 
 test: unit
+	$(MAKE) models CELLS="$(MODEL_CELLS)"
 	$(MAKE) characterise CELLS="$(CI_CELLS)"
 	$(SIGNOFF) signoff/ci.toml
 
 library: $(SETUP)
+	$(MAKE) models CELLS="$(MODEL_CELLS)"
 	$(MAKE) characterise CELLS="$(LIBRARY_CELLS)"
 	$(SIGNOFF) signoff/catra.toml
+
+models: $(SETUP)
+	$(CATRA) views --corner $(CORNER) $(CELLS)
+	$(CATRA) equivalence --corner $(CORNER) $(JOBS_FLAG) $(CELLS)
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q
@@ -35,6 +44,9 @@ characterise: $(SETUP)
 
 report: $(SETUP)
 	$(CATRA) report --corner $(CORNER) $(CI_CELLS) --times $(sort $(wildcard reports/ci-time-*.json))
+
+equivalence-report: $(SETUP)
+	$(CATRA) equivalence-report $(MODEL_CELLS)
 
 clean:
 	rm -rf build

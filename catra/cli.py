@@ -7,12 +7,12 @@ from . import gate, liberty, ngspice, records
 from .functions import FunctionError, derive
 from .kit import CORNERS, Kit, KitError, corner, write_views
 from .netlist import NetlistError
-from .records import CellTables, CellView, KitHeader
+from .records import CellEquivalence, CellTables, CellView, KitHeader
 from .vericell import VeriCellError, load
 
 # Errors of bad arguments and inputs end a command with one line; anything else is a fault of catra and keeps its trace.
 INPUT_ERRORS = (KitError, NetlistError, VeriCellError, FunctionError, records.RecordError, liberty.LibertyError,
-                ngspice.SimulationError, ValueError, OSError)
+                ngspice.SimulationError, ValueError, OSError)  # SwitchError and EquivalenceError are ValueErrors
 
 
 def views_command(arguments):
@@ -57,6 +57,11 @@ def liberty_command(arguments):
     paths = {cell: records.stage_file(views / f"{cell}.v", "catra views") for cell in arguments.cells}
     functional = {cell: path.read_text() for cell, path in paths.items()}
     functions = {cell: derive(load(path)) for cell, path in paths.items()}
+    for cell in arguments.cells:
+        checked = CellEquivalence.load(arguments.models, cell)
+        if not checked.functions_equal:
+            raise FunctionError(f"{cell}: the functions derived from the VeriCell and switch models are not equal "
+                                f"({checked.functions_compared})")
 
     # every text is made before the first file is written
     name = f"catra_{arguments.corner}"
@@ -67,6 +72,45 @@ def liberty_command(arguments):
         texts[out / "verilog" / f"{record.cell}.v"] = timing_view(functional[record.cell], record.arcs)
     for path, text in texts.items():
         print(liberty.write(path, text))
+
+
+def equivalence_command(arguments):
+    from .equivalence import check_cells, verdict_line
+    corner(arguments.corner)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise ValueError(f"--jobs must be at least 1, not {arguments.jobs}")
+    listed = pending_rows(arguments.pending, "study:equivalence:")
+    checked = check_cells(arguments.cells, arguments.views, arguments.models, arguments.corner, arguments.jobs)
+    for record in checked:
+        print(verdict_line(record))
+    failed = [record.cell for record in checked if not record.passed and record.cell not in listed]
+    misses = [record.cell for record in checked if not record.passed and record.cell in listed]
+    stale = [record.cell for record in checked if record.passed and record.cell in listed]
+    if misses:
+        print(f"equivalence: listed misses in {arguments.pending}: {', '.join(misses)}")
+    if stale:
+        print(f"equivalence: {', '.join(stale)} now pass; remove their rows from {arguments.pending}")
+    if failed:
+        print(f"equivalence: {len(failed)} of {len(checked)} cells fail: {', '.join(failed)}")
+    if failed or stale:
+        return 1
+    print(f"equivalence: {len(checked) - len(misses)} of {len(checked)} cells pass")
+    return 0
+
+
+def pending_rows(path, prefix):
+    """The items of the pending list's rows under prefix, such as the cell of study:equivalence:CELL."""
+    items = set()
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and not line.startswith("#") and fields[0].startswith(prefix):
+            items.add(fields[0][len(prefix):])
+    return items
+
+
+def equivalence_report_command(arguments):
+    from .report import write_equivalence_report
+    print(write_equivalence_report(arguments))
 
 
 def report_command(arguments):
@@ -98,6 +142,18 @@ def parser():
     add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound")
     library = add("liberty", liberty_command, "write the corner's Liberty library and the Verilog views")
     library.add_argument("--out", default="build/lib", help="folder of the written library and Verilog views")
+    library.add_argument("--models", default="build/models",
+                         help="folder of the equivalence records, whose function comparison must hold")
+    models = add("equivalence", equivalence_command,
+                 "decide whether each cell's switch-level model equals its Verilog model, and play it back in ngspice")
+    models.add_argument("--models", default="build/models", help="folder of the equivalence records and step machines")
+    models.add_argument("-j", "--jobs", type=int, default=None,
+                        help="cells checked at once; none given means one for each core this process may use")
+    models.add_argument("--pending", default="signoff/pending",
+                        help="pending list whose study:equivalence:CELL rows name the cells that may fail")
+    models_report = add("equivalence-report", equivalence_report_command, "write reports/equivalence.md")
+    models_report.add_argument("--models", default="build/models", help="folder of the equivalence records")
+    models_report.add_argument("--out", default="reports", help="folder of the report")
     report = add("report", report_command, "write reports/CORNER.md")
     report.add_argument("--signoff", default="build/signoff/ci/report.json", help="signoff's report of the run")
     report.add_argument("--times", nargs="*", default=[], help="wall-time records written by .ci/run")

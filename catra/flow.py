@@ -60,16 +60,23 @@ class CellWork:
     groups: list = None
 
 
-def prepare(cell, corner_name, views: Path, kit: Kit):
-    """A cell's work from its views; every input is read here, before any deck runs."""
+def cell_setting(cell, corner_name, views: Path, kit: Kit, model):
+    """What every deck of the cell shares, with the pins in the order of model."""
     corner = kit_corner(corner_name)
     view = CellView.load(views / f"{cell}.json")
     header = KitHeader.load(views / f"header.{corner_name}.json")
-    model = vericell.load(views / f"{cell}.v")
     netlist = records.stage_file(views / f"{cell}.spice", "catra views")
-    setting = Setting(cell=cell, corner=corner_name, section=corner.section, vdd=corner.vdd, temp=corner.temp,
-                      netlist=netlist, models=kit.models, ports=view.ports, inputs=list(model.inputs),
-                      outputs=list(model.outputs), thresholds=header.thresholds)
+    return Setting(cell=cell, corner=corner_name, section=corner.section, vdd=corner.vdd, temp=corner.temp,
+                   netlist=netlist, models=kit.models, ports=view.ports, inputs=list(model.inputs),
+                   outputs=list(model.outputs), thresholds=header.thresholds)
+
+
+def prepare(cell, corner_name, views: Path, kit: Kit):
+    """A cell's work from its views; every input is read here, before any deck runs."""
+    view = CellView.load(views / f"{cell}.json")
+    model = vericell.load(views / f"{cell}.v")
+    setting = cell_setting(cell, corner_name, views, kit, model)
+    header = KitHeader.load(views / f"header.{corner_name}.json")
     declared = arcs.arcs_from_declared(cell, view.paths)
     if not declared:
         raise ValueError(f"{cell} declares no delay path in its specify block")

@@ -1,4 +1,5 @@
 import itertools
+import re
 from collections import deque
 from dataclasses import dataclass
 from typing import Protocol, runtime_checkable
@@ -38,6 +39,14 @@ class LatchFunction:
     state: str
     enable: str  # Liberty expression
     data_in: str
+    outputs: dict  # output pin -> function
+
+
+@dataclass(frozen=True)
+class FlipFlopFunction:
+    state: str
+    clocked_on: str  # Liberty expression of the clock, e.g. "CLK" or "!CLK"
+    next_state: str  # Liberty expression over the other inputs and the state
     outputs: dict  # output pin -> function
 
 
@@ -125,27 +134,53 @@ def minimal_sop(variables, ones, dont_cares=()):
     return " | ".join(f"({term})" if " & " in term else term for term in terms)
 
 
-# STATE TABLES
+# INITIALISATION AND EXPLORATION
 
-def _explore(machine, limit=4096):
-    """Return every transition (before, vector, after) between stable states reachable from initial()."""
+def initialising_sequence(inputs):
+    """Input vectors that pulse every input with the others at 0, then at 1, starting from all inputs at 0."""
+    current = {pin: "0" for pin in inputs}
+    sequence = [dict(current)]
+    for level in "01":
+        for pin in inputs:
+            if current[pin] != level:
+                current[pin] = level
+                sequence.append(dict(current))
+        for pin in inputs:
+            for value in ("1" if level == "0" else "0", level):
+                current[pin] = value
+                sequence.append(dict(current))
+    return sequence
+
+
+def initialise(machine, order=None):
+    """The stable values after the initialising sequence, from the all-x start; every state bit and output defined.
+
+    The sequence pulses the inputs in the given order, the machine's own by default."""
+    values = machine.initial()
+    for vector in initialising_sequence(list(order or machine.inputs)):
+        values = machine.settle(values, vector)
+    undefined = [net for net in list(machine.state_nets) + list(machine.outputs) if values[net] not in "01"]
+    if undefined:
+        raise FunctionError(f"{machine.name}: the initialising sequence leaves {', '.join(undefined)} at x")
+    return values
+
+
+def explore(machine, start=None, limit=4096):
+    """Every transition (before, vector, after) between stable states reached from start by single input changes.
+
+    Inputs change one at a time: two inputs changing together race, and the outcome would follow the model's
+    evaluation order rather than the cell. The start is the initialised state unless given."""
     inputs = list(machine.inputs)
-    vectors = list(itertools.product("01", repeat=len(inputs)))
-    start = machine.initial()
+    if start is None:
+        start = initialise(machine)
     seen = {tuple(sorted(start.items()))}
     queue = deque([start])
     transitions = []
     while queue:
         values = queue.popleft()
         present = tuple(values[net] for net in inputs)
-        # Past the all-x start, inputs change one at a time: two inputs changing together race in a
-        # zero-delay model, and the outcome would follow the evaluation order rather than the cell.
-        if "x" in present:
-            following = vectors
-        else:
-            following = [present[:index] + ("1" if bit == "0" else "0",) + present[index + 1:]
-                         for index, bit in enumerate(present)]
-        for vector in following:
+        for index, bit in enumerate(present):
+            vector = present[:index] + ("1" if bit == "0" else "0",) + present[index + 1:]
             after = machine.settle(values, dict(zip(inputs, vector)))
             transitions.append((values, vector, after))
             key = tuple(sorted(after.items()))
@@ -154,7 +189,7 @@ def _explore(machine, limit=4096):
                     raise FunctionError(f"{machine.name}: more than {limit} stable states")
                 seen.add(key)
                 queue.append(after)
-    return vectors, transitions
+    return transitions
 
 
 def _one_state(machine, what):
@@ -163,11 +198,11 @@ def _one_state(machine, what):
     return machine.state_nets[0]
 
 
-def _state_tables(machine, state):
+def _state_tables(machine, state, transitions):
     """Return the next-state table {(state, vector): next} and the stable outputs {(state, vector): outputs}."""
     name = machine.name
     inputs = list(machine.inputs)
-    vectors, transitions = _explore(machine)
+    vectors = list(itertools.product("01", repeat=len(inputs)))
     next_state, stable = {}, {}
     for before, vector, after in transitions:
         key = (after[state], vector)
@@ -189,7 +224,7 @@ def _state_tables(machine, state):
             )
     for value in "01":
         if not any(key[0] == value for key in next_state):
-            raise FunctionError(f"{name}: {state} never settles at {value} from the all-x start")
+            raise FunctionError(f"{name}: {state} never settles at {value} from the initialised state")
     for value, vector in itertools.product("01", vectors):
         if (value, vector) not in next_state:
             raise FunctionError(f"{name}: no stable state with {state}={value} leads to {dict(zip(inputs, vector))}")
@@ -222,12 +257,13 @@ def _output_functions(machine, stable, state_name):
 
 # LATCHES
 
-def latch_function(machine):
-    """Return the LatchFunction (enable, data_in, output functions of IQ) of a one-bit latch."""
+def latch_function(machine, state=None, transitions=None):
+    """Return the LatchFunction (enable, data_in, output functions of IQ) of a latch stored on the net state."""
     name = machine.name
     inputs = list(machine.inputs)
-    state = _one_state(machine, "latch")
-    vectors, next_state, stable = _state_tables(machine, state)
+    state = state or _one_state(machine, "latch")
+    transitions = transitions or explore(machine)
+    vectors, next_state, stable = _state_tables(machine, state, transitions)
     kinds = {vector: _classify(next_state, vector) for vector in vectors}
     for vector, kind in kinds.items():
         if kind is None:
@@ -279,15 +315,16 @@ def _statetable_rows(count, symbol_of, prefix=()):
     return [(("L",) + columns, symbol) for columns, symbol in low] + [(("H",) + columns, symbol) for columns, symbol in high]
 
 
-def clock_gate_function(machine):
-    """Return the ClockGateFunction of a latch-based clock gate."""
+def clock_gate_function(machine, state=None, transitions=None):
+    """Return the ClockGateFunction of a latch-based clock gate whose latch is stored on the net state."""
     name = machine.name
     inputs = list(machine.inputs)
-    state = _one_state(machine, "clock gate")
+    state = state or _one_state(machine, "clock gate")
+    transitions = transitions or explore(machine)
     if len(machine.outputs) != 1:
         raise FunctionError(f"{name}: a clock gate has one output, found {list(machine.outputs)}")
     output = machine.outputs[0]
-    vectors, next_state, stable = _state_tables(machine, state)
+    vectors, next_state, stable = _state_tables(machine, state, transitions)
     kinds = {vector: _classify(next_state, vector) for vector in vectors}
     if any(kind is None for kind in kinds.values()):
         raise FunctionError(f"{name}: the latch neither holds nor loads a value under some input")
@@ -343,7 +380,7 @@ def clock_gate_function(machine):
 
     # statetable, clock first and then the other inputs in port order
     order = [clock] + others
-    internal = state.upper()
+    internal = state.upper() if re.fullmatch(r"[A-Za-z_]\w*", state) else "IQ"
 
     def symbol_of(bits):
         vector = [None] * len(inputs)
@@ -366,12 +403,259 @@ def clock_gate_function(machine):
     )
 
 
+# FLIP-FLOPS
+
+def flip_flop_function(machine, transitions=None):
+    """Return the FlipFlopFunction of an edge-triggered cell with one output, read through the output.
+
+    The output is taken as the stored bit IQ: it may change only on one edge of one input, and its new value must be
+    a function of the other inputs and IQ before the edge."""
+    name = machine.name
+    inputs = list(machine.inputs)
+    if len(machine.outputs) != 1:
+        raise FunctionError(f"{name}: a flip-flop is read through one output, found {list(machine.outputs)}")
+    output = machine.outputs[0]
+    transitions = transitions or explore(machine)
+
+    # the one input edge on which the output changes
+    edges = set()
+    for before, vector, after in transitions:
+        if after[output] not in "01" or before[output] not in "01":
+            raise FunctionError(f"{name}: {output} is x after {dict(zip(inputs, vector))}")
+        if after[output] != before[output]:
+            changed = [pin for pin, value in zip(inputs, vector) if before[pin] != value]
+            edges.add((changed[0], vector[inputs.index(changed[0])]))
+    if len(edges) != 1:
+        found = ", ".join(f"{pin} to {value}" for pin, value in sorted(edges)) or "no input"
+        raise FunctionError(f"{name}: {output} changes on {found}, not on one edge of one input")
+    clock, level = next(iter(edges))
+    clock_index = inputs.index(clock)
+
+    # next state over the other inputs and IQ before the edge
+    others = [pin for pin in inputs if pin != clock]
+    table = {}
+    for before, vector, after in transitions:
+        if before[clock] == level or vector[clock_index] != level:
+            continue
+        minterm = "".join(before[pin] for pin in others) + before[output]
+        if table.setdefault(minterm, after[output]) != after[output]:
+            raise FunctionError(f"{name}: the value stored on {clock} depends on more than the inputs and {output}")
+    ones = {minterm for minterm, value in table.items() if value == "1"}
+    everything = {"".join(bits) for bits in itertools.product("01", repeat=len(others) + 1)}
+    next_state = minimal_sop(others + ["IQ"], ones, everything - set(table))
+    return FlipFlopFunction(state="IQ", clocked_on=clock if level == "1" else f"!{clock}", next_state=next_state,
+                            outputs={output: "IQ"})
+
+
+# DERIVATION
+
 def derive(machine):
-    """Return the ClockGateFunction or, failing that, the LatchFunction of a cell model."""
+    """Return the ClockGateFunction, LatchFunction or FlipFlopFunction of a cell model."""
+    return derive_stored(machine)[0]
+
+
+def derive_stored(machine, transitions=None):
+    """The derived function of a cell model and the net that holds its stored bit.
+
+    Each state net is tried in turn as the stored bit of a clock gate and then of a latch; a flip-flop is read
+    through its output, which is then the net returned."""
+    transitions = transitions or explore(machine)
+    reasons = []
+    for kind, build in (("clock gate", clock_gate_function), ("latch", latch_function)):
+        for state in machine.state_nets:
+            try:
+                return build(machine, state, transitions), state
+            except FunctionError as error:
+                reasons.append(f"{kind} on {state}: {error}")
     try:
-        return clock_gate_function(machine)
-    except FunctionError as not_gate:
-        try:
-            return latch_function(machine)
-        except FunctionError as not_latch:
-            raise FunctionError(f"{machine.name}: neither a clock gate ({not_gate}) nor a latch ({not_latch})")
+        return flip_flop_function(machine, transitions), machine.outputs[0]
+    except FunctionError as error:
+        reasons.append(f"flip-flop: {error}")
+    raise FunctionError(f"{machine.name}: no derived function fits ({'; '.join(reasons)})")
+
+
+# COMPARISON BY TRUTH TABLE
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w$]*)|([01])|([!&|^*+()'])|(\S))")
+
+
+def parse_expression(text):
+    """The tree of a Liberty expression: ("pin", name), ("constant", bool), ("not", tree), or ("and" | "or" |
+    "xor", [trees]). It reads ! and a trailing ', & and * and two adjacent operands as AND, | and +, and ^."""
+    tokens = []
+    for match in _TOKEN.finditer(text):
+        if match.group(4):
+            raise FunctionError(f"unexpected {match.group(4)!r} in the expression {text!r}")
+        token = match.group(1) or match.group(2) or match.group(3)
+        if token:
+            tokens.append(token)
+    if not tokens:
+        raise FunctionError("empty expression")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def joined(kind, parts):
+        return parts[0] if len(parts) == 1 else (kind, parts)
+
+    def either():
+        parts = [exclusive()]
+        while peek() in ("|", "+"):
+            take()
+            parts.append(exclusive())
+        return joined("or", parts)
+
+    def exclusive():
+        parts = [both()]
+        while peek() == "^":
+            take()
+            parts.append(both())
+        return joined("xor", parts)
+
+    def both():
+        parts = [factor()]
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            parts.append(factor())
+        return joined("and", parts)
+
+    def factor():
+        if peek() is None:
+            raise FunctionError(f"the expression {text!r} ends early")
+        token = take()
+        if token == "!":
+            tree = ("not", factor())
+        elif token == "(":
+            tree = either()
+            if peek() != ")":
+                raise FunctionError(f"unbalanced parentheses in {text!r}")
+            take()
+        elif token in ("0", "1"):
+            tree = ("constant", token == "1")
+        elif re.fullmatch(r"[A-Za-z_][\w$]*", token):
+            tree = ("pin", token)
+        else:
+            raise FunctionError(f"unexpected {token!r} in the expression {text!r}")
+        while peek() == "'":
+            take()
+            tree = ("not", tree)
+        return tree
+
+    tree = either()
+    if position != len(tokens):
+        raise FunctionError(f"unexpected {tokens[position]!r} in the expression {text!r}")
+    return tree
+
+
+def expression_names(text):
+    """The pin and state names an expression reads."""
+    def walk(tree):
+        kind, argument = tree
+        if kind == "pin":
+            return {argument}
+        if kind == "constant":
+            return set()
+        if kind == "not":
+            return walk(argument)
+        return set().union(*(walk(part) for part in argument))
+    return walk(parse_expression(text))
+
+
+def evaluate(expression, values):
+    """The value (True or False) of a Liberty expression under values by name."""
+    def walk(tree):
+        kind, argument = tree
+        if kind == "pin":
+            if argument not in values:
+                raise FunctionError(f"{argument} in {expression!r} is not a known pin or state")
+            return values[argument]
+        if kind == "constant":
+            return argument
+        if kind == "not":
+            return not walk(argument)
+        results = [walk(part) for part in argument]
+        if kind == "and":
+            return all(results)
+        if kind == "or":
+            return any(results)
+        return sum(results) % 2 == 1
+    return walk(parse_expression(expression))
+
+
+def function_fields(function):
+    """The Liberty attributes of a derived function, by name."""
+    if isinstance(function, LatchFunction):
+        fields = {"enable": function.enable, "data_in": function.data_in}
+    elif isinstance(function, FlipFlopFunction):
+        fields = {"clocked_on": function.clocked_on, "next_state": function.next_state}
+    elif isinstance(function, ClockGateFunction):
+        fields = {"clock_gating_integrated_cell": function.kind,
+                  "statetable": f"({' '.join(function.statetable_inputs)}) ({function.internal}) {function.statetable}",
+                  f"{function.output} state_function": function.state_function}
+        return fields
+    else:
+        raise FunctionError(f"no Liberty form for {type(function).__name__}")
+    fields.update({f"{pin} function": text for pin, text in function.outputs.items()})
+    return fields
+
+
+def _vectors(names):
+    for bits in itertools.product((False, True), repeat=len(names)):
+        yield dict(zip(names, bits))
+
+
+def _statetable_next(function, values, state):
+    for row in function.statetable.split(","):
+        columns, _, symbol = (part.strip() for part in row.split(":"))
+        if all(column == "-" or values[name] == (column == "H")
+               for name, column in zip(function.statetable_inputs, columns.split())):
+            return state if symbol == "N" else symbol == "H"
+    raise FunctionError(f"no statetable row matches {values}")
+
+
+def compare(first, second, inputs):
+    """(equal, note) for two derived functions of one cell, compared by truth table over the inputs and the state.
+
+    A clock gate's stored bit may be the complement in one of them; the two are still equal when the complemented
+    state gives the same next state and output everywhere."""
+    if type(first) is not type(second):
+        return False, f"a {type(first).__name__} against a {type(second).__name__}"
+    if function_fields(first) == function_fields(second):
+        return True, "identical"
+    inputs = list(inputs)
+    if isinstance(first, ClockGateFunction):
+        if (first.kind, first.clock, first.enable, first.test) != (second.kind, second.clock, second.enable, second.test):
+            return False, "the clock, enable, test pin or kind differ"
+        for complement in (False, True):
+            if all(
+                _statetable_next(first, values, state) == (_statetable_next(second, values, state != complement)
+                                                             != complement)
+                and evaluate(first.state_function, {**values, first.internal: state})
+                == evaluate(second.state_function, {**values, second.internal: state != complement})
+                for values in _vectors(inputs) for state in (False, True)
+            ):
+                note = "the stored bit is the complement in one of them" if complement else "the same stored bit"
+                return True, f"equal by truth table, {note}"
+        return False, "the statetables or state functions differ by truth table"
+    variables = inputs + [first.state]
+    pairs = [("enable", "enable"), ("data_in", "data_in")] if isinstance(first, LatchFunction) else \
+        [("clocked_on", "clocked_on"), ("next_state", "next_state")]
+    differing = [name for name, _ in pairs
+                 if any(evaluate(getattr(first, name), values) != evaluate(getattr(second, name), values)
+                        for values in _vectors(variables))]
+    if sorted(first.outputs) != sorted(second.outputs):
+        differing.append("outputs")
+    else:
+        differing += [f"{pin} function" for pin in first.outputs
+                      if any(evaluate(first.outputs[pin], values) != evaluate(second.outputs[pin], values)
+                             for values in _vectors(variables))]
+    if differing:
+        return False, f"{', '.join(differing)} differ by truth table"
+    return True, "equal by truth table"

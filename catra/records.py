@@ -382,3 +382,76 @@ class CellTables:
     @classmethod
     def load(cls, folder, corner, cell):
         return load(cls, Path(folder) / corner / f"{cell}.json", f"catra characterise --corner {corner} {cell}")
+
+
+# EQUIVALENCE
+
+@dataclasses.dataclass(frozen=True)
+class Decision:
+    """One decision on whether two models of a cell are equivalent."""
+    method: str                            # "exploration" or "yosys sat"
+    verdict: str                           # equivalent, different, undecided or error
+    detail: str
+    counterexample: list[str]              # input changes from the initialised pair, such as "CLK=1"
+    seconds: float
+
+    @property
+    def equivalent(self):
+        return self.verdict == "equivalent"
+
+
+@dataclasses.dataclass(frozen=True)
+class Race:
+    """A stable state and input change after which the ternary settle leaves X where the unit-delay settle does not."""
+    state: str                             # inputs and state nets before the change
+    change: str                            # such as "CLK=0"
+    nets: str                              # the nets at X, with their unit-delay values
+
+
+@dataclasses.dataclass(frozen=True)
+class Playback:
+    steps: int
+    seed: int
+    sampled: list[str]                     # outputs and state nets compared at every step
+    mismatches: list[str]                  # "step N: net expected V, read U V"
+    seconds: float
+    simulated_by: RunOrigin
+    cached: bool                           # read from build/cache, so seconds is not an ngspice run time
+    transitions_visited: int               # distinct input changes from reachable states that the sequence makes
+
+    @property
+    def passed(self):
+        return not self.mismatches
+
+
+@dataclasses.dataclass(frozen=True)
+class ModelSummary:
+    model: str                             # VeriCell or switch
+    state_nets: list[str]
+    function: dict[str, str]               # Liberty attribute -> derived string
+    error: str                             # why no function was derived, or empty
+
+
+@dataclasses.dataclass(frozen=True)
+class CellEquivalence:
+    cell: str
+    vericell: ModelSummary
+    switch: ModelSummary
+    functions_compared: str                # how the two derived functions compare
+    functions_equal: bool
+    races: list[Race]
+    transitions: int                       # switch-model steps searched for races
+    transitions_by_change: dict[str, int]  # the same, by input change such as "CLK=1"
+    exploration: Decision
+    yosys: Decision
+    playback: Playback | None
+    checked_by: RunOrigin
+
+    @property
+    def passed(self):
+        return (self.functions_equal and self.exploration.equivalent and self.yosys.equivalent
+                and self.playback is not None and self.playback.passed)
+
+    @classmethod
+    def load(cls, folder, cell):
+        return load(cls, Path(folder) / f"{cell}.json", f"catra equivalence {cell}")

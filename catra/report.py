@@ -146,3 +146,105 @@ def write_report(arguments):
     out.write_text("\n".join(lines) + "\n")
     return out
 
+
+
+# EQUIVALENCE
+
+def _decision_cell(decision):
+    text = f"{decision.verdict}, {decision.seconds:.2f} s"
+    if decision.counterexample:
+        text += f", after {' '.join(decision.counterexample)}"
+    return text
+
+
+def _playback_cell(playback):
+    if playback is None:
+        return "not run"
+    timing = "read from the cache" if playback.cached else f"{playback.seconds:.1f} s"
+    return f"{len(playback.mismatches)} mismatches in {playback.steps} changes, {timing}"
+
+
+def _code(text):
+    return f"`{text}`".replace("|", "\\|") if text else ""
+
+
+def race_groups(races):
+    """(change, number of states, nets left at X) for each input change among the races, in order of change."""
+    groups = {}
+    for race in races:
+        count, nets = groups.setdefault(race.change, [0, set()])
+        groups[race.change][0] = count + 1
+        nets.update(item.split("=")[0] for item in race.nets.split())
+    return [(change, count, sorted(nets)) for change, (count, nets) in sorted(groups.items())]
+
+
+def equivalence_lines(checked, command):
+    from .switchlevel import DELAY_ASSUMPTION
+    lines = ["# Switch-level models and equivalence", "",
+             f"Written by `{command}` from the records of `catra equivalence` in build/models. Each cell's "
+             "switch-level model comes from its kit netlist and its VeriCell model from the kit's functional Verilog. "
+             "Both are explored from the state that the initialising sequence reaches (every input pulsed with the "
+             "others at 0, then at 1), over every single input change.", "",
+             f"Delay assumption of the switch model: {DELAY_ASSUMPTION} A net driven to both levels takes the level "
+             "of the path with fewer switches in series, and X when the two paths are equally long. Floating nets "
+             "share charge by size, where a net that drives a transistor gate or is an output outweighs a stack "
+             "node.", "",
+             "| cell | exploration | yosys sat | playback in ngspice | races | derived functions |",
+             "|---|---|---|---|---|---|"]
+    for record in checked:
+        lines.append(f"| {record.cell} | {_decision_cell(record.exploration)} | {_decision_cell(record.yosys)} | "
+                     f"{_playback_cell(record.playback)} | {len(record.races)} in {record.transitions} changes | "
+                     f"{record.functions_compared} |")
+    origins = sorted({record.checked_by.describe() for record in checked})
+    lines += ["", f"Checked by {'; '.join(origins)}.", ""]
+
+    for record in checked:
+        lines += [f"## {record.cell}", "", "| | VeriCell | switch |", "|---|---|---|",
+                  f"| state nets | {', '.join(record.vericell.state_nets)} | {', '.join(record.switch.state_nets)} |"]
+        names = list(record.vericell.function) + [name for name in record.switch.function
+                                                   if name not in record.vericell.function]
+        for name in names:
+            lines.append(f"| {name} | {_code(record.vericell.function.get(name, ''))} | "
+                         f"{_code(record.switch.function.get(name, ''))} |")
+        lines.append("")
+        for summary in (record.vericell, record.switch):
+            if summary.error:
+                lines += [f"No function was derived from the {summary.model} model: {summary.error}", ""]
+        lines += [f"The derived functions compare as {record.functions_compared}.", ""]
+        for decision in (record.exploration, record.yosys):
+            text = f"- {decision.method}: {decision.verdict} ({decision.detail}), {decision.seconds:.2f} s"
+            if decision.counterexample:
+                text += f"; input changes from the initialised pair: {' '.join(decision.counterexample)}"
+            lines.append(text)
+        if record.playback is None:
+            lines.append("- playback: not run")
+        else:
+            playback = record.playback
+            lines.append(f"- playback: {playback.steps} changes from seed {playback.seed}, sampling "
+                         f"{', '.join(playback.sampled)}; {len(playback.mismatches)} mismatches; "
+                         f"{_playback_cell(playback).split(', ')[-1]}; simulated by "
+                         f"{playback.simulated_by.describe()}. The changes "
+                         f"make {playback.transitions_visited} of the {record.transitions} distinct input changes "
+                         "from reachable states.")
+            lines += [f"  - {mismatch}" for mismatch in playback.mismatches[:10]]
+            if len(playback.mismatches) > 10:
+                lines.append(f"  - and {len(playback.mismatches) - 10} more")
+        lines += ["", f"Internal races (ternary settle X where the unit-delay settle is defined): {len(record.races)} "
+                      f"of {record.transitions} input changes from reachable states.", ""]
+        if record.races:
+            lines += ["| input change | races | changes of this kind | nets left at X |", "|---|---|---|---|"]
+            for change, count, nets in race_groups(record.races):
+                lines.append(f"| {change} | {count} | {record.transitions_by_change.get(change, 0)} | "
+                             f"{', '.join(nets)} |")
+            lines.append("")
+    return lines
+
+
+def write_equivalence_report(arguments):
+    from .records import CellEquivalence
+    checked = [CellEquivalence.load(arguments.models, cell) for cell in arguments.cells]
+    command = f"python -m catra equivalence-report {' '.join(arguments.cells)}"
+    out = Path(arguments.out) / "equivalence.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(equivalence_lines(checked, command)).rstrip() + "\n")
+    return out

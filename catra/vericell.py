@@ -456,7 +456,18 @@ class Model:
             for net in primitive.inputs:
                 if net is not None and index not in self.readers[net]:
                     self.readers[net].append(index)
-        self.state_nets = [p.outputs[0] for p in self.primitives if p.udp is not None and p.udp.sequential]
+        # The previous value of every net that an edge entry reads is state too: an edge is seen against it.
+        self.storage_nets = [p.outputs[0] for p in self.primitives if p.udp is not None and p.udp.sequential]
+        self.edge_nets = []
+        for primitive in self.primitives:
+            if primitive.udp is None or not primitive.udp.sequential:
+                continue
+            columns = {row.edge for row in primitive.udp.rows if row.edge is not None}
+            for column in sorted(columns):
+                net = primitive.inputs[column]
+                if net is not None and net not in self.edge_nets:
+                    self.edge_nets.append(net)
+        self.state_nets = self.storage_nets + [net for net in self.edge_nets if net not in self.storage_nets]
         self.evaluation_limit = (len(self.primitives) + 1) ** 2
 
     @property

@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The findings below come from the design review of the plan (R1 to R11) and from a second review of the plan and the
-specification (S1 and S2). Every finding has a row with the part that answers it. A finding whose part is not built yet
+The findings below come from the design review of the plan (R1 to R11), from a second review of the plan and the
+specification (S1 and S2), from the review of the revised plan (V1 to V4), and from building the switch-level model
+(B1). Every finding has a row with the part that answers it. A finding whose part is not built yet
 says so, and its part stands in ``signoff/pending`` until it is built.
 
 Findings of the first review
@@ -22,9 +23,9 @@ Findings of the first review
        order of (D falls, GATE rises) and predicts a check on the opening edge that no cell needs.
      - high
      - State bits are the nets that drive a transistor gate inside their own strongly connected component of the
-       component graph. Not built yet: the switch-level model is the next part of the study.
-     - Not built yet (pending ``study:switchlevel:extraction``). The test that comes with the model requires dlxtp_1's
-       state bits to be exactly a_560_47# and a_713_21#, and (D, GATE rising) to be order-independent.
+       component graph (``catra.switchlevel``).
+     - ``tests/test_switchlevel.py``: ``test_dlxtp_1_state_nets_are_the_storage_loop`` requires exactly a_560_47# and
+       a_713_21#. The order test of (D, GATE rising) comes with the order analysis (pending ``study:order:switchlevel``).
    * - R2
      - The stack nodes of dlxtp_1 sit between 0.6 and 1.4 V in ngspice, so a sweep that judges every net voids every
        window.
@@ -49,9 +50,11 @@ Findings of the first review
    * - R5
      - Yosys ``sat`` fails at step 1 from undefined states and stops at the first ``$dlatch``.
      - high
-     - ``clk2fflogic`` before ``sat`` and a start from the initialised state pair, with a self-miter as a set-up
-       test. Not built yet.
-     - Not built yet (pending ``study:equivalence:vericell-switch``).
+     - Both models become synchronous step machines (``catra.stepverilog``), so no ``$dlatch`` reaches ``sat`` and
+       ``clk2fflogic`` is not needed. The proof starts from the initialised pair, given with ``-set-init``.
+     - ``tests/test_stepverilog.py``: the self-miters of dlxtp_1, sdfxtp_4 and sedfxtp_1 prove, and the same miters
+       with Q inverted fail. ``tests/test_equivalence.py``: the planted edge-triggered enable latch of dlclkp_4 and a
+       swapped scan mux in sdfxtp_4 fail both decisions.
    * - R6
      - The CI budget was counted per transient rather than per simulated nanosecond and came to about twice the plan.
      - high
@@ -111,7 +114,9 @@ as written, and the rule each needs is written into the part's notes (:doc:`mode
        on an ordinary falling clock edge, and the closed slave keeps it. Q ends at X where the cell holds its value.
      - The next state comes from a settle with unit gate delays from the old stable state. The ternary result is
        kept only as a list of internal races, and the report states the delay assumption.
-     - Not built yet (pending ``study:switchlevel:settling``).
+     - ``tests/test_switchlevel.py``: ``test_sdfxtp_4_falling_clock_keeps_q`` (SCE=0, CLK=1, Q=1, D=0, CLK falls, Q
+       stays 1 at every unit step) and ``test_sdfxtp_4_falling_clock_is_a_ternary_race``. ``reports/equivalence.md``
+       lists the races of every cell and states the delay assumption.
    * - S2
      - The delay tables' midpoint rule (1 ps or 3%) on constraint tables admits a midpoint 10 ps off at 337 ps,
        against a 3 ps bound, and held-out points sample only three intervals of each axis.
@@ -121,3 +126,69 @@ as written, and the rule each needs is written into the part's notes (:doc:`mode
        ``catra gate`` fails on a cell left at the 12-point limit whose midpoint misses the held-out bound
        (``tests/test_gate.py``: ``test_limited_cell_past_the_heldout_bound_is_a_miss``,
        ``test_limited_cell_uses_the_floor_on_small_values``).
+
+Cases of the review of the revised plan
+---------------------------------------
+
+The revised plan was read once more, with the kit netlists. V2 and V4 belong to a later measurement issue, and their
+parts are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - id
+     - case
+     - rule
+     - test or status
+   * - V1
+     - When dlxtp_1 closes after writing 1 over 0, a closed switch joins the storage node (1) to a stack node still at
+       0. If floating nets that disagree take X, the storage node and its inverter alternate until the settle bound,
+       and dlxtn_2, dlclkp_4 and sedfxtp_1 fail the same way.
+     - Charge sharing by size. A net that drives a gate, or an output pin, has size 1 and a stack node size 0, and a
+       floating group takes the value of its largest nets.
+     - ``tests/test_switchlevel.py``: ``test_closing_edges_keep_the_stored_value`` (dlxtp_1 writing 1 after 0,
+       dlxtn_2 writing 0 after 1, sedfxtp_1's slave when CLK falls after Q rose),
+       ``test_dlclkp_4_second_initialising_pulse``, and ``test_without_sizes_a_stack_node_spoils_the_stored_value``,
+       which gives every net size 1 and sees the oscillation.
+   * - V2
+     - The step-halving test runs only at (10 ps, least load) and (1.5 ns, most load), where a step rule that follows
+       the input ramp cannot drift, while a clocked output edge stays sharp at a slow input ramp.
+     - Step from the smaller of the input ramp and the output transition, halving at all four grid corners.
+     - Belongs to the issue that loosens the step rule. The scan already runs all four grid corners
+       (``test_scan_runs_each_of_the_four_grid_corners``), and the halving runs at the fastest and slowest corners.
+   * - V3
+     - dlxtp_1 with GATE at 0 and both storage nets at 1 never settles, so tabulating every state fails every cell.
+     - Tabulate and explore only the states reached from the initialised state.
+     - ``catra.functions.explore`` starts from the initialised state; every derived-function and equivalence test in
+       ``tests/test_functions.py`` and ``tests/test_equivalence.py`` runs through it.
+   * - V4
+     - The tt section of ``sky130.lib.spice`` holds five ``.param`` lines besides its includes, and the cache key holds
+       only the top model file's path and size.
+     - Take the section's lines as they are, hash every file the section reaches, and require one delay to equal the
+       same point run with ``.lib``.
+     - Belongs to the issue that changes model loading. Decks still load the models with ``.lib``, so the five
+       parameters are read, and the cache key is unchanged.
+
+Case found while building the switch-level model
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - id
+     - case
+     - rule
+     - test
+   * - B1
+     - With the plan's rule that a net reached by both levels is X, sdfxtp_4 cannot be initialised. On a rising clock
+       the clock phases a_27_47# and a_193_47# overlap for one unit step, the slave's transmission gate and its
+       feedback both conduct, and the inverter output a_1099_183# takes X. The master reads a_1099_183# through its
+       own feedback as it closes, loses its value, and the settle oscillates.
+     - A driven net takes the level of the path with the fewest switches in series, and X only when the two levels
+       are reached by equally short paths (:doc:`models`).
+     - ``tests/test_switchlevel.py``: ``test_loading_zero_over_one_on_the_rising_clock`` and
+       ``test_equal_path_strengths_lose_the_master``, which makes every path equally strong and sees the oscillation;
+       ``test_fight_of_equal_paths_gives_x``.
+

@@ -98,7 +98,8 @@ def test_stage_at_an_unknown_corner(views, command):
 
 def test_every_option_says_its_default():
     commands = next(action for action in parser()._actions if isinstance(action, argparse._SubParsersAction))
-    assert sorted(commands.choices) == ["characterise", "gate", "liberty", "report", "views"]
+    assert sorted(commands.choices) == ["characterise", "equivalence", "equivalence-report", "gate", "liberty", "report",
+                                       "views"]
     for name, command in commands.choices.items():
         text = command.format_help()
         for action in command._actions:

@@ -8,10 +8,11 @@ import pytest
 
 from catra.functions import (
     ClockGateFunction,
+    FlipFlopFunction,
     FunctionError,
     LatchFunction,
     StepMachine,
-    _explore,
+    explore,
     clock_gate_function,
     derive,
     latch_function,
@@ -185,13 +186,14 @@ def test_derive_rejects_logic(kit):
     name = kit.cell_name("nand2_1")
     with pytest.raises(FunctionError) as error:
         derive(kit_model(kit, "nand2_1"))
-    assert str(error.value) == (f"{name}: neither a clock gate ({name}: a clock gate has one state bit, found []) "
-                                f"nor a latch ({name}: a latch has one state bit, found [])")
+    assert str(error.value) == (f"{name}: no derived function fits (flip-flop: {name}: Y changes on A to 0, A to 1, "
+                                f"B to 0, B to 1, not on one edge of one input)")
 
 
-def test_derive_rejects_flip_flop(kit):
-    with pytest.raises(FunctionError, match=r"neither a clock gate \(.*not level-sensitive\) nor a latch \(.*not level"):
-        derive(kit_model(kit, "sdfxtp_4"))
+def test_derive_flip_flops(kit):
+    assert derive(kit_model(kit, "sdfxtp_4")) == FlipFlopFunction(
+        state="IQ", clocked_on="CLK", next_state="(D & !SCE) | (SCD & SCE)", outputs={"Q": "IQ"})
+    assert derive(kit_model(kit, "sedfxtp_1")).next_state == "(D & DE & !SCE) | (!DE & !SCE & IQ) | (SCD & SCE)"
 
 
 def test_derive_rejects_toggle():
@@ -211,11 +213,11 @@ def test_derive_passes_model_errors_on():
 
 def test_explore_state_limit():
     machine = DLatch()
-    _, transitions = _explore(machine)
-    states = {tuple(sorted(values.items())) for _, _, values in transitions} | {tuple(sorted(machine.initial().items()))}
-    _explore(machine, limit=len(states))
+    transitions = explore(machine)
+    states = {tuple(sorted(values.items())) for _, _, values in transitions}
+    explore(machine, limit=len(states))
     with pytest.raises(FunctionError, match=f"more than {len(states) - 1} stable states"):
-        _explore(machine, limit=len(states) - 1)
+        explore(machine, limit=len(states) - 1)
 
 
 def test_output_x_in_stable_state():
@@ -248,7 +250,7 @@ def test_state_never_settles_at_one():
     def rule(before, after):
         return {"S": "0" if after["A"] == "1" else after["S"]}
 
-    with pytest.raises(FunctionError, match="S never settles at 1 from the all-x start"):
+    with pytest.raises(FunctionError, match="S never settles at 1 from the initialised state"):
         latch_function(RuleMachine("standin_reset_only", ["A", "B"], rule))
 
 
@@ -262,7 +264,7 @@ def test_state_and_vector_unreached():
 
 def test_kit_flip_flop_is_not_level_sensitive(kit):
     with pytest.raises(FunctionError, match="not level-sensitive"):
-        latch_function(kit_model(kit, "sdfxtp_4"))
+        latch_function(kit_model(kit, "sdfxtp_4"), "buf_Q")
 
 
 # LATCH ERRORS
@@ -278,10 +280,11 @@ def test_latch_rejects_toggle():
 
 
 def test_latch_rejects_power_up_sample():
+    # The first all-0 vector fixes S at 0 for good, and exploration starts only after initialisation.
     def rule(before, after):
         return {"S": after["A"] if after["S"] == "x" else after["S"]}
 
-    with pytest.raises(FunctionError, match="the state never follows an input"):
+    with pytest.raises(FunctionError, match="S never settles at 1 from the initialised state"):
         latch_function(RuleMachine("standin_sample", ["A", "B"], rule))
 
 

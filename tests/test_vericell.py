@@ -232,7 +232,8 @@ def test_settle_rejects_bad_inputs():
 
 def test_flip_flop_edges_across_steps(kit):
     model = model_from_view(kit.verilog("sdfxtp_4"))
-    assert model.state_nets == ["buf_Q"]
+    assert model.state_nets == ["buf_Q", "mux_out", "CLK"]
+    assert model.storage_nets == ["buf_Q"] and model.edge_nets == ["mux_out", "CLK"]
     values = step(model, model.initial(), CLK="0", D="1", SCD="0", SCE="0")
     assert values["Q"] == "x"
     values = step(model, values, CLK="1")

@@ -1,0 +1,260 @@
+import time
+from collections import deque
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import functions, playback, records, stepverilog, switchlevel, vericell
+from .functions import FunctionError
+from .records import CellEquivalence, Decision, ModelSummary, Playback
+
+MAXSTEPS = 20                # induction lengths tried by yosys sat before the proof counts as undecided
+
+
+class EquivalenceError(ValueError):
+    pass
+
+
+MODEL_ERRORS = (FunctionError, ValueError)
+
+
+def _key(values):
+    return tuple(sorted(values.items()))
+
+
+def _moves(path):
+    return [f"{pin}={value}" for pin, value in path]
+
+
+def _trace(parents, key):
+    path = []
+    while parents[key] is not None:
+        key, move = parents[key]
+        path.append(move)
+    return path[::-1]
+
+
+# PRODUCT EXPLORATION
+
+def explore_product(left, right, limit=100000):
+    """Decide whether two step machines give equal outputs after every sequence of single input changes.
+
+    Both start from the all-x state and take the same initialising sequence, in the left machine's input order.
+    Every reached pair of stable states is expanded by every single input change; an output that differs or is x in
+    either machine is a counterexample, given as the input changes from the initialised pair."""
+    started = time.monotonic()
+    inputs = list(left.inputs)
+    if sorted(inputs) != sorted(right.inputs):
+        raise EquivalenceError(f"{left.name}: inputs {sorted(inputs)} and {sorted(right.inputs)} differ")
+    if sorted(left.outputs) != sorted(right.outputs):
+        raise EquivalenceError(f"{left.name}: outputs {sorted(left.outputs)} and {sorted(right.outputs)} differ")
+    outputs = sorted(left.outputs)
+
+    def decision(verdict, detail, counterexample=()):
+        return Decision("exploration", verdict, detail, list(counterexample), time.monotonic() - started)
+
+    # initialised pair
+    pair = []
+    for machine in (left, right):
+        try:
+            pair.append(functions.initialise(machine, inputs))
+        except MODEL_ERRORS as error:
+            return decision("error", f"the {type(machine).__name__} cannot be initialised: {error}")
+    first = (_key(pair[0]), _key(pair[1]))
+    if any(pair[0][net] != pair[1][net] for net in outputs):
+        return decision("different", "the outputs differ after the initialising sequence")
+
+    # breadth first over single input changes
+    parents = {first: None}
+    queue = deque([(first, pair[0], pair[1])])
+    steps = 0
+    while queue:
+        key, one, other = queue.popleft()
+        for pin in inputs:
+            vector = {name: one[name] for name in inputs}
+            vector[pin] = "1" if vector[pin] == "0" else "0"
+            move = (pin, vector[pin])
+            steps += 1
+            try:
+                after = (left.settle(one, vector), right.settle(other, vector))
+            except MODEL_ERRORS as error:
+                return decision("error", f"no stable state: {error}", _moves(_trace(parents, key) + [move]))
+            differing = [net for net in outputs if after[0][net] != after[1][net] or after[0][net] not in "01"]
+            if differing:
+                found = ", ".join(f"{net} {after[0][net]} against {after[1][net]}" for net in differing)
+                return decision("different", found, _moves(_trace(parents, key) + [move]))
+            following = (_key(after[0]), _key(after[1]))
+            if following not in parents:
+                if len(parents) >= limit:
+                    return decision("undecided", f"more than {limit} state pairs")
+                parents[following] = (key, move)
+                queue.append((following, after[0], after[1]))
+    return decision("equivalent", f"{len(parents)} state pairs, {steps} input changes")
+
+
+# YOSYS MITER
+
+def yosys_decision(kit_model, kit_values, function, stored, inputs, outputs, folder, maxsteps):
+    """Decide by `sat -tempinduct` on a miter of the kit module's step machine and a derived function's.
+
+    kit_values are the kit model's nets after the initialising sequence; stored is the derived function's stored bit
+    in the initialised state of the model it was derived from."""
+    started = time.monotonic()
+    cell = kit_model.name
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    last = {pin: kit_values[pin] for pin in inputs}
+    try:
+        kit_text = stepverilog.kit_step_verilog(kit_model, f"{cell}_kit")
+        switch_text = stepverilog.function_step_verilog(f"{cell}_switch", inputs, outputs, function)
+        miter_text = stepverilog.miter_verilog(f"{cell}_miter", inputs, outputs, f"{cell}_kit", f"{cell}_switch")
+        init = stepverilog.miter_init(last, stepverilog.kit_init(kit_model, kit_values),
+                                      stepverilog.function_init(function, stored, last))
+    except stepverilog.StepVerilogError as error:
+        return Decision("yosys sat", "error", str(error), [], time.monotonic() - started)
+    files = []
+    for name, text in ((f"{cell}.kit.v", kit_text), (f"{cell}.switch.v", switch_text), (f"{cell}.miter.v", miter_text)):
+        (folder / name).write_text(text)
+        files.append(folder / name)
+    try:
+        result = stepverilog.prove(files, f"{cell}_miter", init, maxsteps, folder / f"{cell}.sat")
+    except stepverilog.StepVerilogError as error:
+        return Decision("yosys sat", "error", str(error), [], time.monotonic() - started)
+    verdicts = {"proved": "equivalent", "failed": "different", "undecided": "undecided"}
+    details = {"proved": f"induction closed at length {result.steps}",
+               "failed": f"trigger set at step {result.steps}",
+               "undecided": f"induction did not close within {maxsteps} steps"}
+    counterexample = []
+    previous = dict(last)
+    for vector in result.counterexample:
+        counterexample += [f"{pin}={value}" for pin, value in vector.items() if previous.get(pin) != value]
+        previous = dict(vector)
+    return Decision("yosys sat", verdicts[result.status], details[result.status], counterexample, result.seconds)
+
+
+# ONE CELL
+
+def _derived(label, machine):
+    """The model's summary, its derived function and stored-bit net, and its transitions from the initialised state."""
+    try:
+        transitions = functions.explore(machine)
+        function, stored = functions.derive_stored(machine, transitions)
+    except MODEL_ERRORS as error:
+        return ModelSummary(label, list(machine.state_nets), {}, str(error)), None, None, locals().get("transitions")
+    summary = ModelSummary(label, list(machine.state_nets), functions.function_fields(function), "")
+    return summary, function, stored, transitions
+
+
+def check_cell(cell, views, models, setting, origin, root=Path("build"), maxsteps=MAXSTEPS, play=None):
+    """Both decisions, the races, the derived functions and the playback of one cell; writes models/CELL.json."""
+    views, models = Path(views), Path(models)
+    kit_model = vericell.load(records.stage_file(views / f"{cell}.v", "catra views"))
+    switch = switchlevel.load(views, cell)
+    inputs, outputs = list(kit_model.inputs), list(kit_model.outputs)
+
+    # derived functions of both models
+    vericell_summary, kit_function, _, _ = _derived("VeriCell", kit_model)
+    switch_summary, switch_function, stored, switch_transitions = _derived("switch", switch)
+    if kit_function is None or switch_function is None:
+        missing = [summary.model for summary in (vericell_summary, switch_summary) if summary.error]
+        equal, compared = False, f"no function derived from the {' and the '.join(missing)} model"
+    else:
+        equal, compared = functions.compare(kit_function, switch_function, inputs)
+
+    # races of the switch model
+    found, by_change = [], {}
+    for before, vector, _ in switch_transitions or []:
+        change = " ".join(f"{pin}={value}" for pin, value in zip(switch.inputs, vector) if before[pin] != value)
+        by_change[change] = by_change.get(change, 0) + 1
+    if switch_transitions is not None:
+        found = switchlevel.races(switch, [(before, dict(zip(switch.inputs, vector)))
+                                           for before, vector, _ in switch_transitions])
+
+    # decisions
+    exploration = explore_product(kit_model, switch)
+    if switch_function is None:
+        yosys = Decision("yosys sat", "error", f"no function derived from the switch model: {switch_summary.error}",
+                         [], 0.0)
+    else:
+        try:
+            kit_values = functions.initialise(kit_model, inputs)
+            switch_values = functions.initialise(switch, inputs)
+        except MODEL_ERRORS as error:
+            yosys = Decision("yosys sat", "error", f"cannot be initialised: {error}", [], 0.0)
+        else:
+            yosys = yosys_decision(kit_model, kit_values, switch_function, switch_values[stored], inputs, outputs,
+                                   models, maxsteps)
+
+    # playback in ngspice
+    played = None
+    if play is not None:
+        begun = time.monotonic()
+        result = play(switch, setting, origin, root)
+        mismatches = [f"step {item.step}: {item.net} expected {item.expected}, read {item.volts:.3f} V"
+                      for item in result.mismatches]
+        visited = _visited(switch, playback.changes(switch.inputs, result.steps, result.seed))
+        played = Playback(steps=result.steps, seed=result.seed, sampled=list(result.nets), mismatches=mismatches,
+                          seconds=time.monotonic() - begun, simulated_by=result.origin, cached=result.cached,
+                          transitions_visited=visited)
+
+    record = CellEquivalence(cell=cell, vericell=vericell_summary, switch=switch_summary,
+                             functions_compared=compared, functions_equal=equal, races=found,
+                             transitions=len(switch_transitions or []), transitions_by_change=by_change,
+                             exploration=exploration, yosys=yosys, playback=played, checked_by=origin)
+    records.save(record, models / f"{cell}.json")
+    return record
+
+
+def _visited(machine, vectors):
+    """How many distinct input changes from reachable stable states the vectors make, after initialisation."""
+    values = functions.initialise(machine)
+    seen = set()
+    for vector in vectors:
+        seen.add((_key(values), tuple(vector[pin] for pin in machine.inputs)))
+        values = machine.settle(values, vector)
+    return len(seen)
+
+
+# CELLS
+
+def _check_one(cell, views, models, corner_name, origin, root):
+    from .flow import cell_setting
+    from .kit import Kit
+
+    switch = switchlevel.load(views, cell)
+    setting = cell_setting(cell, corner_name, Path(views), Kit(), switch)
+    return check_cell(cell, views, models, setting, origin, root, play=playback.play)
+
+
+def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")):
+    """The CellEquivalence of every cell, checked in a pool of workers, one cell each."""
+    from .flow import current_origin
+    from .ngspice import pool_size
+
+    views = Path(views)
+    for cell in cells:
+        for suffix in (".v", ".spice", ".json"):
+            records.stage_file(views / f"{cell}{suffix}", "catra views")
+    workers = min(pool_size(jobs), len(cells))
+    origin = current_origin(workers)
+    if workers == 1:
+        return [_check_one(cell, views, models, corner_name, origin, root) for cell in cells]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_check_one, cell, views, models, corner_name, origin, root) for cell in cells]
+        return [future.result() for future in futures]
+
+
+def verdict_line(record):
+    """One line for a cell: passed, or each part that failed."""
+    parts = []
+    for decision in (record.exploration, record.yosys):
+        text = f"{decision.method} {decision.verdict} ({decision.detail}, {decision.seconds:.2f} s)"
+        if decision.counterexample:
+            text += f" after {' '.join(decision.counterexample)}"
+        parts.append(text)
+    if record.playback is None:
+        parts.append("no playback")
+    else:
+        parts.append(f"playback {record.playback.steps} changes, {len(record.playback.mismatches)} mismatches")
+    parts.append(f"functions {record.functions_compared}")
+    parts.append(f"{len(record.races)} races in {record.transitions} changes")
+    return f"{record.cell}: {'pass' if record.passed else 'FAIL'}; {'; '.join(parts)}"

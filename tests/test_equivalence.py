@@ -1,0 +1,324 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+from conftest import TEST_ORIGIN
+
+from catra import equivalence, stepverilog
+from catra.equivalence import EquivalenceError, check_cell, explore_product, verdict_line
+from catra.functions import (
+    ClockGateFunction,
+    FlipFlopFunction,
+    FunctionError,
+    LatchFunction,
+    compare,
+    evaluate,
+)
+from catra.kit import Kit, write_views
+from catra.records import CellEquivalence, RecordError
+from catra.vericell import VeriCellError
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+CELLS = ["dlclkp_4", "sdlclkp_2", "dlxtp_1", "dlxtn_2", "sdfxtp_4", "sedfxtp_1"]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def views(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build") / "views"
+    write_views(kit, CELLS, "tt", folder)
+    return folder
+
+
+def full(short):
+    return f"sky130_fd_sc_hd__{short}"
+
+
+def check(views, short, tmp_path):
+    return check_cell(full(short), views, tmp_path / "models", None, TEST_ORIGIN)
+
+
+def mutant_views(views, short, tmp_path, edit):
+    """A copy of the cell's views whose Verilog view is changed by edit(text)."""
+    folder = tmp_path / "mutant" / "views"
+    folder.mkdir(parents=True)
+    for suffix in (".spice", ".json"):
+        (folder / f"{full(short)}{suffix}").write_text((views / f"{full(short)}{suffix}").read_text())
+    (folder / f"{full(short)}.v").write_text(edit((views / f"{full(short)}.v").read_text()))
+    return folder
+
+
+# ALL SIX CELLS
+
+@pytest.mark.parametrize("short", CELLS)
+def test_both_decisions_say_equivalent(views, short, tmp_path):
+    record = check(views, short, tmp_path)
+    assert record.exploration.verdict == "equivalent", record.exploration
+    assert record.yosys.verdict == "equivalent", record.yosys
+    assert record.functions_equal, record.functions_compared
+    assert record.playback is None and not record.passed
+    assert CellEquivalence.load(tmp_path / "models", full(short)) == record
+    assert (tmp_path / "models" / f"{full(short)}.switch.v").is_file()
+
+
+def test_clock_gate_functions_differ_in_form_only(views, tmp_path):
+    record = check(views, "dlclkp_4", tmp_path)
+    assert record.vericell.function["GCLK state_function"] == "CLK & M0"
+    assert record.switch.function["GCLK state_function"] == "CLK & !IQ"
+    assert record.functions_compared == "equal by truth table, the stored bit is the complement in one of them"
+    assert check(views, "sdlclkp_2", tmp_path).vericell.function["GCLK state_function"] == "CLK & !M0"
+
+
+def test_flip_flop_races_on_the_clock(views, tmp_path):
+    record = check(views, "sdfxtp_4", tmp_path)
+    assert {race.change for race in record.races} == {"CLK=0", "CLK=1"}
+    assert record.switch.state_nets == ["a_1099_183#", "a_1356_413#", "a_1527_315#", "a_940_413#"]
+    assert record.vericell.state_nets == ["buf_Q", "mux_out", "CLK"]
+
+
+# PLANTED FAULT AND MUTANT
+
+def test_planted_edge_triggered_enable_latch_is_caught(views, tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "build" / "views").mkdir(parents=True)
+    for suffix in (".v", ".spice", ".json"):
+        name = f"{full('dlclkp_4')}{suffix}"
+        (copy / "build" / "views" / name).write_text((views / name).read_text())
+    patch = ROOT / "tests" / "faults" / "dlclkp_enable_latch_edge.patch"
+    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
+    record = check(copy / "build" / "views", "dlclkp_4", tmp_path)
+    assert record.exploration.verdict == "different"
+    assert record.exploration.counterexample == ["CLK=0", "GATE=0", "CLK=1"]
+    assert record.yosys.verdict == "different"
+    assert record.yosys.counterexample == ["CLK=0", "GATE=0", "CLK=1"]
+    assert "FAIL; exploration different" in verdict_line(record)
+
+
+def test_swapped_scan_mux_select_is_caught(views, tmp_path):
+    def swap(text):
+        swapped = text.replace("(mux_out, D, SCD, SCE    )", "(mux_out, SCD, D, SCE    )")
+        assert swapped != text
+        return swapped
+
+    record = check(mutant_views(views, "sdfxtp_4", tmp_path, swap), "sdfxtp_4", tmp_path)
+    assert record.exploration.verdict == "different" and record.exploration.counterexample
+    assert record.yosys.verdict == "different" and record.yosys.counterexample
+    assert not record.functions_equal
+
+
+# PRODUCT EXPLORATION ON STAND-IN MACHINES
+
+class Latch:
+    """A latch open while G is high; invert flips Q after a chosen input change sequence."""
+
+    def __init__(self, name="standin_latch", wrong_after=None, inputs=("D", "G"), undefined=False):
+        self.name = name
+        self.inputs = list(inputs)
+        self.outputs = ["Q"]
+        self.state_nets = ["S"]
+        self.wrong_after = wrong_after
+        self.undefined = undefined
+
+    def initial(self):
+        return {"D": "x", "G": "x", "S": "x", "Q": "x"}
+
+    def settle(self, values, inputs):
+        new = {**values, **inputs}
+        if new["G"] == "1" and not self.undefined:
+            new["S"] = new["D"]
+        new["Q"] = new["S"]
+        if self.wrong_after and (values["D"], values["G"], new["D"], new["G"], new["S"]) == self.wrong_after:
+            new["Q"] = {"0": "1", "1": "0"}.get(new["S"], "x")
+        return new
+
+
+class Ring(Latch):
+    def settle(self, values, inputs):
+        if inputs.get("D") == "0" and values["G"] == "0":
+            raise equivalence.FunctionError("standin_ring: no stable state")
+        return super().settle(values, inputs)
+
+
+def test_equal_machines_are_equivalent():
+    decision = explore_product(Latch(), Latch("other"))
+    assert decision.verdict == "equivalent" and decision.detail == "6 state pairs, 12 input changes"
+
+
+def test_difference_gives_the_input_sequence():
+    # Q is wrong only when G falls with D at 0 and the latch holding 0
+    decision = explore_product(Latch(), Latch("wrong", wrong_after=("0", "1", "0", "0", "0")))
+    assert decision.verdict == "different"
+    assert decision.detail == "Q 0 against 1"
+    assert decision.counterexample == ["D=0", "G=0"]
+    reverse = explore_product(Latch("wrong", wrong_after=("0", "1", "0", "0", "0")), Latch())
+    assert reverse.detail == "Q 1 against 0" and reverse.counterexample == ["D=0", "G=0"]
+
+
+def test_cell_that_cannot_be_initialised_fails():
+    decision = explore_product(Latch(), Latch("never", undefined=True))
+    assert decision.verdict == "error"
+    assert decision.detail == "the Latch cannot be initialised: never: the initialising sequence leaves S, Q at x"
+
+
+def test_model_without_stable_state_fails():
+    decision = explore_product(Latch(), Ring("ring"))
+    assert decision.verdict == "error" and "no stable state" in decision.detail
+
+
+def test_pins_must_agree():
+    with pytest.raises(EquivalenceError, match="inputs"):
+        explore_product(Latch(), Latch("other", inputs=("D", "E")))
+
+
+def test_state_pair_limit_is_undecided():
+    assert explore_product(Latch(), Latch("other"), limit=6).verdict == "equivalent"
+    decision = explore_product(Latch(), Latch("other"), limit=5)
+    assert decision.verdict == "undecided" and decision.detail == "more than 5 state pairs"
+
+
+# YOSYS ERRORS AND GARBLED VIEWS
+
+def test_yosys_error_fails_the_cell(views, tmp_path, monkeypatch):
+    def broken(*arguments, **keywords):
+        raise stepverilog.StepVerilogError("yosys.log: ERROR: syntax error")
+
+    monkeypatch.setattr(stepverilog, "prove", broken)
+    record = check(views, "dlxtp_1", tmp_path)
+    assert record.yosys.verdict == "error" and "syntax error" in record.yosys.detail
+    assert record.exploration.verdict == "equivalent"
+    assert "FAIL" in verdict_line(record)
+
+
+def test_missing_udp_is_a_clear_error(views, tmp_path):
+    def drop_udp(text):
+        start = text.index("primitive")
+        return text[:start] + text[text.index("endprimitive") + len("endprimitive"):]
+
+    with pytest.raises(VeriCellError, match="UDP sky130_fd_sc_hd__udp_dlatch\\$P is not given|unknown instance type"):
+        check(mutant_views(views, "dlxtp_1", tmp_path, drop_udp), "dlxtp_1", tmp_path)
+
+
+def test_missing_view_stops_before_any_check(views, tmp_path):
+    with pytest.raises(RecordError, match="nokit_cell.v does not exist; run `catra views` first"):
+        equivalence.check_cells([full("dlxtp_1"), "nokit_cell"], views, tmp_path / "models", "tt")
+    assert not (tmp_path / "models").exists()
+
+
+# FUNCTION COMPARISON
+
+def test_evaluate_precedence_and_errors():
+    values = {"A": True, "B": False, "C": True}
+    assert evaluate("A & B | C", values) is True
+    assert evaluate("A & (B | !C)", values) is False
+    assert evaluate("A ^ C", values) is False
+    assert evaluate("A C B'", values) is True
+    for garbled in ("A &", "(A | B", "A $ B", "A ) B", "D & A", " "):
+        with pytest.raises(FunctionError):
+            evaluate(garbled, values)
+
+
+def test_compare_latches_by_truth_table():
+    first = LatchFunction("IQ", "GATE", "D", {"Q": "IQ"})
+    same = LatchFunction("IQ", "(GATE & D) | (GATE & !D)", "D", {"Q": "IQ"})
+    assert compare(first, first, ["D", "GATE"]) == (True, "identical")
+    assert compare(first, same, ["D", "GATE"]) == (True, "equal by truth table")
+    assert compare(first, LatchFunction("IQ", "!GATE", "D", {"Q": "IQ"}), ["D", "GATE"]) == \
+        (False, "enable differ by truth table")
+    assert compare(LatchFunction("IQ", "!GATE", "D", {"Q": "IQ"}), first, ["D", "GATE"])[0] is False
+
+
+def test_compare_flip_flops_by_truth_table():
+    first = FlipFlopFunction("IQ", "CLK", "(D & !SCE) | (SCD & SCE)", {"Q": "IQ"})
+    swapped = FlipFlopFunction("IQ", "CLK", "(D & SCE) | (SCD & !SCE)", {"Q": "IQ"})
+    assert compare(first, swapped, ["CLK", "D", "SCD", "SCE"]) == (False, "next_state differ by truth table")
+    assert compare(first, FlipFlopFunction("IQ", "!CLK", first.next_state, {"Q": "IQ"}), ["CLK", "D", "SCD", "SCE"]) \
+        == (False, "clocked_on differ by truth table")
+    assert compare(first, LatchFunction("IQ", "CLK", "D", {"Q": "IQ"}), ["CLK", "D"])[0] is False
+
+
+def test_compare_clock_gates_with_the_complement_stored():
+    positive = ClockGateFunction("latch_posedge", "CLK", "GATE", None, "GCLK", "M0", ["CLK", "GATE"],
+                                 "L L : - : L, L H : - : H, H - : - : N", "CLK & M0")
+    complement = ClockGateFunction("latch_posedge", "CLK", "GATE", None, "GCLK", "IQ", ["CLK", "GATE"],
+                                   "L L : - : H, L H : - : L, H - : - : N", "CLK & !IQ")
+    wrong = ClockGateFunction("latch_posedge", "CLK", "GATE", None, "GCLK", "IQ", ["CLK", "GATE"],
+                              "L L : - : H, L H : - : L, H - : - : N", "CLK & IQ")
+    inputs = ["CLK", "GATE"]
+    assert compare(positive, complement, inputs) == \
+        (True, "equal by truth table, the stored bit is the complement in one of them")
+    assert compare(complement, positive, inputs)[0] is True
+    assert compare(positive, wrong, inputs) == (False, "the statetables or state functions differ by truth table")
+    assert compare(wrong, positive, inputs)[0] is False
+
+
+# COMMAND AND REPORT
+
+def record_of(cell, passed=True, races=(), cached=False):
+    from catra.records import Decision, ModelSummary, Playback, Race
+
+    verdict = "equivalent" if passed else "different"
+    decision = Decision("exploration", verdict, "4 state pairs", [] if passed else ["CLK=1"], 0.01)
+    summary = ModelSummary("VeriCell", ["IQ"], {"next_state": "(D & !SCE) | (SCD & SCE)"}, "")
+    playback = Playback(200, 7, ["Q"], [], 12.5, TEST_ORIGIN, cached, 20)
+    return CellEquivalence(cell, summary, summary, "identical", True, [Race(*race) for race in races], 20,
+                           {"CLK=1": 10, "CLK=0": 10}, decision, Decision("yosys sat", "equivalent", "", [], 0.1),
+                           playback, TEST_ORIGIN)
+
+
+def run_command(monkeypatch, tmp_path, records, pending_rows):
+    from catra import cli
+
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n" + "".join(f"{row}   reason\n" for row in pending_rows))
+    monkeypatch.setattr(equivalence, "check_cells", lambda *arguments: records)
+    return cli.main(["equivalence", *[record.cell for record in records], "--pending", str(pending)])
+
+
+def test_command_fails_on_an_unlisted_cell(monkeypatch, tmp_path, capsys):
+    assert run_command(monkeypatch, tmp_path, [record_of("a"), record_of("b")], []) == 0
+    assert "2 of 2 cells pass" in capsys.readouterr().out
+    assert run_command(monkeypatch, tmp_path, [record_of("a"), record_of("b", passed=False)], []) == 1
+    assert "1 of 2 cells fail: b" in capsys.readouterr().out
+    assert run_command(monkeypatch, tmp_path, [record_of("b", passed=False), record_of("a")], []) == 1
+
+
+def test_command_keeps_a_listed_miss_and_refuses_a_stale_row(monkeypatch, tmp_path, capsys):
+    failing = [record_of("a"), record_of("b", passed=False)]
+    assert run_command(monkeypatch, tmp_path, failing, ["study:equivalence:b"]) == 0
+    out = capsys.readouterr().out
+    assert "listed misses" in out and ": b" in out and "1 of 2 cells pass" in out
+    assert run_command(monkeypatch, tmp_path, [record_of("a"), record_of("b")], ["study:equivalence:b"]) == 1
+    assert "b now pass; remove their rows" in capsys.readouterr().out
+
+
+def test_command_without_pending_list_stops(monkeypatch, tmp_path, capsys):
+    from catra import cli
+
+    monkeypatch.setattr(equivalence, "check_cells", lambda *arguments: pytest.fail("checked before the inputs"))
+    assert cli.main(["equivalence", "a", "--pending", str(tmp_path / "absent")]) == 2
+    assert "catra equivalence:" in capsys.readouterr().err
+
+
+def test_race_groups_count_each_change():
+    from catra.records import Race
+    from catra.report import race_groups
+
+    races = [Race("CLK=0 IQ=1", "CLK=1", "Q=1 a=0"), Race("CLK=0 IQ=0", "CLK=1", "b=1"), Race("CLK=1", "CLK=0", "Q=1")]
+    assert race_groups(races) == [("CLK=0", 1, ["Q"]), ("CLK=1", 2, ["Q", "a", "b"])]
+    assert race_groups(races[::-1]) == race_groups(races)
+
+
+def test_report_escapes_table_bars_and_names_the_cache():
+    from catra.report import equivalence_lines
+
+    lines = equivalence_lines([record_of("a", cached=True), record_of("b")], "python -m catra equivalence-report a b")
+    text = "\n".join(lines)
+    assert "`(D & !SCE) \\| (SCD & SCE)`" in text
+    assert "0 mismatches in 200 changes, read from the cache" in text
+    assert "0 mismatches in 200 changes, 12.5 s" in text
+    assert text.index("## a") < text.index("## b")
