@@ -254,7 +254,8 @@ def verdict_line(record):
     if record.playback is None:
         parts.append("no playback")
     else:
-        parts.append(f"playback {record.playback.steps} changes, {len(record.playback.mismatches)} mismatches")
+        count = len(record.playback.mismatches)
+        parts.append(f"playback {record.playback.steps} changes, {count} {'mismatch' if count == 1 else 'mismatches'}")
     parts.append(f"functions {record.functions_compared}")
     parts.append(f"{len(record.races)} races in {record.transitions} changes")
     return f"{record.cell}: {'pass' if record.passed else 'FAIL'}; {'; '.join(parts)}"

@@ -6,18 +6,24 @@ them for clock gates, latches and scan flip-flops of sky130_fd_sc_hd, measures t
 writes Liberty that OpenSTA and Yosys read.
 
 This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q) and
-sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK). Everything else of the study stands in `signoff/pending`, a row each.
+sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK). For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1, dlxtn_2,
+sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist, decides its equivalence with the kit's
+Verilog model twice (by exploration and by Yosys `sat`), and plays it back in ngspice (`doc/models.rst`,
+`reports/equivalence.md`). Everything else of the study stands in `signoff/pending`, a row each.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make test` | the tests, then the CI sample characterised afresh, its Liberty written and `signoff run signoff/ci.toml` run whole |
-| `make library` | the main job: every built cell characterised and `signoff run signoff/catra.toml` run whole |
+| `make test` | the tests, the equivalence and playback of the six cells, then the CI sample characterised afresh, its Liberty written and `signoff run signoff/ci.toml` run whole |
+| `make library` | the main job: the equivalence and playback of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole |
+| `make models CELLS=...` | the views, equivalence decisions and playback of the named cells (`python -m catra equivalence`), into `build/models/` |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
+| `make equivalence-report` | `reports/equivalence.md` from the equivalence records of the last `make test` |
 
 `make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy
-gate (`python -m catra gate`) and `signoff run` included. `JOBS=N` sets the number of ngspice workers; the default is
+gate (`python -m catra gate`), a cell that fails equivalence or playback without a `study:equivalence:CELL` row in
+`signoff/pending`, and `signoff run` included. `JOBS=N` sets the number of ngspice workers; the default is
 the number of cores this process may use.
 
 The first `make test` or `make library` on a machine makes the virtual environment `.venv` with `python3.11` and
@@ -32,8 +38,9 @@ and `PYTHON_BASE=` another Python 3.11 to make `.venv` with.
 | tool | used for |
 |---|---|
 | Python 3.11 with numpy, scipy, networkx, spicelib, jinja2, matplotlib, pytest | the package and its tests |
-| ngspice 45 | every delay, slew and capacitance |
-| iverilog, OpenSTA (`sta`), Yosys | tests of the written Verilog and Liberty |
+| ngspice 45 | every delay, slew and capacitance, and the playback of the switch-level models |
+| Yosys | the `sat -tempinduct` equivalence decision, and tests of the written Liberty |
+| iverilog, OpenSTA (`sta`) | tests of the written Verilog and Liberty |
 | `signoff` | the project's sign-off |
 | the sky130A PDK in `$PDK_ROOT` | the cells' SPICE, Verilog, LEF and Liberty headers, and the device models |
 
