@@ -245,12 +245,7 @@ def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")
 
 def verdict_line(record):
     """One line for a cell: passed, or each part that failed."""
-    parts = []
-    for decision in (record.exploration, record.yosys):
-        text = f"{decision.method} {decision.verdict} ({decision.detail}, {decision.seconds:.2f} s)"
-        if decision.counterexample:
-            text += f" after {' '.join(decision.counterexample)}"
-        parts.append(text)
+    parts = [record.exploration.describe(), record.yosys.describe()]
     if record.playback is None:
         parts.append("no playback")
     else:

@@ -399,6 +399,12 @@ class Decision:
     def equivalent(self):
         return self.verdict == "equivalent"
 
+    def describe(self):
+        text = f"{self.method} {self.verdict} ({self.detail}, {self.seconds:.2f} s)"
+        if self.counterexample:
+            text += f" after {' '.join(self.counterexample)} from the initialised pair"
+        return text
+
 
 @dataclasses.dataclass(frozen=True)
 class Race:

@@ -211,11 +211,7 @@ def equivalence_lines(checked, command):
             if summary.error:
                 lines += [f"No function was derived from the {summary.model} model: {summary.error}", ""]
         lines += [f"The derived functions compare as {record.functions_compared}.", ""]
-        for decision in (record.exploration, record.yosys):
-            text = f"- {decision.method}: {decision.verdict} ({decision.detail}), {decision.seconds:.2f} s"
-            if decision.counterexample:
-                text += f"; input changes from the initialised pair: {' '.join(decision.counterexample)}"
-            lines.append(text)
+        lines += [f"- {record.exploration.describe()}", f"- {record.yosys.describe()}"]
         if record.playback is None:
             lines.append("- playback: not run")
         else:

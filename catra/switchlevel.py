@@ -33,8 +33,7 @@ class Switch:
 @dataclass(frozen=True)
 class Component:
     nets: tuple
-    switches: tuple
-    gates: tuple  # nets read at the gates of its switches
+    switches: tuple  # every switch with a channel end on one of the nets
 
 
 def _switch_state(kind, gate):
@@ -51,21 +50,18 @@ class SwitchModel:
         self._name = subckt.name
         self._inputs = list(inputs)
         self._outputs = list(outputs)
-        ports = set(subckt.ports)
         for pin in self._inputs + self._outputs:
-            if pin not in ports:
+            if pin not in subckt.ports:
                 raise SwitchError(f"{self._name}: pin {pin} is not a port of the subcircuit")
+        for port in subckt.ports:
+            if port not in self._inputs + self._outputs and port not in SUPPLIES:
+                raise SwitchError(f"{self._name}: port {port} is neither a pin nor one of the supplies "
+                                  f"{', '.join(SUPPLIES)}")
         sources = set(SUPPLIES) | set(self._inputs)
 
         # switches and nets
-        self.switches = []
-        nets = set(self._outputs)
-        for device in subckt.devices:
-            switch = Switch(device.name, device.gate, device.kind, (device.drain, device.source))
-            self.switches.append(switch)
-            nets.update(end for end in switch.ends if end not in sources)
-            if switch.gate not in sources:
-                nets.add(switch.gate)
+        self.switches = [Switch(device.name, device.gate, device.kind, (device.drain, device.source))
+                         for device in subckt.devices]
         channel_nets = {end for switch in self.switches for end in switch.ends if end not in sources}
         for switch in self.switches:
             if switch.gate not in sources and switch.gate not in channel_nets:
@@ -74,7 +70,7 @@ class SwitchModel:
         for output in self._outputs:
             if output not in channel_nets:
                 raise SwitchError(f"{self._name}: output {output} is driven by no channel")
-        self._nets = sorted(nets)
+        self._nets = sorted(channel_nets)
 
         # channel-connected components
         graph = networkx.Graph()
@@ -87,11 +83,10 @@ class SwitchModel:
         self.component_of = {}
         for group in sorted(networkx.connected_components(graph), key=lambda group: sorted(group)):
             members = tuple(sorted(group))
-            switches = tuple(s for s in self.switches if any(end in group for end in s.ends))
-            gates = tuple(sorted({s.gate for s in switches}))
+            switches = tuple(switch for switch in self.switches if any(end in group for end in switch.ends))
             for net in members:
                 self.component_of[net] = len(self.components)
-            self.components.append(Component(members, switches, gates))
+            self.components.append(Component(members, switches))
 
         # sizes: a net that drives a transistor gate, or an output pin, outweighs a stack node
         gate_nets = {switch.gate for switch in self.switches}
@@ -112,7 +107,7 @@ class SwitchModel:
         for index, component in enumerate(self.components):
             for switch in component.switches:
                 driver = self.component_of.get(switch.gate)
-                if driver is not None and scc_of[driver] == scc_of[index] and flow.has_edge(driver, index):
+                if driver is not None and scc_of[driver] == scc_of[index]:
                     state.add(switch.gate)
         self._state_nets = sorted(state)
         self.step_limit = 4 * len(self.components)

@@ -53,8 +53,8 @@ Switch-level model
 
 ``catra.switchlevel`` reads the kit netlist as switches. A transistor is a switch between drain and source that is
 closed when its gate is 1 (``nfet``) or 0 (``pfet``). VPWR and VPB are 1, VGND and VNB are 0, and the input pins are
-sources at their own level. Any other model name is an error, and so is a gate net that no channel drives and no input
-pin supplies.
+sources at their own level. Any other model name is an error, and so are a gate net that no channel drives and no input
+pin supplies, and a port that is neither a pin nor one of the four supplies.
 
 .. list-table::
    :header-rows: 1

@@ -253,6 +253,8 @@ def test_dangling_gate_net():
 def test_pins_must_be_ports():
     with pytest.raises(SwitchError, match="pin B is not a port"):
         case_switch("switch_chain", ["A", "B"], ["Y"])
+    with pytest.raises(SwitchError, match="port A is neither a pin nor one of the supplies VPWR, VPB, VGND, VNB"):
+        case_switch("switch_chain", [], ["Y"])
 
 
 def test_settle_rejects_bad_inputs():
