@@ -243,14 +243,22 @@ def test_result_reads_back_from_json():
 
 # PLAYBACK IN NGSPICE
 
+@pytest.fixture(scope="module")
+def played(kit, views, build):
+    """The latch and the flip-flop played back in one pool of two workers; their decks fill the module's cache."""
+    plans = {cell: playback.plan(*cell_setup(kit, views, cell)) for cell in (LATCH, FLIP_FLOP)}
+    runs = ngspice.run_all([planned.request() for planned in plans.values()], jobs=2, root=build, origin=TEST_ORIGIN)
+    return {cell: playback.judge(planned, run) for (cell, planned), run in zip(plans.items(), runs)}
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cell, nets", [
     (LATCH, ["Q", "a_560_47#", "a_713_21#"]),
     (FLIP_FLOP, ["Q", "a_1099_183#", "a_1356_413#", "a_1527_315#", "a_940_413#"]),
 ])
-def test_playback_matches_the_switch_model(kit, views, build, cell, nets):
-    model, setting = cell_setup(kit, views, cell)
-    result = playback.play(model, setting, TEST_ORIGIN, root=build)
+def test_playback_matches_the_switch_model(kit, views, build, played, cell, nets):
+    model, _ = cell_setup(kit, views, cell)
+    result = played[cell]
     assert result.mismatches == []
     assert result.passed
     assert (result.cell, result.steps, result.seed, result.nets) == (cell, 200, playback.SEED, nets)
