@@ -6,14 +6,14 @@ Delay assumption of the switch model: Every channel-connected component takes on
 
 | cell | exploration | yosys sat | playback in ngspice | races | derived functions |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dlclkp_4 | equivalent, 0.01 s | equivalent, 0.13 s | 0 mismatches in 200 changes, 0.1 s | 4 in 20 changes | equal by truth table, the stored bit is the complement in one of them |
-| sky130_fd_sc_hd__sdlclkp_2 | equivalent, 0.02 s | equivalent, 0.20 s | 0 mismatches in 200 changes, 0.1 s | 10 in 60 changes | equal by truth table, the same stored bit |
-| sky130_fd_sc_hd__dlxtp_1 | equivalent, 0.01 s | equivalent, 0.06 s | 0 mismatches in 200 changes, 0.1 s | 4 in 20 changes | identical |
-| sky130_fd_sc_hd__dlxtn_2 | equivalent, 0.01 s | equivalent, 0.08 s | 0 mismatches in 200 changes, 0.1 s | 4 in 20 changes | identical |
-| sky130_fd_sc_hd__sdfxtp_4 | equivalent, 0.14 s | equivalent, 0.14 s | 0 mismatches in 200 changes, 0.1 s | 112 in 448 changes | identical |
-| sky130_fd_sc_hd__sedfxtp_1 | equivalent, 0.68 s | equivalent, 0.27 s | 0 mismatches in 200 changes, 0.1 s | 378 in 1890 changes | identical |
+| sky130_fd_sc_hd__dlclkp_4 | equivalent, 0.01 s | equivalent, 0.13 s | 0 mismatches in 200 changes, 21.6 s | 4 in 20 changes | equal by truth table, the stored bit is the complement in one of them |
+| sky130_fd_sc_hd__sdlclkp_2 | equivalent, 0.03 s | equivalent, 0.29 s | 0 mismatches in 200 changes, 21.0 s | 10 in 60 changes | equal by truth table, the same stored bit |
+| sky130_fd_sc_hd__dlxtp_1 | equivalent, 0.01 s | equivalent, 0.08 s | 0 mismatches in 200 changes, 18.7 s | 4 in 20 changes | identical |
+| sky130_fd_sc_hd__dlxtn_2 | equivalent, 0.01 s | equivalent, 0.08 s | 0 mismatches in 200 changes, 16.8 s | 4 in 20 changes | identical |
+| sky130_fd_sc_hd__sdfxtp_4 | equivalent, 0.15 s | equivalent, 0.15 s | 0 mismatches in 200 changes, 29.0 s | 112 in 448 changes | identical |
+| sky130_fd_sc_hd__sedfxtp_1 | equivalent, 0.87 s | equivalent, 0.22 s | 0 mismatches in 200 changes, 31.3 s | 378 in 1890 changes | identical |
 
-Checked by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:42 UTC.
+Checked by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC.
 
 ## sky130_fd_sc_hd__dlclkp_4
 
@@ -26,15 +26,15 @@ Checked by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:42 UTC
 
 The derived functions compare as equal by truth table, the stored bit is the complement in one of them.
 
-- exploration: equivalent (10 state pairs, 20 input changes), 0.01 s
-- yosys sat: equivalent (induction closed at length 2), 0.13 s
-- playback: 200 changes from seed 20260108, sampling GCLK, a_477_413#, a_627_153#; 0 mismatches; 0.1 s; simulated by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:06 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
+- exploration equivalent (10 state pairs, 20 input changes, 0.01 s)
+- yosys sat equivalent (induction closed at length 2, 0.13 s)
+- playback: 200 changes from seed 20260108, sampling GCLK, a_477_413#, a_627_153#; 0 mismatches; 21.6 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 4 of 20 input changes from reachable states.
 
-| input change | states | nets left at X |
-|---|---|---|
-| CLK=1 | 4 | GCLK, a_477_413#, a_627_153# |
+| input change | races | changes of this kind | nets left at X |
+|---|---|---|---|
+| CLK=1 | 4 | 4 | GCLK, a_477_413#, a_627_153# |
 
 ## sky130_fd_sc_hd__sdlclkp_2
 
@@ -47,15 +47,15 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 
 The derived functions compare as equal by truth table, the same stored bit.
 
-- exploration: equivalent (20 state pairs, 60 input changes), 0.02 s
-- yosys sat: equivalent (induction closed at length 4), 0.20 s
-- playback: 200 changes from seed 20260108, sampling GCLK, a_287_413#, a_465_315#; 0 mismatches; 0.1 s; simulated by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:06 UTC. The changes make 56 of the 60 distinct input changes from reachable states.
+- exploration equivalent (20 state pairs, 60 input changes, 0.03 s)
+- yosys sat equivalent (induction closed at length 4, 0.29 s)
+- playback: 200 changes from seed 20260108, sampling GCLK, a_287_413#, a_465_315#; 0 mismatches; 21.0 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 56 of the 60 distinct input changes from reachable states.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 10 of 60 input changes from reachable states.
 
-| input change | states | nets left at X |
-|---|---|---|
-| CLK=1 | 10 | GCLK, a_287_413#, a_465_315# |
+| input change | races | changes of this kind | nets left at X |
+|---|---|---|---|
+| CLK=1 | 10 | 10 | GCLK, a_287_413#, a_465_315# |
 
 ## sky130_fd_sc_hd__dlxtp_1
 
@@ -68,15 +68,15 @@ Internal races (ternary settle X where the unit-delay settle is defined): 10 of 
 
 The derived functions compare as identical.
 
-- exploration: equivalent (10 state pairs, 20 input changes), 0.01 s
-- yosys sat: equivalent (induction closed at length 1), 0.06 s
-- playback: 200 changes from seed 20260108, sampling Q, a_560_47#, a_713_21#; 0 mismatches; 0.1 s; simulated by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:06 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
+- exploration equivalent (10 state pairs, 20 input changes, 0.01 s)
+- yosys sat equivalent (induction closed at length 1, 0.08 s)
+- playback: 200 changes from seed 20260108, sampling Q, a_560_47#, a_713_21#; 0 mismatches; 18.7 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 4 of 20 input changes from reachable states.
 
-| input change | states | nets left at X |
-|---|---|---|
-| GATE=0 | 4 | Q, a_560_47#, a_713_21# |
+| input change | races | changes of this kind | nets left at X |
+|---|---|---|---|
+| GATE=0 | 4 | 4 | Q, a_560_47#, a_713_21# |
 
 ## sky130_fd_sc_hd__dlxtn_2
 
@@ -89,15 +89,15 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 
 The derived functions compare as identical.
 
-- exploration: equivalent (10 state pairs, 20 input changes), 0.01 s
-- yosys sat: equivalent (induction closed at length 1), 0.08 s
-- playback: 200 changes from seed 20260108, sampling Q, a_565_413#, a_728_21#; 0 mismatches; 0.1 s; simulated by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:06 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
+- exploration equivalent (10 state pairs, 20 input changes, 0.01 s)
+- yosys sat equivalent (induction closed at length 1, 0.08 s)
+- playback: 200 changes from seed 20260108, sampling Q, a_565_413#, a_728_21#; 0 mismatches; 16.8 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 4 of 20 input changes from reachable states.
 
-| input change | states | nets left at X |
-|---|---|---|
-| GATE_N=1 | 4 | Q, a_565_413#, a_728_21# |
+| input change | races | changes of this kind | nets left at X |
+|---|---|---|---|
+| GATE_N=1 | 4 | 4 | Q, a_565_413#, a_728_21# |
 
 ## sky130_fd_sc_hd__sdfxtp_4
 
@@ -105,21 +105,21 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 |---|---|---|
 | state nets | buf_Q, mux_out, CLK | a_1099_183#, a_1356_413#, a_1527_315#, a_940_413# |
 | clocked_on | `CLK` | `CLK` |
-| next_state | `(D & !SCE) | (SCD & SCE)` | `(D & !SCE) | (SCD & SCE)` |
+| next_state | `(D & !SCE) \| (SCD & SCE)` | `(D & !SCE) \| (SCD & SCE)` |
 | Q function | `IQ` | `IQ` |
 
 The derived functions compare as identical.
 
-- exploration: equivalent (112 state pairs, 448 input changes), 0.14 s
-- yosys sat: equivalent (induction closed at length 1), 0.14 s
-- playback: 200 changes from seed 20260108, sampling Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413#; 0 mismatches; 0.1 s; simulated by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:06 UTC. The changes make 146 of the 448 distinct input changes from reachable states.
+- exploration equivalent (112 state pairs, 448 input changes, 0.15 s)
+- yosys sat equivalent (induction closed at length 1, 0.15 s)
+- playback: 200 changes from seed 20260108, sampling Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413#; 0 mismatches; 29.0 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 146 of the 448 distinct input changes from reachable states.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 112 of 448 input changes from reachable states.
 
-| input change | states | nets left at X |
-|---|---|---|
-| CLK=0 | 64 | Q, a_1356_413#, a_1527_315# |
-| CLK=1 | 48 | Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413# |
+| input change | races | changes of this kind | nets left at X |
+|---|---|---|---|
+| CLK=0 | 64 | 64 | Q, a_1356_413#, a_1527_315# |
+| CLK=1 | 48 | 48 | Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413# |
 
 ## sky130_fd_sc_hd__sedfxtp_1
 
@@ -127,18 +127,18 @@ Internal races (ternary settle X where the unit-delay settle is defined): 112 of
 |---|---|---|
 | state nets | buf_Q, mux_out, CLK | a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |
 | clocked_on | `CLK` | `CLK` |
-| next_state | `(D & DE & !SCE) | (!DE & !SCE & IQ) | (SCD & SCE)` | `(D & DE & !SCE) | (!DE & !SCE & IQ) | (SCD & SCE)` |
+| next_state | `(D & DE & !SCE) \| (!DE & !SCE & IQ) \| (SCD & SCE)` | `(D & DE & !SCE) \| (!DE & !SCE & IQ) \| (SCD & SCE)` |
 | Q function | `IQ` | `IQ` |
 
 The derived functions compare as identical.
 
-- exploration: equivalent (378 state pairs, 1890 input changes), 0.68 s
-- yosys sat: equivalent (induction closed at length 1), 0.27 s
-- playback: 200 changes from seed 20260108, sampling Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264#; 0 mismatches; 0.1 s; simulated by commit e68225c-dirty on CPUs 0-7 (6 workers), 2026-12-20 10:02:06 UTC. The changes make 158 of the 1890 distinct input changes from reachable states.
+- exploration equivalent (378 state pairs, 1890 input changes, 0.87 s)
+- yosys sat equivalent (induction closed at length 1, 0.22 s)
+- playback: 200 changes from seed 20260108, sampling Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264#; 0 mismatches; 31.3 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 158 of the 1890 distinct input changes from reachable states.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 378 of 1890 input changes from reachable states.
 
-| input change | states | nets left at X |
-|---|---|---|
-| CLK=0 | 220 | Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |
-| CLK=1 | 158 | Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |
+| input change | races | changes of this kind | nets left at X |
+|---|---|---|---|
+| CLK=0 | 220 | 220 | Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |
+| CLK=1 | 158 | 158 | Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |
