@@ -137,9 +137,12 @@ def _derived(label, machine):
     """The model's summary, its derived function and stored-bit net, and its transitions from the initialised state."""
     try:
         transitions = functions.explore(machine)
-        function, stored = functions.derive_stored(machine, transitions)
     except MODEL_ERRORS as error:
-        return ModelSummary(label, list(machine.state_nets), {}, str(error)), None, None, locals().get("transitions")
+        return ModelSummary(label, list(machine.state_nets), {}, str(error)), None, None, []
+    try:
+        function, stored = functions.derive_stored(machine, transitions)
+    except FunctionError as error:
+        return ModelSummary(label, list(machine.state_nets), {}, str(error)), None, None, transitions
     summary = ModelSummary(label, list(machine.state_nets), functions.function_fields(function), "")
     return summary, function, stored, transitions
 
@@ -161,13 +164,11 @@ def check_cell(cell, views, models, setting, origin, root=Path("build"), maxstep
         equal, compared = functions.compare(kit_function, switch_function, inputs)
 
     # races of the switch model
-    found, by_change = [], {}
-    for before, vector, _ in switch_transitions or []:
-        change = " ".join(f"{pin}={value}" for pin, value in zip(switch.inputs, vector) if before[pin] != value)
+    by_change = {}
+    for before, vector, _ in switch_transitions:
+        change = switchlevel.change_label(switch, before, vector)
         by_change[change] = by_change.get(change, 0) + 1
-    if switch_transitions is not None:
-        found = switchlevel.races(switch, [(before, dict(zip(switch.inputs, vector)))
-                                           for before, vector, _ in switch_transitions])
+    found = switchlevel.races(switch, switch_transitions)
 
     # decisions
     exploration = explore_product(kit_model, switch)
@@ -191,27 +192,16 @@ def check_cell(cell, views, models, setting, origin, root=Path("build"), maxstep
         result = play(switch, setting, origin, root)
         mismatches = [f"step {item.step}: {item.net} expected {item.expected}, read {item.volts:.3f} V"
                       for item in result.mismatches]
-        visited = _visited(switch, playback.changes(switch.inputs, result.steps, result.seed))
         played = Playback(steps=result.steps, seed=result.seed, sampled=list(result.nets), mismatches=mismatches,
                           seconds=time.monotonic() - begun, simulated_by=result.origin, cached=result.cached,
-                          transitions_visited=visited)
+                          transitions_visited=result.visited)
 
     record = CellEquivalence(cell=cell, vericell=vericell_summary, switch=switch_summary,
                              functions_compared=compared, functions_equal=equal, races=found,
-                             transitions=len(switch_transitions or []), transitions_by_change=by_change,
+                             transitions=len(switch_transitions), transitions_by_change=by_change,
                              exploration=exploration, yosys=yosys, playback=played, checked_by=origin)
     records.save(record, models / f"{cell}.json")
     return record
-
-
-def _visited(machine, vectors):
-    """How many distinct input changes from reachable stable states the vectors make, after initialisation."""
-    values = functions.initialise(machine)
-    seen = set()
-    for vector in vectors:
-        seen.add((_key(values), tuple(vector[pin] for pin in machine.inputs)))
-        values = machine.settle(values, vector)
-    return len(seen)
 
 
 # CELLS

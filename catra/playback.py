@@ -42,6 +42,7 @@ class PlaybackResult:
     gap: float
     load: float              # on every output
     nets: list[str]          # sampled before every change and at the end: outputs, then state nets
+    visited: int             # distinct input changes from reachable states that the changes make
     mismatches: list[Mismatch]
     origin: RunOrigin        # the run that simulated the transient
     cached: bool
@@ -78,14 +79,17 @@ def vector_name(net, setting):
 
 
 def expectations(model, vectors, first, nets):
-    """The switch model's values of nets after each vector from index first on, settled from the all-x start."""
+    """The switch model's values of nets after each vector from index first on, settled from the all-x start, and
+    how many distinct input changes from a stable state the vectors after first make."""
     values = model.initial()
-    found = []
+    found, changes_made = [], set()
     for index, vector in enumerate(vectors):
+        if index > first:
+            changes_made.add((tuple(sorted(values.items())), tuple(sorted(vector.items()))))
         values = model.settle(values, vector)
         if index >= first:
             found.append({net: values[net] for net in nets})
-    return found
+    return found, len(changes_made)
 
 
 # COMPARISON
@@ -173,6 +177,7 @@ class Plan:
     gap: float
     nets: list
     expected: list               # per step, the expected value of each net
+    visited: int
     deck: ngspice.Deck
     sampler: Sampler
     salt: str
@@ -195,10 +200,10 @@ def plan(model, setting, count=CHANGES, gap=GAP):
     start = initialising_sequence(list(model.inputs))
     vectors = start + changes(model.inputs, count)
     nets = sampled_nets(model)
-    expected = expectations(model, vectors, len(start) - 1, nets)
+    expected, visited = expectations(model, vectors, len(start) - 1, nets)
     deck, sampler = transient(setting, vectors, len(start) - 1, nets, gap)
-    return Plan(setting.cell, setting.corner, setting.vdd, count, len(start), gap, nets, expected, deck, sampler,
-                salt())
+    return Plan(setting.cell, setting.corner, setting.vdd, count, len(start), gap, nets, expected, visited, deck,
+                sampler, salt())
 
 
 def judge(planned, run):
@@ -208,7 +213,7 @@ def judge(planned, run):
     mismatches = compare(planned.expected, run.points[0], planned.vdd)
     return PlaybackResult(cell=planned.cell, corner=planned.corner, seed=SEED, steps=planned.steps,
                           initialising=planned.initialising, gap=planned.gap, load=LOAD, nets=planned.nets,
-                          mismatches=mismatches, origin=run.origin, cached=run.cached)
+                          visited=planned.visited, mismatches=mismatches, origin=run.origin, cached=run.cached)
 
 
 def play(model, setting, origin, root=Path("build"), count=CHANGES, gap=GAP):

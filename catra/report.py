@@ -157,11 +157,14 @@ def _decision_cell(decision):
     return text
 
 
+def _playback_time(playback):
+    return "read from the cache" if playback.cached else f"{playback.seconds:.1f} s"
+
+
 def _playback_cell(playback):
     if playback is None:
         return "not run"
-    timing = "read from the cache" if playback.cached else f"{playback.seconds:.1f} s"
-    return f"{len(playback.mismatches)} mismatches in {playback.steps} changes, {timing}"
+    return f"{len(playback.mismatches)} mismatches in {playback.steps} changes, {_playback_time(playback)}"
 
 
 def _code(text):
@@ -218,7 +221,7 @@ def equivalence_lines(checked, command):
             playback = record.playback
             lines.append(f"- playback: {playback.steps} changes from seed {playback.seed}, sampling "
                          f"{', '.join(playback.sampled)}; {len(playback.mismatches)} mismatches; "
-                         f"{_playback_cell(playback).split(', ')[-1]}; simulated by "
+                         f"{_playback_time(playback)}; simulated by "
                          f"{playback.simulated_by.describe()}. The changes "
                          f"make {playback.transitions_visited} of the {record.transitions} distinct input changes "
                          "from reachable states.")

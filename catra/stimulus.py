@@ -37,7 +37,8 @@ class SideState:
 
     def label(self, model):
         others = [f"{name}={value}" for name, value in zip(model.inputs, self.before.inputs) if name != self.pin]
-        stored = [f"{net}={self.before.value(net)}" for net in model.state_nets]
+        # the stored bits only; the previous values of edge-read nets are the inputs already listed
+        stored = [f"{net}={self.before.value(net)}" for net in model.storage_nets]
         return " ".join(others + stored)
 
     def when(self, model):

@@ -283,18 +283,22 @@ class SwitchModel:
 
 # RACES
 
-def races(model, steps):
-    """The Races among (before, inputs) steps, each a stable state and an input change applied to it."""
+def change_label(model, before, vector):
+    """The input change from a stable state to an input vector (in the model's input order), such as "CLK=0"."""
+    return " ".join(f"{pin}={value}" for pin, value in zip(model.inputs, vector) if before[pin] != value) or "none"
+
+
+def races(model, transitions):
+    """The Races among (before, vector, after) transitions, after being the unit-delay result of the change."""
     found = []
     watched = list(model.state_nets) + list(model.outputs)
-    for before, inputs in steps:
-        unit = model.settle(before, inputs)
-        ternary = model.ternary_settle(before, inputs)
-        lost = [f"{net}={unit[net]}" for net in watched if unit[net] != "x" and (ternary is None or ternary[net] == "x")]
+    for before, vector, after in transitions:
+        ternary = model.ternary_settle(before, dict(zip(model.inputs, vector)))
+        lost = [f"{net}={after[net]}" for net in watched
+                if after[net] != "x" and (ternary is None or ternary[net] == "x")]
         if lost:
             state = " ".join(f"{net}={before[net]}" for net in list(model.inputs) + list(model.state_nets))
-            change = " ".join(f"{pin}={value}" for pin, value in inputs.items() if before[pin] != value)
-            found.append(Race(state, change or "none", " ".join(lost)))
+            found.append(Race(state, change_label(model, before, vector), " ".join(lost)))
     return found
 
 

@@ -329,12 +329,12 @@ def test_check_cell_records_the_playback(views, tmp_path):
 
     def play(model, setting, origin, root):
         return PlaybackResult(cell=model.name, corner="tt", seed=7, steps=3, initialising=11, gap=2e-9, load=5e-16,
-                              nets=["Q", "a_560_47#"], mismatches=[Mismatch(2, "a_560_47#", "1", 0.912)],
-                              origin=origin, cached=False)
+                              nets=["Q", "a_560_47#"], visited=2,
+                              mismatches=[Mismatch(2, "a_560_47#", "1", 0.912)], origin=origin, cached=False)
 
     record = check_cell(full("dlxtp_1"), views, tmp_path / "models", None, TEST_ORIGIN, play=play)
     assert record.playback.mismatches == ["step 2: a_560_47# expected 1, read 0.912 V"]
     assert record.playback.steps == 3 and record.playback.simulated_by == TEST_ORIGIN
-    assert 1 <= record.playback.transitions_visited <= 3
+    assert record.playback.transitions_visited == 2
     assert not record.passed
     assert "playback 3 changes, 1 mismatch;" in verdict_line(record)

@@ -234,10 +234,28 @@ def test_judge_needs_every_sample(kit, views):
         playback.judge(planned, ngspice.DeckResult([samples], TEST_ORIGIN, False))
 
 
+def test_changes_made_are_counted_once(kit, views):
+    # D toggles five times with GATE high. The stack node a_659_47# keeps the charge of the initialising sequence
+    # until D first falls, so the first state is never seen again, the fourth change repeats the second and the
+    # fifth repeats the third.
+    model, _ = cell_setup(kit, views, LATCH)
+    start = initialising_sequence(model.inputs)
+    last = dict(start[-1])
+    assert last == {"D": "1", "GATE": "1"}
+    toggles = [dict(last, D=value) for value in "01010"]
+    expected, visited = playback.expectations(model, start + toggles, len(start) - 1, ["Q", "a_659_47#"])
+    assert [values["Q"] for values in expected] == ["1", "0", "1", "0", "1", "0"]
+    assert [values["a_659_47#"] for values in expected] == ["1", "0", "0", "0", "0", "0"]
+    assert visited == 3
+    assert playback.expectations(model, start + toggles[:3], len(start) - 1, ["Q"])[1] == 3
+    assert playback.expectations(model, start + toggles[:2], len(start) - 1, ["Q"])[1] == 2
+
+
 def test_result_reads_back_from_json():
     result = playback.PlaybackResult(
         cell=LATCH, corner="tt", seed=playback.SEED, steps=200, initialising=11, gap=2e-9, load=playback.LOAD,
-        nets=["Q", "a_560_47#"], mismatches=[Mismatch(3, "Q", "x", 0.9)], origin=TEST_ORIGIN, cached=False)
+        nets=["Q", "a_560_47#"], visited=20, mismatches=[Mismatch(3, "Q", "x", 0.9)], origin=TEST_ORIGIN,
+        cached=False)
     assert from_json(playback.PlaybackResult, json.loads(json.dumps(to_json(result)))) == result
 
 
@@ -305,8 +323,8 @@ class Planted:
 def test_planted_disagreement_is_found_at_its_step(kit, views, build, step, net, value):
     model, setting = cell_setup(kit, views, LATCH)
     planted = Planted(model, step, net, value)
-    true = playback.expectations(model, initialising_sequence(model.inputs) + changes(model.inputs),
-                                 len(initialising_sequence(model.inputs)) - 1, [net])
+    true, _ = playback.expectations(model, initialising_sequence(model.inputs) + changes(model.inputs),
+                                    len(initialising_sequence(model.inputs)) - 1, [net])
     result = playback.play(planted, setting, TEST_ORIGIN, root=build)
     assert [(found.step, found.net, found.expected) for found in result.mismatches] == [
         (step, net, value(true[step][net]))]

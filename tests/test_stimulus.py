@@ -95,3 +95,13 @@ def test_path_to_an_unreachable_situation(planners):
     for moved, value in planner.path(here, transparent):
         here = planner.apply(here, moved, value)
     assert here == transparent
+
+
+def test_flip_flop_side_state_names_only_the_stored_bit(tmp_path):
+    kit = Kit()
+    write_views(kit, ["sdfxtp_4"], "tt", tmp_path)
+    planner = Planner(vericell.load(tmp_path / f"{kit.cell_name('sdfxtp_4')}.v"))
+    sides = planner.side_states("CLK", "rise", "Q", "rise")
+    assert sides
+    assert {side.label(planner.model).split()[-1].split("=")[0] for side in sides} == {"buf_Q"}
+    assert all("CLK=" not in side.label(planner.model) for side in sides)

@@ -130,7 +130,8 @@ def test_sdfxtp_4_falling_clock_is_a_ternary_race(kit):
     values, _ = walk(model, values, ("CLK", "1"), ("D", "0"))
     inputs = {pin: values[pin] for pin in model.inputs}
     assert model.ternary_settle(values, dict(inputs, CLK="0"))["Q"] == "x"
-    found = races(model, [(values, dict(inputs, CLK="0"))])
+    vector = tuple(dict(inputs, CLK="0")[pin] for pin in model.inputs)
+    found = races(model, [(values, vector, model.settle(values, dict(inputs, CLK="0")))])
     assert len(found) == 1 and found[0].change == "CLK=0" and "Q=1" in found[0].nets
 
 
