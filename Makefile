@@ -17,7 +17,7 @@ LIBRARY_CELLS = $(CI_CELLS)
 MODEL_CELLS = sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 \
               sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1
 
-.PHONY: test library models characterise unit report equivalence-report clean
+.PHONY: test library models characterise unit report equivalence-report predictions-report clean
 
 test: unit
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
@@ -32,6 +32,7 @@ library: $(SETUP)
 models: $(SETUP)
 	$(CATRA) views --corner $(CORNER) $(CELLS)
 	$(CATRA) equivalence --corner $(CORNER) $(JOBS_FLAG) $(CELLS)
+	$(CATRA) predictions $(CELLS)
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q
@@ -47,6 +48,9 @@ report: $(SETUP)
 
 equivalence-report: $(SETUP)
 	$(CATRA) equivalence-report $(MODEL_CELLS)
+
+predictions-report: $(SETUP)
+	$(CATRA) predictions-report $(MODEL_CELLS)
 
 clean:
 	rm -rf build

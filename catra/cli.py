@@ -98,6 +98,29 @@ def equivalence_command(arguments):
     return 0
 
 
+def predictions_command(arguments):
+    from .flow import current_origin
+    from .order import predict_cell, summary_line
+    origin = current_origin(1)
+    failed = []
+    for cell in arguments.cells:
+        record = predict_cell(cell, arguments.views, origin)
+        records.save(record, Path(arguments.out) / f"{cell}.json")
+        print(summary_line(record))
+        if record.errors:
+            failed.append(cell)
+    if failed:
+        print(f"predictions: {len(failed)} of {len(arguments.cells)} cells could not be analysed: {', '.join(failed)}")
+        return 1
+    print(f"predictions: {len(arguments.cells)} cells analysed on both models; disagreements are listed, not failed")
+    return 0
+
+
+def predictions_report_command(arguments):
+    from .report import write_prediction_report
+    print(write_prediction_report(arguments))
+
+
 def pending_rows(path, prefix):
     """The items of the pending list's rows under prefix, such as the cell of study:equivalence:CELL."""
     items = set()
@@ -154,6 +177,13 @@ def parser():
     models_report = add("equivalence-report", equivalence_report_command, "write reports/equivalence.md")
     models_report.add_argument("--models", default="build/models", help="folder of the equivalence records")
     models_report.add_argument("--out", default="reports", help="folder of the report")
+    predictions = add("predictions", predictions_command,
+                      "predict the timing checks and module paths of each cell from both models, beside the kit's")
+    predictions.add_argument("--out", default="build/predictions", help="folder of the prediction records")
+    predictions_report = add("predictions-report", predictions_report_command, "write reports/predictions.md")
+    predictions_report.add_argument("--predictions", default="build/predictions",
+                                    help="folder of the prediction records")
+    predictions_report.add_argument("--out", default="reports", help="folder of the report")
     report = add("report", report_command, "write reports/CORNER.md")
     report.add_argument("--signoff", default="build/signoff/ci/report.json", help="signoff's report of the run")
     report.add_argument("--times", nargs="*", default=[], help="wall-time records written by .ci/run")

@@ -1,9 +1,11 @@
+import itertools
 import json
 import os
 import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from .functions import minimal_sop
 from .netlist import parse_subckt, subckt_blocks
 
 
@@ -184,7 +186,9 @@ _PATH_EDGE = re.compile(
     rf"\(\s*(?:{_EDGE}\s+)?{_ID}\s*([=*])>\s*\(\s*{_ID}\s*([+-]?)\s*:\s*{_ID}\s*\)\s*\)\s*=\s*\(.*\)"
 )
 _EVENT = re.compile(rf"(?:{_EDGE}\s+)?{_ID}(?:\s*&&&\s*(.+))?")
+_ID_ONLY = re.compile(r"[A-Za-z_][\w$]*")
 _CHECKS = {"setuphold", "setup", "hold", "recrem", "recovery", "removal"}
+_CONDITIONED_CHECKS = {"setuphold", "recrem"}  # timestamp and timecheck conditions follow the notifier
 _SENSE = {"+": "positive", "-": "negative", "": None}
 
 
@@ -282,14 +286,24 @@ def _specify_statement(statement):
         entry = {"kind": task, "reference": reference[1], "reference_edge": reference[0],
                  "pin": pin[1], "pin_edge": pin[0]}
         conditions = [part[2] for part in (reference, pin) if part[2]]
+        if task in _CONDITIONED_CHECKS:
+            conditions += [argument for argument in arguments[5:7] if argument]
+        conditions = list(dict.fromkeys(conditions))
+        if len(conditions) > 1:
+            conditions = [part if _ID_ONLY.fullmatch(part) or _strip_parentheses(part) != part else f"({part})"
+                          for part in conditions]
         if conditions:
             entry["condition"] = " & ".join(conditions)
         return entry
     raise KitError(f"unsupported timing check ${task}: {statement}")
 
 
-def parse_specify(text):
-    """Return the paths and timing checks of the `specify` block in text."""
+def parse_specify(text, resolver=None):
+    """Return the paths and timing checks of the `specify` block in text.
+
+    With a ConditionResolver, every entry with a condition also gets the Liberty "when" of that condition, or no
+    "when" when the condition is always true.
+    """
     text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.DOTALL)
     match = re.search(r"\bspecify\b(.*?)\bendspecify\b", text, re.DOTALL)
     if not match:
@@ -302,9 +316,214 @@ def parse_specify(text):
         if not statement.strip():
             continue
         entry = _specify_statement(statement.strip())
-        if entry is not None:
-            entries.append(entry)
+        if entry is None:
+            continue
+        if resolver is not None and "condition" in entry:
+            try:
+                when = resolver.when(entry["condition"])
+            except KitError as error:
+                raise KitError(f"{' '.join(statement.split())}: {error}") from None
+            if when is not None:
+                entry["when"] = when
+        entries.append(entry)
     return entries
+
+
+# SPECIFY CONDITIONS
+
+SUPPLY_LEVELS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
+MAX_ASSIGN_DEPTH = 16
+_CONDITION_TOKEN = re.compile(
+    r"\s*(?:(?P<number>\d*\s*'\s*[sS]?[bBoOdDhH]\s*[0-9a-fA-FxXzZ?_]+|\d+)"
+    r"|(?P<name>[A-Za-z_][\w$]*)|(?P<operator>===|!==|==|!=|&&|\|\||[&|!~()]))"
+)
+_BINARY_LEVELS = [("||",), ("&&",), ("|",), ("&",), ("===", "!==", "==", "!=")]
+
+
+def _tokens(text, statement):
+    tokens, position = [], 0
+    text = text.rstrip()
+    while position < len(text):
+        match = _CONDITION_TOKEN.match(text, position)
+        if not match:
+            raise KitError(f"unknown operator {text[position:].split()[0]!r} in: {statement}")
+        kind = match.lastgroup
+        tokens.append((kind, "".join(match.group(kind).split())))
+        position = match.end()
+    return tokens
+
+
+def _constant(token, statement):
+    # An unsized 0 or 1 is taken as a bit, since dlxbn_1 and dlxbn_2 compare VPWR with a plain 1.
+    if token in ("0", "1"):
+        return token == "1"
+    match = re.fullmatch(r"(1?)'[sS]?([bBoOdDhH])([0-9a-fA-FxXzZ?_]+)", token)
+    digits = match.group(3).replace("_", "").lower() if match else ""
+    if re.search(r"[xz?]", digits):
+        raise KitError(f"x or z constant {token} in: {statement}")
+    if not match or digits.lstrip("0") not in ("", "1"):
+        raise KitError(f"constant {token} is not a single bit 0 or 1 in: {statement}")
+    return digits.lstrip("0") == "1"
+
+
+class ConditionResolver:
+    """Liberty when expressions over the input pins of a timing module for the conditions of its specify block."""
+
+    def __init__(self, module):
+        module = re.sub(r"//[^\n]*|/\*.*?\*/", " ", module, flags=re.DOTALL)
+        self.inputs = []
+        for declaration in re.findall(r"\binput\b([^;]*);", module):
+            for name in declaration.split(","):
+                name = name.strip()
+                if not _ID_ONLY.fullmatch(name):
+                    raise KitError(f"unparsed input declaration: input{declaration};")
+                self.inputs.append(name)
+        self.assigns = {}
+        for match in re.finditer(r"\bassign\b[^;]*;?", module):
+            statement = " ".join(match.group().split())
+            parts = re.fullmatch(r"assign\s+([A-Za-z_][\w$]*)\s*=\s*(.+?)\s*;", statement)
+            if not parts:
+                raise KitError(f"unparsed assign statement: {statement}")
+            if parts.group(1) in self.assigns:
+                raise KitError(f"{parts.group(1)} is assigned twice: {statement}")
+            self.assigns[parts.group(1)] = (parts.group(2), statement)
+        self._expanded = {}
+        self._whens = {}
+
+    def when(self, condition):
+        """The Liberty when of condition, or None when it is always true."""
+        if condition not in self._whens:
+            self._whens[condition] = self._when(condition)
+        return self._whens[condition]
+
+    def _when(self, condition):
+        statement = f"condition {condition}"
+        tree = self._parse(condition, statement, ())
+        if tree[0] == "supply":
+            raise KitError(f"power pin {tree[1]} is not compared with 0 or 1 in: {statement}")
+        pins = [pin for pin in self.inputs if pin in _pins(tree)]
+        ones = []
+        for bits in itertools.product("01", repeat=len(pins)):
+            if _evaluate(tree, {pin: bit == "1" for pin, bit in zip(pins, bits)}):
+                ones.append("".join(bits))
+        expression = minimal_sop(pins, ones)
+        if expression == "0":
+            raise KitError(f"{statement} is never true")
+        return None if expression == "1" else expression
+
+    # names
+    def _name(self, name, statement, chain):
+        if name in self.assigns:
+            if name in chain:
+                loop = " -> ".join(chain[chain.index(name):] + (name,))
+                raise KitError(f"assigns form a cycle {loop} in: {statement}")
+            if len(chain) >= MAX_ASSIGN_DEPTH:
+                raise KitError(f"assigns nest deeper than {MAX_ASSIGN_DEPTH} at {name} in: {statement}")
+            if name not in self._expanded:
+                expression, assign = self.assigns[name]
+                self._expanded[name] = self._parse(expression, assign, chain + (name,))
+            return self._expanded[name]
+        if name in SUPPLY_LEVELS:
+            return ("supply", name)
+        if name in self.inputs:
+            return ("pin", name)
+        if name.endswith("_delayed") and name[:-len("_delayed")] in self.inputs:
+            return ("pin", name[:-len("_delayed")])
+        raise KitError(f"unknown name {name} in: {statement}")
+
+    # expressions
+    def _parse(self, text, statement, chain):
+        tokens = _tokens(text, statement)
+        if not tokens:
+            raise KitError(f"empty expression in: {statement}")
+        position = 0
+
+        def peek():
+            return tokens[position] if position < len(tokens) else (None, None)
+
+        def operand(node):
+            if node[0] == "supply":
+                raise KitError(f"power pin {node[1]} is not compared with 0 or 1 in: {statement}")
+            return node
+
+        def binary(level):
+            nonlocal position
+            if level == len(_BINARY_LEVELS):
+                return unary()
+            left = binary(level + 1)
+            while peek()[0] == "operator" and peek()[1] in _BINARY_LEVELS[level]:
+                operator = peek()[1]
+                position += 1
+                right = binary(level + 1)
+                if level == len(_BINARY_LEVELS) - 1:
+                    left = compare(operator, left, right)
+                else:
+                    left = ("and" if operator in ("&&", "&") else "or", operand(left), operand(right))
+            return left
+
+        # Pins are read as two-state values, so case and logical equality agree.
+        def compare(operator, left, right):
+            equal = operator in ("===", "==")
+            supplies = [node for node in (left, right) if node[0] == "supply"]
+            if supplies:
+                other = right if left[0] == "supply" else left
+                if len(supplies) == 2 or other[0] != "constant":
+                    raise KitError(f"power pin {supplies[0][1]} is not compared with 0 or 1 in: {statement}")
+                return ("constant", (SUPPLY_LEVELS[supplies[0][1]] == other[1]) == equal)
+            node = ("equal", left, right)
+            return node if equal else ("not", node)
+
+        def unary():
+            nonlocal position
+            kind, token = peek()
+            if kind == "operator" and token in ("!", "~"):
+                position += 1
+                return ("not", operand(unary()))
+            if kind == "operator" and token == "(":
+                position += 1
+                node = binary(0)
+                if peek() != ("operator", ")"):
+                    raise KitError(f"unbalanced parentheses in: {statement}")
+                position += 1
+                return node
+            position += 1
+            if kind == "number":
+                return ("constant", _constant(token, statement))
+            if kind == "name":
+                return self._name(token, statement, chain)
+            if token == ")":
+                raise KitError(f"unbalanced parentheses in: {statement}")
+            raise KitError(f"expected an operand at {token or 'the end'!r} in: {statement}")
+
+        tree = binary(0)
+        if position < len(tokens):
+            if tokens[position] == ("operator", ")"):
+                raise KitError(f"unbalanced parentheses in: {statement}")
+            raise KitError(f"unknown operator {tokens[position][1]!r} in: {statement}")
+        return tree
+
+
+def _pins(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] in ("constant", "supply"):
+        return set()
+    return set().union(*(_pins(node) for node in tree[1:]))
+
+
+def _evaluate(tree, values):
+    kind = tree[0]
+    if kind == "pin":
+        return values[tree[1]]
+    if kind == "constant":
+        return tree[1]
+    if kind == "not":
+        return not _evaluate(tree[1], values)
+    if kind == "and":
+        return _evaluate(tree[1], values) and _evaluate(tree[2], values)
+    if kind == "or":
+        return _evaluate(tree[1], values) or _evaluate(tree[2], values)
+    return _evaluate(tree[1], values) == _evaluate(tree[2], values)
 
 
 @dataclass
@@ -513,7 +732,12 @@ class Kit:
             if found:
                 used.append((found.start(), name))
         udps = {name: _single(blocks["udps"], name, "primitive") for _, name in sorted(used)}
-        declared = parse_specify(timing) if re.search(r"\bspecify\b", timing) else []
+        declared = []
+        if re.search(r"\bspecify\b", timing):
+            try:
+                declared = parse_specify(timing, ConditionResolver(timing))
+            except KitError as error:
+                raise KitError(f"{cell}: {error}") from None
         return VerilogView(module, udps, timing, declared)
 
     # Liberty and LEF

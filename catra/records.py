@@ -198,7 +198,8 @@ class DeclaredPath:
     edge: str | None = None                # posedge or negedge for an edge-sensitive path
     sense: str | None = None               # positive, negative or None
     data: str | None = None
-    condition: str | None = None
+    condition: str | None = None           # the specify condition as written
+    when: str | None = None                # the condition over the cell's pins, None when always true
 
 
 @dataclasses.dataclass(frozen=True)
@@ -209,7 +210,8 @@ class DeclaredCheck:
     pin_edge: str | None = None
     reference: str | None = None
     reference_edge: str | None = None
-    condition: str | None = None
+    condition: str | None = None           # the specify condition as written
+    when: str | None = None                # the condition over the cell's pins, None when always true
 
 
 @dataclasses.dataclass(frozen=True)
@@ -358,7 +360,8 @@ class RunOrigin:
     workers: int
 
     def describe(self):
-        return f"commit {self.commit} on CPUs {self.cpus} ({self.workers} workers), {self.date}"
+        workers = f"{self.workers} {'worker' if self.workers == 1 else 'workers'}"
+        return f"commit {self.commit} on CPUs {self.cpus} ({workers}), {self.date}"
 
 
 @dataclasses.dataclass
@@ -461,3 +464,83 @@ class CellEquivalence:
     @classmethod
     def load(cls, folder, cell):
         return load(cls, Path(folder) / f"{cell}.json", f"catra equivalence {cell}")
+
+
+# PREDICTIONS
+
+@dataclasses.dataclass(frozen=True)
+class OrderExample:
+    """One stable state in which two input changes end differently by their order."""
+    state: str                             # pins, then state nets, before the two changes
+    read_back: list[str]                   # later input changes that bring the difference to an output
+    outcome: str                           # outputs at the end of the read-back, in either order
+
+
+@dataclasses.dataclass(frozen=True)
+class PredictedCheck:
+    pin: str
+    pin_edge: str                          # rise or fall
+    reference: str
+    reference_edge: str
+    check: str                             # setup and hold, or clock-gating setup and hold
+    timing_types: list[str]                # such as setup_rising and hold_rising
+    when: str | None                       # condition on the pins before the edges, None when always
+    exact: bool                            # False when the pins before the edges do not decide it
+    dependent: list[str]                   # pin values before the edges where the order decides
+    independent: list[str]                 # pin values before the edges where it does not
+    states: int                            # stable states where the order decides
+    example: OrderExample
+
+
+@dataclasses.dataclass(frozen=True)
+class UnclassifiedPair:
+    """Order-dependent input edges that map to no check type."""
+    first: str                             # such as "D rise"
+    second: str
+    reason: str
+    states: int
+    example: OrderExample
+
+
+@dataclasses.dataclass(frozen=True)
+class ModulePath:
+    source: str
+    target: str
+    kind: str                              # combinational, rising_edge or falling_edge
+    sense: str                             # positive_unate, negative_unate or non_unate
+    data: str | None                       # for an edge path, the input the output copies, with ! when inverted
+    when: str | None                       # condition on the pins before the change, None when always
+    exact: bool
+    dependent: list[str]                   # pin values before a source change that moves the target
+    independent: list[str]                 # pin values before a source change that leaves it
+    changes: dict[str, int]                # states by source edge and target move, such as "rise to fall"
+
+
+@dataclasses.dataclass(frozen=True)
+class OrderAnalysis:
+    model: str                             # VeriCell or switch
+    function: str                          # the derived function's class, or why none fits
+    states: int                            # stable states reached from the initialised state
+    classes: int                           # of them, different through the outputs
+    pairs: int                             # state and input pairs settled in both orders
+    dependent: int                         # of them, order-dependent
+    checks: list[PredictedCheck]
+    unclassified: list[UnclassifiedPair]
+    paths: list[ModulePath]
+    seconds: float
+
+
+@dataclasses.dataclass(frozen=True)
+class CellPredictions:
+    cell: str
+    vericell: OrderAnalysis | None
+    switch: OrderAnalysis | None
+    errors: list[str]                      # why a model could not be analysed
+    declared_checks: list[DeclaredCheck]
+    declared_paths: list[DeclaredPath]
+    disagreements: list[str]
+    analysed_by: RunOrigin
+
+    @classmethod
+    def load(cls, folder, cell):
+        return load(cls, Path(folder) / f"{cell}.json", f"catra predictions {cell}")

@@ -239,11 +239,145 @@ def equivalence_lines(checked, command):
     return lines
 
 
+def _write_lines(out, lines):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines).rstrip() + "\n")
+    return out
+
+
 def write_equivalence_report(arguments):
     from .records import CellEquivalence
     checked = [CellEquivalence.load(arguments.models, cell) for cell in arguments.cells]
     command = f"python -m catra equivalence-report {' '.join(arguments.cells)}"
-    out = Path(arguments.out) / "equivalence.md"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(equivalence_lines(checked, command)).rstrip() + "\n")
-    return out
+    return _write_lines(Path(arguments.out) / "equivalence.md", equivalence_lines(checked, command))
+
+
+# PREDICTIONS
+
+def _when(text, exact=True):
+    if not text:
+        return ""
+    return f" when {_code(text)}" + ("" if exact else " (not decided by the pins alone)")
+
+
+def _check_text(check):
+    if check is None:
+        return "none"
+    return (f"{', '.join(check.timing_types)}{_when(check.when, check.exact)} "
+            f"({check.states} {'state' if check.states == 1 else 'states'})")
+
+
+def _declared_check_text(entries):
+    if not entries:
+        return "none"
+    return "; ".join(f"{entry.kind}{_when(entry.when)}" for entry in entries)
+
+
+def _path_text(path):
+    if path is None:
+        return "none"
+    data = f", takes {path.data}" if path.data else ""
+    return f"{path.kind}, {path.sense}{data}{_when(path.when, path.exact)}"
+
+
+def _declared_path_text(entries):
+    if not entries:
+        return "none"
+    texts = []
+    for entry in entries:
+        if entry.edge is None:
+            text = f"combinational, {entry.sense or 'no'} sense"
+        else:
+            polarity = {"positive": "+", "negative": "-", None: ""}[entry.sense]
+            text = f"{entry.edge} {entry.source}, data {polarity}{entry.data}"
+        texts.append(text + _when(entry.when))
+    return "; ".join(texts)
+
+
+def prediction_lines(predicted, command):
+    from .order import CHECK_KINDS, DECLARED_EDGES, check_columns, path_columns
+    lines = ["# Predicted timing checks and module paths", "",
+             f"Written by `{command}` from the records of `catra predictions` in build/predictions. For each cell, "
+             "both the VeriCell model (the kit's functional Verilog) and the switch-level model (the kit netlist) "
+             "are explored from the state their initialising sequence reaches, with the inputs in name order. In "
+             "every reachable stable state, every pair of inputs is changed in both orders, and the two end states "
+             "are compared through the outputs, after any later input changes that bring a difference to an "
+             "output. A pair whose orders end differently is order-dependent in that state.", "",
+             "A check is predicted on the other input of an order-dependent pair when one input is the one that "
+             "stores in the model's derived function (the clock of a flip-flop or clock gate, the enable of a "
+             "latch), its edge is the storing edge, and in every such state a change of the other input and back "
+             "leaves no trace after that edge and leaves one before it. The condition of a check or path is over "
+             "the other inputs, and the outputs where the inputs alone do not decide it. The declared column is "
+             "the kit's specify block, with the conditions of its checks resolved through the module's assign "
+             "statements.", "",
+             "The ngspice column and the confusion tables against it come with the skew sweep, in a later issue. "
+             "Disagreements are results, and none of them fails the run.", "",
+             "| cell | function | reachable states | order-dependent pairs | checks | module paths | disagreements |",
+             "|---|---|---|---|---|---|---|"]
+    for record in predicted:
+        analyses = [analysis for analysis in (record.vericell, record.switch) if analysis is not None]
+        declared = [check for check in record.declared_checks if check.kind in CHECK_KINDS]
+
+        def both(field):
+            return " / ".join(str(field(analysis)) for analysis in analyses) or "not analysed"
+        lines.append(f"| {record.cell} | {both(lambda analysis: analysis.function)} | "
+                     f"{both(lambda analysis: analysis.states)} | "
+                     f"{both(lambda analysis: f'{analysis.dependent} of {analysis.pairs}')} | "
+                     f"{both(lambda analysis: len(analysis.checks))} / {len(declared)} | "
+                     f"{both(lambda analysis: len(analysis.paths))} / {len(record.declared_paths)} | "
+                     f"{len(record.disagreements)} |")
+    origins = sorted({record.analysed_by.describe() for record in predicted})
+    lines += ["", "Figures are VeriCell / switch, then declared. "
+              f"Analysed by {'; '.join(origins)}.", ""]
+
+    for record in predicted:
+        lines += [f"## {record.cell}", ""]
+        lines += [f"The {error}" for error in record.errors]
+        analyses = {analysis.model: analysis for analysis in (record.vericell, record.switch) if analysis is not None}
+
+        # checks
+        checks, declared, keys = check_columns(analyses.values(), record.declared_checks)
+        lines += ["| constrained pin | reference | VeriCell | switch | declared |", "|---|---|---|---|---|"]
+        for key in keys:
+            pin, pin_edge, reference, reference_edge = key
+            lines.append(f"| {pin} {pin_edge} | {reference} {reference_edge} | "
+                         f"{_check_text(checks.get('VeriCell', {}).get(key))} | "
+                         f"{_check_text(checks.get('switch', {}).get(key))} | "
+                         f"{_declared_check_text(declared.get(key))} |")
+        widths = [f"{entry.pin} {DECLARED_EDGES[entry.pin_edge]}{_when(entry.when)}"
+                  for entry in record.declared_checks if entry.kind == "width"]
+        lines.append("")
+        if widths:
+            lines += [f"The kit also declares pulse-width checks on {', '.join(widths)}. A width check is not an "
+                      "order dependence of two inputs, so the analysis predicts none.", ""]
+        for analysis in analyses.values():
+            for pair in analysis.unclassified:
+                lines.append(f"- {analysis.model} model: {pair.first} with {pair.second} is order-dependent in "
+                             f"{pair.states} states with no check type ({pair.reason}).")
+        switch = analyses.get("switch")
+        if switch is not None and switch.checks:
+            lines += ["One state of each check in the switch model:", ""]
+            for check in switch.checks:
+                read_back = f", read back by {' '.join(check.example.read_back)}" if check.example.read_back else ""
+                lines.append(f"- {check.pin} {check.pin_edge} against {check.reference} {check.reference_edge}: "
+                             f"from {_code(check.example.state)}{read_back}, {check.example.outcome}.")
+            lines.append("")
+
+        # module paths
+        paths, kit_paths, keys = path_columns(analyses.values(), record.declared_paths)
+        lines += ["| from | to | VeriCell | switch | declared |", "|---|---|---|---|---|"]
+        for key in keys:
+            lines.append(f"| {key[0]} | {key[1]} | {_path_text(paths.get('VeriCell', {}).get(key))} | "
+                         f"{_path_text(paths.get('switch', {}).get(key))} | "
+                         f"{_declared_path_text(kit_paths.get(key))} |")
+        lines += ["", "Disagreements:", ""]
+        lines += [f"- {text}" for text in record.disagreements] or ["- none"]
+        lines.append("")
+    return lines
+
+
+def write_prediction_report(arguments):
+    from .records import CellPredictions
+    predicted = [CellPredictions.load(arguments.predictions, cell) for cell in arguments.cells]
+    command = f"python -m catra predictions-report {' '.join(arguments.cells)}"
+    return _write_lines(Path(arguments.out) / "predictions.md", prediction_lines(predicted, command))

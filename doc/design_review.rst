@@ -25,7 +25,9 @@ Findings of the first review
      - State bits are the nets that drive a transistor gate inside their own strongly connected component of the
        component graph (``catra.switchlevel``).
      - ``tests/test_switchlevel.py``: ``test_dlxtp_1_state_nets_are_the_storage_loop`` requires exactly a_560_47# and
-       a_713_21#. The order test of (D, GATE rising) comes with the order analysis (pending ``study:order:switchlevel``).
+       a_713_21#. ``tests/test_order.py``: ``test_latch_opening_edge_is_order_independent`` requires (D, GATE rising)
+       to be order-independent in every reachable state of both models, and (D, GATE falling) order-dependent in
+       every one.
    * - R2
      - The stack nodes of dlxtp_1 sit between 0.6 and 1.4 V in ngspice, so a sweep that judges every net voids every
        window.

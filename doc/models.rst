@@ -22,7 +22,7 @@ views under ``build/views/``. Later stages read only these files.
    * - ``CELL.json``
      - the same files and ``lef/sky130_fd_sc_hd.lef``
      - ports, pin directions, size and area, devices, and the timing module's ``specify`` block as declared paths and
-       checks
+       checks, each condition also resolved into a ``when`` over the pins (see :doc:`predictions`)
    * - ``header.CORNER.json``
      - ``lib/sky130_fd_sc_hd__tt_025C_1v80.lib`` (tt)
      - units, thresholds, slew derate, ``default_max_transition``, operating conditions and driver waveform; no cell

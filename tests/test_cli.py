@@ -94,12 +94,36 @@ def test_stage_at_an_unknown_corner(views, command):
     assert files(views) == before
 
 
+# PREDICTIONS
+
+def test_predictions_and_their_report(views):
+    result = catra(views, "predictions", LATCH)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0].startswith(f"{LATCH}: VeriCell 2 of 6 pairs order-dependent, 2 checks")
+    assert (views / "build" / "predictions" / f"{LATCH}.json").is_file()
+    result = catra(views, "predictions-report", LATCH)
+    assert result.returncode == 0, result.stderr
+    text = (views / "reports" / "predictions.md").read_text()
+    assert f"python -m catra predictions-report {LATCH}" in text
+    assert "| D rise | GATE fall | setup_falling, hold_falling (1 state) |" in text
+
+
+def test_predictions_without_views(tmp_path):
+    assert_one_line(catra(tmp_path, "predictions", LATCH), f"{LATCH}.json does not exist", "catra views")
+    assert files(tmp_path) == []
+
+
+def test_prediction_report_without_records(views):
+    assert_one_line(catra(views, "predictions-report", "--out", "elsewhere", UNKNOWN), f"{UNKNOWN}.json does not exist",
+                    "catra predictions")
+
+
 # HELP
 
 def test_every_option_says_its_default():
     commands = next(action for action in parser()._actions if isinstance(action, argparse._SubParsersAction))
-    assert sorted(commands.choices) == ["characterise", "equivalence", "equivalence-report", "gate", "liberty", "report",
-                                       "views"]
+    assert sorted(commands.choices) == ["characterise", "equivalence", "equivalence-report", "gate", "liberty",
+                                       "predictions", "predictions-report", "report", "views"]
     for name, command in commands.choices.items():
         text = command.format_help()
         for action in command._actions:

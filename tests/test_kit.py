@@ -9,6 +9,8 @@ import pytest
 
 from catra.kit import (
     CORNERS,
+    MAX_ASSIGN_DEPTH,
+    ConditionResolver,
     Kit,
     KitError,
     _strip_parentheses,
@@ -18,6 +20,7 @@ from catra.kit import (
     write_views,
 )
 from catra.netlist import NetlistError, read_subckt
+from catra.records import CellView, DeclaredCheck
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -160,8 +163,10 @@ def test_specify_dlxtp_1(kit):
         {"kind": "path", "from": "D", "to": "Q", "edge": None, "sense": "positive"},
         {"kind": "path", "from": "GATE", "to": "Q", "edge": "posedge", "data": "D", "sense": "positive"},
         {"kind": "width", "pin": "GATE", "edge": "posedge", "condition": "awake"},
-        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "posedge"},
-        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "negedge"},
+        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "posedge",
+         "condition": "awake"},
+        {"kind": "setuphold", "reference": "GATE", "reference_edge": "negedge", "pin": "D", "pin_edge": "negedge",
+         "condition": "awake"},
     ]
 
 
@@ -193,7 +198,7 @@ def test_specify_senses_and_conditions():
     assert (declared[3]["edge"], declared[3]["data"], declared[3]["sense"]) == ("posedge", "CLK", None)
     assert (declared[4]["edge"], declared[4]["sense"]) == ("negedge", "negative")
     assert declared[5] == {"kind": "recrem", "reference": "RESET_B", "reference_edge": "posedge",
-                           "pin": "CLK", "pin_edge": "posedge"}
+                           "pin": "CLK", "pin_edge": "posedge", "condition": "awake"}
     assert len(declared) == 6
 
 
@@ -250,12 +255,235 @@ def test_garbled_specify_raises(text):
 
 
 def test_every_kit_specify_block_parses(kit):
-    kinds = {}
+    kinds, failed = {}, {}
     for cell in kit.cells():
-        for entry in kit.verilog(cell).declared:
+        try:
+            declared = kit.verilog(cell).declared
+        except KitError as error:
+            failed[cell] = str(error)
+            continue
+        for entry in declared:
             kinds[entry["kind"]] = kinds.get(entry["kind"], 0) + 1
     assert set(kinds) == {"path", "setuphold", "recrem", "width"}
     assert kinds["setuphold"] > 100 and kinds["recrem"] > 10
+
+    # dfrbp_1 and dfrbp_2 declare the wire awake but never assign it
+    assert sorted(failed) == ["sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dfrbp_2"]
+    for cell, message in failed.items():
+        assert message.startswith(f"{cell}: $recrem ( posedge RESET_B , posedge CLK ,")
+        assert message.endswith("unknown name awake in: condition awake")
+
+
+# SPECIFY CONDITIONS
+
+def _setuphold_whens(kit, cell):
+    return [(entry["pin"], entry["pin_edge"], entry.get("when"))
+            for entry in kit.verilog(cell).declared if entry["kind"] == "setuphold"]
+
+
+def test_setuphold_whens_of_sedfxtp_1(kit):
+    scan_enable = "(D & DE & !SCD) | (!D & DE & SCD)"
+    assert _setuphold_whens(kit, "sedfxtp_1") == [
+        ("DE", "posedge", None), ("DE", "negedge", None),
+        ("D", "posedge", "DE & !SCE"), ("D", "negedge", "DE & !SCE"),
+        ("SCD", "posedge", "SCE"), ("SCD", "negedge", "SCE"),
+        ("SCE", "posedge", scan_enable), ("SCE", "negedge", scan_enable),
+    ]
+
+
+def test_setuphold_whens_of_sdfxtp_4(kit):
+    scan_enable = "(D & !SCD) | (!D & SCD)"
+    assert _setuphold_whens(kit, "sdfxtp_4") == [
+        ("D", "posedge", "!SCE"), ("D", "negedge", "!SCE"),
+        ("SCD", "posedge", "SCE"), ("SCD", "negedge", "SCE"),
+        ("SCE", "posedge", scan_enable), ("SCE", "negedge", scan_enable),
+    ]
+
+
+def test_setuphold_whens_of_sdlclkp_2(kit):
+    assert _setuphold_whens(kit, "sdlclkp_2") == [
+        ("SCE", "posedge", "!GATE"), ("SCE", "negedge", "!GATE"),
+        ("GATE", "posedge", "!SCE"), ("GATE", "negedge", "!SCE"),
+    ]
+
+
+@pytest.mark.parametrize("cell", ["dlclkp_4", "dlxtp_1", "dlxtn_2"])
+def test_awake_conditions_give_no_when(kit, cell):
+    declared = kit.verilog(cell).declared
+    conditioned = [entry for entry in declared if entry["kind"] != "path"]
+    assert conditioned and all(entry["condition"] == "awake" for entry in conditioned)
+    assert not any("when" in entry for entry in declared)
+
+
+def test_cell_view_reads_the_when(kit, tmp_path):
+    write_views(kit, ["sdfxtp_4"], "tt", tmp_path)
+    view = CellView.load(tmp_path / "sky130_fd_sc_hd__sdfxtp_4.json")
+    assert DeclaredCheck(kind="setuphold", pin="D", pin_edge="posedge", reference="CLK", reference_edge="posedge",
+                         condition="cond1", when="!SCE") in view.checks
+    widths = [check for check in view.checks if check.kind == "width"]
+    assert len(widths) == 2 and all(check.when is None for check in widths)
+
+
+SYNTHETIC = """
+module synthetic (Y, A, B, C);
+    output Y;
+    input  A;
+    input  B, C;
+    supply1 VPWR;
+    supply0 VGND;
+{assigns}
+endmodule
+"""
+
+
+def _resolver(*assigns):
+    return ConditionResolver(SYNTHETIC.format(assigns="\n".join(f"    assign {line};" for line in assigns)))
+
+
+@pytest.mark.parametrize(
+    "condition, when",
+    [
+        ("A_delayed === 1'b1", "A"),
+        ("A == 1'b1", "A"),
+        ("A === 1'b0", "!A"),
+        ("A == 1'b0", "!A"),
+        ("A !== B_delayed", "(A & !B) | (!A & B)"),
+        ("A != B", "(A & !B) | (!A & B)"),
+        ("A === B", "(A & B) | (!A & !B)"),
+        ("A && B", "A & B"),
+        ("A & !B", "A & !B"),
+        ("A || B", "A | B"),
+        ("A | ~B", "A | !B"),
+        ("!(A & B)", "!A | !B"),
+        ("~C", "!C"),
+        ("A | B & C", "A | (B & C)"),
+        ("A || B && C", "A | (B & C)"),
+        ("!A === 1'b0", "A"),
+        ("( VPWR === 1'b1 ) && A", "A"),
+        ("( VPWR == 1 ) && A", "A"),
+        ("( VPB === 1'b1 ) & A", "A"),
+        ("( VGND === 1'b0 ) & A", "A"),
+        ("( VNB == 1'b0 ) && A", "A"),
+        ("( VPWR === 1'b0 ) || A", "A"),
+        ("( VGND === 1'b1 ) || A", "A"),
+        ("( VPB !== 1'b1 ) || A", "A"),
+        ("( VNB != 1'b0 ) || A", "A"),
+        ("A | !A", None),
+        ("VGND === 1'b0", None),
+    ],
+)
+def test_condition_operators(condition, when):
+    assert _resolver().when(condition) == when
+
+
+def test_assigns_resolve_recursively():
+    resolver = _resolver("awake = ( VPWR === 1'b1 )", "enable = ( awake && ( B_delayed === 1'b0 ) )",
+                         "both = ( enable & C )")
+    assert resolver.when("awake") is None
+    assert resolver.when("enable") == "!B"
+    assert resolver.when("both") == "!B & C"
+
+
+@pytest.mark.parametrize(
+    "assigns, condition, message",
+    [
+        (["first = ( second & A )", "second = ( first | B )"], "first", r"cycle first -> second -> first"),
+        (["first = first"], "first", r"cycle first -> first in: assign first = first;"),
+        (["awake = ( VPWR === 1'b1 )"], "awake & ready", "unknown name ready in: condition awake & ready"),
+        (["enable = ( D_delayed === 1'b1 )"], "enable", r"unknown name D_delayed in: assign enable = .*;"),
+        ([], "A === 1'bx", "x or z constant 1'bx"),
+        ([], "A === 1'bz", "x or z constant 1'bz"),
+        ([], "A === 2'b01", "not a single bit"),
+        ([], "A === 2", "not a single bit"),
+        ([], "( A & B", "unbalanced parentheses"),
+        ([], "A & B )", "unbalanced parentheses"),
+        ([], "A ^ B", r"unknown operator '\^"),
+        ([], "A < B", "unknown operator '<"),
+        ([], "A ~& B", "unknown operator '~'"),
+        ([], "A & & B", "expected an operand at '&'"),
+        ([], "A &", "expected an operand at 'the end'"),
+        ([], "VPWR && A", "power pin VPWR is not compared"),
+        ([], "VPWR", "power pin VPWR is not compared"),
+        ([], "VGND === A", "power pin VGND is not compared"),
+        ([], "A & !A", "never true"),
+        (["{X, Y} = A", "other = B"], "other", r"unparsed assign statement: assign \{X, Y\} = A;"),
+        (["garbled = ( A & "], "garbled", "expected an operand at 'the end' in: assign garbled"),
+        (["twice = A", "twice = B"], "twice", "twice is assigned twice"),
+    ],
+)
+def test_bad_condition_raises(assigns, condition, message):
+    with pytest.raises(KitError, match=message):
+        _resolver(*assigns).when(condition)
+
+
+def _chain(depth):
+    return [f"level{index} = level{index + 1}" for index in range(depth - 1)] + [f"level{depth - 1} = ( A & B )"]
+
+
+def test_assign_depth_bound():
+    assert _resolver(*_chain(MAX_ASSIGN_DEPTH)).when("level0") == "A & B"
+    with pytest.raises(KitError, match=f"deeper than {MAX_ASSIGN_DEPTH} at level{MAX_ASSIGN_DEPTH}"):
+        _resolver(*_chain(MAX_ASSIGN_DEPTH + 1)).when("level0")
+
+
+@pytest.mark.parametrize(
+    "stamp, check, condition, when",
+    [
+        ("first", "first", "first", "A"),
+        ("first", "second", "first & second", "A & !B"),
+        ("second", "first", "second & first", "A & !B"),
+        ("", "", None, None),
+        ("", "second", "second", "!B"),
+    ],
+)
+def test_setuphold_conditions_are_joined(stamp, check, condition, when):
+    text = SYNTHETIC.format(assigns=(
+        "    assign first = ( A_delayed === 1'b1 );\n"
+        "    assign second = ( B_delayed === 1'b0 );\n"
+        "specify\n"
+        f"$setuphold ( posedge C , posedge A , 0:0:0 , 0:0:0 , notifier , {stamp} , {check} , C_delayed , A_delayed ) ;\n"
+        f"$recrem ( posedge B , posedge C , 0:0:0 , 0:0:0 , notifier , {stamp} , {check} , B_delayed , C_delayed ) ;\n"
+        "endspecify"
+    ))
+    for entry in parse_specify(text, ConditionResolver(text)):
+        assert entry.get("condition") == condition
+        assert entry.get("when") == when
+
+
+def test_event_and_check_conditions_are_joined():
+    text = SYNTHETIC.format(assigns=(
+        "    assign first = ( A_delayed === 1'b1 );\n"
+        "    assign second = ( B_delayed === 1'b0 );\n"
+        "specify\n"
+        "$setuphold ( posedge C &&& first , posedge A , 0:0:0 , 0:0:0 , notifier , second , second ) ;\n"
+        "$setuphold ( posedge C &&& (A | B) , posedge A , 0:0:0 , 0:0:0 , notifier , first , first ) ;\n"
+        "$width ( negedge C &&& second , 1.0:1.0:1.0 , 0 , notifier ) ;\n"
+        "if (A & !B) ( C => Y ) = ( 0:0:0 ) ;\n"
+        "endspecify"
+    ))
+    declared = parse_specify(text, ConditionResolver(text))
+    assert [(entry.get("condition"), entry.get("when")) for entry in declared] == [
+        ("first & second", "A & !B"),
+        ("(A | B) & first", "A"),
+        ("second", "!B"),
+        ("A & !B", "A & !B"),
+    ]
+
+
+def test_unresolved_condition_names_the_statement():
+    text = SYNTHETIC.format(assigns=(
+        "    assign first = ( ghost_delayed === 1'b1 );\n"
+        "specify\n"
+        "$setuphold ( posedge C , posedge A , 0:0:0 , 0:0:0 , notifier , first , first , C_delayed , A_delayed ) ;\n"
+        "endspecify"
+    ))
+    assert parse_specify(text)[0]["condition"] == "first"
+    with pytest.raises(KitError) as raised:
+        parse_specify(text, ConditionResolver(text))
+    assert str(raised.value) == (
+        "$setuphold ( posedge C , posedge A , 0:0:0 , 0:0:0 , notifier , first , first , C_delayed , A_delayed ): "
+        "unknown name ghost_delayed in: assign first = ( ghost_delayed === 1'b1 );"
+    )
 
 
 # LIBERTY HEADER
