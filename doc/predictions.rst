@@ -103,7 +103,7 @@ does not decide, and where the order decides and the kit's condition does not ho
 Disagreements are results and do not fail the run. The kit's pulse-width checks are not order dependences of two inputs
 and are listed apart.
 
-The run recorded in ``reports/predictions.md`` gives these results.
+The run of ``catra predictions`` in the ``.ci/run`` of commit b9bee76, recorded in ``reports/predictions.md``, gives these results.
 
 - The two models predict the same checks, conditions and paths on all six cells, as expected after the equivalence
   proofs. They differ only in the number of states, because the switch model holds more internal states per class.

@@ -469,3 +469,10 @@ def test_predict_cell_on_extracted_views(tmp_path, kit):
 def test_predict_cell_without_views_fails(tmp_path):
     with pytest.raises(Exception, match="run `catra views` first"):
         order.predict_cell("sky130_fd_sc_hd__dlxtp_1", tmp_path, RunOrigin("abc1234", "now", "0", 1))
+
+
+def test_state_limit_just_past_the_count():
+    count = len(order.reachable(Recorder()).states)
+    assert len(order.reachable(Recorder(), limit=count).states) == count
+    with pytest.raises(OrderError, match=f"more than {count - 1} stable states"):
+        order.reachable(Recorder(), limit=count - 1)
