@@ -12,7 +12,7 @@ from .vericell import VeriCellError, load
 
 # Errors of bad arguments and inputs end a command with one line; anything else is a fault of catra and keeps its trace.
 INPUT_ERRORS = (KitError, NetlistError, VeriCellError, FunctionError, records.RecordError, liberty.LibertyError,
-                ngspice.SimulationError, ValueError, OSError)  # SwitchError and EquivalenceError are ValueErrors
+                ngspice.SimulationError, ValueError, OSError)  # SwitchError, EquivalenceError and OrderError are ValueErrors
 
 
 def views_command(arguments):

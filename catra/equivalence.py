@@ -4,7 +4,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import functions, playback, records, stepverilog, switchlevel, vericell
-from .functions import FunctionError
+from .functions import MODEL_ERRORS, FunctionError
 from .records import CellEquivalence, Decision, ModelSummary, Playback
 
 MAXSTEPS = 20                # induction lengths tried by yosys sat before the proof counts as undecided
@@ -14,7 +14,6 @@ class EquivalenceError(ValueError):
     pass
 
 
-MODEL_ERRORS = (FunctionError, ValueError)
 
 
 def _key(values):

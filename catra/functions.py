@@ -11,6 +11,10 @@ class FunctionError(ValueError):
     pass
 
 
+# The errors of both models (VeriCellError, SwitchError) and of this module all derive from ValueError.
+MODEL_ERRORS = (ValueError,)
+
+
 @runtime_checkable
 class StepMachine(Protocol):
     """A cell model that settles after each input change, with its nets valued "0", "1" or "x"."""

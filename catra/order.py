@@ -4,11 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import functions
-from .functions import ClockGateFunction, FlipFlopFunction, FunctionError, LatchFunction, minimal_sop
+from .functions import MODEL_ERRORS, ClockGateFunction, FlipFlopFunction, FunctionError, LatchFunction, minimal_sop
 from .records import ModulePath, OrderAnalysis, OrderExample, PredictedCheck, UnclassifiedPair
-from .vericell import VeriCellError
 
-MODEL_ERRORS = (FunctionError, VeriCellError, ValueError)
 STATE_LIMIT = 4096
 
 
@@ -238,10 +236,14 @@ def condition(dependent, independent, tried):
         ones = {tuple(vector[name] for name in names) for vector in dependent}
         zeros = {tuple(vector[name] for name in names) for vector in independent}
         if not ones & zeros or names is tried[-1]:
-            everything = set(itertools.product("01", repeat=len(names)))
-            text = minimal_sop(names, ones, everything - ones - zeros)
+            text = _separating(names, ones, zeros)
             return (None if text == "1" else text), not ones & zeros
     raise OrderError("no names to state a condition over")
+
+
+def _separating(names, ones, zeros):
+    """A minimal sum of products over names, true on ones, false on the zeros not among them, free elsewhere."""
+    return minimal_sop(names, ones, set(itertools.product("01", repeat=len(names))) - ones - zeros)
 
 
 def _split(graph, dependent, independent, fixed):
@@ -260,11 +262,12 @@ def _labels(vectors, names):
 def predicted_checks(graph, function):
     """The PredictedChecks and UnclassifiedPairs of a Graph, with the cell's derived function for the check type."""
     edges, missing = storing_edges(function)
-    found = {}
+    found, dependent = {}, set()
     for state in range(len(graph.states)):
         for first, second in itertools.combinations(graph.inputs, 2):
             result = outcome(graph, state, first, second)
             if result.dependent:
+                dependent.add((state, first, second))
                 values = graph.states[state]
                 key = tuple(sorted((pin, edge_of(values[pin])) for pin in (first, second)))
                 found.setdefault(key, []).append(result)
@@ -291,7 +294,7 @@ def predicted_checks(graph, function):
         levels = {name: graph.states[states[0]][name] for name in (pin, reference)}
         independent = [state for state in range(len(graph.states))
                        if all(graph.states[state][name] == level for name, level in levels.items())
-                       and not outcome(graph, state, first, second).dependent]
+                       and (state, first, second) not in dependent]
         ones, zeros, tried = _split(graph, states, independent, (pin, reference))
         when, exact = condition(ones, zeros, tried)
         kind = liberty_edge(edge[reference])
@@ -404,8 +407,8 @@ def _sop(chosen, visited, fixed):
     vectors = [parse_vector(label) for label in visited]
     names = [name for name in vectors[0] if name not in fixed]
     ones = {tuple(parse_vector(label)[name] for name in names) for label in chosen}
-    zeros = {tuple(vector[name] for name in names) for vector in vectors} - ones
-    return minimal_sop(names, ones, set(itertools.product("01", repeat=len(names))) - ones - zeros)
+    zeros = {tuple(vector[name] for name in names) for vector in vectors}
+    return _separating(names, ones, zeros)
 
 
 def _holds(when, label):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-class VeriCellError(Exception):
+class VeriCellError(ValueError):
     pass
 
 

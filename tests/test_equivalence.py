@@ -338,3 +338,13 @@ def test_check_cell_records_the_playback(views, tmp_path):
     assert record.playback.transitions_visited == 2
     assert not record.passed
     assert "playback 3 changes, 1 mismatch;" in verdict_line(record)
+
+
+def test_oscillating_vericell_model_is_reported_not_raised():
+    from catra.vericell import load
+    ring = load(CASES / "vericell_ring.v")
+    summary, function, _, transitions = equivalence._derived("VeriCell", ring)
+    assert function is None and transitions == []
+    assert "no stable state after" in summary.error
+    decision = explore_product(ring, ring)
+    assert decision.verdict == "error" and "cannot be initialised" in decision.detail
