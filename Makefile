@@ -17,7 +17,7 @@ LIBRARY_CELLS = $(CI_CELLS)
 MODEL_CELLS = sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 \
               sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1
 
-.PHONY: test library models characterise unit report equivalence-report predictions-report clean
+.PHONY: test library models characterise unit report equivalence-report predictions-report calibration-report clean
 
 test: unit
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
@@ -31,6 +31,7 @@ library: $(SETUP)
 
 models: $(SETUP)
 	$(CATRA) views --corner $(CORNER) $(CELLS)
+	$(CATRA) calibrate --corner $(CORNER)
 	$(CATRA) equivalence --corner $(CORNER) $(JOBS_FLAG) $(CELLS)
 	$(CATRA) predictions $(CELLS)
 
@@ -51,6 +52,9 @@ equivalence-report: $(SETUP)
 
 predictions-report: $(SETUP)
 	$(CATRA) predictions-report $(MODEL_CELLS)
+
+calibration-report: $(SETUP)
+	$(CATRA) calibration-report --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -98,6 +98,29 @@ def equivalence_command(arguments):
     return 0
 
 
+def calibrate_command(arguments):
+    from .fights import calibrate, problems
+    from .flow import current_origin
+    corner(arguments.corner)
+    listed = pending_rows(arguments.pending, "study:strengths:")
+    calibration = calibrate(arguments.corner, current_origin(1), Path(arguments.build))
+    records.save(calibration, Path(arguments.out) / f"strengths.{arguments.corner}.json")
+    verdicts = [item.verdict for item in calibration.readings]
+    print(f"strengths at {arguments.corner}: {verdicts.count('agrees')} of {len(verdicts)} calibration fights resolve "
+          f"as ngspice does, {verdicts.count('miss')} left at X, {verdicts.count('wrong')} at a wrong level; "
+          f"mobility ratio {calibration.mobility_ratio:g} and win ratio {calibration.win_ratio:g} committed, "
+          f"{calibration.chosen_mobility_ratio:.3f} and {calibration.chosen_win_ratio:.3f} chosen")
+    found = problems(calibration, listed)
+    for line in found:
+        print(f"strengths: {line}")
+    return 1 if found else 0
+
+
+def calibration_report_command(arguments):
+    from .report import write_strength_report
+    print(write_strength_report(arguments))
+
+
 def predictions_command(arguments):
     from .flow import current_origin
     from .order import predict_cell, summary_line
@@ -184,6 +207,23 @@ def parser():
     predictions_report.add_argument("--predictions", default="build/predictions",
                                     help="folder of the prediction records")
     predictions_report.add_argument("--out", default="reports", help="folder of the report")
+    calibration = commands.add_parser(
+        "calibrate", help="run the calibration fights of the switch model's strength rule in ngspice",
+        description="run the calibration fights of the switch model's strength rule in ngspice",
+        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+    calibration.set_defaults(function=calibrate_command)
+    calibration.add_argument("--corner", default="tt", help=f"corner, one of {', '.join(CORNERS)}")
+    calibration.add_argument("--build", default="build", help="folder of the run folders and the deck cache")
+    calibration.add_argument("--out", default="build/models", help="folder of the calibration record")
+    calibration.add_argument("--pending", default="signoff/pending",
+                             help="pending list whose study:strengths:FIGHT rows name the fights left at X")
+    calibration_report = commands.add_parser(
+        "calibration-report", help="write reports/strengths.md", description="write reports/strengths.md",
+        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+    calibration_report.set_defaults(function=calibration_report_command)
+    calibration_report.add_argument("--corner", default="tt", help=f"corner, one of {', '.join(CORNERS)}")
+    calibration_report.add_argument("--models", default="build/models", help="folder of the calibration record")
+    calibration_report.add_argument("--out", default="reports", help="folder of the report")
     report = add("report", report_command, "write reports/CORNER.md")
     report.add_argument("--signoff", default="build/signoff/ci/report.json", help="signoff's report of the run")
     report.add_argument("--times", nargs="*", default=[], help="wall-time records written by .ci/run")

@@ -1,3 +1,4 @@
+import dataclasses
 import time
 from collections import deque
 from concurrent.futures import ProcessPoolExecutor
@@ -146,8 +147,8 @@ def _derived(label, machine):
     return summary, function, stored, transitions
 
 
-def check_cell(cell, views, models, setting, origin, root=Path("build"), maxsteps=MAXSTEPS, play=None):
-    """Both decisions, the races, the derived functions and the playback of one cell; writes models/CELL.json."""
+def decide_cell(cell, views, models, origin, maxsteps=MAXSTEPS):
+    """Both decisions, the races, fights, floating nets and derived functions of one cell, with no playback yet."""
     views, models = Path(views), Path(models)
     kit_model = vericell.load(records.stage_file(views / f"{cell}.v", "catra views"))
     switch = switchlevel.load(views, cell)
@@ -162,17 +163,19 @@ def check_cell(cell, views, models, setting, origin, root=Path("build"), maxstep
     else:
         equal, compared = functions.compare(kit_function, switch_function, inputs)
 
-    # races of the switch model
+    # races, fights and floating nets of the switch model
     by_change = {}
     for before, vector, _ in switch_transitions:
         change = switchlevel.change_label(switch, before, vector)
         by_change[change] = by_change.get(change, 0) + 1
     found = switchlevel.races(switch, switch_transitions)
+    fights, floating = switchlevel.stable_faults(switch, switch_transitions)
 
     # decisions
     exploration = explore_product(kit_model, switch)
     if switch_function is None:
-        yosys = Decision("yosys sat", "error", f"no function derived from the switch model: {switch_summary.error}",
+        # Yosys proves the kit's Verilog equal to the derived function, so without one it decides nothing
+        yosys = Decision("yosys sat", "undecided", f"no function derived from the switch model: {switch_summary.error}",
                          [], 0.0)
     else:
         try:
@@ -184,52 +187,78 @@ def check_cell(cell, views, models, setting, origin, root=Path("build"), maxstep
             yosys = yosys_decision(kit_model, kit_values, switch_function, switch_values[stored], inputs, outputs,
                                    models, maxsteps)
 
-    # playback in ngspice
-    played = None
-    if play is not None:
-        begun = time.monotonic()
-        result = play(switch, setting, origin, root)
-        mismatches = [f"step {item.step}: {item.net} expected {item.expected}, read {item.volts:.3f} V"
-                      for item in result.mismatches]
-        played = Playback(steps=result.steps, seed=result.seed, sampled=list(result.nets), mismatches=mismatches,
-                          seconds=time.monotonic() - begun, simulated_by=result.origin, cached=result.cached,
-                          transitions_visited=result.visited)
+    return CellEquivalence(cell=cell, vericell=vericell_summary, switch=switch_summary,
+                           functions_compared=compared, functions_equal=equal, races=found,
+                           transitions=len(switch_transitions), transitions_by_change=by_change,
+                           exploration=exploration, yosys=yosys, fights=fights, floating=floating, playback=None,
+                           checked_by=origin)
 
-    record = CellEquivalence(cell=cell, vericell=vericell_summary, switch=switch_summary,
-                             functions_compared=compared, functions_equal=equal, races=found,
-                             transitions=len(switch_transitions), transitions_by_change=by_change,
-                             exploration=exploration, yosys=yosys, playback=played, checked_by=origin)
-    records.save(record, models / f"{cell}.json")
+
+def playback_record(result):
+    """The Playback of a cell's record from a PlaybackResult."""
+    mismatches = [f"segment {item.segment} step {item.step}: {item.net} expected {item.expected}, "
+                  f"read {item.volts:.3f} V" for item in result.mismatches]
+    differences = [f"segment {item.segment} step {item.step}: {item.net} read {item.volts:.3f} V, "
+                   f"{item.halved:.3f} V at half the step" for item in result.differences]
+    return Playback(segment=result.segment, segments=result.segments, changes=result.changes,
+                    reachable=result.reachable, made=result.made, step=result.step, halved_step=result.halved_step,
+                    sampled=list(result.nets), mismatches=mismatches, differences=differences,
+                    core_seconds=result.core_seconds, simulated_by=result.origin, cached=result.cached)
+
+
+def check_cell(cell, views, models, setting, origin, root=Path("build"), maxsteps=MAXSTEPS, play=None):
+    """decide_cell, and the playback by play(model, setting, origin, root) when given; writes models/CELL.json."""
+    record = decide_cell(cell, views, models, origin, maxsteps)
+    if play is not None:
+        result = play(switchlevel.load(views, cell), setting, origin, root)
+        record = dataclasses.replace(record, playback=playback_record(result))
+    records.save(record, Path(models) / f"{cell}.json")
     return record
 
 
 # CELLS
 
-def _check_one(cell, views, models, corner_name, origin, root):
+def _decide_one(cell, views, models, corner_name, origin):
+    """A cell's decisions and the plan of its playback."""
     from .flow import cell_setting
     from .kit import Kit
 
     switch = switchlevel.load(views, cell)
     setting = cell_setting(cell, corner_name, Path(views), Kit(), switch)
-    return check_cell(cell, views, models, setting, origin, root, play=playback.play)
+    return decide_cell(cell, views, models, origin), playback.plan_cell(switch, setting)
 
 
 def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")):
-    """The CellEquivalence of every cell, checked in a pool of workers, one cell each."""
+    """The CellEquivalence of every cell: the decisions one cell a worker, then every playback segment of every cell
+    in one pool of ngspice runs."""
     from .flow import current_origin
-    from .ngspice import pool_size
+    from .ngspice import pool_size, run_all
 
     views = Path(views)
     for cell in cells:
         for suffix in (".v", ".spice", ".json"):
             records.stage_file(views / f"{cell}{suffix}", "catra views")
-    workers = min(pool_size(jobs), len(cells))
+    workers = pool_size(jobs)
     origin = current_origin(workers)
-    if workers == 1:
-        return [_check_one(cell, views, models, corner_name, origin, root) for cell in cells]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_check_one, cell, views, models, corner_name, origin, root) for cell in cells]
-        return [future.result() for future in futures]
+    if min(workers, len(cells)) == 1:
+        decided = [_decide_one(cell, views, models, corner_name, origin) for cell in cells]
+    else:
+        with ProcessPoolExecutor(max_workers=min(workers, len(cells))) as pool:
+            futures = [pool.submit(_decide_one, cell, views, models, corner_name, origin) for cell in cells]
+            decided = [future.result() for future in futures]
+
+    # playback
+    requests = [request for _, plan in decided for request in plan.requests()]
+    runs = run_all(requests, workers, root, origin=origin)
+    checked = []
+    for record, plan in decided:
+        count = len(plan.requests())
+        result = playback.judge_cell(plan, runs[:count])
+        runs = runs[count:]
+        record = dataclasses.replace(record, playback=playback_record(result))
+        records.save(record, Path(models) / f"{record.cell}.json")
+        checked.append(record)
+    return checked
 
 
 def verdict_line(record):
@@ -238,8 +267,20 @@ def verdict_line(record):
     if record.playback is None:
         parts.append("no playback")
     else:
-        count = len(record.playback.mismatches)
-        parts.append(f"playback {record.playback.steps} changes, {count} {'mismatch' if count == 1 else 'mismatches'}")
+        played = record.playback
+        count = len(played.mismatches)
+        text = (f"playback {played.changes} changes in {played.segments} "
+                f"{'segment' if played.segments == 1 else 'segments'}, {played.made} of "
+                f"{played.reachable} reachable changes made, {count} {'mismatch' if count == 1 else 'mismatches'}")
+        if played.differences:
+            text += f", {len(played.differences)} readings that differ at half the step"
+        parts.append(text)
     parts.append(f"functions {record.functions_compared}")
+    if record.fights:
+        parts.append(f"{len(record.fights)} stable {'fight' if len(record.fights) == 1 else 'fights'}, first "
+                     f"{record.fights[0].net} in {record.fights[0].state}")
+    if record.floating:
+        parts.append(f"{len(record.floating)} floating {'net' if len(record.floating) == 1 else 'nets'}, first "
+                     f"{record.floating[0].net} in {record.floating[0].state}")
     parts.append(f"{len(record.races)} races in {record.transitions} changes")
     return f"{record.cell}: {'pass' if record.passed else 'FAIL'}; {'; '.join(parts)}"

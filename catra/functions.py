@@ -65,6 +65,7 @@ class ClockGateFunction:
     statetable_inputs: list  # clock first
     statetable: str
     state_function: str
+    ignored: tuple = ()  # inputs that neither the latch nor the output reads
 
 
 # BOOLEAN FUNCTIONS
@@ -319,12 +320,19 @@ def _statetable_rows(count, symbol_of, prefix=()):
     return [(("L",) + columns, symbol) for columns, symbol in low] + [(("H",) + columns, symbol) for columns, symbol in high]
 
 
-def clock_gate_function(machine, state=None, transitions=None):
-    """Return the ClockGateFunction of a latch-based clock gate whose latch is stored on the net state."""
+@dataclass(frozen=True)
+class GatedClock:
+    """A latch, open while the clock is low, whose stored bit ANDed with the clock is the one output."""
+    state: str
+    clock: int  # index among the inputs
+    polarity: str  # the state value that lets the clock through
+    kinds: dict  # input vector -> "hold", "0" or "1"
+
+
+def gated_clock(machine, state, transitions):
+    """The GatedClock of a cell whose output is the clock AND the latch on the net state, or AND its complement."""
     name = machine.name
     inputs = list(machine.inputs)
-    state = state or _one_state(machine, "clock gate")
-    transitions = transitions or explore(machine)
     if len(machine.outputs) != 1:
         raise FunctionError(f"{name}: a clock gate has one output, found {list(machine.outputs)}")
     output = machine.outputs[0]
@@ -353,13 +361,29 @@ def clock_gate_function(machine, state=None, transitions=None):
             polarity = candidate
     if polarity is None:
         raise FunctionError(f"{name}: {output} is not the AND of the clock and the latch state")
+    return GatedClock(state, clock, polarity, kinds)
+
+
+def clock_gate_function(machine, state=None, transitions=None):
+    """Return the ClockGateFunction of a latch-based clock gate whose latch is stored on the net state."""
+    state = state or _one_state(machine, "clock gate")
+    transitions = transitions or explore(machine)
+    return _gate_function(machine, gated_clock(machine, state, transitions))
+
+
+def _gate_function(machine, gate):
+    """The ClockGateFunction of a recognised gated clock; a FunctionError when the latch stores no enable form."""
+    name = machine.name
+    inputs = list(machine.inputs)
+    output = machine.outputs[0]
+    clock, kinds = gate.clock, gate.kinds
 
     # enable: what the latch stores, read through the output's polarity
     others = [index for index in range(len(inputs)) if index != clock]
     stored = {}
     for vector, kind in kinds.items():
         if vector[clock] == "0":
-            stored[tuple(vector[index] for index in others)] = (kind == polarity)
+            stored[tuple(vector[index] for index in others)] = (kind == gate.polarity)
     single = [position for position in range(len(others)) if all(stored[bits] == (bits[position] == "1") for bits in stored)]
     either = [
         pair
@@ -367,12 +391,14 @@ def clock_gate_function(machine, state=None, transitions=None):
         if all(stored[bits] == ("1" in (bits[pair[0]], bits[pair[1]])) for bits in stored)
     ]
     test = None
-    if single and len(others) == 1:
+    if single:
         gating = "latch_posedge"
-        enable = inputs[others[single[0]]]
-    elif either and len(others) == 2:
+        read = [others[single[0]]]
+        enable = inputs[read[0]]
+    elif either:
         # The function cannot tell the test pin from the enable; sky130 names its test pin SCE.
-        pins = [inputs[others[position]] for position in either[0]]
+        read = [others[position] for position in either[0]]
+        pins = [inputs[index] for index in read]
         tests = [pin for pin in pins if pin.startswith(TEST_PIN_PREFIXES)]
         if len(tests) != 1:
             raise FunctionError(f"{name}: cannot tell the test pin from the enable among {pins}")
@@ -380,14 +406,19 @@ def clock_gate_function(machine, state=None, transitions=None):
         enable = next(pin for pin in pins if pin not in tests)
         test = tests[0]
     else:
-        raise FunctionError(f"{name}: the latch stores neither one enable input nor an enable OR a test pin")
+        ones = {"".join(bits) for bits, value in stored.items() if value}
+        held = minimal_sop([inputs[index] for index in others], ones)
+        raise FunctionError(
+            f"{name}: {output} is a gated clock, {inputs[clock]} AND a latch open while {inputs[clock]} is low, "
+            f"and the latch stores {held}, which is neither one enable input nor an enable OR a test pin"
+        )
 
-    # statetable, clock first and then the other inputs in port order
-    order = [clock] + others
-    internal = state.upper() if re.fullmatch(r"[A-Za-z_]\w*", state) else "IQ"
+    # statetable, clock first and then the inputs the latch reads in port order
+    order = [clock] + sorted(read)
+    internal = gate.state.upper() if re.fullmatch(r"[A-Za-z_]\w*", gate.state) else "IQ"
 
     def symbol_of(bits):
-        vector = [None] * len(inputs)
+        vector = ["0"] * len(inputs)  # the ignored inputs change nothing
         for index, bit in zip(order, bits):
             vector[index] = bit
         kind = kinds[tuple(vector)]
@@ -403,7 +434,8 @@ def clock_gate_function(machine, state=None, transitions=None):
         internal=internal,
         statetable_inputs=[inputs[index] for index in order],
         statetable=", ".join(f"{' '.join(columns)} : - : {symbol}" for columns, symbol in rows),
-        state_function=f"{inputs[clock]} & {internal if polarity == '1' else '!' + internal}",
+        state_function=f"{inputs[clock]} & {internal if gate.polarity == '1' else '!' + internal}",
+        ignored=tuple(inputs[index] for index in others if index not in read),
     )
 
 
@@ -461,16 +493,32 @@ def derive(machine):
 def derive_stored(machine, transitions=None):
     """The derived function of a cell model and the net that holds its stored bit.
 
-    Each state net is tried in turn as the stored bit of a clock gate and then of a latch; a flip-flop is read
-    through its output, which is then the net returned."""
+    A cell whose output is a gated clock on some state net is a clock gate, and its latch must store an enable form;
+    it is never taken for a latch. Otherwise each state net is tried in turn as the stored bit of a latch, and a
+    flip-flop is read through its output, which is then the net returned."""
     transitions = transitions or explore(machine)
-    reasons = []
-    for kind, build in (("clock gate", clock_gate_function), ("latch", latch_function)):
-        for state in machine.state_nets:
-            try:
-                return build(machine, state, transitions), state
-            except FunctionError as error:
-                reasons.append(f"{kind} on {state}: {error}")
+    reasons, gates = [], []
+    for state in machine.state_nets:
+        try:
+            gates.append(gated_clock(machine, state, transitions))
+        except FunctionError as error:
+            reasons.append(f"clock gate on {state}: {error}")
+
+    # the first state net whose latch stores an enable form, else the first net's reason
+    failures = []
+    for gate in gates:
+        try:
+            return _gate_function(machine, gate), gate.state
+        except FunctionError as error:
+            failures.append(error)
+    if failures:
+        raise failures[0]
+
+    for state in machine.state_nets:
+        try:
+            return latch_function(machine, state, transitions), state
+        except FunctionError as error:
+            reasons.append(f"latch on {state}: {error}")
     try:
         return flip_flop_function(machine, transitions), machine.outputs[0]
     except FunctionError as error:
@@ -631,12 +679,15 @@ def compare(first, second, inputs):
     state gives the same next state and output everywhere."""
     if type(first) is not type(second):
         return False, f"a {type(first).__name__} against a {type(second).__name__}"
+    if isinstance(first, ClockGateFunction):
+        if (first.kind, first.clock, first.enable, first.test) != (second.kind, second.clock, second.enable, second.test):
+            return False, "the clock, enable, test pin or kind differ"
+        if tuple(first.ignored) != tuple(second.ignored):
+            return False, f"the ignored inputs differ ({list(first.ignored)} and {list(second.ignored)})"
     if function_fields(first) == function_fields(second):
         return True, "identical"
     inputs = list(inputs)
     if isinstance(first, ClockGateFunction):
-        if (first.kind, first.clock, first.enable, first.test) != (second.kind, second.clock, second.enable, second.test):
-            return False, "the clock, enable, test pin or kind differ"
         for complement in (False, True):
             if all(
                 _statetable_next(first, values, state) == (_statetable_next(second, values, state != complement)

@@ -45,6 +45,7 @@ class DeckResult:
     points: list             # one measurement for each point of the deck
     origin: RunOrigin        # the run that simulated the deck
     cached: bool             # read from the cache rather than simulated by this run
+    cpu_seconds: float       # user and system time of the ngspice process that simulated the deck
 
 
 def pool_size(requested: int | None = None) -> int:
@@ -109,10 +110,7 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
     key = deck_key(deck, salt + repr(measure))
     entry = root / "cache" / f"{key}.json"
     if entry.exists():
-        stored = json.loads(entry.read_text())
-        if "origin" not in stored or "points" not in stored:
-            raise RecordError(f"cache entry {entry} lacks the run that simulated it; delete build/cache")
-        return DeckResult(stored["points"], from_json(RunOrigin, stored["origin"], str(entry)), True)
+        return read_entry(entry)
 
     folder = root / "runs" / deck.cell / deck.corner / deck.job
     if folder.exists():
@@ -120,10 +118,8 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     (folder / "deck.sp").write_text(deck.text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    check_log(log, result.returncode, str(folder / "deck.sp"))
+    returncode, cpu_seconds = simulate(folder)
+    check_log((folder / "ngspice.log").read_text(errors="replace"), returncode, str(folder / "deck.sp"))
 
     points = []
     for index, name in enumerate(deck.raws):
@@ -141,9 +137,34 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
     entry.parent.mkdir(parents=True, exist_ok=True)
     temporary = entry.with_suffix(".tmp")
     temporary.write_text(json.dumps({"cell": deck.cell, "corner": deck.corner, "job": deck.job,
-                                     "origin": to_json(origin), "points": points}))
+                                     "origin": to_json(origin), "cpu_seconds": cpu_seconds, "points": points}))
     temporary.replace(entry)
-    return DeckResult(points, origin, False)
+    return DeckResult(points, origin, False, cpu_seconds)
+
+
+def simulate(folder: Path):
+    """Run ngspice on deck.sp in folder, its output in ngspice.log; returns its exit code and CPU seconds."""
+    with open(folder / "ngspice.log", "wb") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+        # Popen's wait drops the child's resource usage, so wait4 reaps it instead
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def read_entry(entry: Path) -> DeckResult:
+    """The DeckResult of a cache entry; an entry that is not JSON or lacks a field is an error."""
+    try:
+        stored = json.loads(entry.read_text())
+    except json.JSONDecodeError:
+        raise RecordError(f"cache entry {entry} is not JSON; delete build/cache") from None
+    if not isinstance(stored, dict) or "origin" not in stored or "points" not in stored:
+        raise RecordError(f"cache entry {entry} lacks the run that simulated it; delete build/cache")
+    seconds = stored.get("cpu_seconds")
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)):
+        raise RecordError(f"cache entry {entry} lacks the CPU time of its run; delete build/cache")
+    return DeckResult(stored["points"], from_json(RunOrigin, stored["origin"], str(entry)), True, float(seconds))
 
 
 def run_all(requests, jobs: int | None = None, root: Path = Path("build"), keep_raw: bool = False,

@@ -480,8 +480,9 @@ def compare_checks(analyses, declared):
         # the two models
         if having and lacking:
             shown = next(iter(having.values()))
-            messages.append(f"{label}: the {_joined(list(having))} model predicts {', '.join(shown.timing_types)} "
-                            f"(the order decides in {shown.example.state}), the {_joined(lacking)} model no check")
+            messages.append(f"{label}: the {_joined(list(having))} model predicts {shown.check} "
+                            f"({', '.join(shown.timing_types)}, the order decides in {shown.example.state}), "
+                            f"the {_joined(lacking)} model no check")
         elif len(having) > 1:
             first, *others = having.values()
             for other in others:

@@ -418,19 +418,78 @@ class Race:
 
 
 @dataclasses.dataclass(frozen=True)
+class StableFight:
+    """A stable state in which a net still has closed paths to both levels."""
+    state: str                             # inputs and state nets
+    net: str
+    value: str                             # the level the rule gives it
+    high: str                              # best path from a 1: switches from the source, parallel joined by |
+    low: str
+    high_conductance: float                # of each best path, W/L with the mobility ratio on n switches
+    low_conductance: float
+
+
+@dataclasses.dataclass(frozen=True)
+class FloatingNet:
+    """A net that drives a gate or an output pin and that nothing drives once a change has settled."""
+    state: str                             # inputs and state nets
+    net: str
+
+
+@dataclasses.dataclass(frozen=True)
 class Playback:
-    steps: int
-    seed: int
+    segment: int                           # most changes in one transient
+    segments: int                          # transients of the covering walk
+    changes: int                           # single input changes after the initialising sequences, in all
+    reachable: int                         # (class of a reachable stable state, input that toggles) pairs
+    made: int                              # of those, the ones the segments make
+    step: float                            # maximum time step of every segment
+    halved_step: float                     # of the first segment's second run
     sampled: list[str]                     # outputs and state nets compared at every step
-    mismatches: list[str]                  # "step N: net expected V, read U V"
-    seconds: float
+    mismatches: list[str]                  # "segment S step N: net expected V, read U V"
+    differences: list[str]                 # readings of the first segment that differ at half the step
+    core_seconds: float                    # CPU time of the cell's ngspice runs, when they were simulated
     simulated_by: RunOrigin
-    cached: bool                           # read from build/cache, so seconds is not an ngspice run time
-    transitions_visited: int               # distinct input changes from reachable states that the sequence makes
+    cached: bool                           # every deck read from build/cache
 
     @property
     def passed(self):
-        return not self.mismatches
+        return not self.mismatches and not self.differences and self.made == self.reachable
+
+
+@dataclasses.dataclass(frozen=True)
+class FightReading:
+    """One calibration fight: its paths, its ngspice level and the switch model's rule beside it."""
+    name: str
+    cell: str                              # the kit cell it comes from, or empty for a two-switch fight
+    origin: str                            # where the fight happens
+    high: str                              # pull-up switches from VPWR, "name kind W/L", parallel joined by |
+    low: str                               # pull-down switches from VGND
+    ratio: float                           # pull-up over pull-down conductance by W/L alone
+    volts: float                           # the net at the operating point
+    level: str                             # ngspice's reading: 1 above 90% of VDD, 0 below 10%, x between
+    rule: str                              # the level the committed ratios give
+
+    @property
+    def verdict(self):
+        if self.rule == self.level:
+            return "agrees"
+        return "miss" if self.rule == "x" else "wrong"
+
+
+@dataclasses.dataclass(frozen=True)
+class StrengthCalibration:
+    corner: str
+    vdd: float
+    readings: list[FightReading]
+    zero_boundary: float                   # the rule reads 0 up to this pull-up over pull-down ratio
+    one_boundary: float                    # and 1 from this one on
+    chosen_mobility_ratio: float           # square root of the boundaries' product
+    chosen_win_ratio: float                # square root of their quotient
+    mobility_ratio: float                  # the committed ratios of catra.switchlevel
+    win_ratio: float
+    simulated_by: RunOrigin
+    cached: bool
 
 
 @dataclasses.dataclass(frozen=True)
@@ -453,13 +512,15 @@ class CellEquivalence:
     transitions_by_change: dict[str, int]  # the same, by input change such as "CLK=1"
     exploration: Decision
     yosys: Decision
+    fights: list[StableFight]              # of the switch model's reachable stable states
+    floating: list[FloatingNet]
     playback: Playback | None
     checked_by: RunOrigin
 
     @property
     def passed(self):
-        return (self.functions_equal and self.exploration.equivalent and self.yosys.equivalent
-                and self.playback is not None and self.playback.passed)
+        return (self.functions_equal and self.exploration.equivalent and self.yosys.equivalent and not self.fights
+                and not self.floating and self.playback is not None and self.playback.passed)
 
     @classmethod
     def load(cls, folder, cell):

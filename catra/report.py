@@ -158,13 +158,15 @@ def _decision_cell(decision):
 
 
 def _playback_time(playback):
-    return "read from the cache" if playback.cached else f"{playback.seconds:.1f} s"
+    text = f"{playback.core_seconds:.0f} core-seconds"
+    return f"{text}, read from the cache" if playback.cached else text
 
 
 def _playback_cell(playback):
     if playback is None:
         return "not run"
-    return f"{len(playback.mismatches)} mismatches in {playback.steps} changes, {_playback_time(playback)}"
+    return (f"{len(playback.mismatches)} mismatches in {playback.changes} changes, {playback.made} of "
+            f"{playback.reachable} reachable changes made, {_playback_time(playback)}")
 
 
 def _code(text):
@@ -182,16 +184,25 @@ def race_groups(races):
 
 
 def equivalence_lines(checked, command):
-    from .switchlevel import DELAY_ASSUMPTION
+    from .switchlevel import DELAY_ASSUMPTION, MOBILITY_RATIO, WIN_RATIO
     lines = ["# Switch-level models and equivalence", "",
              f"Written by `{command}` from the records of `catra equivalence` in build/models. Each cell's "
              "switch-level model comes from its kit netlist and its VeriCell model from the kit's functional Verilog. "
              "Both are explored from the state that the initialising sequence reaches (every input pulsed with the "
              "others at 0, then at 1), over every single input change.", "",
              f"Delay assumption of the switch model: {DELAY_ASSUMPTION} A net driven to both levels takes the level "
-             "of the path with fewer switches in series, and X when the two paths are equally long. Floating nets "
-             "share charge by size, where a net that drives a transistor gate or is an output outweighs a stack "
-             "node.", "",
+             "whose best path is at least the win ratio times as strong as the other's, judged where the two paths "
+             f"part, and X otherwise; conductance is W/L, times the mobility ratio for an n switch (mobility ratio "
+             f"{MOBILITY_RATIO:g}, win ratio {WIN_RATIO:g}, from the calibration fights of reports/strengths.md). "
+             "Floating nets share charge by size during a settle, where a net that drives a transistor gate or is an "
+             "output outweighs a stack node. A net that drives a gate or is an output and is left undriven once a "
+             "change has settled is X.", "",
+             "The two decisions prove different things. Exploration compares the two step machines, the VeriCell "
+             "model and the switch model, over every single input change from the initialised pair. Yosys proves "
+             "the kit's Verilog equal to the function derived from the switch model, so a switch model whose "
+             "function cannot be derived leaves Yosys undecided, which fails the cell. A reachable stable state with "
+             "a net driven to both levels (a fight) or a floating gate net also fails the cell, whatever level "
+             "the net takes.", "",
              "| cell | exploration | yosys sat | playback in ngspice | races | derived functions |",
              "|---|---|---|---|---|---|"]
     for record in checked:
@@ -219,16 +230,34 @@ def equivalence_lines(checked, command):
             lines.append("- playback: not run")
         else:
             playback = record.playback
-            lines.append(f"- playback: {playback.steps} changes from seed {playback.seed}, sampling "
-                         f"{', '.join(playback.sampled)}; {len(playback.mismatches)} mismatches; "
-                         f"{_playback_time(playback)}; simulated by "
-                         f"{playback.simulated_by.describe()}. The changes "
-                         f"make {playback.transitions_visited} of the {record.transitions} distinct input changes "
-                         "from reachable states.")
-            lines += [f"  - {mismatch}" for mismatch in playback.mismatches[:10]]
-            if len(playback.mismatches) > 10:
-                lines.append(f"  - and {len(playback.mismatches) - 10} more")
-        lines += ["", f"Internal races (ternary settle X where the unit-delay settle is defined): {len(record.races)} "
+            segments = "segment" if playback.segments == 1 else "segments"
+            lines.append(f"- playback: a covering walk of {playback.changes} changes in {playback.segments} "
+                         f"{segments} of at most {playback.segment}, making {playback.made} of the "
+                         f"{playback.reachable} reachable changes (states by inputs and state nets); sampling "
+                         f"{', '.join(playback.sampled)}; {len(playback.mismatches)} mismatches; maximum step "
+                         f"{playback.step * 1e12:g} ps, and the first segment again at "
+                         f"{playback.halved_step * 1e12:g} ps with {len(playback.differences)} readings that "
+                         f"differ; {_playback_time(playback)}, the halved run included; simulated by "
+                         f"{playback.simulated_by.describe()}.")
+            for listed in (playback.mismatches, playback.differences):
+                lines += [f"  - {item}" for item in listed[:10]]
+                if len(listed) > 10:
+                    lines.append(f"  - and {len(listed) - 10} more")
+        lines += [""]
+        if record.fights:
+            lines += [f"Stable states with a net driven to both levels: {len(record.fights)}.", "",
+                      "| state | net | level | best path from 1 | best path from 0 | conductances |",
+                      "|---|---|---|---|---|---|"]
+            lines += [f"| {fight.state} | {fight.net} | {fight.value} | {fight.high} | {fight.low} | "
+                      f"{fight.high_conductance:.3g} and {fight.low_conductance:.3g} |" for fight in record.fights]
+            lines.append("")
+        if record.floating:
+            lines += [f"Floating gate nets in stable states: {len(record.floating)}.", ""]
+            lines += [f"- {item.net} in {item.state}" for item in record.floating]
+            lines.append("")
+        if not record.fights and not record.floating:
+            lines += ["No reachable stable state has a fight or a floating gate net.", ""]
+        lines += [f"Internal races (ternary settle X where the unit-delay settle is defined): {len(record.races)} "
                       f"of {record.transitions} input changes from reachable states.", ""]
         if record.races:
             lines += ["| input change | races | changes of this kind | nets left at X |", "|---|---|---|---|"]
@@ -250,6 +279,45 @@ def write_equivalence_report(arguments):
     checked = [CellEquivalence.load(arguments.models, cell) for cell in arguments.cells]
     command = f"python -m catra equivalence-report {' '.join(arguments.cells)}"
     return _write_lines(Path(arguments.out) / "equivalence.md", equivalence_lines(checked, command))
+
+
+# STRENGTHS
+
+def strength_lines(calibration, command):
+    verdicts = [item.verdict for item in calibration.readings]
+    lines = ["# Strength rule of the switch model", "",
+             f"Written by `{command}` from the record of `catra calibrate` in build/models. Each calibration fight "
+             "holds a pull-up of p switches from VPWR and a pull-down of n switches from VGND, every switch closed, "
+             f"and ngspice reads the net between them at the operating point of the {calibration.corner} corner "
+             f"(VDD {calibration.vdd:g} V): 1 above 90% of VDD, 0 below 10%, X between. The rule gives the level "
+             "whose best path is at least the win ratio times as strong as the other's, with n switches counted "
+             "at the mobility ratio times their W/L, and X otherwise.", "",
+             "| ratio | committed in catra.switchlevel | chosen from this run |", "|---|---|---|",
+             f"| mobility (n over p) | {calibration.mobility_ratio:g} | {calibration.chosen_mobility_ratio:.3f} |",
+             f"| win | {calibration.win_ratio:g} | {calibration.chosen_win_ratio:.3f} |", "",
+             f"The rule reads a fight as 0 up to a pull-up over pull-down ratio by W/L of "
+             f"{calibration.zero_boundary:.3f} (mobility over win ratio) and as 1 from {calibration.one_boundary:.3f} "
+             "(their product). Each boundary sits midway, on a log scale, across the gap that leaves no fight at a "
+             "wrong level and the fewest at X.", "",
+             f"{verdicts.count('agrees')} of {len(verdicts)} fights resolve as ngspice does, "
+             f"{verdicts.count('miss')} are left at X where ngspice reads a level (listed misses, each with a row in "
+             f"signoff/pending), and {verdicts.count('wrong')} take a wrong level. Simulated by "
+             f"{calibration.simulated_by.describe()}{', read from the cache' if calibration.cached else ''}.", "",
+             "| fight | pull-up | pull-down | ratio by W/L | volts | ngspice | rule | |", "|---|---|---|---|---|---|---|---|"]
+    for item in calibration.readings:
+        lines.append(f"| {item.name} | {item.high} | {item.low} | {item.ratio:.3f} | {item.volts:.4f} | {item.level} "
+                     f"| {item.rule} | {item.verdict} |")
+    lines += ["", "Where the kit's fights happen:", ""]
+    lines += [f"- {item.name} ({item.cell}): {item.origin}" for item in calibration.readings if item.cell]
+    return lines
+
+
+def write_strength_report(arguments):
+    from .records import StrengthCalibration
+    calibration = records.load(StrengthCalibration, Path(arguments.models) / f"strengths.{arguments.corner}.json",
+                       "catra calibrate")
+    command = f"python -m catra calibration-report --corner {arguments.corner}"
+    return _write_lines(Path(arguments.out) / "strengths.md", strength_lines(calibration, command))
 
 
 # PREDICTIONS

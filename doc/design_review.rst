@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The findings below come from the design review of the plan (R1 to R11), from a second review of the plan and the
-specification (S1 and S2), from the review of the revised plan (V1 to V4), and from building the switch-level model
-(B1). Every finding has a row with the part that answers it. A finding whose part is not built yet
+specification (S1 and S2), from the review of the revised plan (V1 to V4), from building the switch-level model (B1),
+and from the third review, which ran netlist copies with planted changes through the landed models (W1 to W7). Every finding has a row with the part that answers it. A finding whose part is not built yet
 says so, and its part stands in ``signoff/pending`` until it is built.
 
 Findings of the first review
@@ -188,9 +188,73 @@ Case found while building the switch-level model
        the clock phases a_27_47# and a_193_47# overlap for one unit step, the slave's transmission gate and its
        feedback both conduct, and the inverter output a_1099_183# takes X. The master reads a_1099_183# through its
        own feedback as it closes, loses its value, and the settle oscillates.
-     - A driven net takes the level of the path with the fewest switches in series, and X only when the two levels
-       are reached by equally short paths (:doc:`models`).
-     - ``tests/test_switchlevel.py``: ``test_loading_zero_over_one_on_the_rising_clock`` and
-       ``test_equal_path_strengths_lose_the_master``, which makes every path equally strong and sees the oscillation;
-       ``test_fight_of_equal_paths_gives_x``.
+     - First a driven net took the level of the path with the fewest switches in series. That rule is gone (finding
+       W1). The strength rule of :doc:`models` replaced it: conductance by W/L with a mobility ratio and a win ratio
+       set from ngspice, and this overlap is one of the calibration fights (X20 against X28, X16 and X9, 0.024 V in
+       ngspice).
+     - ``tests/test_switchlevel.py``: ``test_loading_zero_over_one_on_the_rising_clock`` (X20 wins the overlap) and
+       ``test_win_ratio_past_the_clock_overlap_oscillates`` (a win ratio 1% past the overlap's conductance ratio
+       oscillates, 1% inside loads 0). ``tests/test_fights.py``: ``test_calibration_fights_resolve_as_ngspice_does``.
 
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - id
+     - case
+     - rule
+     - test or run
+   * - W1
+     - sdlclkp_2 with X16's gate moved from SCE to GATE and X21 4 um long: a weak one-switch pull-down fights a strong
+       two-switch pull-up with GATE=0 and SCE=1. The fewest-switches rule said 0, both decisions said equivalent,
+       and ngspice read 1.59 V. With X16's gate moved alone, a DC path from VPWR to VGND passed everything.
+     - Fights are resolved by path conductance with a mobility ratio and a win ratio set from ngspice. A reachable
+       stable state with a net driven to both levels is reported as a fight and fails the cell.
+     - ``tests/test_equivalence.py``: ``test_ratioed_fight_fails_both_decisions`` (exploration different, Yosys
+       undecided) and ``test_matched_fight_is_reported_with_its_state`` (both decisions equivalent, fights on
+       a_27_47# with GATE=0 and SCE=1, the cell fails). ``tests/test_switchlevel.py``:
+       ``test_win_ratio_just_inside_and_past`` and ``test_win_ratio_against_a_switch_at_x``.
+   * - W2
+     - sdlclkp_2 with X21's gate tied to VGND. The NOR output floats with GATE=0 and SCE=1, the model held the latch
+       node at 0 by charge, and ngspice read 0.667 V.
+     - A net that drives a gate or is an output and is left undriven once a change has settled is X, and is
+       reported with its state. Charge still holds during a settle.
+     - ``tests/test_equivalence.py``: ``test_floating_gate_net_fails_both_decisions``. ``tests/test_switchlevel.py``:
+       ``test_floating_gate_net_holds_during_the_settle_and_is_x_after`` and
+       ``test_floating_stack_node_keeps_its_charge``. The six cells have no floating gate net in a reachable stable
+       state (``test_both_decisions_say_equivalent``).
+   * - W3
+     - The 200-change random walk made 101 of sdfxtp_4's 128 reachable changes and 135 of sedfxtp_1's 320, and never
+       the SCE rise from CLK=0 D=0 SCD=0 SCE=0 with the master holding 1.
+     - A covering walk over the reachable changes, states counted by inputs and state nets, in segments of a fixed
+       number of changes from the initialising sequence.
+     - ``tests/test_playback.py``: the cover of each of the six cells makes every reachable change, and the missed
+       SCE rise is in the walk. ``reports/equivalence.md`` gives made over reachable for every cell.
+   * - W4
+     - Counted over every net, sedfxtp_1 has 1,890 changes and the walk grows to about 3,500. A playback transient
+       costs 0.12 s of one core per simulated ns, which the budget did not count.
+     - Count states by inputs and state nets. The playback step (20 ps) comes from a halving test, and each cell's
+       first segment runs again at half the step with identical readings required.
+     - ``reports/equivalence.md`` gives the core-seconds of every cell's playback and its halving run. The
+       ``.ci/run`` wall time on two and on eight cores is in ``reports/ci-time-2cores.json`` and
+       ``reports/ci-time-8cores.json``.
+   * - W5
+     - Rounds of a characterisation depend on earlier results, so a deck list run once leaves most points to the
+       next run.
+     - The list is used round by round until it prints nothing. Not built yet.
+     - Not built yet (pending ``study:decks:list``).
+   * - W6
+     - A constraint table split over decks of a fixed count leaves the first point of every later deck without a
+       neighbour to seed its bracket.
+     - The points of one constraint table stay in one deck. Not built yet.
+     - Not built yet (pending rows under ``study:constraints``).
+   * - W7
+     - One mobility ratio fits a fight scaled by width at about 3.5 and one scaled by length at about 7.3.
+     - The calibration set holds fights of both kinds and sdfxtp_4's clock overlap, and each must resolve as
+       ngspice resolves it. Fights that the rule leaves at X where ngspice reads a level stay in as listed misses.
+     - ``tests/test_fights.py``: ``test_calibration_fights_resolve_as_ngspice_does`` and
+       ``test_one_fight_by_a_second_simulation``. ``reports/strengths.md`` gives every fight with its ngspice level
+       beside the rule's, and four misses stand in ``signoff/pending`` under ``study:strengths:``.

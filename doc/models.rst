@@ -66,22 +66,87 @@ pin supplies, and a port that is neither a pin nor one of the four supplies.
    * - state nets
      - nets that drive a gate of a component in their own strongly connected component of the component graph
    * - driven net
-     - takes the level of the path with the fewest switches in series to a supply or input; X when both levels are
-       reached by equally short paths, or when a switch at X could join a net to another level as short as the best
+     - takes the level whose best path is at least the win ratio times as strong as the best path to the other
+       level, or to an input or switch at X; X otherwise (the strength rule below)
    * - floating net
-     - keeps its value; floating nets joined by closed switches share charge by size, where a net that drives a
-       transistor gate or is an output pin has size 1 and a stack node size 0, and X only where the largest nets
-       disagree
+     - keeps its value during a settle; floating nets joined by closed switches share charge by size, where a net
+       that drives a transistor gate or is an output pin has size 1 and a stack node size 0, and X only where the
+       largest nets disagree
+   * - settled state
+     - a net of size 1 that no closed or unknown switch joins to a source is X once nothing else changes, and the
+       settle goes on from there
    * - settle
      - unit delay per component from the old stable state; more than four times the number of components in steps is
        an oscillation and an error
 
-The path rule is ours. With the plan's rule, where a net reached by both levels is X whatever the paths, sdfxtp_4
-cannot even be initialised. On a rising clock the two clock phases overlap for one unit step. The slave's feedback
-and its transmission gate then both conduct, so the inverter output ``a_1099_183#`` fights the slave's pull-up and
-takes X, and the master, which reads ``a_1099_183#`` through its feedback, loses its value and the settle oscillates
-(``tests/test_switchlevel.py``: ``test_equal_path_strengths_lose_the_master``). In silicon the inverter, one switch
-from its rail, holds its output, and the shorter path wins in the model as well.
+Strength rule
+~~~~~~~~~~~~~
+
+A net that closed switches join to both levels is resolved by conductance. A switch conducts W/L, times the mobility
+ratio if it is an n switch. Switches between the same two nets add their conductances, and along a path their
+resistances add. For each level only the best path counts. The stronger level wins where its best path is at least the
+win ratio times as strong as the best path to the other level, and the net is X otherwise. A switch whose gate is X
+counts as a rival path, and so does an input at X. A net that both best paths reach through the same last switches
+(a latch node behind an open transmission gate) carries no current there, so it is judged where the two paths part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - value
+     - set by
+   * - mobility ratio (n over p)
+     - 5.66
+     - the calibration fights in ngspice
+   * - win ratio
+     - 4.76
+     - the calibration fights in ngspice
+
+``catra calibrate`` runs the calibration fights in one ngspice deck at the corner's operating point and compares each
+with the rule (``catra.fights``, ``reports/strengths.md``). A fight holds a pull-up of p switches from VPWR and a
+pull-down of n switches from VGND with every gate on. ngspice's reading is 1 above 90% of VDD, 0 below 10% and X
+between, the same reading that playback uses. The set holds three fights of the kit's own devices, and two-switch
+fights at the smallest size (0.42/0.15) and with one switch scaled in width or in length by factors of root 2 up to 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit fight
+     - paths
+     - ngspice
+   * - sdfxtp_4 clock overlap (finding B1)
+     - X28, X16 and X9 (p 0.42/0.15) in series against X20 (n 0.64/0.15) on a_1099_183#
+     - 0.024 V
+   * - sdlclkp_2 matched fight (X16 gated by GATE)
+     - X16 and X22 (p 0.64/0.15) against X21 (n 0.42/0.15) on a_27_47#
+     - 0.097 V
+   * - sdlclkp_2 ratioed fight (X16 gated by GATE, X21 4 um long)
+     - X16 and X22 against X21 (n 0.42/4)
+     - 1.59 V
+
+In pull-up over pull-down conductance by W/L alone, the rule reads a fight as 0 up to the mobility ratio over the
+win ratio and as 1 from their product. Each of the two boundaries is placed midway, on a log scale, across the gap
+between the fights that ngspice reads one way and those it does not, so that no fight takes a wrong level and the
+fewest are left at X. The ratios written in ``catra.switchlevel`` must lie within 1% of the pair that the run chooses.
+Fights scaled by width and by length do not fit one mobility ratio, because their midpoints lie near a ratio of 3.5
+and 7.3. At a ratio of 1.41, for example, the longer pull-down reads 0.168 V and the wider pull-up 0.202 V. Four
+scaled fights are therefore left at X where ngspice reads a level, and each stands in ``signoff/pending`` under
+``study:strengths:``. No fight takes a wrong level.
+
+The rule replaces the fewest-switches rule of finding B1, which counted switches in series and ignored their sizes.
+That rule passed the ratioed fight above, where a weak one-switch pull-down loses to a strong two-switch pull-up.
+Both decisions said equivalent there, and ngspice read 1.59 V on a net that the model held at 0. The new rule must
+still give sdfxtp_4's clock overlap to X20. A win ratio above 4.57 times the mobility ratio leaves a_1099_183# at X
+there, the master reads the X through its feedback as it closes, and the settle oscillates
+(``tests/test_switchlevel.py``: ``test_win_ratio_past_the_clock_overlap_oscillates``). On a falling clock the opening
+master of sdfxtp_4 and sedfxtp_1 fights its own feedback for one unit step within the win ratio, so the master is X for
+that step and then takes the new value.
+
+A reachable stable state in which a net still has closed paths to both levels is reported as a fight, with its state,
+net and both paths, whichever level wins, and fails the cell. A static cell of this kit has none. A net of size 1 left
+floating in a stable state is reported in the same way. With SCE's pull-down X21 tied off, sdlclkp_2's NOR output
+floats with GATE=0 and SCE=1, and the latch node behind it drifted to 0.667 V in ngspice where a model that held the
+charge gave 0.
 
 Nets inside series stacks drive no gate and can sit between the rails in ngspice, so they are not state and an X left
 on them is a don't-care. A state net or output still at X after a settle means the result depends on internal delays.
@@ -119,10 +184,19 @@ state net and output must then be defined, or the cell cannot be initialised. Fr
 change and tabulate only the stable states reached. An unreachable combination such as dlxtp_1's storage node and its
 inverter output both at 1 does not settle, and is never visited.
 
-Each state net is tried in turn as the stored bit of a clock gate and then of a latch, and the first that fits gives
-the function. A flip-flop is read through its output, which may change on one edge of one input only, and its next
-state is the output after that edge as a function of the other inputs and the output before it. The results are
-minimal sums of products.
+A clock gate is recognised by its output's function. Where the output is the clock AND a state net, or AND its
+complement, and the latch on that net is open exactly while the clock is low, the cell is a clock gate, and its latch
+must store one enable input (``latch_posedge``) or an enable OR a test pin (``latch_posedge_precontrol``). Inputs that
+neither the latch nor the output reads are named as ignored. Any other stored function is an error that says what the
+latch stores, and such a cell is never taken for a latch. Otherwise each state net is tried in turn as the stored bit
+of a latch, and the first that fits gives the function. A flip-flop is read through its output, which may change on
+one edge of one input only, and its next state is the output after that edge as a function of the other inputs and
+the output before it. The results are minimal sums of products.
+
+A copy of sdlclkp_2 with SCE dead (the gates of X16 and X21 tied to VGND) shows why the order matters. Its latch
+stores GATE alone, so it once derived as a latch with enable ``!CLK`` and data GATE, and the predictions then set
+clock-gating checks against a latch's setup and hold. It now derives as a ``latch_posedge`` clock gate that ignores
+SCE, and the only disagreement left is SCE's clock-gating checks, which the switch model does not predict.
 
 .. list-table::
    :header-rows: 1
@@ -153,25 +227,94 @@ planner of the measurement (see :doc:`measurement`).
 Equivalence
 -----------
 
-``catra.equivalence`` decides per cell whether the two models agree, in two ways that share no settle code.
+``catra.equivalence`` decides per cell whether the two models agree, in two ways that share no settle code and do
+not prove the same thing.
 
-- Product exploration runs both models from the initialised pair breadth first over every single input change and
-  requires equal, defined outputs in every reached pair. A counterexample is printed as the input changes from the
-  initialised pair.
-- ``catra.stepverilog`` translates the kit module UDP by UDP into a synchronous step machine and writes the switch
-  model's derived functions as another (``build/models/CELL.switch.v``). A miter of the two toggles exactly one input
-  per clock tick, and Yosys runs ``sat -tempinduct -prove trigger 0`` from the initialised pair, given with
-  ``-set-init``, for at most 20 induction lengths.
+- Product exploration compares the two step machines, the VeriCell model and the switch model. It runs both from the
+  initialised pair breadth first over every single input change and requires equal, defined outputs in every reached
+  pair. A counterexample is printed as the input changes from the initialised pair.
+- Yosys proves the kit's Verilog equal to the function derived from the switch model. ``catra.stepverilog``
+  translates the kit module UDP by UDP into a synchronous step machine and writes the switch model's derived
+  functions as another (``build/models/CELL.switch.v``). A miter of the two toggles exactly one input per clock tick,
+  and Yosys runs ``sat -tempinduct -prove trigger 0`` from the initialised pair, given with ``-set-init``, for at most
+  20 induction lengths. A switch model whose function cannot be derived leaves this decision undecided.
 
-A disagreement, an undecided proof, a cell that cannot be initialised or a Yosys error fails the cell. The set-up is
-tested on its own, as a self-miter that must prove and a miter with one output inverted that must fail.
+A disagreement, an undecided proof, a cell that cannot be initialised or a Yosys error fails the cell, and so does a
+reachable stable state with a fight or a floating gate net. The set-up is tested on its own, as a self-miter that must
+prove and a miter with one output inverted that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist copy of sdlclkp_2
+     - exploration
+     - Yosys
+     - reported
+   * - ratioed fight (X16 gated by GATE, X21 4 um long)
+     - different
+     - undecided, no function derived
+     - fights on a_27_47# at X
+   * - matched fight (X16 gated by GATE)
+     - equivalent
+     - equivalent
+     - fights on a_27_47# at 0, with GATE=0 and SCE=1
+   * - floating gate net (X21 gated by VGND)
+     - different
+     - undecided, no function derived
+     - a_287_413# floating with CLK=0, GATE=0 and SCE=1
 
 Playback
 --------
 
-The switch model is also played back in ngspice against the netlist it came from (``catra.playback``). One transient
-per cell applies the initialising sequence and then 200 single input changes from a fixed seed, 2 ns apart. Before each
-change every output and state net is sampled, and it must read above 90% or below 10% of VDD at the value the switch
-model gives. ``catra equivalence`` runs both decisions and the playback for each cell and writes
-``build/models/CELL.json``. ``reports/equivalence.md`` is written from these records by
-``python -m catra equivalence-report``.
+The switch model is also played back in ngspice against the netlist it came from (``catra.playback``). A covering
+walk makes every reachable single input change. States are counted by the inputs and the state nets, because stack
+nodes are a don't-care that playback never samples. From the initialised state, each step of the walk takes the
+shortest path to the nearest change not yet made, ties going by input order. The walk is cut into segments of at most
+80 changes, each of which starts again from the all-X start and the initialising sequence and is one ngspice
+transient. Changes are 2 ns apart, and before each change every output and state net is sampled. It must read above
+90% or below 10% of VDD at the value the switch model gives. The segments depend on the model alone, never on the
+number of workers, and the segments of all cells run in one pool.
+
+The maximum time step is 20 ps rather than the characterisation's rule, because playback reads levels and not
+crossing times. It comes from a halving test, as the measurement decks' step does. Each cell's first segment runs
+again at 10 ps, and every sample must give the same reading in both runs. A mismatch, a reading that differs at half
+the step, or a reachable change left unmade fails the cell's playback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - reachable changes
+     - changes played
+     - segments
+   * - dlclkp_4
+     - 12
+     - 19
+     - 1
+   * - sdlclkp_2
+     - 36
+     - 53
+     - 1
+   * - dlxtp_1
+     - 12
+     - 17
+     - 1
+   * - dlxtn_2
+     - 12
+     - 15
+     - 1
+   * - sdfxtp_4
+     - 128
+     - 154
+     - 2
+   * - sedfxtp_1
+     - 320
+     - 378
+     - 5
+
+The random walk of 200 changes that came first made only 101 of sdfxtp_4's reachable changes and 135 of sedfxtp_1's.
+Counted over every net instead, a stack node of sedfxtp_1 keeps the X of the all-X start, and the walk grows to about
+3,500 changes. ``catra equivalence`` runs both decisions for each cell, then the playback segments of all cells, and
+writes ``build/models/CELL.json``. ``reports/equivalence.md`` is written from these records by
+``python -m catra equivalence-report`` and gives each cell's changes made over reachable and the core-seconds of its
+ngspice runs.

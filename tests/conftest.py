@@ -20,6 +20,42 @@ def run_deck(deck, folder):
     log = result.stdout + result.stderr
     assert result.returncode == 0, f"ngspice failed on {deck.name}:\n{log}"
     assert "error" not in log.lower(), f"ngspice reported an error on {deck.name}:\n{log}"
+    return log
+
+
+def edit_devices(text, edits):
+    """A subcircuit's text with some transistors changed.
+
+    edits maps a device name to its changes: "gate" names a new gate net, "l" and "w" give a new size in um. A device
+    that is not in the text, or a change of another kind, is an error, so that a test never edits nothing."""
+    lines = text.splitlines()
+    for name, changes in edits.items():
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+        assert len(found) == 1, f"device {name} is not in the subcircuit once"
+        fields = lines[found[0]].split()
+        for key, value in changes.items():
+            if key == "gate":
+                fields[2] = value
+            elif key in ("w", "l"):
+                # the kit's sizes are in units of 1 um under the models' scale=1.0u, written with a u suffix
+                position = [index for index, field in enumerate(fields) if field.startswith(f"{key}=")]
+                assert len(position) == 1, f"device {name} has no single {key}="
+                fields[position[0]] = f"{key}={value * 1e6:g}u"
+            else:
+                raise AssertionError(f"no edit of kind {key!r}")
+        lines[found[0]] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def edited_views(kit, folder, cell, edits):
+    """The views of one cell written to folder, with its netlist view edited by edit_devices; returns the folder."""
+    from catra.kit import write_views
+
+    folder = Path(folder)
+    write_views(kit, [cell], "tt", folder)
+    netlist = folder / f"{cell}.spice"
+    netlist.write_text(edit_devices(netlist.read_text(), edits))
+    return folder
 
 
 @pytest.fixture(scope="session")

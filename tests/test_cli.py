@@ -122,8 +122,9 @@ def test_prediction_report_without_records(views):
 
 def test_every_option_says_its_default():
     commands = next(action for action in parser()._actions if isinstance(action, argparse._SubParsersAction))
-    assert sorted(commands.choices) == ["characterise", "equivalence", "equivalence-report", "gate", "liberty",
-                                       "predictions", "predictions-report", "report", "views"]
+    assert sorted(commands.choices) == ["calibrate", "calibration-report", "characterise", "equivalence",
+                                       "equivalence-report", "gate", "liberty", "predictions", "predictions-report",
+                                       "report", "views"]
     for name, command in commands.choices.items():
         text = command.format_help()
         for action in command._actions:

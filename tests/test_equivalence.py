@@ -2,7 +2,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from conftest import TEST_ORIGIN
+from conftest import TEST_ORIGIN, edited_views
 
 from catra import equivalence, stepverilog
 from catra.equivalence import EquivalenceError, check_cell, explore_product, verdict_line
@@ -61,6 +61,7 @@ def test_both_decisions_say_equivalent(views, short, tmp_path):
     assert record.exploration.verdict == "equivalent", record.exploration
     assert record.yosys.verdict == "equivalent", record.yosys
     assert record.functions_equal, record.functions_compared
+    assert record.fights == [] and record.floating == []
     assert record.playback is None and not record.passed
     assert CellEquivalence.load(tmp_path / "models", full(short)) == record
     assert (tmp_path / "models" / f"{full(short)}.switch.v").is_file()
@@ -109,6 +110,62 @@ def test_swapped_scan_mux_select_is_caught(views, tmp_path):
     assert record.exploration.verdict == "different" and record.exploration.counterexample
     assert record.yosys.verdict == "different" and record.yosys.counterexample
     assert not record.functions_equal
+
+
+# NETLIST COPIES WITH A FIGHT OR A FLOATING NET
+# The NOR of GATE and SCE in sdlclkp_2 pulls a_27_47# up through X16 (gate SCE) and X22 (gate GATE) in series, and
+# down through X19 (gate GATE) or X21 (gate SCE). Each copy changes it as the third review did.
+
+COPIES = {
+    "ratioed": {"X16": {"gate": "GATE"}, "X21": {"l": 4.0}},
+    "matched": {"X16": {"gate": "GATE"}},
+    "floating": {"X21": {"gate": "VGND"}},
+}
+
+
+def copy_record(kit, tmp_path, name):
+    folder = edited_views(kit, tmp_path / name / "views", full("sdlclkp_2"), COPIES[name])
+    return check_cell(full("sdlclkp_2"), folder, tmp_path / name / "models", None, TEST_ORIGIN)
+
+
+def test_ratioed_fight_fails_both_decisions(kit, tmp_path):
+    # a weak X21 against X16 and X22: ngspice reads 1.59 V, between the rails, and the rule gives X
+    record = copy_record(kit, tmp_path, "ratioed")
+    assert record.exploration.verdict == "different"
+    assert record.exploration.counterexample == ["GATE=0", "CLK=0", "CLK=1"]
+    assert record.yosys.verdict == "undecided" and "no function derived from the switch model" in record.yosys.detail
+    fought = [fight for fight in record.fights if fight.net == "a_27_47#"]
+    assert fought and all(fight.value == "x" and "GATE=0 SCE=1" in fight.state for fight in fought)
+    assert (fought[0].high, fought[0].low) == ("VPWR X16 X22", "VGND X21")
+    assert not record.passed and "FAIL; exploration different" in verdict_line(record)
+
+
+def test_matched_fight_is_reported_with_its_state(kit, tmp_path):
+    # X21 wins against X16 and X22, as in ngspice (0.097 V), so both decisions pass, but the DC path from VPWR to
+    # VGND with GATE=0 and SCE=1 is a fight that no static cell has
+    record = copy_record(kit, tmp_path, "matched")
+    assert record.exploration.verdict == "equivalent" and record.yosys.verdict == "equivalent"
+    fought = [fight for fight in record.fights if fight.net == "a_27_47#"]
+    assert {fight.state.split(" a_")[0] for fight in fought} == {"CLK=0 GATE=0 SCE=1", "CLK=1 GATE=0 SCE=1"}
+    assert all(fight.value == "0" and fight.low_conductance > fight.high_conductance for fight in fought)
+    # the stack node between X16 and X22, and the latch node while the transmission gate from a_27_47# is open
+    assert {fight.net for fight in record.fights} == {"a_27_47#", "a_109_369#", "a_287_413#"}
+    assert all("GATE=0 SCE=1" in fight.state for fight in record.fights)
+    assert {(fight.state.split()[0], fight.value) for fight in record.fights if fight.net == "a_287_413#"} == {
+        ("CLK=0", "0")}
+    assert not record.passed
+    assert "stable fights, first" in verdict_line(record)
+
+
+def test_floating_gate_net_fails_both_decisions(kit, tmp_path):
+    # X21 never conducts, so with GATE=0 and SCE=1 nothing drives the NOR output, and the open latch node behind it
+    # floats; ngspice read it drifting to 0.667 V
+    record = copy_record(kit, tmp_path, "floating")
+    assert record.exploration.verdict == "different"
+    assert record.yosys.verdict == "undecided"
+    assert [(net.state.split(" a_")[0], net.net) for net in record.floating] == [("CLK=0 GATE=0 SCE=1", "a_287_413#")]
+    assert record.fights == []
+    assert not record.passed and "1 floating net, first a_287_413#" in verdict_line(record)
 
 
 # PRODUCT EXPLORATION ON STAND-IN MACHINES
@@ -264,10 +321,10 @@ def record_of(cell, passed=True, races=(), cached=False):
     verdict = "equivalent" if passed else "different"
     decision = Decision("exploration", verdict, "4 state pairs", [] if passed else ["CLK=1"], 0.01)
     summary = ModelSummary("VeriCell", ["IQ"], {"next_state": "(D & !SCE) | (SCD & SCE)"}, "")
-    playback = Playback(200, 7, ["Q"], [], 12.5, TEST_ORIGIN, cached, 20)
+    playback = Playback(80, 1, 19, 12, 12, 20e-12, 10e-12, ["Q"], [], [], 12.5, TEST_ORIGIN, cached)
     return CellEquivalence(cell, summary, summary, "identical", True, [Race(*race) for race in races], 20,
                            {"CLK=1": 10, "CLK=0": 10}, decision, Decision("yosys sat", "equivalent", "", [], 0.1),
-                           playback, TEST_ORIGIN)
+                           [], [], playback, TEST_ORIGIN)
 
 
 def run_command(monkeypatch, tmp_path, records, pending_rows):
@@ -319,25 +376,39 @@ def test_report_escapes_table_bars_and_names_the_cache():
     lines = equivalence_lines([record_of("a", cached=True), record_of("b")], "python -m catra equivalence-report a b")
     text = "\n".join(lines)
     assert "`(D & !SCE) \\| (SCD & SCE)`" in text
-    assert "0 mismatches in 200 changes, read from the cache" in text
-    assert "0 mismatches in 200 changes, 12.5 s" in text
+    assert "0 mismatches in 19 changes, 12 of 12 reachable changes made, 12 core-seconds, read from the cache" in text
+    assert "0 mismatches in 19 changes, 12 of 12 reachable changes made, 12 core-seconds |" in text
     assert text.index("## a") < text.index("## b")
 
 
 def test_check_cell_records_the_playback(views, tmp_path):
-    from catra.playback import Mismatch, PlaybackResult
+    from catra.playback import Difference, Mismatch, PlaybackResult
 
     def play(model, setting, origin, root):
-        return PlaybackResult(cell=model.name, corner="tt", seed=7, steps=3, initialising=11, gap=2e-9, load=5e-16,
-                              nets=["Q", "a_560_47#"], visited=2,
-                              mismatches=[Mismatch(2, "a_560_47#", "1", 0.912)], origin=origin, cached=False)
+        return PlaybackResult(cell=model.name, corner="tt", segment=80, segments=2, changes=90, reachable=12, made=12,
+                              initialising=11, gap=2e-9, step=20e-12, load=5e-16, nets=["Q", "a_560_47#"],
+                              mismatches=[Mismatch(1, 2, "a_560_47#", "1", 0.912)], halved_step=10e-12,
+                              differences=[Difference(0, 4, "Q", 1.7, 1.5)], core_seconds=30.0, origin=origin,
+                              cached=False)
 
     record = check_cell(full("dlxtp_1"), views, tmp_path / "models", None, TEST_ORIGIN, play=play)
-    assert record.playback.mismatches == ["step 2: a_560_47# expected 1, read 0.912 V"]
-    assert record.playback.steps == 3 and record.playback.simulated_by == TEST_ORIGIN
-    assert record.playback.transitions_visited == 2
+    assert record.playback.mismatches == ["segment 1 step 2: a_560_47# expected 1, read 0.912 V"]
+    assert record.playback.differences == ["segment 0 step 4: Q read 1.700 V, 1.500 V at half the step"]
+    assert (record.playback.changes, record.playback.segments, record.playback.made) == (90, 2, 12)
+    assert record.playback.simulated_by == TEST_ORIGIN and record.playback.core_seconds == 30.0
     assert not record.passed
-    assert "playback 3 changes, 1 mismatch;" in verdict_line(record)
+    assert ("playback 90 changes in 2 segments, 12 of 12 reachable changes made, 1 mismatch, 1 readings that "
+            "differ at half the step;") in verdict_line(record)
+    assert CellEquivalence.load(tmp_path / "models", full("dlxtp_1")) == record
+
+
+def test_playback_that_misses_a_reachable_change_fails():
+    from catra.records import Playback
+
+    def played(made):
+        return Playback(80, 1, 19, 12, made, 20e-12, 10e-12, ["Q"], [], [], 1.0, TEST_ORIGIN, False)
+
+    assert played(12).passed and not played(11).passed
 
 
 def test_oscillating_vericell_model_is_reported_not_raised():

@@ -89,7 +89,8 @@ def test_parallel_passes_a_flow_error_on():
 def test_round_says_what_was_simulated_and_what_came_from_the_cache(monkeypatch):
     def fake_run_all(requests, workers, root, keep_raw, origin):
         # the first deck of each round comes from the cache of an earlier run
-        return [ngspice.DeckResult(points, EARLIER, True) if number == 0 else ngspice.DeckResult(points, origin, False)
+        return [ngspice.DeckResult(points, EARLIER, True, 1.0) if number == 0
+                else ngspice.DeckResult(points, origin, False, 1.0)
                 for number, (points, _) in enumerate(requests)]
     monkeypatch.setattr(ngspice, "run_all", fake_run_all)
 

@@ -2,9 +2,11 @@ import itertools
 import random
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from conftest import edit_devices
 
 from catra.functions import (
     ClockGateFunction,
@@ -12,16 +14,21 @@ from catra.functions import (
     FunctionError,
     LatchFunction,
     StepMachine,
+    compare,
     explore,
     clock_gate_function,
     derive,
+    derive_stored,
     latch_function,
     minimal_sop,
 )
 from catra.kit import Kit
+from catra.netlist import parse_subckt, read_subckt
+from catra.switchlevel import SwitchModel
 from catra.vericell import OscillationError, load, model_from_view
 
 CASES = Path(__file__).parent / "cases"
+DEAD_SCAN_ENABLE = {"X16": {"gate": "VGND"}, "X21": {"gate": "VGND"}}  # sdlclkp_2 with SCE read by nothing
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +38,13 @@ def kit():
 
 def kit_model(kit, cell):
     return model_from_view(kit.verilog(cell))
+
+
+def edited_switch(kit, cell, edits):
+    """The switch model of an edited copy of a kit netlist, with the pins of the cell's VeriCell model."""
+    verilog = kit_model(kit, cell)
+    subckt = parse_subckt(edit_devices(kit.subckt(cell).text, edits))
+    return SwitchModel(subckt, verilog.inputs, verilog.outputs)
 
 
 def invert(value):
@@ -85,13 +99,13 @@ def latch_rule(before, after):
     return {"S": after["D"] if after["G"] == "1" else after["S"]}
 
 
-def gate_rule(stores):
-    """A clock gate whose latch, open while CLK is low, stores stores(values); GCLK is CLK AND the latch."""
+def gate_rule(stores, passes="1"):
+    """A clock gate whose latch, open while CLK is low, stores stores(values); GCLK is CLK AND the latch at passes."""
     def rule(before, after):
         state = after["S"]
         if after["CLK"] == "0":
             state = "1" if stores(after) else "0"
-        clock_out = "0" if after["CLK"] == "0" else state
+        clock_out = "1" if after["CLK"] == "1" and state == passes else "0"
         return {"S": state, "GCLK": clock_out}
     return rule
 
@@ -100,6 +114,29 @@ def toggle_rule(before, after):
     if after["R"] == "1":
         return {"S": "0"}
     return {"S": invert(after["S"]) if after["T"] == "1" else after["S"]}
+
+
+class StateOrder:
+    """A model with its state nets listed in the given order."""
+
+    def __init__(self, model, state_nets):
+        assert sorted(state_nets) == sorted(model.state_nets)
+        self.model = model
+        self.name = model.name
+        self.inputs = list(model.inputs)
+        self.outputs = list(model.outputs)
+        self.state_nets = list(state_nets)
+
+    def initial(self):
+        return self.model.initial()
+
+    def settle(self, values, inputs):
+        return self.model.settle(values, inputs)
+
+
+def both_orders(model):
+    """The model with its state nets in their own order and reversed."""
+    return [StateOrder(model, model.state_nets), StateOrder(model, list(reversed(model.state_nets)))]
 
 
 class MachineFault(Exception):
@@ -148,6 +185,22 @@ def test_derive_on_stand_in_clock_gates():
     assert result.statetable == "L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N"
 
 
+def test_clock_gate_names_the_inputs_it_ignores():
+    plain = RuleMachine("standin_unread_gate", ["CLK", "EN", "SPARE"],
+                        gate_rule(lambda values: values["EN"] == "1"), "GCLK")
+    result = derive(plain)
+    assert (result.kind, result.enable, result.ignored, result.statetable_inputs) == (
+        "latch_posedge", "EN", ("SPARE",), ["CLK", "EN"])
+    assert result.statetable == "L L : - : L, L H : - : H, H - : - : N"
+    assert compare(result, replace(result, ignored=()), plain.inputs) == (
+        False, "the ignored inputs differ (['SPARE'] and [])")
+    scan = RuleMachine("standin_unread_scan_gate", ["SPARE", "TE", "CLK", "EN"],
+                       gate_rule(lambda values: "1" in (values["EN"], values["TE"])), "GCLK")
+    result = derive(scan)
+    assert (result.kind, result.enable, result.test, result.ignored, result.statetable_inputs) == (
+        "latch_posedge_precontrol", "EN", "TE", ("SPARE",), ["CLK", "TE", "EN"])
+
+
 # KIT CELLS
 
 def test_derive_kit_latches(kit):
@@ -168,6 +221,50 @@ def test_derive_kit_clock_gates(kit):
         statetable_inputs=["CLK", "SCE", "GATE"],
         statetable="L L L : - : H, L L H : - : L, L H - : - : L, H - - : - : N",
         state_function="CLK & !M0")
+
+
+def test_dead_scan_enable_copy_is_a_clock_gate(kit):
+    model = edited_switch(kit, "sdlclkp_2", DEAD_SCAN_ENABLE)
+    assert model.state_nets == ["a_287_413#", "a_465_315#"]
+    assert latch_function(model, "a_465_315#") == LatchFunction(state="IQ", enable="!CLK", data_in="GATE",
+                                                                outputs={"GCLK": "CLK & IQ"})
+    kit_function = derive(kit_model(kit, "sdlclkp_2"))
+    found = {}
+    for ordered in both_orders(model):
+        function, stored = derive_stored(ordered)
+        assert stored == ordered.state_nets[0]
+        assert isinstance(function, ClockGateFunction)
+        assert (function.kind, function.clock, function.enable, function.test, function.ignored) == (
+            "latch_posedge", "CLK", "GATE", None, ("SCE",))
+        assert function.statetable_inputs == ["CLK", "GATE"]
+        assert compare(function, kit_function, model.inputs) == (False, "the clock, enable, test pin or kind differ")
+        found[stored] = function
+    assert found["a_287_413#"].state_function == "CLK & !IQ"
+    assert found["a_465_315#"].state_function == "CLK & IQ"
+    assert compare(found["a_287_413#"], found["a_465_315#"], model.inputs) == (
+        True, "equal by truth table, the stored bit is the complement in one of them")
+
+
+def test_kit_sdlclkp_2_switch_model_in_both_state_orders(kit):
+    verilog = kit_model(kit, "sdlclkp_2")
+    model = SwitchModel(kit.subckt("sdlclkp_2"), verilog.inputs, verilog.outputs)
+    for ordered in both_orders(model):
+        function = derive(ordered)
+        assert (function.kind, function.enable, function.test, function.ignored) == (
+            "latch_posedge_precontrol", "GATE", "SCE", ())
+        assert compare(function, derive(verilog), model.inputs)[0] is True
+
+
+def test_clock_gate_storing_an_and_fails_plainly():
+    model = SwitchModel(read_subckt(CASES / "functions_and_gate.spice", "functions_and_gate"),
+                        ["CLK", "GATE", "SCE"], ["GCLK"])
+    assert model.state_nets == ["M", "M_N"]
+    for ordered in both_orders(model):
+        with pytest.raises(FunctionError) as error:
+            derive_stored(ordered)
+        assert str(error.value) == (
+            "functions_and_gate: GCLK is a gated clock, CLK AND a latch open while CLK is low, and the latch "
+            "stores GATE & SCE, which is neither one enable input nor an enable OR a test pin")
 
 
 def test_latch_function_open_low_case():
@@ -343,8 +440,22 @@ def test_clock_gate_cannot_tell_test_pin(first, second):
 def test_clock_gate_rejects_and_of_enables():
     machine = RuleMachine("standin_and_gate", ["CLK", "GATE", "SCE"],
                           gate_rule(lambda values: values["GATE"] == values["SCE"] == "1"), "GCLK")
-    with pytest.raises(FunctionError, match="stores neither one enable input nor an enable OR a test pin"):
+    with pytest.raises(FunctionError, match="GCLK is a gated clock, CLK AND a latch open while CLK is low, and the "
+                                            r"latch stores GATE & SCE, which is neither one enable input"):
         clock_gate_function(machine)
+
+
+def test_gated_clock_is_never_taken_for_a_latch():
+    # GCLK passes the clock while the latch holds 0, an active-low enable that no clock gate form takes
+    machine = RuleMachine("standin_low_enable", ["CLK", "GATE"], gate_rule(lambda values: values["GATE"] == "1", "0"),
+                          "GCLK")
+    assert latch_function(machine) == LatchFunction(state="IQ", enable="!CLK", data_in="GATE",
+                                                    outputs={"GCLK": "CLK & !IQ"})
+    with pytest.raises(FunctionError) as error:
+        derive(machine)
+    assert str(error.value) == ("standin_low_enable: GCLK is a gated clock, CLK AND a latch open while CLK is low, "
+                                "and the latch stores !GATE, which is neither one enable input nor an enable OR a "
+                                "test pin")
 
 
 # BOOLEAN FUNCTIONS

@@ -2,6 +2,7 @@ import dataclasses
 import hashlib
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from catra import arcs, ngspice
-from catra.records import RunOrigin
+from catra.records import RecordError, RunOrigin, to_json
 
 from conftest import TEST_ORIGIN
 
@@ -162,6 +163,7 @@ def test_run_caches_under_the_deck_hash(tmp_path, rc_setting, rc_planner, rc_sid
     first = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
     points = first.points
     assert not first.cached and first.origin == TEST_ORIGIN
+    assert first.cpu_seconds > 0
 
     digest = hashlib.sha256()
     for part in (deck.text, "\n".join(ngspice.SPICEINIT), deck.netlist.read_text(), str(deck.models),
@@ -169,17 +171,78 @@ def test_run_caches_under_the_deck_hash(tmp_path, rc_setting, rc_planner, rc_sid
         digest.update(part.encode() + b"\0")
     entry = tmp_path / "cache" / f"{digest.hexdigest()}.json"
     assert cache_entries(tmp_path) == [entry]
-    assert json.loads(entry.read_text())["points"] == points
+    stored = json.loads(entry.read_text())
+    assert stored["points"] == points
+    assert stored["cpu_seconds"] == first.cpu_seconds
 
     # a second run must come from the cache alone
     def no_ngspice(*args, **kwargs):
         raise AssertionError(f"ngspice started again: {args}")
     monkeypatch.setattr(ngspice.subprocess, "run", no_ngspice)
+    monkeypatch.setattr(ngspice.subprocess, "Popen", no_ngspice)
     shutil.rmtree(tmp_path / "runs")
     later = RunOrigin(commit="later", date="2026-12-21 00:00:00 UTC", cpus="0-7", workers=8)
     second = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=later)
     assert second.points == points
     assert second.cached and second.origin == TEST_ORIGIN
+    assert second.cpu_seconds == first.cpu_seconds
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.ngspice
+def test_run_times_the_ngspice_process(tmp_path, rc_setting, rc_planner, rc_sides):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "timed", loads=(100 * FF, 50 * FF))
+    ngspice.version()
+
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    before = children()
+    result = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
+    assert result.cpu_seconds > 0
+    assert result.cpu_seconds == pytest.approx(children() - before, abs=1e-5)
+
+
+def planted_entry(root, deck, measure, salt, stored):
+    """A cache entry of our own under the deck's key; a str is written as it is, anything else as JSON."""
+    entry = root / "cache" / f"{ngspice.deck_key(deck, salt + repr(measure))}.json"
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    entry.write_text(stored if isinstance(stored, str) else json.dumps(stored))
+    return entry
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("seconds", [12.5, 0, 3])
+def test_cached_run_returns_the_stored_cpu_seconds(tmp_path, rc_setting, rc_planner, rc_sides, seconds):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "stored")
+    planted_entry(tmp_path, deck, measure, salt,
+                  {"origin": to_json(TEST_ORIGIN), "cpu_seconds": seconds, "points": [[{"delay": 1e-11}]]})
+    result = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
+    assert result == ngspice.DeckResult([[{"delay": 1e-11}]], TEST_ORIGIN, True, seconds)
+    assert not (tmp_path / "runs").exists()
+
+
+GOOD_ENTRY = {"origin": to_json(TEST_ORIGIN), "cpu_seconds": 12.5, "points": []}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("stored, message", [
+    ({key: value for key, value in GOOD_ENTRY.items() if key != "cpu_seconds"}, "lacks the CPU time"),
+    (dict(GOOD_ENTRY, cpu_seconds="12.5"), "lacks the CPU time"),
+    (dict(GOOD_ENTRY, cpu_seconds=True), "lacks the CPU time"),
+    (dict(GOOD_ENTRY, cpu_seconds=None), "lacks the CPU time"),
+    ({key: value for key, value in GOOD_ENTRY.items() if key != "origin"}, "lacks the run that simulated it"),
+    ([GOOD_ENTRY], "lacks the run that simulated it"),
+    (json.dumps(GOOD_ENTRY)[:-1], "is not JSON"),
+], ids=["no cpu_seconds", "text", "bool", "null", "no origin", "list", "cut short"])
+def test_garbled_cache_entry_is_an_error(tmp_path, rc_setting, rc_planner, rc_sides, stored, message):
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "garbled")
+    entry = planted_entry(tmp_path, deck, measure, salt, stored)
+    with pytest.raises(RecordError, match=message) as failure:
+        ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
+    assert str(failure.value).startswith(f"cache entry {entry} ")
+    assert "\n" not in str(failure.value)
     assert not (tmp_path / "runs").exists()
 
 

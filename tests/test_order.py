@@ -2,6 +2,7 @@ import dataclasses
 from pathlib import Path
 
 import pytest
+from conftest import edited_views
 
 from catra import order
 from catra.functions import FlipFlopFunction, LatchFunction, evaluate
@@ -424,8 +425,8 @@ def test_check_in_one_model_only_and_kit_only_check():
     declared = [DeclaredCheck("setuphold", "SCD", "negedge", "CLK", "posedge")]
     messages = order.compare_checks([vericell, switch], declared)
     assert messages == [
-        "D rise against CLK rise: the VeriCell model predicts setup_rising, hold_rising (the order decides in "
-        "state), the switch model no check",
+        "D rise against CLK rise: the VeriCell model predicts setup and hold (setup_rising, hold_rising, the order "
+        "decides in state), the switch model no check",
         "D rise against CLK rise: the VeriCell model predicts setup_rising, hold_rising, and the kit declares no check",
         "SCD fall against CLK rise: the kit declares setuphold, and no model finds the order to decide"]
 
@@ -464,6 +465,28 @@ def test_predict_cell_on_extracted_views(tmp_path, kit):
     assert [check.pin for check in record.vericell.checks] == ["D", "D"]
     assert len(record.declared_checks) == 3
     assert "0 disagreements" in order.summary_line(record)
+
+
+def test_dead_scan_enable_copy_predicts_clock_gating_on_gate_only(tmp_path, kit):
+    cell = "sky130_fd_sc_hd__sdlclkp_2"
+    edited_views(kit, tmp_path, cell, {"X16": {"gate": "VGND"}, "X21": {"gate": "VGND"}})
+    record = order.predict_cell(cell, tmp_path, RunOrigin("abc1234", "2026-12-20 00:00:00 UTC", "0", 1))
+    assert record.errors == []
+    assert (record.vericell.function, record.switch.function) == ("clock gate", "clock gate")
+    assert {(check.pin, check.check) for check in record.switch.checks} == {("GATE", "clock-gating setup and hold")}
+    assert {(check.pin, check.check) for check in record.vericell.checks} == {
+        ("GATE", "clock-gating setup and hold"), ("SCE", "clock-gating setup and hold")}
+    assert not record.switch.unclassified
+
+    # SCE's clock-gating checks are the VeriCell model's alone, and the models agree on GATE's check type
+    for edge in ("fall", "rise"):
+        shown = check_of(record.vericell, "SCE", edge, "CLK", "rise").example.state
+        assert (f"SCE {edge} against CLK rise: the VeriCell model predicts clock-gating setup and hold "
+                f"(setup_rising, hold_rising, the order decides in {shown}), the switch model no check"
+                ) in record.disagreements
+        assert f"GATE {edge} against CLK rise: the order decides in the switch model only at SCE" in \
+            record.disagreements
+    assert not [message for message in record.disagreements if ": the models predict " in message]
 
 
 def test_predict_cell_without_views_fails(tmp_path):

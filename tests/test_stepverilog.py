@@ -189,6 +189,26 @@ def test_unsettled_loop_sets_undef(tmp_path):
     assert_steps_agree(model, steps, tmp_path)
 
 
+def test_output_that_no_primitive_drives_keeps_its_register(tmp_path):
+    """Guards the register rule of the kit step machine for a net that no primitive drives.
+
+    Such a net keeps its previous stable value in every round, and an output of that kind is read in the last round
+    alone, by its assign. Its register must be kept, or the output reads an undeclared prev_Z."""
+    source = tmp_path / "stepverilog_undriven_output.v"
+    source.write_text("module stepverilog_undriven_output (Y, Z, A);\n    output Y;\n    output Z;\n    input  A;\n\n"
+                      "    buf buf0 (Y, A);\n\nendmodule\n")
+    model = vericell.load(source)
+    assert kit_settled(model) == {"Z": "prev_Z"}
+    assert "    reg prev_Z;" in kit_step_verilog(model, "machine")
+    for held in "01":
+        start = {"A": "0", "Y": "0", "Z": held}
+        steps = transitions(model, start)
+        assert len(steps) == 2 and all(after["Z"] == held for _, _, after in steps)
+        folder = tmp_path / held
+        folder.mkdir()
+        assert_steps_agree(model, steps, folder)
+
+
 # SET-UP OF THE MITER
 
 def test_self_miter_proves_dlxtp_1(models, tmp_path):

@@ -4,8 +4,9 @@ import pytest
 
 from catra.functions import initialise, initialising_sequence
 from catra.kit import Kit
-from catra.netlist import NetlistError, read_subckt
-from catra.switchlevel import OscillationError, SwitchError, SwitchModel, races
+from catra.netlist import NetlistError, parse_subckt, read_subckt
+from catra.switchlevel import (MOBILITY_RATIO, WIN_RATIO, OscillationError, SwitchError, SwitchModel, path_text,
+                               races)
 from catra.vericell import model_from_view
 
 CASES = Path(__file__).parent / "cases"
@@ -114,6 +115,9 @@ def test_flip_flop_sequence_read_from_the_netlist(kit):
 # UNIT-DELAY SETTLE ON CLOCK EDGES
 
 def test_sdfxtp_4_falling_clock_keeps_q(kit):
+    # While both clock phases are high for one unit step, the opening master's input path (X12, X8, X25) fights its
+    # still closed feedback (X23, X14) at a_940_413# within the win ratio, so the master is X for that step. The
+    # slave is closed throughout, and Q and the slave's nets never leave their values.
     model = kit_switch(kit, "sdfxtp_4")
     values = settled(model, CLK="0", SCE="0", D="1")
     values, _ = walk(model, values, ("CLK", "1"), ("D", "0"))
@@ -121,7 +125,16 @@ def test_sdfxtp_4_falling_clock_keeps_q(kit):
     values, steps = walk(model, values, ("CLK", "0"))
     assert values["Q"] == "1"
     assert all(step["Q"] == "1" for step in steps)
-    assert ever_x(steps[1:], model.state_nets) == []
+    assert ever_x(steps, ["a_1356_413#", "a_1527_315#"]) == []
+    assert (values["a_940_413#"], values["a_1099_183#"]) == ("1", "0")
+
+    overlap = [(index, fight) for index, step in enumerate(steps) for fight in model.fights(step)
+               if fight.net == "a_940_413#"]
+    assert len(overlap) == 1
+    index, fight = overlap[0]
+    assert (path_text(fight.high), path_text(fight.low)) == ("VPWR X12 X8 X25", "VGND X23 X14")
+    assert 1 < fight.low.conductance / fight.high.conductance < WIN_RATIO
+    assert steps[index + 1]["a_940_413#"] == "x"
 
 
 def test_sdfxtp_4_falling_clock_is_a_ternary_race(kit):
@@ -135,27 +148,40 @@ def test_sdfxtp_4_falling_clock_is_a_ternary_race(kit):
     assert len(found) == 1 and found[0].change == "CLK=0" and "Q=1" in found[0].nets
 
 
+def clock_overlap(model):
+    """sdfxtp_4 loading 0 over 1: its state before the rising clock and the unit steps after it."""
+    values = settled(model, CLK="0", SCE="0", D="1")
+    values, _ = walk(model, values, ("CLK", "1"), ("CLK", "0"), ("D", "0"))
+    return values, walk(model, values, ("CLK", "1"))
+
+
 def test_loading_zero_over_one_on_the_rising_clock(kit):
     # The clock's two phases overlap for one unit step, so the slave feedback and the slave transmission gate both
-    # conduct; the inverter that drives a_1099_183# is one switch from its rail and wins.
+    # conduct; the inverter X20 that drives a_1099_183# is strong enough against three p switches in series to win.
     model = kit_switch(kit, "sdfxtp_4")
-    values = settled(model, CLK="0", SCE="0", D="1")
-    values, _ = walk(model, values, ("CLK", "1"), ("CLK", "0"), ("D", "0"))
-    values, steps = walk(model, values, ("CLK", "1"))
+    _, (values, steps) = clock_overlap(model)
     assert values["Q"] == "0"
     assert ever_x(steps, ["a_1099_183#", "a_940_413#"]) == []
+    fights = [fight for step in steps for fight in model.fights(step) if fight.net == "a_1099_183#"]
+    assert [(path_text(fight.high), path_text(fight.low), fight.value) for fight in fights] == [
+        ("VPWR X28 X16 X9", "VGND X20", "0")]
 
 
-def test_equal_path_strengths_lose_the_master(kit):
-    # With every closed path as strong as any other, the same edge fights at a_1099_183# and oscillates.
-    model = kit_switch(kit, "sdfxtp_4")
-    values = settled(model, CLK="0", SCE="0", D="1")
-    values, _ = walk(model, values, ("CLK", "1"), ("CLK", "0"), ("D", "0"))
-    measured = model._distances
-    model._distances = lambda *arguments: {net: dict.fromkeys(levels, 1)
-                                           for net, levels in measured(*arguments).items()}
-    with pytest.raises(OscillationError, match="still changing: .*a_1099_183#"):
-        walk(model, values, ("CLK", "1"))
+@pytest.mark.parametrize("factor, oscillates", [(0.99, False), (1.01, True)])
+def test_win_ratio_past_the_clock_overlap_oscillates(kit, factor, oscillates):
+    # The overlap fight at a_1099_183# must go to X20: a win ratio just past its conductance ratio leaves the net at
+    # X, the master reads the X through its feedback as it closes, and the settle does not end.
+    fight = next(fight for step in clock_overlap(kit_switch(kit, "sdfxtp_4"))[1][1]
+                 for fight in kit_switch(kit, "sdfxtp_4").fights(step))
+    ratio = fight.low.conductance / fight.high.conductance
+    assert ratio == pytest.approx(MOBILITY_RATIO * (0.64 / 0.15) / (0.42 / 0.15 / 3))
+    model = SwitchModel(kit.subckt("sdfxtp_4"), kit_switch(kit, "sdfxtp_4").inputs, ["Q"], MOBILITY_RATIO,
+                        ratio * factor)
+    if oscillates:
+        with pytest.raises(OscillationError, match="still changing: .*a_1099_183#"):
+            clock_overlap(model)
+    else:
+        assert clock_overlap(model)[1][0]["Q"] == "0"
 
 
 # CHARGE SHARING BY SIZE
@@ -202,13 +228,17 @@ def test_without_sizes_a_stack_node_spoils_the_stored_value(kit):
 
 # LIMITS
 
-def test_fight_of_equal_paths_gives_x():
+def test_fight_resolves_by_conductance():
+    # Y: one p against one n of the same W/L, which the mobility ratio alone lets the n win. Z: the same p against
+    # two n in series, within the win ratio. S sits below Z, where the paths part, and goes to 0.
+    assert MOBILITY_RATIO >= WIN_RATIO > MOBILITY_RATIO / 2
     model = case_switch("switch_fight", ["A", "B", "C"], ["Y", "Z"])
     values = model.settle(model.initial(), {"A": "0", "B": "1", "C": "1"})
-    assert values["Y"] == "x"
-    assert (values["Z"], values["S"]) == ("1", "0")
+    assert (values["Y"], values["Z"], values["S"]) == ("0", "x", "0")
+    assert [(fight.net, fight.value) for fight in model.fights(values)] == [("S", "0"), ("Y", "0"), ("Z", "x")]
     values = model.settle(values, {"A": "1", "B": "1", "C": "1"})
     assert (values["Y"], values["Z"]) == ("0", "0")
+    assert model.fights(values) == []
 
 
 def test_switch_at_x_gives_x_where_it_could_fight():
@@ -216,7 +246,86 @@ def test_switch_at_x_gives_x_where_it_could_fight():
     values = model.settle(model.initial(), {"A": "1", "B": "x", "C": "1"})
     assert (values["Y"], values["Z"]) == ("x", "x")
     values = model.settle(model.initial(), {"A": "0", "B": "x", "C": "1"})
-    assert (values["Y"], values["Z"]) == ("x", "1")
+    assert (values["Y"], values["Z"]) == ("x", "x")
+
+
+def pair(p_conductance, n_conductance):
+    """One p switch (gate A) from VPWR and one n switch (gate B) from VGND on Y, sized for the conductances given
+    (W/L, the n one with the mobility ratio); lengths stay at 0.15 um."""
+    widths = (p_conductance * 0.15, n_conductance / MOBILITY_RATIO * 0.15)
+    text = (".subckt pair A B Y VGND VNB VPB VPWR\n"
+            f"XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={widths[0] * 1e6:.6f}u l=150000u\n"
+            f"XN Y B VGND VNB sky130_fd_pr__nfet_01v8 w={widths[1] * 1e6:.6f}u l=150000u\n.ends\n")
+    return SwitchModel(parse_subckt(text), ["A", "B"], ["Y"])
+
+
+@pytest.mark.parametrize("winner, factor, expected", [
+    ("p", 1.001, "1"), ("p", 0.999, "x"), ("n", 1.001, "0"), ("n", 0.999, "x")])
+def test_win_ratio_just_inside_and_past(winner, factor, expected):
+    weaker = 2.8
+    stronger = weaker * WIN_RATIO * factor
+    model = pair(stronger, weaker) if winner == "p" else pair(weaker, stronger)
+    values = model.settle(model.initial(), {"A": "0", "B": "1"})
+    assert values["Y"] == expected
+    fight = model.fights(values)[0]
+    assert (fight.high.conductance, fight.low.conductance) == pytest.approx(
+        (stronger, weaker) if winner == "p" else (weaker, stronger), rel=1e-5)
+
+
+@pytest.mark.parametrize("factor, expected", [(1.001, "1"), (0.999, "x")])
+def test_win_ratio_against_a_switch_at_x(factor, expected):
+    model = pair(2.8 * WIN_RATIO * factor, 2.8)
+    assert model.settle(model.initial(), {"A": "0", "B": "x"})["Y"] == expected
+    assert model.fights(model.settle(model.initial(), {"A": "0", "B": "x"})) == []
+
+
+def test_parallel_switches_add_and_series_switches_divide(kit):
+    # Q of sdfxtp_4 is driven by four p switches 1/0.15 in parallel, and a_560_369# through X12 and X8 in series.
+    model = kit_switch(kit, "sdfxtp_4")
+    values = settled(model, CLK="0", SCE="0", D="0")
+    paths = model.drive_paths(values, "Q")
+    assert list(paths) == ["1"] and path_text(paths["1"]) == "VPWR X0|X4|X6|X21"
+    assert paths["1"].conductance == pytest.approx(4 / 0.15)
+    paths = model.drive_paths(values, "a_560_369#")
+    assert path_text(paths["1"]) == "VPWR X12 X8" and paths["1"].conductance == pytest.approx(0.64 / 0.15 / 2)
+
+
+@pytest.mark.parametrize("mobility, win", [(0.0, WIN_RATIO), (-1.0, WIN_RATIO), (MOBILITY_RATIO, 0.999)])
+def test_ratios_out_of_range(mobility, win):
+    with pytest.raises(SwitchError, match="out of range"):
+        SwitchModel(read_subckt(CASES / "switch_fight.spice", "switch_fight"), ["A", "B", "C"], ["Y", "Z"],
+                    mobility, win)
+    SwitchModel(read_subckt(CASES / "switch_fight.spice", "switch_fight"), ["A", "B", "C"], ["Y", "Z"],
+                MOBILITY_RATIO, 1.0)
+
+
+def test_drive_paths_of_a_net_outside_the_cell():
+    model = case_switch("switch_fight", ["A", "B", "C"], ["Y", "Z"])
+    with pytest.raises(SwitchError, match="A is not a net inside the cell"):
+        model.drive_paths(model.initial(), "A")
+
+
+# FLOATING NETS
+
+def test_floating_gate_net_holds_during_the_settle_and_is_x_after():
+    model = case_switch("switch_tristate", ["A", "B"], ["Y"])
+    values = model.settle(model.initial(), {"A": "0", "B": "0"})
+    assert (values["N"], values["Y"]) == ("1", "0") and model.undriven(values) == []
+    trace = model.steps(values, {"A": "1", "B": "0"})
+    assert (trace[0]["N"], trace[1]["N"]) == ("1", "x")
+    assert (trace[-1]["N"], trace[-1]["Y"]) == ("x", "x")
+    assert model.undriven(trace[-1]) == ["N"]
+    values = model.settle(trace[-1], {"A": "1", "B": "1"})
+    assert (values["N"], values["Y"]) == ("0", "1") and model.undriven(values) == []
+
+
+def test_floating_stack_node_keeps_its_charge(kit):
+    model = kit_switch(kit, "dlxtp_1")
+    values = initialise(model)
+    stack = ["a_465_47#", "a_465_369#", "a_644_413#", "a_659_47#"]
+    assert model.undriven(values) == []
+    floating = [net for net in stack if not model.drive_paths(values, net)]
+    assert floating and all(values[net] in "01" for net in floating)
 
 
 def test_settle_one_step_over_its_bound_is_an_oscillation():

@@ -1,0 +1,17 @@
+* {{ title }}
+.lib "{{ models }}" {{ section }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+.options {{ options }}
+
+* SUPPLY
+vpwr vpwr 0 {{ vdd }}
+
+.control
+save {{ vectors | join(' ') }}
+op
+write {{ raw }} {{ vectors | join(' ') }}
+destroy all
+quit
+.endc
+.end

@@ -7,11 +7,13 @@ writes Liberty that OpenSTA and Yosys read.
 
 This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q) and
 sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK). For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1, dlxtn_2,
-sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist, decides its equivalence with the kit's
-Verilog model twice (by exploration and by Yosys `sat`), and plays it back in ngspice (`doc/models.rst`,
-`reports/equivalence.md`). On both models of the six cells it predicts the timing checks from order dependence and
-the module paths with their unateness, and sets them beside the kit's `specify` blocks (`doc/predictions.rst`,
-`reports/predictions.md`). Everything else of the study stands in `signoff/pending`, a row each.
+sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist, decides its equivalence with the kit's Verilog
+model twice (by exploration and by Yosys `sat`), and plays it back in ngspice over every reachable change
+(`doc/models.rst`, `reports/equivalence.md`). The switch model resolves fights by conductance, with a mobility ratio and
+a win ratio set from calibration fights run in ngspice (`reports/strengths.md`). On both models of the six cells it
+predicts the timing checks from order dependence and the module paths with their unateness, and sets them beside the
+kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everything else of the study stands in
+`signoff/pending`, a row each.
 
 ## Commands
 
@@ -19,16 +21,18 @@ the module paths with their unateness, and sets them beside the kit's `specify` 
 |---|---|
 | `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised afresh, its Liberty written and `signoff run signoff/ci.toml` run whole |
 | `make library` | the main job: the equivalence, playback and predictions of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole |
-| `make models CELLS=...` | the views, equivalence decisions and playback of the named cells (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/` |
+| `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/` |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
 | `make equivalence-report` | `reports/equivalence.md` from the equivalence records of the last `make test` |
 | `make predictions-report` | `reports/predictions.md` from the prediction records of the last `make test` |
+| `make calibration-report` | `reports/strengths.md` from the calibration record of the last `make test` |
 
-`make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy
-gate (`python -m catra gate`), a cell that fails equivalence or playback without a `study:equivalence:CELL` row in
-`signoff/pending`, a model that the order analysis cannot explore, and `signoff run` included. A disagreement among
-the predictions and the kit is a result and is reported, not failed. `JOBS=N` sets the number of ngspice workers;
-the default is the number of cores this process may use.
+`make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy gate
+(`python -m catra gate`), a cell that fails equivalence or playback without a `study:equivalence:CELL` row in
+`signoff/pending`, a calibration fight at a wrong level or left at X without a `study:strengths:FIGHT` row, a model that
+the order analysis cannot explore, and `signoff run` included. A disagreement among the predictions and the kit is a
+result and is reported, not failed. `JOBS=N` sets the number of ngspice workers; the default is the number of cores this
+process may use.
 
 The first `make test` or `make library` on a machine makes the virtual environment `.venv` with `python3.11` and
 installs the package with its test tools into it from PyPI. It installs them again whenever `pyproject.toml` is newer
