@@ -402,6 +402,28 @@ def test_check_cell_records_the_playback(views, tmp_path):
     assert CellEquivalence.load(tmp_path / "models", full("dlxtp_1")) == record
 
 
+def test_playback_decks_do_not_depend_on_the_worker_count(views, tmp_path, monkeypatch):
+    from catra import ngspice
+
+    class Stop(Exception):
+        pass
+
+    asked = {}
+
+    def capture(requests, jobs, root, origin=None):
+        asked[jobs] = [(deck.job, deck.text) for deck, _, _ in requests]
+        raise Stop
+
+    monkeypatch.setattr(ngspice, "run_all", capture)
+    cells = [full("dlxtp_1"), full("sdfxtp_4")]
+    for jobs in (1, 3):
+        with pytest.raises(Stop):
+            equivalence.check_cells(cells, views, tmp_path / f"models{jobs}", "tt", jobs)
+    assert asked[1] == asked[3]
+    assert [job for job, _ in asked[1]] == ["playback_0", "playback_0_halved", "playback_0", "playback_1",
+                                            "playback_0_halved"]
+
+
 def test_playback_that_misses_a_reachable_change_fails():
     from catra.records import Playback
 
