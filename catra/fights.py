@@ -213,7 +213,8 @@ def problems(calibration, listed):
         elif item.verdict == "agrees" and item.name in listed:
             found.append(f"{item.name}: now resolves as ngspice does; remove its pending row")
     known = {item.name for item in calibration.readings}
-    found += [f"{name}: a pending row names a fight that is not in the calibration set" for name in sorted(listed - known)]
+    found += [f"{name}: a pending row names a fight that is not in the calibration set"
+              for name in sorted(listed - known)]
     for label, committed, chosen in (("mobility", calibration.mobility_ratio, calibration.chosen_mobility_ratio),
                                      ("win", calibration.win_ratio, calibration.chosen_win_ratio)):
         if abs(committed / chosen - 1) > AGREEMENT:

@@ -680,7 +680,8 @@ def compare(first, second, inputs):
     if type(first) is not type(second):
         return False, f"a {type(first).__name__} against a {type(second).__name__}"
     if isinstance(first, ClockGateFunction):
-        if (first.kind, first.clock, first.enable, first.test) != (second.kind, second.clock, second.enable, second.test):
+        pins = (first.kind, first.clock, first.enable, first.test)
+        if pins != (second.kind, second.clock, second.enable, second.test):
             return False, "the clock, enable, test pin or kind differ"
         if tuple(first.ignored) != tuple(second.ignored):
             return False, f"the ignored inputs differ ({list(first.ignored)} and {list(second.ignored)})"

@@ -303,7 +303,8 @@ def strength_lines(calibration, command):
              f"{verdicts.count('miss')} are left at X where ngspice reads a level (listed misses, each with a row in "
              f"signoff/pending), and {verdicts.count('wrong')} take a wrong level. Simulated by "
              f"{calibration.simulated_by.describe()}{', read from the cache' if calibration.cached else ''}.", "",
-             "| fight | pull-up | pull-down | ratio by W/L | volts | ngspice | rule | |", "|---|---|---|---|---|---|---|---|"]
+             "| fight | pull-up | pull-down | ratio by W/L | volts | ngspice | rule | |",
+             "|---|---|---|---|---|---|---|---|"]
     for item in calibration.readings:
         lines.append(f"| {item.name} | {item.high} | {item.low} | {item.ratio:.3f} | {item.volts:.4f} | {item.level} "
                      f"| {item.rule} | {item.verdict} |")

@@ -3,8 +3,9 @@ Design review findings
 
 The findings below come from the design review of the plan (R1 to R11), from a second review of the plan and the
 specification (S1 and S2), from the review of the revised plan (V1 to V4), from building the switch-level model (B1),
-and from the third review, which ran netlist copies with planted changes through the landed models (W1 to W7). Every finding has a row with the part that answers it. A finding whose part is not built yet
-says so, and its part stands in ``signoff/pending`` until it is built.
+and from the third review, which ran netlist copies with planted changes through the landed models (W1 to W7). Every
+finding has a row with the part that answers it. A finding whose part is not built yet says so, and its part stands in
+``signoff/pending`` until it is built.
 
 Findings of the first review
 ----------------------------

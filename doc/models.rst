@@ -105,8 +105,10 @@ counts as a rival path, and so does an input at X. A net that both best paths re
 ``catra calibrate`` runs the calibration fights in one ngspice deck at the corner's operating point and compares each
 with the rule (``catra.fights``, ``reports/strengths.md``). A fight holds a pull-up of p switches from VPWR and a
 pull-down of n switches from VGND with every gate on. ngspice's reading is 1 above 90% of VDD, 0 below 10% and X
-between, the same reading that playback uses. The set holds three fights of the kit's own devices, and two-switch
-fights at the smallest size (0.42/0.15) and with one switch scaled in width or in length by factors of root 2 up to 32.
+between, the same reading that playback uses. The set holds three fights of the kit's own devices, and two-switch fights
+at the smallest size (0.42/0.15) and with one switch scaled in width or in length by factors of root 2 up to 32. The
+volts below and the ratios come from the calibration run of ``.ci/run`` at commit ffd345f, which
+``reports/strengths.md`` gives fight by fight.
 
 .. list-table::
    :header-rows: 1
@@ -266,14 +268,16 @@ prove and a miter with one output inverted that must fail.
 Playback
 --------
 
-The switch model is also played back in ngspice against the netlist it came from (``catra.playback``). A covering
-walk makes every reachable single input change. States are counted by the inputs and the state nets, because stack
-nodes are a don't-care that playback never samples. From the initialised state, each step of the walk takes the
-shortest path to the nearest change not yet made, ties going by input order. The walk is cut into segments of at most
-80 changes, each of which starts again from the all-X start and the initialising sequence and is one ngspice
-transient. Changes are 2 ns apart, and before each change every output and state net is sampled. It must read above
-90% or below 10% of VDD at the value the switch model gives. The segments depend on the model alone, never on the
-number of workers, and the segments of all cells run in one pool.
+The switch model is also played back in ngspice against the netlist it came from (``catra.playback``). A covering walk
+makes every reachable single input change. States are counted by the inputs and the state nets, because stack nodes are
+a don't-care that playback never samples. From the initialised state, each step of the walk takes the shortest path to
+the nearest change not yet made, ties going by input order. The walk is cut into segments of at most 80 changes, each of
+which starts again from the all-X start and the initialising sequence and is one ngspice transient. Changes are 2 ns
+apart, and before each change every output and state net is sampled. It must read above 90% or below 10% of VDD at the
+value the switch model gives. The segments depend on the model alone, never on the number of workers, and the segments
+of all cells run in one pool. The counts below come from the equivalence run of ``.ci/run`` at commit ffd345f
+(``reports/equivalence.md``), where every cell played back with no mismatch and no reading that differed at half the
+step.
 
 The maximum time step is 20 ps rather than the characterisation's rule, because playback reads levels and not
 crossing times. It comes from a halving test, as the measurement decks' step does. Each cell's first segment runs

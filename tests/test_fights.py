@@ -232,7 +232,8 @@ def run_calibrate(monkeypatch, tmp_path, readings, rows):
 def test_calibrate_command_passes_listed_misses_only(monkeypatch, tmp_path, capsys):
     readings = [reading("a", 1.0, "0", "0"), reading("b", 3.0, "1", "x")]
     assert run_calibrate(monkeypatch, tmp_path, readings, ["b"]) == 0
-    assert "1 of 2 calibration fights resolve as ngspice does, 1 left at X, 0 at a wrong level" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "1 of 2 calibration fights resolve as ngspice does, 1 left at X, 0 at a wrong level" in out
     assert run_calibrate(monkeypatch, tmp_path, readings, []) == 1
     assert "strengths: b: the rule leaves X" in capsys.readouterr().out
     assert run_calibrate(monkeypatch, tmp_path, readings[::-1], ["a", "b"]) == 1

@@ -2,18 +2,20 @@
 
 Written by `python -m catra equivalence-report sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1` from the records of `catra equivalence` in build/models. Each cell's switch-level model comes from its kit netlist and its VeriCell model from the kit's functional Verilog. Both are explored from the state that the initialising sequence reaches (every input pulsed with the others at 0, then at 1), over every single input change.
 
-Delay assumption of the switch model: Every channel-connected component takes one unit of delay: at each step it computes its nets from the gate values of the step before, starting at the old stable state, until no net changes. A net driven to both levels takes the level of the path with fewer switches in series, and X when the two paths are equally long. Floating nets share charge by size, where a net that drives a transistor gate or is an output outweighs a stack node.
+Delay assumption of the switch model: Every channel-connected component takes one unit of delay: at each step it computes its nets from the gate values of the step before, starting at the old stable state, until no net changes. A net driven to both levels takes the level whose best path is at least the win ratio times as strong as the other's, judged where the two paths part, and X otherwise; conductance is W/L, times the mobility ratio for an n switch (mobility ratio 5.66, win ratio 4.76, from the calibration fights of reports/strengths.md). Floating nets share charge by size during a settle, where a net that drives a transistor gate or is an output outweighs a stack node. A net that drives a gate or is an output and is left undriven once a change has settled is X.
+
+The two decisions prove different things. Exploration compares the two step machines, the VeriCell model and the switch model, over every single input change from the initialised pair. Yosys proves the kit's Verilog equal to the function derived from the switch model, so a switch model whose function cannot be derived leaves Yosys undecided, which fails the cell. A reachable stable state with a net driven to both levels (a fight) or a floating gate net also fails the cell, whatever level the net takes.
 
 | cell | exploration | yosys sat | playback in ngspice | races | derived functions |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dlclkp_4 | equivalent, 0.01 s | equivalent, 0.13 s | 0 mismatches in 200 changes, 21.6 s | 4 in 20 changes | equal by truth table, the stored bit is the complement in one of them |
-| sky130_fd_sc_hd__sdlclkp_2 | equivalent, 0.03 s | equivalent, 0.29 s | 0 mismatches in 200 changes, 21.0 s | 10 in 60 changes | equal by truth table, the same stored bit |
-| sky130_fd_sc_hd__dlxtp_1 | equivalent, 0.01 s | equivalent, 0.08 s | 0 mismatches in 200 changes, 18.7 s | 4 in 20 changes | identical |
-| sky130_fd_sc_hd__dlxtn_2 | equivalent, 0.01 s | equivalent, 0.08 s | 0 mismatches in 200 changes, 16.8 s | 4 in 20 changes | identical |
-| sky130_fd_sc_hd__sdfxtp_4 | equivalent, 0.15 s | equivalent, 0.15 s | 0 mismatches in 200 changes, 29.0 s | 112 in 448 changes | identical |
-| sky130_fd_sc_hd__sedfxtp_1 | equivalent, 0.87 s | equivalent, 0.22 s | 0 mismatches in 200 changes, 31.3 s | 378 in 1890 changes | identical |
+| sky130_fd_sc_hd__dlclkp_4 | equivalent, 0.01 s | equivalent, 0.21 s | 0 mismatches in 19 changes, 12 of 12 reachable changes made, 21 core-seconds | 4 in 20 changes | equal by truth table, the stored bit is the complement in one of them |
+| sky130_fd_sc_hd__sdlclkp_2 | equivalent, 0.00 s | equivalent, 0.41 s | 0 mismatches in 53 changes, 36 of 36 reachable changes made, 25 core-seconds | 11 in 63 changes | equal by truth table, the same stored bit |
+| sky130_fd_sc_hd__dlxtp_1 | equivalent, 0.01 s | equivalent, 0.11 s | 0 mismatches in 17 changes, 12 of 12 reachable changes made, 20 core-seconds | 4 in 20 changes | identical |
+| sky130_fd_sc_hd__dlxtn_2 | equivalent, 0.01 s | equivalent, 0.20 s | 0 mismatches in 15 changes, 12 of 12 reachable changes made, 20 core-seconds | 4 in 20 changes | identical |
+| sky130_fd_sc_hd__sdfxtp_4 | equivalent, 0.05 s | equivalent, 0.15 s | 0 mismatches in 154 changes, 128 of 128 reachable changes made, 53 core-seconds | 120 in 480 changes | identical |
+| sky130_fd_sc_hd__sedfxtp_1 | equivalent, 0.32 s | equivalent, 0.41 s | 0 mismatches in 378 changes, 320 of 320 reachable changes made, 111 core-seconds | 441 in 2205 changes | identical |
 
-Checked by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC.
+Checked by commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:00 UTC.
 
 ## sky130_fd_sc_hd__dlclkp_4
 
@@ -27,8 +29,10 @@ Checked by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC.
 The derived functions compare as equal by truth table, the stored bit is the complement in one of them.
 
 - exploration equivalent (10 state pairs, 20 input changes, 0.01 s)
-- yosys sat equivalent (induction closed at length 2, 0.13 s)
-- playback: 200 changes from seed 20260108, sampling GCLK, a_477_413#, a_627_153#; 0 mismatches; 21.6 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
+- yosys sat equivalent (induction closed at length 2, 0.21 s)
+- playback: a covering walk of 19 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling GCLK, a_477_413#, a_627_153#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 21 core-seconds, the halved run included; simulated by commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:00 UTC.
+
+No reachable stable state has a fight or a floating gate net.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 4 of 20 input changes from reachable states.
 
@@ -47,15 +51,17 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 
 The derived functions compare as equal by truth table, the same stored bit.
 
-- exploration equivalent (20 state pairs, 60 input changes, 0.03 s)
-- yosys sat equivalent (induction closed at length 4, 0.29 s)
-- playback: 200 changes from seed 20260108, sampling GCLK, a_287_413#, a_465_315#; 0 mismatches; 21.0 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 56 of the 60 distinct input changes from reachable states.
+- exploration equivalent (21 state pairs, 63 input changes, 0.00 s)
+- yosys sat equivalent (induction closed at length 4, 0.41 s)
+- playback: a covering walk of 53 changes in 1 segment of at most 80, making 36 of the 36 reachable changes (states by inputs and state nets); sampling GCLK, a_287_413#, a_465_315#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 25 core-seconds, the halved run included; simulated by commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:00 UTC.
 
-Internal races (ternary settle X where the unit-delay settle is defined): 10 of 60 input changes from reachable states.
+No reachable stable state has a fight or a floating gate net.
+
+Internal races (ternary settle X where the unit-delay settle is defined): 11 of 63 input changes from reachable states.
 
 | input change | races | changes of this kind | nets left at X |
 |---|---|---|---|
-| CLK=1 | 10 | 10 | GCLK, a_287_413#, a_465_315# |
+| CLK=1 | 11 | 11 | GCLK, a_287_413#, a_465_315# |
 
 ## sky130_fd_sc_hd__dlxtp_1
 
@@ -69,8 +75,10 @@ Internal races (ternary settle X where the unit-delay settle is defined): 10 of 
 The derived functions compare as identical.
 
 - exploration equivalent (10 state pairs, 20 input changes, 0.01 s)
-- yosys sat equivalent (induction closed at length 1, 0.08 s)
-- playback: 200 changes from seed 20260108, sampling Q, a_560_47#, a_713_21#; 0 mismatches; 18.7 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
+- yosys sat equivalent (induction closed at length 1, 0.11 s)
+- playback: a covering walk of 17 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling Q, a_560_47#, a_713_21#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 20 core-seconds, the halved run included; simulated by commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:00 UTC.
+
+No reachable stable state has a fight or a floating gate net.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 4 of 20 input changes from reachable states.
 
@@ -90,8 +98,10 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 The derived functions compare as identical.
 
 - exploration equivalent (10 state pairs, 20 input changes, 0.01 s)
-- yosys sat equivalent (induction closed at length 1, 0.08 s)
-- playback: 200 changes from seed 20260108, sampling Q, a_565_413#, a_728_21#; 0 mismatches; 16.8 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 20 of the 20 distinct input changes from reachable states.
+- yosys sat equivalent (induction closed at length 1, 0.20 s)
+- playback: a covering walk of 15 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling Q, a_565_413#, a_728_21#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 20 core-seconds, the halved run included; simulated by commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:00 UTC.
+
+No reachable stable state has a fight or a floating gate net.
 
 Internal races (ternary settle X where the unit-delay settle is defined): 4 of 20 input changes from reachable states.
 
@@ -110,16 +120,18 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 
 The derived functions compare as identical.
 
-- exploration equivalent (112 state pairs, 448 input changes, 0.15 s)
+- exploration equivalent (120 state pairs, 480 input changes, 0.05 s)
 - yosys sat equivalent (induction closed at length 1, 0.15 s)
-- playback: 200 changes from seed 20260108, sampling Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413#; 0 mismatches; 29.0 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 146 of the 448 distinct input changes from reachable states.
+- playback: a covering walk of 154 changes in 2 segments of at most 80, making 128 of the 128 reachable changes (states by inputs and state nets); sampling Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 53 core-seconds, the halved run included; simulated by commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:00 UTC.
 
-Internal races (ternary settle X where the unit-delay settle is defined): 112 of 448 input changes from reachable states.
+No reachable stable state has a fight or a floating gate net.
+
+Internal races (ternary settle X where the unit-delay settle is defined): 120 of 480 input changes from reachable states.
 
 | input change | races | changes of this kind | nets left at X |
 |---|---|---|---|
 | CLK=0 | 64 | 64 | Q, a_1356_413#, a_1527_315# |
-| CLK=1 | 48 | 48 | Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413# |
+| CLK=1 | 56 | 56 | Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413# |
 
 ## sky130_fd_sc_hd__sedfxtp_1
 
@@ -132,13 +144,15 @@ Internal races (ternary settle X where the unit-delay settle is defined): 112 of
 
 The derived functions compare as identical.
 
-- exploration equivalent (378 state pairs, 1890 input changes, 0.87 s)
-- yosys sat equivalent (induction closed at length 1, 0.22 s)
-- playback: 200 changes from seed 20260108, sampling Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264#; 0 mismatches; 31.3 s; simulated by commit 73bbadf on CPUs 0-7 (6 workers), 2026-12-20 10:42:10 UTC. The changes make 158 of the 1890 distinct input changes from reachable states.
+- exploration equivalent (441 state pairs, 2205 input changes, 0.32 s)
+- yosys sat equivalent (induction closed at length 1, 0.41 s)
+- playback: a covering walk of 378 changes in 5 segments of at most 80, making 320 of the 320 reachable changes (states by inputs and state nets); sampling Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 111 core-seconds, the halved run included; simulated by commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:00 UTC.
 
-Internal races (ternary settle X where the unit-delay settle is defined): 378 of 1890 input changes from reachable states.
+No reachable stable state has a fight or a floating gate net.
+
+Internal races (ternary settle X where the unit-delay settle is defined): 441 of 2205 input changes from reachable states.
 
 | input change | races | changes of this kind | nets left at X |
 |---|---|---|---|
 | CLK=0 | 220 | 220 | Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |
-| CLK=1 | 158 | 158 | Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |
+| CLK=1 | 221 | 221 | Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264# |

@@ -9,13 +9,13 @@ The ngspice column and the confusion tables against it come with the skew sweep,
 | cell | function | reachable states | order-dependent pairs | checks | module paths | disagreements |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dlclkp_4 | clock gate / clock gate | 6 / 10 | 2 of 6 / 4 of 10 | 2 / 2 / 2 | 1 / 1 / 1 | 0 |
-| sky130_fd_sc_hd__sdlclkp_2 | clock gate / clock gate | 12 / 20 | 4 of 36 / 8 of 60 | 4 / 4 / 4 | 1 / 1 / 1 | 0 |
+| sky130_fd_sc_hd__sdlclkp_2 | clock gate / clock gate | 12 / 21 | 4 of 36 / 10 of 63 | 4 / 4 / 4 | 1 / 1 / 1 | 0 |
 | sky130_fd_sc_hd__dlxtp_1 | latch / latch | 6 / 10 | 2 of 6 / 4 of 10 | 2 / 2 / 2 | 2 / 2 / 2 | 0 |
 | sky130_fd_sc_hd__dlxtn_2 | latch / latch | 6 / 10 | 2 of 6 / 4 of 10 | 2 / 2 / 2 | 2 / 2 / 2 | 0 |
-| sky130_fd_sc_hd__sdfxtp_4 | flip-flop / flip-flop | 32 / 112 | 24 of 192 / 72 of 672 | 6 / 6 / 6 | 1 / 1 / 1 | 1 |
-| sky130_fd_sc_hd__sedfxtp_1 | flip-flop / flip-flop | 64 / 378 | 48 of 640 / 216 of 3780 | 8 / 8 / 8 | 1 / 1 / 1 | 5 |
+| sky130_fd_sc_hd__sdfxtp_4 | flip-flop / flip-flop | 32 / 120 | 24 of 192 / 84 of 720 | 6 / 6 / 6 | 1 / 1 / 1 | 1 |
+| sky130_fd_sc_hd__sedfxtp_1 | flip-flop / flip-flop | 64 / 441 | 48 of 640 / 320 of 4410 | 8 / 8 / 8 | 1 / 1 / 1 | 5 |
 
-Figures are VeriCell / switch, then declared. Analysed by commit b9bee76 on CPUs 0-7 (1 worker), 2026-12-20 11:24:10 UTC.
+Figures are VeriCell / switch, then declared. Analysed by commit ffd345f on CPUs 0-7 (1 worker), 2026-12-20 17:14:51 UTC.
 
 ## sky130_fd_sc_hd__dlclkp_4
 
@@ -44,9 +44,9 @@ Disagreements:
 | constrained pin | reference | VeriCell | switch | declared |
 |---|---|---|---|---|
 | GATE fall | CLK rise | setup_rising, hold_rising when `!SCE` (1 state) | setup_rising, hold_rising when `!SCE` (2 states) | setuphold when `!SCE` |
-| GATE rise | CLK rise | setup_rising, hold_rising when `!SCE` (1 state) | setup_rising, hold_rising when `!SCE` (2 states) | setuphold when `!SCE` |
+| GATE rise | CLK rise | setup_rising, hold_rising when `!SCE` (1 state) | setup_rising, hold_rising when `!SCE` (3 states) | setuphold when `!SCE` |
 | SCE fall | CLK rise | setup_rising, hold_rising when `!GATE` (1 state) | setup_rising, hold_rising when `!GATE` (2 states) | setuphold when `!GATE` |
-| SCE rise | CLK rise | setup_rising, hold_rising when `!GATE` (1 state) | setup_rising, hold_rising when `!GATE` (2 states) | setuphold when `!GATE` |
+| SCE rise | CLK rise | setup_rising, hold_rising when `!GATE` (1 state) | setup_rising, hold_rising when `!GATE` (3 states) | setuphold when `!GATE` |
 
 The kit also declares pulse-width checks on CLK fall. A width check is not an order dependence of two inputs, so the analysis predicts none.
 
@@ -116,11 +116,11 @@ Disagreements:
 | constrained pin | reference | VeriCell | switch | declared |
 |---|---|---|---|---|
 | D fall | CLK rise | setup_rising, hold_rising when `!SCE` (4 states) | setup_rising, hold_rising when `!SCE` (12 states) | setuphold when `!SCE` |
-| D rise | CLK rise | setup_rising, hold_rising when `!SCE` (4 states) | setup_rising, hold_rising when `!SCE` (12 states) | setuphold when `!SCE` |
+| D rise | CLK rise | setup_rising, hold_rising when `!SCE` (4 states) | setup_rising, hold_rising when `!SCE` (16 states) | setuphold when `!SCE` |
 | SCD fall | CLK rise | setup_rising, hold_rising when `SCE` (4 states) | setup_rising, hold_rising when `SCE` (12 states) | setuphold when `SCE` |
-| SCD rise | CLK rise | setup_rising, hold_rising when `SCE` (4 states) | setup_rising, hold_rising when `SCE` (12 states) | setuphold when `SCE` |
-| SCE fall | CLK rise | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (4 states) | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (12 states) | setuphold when `(D & !SCD) \| (!D & SCD)` |
-| SCE rise | CLK rise | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (4 states) | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (12 states) | setuphold when `(D & !SCD) \| (!D & SCD)` |
+| SCD rise | CLK rise | setup_rising, hold_rising when `SCE` (4 states) | setup_rising, hold_rising when `SCE` (16 states) | setuphold when `SCE` |
+| SCE fall | CLK rise | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (4 states) | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (14 states) | setuphold when `(D & !SCD) \| (!D & SCD)` |
+| SCE rise | CLK rise | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (4 states) | setup_rising, hold_rising when `(D & !SCD) \| (!D & SCD)` (14 states) | setuphold when `(D & !SCD) \| (!D & SCD)` |
 
 The kit also declares pulse-width checks on CLK rise, CLK fall. A width check is not an order dependence of two inputs, so the analysis predicts none.
 
@@ -145,14 +145,14 @@ Disagreements:
 
 | constrained pin | reference | VeriCell | switch | declared |
 |---|---|---|---|---|
-| D fall | CLK rise | setup_rising, hold_rising when `DE & !SCE` (4 states) | setup_rising, hold_rising when `DE & !SCE` (24 states) | setuphold when `DE & !SCE` |
-| D rise | CLK rise | setup_rising, hold_rising when `DE & !SCE` (4 states) | setup_rising, hold_rising when `DE & !SCE` (24 states) | setuphold when `DE & !SCE` |
-| DE fall | CLK rise | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (4 states) | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (16 states) | setuphold |
-| DE rise | CLK rise | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (4 states) | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (30 states) | setuphold |
-| SCD fall | CLK rise | setup_rising, hold_rising when `SCE` (8 states) | setup_rising, hold_rising when `SCE` (24 states) | setuphold when `SCE` |
-| SCD rise | CLK rise | setup_rising, hold_rising when `SCE` (8 states) | setup_rising, hold_rising when `SCE` (24 states) | setuphold when `SCE` |
-| SCE fall | CLK rise | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (8 states) | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (20 states) | setuphold when `(D & DE & !SCD) \| (!D & DE & SCD)` |
-| SCE rise | CLK rise | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (8 states) | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (54 states) | setuphold when `(D & DE & !SCD) \| (!D & DE & SCD)` |
+| D fall | CLK rise | setup_rising, hold_rising when `DE & !SCE` (4 states) | setup_rising, hold_rising when `DE & !SCE` (40 states) | setuphold when `DE & !SCE` |
+| D rise | CLK rise | setup_rising, hold_rising when `DE & !SCE` (4 states) | setup_rising, hold_rising when `DE & !SCE` (32 states) | setuphold when `DE & !SCE` |
+| DE fall | CLK rise | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (4 states) | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (32 states) | setuphold |
+| DE rise | CLK rise | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (4 states) | setup_rising, hold_rising when `(D & !SCE & !Q) \| (!D & !SCE & Q)` (37 states) | setuphold |
+| SCD fall | CLK rise | setup_rising, hold_rising when `SCE` (8 states) | setup_rising, hold_rising when `SCE` (40 states) | setuphold when `SCE` |
+| SCD rise | CLK rise | setup_rising, hold_rising when `SCE` (8 states) | setup_rising, hold_rising when `SCE` (32 states) | setuphold when `SCE` |
+| SCE fall | CLK rise | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (8 states) | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (34 states) | setuphold when `(D & DE & !SCD) \| (!D & DE & SCD)` |
+| SCE rise | CLK rise | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (8 states) | setup_rising, hold_rising when `(D & DE & !SCD) \| (!D & DE & SCD) \| (!DE & SCD & !Q) \| (!DE & !SCD & Q)` (73 states) | setuphold when `(D & DE & !SCD) \| (!D & DE & SCD)` |
 
 The kit also declares pulse-width checks on CLK rise, CLK fall. A width check is not an order dependence of two inputs, so the analysis predicts none.
 

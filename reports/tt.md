@@ -4,8 +4,8 @@ Written by `python -m catra report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_f
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit 73bbadf on CPUs 0-7 (8 workers), 2026-12-20 10:42:49 UTC | commit 73bbadf on CPUs 0-7 (8 workers), 2026-12-20 10:42:49 UTC: 214 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit 73bbadf on CPUs 0-7 (8 workers), 2026-12-20 10:42:49 UTC | commit 73bbadf on CPUs 0-7 (8 workers), 2026-12-20 10:42:49 UTC: 488 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC: 214 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC: 488 points |
 
 ## Arcs
 
@@ -148,5 +148,5 @@ signoff's `reference` check, status pass, gives a median error of 16.4% against 
 
 | CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |
 |---|---|---|---|---|---|
-| 0,1 | 2 | 7.3 | 0 | 73bbadf | 2026-12-20 |
-| 0-7 | 8 | 4.7 | 0 | 73bbadf | 2026-12-20 |
+| 0,1 | 2 | 11.8 | 0 | 5781221 | 2026-12-20 |
+| 0-7 | 8 | 6.9 | 0 | ffd345f | 2026-12-20 |
