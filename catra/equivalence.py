@@ -206,14 +206,19 @@ def playback_record(result):
                     core_seconds=result.core_seconds, simulated_by=result.origin, cached=result.cached)
 
 
+def _saved(record, result, models):
+    """The record with the playback of a PlaybackResult, when given, written to models/CELL.json."""
+    if result is not None:
+        record = dataclasses.replace(record, playback=playback_record(result))
+    records.save(record, Path(models) / f"{record.cell}.json")
+    return record
+
+
 def check_cell(cell, views, models, setting, origin, root=Path("build"), maxsteps=MAXSTEPS, play=None):
     """decide_cell, and the playback by play(model, setting, origin, root) when given; writes models/CELL.json."""
     record = decide_cell(cell, views, models, origin, maxsteps)
-    if play is not None:
-        result = play(switchlevel.load(views, cell), setting, origin, root)
-        record = dataclasses.replace(record, playback=playback_record(result))
-    records.save(record, Path(models) / f"{cell}.json")
-    return record
+    result = None if play is None else play(switchlevel.load(views, cell), setting, origin, root)
+    return _saved(record, result, models)
 
 
 # CELLS
@@ -253,11 +258,8 @@ def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")
     checked = []
     for record, plan in decided:
         count = len(plan.requests())
-        result = playback.judge_cell(plan, runs[:count])
+        checked.append(_saved(record, playback.judge_cell(plan, runs[:count]), models))
         runs = runs[count:]
-        record = dataclasses.replace(record, playback=playback_record(result))
-        records.save(record, Path(models) / f"{record.cell}.json")
-        checked.append(record)
     return checked
 
 

@@ -64,8 +64,9 @@ class CalibrationFight:
 
 # FIGHTS
 
-def _device(name, kind, width, length):
-    return Switch(name, "on", kind, ("", ""), P_MODEL if kind == "p" else N_MODEL, width, length)
+def _device(name, kind, width, length, model=None):
+    """A switch of a calibration fight; its gate and ends are the fight netlist's, not the switch's."""
+    return Switch(name, "on", kind, ("", ""), model or (P_MODEL if kind == "p" else N_MODEL), width, length)
 
 
 def kit_fights(kit):
@@ -79,8 +80,7 @@ def kit_fights(kit):
 
         def switch(device_name):
             device = devices[device_name]
-            return Switch(device.name, "on", device.kind, ("", ""), device.model, device.w,
-                          lengths.get(device_name, device.l))
+            return _device(device.name, device.kind, device.w, lengths.get(device_name, device.l), device.model)
         fights.append(CalibrationFight(name, cell, origin, tuple((switch(device),) for device in high),
                                        tuple((switch(device),) for device in low)))
     return fights

@@ -375,13 +375,15 @@ class SwitchModel:
         """Nets that drive a gate or an output pin and that no closed or unknown switch joins to a source."""
         return sorted(self._step(values)[1])
 
+    def _closed_strengths(self, component, values):
+        closed, _ = self._switches(component, values)
+        return self._strengths(set(component.nets), closed, values)
+
     def fights(self, values):
         """Every net with closed paths to both levels, the level it takes and the best path of each level."""
         found = []
         for component in self.components:
-            members = set(component.nets)
-            closed, unknown = self._switches(component, values)
-            definite = self._strengths(members, closed, values)
+            definite = self._closed_strengths(component, values)
             for net in component.nets:
                 if "0" in definite[net] and "1" in definite[net]:
                     high, low = (self._path(definite, net, level) for level in ("1", "0"))
@@ -392,9 +394,7 @@ class SwitchModel:
         """The best closed path from each level ("0", "1" or "x") to a net, as {level: DrivePath}."""
         if net not in self.component_of:
             raise SwitchError(f"{self._name}: {net} is not a net inside the cell")
-        component = self.components[self.component_of[net]]
-        closed, _ = self._switches(component, values)
-        definite = self._strengths(set(component.nets), closed, values)
+        definite = self._closed_strengths(self.components[self.component_of[net]], values)
         return {level: self._path(definite, net, level) for level in sorted(definite[net])}
 
     @staticmethod
@@ -438,19 +438,20 @@ def path_text(path):
 def stable_faults(model, transitions):
     """The fights and floating nets of every stable state among (before, vector, after) transitions, each once by
     state label and net."""
-    fights, floating, seen = [], [], set()
-    for values in [item for before, _, after in transitions for item in (before, after)]:
+    states = {}
+    for before, _, after in transitions:
+        for values in (before, after):
+            states.setdefault(tuple(sorted(values.items())), values)
+    fights, floating = {}, {}
+    for values in states.values():
         label = state_label(model, values)
         for fight in model.fights(values):
-            if (label, fight.net) not in seen:
-                seen.add((label, fight.net))
-                fights.append(StableFight(label, fight.net, fight.value, path_text(fight.high), path_text(fight.low),
-                                          fight.high.conductance, fight.low.conductance))
+            fights.setdefault((label, fight.net), StableFight(
+                label, fight.net, fight.value, path_text(fight.high), path_text(fight.low), fight.high.conductance,
+                fight.low.conductance))
         for net in model.undriven(values):
-            if (label, net) not in seen:
-                seen.add((label, net))
-                floating.append(FloatingNet(label, net))
-    return fights, floating
+            floating.setdefault((label, net), FloatingNet(label, net))
+    return list(fights.values()), list(floating.values())
 
 
 # RACES

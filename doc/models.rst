@@ -126,14 +126,15 @@ volts below and the ratios come from the calibration run of ``.ci/run`` at commi
      - X16 and X22 against X21 (n 0.42/4)
      - 1.59 V
 
-In pull-up over pull-down conductance by W/L alone, the rule reads a fight as 0 up to the mobility ratio over the
-win ratio and as 1 from their product. Each of the two boundaries is placed midway, on a log scale, across the gap
-between the fights that ngspice reads one way and those it does not, so that no fight takes a wrong level and the
-fewest are left at X. The ratios written in ``catra.switchlevel`` must lie within 1% of the pair that the run chooses.
-Fights scaled by width and by length do not fit one mobility ratio, because their midpoints lie near a ratio of 3.5
-and 7.3. At a ratio of 1.41, for example, the longer pull-down reads 0.168 V and the wider pull-up 0.202 V. Four
-scaled fights are therefore left at X where ngspice reads a level, and each stands in ``signoff/pending`` under
-``study:strengths:``. No fight takes a wrong level.
+In pull-up over pull-down conductance by W/L alone, the rule reads a fight as 0 up to the mobility ratio over the win
+ratio and as 1 from their product. Each of the two boundaries is placed midway, on a log scale, across the gap between
+the fights that ngspice reads one way and those it does not, so that no fight takes a wrong level and the fewest are
+left at X. The ratios written in ``catra.switchlevel`` must lie within 1% of the pair that the run chooses. Fights
+scaled by width and by length do not fit one mobility ratio, because their midpoints lie near a ratio of 3.5 and 7.3
+(third review). In the calibration run the wider pull-up crosses half of VDD between ratios 2.83 and 4.0, and the longer
+pull-down between 5.66 and 8.0. At a ratio of 1.41, for example, the longer pull-down reads 0.168 V and the wider
+pull-up 0.202 V. Four scaled fights are therefore left at X where ngspice reads a level, and each stands in
+``signoff/pending`` under ``study:strengths:``. No fight takes a wrong level.
 
 The rule replaces the fewest-switches rule of finding B1, which counted switches in series and ignored their sizes.
 That rule passed the ratioed fight above, where a weak one-switch pull-down loses to a strong two-switch pull-up.
@@ -146,9 +147,9 @@ that step and then takes the new value.
 
 A reachable stable state in which a net still has closed paths to both levels is reported as a fight, with its state,
 net and both paths, whichever level wins, and fails the cell. A static cell of this kit has none. A net of size 1 left
-floating in a stable state is reported in the same way. With SCE's pull-down X21 tied off, sdlclkp_2's NOR output
-floats with GATE=0 and SCE=1, and the latch node behind it drifted to 0.667 V in ngspice where a model that held the
-charge gave 0.
+floating in a stable state is reported in the same way. With SCE's pull-down X21 tied off, sdlclkp_2's NOR output floats
+with GATE=0 and SCE=1, and the latch node behind it drifted to 0.667 V in ngspice (third review) where a model that held
+the charge gave 0.
 
 Nets inside series stacks drive no gate and can sit between the rails in ngspice, so they are not state and an X left
 on them is a don't-care. A state net or output still at X after a settle means the result depends on internal delays.
@@ -316,9 +317,9 @@ the step, or a reachable change left unmade fails the cell's playback.
      - 378
      - 5
 
-The random walk of 200 changes that came first made only 101 of sdfxtp_4's reachable changes and 135 of sedfxtp_1's.
-Counted over every net instead, a stack node of sedfxtp_1 keeps the X of the all-X start, and the walk grows to about
-3,500 changes. ``catra equivalence`` runs both decisions for each cell, then the playback segments of all cells, and
-writes ``build/models/CELL.json``. ``reports/equivalence.md`` is written from these records by
+In the third review, the random walk of 200 changes that came first made only 101 of sdfxtp_4's reachable changes and
+135 of sedfxtp_1's. Counted over every net instead, a stack node of sedfxtp_1 keeps the X of the all-X start, and the
+walk grows to about 3,500 changes. ``catra equivalence`` runs both decisions for each cell, then the playback segments
+of all cells, and writes ``build/models/CELL.json``. ``reports/equivalence.md`` is written from these records by
 ``python -m catra equivalence-report`` and gives each cell's changes made over reachable and the core-seconds of its
 ngspice runs.
