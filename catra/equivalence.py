@@ -223,20 +223,20 @@ def check_cell(cell, views, models, setting, origin, root=Path("build"), maxstep
 
 # CELLS
 
-def _decide_one(cell, views, models, corner_name, origin):
-    """A cell's decisions and the plan of its playback."""
+def _decide_one(cell, views, models, corner_name, devices, origin):
+    """A cell's decisions and the plan of its playback; devices is the corner's ModelSection."""
     from .flow import cell_setting
-    from .kit import Kit
 
     switch = switchlevel.load(views, cell)
-    setting = cell_setting(cell, corner_name, Path(views), Kit(), switch)
+    setting = cell_setting(cell, corner_name, Path(views), devices, switch)
     return decide_cell(cell, views, models, origin), playback.plan_cell(switch, setting)
 
 
 def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")):
     """The CellEquivalence of every cell: the decisions one cell a worker, then every playback segment of every cell
     in one pool of ngspice runs."""
-    from .flow import current_origin
+    from .flow import corner_models, current_origin
+    from .kit import Kit
     from .ngspice import pool_size, run_all
 
     views = Path(views)
@@ -245,11 +245,12 @@ def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")
             records.stage_file(views / f"{cell}{suffix}", "catra views")
     workers = pool_size(jobs)
     origin = current_origin(workers)
+    devices = corner_models(corner_name, Kit())
     if min(workers, len(cells)) == 1:
-        decided = [_decide_one(cell, views, models, corner_name, origin) for cell in cells]
+        decided = [_decide_one(cell, views, models, corner_name, devices, origin) for cell in cells]
     else:
         with ProcessPoolExecutor(max_workers=min(workers, len(cells))) as pool:
-            futures = [pool.submit(_decide_one, cell, views, models, corner_name, origin) for cell in cells]
+            futures = [pool.submit(_decide_one, cell, views, models, corner_name, devices, origin) for cell in cells]
             decided = [future.result() for future in futures]
 
     # playback

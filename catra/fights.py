@@ -151,10 +151,11 @@ def measure(fights, corner_name, origin, root=Path("build"), kit=None):
     netlist = folder / "fights.spice"
     netlist.write_text(fight_netlist(fights))
     vectors = [f"v(f{index})" for index in range(len(fights))]
-    text = ngspice.render("fights.sp", title=f"calibration fights {corner_name}", models=kit.models,
-                          section=settings.section, netlist=netlist.resolve(), temp=settings.temp, options=OPTIONS,
+    models = ngspice.model_section(kit.models, settings.section)
+    text = ngspice.render("fights.sp", title=f"calibration fights {corner_name}", models=models,
+                          netlist=netlist.resolve(), temp=settings.temp, options=OPTIONS,
                           vdd=settings.vdd, vectors=vectors, raw="fights.raw")
-    deck = ngspice.Deck("calibration", corner_name, "fights", text, ["fights.raw"], netlist, kit.models)
+    deck = ngspice.Deck("calibration", corner_name, "fights", text, ["fights.raw"], netlist, models)
     run = ngspice.run(deck, OperatingPoint(vectors), Path(root), origin=origin)
     return run.points[0], run
 

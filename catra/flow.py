@@ -1,7 +1,6 @@
 import dataclasses
 import datetime
 import functools
-import math
 import os
 import subprocess
 import time
@@ -13,7 +12,7 @@ from .kit import Kit, corner as kit_corner
 from .records import CellTables, CellView, KitHeader, RunOrigin, RunShare
 from .stimulus import Planner, Setting
 
-SMALLEST_DECK = 6            # points; fewer share a model load badly
+DECK_POINTS = 4              # points a deck, in plan order, whatever the worker count
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -60,22 +59,27 @@ class CellWork:
     groups: list = None
 
 
-def cell_setting(cell, corner_name, views: Path, kit: Kit, model):
+def corner_models(corner_name, kit: Kit):
+    """The device models of the corner's section of the kit's model library, read once in a process."""
+    return ngspice.model_section(kit.models, kit_corner(corner_name).section)
+
+
+def cell_setting(cell, corner_name, views: Path, models: ngspice.ModelSection, model):
     """What every deck of the cell shares, with the pins in the order of model."""
     corner = kit_corner(corner_name)
     view = CellView.load(views / f"{cell}.json")
     header = KitHeader.load(views / f"header.{corner_name}.json")
     netlist = records.stage_file(views / f"{cell}.spice", "catra views")
-    return Setting(cell=cell, corner=corner_name, section=corner.section, vdd=corner.vdd, temp=corner.temp,
-                   netlist=netlist, models=kit.models, ports=view.ports, inputs=list(model.inputs),
+    return Setting(cell=cell, corner=corner_name, vdd=corner.vdd, temp=corner.temp,
+                   netlist=netlist, models=models, ports=view.ports, inputs=list(model.inputs),
                    outputs=list(model.outputs), thresholds=header.thresholds)
 
 
-def prepare(cell, corner_name, views: Path, kit: Kit):
+def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection):
     """A cell's work from its views; every input is read here, before any deck runs."""
     view = CellView.load(views / f"{cell}.json")
     model = vericell.load(views / f"{cell}.v")
-    setting = cell_setting(cell, corner_name, views, kit, model)
+    setting = cell_setting(cell, corner_name, views, models, model)
     header = KitHeader.load(views / f"header.{corner_name}.json")
     declared = arcs.arcs_from_declared(cell, view.paths)
     if not declared:
@@ -165,15 +169,16 @@ def cell_flow(work):
 
 # ROUNDS
 
-def split(points, pieces):
-    size = math.ceil(len(points) / pieces)
+def split(points, size=DECK_POINTS):
     return [points[start:start + size] for start in range(0, len(points), size)]
 
 
 class Driver:
     """Runs every cell's flow in rounds over one pool of ngspice workers."""
 
-    def __init__(self, jobs, root: Path, keep_raw=False, origin=None, log=lambda text: print(text, flush=True)):
+    def __init__(self, jobs, root: Path, keep_raw=False, origin=None, log=lambda text: print(text, flush=True),
+                 runner=None):
+        self.runner = runner or ngspice.run_all     # runs a round's requests and returns their DeckResults
         self.workers = ngspice.pool_size(jobs)
         self.root = root
         self.keep_raw = keep_raw
@@ -196,17 +201,16 @@ class Driver:
             if not asks:
                 continue
 
-            # one deck a flow, split further while workers would stand idle
+            # the same points make the same decks for any worker count, so a run with another -j reads the cache
             total = sum(len(points) for named in asks.values() for _, points, _ in named.values())
             requests, owners = [], []
             for cell, named in asks.items():
                 for name, (job, points, maker) in named.items():
-                    pieces = max(1, min(round(self.workers * len(points) / total), len(points) // SMALLEST_DECK))
-                    for number, chunk in enumerate(split(points, pieces)):
+                    for number, chunk in enumerate(split(points)):
                         requests.append(maker(f"{name}-{job}-{number}", chunk))
                         owners.append((cell, name))
             started = time.monotonic()
-            results = ngspice.run_all(requests, self.workers, self.root, self.keep_raw, self.origin)
+            results = self.runner(requests, self.workers, self.root, self.keep_raw, self.origin)
             cached = sum(len(result.points) for result in results if result.cached)
             self.log(f"round {round_number}: {len(requests)} decks, {total} points ({total - cached} simulated, "
                      f"{cached} from the cache), {time.monotonic() - started:.1f} s")
@@ -221,8 +225,8 @@ class Driver:
 
 def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Path("build"), keep_raw=False,
                  log=lambda text: print(text, flush=True)):
-    kit = Kit()
-    works = [prepare(cell, corner_name, views, kit) for cell in cells]
+    models = corner_models(corner_name, Kit())
+    works = [prepare(cell, corner_name, views, models) for cell in cells]
     driver = Driver(jobs, root, keep_raw, log=log)
     shares = driver.run({work.cell: cell_flow(work) for work in works})
 

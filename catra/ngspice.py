@@ -29,6 +29,96 @@ class SimulationError(RuntimeError):
     pass
 
 
+class ModelError(ValueError):
+    pass
+
+
+# MODEL LIBRARY SECTIONS
+
+# .include and .inc take a path, .lib a path and a section; a .lib with one word opens a section
+REFERENCE = re.compile(r"""^\s*\.(?:(?:include|inc)\s+(?P<include>"[^"]+"|'[^']+'|\S+)"""
+                       r"""|lib\s+(?P<library>"[^"]+"|'[^']+'|\S+)\s+(?P<section>\S+))""", re.IGNORECASE)
+
+
+@dataclasses.dataclass(frozen=True)
+class ModelSection:
+    """A corner's section of a model library, as the lines a deck takes in place of .lib."""
+    library: Path
+    section: str
+    lines: tuple             # the section's .param, .include and .lib lines, paths made absolute
+    files: tuple             # every file those lines reach, directly or through the files they include
+    digest: str              # SHA-256 over the path and content of every reached file
+
+
+def _reference(line, folder):
+    """The absolute path a .include, .inc or two-word .lib line names, and the line rewritten with it; else None."""
+    found = REFERENCE.match(line)
+    if not found:
+        return None
+    named = (found["include"] or found["library"]).strip("\"'")
+    path = Path(named) if Path(named).is_absolute() else folder / named
+    if found["include"]:
+        return path, f'.include "{path}"'
+    return path, f'.lib "{path}" {found["section"]}'
+
+
+@cache
+def model_section(library: Path, section: str) -> ModelSection:
+    """The lines of section in library with absolute paths, and a digest of every file they reach.
+
+    Loading the section's own lines takes ngspice a fraction of a second, where .lib of the combined library takes
+    several seconds a deck."""
+    library = Path(library).resolve()
+    if not library.is_file():
+        raise ModelError(f"model library {library} does not exist")
+    text = library.read_text(errors="replace").splitlines()
+    opening = [number for number, line in enumerate(text)
+               if re.fullmatch(rf"\s*\.lib\s+{re.escape(section)}\s*", line, re.IGNORECASE)]
+    if not opening:
+        raise ModelError(f"model library {library} has no section {section}")
+
+    lines, starts = [], []
+    for number in range(opening[0] + 1, len(text)):
+        line = text[number].strip()
+        if re.match(r"\.endl\b", line, re.IGNORECASE):
+            break
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        reference = _reference(line, library.parent)
+        if reference:
+            starts.append(reference[0])
+            lines.append(reference[1])
+        elif re.match(r"\.param\b", line, re.IGNORECASE):
+            lines.append(line)
+        else:
+            raise ModelError(f"line {number + 1} of {library}, in section {section}, is not a .param, .include or "
+                             f".lib line: {line}")
+    else:
+        raise ModelError(f"section {section} of model library {library} has no .endl")
+
+    # every reached file, read once
+    contents, queue = {}, [(path, library) for path in starts]
+    while queue:
+        path, parent = queue.pop(0)
+        path = path.resolve()
+        if path in contents:
+            continue
+        if not path.is_file():
+            raise ModelError(f"{path}, reached from {parent} by section {section}, does not exist")
+        contents[path] = path.read_bytes()
+        for line in contents[path].decode(errors="replace").splitlines():
+            reference = _reference(line, path.parent)
+            if reference:
+                queue.append((reference[0], path))
+    digest = hashlib.sha256()
+    for path in sorted(contents):
+        digest.update(str(path).encode() + b"\0" + contents[path] + b"\0")
+    return ModelSection(library, section, tuple(lines), tuple(sorted(contents)), digest.hexdigest())
+
+
 @dataclasses.dataclass
 class Deck:
     cell: str
@@ -37,7 +127,7 @@ class Deck:
     text: str
     raws: list[str]          # raw files the control script writes, one for each point
     netlist: Path
-    models: Path
+    models: ModelSection
 
 
 @dataclasses.dataclass
@@ -77,10 +167,10 @@ def render(template: str, **context) -> str:
 
 
 def deck_key(deck: Deck, salt: str = "") -> str:
-    """SHA-256 of the deck, .spiceinit, the netlist, the model file's path and size, ngspice's version and the salt."""
+    """SHA-256 of the deck, .spiceinit, the netlist, every model file the deck reaches, ngspice's version and the
+    salt."""
     digest = hashlib.sha256()
-    for part in (deck.text, "\n".join(SPICEINIT), deck.netlist.read_text(), str(deck.models),
-                 str(deck.models.stat().st_size), version(), salt):
+    for part in (deck.text, "\n".join(SPICEINIT), deck.netlist.read_text(), deck.models.digest, version(), salt):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()

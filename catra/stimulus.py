@@ -131,11 +131,10 @@ class Setting:
     """What a cell's points share: its netlist, pins, corner and the Liberty thresholds."""
     cell: str
     corner: str
-    section: str
     vdd: float
     temp: float
     netlist: Path
-    models: Path
+    models: ngspice.ModelSection
     ports: list
     inputs: list
     outputs: list
@@ -205,7 +204,7 @@ def deck_for(setting, job, points, vectors):
     raws = [f"p{index}.raw" for index in range(len(points))]
     text = ngspice.render(
         "transient.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
-        section=setting.section, netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS,
+        netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS,
         supplies=setting.supplies(), inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports,
         cell=setting.cell, vectors=vectors,
         points=[dict(point, raw=raw) for point, raw in zip(points, raws)])

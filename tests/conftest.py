@@ -5,6 +5,7 @@ import pytest
 
 from catra import vericell
 from catra.kit import parse_liberty_header
+from catra.ngspice import model_section
 from catra.records import KitHeader, RunOrigin
 from catra.stimulus import Planner, Setting
 
@@ -68,9 +69,9 @@ def kit_thresholds():
 def flow_setting(kit_thresholds):
     """A maker of tt Settings for the R and C cells in tests/cases."""
     def make(cell, netlist):
-        return Setting(cell=cell, corner="tt", section="tt", vdd=1.8, temp=25.0, netlist=Path(netlist),
-                            models=CASES / "flow_models.lib", ports=list(FLOW_PORTS), inputs=["A"], outputs=["Y"],
-                            thresholds=kit_thresholds)
+        return Setting(cell=cell, corner="tt", vdd=1.8, temp=25.0, netlist=Path(netlist),
+                       models=model_section(CASES / "flow_models.lib", "tt"), ports=list(FLOW_PORTS), inputs=["A"],
+                       outputs=["Y"], thresholds=kit_thresholds)
     return make
 
 

@@ -166,8 +166,8 @@ def test_run_caches_under_the_deck_hash(tmp_path, rc_setting, rc_planner, rc_sid
     assert first.cpu_seconds > 0
 
     digest = hashlib.sha256()
-    for part in (deck.text, "\n".join(ngspice.SPICEINIT), deck.netlist.read_text(), str(deck.models),
-                 str(deck.models.stat().st_size), ngspice.version(), salt + repr(measure)):
+    for part in (deck.text, "\n".join(ngspice.SPICEINIT), deck.netlist.read_text(), deck.models.digest,
+                 ngspice.version(), salt + repr(measure)):
         digest.update(part.encode() + b"\0")
     entry = tmp_path / "cache" / f"{digest.hexdigest()}.json"
     assert cache_entries(tmp_path) == [entry]

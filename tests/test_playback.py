@@ -58,7 +58,7 @@ def plans(kit, views):
 
 def cell_setup(kit, views, cell):
     model = switchlevel.load(views, cell)
-    return model, flow.cell_setting(cell, "tt", views, kit, model)
+    return model, flow.cell_setting(cell, "tt", views, flow.corner_models("tt", kit), model)
 
 
 def invert(value):

@@ -1,5 +1,7 @@
 * {{ title }}
-.lib "{{ models }}" {{ section }}
+{% for line in models.lines %}
+{{ line }}
+{% endfor %}
 .include "{{ netlist }}"
 .temp {{ temp }}
 .options {{ options }}
