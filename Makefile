@@ -17,7 +17,8 @@ LIBRARY_CELLS = $(CI_CELLS)
 MODEL_CELLS = sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 \
               sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1
 
-.PHONY: test library models characterise unit report equivalence-report predictions-report calibration-report clean
+.PHONY: test library models characterise unit report library-report equivalence-report predictions-report \
+        calibration-report cost-report step-report clean
 
 test: unit
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
@@ -28,6 +29,7 @@ library: $(SETUP)
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
 	$(MAKE) characterise CELLS="$(LIBRARY_CELLS)"
 	$(SIGNOFF) signoff/catra.toml
+	$(CATRA) summary --corner $(CORNER) $(LIBRARY_CELLS)
 
 models: $(SETUP)
 	$(CATRA) views --corner $(CORNER) $(CELLS)
@@ -47,6 +49,9 @@ characterise: $(SETUP)
 report: $(SETUP)
 	$(CATRA) report --corner $(CORNER) $(CI_CELLS) --times $(sort $(wildcard reports/ci-time-*.json))
 
+library-report: $(SETUP)
+	$(CATRA) library-report --corner $(CORNER) $(LIBRARY_CELLS)
+
 equivalence-report: $(SETUP)
 	$(CATRA) equivalence-report $(MODEL_CELLS)
 
@@ -55,6 +60,12 @@ predictions-report: $(SETUP)
 
 calibration-report: $(SETUP)
 	$(CATRA) calibration-report --corner $(CORNER)
+
+cost-report: $(SETUP)
+	$(CATRA) cost --corner $(CORNER)
+
+step-report: $(SETUP)
+	$(CATRA) steps --corner $(CORNER) $(JOBS_FLAG) $(CI_CELLS)
 
 clean:
 	rm -rf build

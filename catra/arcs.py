@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import numpy as np
 
@@ -60,8 +61,9 @@ def settle_time(load, scale):
     return 0.5e-9 + scale * load
 
 
-def build_point(setting, planner, sides, slew, load, scale):
-    """One transient: the set-up moves and measured edge for each side state in turn."""
+def build_point(setting, planner, sides, slew, load, scale, transition=math.inf):
+    """One transient: the set-up moves and measured edge for each side state in turn, its maximum step from the
+    shortest input ramp and the least output transition expected."""
     here = planner.start()
     timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
     events = []
@@ -77,7 +79,16 @@ def build_point(setting, planner, sides, slew, load, scale):
         timeline.time = end
         here = planner.apply(here, side.pin, new)
     shortest = min(ramp(slew, setting.thresholds, side.pin_edge) for side in sides)
-    return timeline.point(load, max_step(shortest), events)
+    return timeline.point(load, max_step(shortest, transition), events)
+
+
+def at_step(point, step):
+    """The same transient at another maximum step."""
+    return dict(point, tmax=f"{step:.4e}", tstep=f"{step:.4e}", step=step)
+
+
+def halved(point):
+    return at_step(point, point["step"] / 2)
 
 
 # MEASUREMENT
@@ -152,7 +163,15 @@ class Scan:
     corners: list                # (slew, load) of each delay in a row
     rows: list                   # a ScanRow for every side state
     groups: list                 # (when or None, {output edge: chosen SideState})
-    convergence: dict
+    transitions: dict            # SideState -> its output transition at each corner
+
+    def transition(self, pair, slew, load):
+        """The least output transition of the pair's edges at (slew, load), bilinear between the grid corners."""
+        (slow, fast), (light, heavy) = (self.slews[0], self.slews[-1]), (self.loads[0], self.loads[-1])
+        across = min(max((slew - slow) / (fast - slow), 0.0), 1.0)
+        up = min(max((load - light) / (heavy - light), 0.0), 1.0)
+        weights = [(1 - across) * (1 - up), (1 - across) * up, across * (1 - up), across * up]
+        return min(sum(weight * value for weight, value in zip(weights, self.transitions[side])) for side in pair)
 
     def record(self, when):
         """The scan as the timing group of when reports it: its own side states only."""
@@ -228,43 +247,42 @@ def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
     corners = grid_corners(slews, loads)
     pairs = pair_sides(sides["rise"], sides["fall"])
 
-    # SIDE STATES AT THE CORNERS, AND THE STEP HALVED AT TWO OF THEM
+    # SIDE STATES AT THE CORNERS
+    # no output transition is known yet, so the step follows the input ramp alone
     points, keys = [], []
     for slew, load in corners:
         for number, pair in enumerate(pairs):
             points.append(build_point(setting, planner, pair, slew, load, scale))
-            keys.append(("scan", slew, load, number))
-    for slew, load in (corners[0], corners[-1]):
-        for number, pair in enumerate(pairs):
-            point = build_point(setting, planner, pair, slew, load, scale)
-            points.append(dict(point, tmax=f"{point['step'] / 2:.4e}", tstep=f"{point['step'] / 2:.4e}"))
-            keys.append(("halved", slew, load, number))
+            keys.append((slew, load, number))
     found = yield "scan", points
     measured = dict(zip(keys, found))
 
-    delays = {}
+    delays, transitions = {}, {}
     for number, pair in enumerate(pairs):
         for event_number, side in enumerate(pair):
             if side in delays:
                 continue
-            delays[side] = [measured[("scan", slew, load, number)][event_number]["delay"] for slew, load in corners]
+            events = [measured[(slew, load, number)][event_number] for slew, load in corners]
+            delays[side] = [event["delay"] for event in events]
+            transitions[side] = [event["transition"] for event in events]
     model = planner.model
     rows = [ScanRow(edge, side.label(model), side.when(model), delays[side]) for edge, found in sides.items()
             for side in found]
 
-    convergence = {}
-    for slew, load in (corners[0], corners[-1]):
-        for number, pair in enumerate(pairs):
-            normal, halved = measured[("scan", slew, load, number)], measured[("halved", slew, load, number)]
-            for side, one, two in zip(pair, normal, halved):
-                for quantity in ("delay", "transition"):
-                    key = (f"{one['output_edge']} {quantity} at {slew / 1e-12:.1f} ps, {load / 1e-15:.2f} fF, "
-                           f"{side.label(model)}")
-                    convergence[key] = abs(one[quantity] - two[quantity])
-
     groups = group_sides(model, sides, delays)
     return Scan(arc, [float(slew) for slew in slews], [float(load) for load in loads], corners, rows, groups,
-                convergence)
+                transitions)
+
+
+def step_changes(pair, corners, normal, halved, model):
+    """How far halving the maximum step moved each delay and transition, by corner and side state."""
+    changes = {}
+    for (slew, load), events, halves in zip(corners, normal, halved):
+        for side, one, two in zip(pair, events, halves):
+            for quantity in ("delay", "transition"):
+                key = f"{one['output_edge']} {quantity} at {slew / 1e-12:.1f} ps, {load / 1e-15:.2f} fF, {side.label(model)}"
+                changes[key] = abs(one[quantity] - two[quantity])
+    return changes
 
 
 def table_flow(setting, planner, scan, when, chosen, scale):
@@ -275,19 +293,30 @@ def table_flow(setting, planner, scan, when, chosen, scale):
     refinement = tables.Refinement(scan.slews, scan.loads, names, max_points=MAX_POINTS, pct=REFINE_PCT,
                                    floor=REFINE_FLOOR)
 
-    # GRID AND MIDPOINT REFINEMENT
+    def point_at(slew, load):
+        return build_point(setting, planner, pair, slew, load, scale, scan.transition(pair, slew, load))
+
+    # GRID AND MIDPOINT REFINEMENT, WITH THE STEP HALVED AT THE FOUR GRID CORNERS
+    corners = grid_corners(scan.slews, scan.loads)
     rounds = 0
     while True:
         wanted = refinement.pending()
-        found = yield f"grid{rounds}", [build_point(setting, planner, pair, slew, load, scale) for slew, load in wanted]
-        refinement.add({point: table_values(events) for point, events in zip(wanted, found)})
+        points = [point_at(slew, load) for slew, load in wanted]
+        if rounds == 0:
+            points += [halved(point_at(slew, load)) for slew, load in corners]
+        found = yield f"grid{rounds}", points
+        measured = dict(zip(wanted, found))
+        if rounds == 0:
+            convergence = step_changes(pair, corners, [measured[corner] for corner in corners], found[len(wanted):],
+                                       planner.model)
+        refinement.add({point: table_values(events) for point, events in measured.items()})
         rounds += 1
         if not refinement.step():
             break
 
     # HELD-OUT POINTS
     heldout = tables.heldout_points(refinement.slews, refinement.loads)
-    found = yield "heldout", [build_point(setting, planner, pair, slew, load, scale) for slew, load in heldout]
+    found = yield "heldout", [point_at(slew, load) for slew, load in heldout]
     direct = {point: table_values(events) for point, events in zip(heldout, found)}
     grids = {name: refinement.values(name) for name in names}
     report = tables.heldout_report(refinement.slews, refinement.loads, grids, direct, pct=HELDOUT_PCT,
@@ -297,7 +326,7 @@ def table_flow(setting, planner, scan, when, chosen, scale):
         cell=arc.cell, pin=arc.pin, output=arc.output, timing_type=arc.timing_type, timing_sense=arc.timing_sense,
         data=arc.data, when=when, sides={edge: side.label(planner.model) for edge, side in chosen.items()},
         scan=scan.record(when), slews=[float(x) for x in refinement.slews], loads=[float(x) for x in refinement.loads],
-        values={name: grids[name].tolist() for name in names}, heldout=report, convergence=dict(scan.convergence),
+        values={name: grids[name].tolist() for name in names}, heldout=report, convergence=convergence,
         refinement=RefinementSummary(rounds=rounds, fit_points=len(refinement.fit_points),
                                      midpoints=len(refinement.checked), limited=list(refinement.limited)))
 

@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import gate, liberty, ngspice, records
+from . import cost, decklist, gate, liberty, ngspice, records, steps
 from .functions import FunctionError, derive
 from .kit import CORNERS, Kit, KitError, corner, write_views
 from .netlist import NetlistError
@@ -28,7 +28,7 @@ def characterise_command(arguments):
         raise ValueError(f"--jobs must be at least 1, not {arguments.jobs}")
     started = time.monotonic()
     for path in characterise(arguments.cells, arguments.corner, Path(arguments.views), Path(arguments.tables),
-                             jobs=arguments.jobs, keep_raw=arguments.keep_raw):
+                             jobs=arguments.jobs, root=Path(arguments.build), keep_raw=arguments.keep_raw):
         print(path)
     print(f"characterised {len(arguments.cells)} cells at {arguments.corner} in {time.monotonic() - started:.0f} s")
 
@@ -72,6 +72,8 @@ def liberty_command(arguments):
         texts[out / "verilog" / f"{record.cell}.v"] = timing_view(functional[record.cell], record.arcs)
     for path, text in texts.items():
         print(liberty.write(path, text))
+    for path in liberty.remove_other_views(out / "verilog", arguments.cells):
+        print(f"removed {path}, the Verilog view of a cell that this Liberty does not hold")
 
 
 def equivalence_command(arguments):
@@ -80,7 +82,8 @@ def equivalence_command(arguments):
     if arguments.jobs is not None and arguments.jobs < 1:
         raise ValueError(f"--jobs must be at least 1, not {arguments.jobs}")
     listed = pending_rows(arguments.pending, "study:equivalence:")
-    checked = check_cells(arguments.cells, arguments.views, arguments.models, arguments.corner, arguments.jobs)
+    checked = check_cells(arguments.cells, arguments.views, arguments.models, arguments.corner, arguments.jobs,
+                          Path(arguments.build), lambda text: print(text, flush=True))
     for record in checked:
         print(verdict_line(record))
     failed = [record.cell for record in checked if not record.passed and record.cell not in listed]
@@ -161,84 +164,159 @@ def equivalence_report_command(arguments):
 
 def report_command(arguments):
     from .report import write_report
-    corner(arguments.corner)
-    print(write_report(arguments))
+    print(write_report(arguments, "test"))
+
+
+def library_report_command(arguments):
+    from .report import write_report
+    print(write_report(arguments, "library"))
+
+
+def summary_command(arguments):
+    from .report import summary_lines
+    for line in summary_lines(Path(arguments.lib), arguments.corner, arguments.cells):
+        print(line)
 
 
 def parser():
     top = argparse.ArgumentParser(prog="catra", description="Characterise sequential cells of the kit in ngspice.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    def add(name, function, help_text):
+    def add(name, function, help_text, cells=True):
         command = commands.add_parser(name, help=help_text, description=help_text,
                                       formatter_class=argparse.ArgumentDefaultsHelpFormatter)
         command.set_defaults(function=function)
-        command.add_argument("cells", nargs="+", help="full cell names, such as sky130_fd_sc_hd__dlxtp_1")
-        command.add_argument("--corner", default="tt", help=f"corner, one of {', '.join(CORNERS)}")
-        command.add_argument("--views", default="build/views", help="folder of the extracted kit views")
-        command.add_argument("--tables", default="build/tables", help="folder of the measured tables, by corner")
+        if cells:
+            command.add_argument("cells", nargs="+", help="full cell names, such as sky130_fd_sc_hd__dlxtp_1")
         return command
 
+    # SHARED OPTIONS
+    def corner_option(command):
+        command.add_argument("--corner", default="tt", help=f"corner, one of {', '.join(CORNERS)}")
+
+    def views_option(command):
+        command.add_argument("--views", default="build/views", help="folder of the extracted kit views")
+
+    def tables_option(command):
+        command.add_argument("--tables", default="build/tables", help="folder of the measured tables, by corner")
+
+    def build_option(command):
+        command.add_argument("--build", default="build", help="folder of the run folders and the deck cache")
+
+    def jobs_option(command, text):
+        command.add_argument("-j", "--jobs", type=int, default=None,
+                             help=f"{text}; none given means one for each core this process may use")
+
+    # KIT AND NGSPICE
     views = add("views", views_command, "extract the kit views of cells")
+    corner_option(views)
+    views_option(views)
     views.add_argument("--kit", default="sky130hd", help="kit whose cells are read")
+
     measure = add("characterise", characterise_command, "measure delay, slew and capacitance in ngspice")
-    measure.add_argument("-j", "--jobs", type=int, default=None,
-                         help="ngspice workers; none given means one for each core this process may use")
+    corner_option(measure)
+    views_option(measure)
+    tables_option(measure)
+    build_option(measure)
+    jobs_option(measure, "ngspice workers")
     measure.add_argument("--keep-raw", action="store_true", help="keep the raw files after they are read")
-    add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound")
+
+    gate_check = add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound")
+    corner_option(gate_check)
+    tables_option(gate_check)
+
     library = add("liberty", liberty_command, "write the corner's Liberty library and the Verilog views")
+    corner_option(library)
+    views_option(library)
+    tables_option(library)
     library.add_argument("--out", default="build/lib", help="folder of the written library and Verilog views")
     library.add_argument("--models", default="build/models",
                          help="folder of the equivalence records, whose function comparison must hold")
+
+    summary = add("summary", summary_command, "print the cells and arcs of the written Liberty library")
+    corner_option(summary)
+    summary.add_argument("--lib", default="build/lib", help="folder of the written library and Verilog views")
+
+    # MODELS
     models = add("equivalence", equivalence_command,
                  "decide whether each cell's switch-level model equals its Verilog model, and play it back in ngspice")
+    corner_option(models)
+    views_option(models)
+    build_option(models)
     models.add_argument("--models", default="build/models", help="folder of the equivalence records and step machines")
-    models.add_argument("-j", "--jobs", type=int, default=None,
-                        help="cells checked at once; none given means one for each core this process may use")
+    jobs_option(models, "cells decided and playback decks run at once")
     models.add_argument("--pending", default="signoff/pending",
                         help="pending list whose study:equivalence:CELL rows name the cells that may fail")
+
+    calibration = add("calibrate", calibrate_command,
+                      "run the calibration fights of the switch model's strength rule in ngspice", cells=False)
+    corner_option(calibration)
+    build_option(calibration)
+    calibration.add_argument("--out", default="build/models", help="folder of the calibration record")
+    calibration.add_argument("--pending", default="signoff/pending",
+                             help="pending list whose study:strengths:FIGHT rows name the fights left at X")
+
+    predictions = add("predictions", predictions_command,
+                      "predict the timing checks and module paths of each cell from both models, beside the kit's")
+    views_option(predictions)
+    predictions.add_argument("--out", default="build/predictions", help="folder of the prediction records")
+
+    # REPORTS
+    report = add("report", report_command, "write reports/CORNER.md from the run of make test")
+    corner_option(report)
+    tables_option(report)
+    report.add_argument("--signoff", default="build/signoff/ci/report.json", help="signoff's report of make test")
+    report.add_argument("--times", nargs="*", default=[], help="wall-time records written by .ci/run")
+    report.add_argument("--out", default="reports", help="folder of the report")
+
+    library_report = add("library-report", library_report_command,
+                         "write reports/library-CORNER.md from the run of make library")
+    corner_option(library_report)
+    tables_option(library_report)
+    library_report.add_argument("--signoff", default="build/signoff/catra/report.json",
+                                help="signoff's report of make library")
+    library_report.add_argument("--out", default="reports", help="folder of the report")
+
     models_report = add("equivalence-report", equivalence_report_command, "write reports/equivalence.md")
     models_report.add_argument("--models", default="build/models", help="folder of the equivalence records")
     models_report.add_argument("--out", default="reports", help="folder of the report")
-    predictions = add("predictions", predictions_command,
-                      "predict the timing checks and module paths of each cell from both models, beside the kit's")
-    predictions.add_argument("--out", default="build/predictions", help="folder of the prediction records")
+
     predictions_report = add("predictions-report", predictions_report_command, "write reports/predictions.md")
     predictions_report.add_argument("--predictions", default="build/predictions",
                                     help="folder of the prediction records")
     predictions_report.add_argument("--out", default="reports", help="folder of the report")
-    calibration = commands.add_parser(
-        "calibrate", help="run the calibration fights of the switch model's strength rule in ngspice",
-        description="run the calibration fights of the switch model's strength rule in ngspice",
-        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
-    calibration.set_defaults(function=calibrate_command)
-    calibration.add_argument("--corner", default="tt", help=f"corner, one of {', '.join(CORNERS)}")
-    calibration.add_argument("--build", default="build", help="folder of the run folders and the deck cache")
-    calibration.add_argument("--out", default="build/models", help="folder of the calibration record")
-    calibration.add_argument("--pending", default="signoff/pending",
-                             help="pending list whose study:strengths:FIGHT rows name the fights left at X")
-    calibration_report = commands.add_parser(
-        "calibration-report", help="write reports/strengths.md", description="write reports/strengths.md",
-        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
-    calibration_report.set_defaults(function=calibration_report_command)
-    calibration_report.add_argument("--corner", default="tt", help=f"corner, one of {', '.join(CORNERS)}")
+
+    calibration_report = add("calibration-report", calibration_report_command, "write reports/strengths.md",
+                             cells=False)
+    corner_option(calibration_report)
     calibration_report.add_argument("--models", default="build/models", help="folder of the calibration record")
     calibration_report.add_argument("--out", default="reports", help="folder of the report")
-    report = add("report", report_command, "write reports/CORNER.md")
-    report.add_argument("--signoff", default="build/signoff/ci/report.json", help="signoff's report of the run")
-    report.add_argument("--times", nargs="*", default=[], help="wall-time records written by .ci/run")
-    report.add_argument("--out", default="reports", help="folder of the report")
+
+    # DECKS FOR OTHER MACHINES, AND STUDIES OF THEIR COST
+    decklist.add_command(commands)
+    cost.add_command(commands)
+    steps.add_command(commands)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
+        if getattr(arguments, "corner", None) is not None:
+            corner(arguments.corner)
         return arguments.function(arguments) or 0
     except INPUT_ERRORS as error:
         message = str(error).strip().splitlines() or [type(error).__name__]
         print(f"catra {arguments.command}: {' '.join(line.strip() for line in message)}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        # the cache is written entry by entry, each whole, so an interrupted run leaves nothing to clean up
+        text = f"catra {arguments.command}: interrupted"
+        if getattr(arguments, "build", None) is not None:
+            text += (f"; the decks that finished are kept in {Path(arguments.build) / 'cache'} and are read, not run, "
+                     "next time")
+        print(text, file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

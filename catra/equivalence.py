@@ -1,7 +1,7 @@
 import dataclasses
 import time
-from collections import deque
-from concurrent.futures import ProcessPoolExecutor
+from collections import Counter, deque
+from concurrent.futures import as_completed
 from pathlib import Path
 
 from . import functions, playback, records, stepverilog, switchlevel, vericell
@@ -232,12 +232,24 @@ def _decide_one(cell, views, models, corner_name, devices, origin):
     return decide_cell(cell, views, models, origin), playback.plan_cell(switch, setting)
 
 
-def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")):
+def _decided_line(record, count, total):
+    return (f"{record.cell}: decided ({count} of {total}), exploration {record.exploration.verdict}, "
+            f"yosys sat {record.yosys.verdict}")
+
+
+def _judged_line(result, count, total):
+    found = len(result.mismatches)
+    return (f"{result.cell}: playback judged ({count} of {total}), {found} "
+            f"{'mismatch' if found == 1 else 'mismatches'} in {result.changes} changes")
+
+
+def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build"), log=None):
     """The CellEquivalence of every cell: the decisions one cell a worker, then every playback segment of every cell
-    in one pool of ngspice runs."""
+    in one pool of ngspice runs. log(text), when given, takes a line as each cell's decisions finish and as its
+    playback is judged."""
     from .flow import corner_models, current_origin
     from .kit import Kit
-    from .ngspice import pool_size, run_all
+    from .ngspice import pool_size, run_all, worker_pool
 
     views = Path(views)
     for cell in cells:
@@ -246,22 +258,54 @@ def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")
     workers = pool_size(jobs)
     origin = current_origin(workers)
     devices = corner_models(corner_name, Kit())
-    if min(workers, len(cells)) == 1:
-        decided = [_decide_one(cell, views, models, corner_name, devices, origin) for cell in cells]
-    else:
-        with ProcessPoolExecutor(max_workers=min(workers, len(cells))) as pool:
-            futures = [pool.submit(_decide_one, cell, views, models, corner_name, devices, origin) for cell in cells]
-            decided = [future.result() for future in futures]
 
-    # playback
-    requests = [request for _, plan in decided for request in plan.requests()]
-    runs = run_all(requests, workers, root, origin=origin)
-    checked = []
-    for record, plan in decided:
-        count = len(plan.requests())
-        checked.append(_saved(record, playback.judge_cell(plan, runs[:count]), models))
-        runs = runs[count:]
-    return checked
+    say = log or (lambda text: None)
+    counted = f"{len(cells)} {'cell' if len(cells) == 1 else 'cells'}"
+
+    # decisions
+    say(f"equivalence: deciding {counted}, {min(workers, len(cells))} at once")
+    arguments = [(cell, views, models, corner_name, devices, origin) for cell in cells]
+    decided = [None] * len(cells)
+    if min(workers, len(cells)) == 1:
+        for index, cell_arguments in enumerate(arguments):
+            decided[index] = _decide_one(*cell_arguments)
+            say(_decided_line(decided[index][0], index + 1, len(cells)))
+    else:
+        with worker_pool(min(workers, len(cells))) as pool:
+            futures = {pool.submit(_decide_one, *cell_arguments): index
+                       for index, cell_arguments in enumerate(arguments)}
+            for count, future in enumerate(as_completed(futures), 1):
+                decided[futures[future]] = future.result()
+                say(_decided_line(decided[futures[future]][0], count, len(cells)))
+
+    # playback, each cell judged once its last deck is in
+    requests, owners = [], []
+    for index, (_, plan) in enumerate(decided):
+        requests += plan.requests()
+        owners += [index] * len(plan.requests())
+    say(f"equivalence: playback of {counted} in {len(requests)} ngspice decks, {min(workers, len(requests))} at once, "
+        f"cache {Path(root) / 'cache'}")
+    runs = [None] * len(requests)
+    waiting = Counter(owners)
+    judged = {}
+
+    def finished(index, result):
+        runs[index] = result
+        owner = owners[index]
+        waiting[owner] -= 1
+        if waiting[owner] == 0:
+            plan = decided[owner][1]
+            judged[owner] = playback.judge_cell(plan, [runs[number] for number in range(len(requests))
+                                                       if owners[number] == owner])
+            say(_judged_line(judged[owner], len(judged), len(cells)))
+
+    # without a log, nothing needs the decks as they finish
+    if log:
+        run_all(requests, workers, root, origin=origin, progress=finished)
+    else:
+        for index, result in enumerate(run_all(requests, workers, root, origin=origin)):
+            finished(index, result)
+    return [_saved(record, judged[index], models) for index, (record, _) in enumerate(decided)]
 
 
 def verdict_line(record):

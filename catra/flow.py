@@ -12,7 +12,8 @@ from .kit import Kit, corner as kit_corner
 from .records import CellTables, CellView, KitHeader, RunOrigin, RunShare
 from .stimulus import Planner, Setting
 
-DECK_POINTS = 4              # points a deck, in plan order, whatever the worker count
+DECK_POINTS = 8              # points a deck, in plan order, whatever the worker count
+PROGRESS_DECKS = 8           # least decks of a round that prints a line at each quarter
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -162,8 +163,10 @@ def table_stage(work):
 STAGES = (pin_stage, scan_stage, table_stage)
 
 
-def cell_flow(work):
+def cell_flow(work, log=None):
     for stage in STAGES:
+        if log:
+            log(f"{work.cell}: {stage.__name__.replace('_', ' ')}")
         yield from stage(work)
 
 
@@ -178,18 +181,34 @@ class Driver:
 
     def __init__(self, jobs, root: Path, keep_raw=False, origin=None, log=lambda text: print(text, flush=True),
                  runner=None):
-        self.runner = runner or ngspice.run_all     # runs a round's requests and returns their DeckResults
+        # only ngspice.run_all reports its decks as they finish; another runner answers a round at once
+        self.runner = runner or functools.partial(ngspice.run_all, progress=self.deck_finished)
         self.workers = ngspice.pool_size(jobs)
         self.root = root
         self.keep_raw = keep_raw
         self.origin = origin or current_origin(self.workers)
         self.log = log
 
+        # the round being run
+        self.round_number = 0
+        self.decks = 0
+        self.finished = 0
+        self.started = 0.0
+
+    def deck_finished(self, index, result):
+        """A progress line each time another quarter of a round of at least PROGRESS_DECKS decks is done."""
+        self.finished += 1
+        quarters = self.finished * 4 // self.decks, (self.finished - 1) * 4 // self.decks
+        if self.decks >= PROGRESS_DECKS and self.finished < self.decks and quarters[0] > quarters[1]:
+            self.log(f"round {self.round_number}: {self.finished} of {self.decks} decks done, "
+                     f"{time.monotonic() - self.started:.1f} s")
+
     def run(self, flows):
         """flows: {cell: flow}; returns {cell: Counter of points by the run that simulated them}."""
         active = dict(flows)
         sent = {cell: None for cell in flows}
         shares = {cell: Counter() for cell in flows}
+        cached_points = Counter()
         round_number = 0
         while active:
             asks = {}
@@ -198,6 +217,10 @@ class Driver:
                     asks[cell] = flow.send(sent[cell])
                 except StopIteration:
                     del active[cell]
+                    points = sum(shares[cell].values())
+                    rounds = f"{round_number} {'round' if round_number == 1 else 'rounds'}"
+                    self.log(f"{cell}: flow finished after {rounds}, {points} points "
+                             f"({points - cached_points[cell]} simulated, {cached_points[cell]} from the cache)")
             if not asks:
                 continue
 
@@ -210,6 +233,7 @@ class Driver:
                         requests.append(maker(f"{name}-{job}-{number}", chunk))
                         owners.append((cell, name))
             started = time.monotonic()
+            self.round_number, self.decks, self.finished, self.started = round_number, len(requests), 0, started
             results = self.runner(requests, self.workers, self.root, self.keep_raw, self.origin)
             cached = sum(len(result.points) for result in results if result.cached)
             self.log(f"round {round_number}: {len(requests)} decks, {total} points ({total - cached} simulated, "
@@ -219,6 +243,8 @@ class Driver:
             for (cell, name), result in zip(owners, results):
                 sent[cell][name] += result.points
                 shares[cell][result.origin] += len(result.points)
+                if result.cached:
+                    cached_points[cell] += len(result.points)
             round_number += 1
         return shares
 
@@ -228,7 +254,9 @@ def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Pat
     models = corner_models(corner_name, Kit())
     works = [prepare(cell, corner_name, views, models) for cell in cells]
     driver = Driver(jobs, root, keep_raw, log=log)
-    shares = driver.run({work.cell: cell_flow(work) for work in works})
+    log(f"characterise: {len(works)} {'cell' if len(works) == 1 else 'cells'} at {corner_name} in rounds of decks of "
+        f"{DECK_POINTS} points, {driver.workers} at once, cache {Path(root) / 'cache'}")
+    shares = driver.run({work.cell: cell_flow(work, log) for work in works})
 
     written = []
     for work in works:

@@ -268,3 +268,14 @@ def write(path: Path, text: str):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def remove_other_views(folder: Path, cells):
+    """Remove every Verilog view in folder of a cell not among cells, so that the views match the library written
+    with them; returns the removed paths."""
+    removed = []
+    for path in sorted(Path(folder).glob("*.v")):
+        if path.stem not in cells:
+            path.unlink()
+            removed.append(path)
+    return removed

@@ -1,9 +1,11 @@
+import contextlib
 import dataclasses
 import hashlib
 import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from functools import cache
@@ -176,6 +178,11 @@ def deck_key(deck: Deck, salt: str = "") -> str:
     return digest.hexdigest()
 
 
+def cache_entry(deck: Deck, measure, salt: str, root: Path) -> Path:
+    """Where the measurements of the deck are cached, whether or not they are there yet."""
+    return Path(root) / "cache" / f"{deck_key(deck, salt + repr(measure))}.json"
+
+
 def check_log(text: str, returncode: int, where: str) -> None:
     if returncode != 0:
         raise SimulationError(f"ngspice exited with {returncode} in {where}: {tail(text)}")
@@ -197,8 +204,7 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
     or a failed measurement voids the whole deck and writes no cache entry."""
     if origin is None:
         raise ValueError("a deck runs on behalf of a run; give its origin")
-    key = deck_key(deck, salt + repr(measure))
-    entry = root / "cache" / f"{key}.json"
+    entry = cache_entry(deck, measure, salt, root)
     if entry.exists():
         return read_entry(entry)
 
@@ -232,13 +238,25 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
     return DeckResult(points, origin, False, cpu_seconds)
 
 
+def _default_interrupt():
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def simulate(folder: Path):
     """Run ngspice on deck.sp in folder, its output in ngspice.log; returns its exit code and CPU seconds."""
     with open(folder / "ngspice.log", "wb") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # A pool worker ignores SIGINT and an ignored signal stays ignored across exec, so the child takes the
+        # default back. Ctrl-C then ends ngspice, and the deck is void.
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   preexec_fn=_default_interrupt)
 
         # Popen's wait drops the child's resource usage, so wait4 reaps it instead
-        _, status, usage = os.wait4(process.pid, 0)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
         process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 
@@ -248,29 +266,62 @@ def read_entry(entry: Path) -> DeckResult:
     try:
         stored = json.loads(entry.read_text())
     except json.JSONDecodeError:
-        raise RecordError(f"cache entry {entry} is not JSON; delete build/cache") from None
+        raise RecordError(f"cache entry {entry} is not JSON; delete that file") from None
     if not isinstance(stored, dict) or "origin" not in stored or "points" not in stored:
-        raise RecordError(f"cache entry {entry} lacks the run that simulated it; delete build/cache")
+        raise RecordError(f"cache entry {entry} lacks the run that simulated it; delete that file")
     seconds = stored.get("cpu_seconds")
     if isinstance(seconds, bool) or not isinstance(seconds, (int, float)):
-        raise RecordError(f"cache entry {entry} lacks the CPU time of its run; delete build/cache")
+        raise RecordError(f"cache entry {entry} lacks the CPU time of its run; delete that file")
     return DeckResult(stored["points"], from_json(RunOrigin, stored["origin"], str(entry)), True, float(seconds))
 
 
+def _ignore_interrupt():
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+
+
+@contextlib.contextmanager
+def worker_pool(workers: int):
+    """A process pool whose workers ignore SIGINT, so that Ctrl-C reaches this process alone and no worker prints a
+    traceback. On any exception, work not started is cancelled and running work is awaited."""
+    pool = ProcessPoolExecutor(max_workers=workers, initializer=_ignore_interrupt)
+
+    # The first submit forks every worker. SIGINT is held back meanwhile, so that no worker takes it before its
+    # initializer ignores it; this process gets it once the mask is restored.
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        pool.submit(int)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)
+    try:
+        yield pool
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+
+
 def run_all(requests, jobs: int | None = None, root: Path = Path("build"), keep_raw: bool = False,
-            origin: RunOrigin = None):
-    """Run (deck, measure, salt) requests in a pool of worker processes; returns their DeckResults in order."""
+            origin: RunOrigin = None, progress=None):
+    """Run (deck, measure, salt) requests in a pool of worker processes; returns their DeckResults in order.
+
+    progress(index, result), when given, is called in this process as each request finishes."""
     workers = pool_size(jobs)
     results = [None] * len(requests)
     if workers == 1 or len(requests) == 1:
         for index, (deck, measure, salt) in enumerate(requests):
             results[index] = run(deck, measure, root, keep_raw, salt, origin)
+            if progress:
+                progress(index, results[index])
         return results
-    with ProcessPoolExecutor(max_workers=min(workers, len(requests))) as pool:
+    with worker_pool(min(workers, len(requests))) as pool:
         futures = {pool.submit(run, deck, measure, root, keep_raw, salt, origin): index
                    for index, (deck, measure, salt) in enumerate(requests)}
         while futures:
             done, _ = wait(futures, return_when=FIRST_COMPLETED)
             for future in done:
-                results[futures.pop(future)] = future.result()
+                index = futures.pop(future)
+                results[index] = future.result()
+                if progress:
+                    progress(index, results[index])
     return results

@@ -1,4 +1,6 @@
 import csv
+import dataclasses
+import re
 import statistics
 from pathlib import Path
 
@@ -81,7 +83,7 @@ def check_section(signoff_report):
     return lines
 
 
-def kit_section(signoff_report, reference_csv):
+def kit_section(signoff_report, reference_csv, target="make test"):
     figures = signoff_report.get("figures", {})
     median = figures.get("kit_median_error_tt_plain_pct")
     reference = signoff_report.get("checks", {}).get("reference")
@@ -92,7 +94,7 @@ def kit_section(signoff_report, reference_csv):
              f"the kit's tt tables ({items}).", "",
              "| cell | table | entries | median error against the kit (%) |", "|---|---|---|---|"]
     groups = {}
-    with open(records.stage_file(reference_csv, "signoff run")) as handle:
+    with open(records.stage_file(reference_csv, target)) as handle:
         for row in csv.DictReader(handle):
             kit = float(row["kit_ps"])
             groups.setdefault((row["cell"], row["table"]), []).append(abs(float(row["own_ps"]) - kit) / abs(kit) * 100)
@@ -117,22 +119,54 @@ def time_section(paths):
     return lines
 
 
-def write_report(arguments):
-    """reports/CORNER.md from the characterised tables, signoff's report and the wall-time records; reads all first."""
+@dataclasses.dataclass(frozen=True)
+class Run:
+    target: str              # the make target whose run the report describes
+    configuration: str       # the name of its signoff configuration, signoff/NAME.toml
+    command: str             # the catra command that writes the report
+    file: str                # the report's file name, with {corner}
+
+
+RUNS = {"test": Run("make test", "ci", "report", "{corner}.md"),
+        "library": Run("make library", "catra", "library-report", "library-{corner}.md")}
+
+
+def signoff_of(path, run: Run):
+    """signoff's report at path, which must come from the run's own configuration."""
+    found = read_json(path, run.target)
+    name = found.get("name") if isinstance(found, dict) else None
+    if name != run.configuration:
+        named = f"signoff/{name}.toml" if isinstance(name, str) else "no configuration"
+        raise ReportError(f"{path} is signoff's report of {named}, not of signoff/{run.configuration}.toml that "
+                          f"`{run.target}` runs")
+    return found
+
+
+def write_report(arguments, run="test"):
+    """reports/CORNER.md from the tables, signoff's report and the wall-time records of make test, or
+    reports/library-CORNER.md from the tables and signoff's report of make library; reads all first."""
+    made = RUNS[run]
     records = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
-    signoff_report = read_json(arguments.signoff, "signoff run")
+    signoff_report = signoff_of(arguments.signoff, made)
     reference_csv = Path(arguments.signoff).parent / "models" / f"reference.{arguments.corner}.csv"
-    times = time_section(arguments.times)
-    kit = kit_section(signoff_report, reference_csv)
+    times = time_section(arguments.times) if run == "test" else []
+    kit = kit_section(signoff_report, reference_csv, made.target)
     checks = check_section(signoff_report)
 
-    command = f"python -m catra report --corner {arguments.corner} {' '.join(arguments.cells)}"
-    if arguments.times:
-        command += f" --times {' '.join(arguments.times)}"
-    lines = [f"# CATRA at {arguments.corner}", "",
-             f"Written by `{command}` from the tables of `catra characterise`, signoff's report "
-             f"`{arguments.signoff}` and the wall-time records of `.ci/run`. The run that wrote a cell's tables is not "
-             "always the one that simulated them, because decks already in `build/cache` are read, not run again:", ""]
+    command = f"python -m catra {made.command} --corner {arguments.corner} {' '.join(arguments.cells)}"
+    if run == "test":
+        if arguments.times:
+            command += f" --times {' '.join(arguments.times)}"
+        lines = [f"# CATRA at {arguments.corner}", "",
+                 f"Written by `{command}` from the tables of `catra characterise`, signoff's report "
+                 f"`{arguments.signoff}` and the wall-time records of `.ci/run`."]
+    else:
+        lines = [f"# CATRA library at {arguments.corner}, from make library", "",
+                 f"Written by `{command}` after `make library`, from the tables that its `catra characterise` wrote "
+                 f"and signoff's report `{arguments.signoff}` of its `signoff run signoff/catra.toml`."]
+    lines[-1] += (" The run that wrote a cell's tables is not always the one that simulated them, because decks "
+                  "already in `build/cache` are read, not run again:")
+    lines.append("")
     lines += origin_section(records)
     lines += ["", "## Arcs", ""]
     for record in records:
@@ -140,12 +174,81 @@ def write_report(arguments):
     lines += ["## Pins", ""] + pin_section(records)
     lines += ["", "## Sign-off", ""] + checks
     lines += ["", "## Against the kit", ""] + kit
-    lines += ["", "## Run time", ""] + times
-    out = Path(arguments.out) / f"{arguments.corner}.md"
+    if run == "test":
+        lines += ["", "## Run time", ""] + times
+    out = Path(arguments.out) / made.file.format(corner=arguments.corner)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
 
+
+# LIBRARY SUMMARY
+
+def plural(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def liberty_arcs(path):
+    """{cell: [arc text]} of a Liberty library that catra.liberty wrote, one text for each timing group."""
+    found, stack = {}, []
+    for number, line in enumerate(records.stage_file(path, "catra liberty").read_text().splitlines(), 1):
+        text = line.strip()
+        if text.endswith("{"):
+            head = re.fullmatch(r"(\w+)\s*\((.*)\)\s*\{", text)
+            if not head:
+                raise ReportError(f"line {number} of {path} opens a group that is not `kind (names) {{`: {text}")
+            stack.append((head[1], head[2].strip().strip('"'), {}))
+            if head[1] == "cell":
+                found.setdefault(stack[-1][1], [])
+        elif text == "}":
+            if not stack:
+                raise ReportError(f"line {number} of {path} closes a group that was never opened")
+            kind, name, attributes = stack.pop()
+            if kind == "timing":
+                enclosing = {group: group_name for group, group_name, _ in stack}
+                if "cell" not in enclosing or "pin" not in enclosing or "related_pin" not in attributes:
+                    raise ReportError(f"the timing group that ends on line {number} of {path} is not in a cell's "
+                                      "pin or has no related_pin")
+                arc = (f"{attributes['related_pin']}->{enclosing['pin']} "
+                       f"{attributes.get('timing_type', 'combinational')}")
+                if "when" in attributes:
+                    arc += f" when {attributes['when']}"
+                found[enclosing["cell"]].append(arc)
+        elif stack:
+            attribute = re.fullmatch(r"(\w+)\s*:\s*(.*?)\s*;", text)
+            if attribute:
+                stack[-1][2][attribute[1]] = attribute[2].strip('"')
+    if stack:
+        kind, name, _ = stack[-1]
+        raise ReportError(f"{path} ends inside its {kind} group{f' {name}' if name else ''}; the file is cut short")
+    if not found:
+        raise ReportError(f"{path} holds no cell group")
+    return found
+
+
+def summary_lines(lib: Path, corner, cells):
+    """The Liberty library of a corner under lib, its cells and arcs, and what signoff's OPEN verdict means; the
+    library and its Verilog views must hold exactly the given cells."""
+    path = Path(lib) / corner / f"catra_{corner}.lib"
+    found = liberty_arcs(path)
+    folder = Path(lib) / "verilog"
+    views = {view.stem for view in folder.glob("*.v")}
+    wanted = set(cells)
+    for listed, holder in ((wanted - set(found), f"{path} lacks"), (set(found) - wanted, f"{path} also holds"),
+                           (wanted - views, f"{folder} has no Verilog view of"),
+                           (views - wanted, f"{folder} also holds a Verilog view of")):
+        if listed:
+            raise ReportError(f"{holder} {', '.join(sorted(listed))}; run `catra liberty --corner {corner}` on the "
+                              "library's cells")
+    arcs = sum(len(found[cell]) for cell in cells)
+    lines = [f"Liberty {path}: {plural(len(cells), 'cell')}, {plural(arcs, 'timing arc')}, with a Verilog view of "
+             f"each cell in {folder}"]
+    for cell in cells:
+        listed = f", {'; '.join(found[cell])}" if found[cell] else ""
+        lines.append(f"  {cell}: {plural(len(found[cell]), 'arc')}{listed}")
+    lines.append("signoff's last line SIGNOFF OPEN means that every check that failed stands in signoff/pending, a row "
+                 "each; only SIGNOFF PASS signs the library off.")
+    return lines
 
 
 # EQUIVALENCE

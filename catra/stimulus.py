@@ -1,5 +1,6 @@
 import dataclasses
 import hashlib
+import math
 from collections import deque
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from .records import Thresholds
 START = 0.2e-9
 QUICK_RAMP = 100e-12         # rail-to-rail ramp of the edges that only set the state
 QUIET_GAP = 0.5e-9           # after a set-up edge that moves no output
+MAX_STEP = 10e-12            # the loosest cap that both the halving test and the closed-form RC check allow
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 
@@ -151,9 +153,11 @@ def ramp(slew, thresholds, edge):
     return slew * thresholds.derate / (high - low)
 
 
-def max_step(ramp_time):
-    """A twentieth of the input ramp, never above 10 ps."""
-    return min(ramp_time / 20, 10e-12)
+def max_step(ramp_time, transition=math.inf):
+    """The smaller of the input ramp and the output transition, never above MAX_STEP."""
+    if not (ramp_time > 0 and transition > 0):
+        raise PlanError(f"a step needs a positive ramp and transition, not {ramp_time:g} s and {transition:g} s")
+    return min(ramp_time, transition, MAX_STEP)
 
 
 class Timeline:

@@ -74,11 +74,13 @@ Findings of the first review
    * - R8
      - A flat 10 ps step puts dlclkp_4's fastest CLK to GCLK edge about 1 ps off the converged answer.
      - medium
-     - Gear integration with ``trtol=0.15`` and ``chgtol=1e-16``, and a maximum step of a twentieth of the input ramp,
-       never above 10 ps. Every arc's scan runs its fastest and slowest grid corners again at half the step, and
-       ``catra gate`` fails when a delay or slew moves by 0.2 ps or more.
-     - The step-halving figures of every arc in ``reports/tt.md``; ``tests/test_gate.py``:
-       ``test_convergence_just_past_the_limit_is_a_miss``; ``tests/test_arcs.py``: ``convergence_ok`` tests.
+     - Gear integration with ``trtol=0.15`` and ``chgtol=1e-16``, and a maximum step of the smaller of the input ramp
+       and the output transition, never above 10 ps (see V2). Every table runs its four grid corners again at half the
+       step, and ``catra gate`` fails when a delay or slew moves by 0.2 ps or more. The 1 ps error of the failing case
+       comes from the trapezoidal method at ngspice's own tolerances, not from the step.
+     - The step-halving figures of every table in ``reports/tt.md``; ``tests/test_gate.py``:
+       ``test_convergence_just_past_the_limit_is_a_miss``; ``tests/test_arcs.py``: ``convergence_ok`` tests and
+       ``test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run``, which runs the failing case.
    * - R9
      - The default save writes 164 vectors, ngspice keeps every plot across ``reset``, and ``os.cpu_count()`` ignores
        ``taskset``.
@@ -133,8 +135,7 @@ as written, and the rule each needs is written into the part's notes (:doc:`mode
 Cases of the review of the revised plan
 ---------------------------------------
 
-The revised plan was read once more, with the kit netlists. V2 and V4 belong to a later measurement issue, and their
-parts are not built yet.
+The revised plan was read once more, with the kit netlists.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +158,12 @@ parts are not built yet.
    * - V2
      - The step-halving test runs only at (10 ps, least load) and (1.5 ns, most load), where a step rule that follows
        the input ramp cannot drift, while a clocked output edge stays sharp at a slow input ramp.
-     - Step from the smaller of the input ramp and the output transition, halving at all four grid corners.
-     - Belongs to the issue that loosens the step rule. The scan already runs all four grid corners
-       (``test_scan_runs_each_of_the_four_grid_corners``), and the halving runs at the fastest and slowest corners.
+     - Step from the smaller of the input ramp and the output transition, at most 10 ps, and halving at all four grid
+       corners of every table.
+     - ``tests/test_arcs.py``: ``test_table_flow_halves_the_step_at_all_four_corners``,
+       ``test_table_flow_step_change_at_the_limit`` (0.199 and 0.201 ps), ``test_step_is_the_least_of_ramp_transition_and_cap``
+       and the transition estimate tests. ``reports/steps.md`` runs every corner of the CI tables under caps of 10 to
+       30 ps, and ``test_rc_hand_calculation_misses_at_a_cap_past_the_rule`` shows why the cap stops at 10 ps.
    * - V3
      - dlxtp_1 with GATE at 0 and both storage nets at 1 never settles, so tabulating every state fails every cell.
      - Tabulate and explore only the states reached from the initialised state.
@@ -170,8 +174,9 @@ parts are not built yet.
        only the top model file's path and size.
      - Take the section's lines as they are, hash every file the section reaches, and require one delay to equal the
        same point run with ``.lib``.
-     - Belongs to the issue that changes model loading. Decks still load the models with ``.lib``, so the five
-       parameters are read, and the cache key is unchanged.
+     - ``tests/test_ngspice.py``: ``test_section_lines_give_the_delay_of_lib`` (dlxtp_1 D to Q, equal to the last
+       bit), ``test_one_byte_of_a_nested_file_changes_the_digest_and_the_deck_key``,
+       ``test_missing_reached_file_is_one_line`` and ``test_unusable_section_is_one_line``.
 
 Case found while building the switch-level model
 ------------------------------------------------
@@ -245,8 +250,11 @@ Findings of the third review
    * - W5
      - Rounds of a characterisation depend on earlier results, so a deck list run once leaves most points to the
        next run.
-     - The list is used round by round until it prints nothing. Not built yet.
-     - Not built yet (pending ``study:decks:list``).
+     - The list is used round by round until it prints nothing, and the README says that every machine must see the
+       checkout and the kit at the same paths.
+     - ``tests/test_decklist.py``: ``test_parallel_characterises_a_cell_round_by_round`` (dlxtp_1 through GNU
+       parallel in five rounds, after which ``characterise`` simulates nothing) and
+       ``test_deck_list_does_not_depend_on_the_workers``.
    * - W6
      - A constraint table split over decks of a fixed count leaves the first point of every later deck without a
        neighbour to seed its bracket.

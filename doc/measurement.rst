@@ -8,29 +8,102 @@ with the device models of ``libs.tech/combined/sky130.lib.spice``. ``signoff`` s
 Decks and runs
 --------------
 
-A deck holds one cell at one corner. It loads the models once and runs all its points from the ``.control`` script.
-Each point alters the input sources' PWL and the output load, runs ``tran``, writes a binary raw file with only the
-input and output voltages (or the input currents, for charge), and ends with ``destroy all``. Every PWL ends on a point
-far past the transient, so that no source is ever left with a single pair.
+A deck holds one cell at one corner. It loads the device models once and runs all its points from the ``.control``
+script. Each point alters the input sources' PWL and the output load, runs ``tran``, writes a binary raw file with only
+the input and output voltages (or the input currents, for charge), and ends with ``destroy all``. Every PWL ends on a
+point far past the transient, so that no source is ever left with a single pair.
 
-The simulator options are Gear integration, ``reltol=1e-3``, ``chgtol=1e-16`` and ``trtol=0.15``. The maximum step of a
-point is a twentieth of its input ramp, never above 10 ps. ``.spiceinit`` sets one thread, ``ng_nomodcheck`` and the
-``hsa`` compatibility mode.
+The models are not loaded with ``.lib``. ``catra.ngspice.model_section`` reads the corner's section of the kit's
+``sky130.lib.spice`` at run time and puts its own lines into the deck: the five ``.param`` lines as they are, and each
+``.include`` (or ``.lib`` with a section) with its path made absolute. A line of any other kind, a section that is not in
+the file and a file that the section reaches but that does not exist are each a one-line error. Nothing of the kit is
+copied into the project. The reader follows every include of every reached file, so the cache key can hash the content
+of all of them (118 files for tt), and it reads them once in a process. Loading the section's lines costs ngspice about
+a twentieth of what ``.lib sky130.lib.spice tt`` costs (``reports/cost.md``), and both give the same delay to the last
+bit (``tests/test_ngspice.py``: ``test_section_lines_give_the_delay_of_lib``).
 
 ``catra.ngspice`` runs each deck in its own folder under ``build/runs/CELL/CORNER/JOB/`` and reads the log as well as
 the exit code, because ngspice carries on after many errors inside a control script. Any error, a missing raw file or a
 failed measurement voids the whole deck, and nothing is filled in. Raw files are deleted once parsed unless
-``--keep-raw`` is given. Results are cached in ``build/cache/`` under the SHA-256 of the deck, the netlist text, the
-model file's path and size, ngspice's version and the measuring code, so a change to any of them runs the deck again.
-Each cache entry also holds the run that simulated it (commit, with ``-dirty`` when tracked files differed from it, the
-date and the CPU list). A later run that reads the entry passes that origin on, so every table record names the runs
-whose decks gave its points as well as the run that wrote it, and the report shows both.
+``--keep-raw`` is given. Results are cached in ``build/cache/`` under the SHA-256 of the deck, the netlist text, every
+model file the section reaches, ngspice's version and the measuring code, so a change to any of them runs the deck
+again. Each cache entry also holds the run that simulated it (commit, with ``-dirty`` when tracked files differed from
+it, the date and the CPU list). A later run that reads the entry passes that origin on, so every table record names the
+runs whose decks gave its points as well as the run that wrote it, and the report shows both. A cache entry that cannot
+be read is an error that names its file, never a miss.
 
-The pool runs one deck a worker, sized from ``os.sched_getaffinity``. Each cell goes through a fixed list of stages
-(pin capacitance with the maximum-capacitance search of each output, then the side-state scans, then the tables of every
-timing group). Within a stage every flow asks for its next points in rounds, the cells run side by side, and a round
-splits large requests so that no worker stands idle while a deck would still hold six points or more. Every round
-prints how many of its points were simulated and how many came from the cache.
+Each cell goes through a fixed list of stages (pin capacitance with the maximum-capacitance search of each output, then
+the side-state scans, then the tables of every timing group). Within a stage every flow asks for its next points in
+rounds, and the cells run side by side. The points of each request go into decks of eight in plan order, so the same
+points make the same decks, and the same cache keys, for any number of workers. ``-j`` sets only how many decks run at
+once (by default the cores that ``os.sched_getaffinity`` allows). Every round prints how many of its points were
+simulated and how many came from the cache.
+
+``catra decks --list`` serves several machines. It prints one shell line for each deck of the current round that is not
+in the cache, and writes the deck and its measurement as a job under ``build/decks/``. Rounds depend on the results of
+earlier ones (max_capacitance sets the load axis, the scans pick side states, refinement and held-out points follow),
+so the list is used round by round until it prints nothing, after which ``catra characterise`` simulates nothing. A job
+that is already in the cache does nothing, and a machine whose ngspice, netlist or model files give the deck another
+cache key refuses the job in one line.
+
+Simulator settings
+------------------
+
+The simulator options are Gear integration, ``reltol=1e-3``, ``chgtol=1e-16`` and ``trtol=0.15``. ``.spiceinit``
+sets one thread, ``ng_nomodcheck`` and the ``hsa`` compatibility mode.
+
+The maximum step of a point is the smaller of its shortest input ramp and the least output transition expected at its
+slew and load, and never more than 10 ps. The side-state scan runs first, at the four grid corners, and knows no output
+transition yet, so its points take the ramp and the cap alone. Every table point after it takes the transitions that
+the scan measured at the corners, interpolated bilinearly to its slew and load, from the least of the point's output
+edges. A clocked output stays sharp at a slow input ramp, so it is the output transition that sets the step at the
+high-slew, low-load corner.
+
+Every table proves the rule at its own four grid corners. The first grid round runs the four corners again at half the
+step, and ``catra gate`` fails the run when a delay or transition moves by 0.2 ps or more. ``reports/tt.md`` gives the
+largest change of every table.
+
+The rule was loosened as far as two checks allowed, and no further.
+
+* The halving test at the four corners of every table of the CI sample, under caps of 10, 15, 20 and 30 ps
+  (``python -m catra steps``, ``reports/steps.md``). A cap of 20 ps still passes and 30 ps fails.
+* The closed form of an RC driven by a linear ramp (``tests/test_arcs.py``). At a 10 ps slew the fall delay lies
+  0.10 ps from the closed form with the cap at 10 ps, and more than 0.2 ps from it at 15 ps
+  (``test_rc_hand_calculation_misses_at_a_cap_past_the_rule``).
+
+The cap therefore stays at 10 ps, and the step below it is the ramp or the transition itself rather than a twentieth of
+the ramp. The earlier rule gave a 0.8 ps step at the 10 ps slew. Gear integration with the tight ``trtol`` is what keeps
+the fastest edge accurate. At dlclkp_4's CLK to GCLK edge at 10 ps and 0.5 fF, the rule's 10 ps step lies within
+0.06 ps of a run at ``reltol=1e-5`` and a 0.1 ps step, while the trapezoidal method at ngspice's own tolerances is about
+1 ps off (``test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run``).
+
+Where our tables and signoff's runs part
+----------------------------------------
+
+At grid points, signoff's own runs read up to 1.8 ps slower than our tables, mostly with the same sign. The largest
+case is dlxtp_1's D to Q rise at 23 ps and 3.3 fF (236.9 ps in the table, 238.7 ps in signoff's run). The same edge
+was run four ways (``test_set_up_walk_and_not_the_settings_moves_the_latch_d_rise``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - start of the D edge
+     - our settings
+     - ``reltol=1e-5``, 0.1 ps step
+   * - after our set-up walk (GATE rises, then D)
+     - 236.87 ps
+     - 236.84 ps
+   * - from the operating point with GATE high, as signoff starts
+     - 238.64 ps
+     - 238.61 ps
+
+The step, ``reltol`` and ``trtol`` move it by less than 0.05 ps, and the threshold crossing is the same code in both
+rows. The start state accounts for the whole difference. The stack node ``a_465_369#`` between the two p devices of
+the feedback inverter has no path to a rail in this state, so it keeps the charge of the last edge that reached it.
+After our walk it sits at 0.84 V, and at the operating point leakage has set it to 0.50 V. The bias is one of physics,
+not of the simulator, and a table that copies one history cannot match a run that starts from the other. It takes up
+to 1.8 ps of the 2 ps floor of the held-out bound at the points where it appears. The tables keep the set-up walk in
+this release.
 
 Stimulus
 --------
@@ -70,7 +143,7 @@ Delay and slew tables
    * - accuracy gate
      - the worst held-out error of every table within 5% or 2 ps, whichever is larger
    * - step convergence
-     - the fastest and slowest grid corners run again at half the maximum step move no delay or slew by 0.2 ps or more
+     - the four grid corners run again at half the maximum step move no delay or slew by 0.2 ps or more
 
 A cell that refinement could not split at the 12-point limit is never sampled by a held-out point unless it happens to
 lie in one of the three sampled intervals. ``catra gate`` therefore also fails on such a cell when its midpoint misses

@@ -59,7 +59,7 @@ def test_rc_delay_and_slew_match_hand_calculation(tmp_path, flow_setting, rc_pla
 
     ramp_time = slew / (0.8 - 0.2)
     assert stimulus.ramp(slew, setting.thresholds, "rise") == pytest.approx(ramp_time, rel=1e-12, abs=0)
-    assert point["step"] == pytest.approx(min(ramp_time / 20, 10 * PS), rel=1e-12, abs=0)
+    assert point["step"] == pytest.approx(min(ramp_time, stimulus.MAX_STEP), rel=1e-12, abs=0)
     assert float(point["tmax"]) == pytest.approx(point["step"], rel=1e-4, abs=0)
 
     deck, measure, salt = arcs.edge_request(setting, f"rc_{slew / PS:.0f}ps", [point])
@@ -72,6 +72,23 @@ def test_rc_delay_and_slew_match_hand_calculation(tmp_path, flow_setting, rc_pla
     for name, value in expected.items():
         assert abs(measured[name] - value) < 0.2 * PS, (
             f"{name} at {slew / PS:.0f} ps: measured {measured[name] / PS:.4f} ps, hand {value / PS:.4f} ps")
+
+
+@pytest.mark.ngspice
+def test_rc_hand_calculation_misses_at_a_cap_past_the_rule(tmp_path, flow_setting, rc_planner, rc_sides, monkeypatch):
+    # The halving test at the four corners of the kit's tables allows a 20 ps cap, but this closed form does not: at
+    # 15 ps the fall delay at a 10 ps slew lies more than 0.2 ps from it, which is why the rule stops at 10 ps.
+    monkeypatch.setattr(stimulus, "MAX_STEP", 15 * PS)
+    setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
+    (rise,), (fall,) = rc_sides["rise"], rc_sides["fall"]
+    point = arcs.build_point(setting, rc_planner, (rise, fall), 10 * PS, LOAD, SETTLE_SCALE)
+    assert point["step"] == 15 * PS
+    deck, measure, salt = arcs.edge_request(setting, "rc_cap15", [point])
+    (found,) = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points
+    measured = arcs.table_values(found)
+    rise_event, fall_event = point["events"]
+    expected = hand_edges(rise_event["start"], fall_event["start"], 10 * PS / 0.6, float(point["tstop"]))
+    assert max(abs(measured[name] - value) for name, value in expected.items()) > 0.2 * PS
 
 
 # EDGE CHECKS ON SYNTHETIC WAVEFORMS
@@ -230,7 +247,7 @@ def scan_with_recorded_points(monkeypatch, flow_setting, rc_planner):
     """Drive scan_flow on the flow_rc buffer with a stand-in point builder; each delay encodes its slew and load."""
     requested = []
 
-    def recording_point(setting, planner, sides, slew, load, scale):
+    def recording_point(setting, planner, sides, slew, load, scale, transition=np.inf):
         requested.append((slew, load))
         return {"step": 1e-12, "slew": slew, "load": load, "sides": sides}
     monkeypatch.setattr(arcs, "build_point", recording_point)
@@ -256,6 +273,12 @@ def test_scan_runs_each_of_the_four_grid_corners(monkeypatch, flow_setting, rc_p
     assert len(set(requested)) == 4 and set(requested) == set(scan.corners)
     for row in scan.rows:
         assert row.delays == pytest.approx([code(*corner) for corner in corners], rel=1e-12, abs=0)
+
+
+def test_scan_keeps_the_transition_of_each_side_at_each_corner(monkeypatch, flow_setting, rc_planner):
+    scan, requested, _ = scan_with_recorded_points(monkeypatch, flow_setting, rc_planner)
+    assert len(requested) == 4
+    assert all(values == [10 * PS] * 4 for values in scan.transitions.values())
 
 
 def test_scan_axes_start_at_the_stated_least_slew_and_load(monkeypatch, flow_setting, rc_planner):
@@ -340,3 +363,169 @@ def test_measure_event_transient_cut_short(kit_thresholds, edge):
     cut = TIME <= EVENT_END - 0.5e-9
     with pytest.raises(waveform.CrossingError, match="transient stops"):
         arcs.measure_event(TIME[cut], source[cut], output[cut], event, VDD, kit_thresholds)
+
+
+# STEP RULE
+
+@pytest.mark.parametrize("ramp_time, transition, step", [
+    (6 * PS, 9 * PS, 6 * PS), (9 * PS, 6 * PS, 6 * PS),
+    (2.5e-9, 8 * PS, 8 * PS), (8 * PS, 2.5e-9, 8 * PS), (16.7 * PS, 40 * PS, stimulus.MAX_STEP),
+    (2.5e-9, 605 * PS, stimulus.MAX_STEP), (stimulus.MAX_STEP * 1.001, np.inf, stimulus.MAX_STEP),
+    (stimulus.MAX_STEP * 0.999, np.inf, stimulus.MAX_STEP * 0.999)])
+def test_step_is_the_least_of_ramp_transition_and_cap(ramp_time, transition, step):
+    assert stimulus.max_step(ramp_time, transition) == pytest.approx(step, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("ramp_time, transition", [(0.0, 10 * PS), (10 * PS, 0.0), (-1 * PS, np.inf)])
+def test_step_needs_a_positive_ramp_and_transition(ramp_time, transition):
+    with pytest.raises(stimulus.PlanError, match="positive"):
+        stimulus.max_step(ramp_time, transition)
+
+
+def corner_scan(transitions):
+    """A Scan of the flow_rc buffer over 10 ps to 1.5 ns and 0.5 to 100 fF with the given corner transitions."""
+    return arcs.Scan(arc=None, slews=[10 * PS, 100 * PS, 1.5e-9], loads=[0.5 * FF, 10 * FF, 100 * FF],
+                     corners=arcs.grid_corners([10 * PS, 1.5e-9], [0.5 * FF, 100 * FF]), rows=[], groups=[],
+                     transitions=transitions)
+
+
+def test_transition_estimate_is_bilinear_between_corners():
+    # corners in grid_corners order: (fast, light), (fast, heavy), (slow, light), (slow, heavy), all different
+    scan = corner_scan({"rise": [10 * PS, 600 * PS, 40 * PS, 700 * PS]})
+    assert scan.transition(["rise"], 10 * PS, 0.5 * FF) == pytest.approx(10 * PS, rel=1e-12)
+    assert scan.transition(["rise"], 1.5e-9, 100 * FF) == pytest.approx(700 * PS, rel=1e-12)
+    # off the grid in both axes, and in the last interval of each
+    slew, load = 10 * PS + 0.25 * (1.49e-9), 0.5 * FF + 0.75 * 99.5 * FF
+    hand = 0.75 * 0.25 * 10 + 0.75 * 0.75 * 600 + 0.25 * 0.25 * 40 + 0.25 * 0.75 * 700
+    assert scan.transition(["rise"], slew, load) == pytest.approx(hand * PS, rel=1e-9)
+    assert scan.transition(["rise"], 1.4e-9, 90 * FF) < 700 * PS
+
+
+def test_transition_estimate_takes_the_least_edge_in_both_orders():
+    transitions = {"rise": [10 * PS, 600 * PS, 40 * PS, 700 * PS], "fall": [12 * PS, 500 * PS, 30 * PS, 650 * PS]}
+    scan = corner_scan(transitions)
+    assert scan.transition(["rise", "fall"], 1.5e-9, 100 * FF) == pytest.approx(650 * PS, rel=1e-12)
+    assert scan.transition(["fall", "rise"], 10 * PS, 0.5 * FF) == pytest.approx(10 * PS, rel=1e-12)
+
+
+def test_transition_estimate_holds_the_edge_value_past_the_grid():
+    scan = corner_scan({"rise": [10 * PS, 600 * PS, 40 * PS, 700 * PS]})
+    assert scan.transition(["rise"], 1 * PS, 0.1 * FF) == pytest.approx(10 * PS, rel=1e-12)
+
+
+def table_flow_changes(monkeypatch, flow_setting, rc_planner, halved_delay):
+    """Drive table_flow on the flow_rc buffer with made-up bilinear results; the halved run at the slow, heavy
+    corner reads its delay moved by halved_delay. Returns the flow's ArcTables and the first round's points."""
+    def stand_in(setting, planner, sides, slew, load, scale, transition=np.inf):
+        return {"step": 1 * PS, "tmax": "1e-12", "tstep": "1e-12", "slew": slew, "load": load, "sides": sides}
+    monkeypatch.setattr(arcs, "build_point", stand_in)
+
+    setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
+    arc = Arc("flow_rc", "A", "Y", "combinational", "positive_unate", {"rise": ["rise"], "fall": ["fall"]})
+    (rise,), (fall,) = [rc_planner.side_states("A", edge, "Y", edge) for edge in ("rise", "fall")]
+    scan = corner_scan({rise: [10 * PS, 600 * PS, 40 * PS, 700 * PS], fall: [10 * PS, 600 * PS, 40 * PS, 700 * PS]})
+    scan = dataclasses.replace(scan, arc=arc, slews=[10 * PS, 1.5e-9], loads=[0.5 * FF, 100 * FF])
+
+    def events(point):
+        delay = 50 * PS + 0.1 * point["slew"] + 2e3 * point["load"]
+        if point["step"] == 0.5 * PS and point["slew"] == 1.5e-9 and point["load"] == 100 * FF:
+            delay += halved_delay
+        return [{"output_edge": edge, "delay": delay, "transition": 20 * PS} for edge in ("rise", "fall")]
+
+    flow = arcs.table_flow(setting, rc_planner, scan, None, {"rise": rise, "fall": fall}, SETTLE_SCALE)
+    job, points = next(flow)
+    first = points
+    try:
+        while True:
+            job, points = flow.send([events(point) for point in points])
+    except StopIteration as stop:
+        return stop.value, first
+
+
+def test_table_flow_halves_the_step_at_all_four_corners(monkeypatch, flow_setting, rc_planner):
+    tables, first = table_flow_changes(monkeypatch, flow_setting, rc_planner, 0.0)
+    halves = {(point["slew"], point["load"]) for point in first if point["step"] == 0.5 * PS}
+    assert halves == {(10 * PS, 0.5 * FF), (10 * PS, 100 * FF), (1.5e-9, 0.5 * FF), (1.5e-9, 100 * FF)}
+    assert len(tables.convergence) == 4 * 2 * 2
+    assert arcs.convergence_ok(tables.convergence)[0]
+
+
+@pytest.mark.parametrize("moved, ok", [(0.199 * PS, True), (0.201 * PS, False)])
+def test_table_flow_step_change_at_the_limit(monkeypatch, flow_setting, rc_planner, moved, ok):
+    tables, _ = table_flow_changes(monkeypatch, flow_setting, rc_planner, moved)
+    passed, worst, change = arcs.convergence_ok(tables.convergence)
+    assert passed == ok and change == pytest.approx(moved, rel=1e-6)
+    assert worst.startswith("rise delay at 1500.0 ps, 100.00 fF") or worst.startswith("fall delay at 1500.0 ps, 100.00 fF")
+
+
+# WHERE THE TABLES AND SIGNOFF PART
+
+SETTINGS = {"ours": stimulus.OPTIONS, "tight": "method=gear reltol=1e-5 chgtol=1e-18 trtol=0.15",
+            "trapezoidal": "method=trap"}
+
+
+def run_at(setting, point, job, options, step, root):
+    """The measured events of one point at other simulator options and another maximum step."""
+    deck, measure, salt = arcs.edge_request(setting, job, [arcs.at_step(point, step)])
+    deck = dataclasses.replace(deck, text=deck.text.replace(f".options {stimulus.OPTIONS}", f".options {options}"))
+    assert f".options {options}" in deck.text
+    (found,) = ngspice.run(deck, measure, root=root, salt=salt, origin=TEST_ORIGIN).points
+    return found
+
+
+def kit_work(cell, folder):
+    from catra import flow
+    from catra.kit import Kit, write_views
+
+    kit = Kit()
+    write_views(kit, [cell], "tt", folder / "views")
+    return flow.prepare(cell, "tt", folder / "views", flow.corner_models("tt", kit))
+
+
+@pytest.mark.ngspice
+def test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run(tmp_path):
+    # dlclkp_4 CLK to GCLK at 10 ps and 0.5 fF: the rule's step there is the 10 ps cap. The trapezoidal run with
+    # ngspice's own tolerances shows the error of about 1 ps that a loose integration leaves at this edge.
+    work = kit_work("sky130_fd_sc_hd__dlclkp_4", tmp_path)
+    sides = arcs.all_sides(work.planner, work.arcs[0])
+    point = arcs.build_point(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 10 * PS, 0.5 * FF,
+                             arcs.SWEEP_SCALE)
+    assert point["step"] == stimulus.MAX_STEP
+    found = {settings: run_at(work.setting, point, settings, SETTINGS[settings],
+                              point["step"] if settings != "tight" else 0.1 * PS, tmp_path) for settings in SETTINGS}
+    for quantity in ("delay", "transition"):
+        ours = [abs(one[quantity] - two[quantity]) for one, two in zip(found["ours"], found["tight"])]
+        assert max(ours) < arcs.CONVERGENCE_LIMIT, (quantity, found)
+    loose = [abs(one["delay"] - two["delay"]) for one, two in zip(found["trapezoidal"], found["tight"])]
+    assert max(loose) > 0.8 * PS, found
+
+
+@pytest.mark.ngspice
+def test_set_up_walk_and_not_the_settings_moves_the_latch_d_rise(tmp_path):
+    # signoff's run of D to Q rise of dlxtp_1 at 23 ps and 3.3 fF starts from the operating point with GATE high,
+    # and reads 1.8 ps slower than our table. The same edge after our set-up walk and from the operating point,
+    # each at our settings and at tight ones, shows that the start state moves it and the settings do not.
+    work = kit_work("sky130_fd_sc_hd__dlxtp_1", tmp_path)
+    planner, setting = work.planner, work.setting
+    arc = next(item for item in work.arcs if item.pin == "D")
+    side = next(item for item in arcs.all_sides(planner, arc)["rise"] if item.label(planner.model) == "GATE=1 buf_Q=0")
+    slew, load = 23.05 * PS, 3.289 * FF
+
+    walked = arcs.build_point(setting, planner, (side,), slew, load, arcs.SWEEP_SCALE)
+    timeline = stimulus.Timeline(setting, dict(zip(planner.inputs, side.before.inputs)))
+    edge_ramp = stimulus.ramp(slew, setting.thresholds, "rise")
+    timeline.move("D", "1", edge_ramp)
+    window = walked["events"][0]["end"] - walked["events"][0]["start"]
+    event = dict(walked["events"][0], start=timeline.time, end=timeline.time + window)
+    timeline.time += window
+    from_rest = timeline.point(load, walked["step"], [event])
+
+    delays = {}
+    for name, point in (("walked", walked), ("from rest", from_rest)):
+        for settings, step in (("ours", point["step"]), ("tight", 0.1 * PS)):
+            found = run_at(setting, point, f"{name}-{settings}".replace(" ", "-"), SETTINGS[settings], step, tmp_path)
+            delays[name, settings] = found[0]["delay"]
+
+    assert abs(delays["walked", "ours"] - delays["walked", "tight"]) < 0.1 * PS, delays
+    assert abs(delays["from rest", "ours"] - delays["from rest", "tight"]) < 0.1 * PS, delays
+    assert 1.5 * PS < delays["from rest", "tight"] - delays["walked", "tight"] < 2.1 * PS, delays

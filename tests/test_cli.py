@@ -1,10 +1,18 @@
 import argparse
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
+from catra import flow, ngspice, records
 from catra.cli import parser
+from catra.equivalence import check_cell
+from catra.kit import Kit
+
+from conftest import TEST_ORIGIN
+from test_liberty import measured
 
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 UNKNOWN = "sky130_fd_sc_hd__nokit_1"
@@ -120,15 +128,161 @@ def test_prediction_report_without_records(views):
 
 # HELP
 
+def subcommands():
+    return next(action for action in parser()._actions if isinstance(action, argparse._SubParsersAction)).choices
+
+
 def test_every_option_says_its_default():
-    commands = next(action for action in parser()._actions if isinstance(action, argparse._SubParsersAction))
-    assert sorted(commands.choices) == ["calibrate", "calibration-report", "characterise", "equivalence",
-                                       "equivalence-report", "gate", "liberty", "predictions", "predictions-report",
-                                       "report", "views"]
-    for name, command in commands.choices.items():
+    commands = subcommands()
+    assert sorted(commands) == [
+        "calibrate", "calibration-report", "characterise", "cost", "decks", "equivalence", "equivalence-report", "gate",
+        "liberty", "library-report", "predictions", "predictions-report", "report", "steps", "summary", "views"]
+
+    # the defaults of decks are those of --list alone, and its help names them
+    for name, command in commands.items():
+        if name == "decks":
+            continue
         text = command.format_help()
         for action in command._actions:
             if action.option_strings and action.dest != "help":
                 assert action.help, f"{name} {action.option_strings[-1]} has no help text"
                 assert "(default:" in command._get_formatter()._expand_help(action), (
                     f"{name} {action.option_strings[-1]} does not say its default:\n{text}")
+
+
+# OPTIONS
+
+# every option each command reads, and no other
+OPTIONS = {
+    "views": {"--corner", "--views", "--kit"},
+    "characterise": {"--corner", "--views", "--tables", "--build", "--jobs", "--keep-raw"},
+    "gate": {"--corner", "--tables"},
+    "liberty": {"--corner", "--views", "--tables", "--out", "--models"},
+    "summary": {"--corner", "--lib"},
+    "equivalence": {"--corner", "--views", "--build", "--models", "--jobs", "--pending"},
+    "calibrate": {"--corner", "--build", "--out", "--pending"},
+    "predictions": {"--views", "--out"},
+    "report": {"--corner", "--tables", "--signoff", "--times", "--out"},
+    "library-report": {"--corner", "--tables", "--signoff", "--out"},
+    "equivalence-report": {"--models", "--out"},
+    "predictions-report": {"--predictions", "--out"},
+    "calibration-report": {"--corner", "--models", "--out"},
+    "decks": {"--list", "--run", "--corner", "--views", "--build"},
+    "cost": {"--corner", "--views", "--tables", "--signoff", "--deck", "--build", "--out", "--repeats"},
+    "steps": {"--corner", "--views", "--tables", "--caps", "--build", "--out", "--jobs"},
+}
+
+
+def test_each_command_has_the_options_it_reads():
+    found = {name: {action.option_strings[-1] for action in command._actions
+                    if action.option_strings and action.dest != "help"}
+             for name, command in subcommands().items()}
+    assert found == OPTIONS
+
+
+@pytest.mark.parametrize("arguments", [
+    ["predictions", "--corner", "tt", LATCH], ["predictions", "--corner", "tx", LATCH],
+    ["views", "--tables", "elsewhere", LATCH], ["equivalence", "--tables", "elsewhere", LATCH],
+    ["predictions", "--tables", "elsewhere", LATCH], ["gate", "--views", "v", LATCH], ["report", "--views", "v", LATCH],
+    ["equivalence-report", "--corner", "tt", LATCH]])
+def test_an_option_the_command_does_not_read_is_refused(tmp_path, arguments):
+    result = catra(tmp_path, *arguments)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "unrecognized arguments" in result.stderr and arguments[1] in result.stderr
+    assert files(tmp_path) == []
+
+
+@pytest.mark.parametrize("command", [name for name, options in OPTIONS.items() if "--corner" in options])
+def test_every_corner_given_is_checked(tmp_path, command):
+    arguments = {"calibrate": [], "calibration-report": [], "decks": ["--list", LATCH], "cost": []}.get(command, [LATCH])
+    assert_one_line(catra(tmp_path, command, "--corner", "nokit", *arguments), "unknown corner 'nokit'")
+    assert files(tmp_path) == []
+
+
+# CACHE
+
+@pytest.mark.parametrize("jobs", ["1", "2"])
+def test_garbled_cache_entry_is_named(views, tmp_path, monkeypatch, jobs):
+    """The keys of the first round come from a runner that stops the drive, then their entries are garbled."""
+    class Stop(Exception):
+        pass
+
+    keys = []
+
+    def first_round(requests, workers, root, keep_raw, origin):
+        keys.extend(ngspice.deck_key(deck, salt + repr(measure)) for deck, measure, salt in requests)
+        raise Stop
+
+    # the deck names the netlist by the path the command line gives, so the keys are made from the same folder
+    monkeypatch.chdir(views)
+    work = flow.prepare(LATCH, "tt", Path("build/views"), flow.corner_models("tt", Kit()))
+    with pytest.raises(Stop):
+        flow.Driver(1, tmp_path, origin=TEST_ORIGIN, log=lambda text: None, runner=first_round).run(
+            {LATCH: flow.cell_flow(work)})
+    garbled = [tmp_path / "cache" / f"{key}.json" for key in keys]
+    for path in garbled:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text('{"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "tt", "job": "capacitance-')
+
+    result = catra(views, "characterise", "-j", jobs, "--build", str(tmp_path), "--tables", str(tmp_path / "tables"),
+                   LATCH)
+    assert_one_line(result, "cache entry", "is not JSON")
+    assert any(str(path) in result.stderr for path in garbled), result.stderr
+    assert result.returncode == 2
+    assert not (tmp_path / "tables").exists()
+
+
+# LIBERTY AND ITS SUMMARY
+
+@pytest.fixture
+def measured_project(views, tmp_path):
+    """A folder with the latch's views, made-up tables and its equivalence record, ready for catra liberty."""
+    shutil.copytree(views / "build" / "views", tmp_path / "build" / "views")
+    records.save(measured(), tmp_path / "build" / "tables" / "tt" / f"{LATCH}.json")
+    check_cell(LATCH, tmp_path / "build" / "views", tmp_path / "build" / "models", None, TEST_ORIGIN)
+    return tmp_path
+
+
+def test_liberty_removes_the_verilog_of_cells_it_did_not_write(measured_project):
+    verilog = measured_project / "build" / "lib" / "verilog"
+    verilog.mkdir(parents=True)
+    stale = verilog / "sky130_fd_sc_hd__dlclkp_4.v"
+    stale.write_text("module sky130_fd_sc_hd__dlclkp_4 (); endmodule\n")
+    (verilog / "notes.txt").write_text("not a Verilog view\n")
+    elsewhere = measured_project / "other" / "verilog" / "sky130_fd_sc_hd__dlclkp_4.v"
+    elsewhere.parent.mkdir(parents=True)
+    elsewhere.write_text(stale.read_text())
+
+    result = catra(measured_project, "liberty", LATCH)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in verilog.iterdir()) == ["notes.txt", f"{LATCH}.v"]
+    assert f"removed {stale.relative_to(measured_project)}, the Verilog view of a cell" in result.stdout
+    assert elsewhere.is_file()
+
+    # with --out, the views under that folder are the ones kept in step
+    result = catra(measured_project, "liberty", "--out", "other", LATCH)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in elsewhere.parent.iterdir()) == [f"{LATCH}.v"]
+    assert (verilog / f"{LATCH}.v").is_file()
+
+
+def test_summary_of_the_written_library(measured_project):
+    assert catra(measured_project, "liberty", LATCH).returncode == 0
+    result = catra(measured_project, "summary", LATCH)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "Liberty build/lib/tt/catra_tt.lib: 1 cell, 2 timing arcs, with a Verilog view of each cell in "
+        "build/lib/verilog",
+        f"  {LATCH}: 2 arcs, D->Q combinational; GATE->Q rising_edge",
+        "signoff's last line SIGNOFF OPEN means that every check that failed stands in signoff/pending, a row each; "
+        "only SIGNOFF PASS signs the library off."]
+
+
+def test_summary_of_another_cell_set(measured_project):
+    assert catra(measured_project, "liberty", LATCH).returncode == 0
+    assert_one_line(catra(measured_project, "summary", LATCH, "sky130_fd_sc_hd__dlclkp_4"),
+                    "catra_tt.lib lacks sky130_fd_sc_hd__dlclkp_4")
+
+
+def test_summary_before_liberty(measured_project):
+    assert_one_line(catra(measured_project, "summary", LATCH), "catra_tt.lib does not exist", "catra liberty")

@@ -441,3 +441,40 @@ def test_oscillating_vericell_model_is_reported_not_raised():
     assert "no stable state after" in summary.error
     decision = explore_product(ring, ring)
     assert decision.verdict == "error" and "cannot be initialised" in decision.detail
+
+
+def test_check_cells_tells_each_decision_and_each_playback_as_it_is_judged(views, tmp_path, monkeypatch):
+    import types
+
+    from catra import ngspice, playback
+
+    events = []
+
+    def last_cell_first(requests, jobs, root, origin=None, progress=None):
+        results = [ngspice.DeckResult([None], origin, False, 1.0) for _ in requests]
+        for index in reversed(range(len(requests))):
+            events.append(f"deck {index}")
+            progress(index, results[index])
+        return results
+
+    monkeypatch.setattr(ngspice, "run_all", last_cell_first)
+    monkeypatch.setattr(playback, "judge_cell",
+                        lambda plan, runs: types.SimpleNamespace(cell=plan.cell, mismatches=[], changes=len(runs)))
+    monkeypatch.setattr(equivalence, "_saved", lambda record, result, models: record)
+    cells = [full("dlxtp_1"), full("dlclkp_4")]
+    checked = equivalence.check_cells(cells, views, tmp_path / "models", "tt", 1, tmp_path, events.append)
+    assert [record.cell for record in checked] == cells
+
+    decided = [event for event in events if ": decided" in event]
+    assert decided == [f"{cells[0]}: decided (1 of 2), exploration equivalent, yosys sat equivalent",
+                       f"{cells[1]}: decided (2 of 2), exploration equivalent, yosys sat equivalent"]
+    assert events.index(decided[-1]) < events.index(next(event for event in events if event.startswith("deck")))
+
+    # each cell's line follows its own last deck and comes before any deck of the other cell
+    judged = [event for event in events if "playback judged" in event]
+    assert [event.split(":")[0] for event in judged] == cells[::-1]
+    first, second = events.index(judged[0]), events.index(judged[1])
+    assert events[first - 1].startswith("deck") and events[second - 1] == "deck 0"
+    assert any(event.startswith("deck") for event in events[first:second])
+    decks = len([event for event in events[:first] if event.startswith("deck")])
+    assert judged[0] == f"{cells[1]}: playback judged (1 of 2), 0 mismatches in {decks} changes"

@@ -1,4 +1,5 @@
 import subprocess
+import types
 
 import pytest
 
@@ -86,12 +87,19 @@ def test_parallel_passes_a_flow_error_on():
 
 # ROUNDS AND THE CACHE
 
+def fake_run_all(requests, workers, root, keep_raw, origin, progress=None):
+    """DeckResults of requests made by point makers; the first deck of each round comes from the cache of an earlier
+    run, and progress hears of each deck in order."""
+    results = [ngspice.DeckResult(points, EARLIER, True, 1.0) if number == 0
+               else ngspice.DeckResult(points, origin, False, 1.0)
+               for number, (points, _) in enumerate(requests)]
+    for index, result in enumerate(results):
+        if progress:
+            progress(index, result)
+    return results
+
+
 def test_round_says_what_was_simulated_and_what_came_from_the_cache(monkeypatch):
-    def fake_run_all(requests, workers, root, keep_raw, origin):
-        # the first deck of each round comes from the cache of an earlier run
-        return [ngspice.DeckResult(points, EARLIER, True, 1.0) if number == 0
-                else ngspice.DeckResult(points, origin, False, 1.0)
-                for number, (points, _) in enumerate(requests)]
     monkeypatch.setattr(ngspice, "run_all", fake_run_all)
 
     def cell():
@@ -104,3 +112,78 @@ def test_round_says_what_was_simulated_and_what_came_from_the_cache(monkeypatch)
     shares = driver.run({"cell": cell()})
     assert log[0].startswith("round 0: 2 decks, 5 points (3 simulated, 2 from the cache), ")
     assert shares == {"cell": {EARLIER: 2, TEST_ORIGIN: 3}}
+
+
+# PROGRESS
+
+def point_maker(job, points):
+    return points, job
+
+
+def asking_rounds(decks_by_round):
+    """A flow that asks, in each round, for the given number of decks of DECK_POINTS points."""
+    for decks in decks_by_round:
+        yield {"a": ("job", list(range(decks * flow.DECK_POINTS)), point_maker)}
+
+
+def progress_lines(log):
+    return [line for line in log if "decks done" in line]
+
+
+@pytest.mark.parametrize("decks, lines", [
+    (flow.PROGRESS_DECKS - 1, []),
+    (flow.PROGRESS_DECKS, ["round 0: 2 of 8 decks done", "round 0: 4 of 8 decks done", "round 0: 6 of 8 decks done"]),
+    (9, ["round 0: 3 of 9 decks done", "round 0: 5 of 9 decks done", "round 0: 7 of 9 decks done"]),
+    (44, ["round 0: 11 of 44 decks done", "round 0: 22 of 44 decks done", "round 0: 33 of 44 decks done"])])
+def test_a_round_prints_each_quarter_of_its_decks(monkeypatch, decks, lines):
+    monkeypatch.setattr(ngspice, "run_all", fake_run_all)
+    log = []
+    flow.Driver(1, root=None, origin=TEST_ORIGIN, log=log.append).run({"cell": asking_rounds([decks])})
+    assert [line.rsplit(",", 1)[0] for line in progress_lines(log)] == lines
+    assert log[len(lines)].startswith(f"round 0: {decks} decks, {decks * flow.DECK_POINTS} points")
+
+
+def test_a_runner_of_its_own_hears_no_progress():
+    def runner(requests, workers, root, keep_raw, origin):
+        return [ngspice.DeckResult(points, origin, False, 1.0) for points, _ in requests]
+    log = []
+    flow.Driver(1, root=None, origin=TEST_ORIGIN, log=log.append, runner=runner).run(
+        {"cell": asking_rounds([flow.PROGRESS_DECKS * 2])})
+    assert progress_lines(log) == [] and log[0].startswith("round 0: 16 decks")
+
+
+# the first deck of every round is read from the cache, and the short flow's deck comes first while it asks
+@pytest.mark.parametrize("first, second, lines", [
+    (1, 3, ["short: flow finished after 1 round, {0} points (0 simulated, {0} from the cache)",
+            "long: flow finished after 3 rounds, {2} points ({0} simulated, {1} from the cache)"]),
+    (3, 1, ["long: flow finished after 1 round, {0} points ({0} simulated, 0 from the cache)",
+            "short: flow finished after 3 rounds, {2} points (0 simulated, {2} from the cache)"])])
+def test_each_cell_says_when_its_flow_finishes(monkeypatch, first, second, lines):
+    monkeypatch.setattr(ngspice, "run_all", fake_run_all)
+    lines = [line.format(*(flow.DECK_POINTS * decks for decks in (1, 2, 3))) for line in lines]
+    log = []
+    flow.Driver(1, root=None, origin=TEST_ORIGIN, log=log.append).run(
+        {"short": asking_rounds([1] * first), "long": asking_rounds([1] * second)})
+    assert [line for line in log if "flow finished" in line] == lines
+
+    # each line comes after its flow's last round and before the next round
+    for line, rounds in zip(lines, sorted((first, second))):
+        assert len([earlier for earlier in log[:log.index(line)] if earlier.startswith("round ")]) == rounds
+
+
+def test_a_cell_says_each_stage_it_enters(monkeypatch):
+    def first_stage(work):
+        yield {"a": ("job", [1], point_maker)}
+
+    def second_stage(work):
+        yield {"a": ("job", [2], point_maker)}
+        yield {"a": ("job", [3], point_maker)}
+
+    monkeypatch.setattr(ngspice, "run_all", fake_run_all)
+    monkeypatch.setattr(flow, "STAGES", (first_stage, second_stage))
+    log = []
+    work = types.SimpleNamespace(cell="cell")
+    flow.Driver(1, root=None, origin=TEST_ORIGIN, log=log.append).run({"cell": flow.cell_flow(work, log.append)})
+    assert [line.split(" (")[0] if line.startswith("round") else line for line in log] == [
+        "cell: first stage", "round 0: 1 decks, 1 points", "cell: second stage", "round 1: 1 decks, 1 points",
+        "round 2: 1 decks, 1 points", "cell: flow finished after 3 rounds, 3 points (0 simulated, 3 from the cache)"]

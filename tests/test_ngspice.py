@@ -293,3 +293,99 @@ def test_measure_settings_enter_the_key(tmp_path, rc_setting, rc_planner, rc_sid
                          origin=TEST_ORIGIN).points
     assert len(cache_entries(tmp_path)) == 2
     assert first[0][0]["delay"] != second[0][0]["delay"]
+
+
+# MODEL LIBRARY SECTIONS
+
+LIBRARY = CASES / "model_library"
+
+
+def section_copy(tmp_path):
+    copy = tmp_path / "model_library"
+    shutil.copytree(LIBRARY, copy)
+    return copy
+
+
+def test_section_lines_with_absolute_paths():
+    section = ngspice.model_section(LIBRARY / "library.spice", "tt")
+    root = LIBRARY.resolve()
+    assert section.lines == (
+        ".param corner_factor=1", ".param long_value=1 2",
+        f'.include "{root / "corners/tt.spice"}"', f'.include "{root / "shared/common.spice"}"',
+        f'.lib "{root / "shared/extra.spice"}" typical')
+
+
+def test_section_reaches_nested_files():
+    section = ngspice.model_section(LIBRARY / "library.spice", "tt")
+    root = LIBRARY.resolve()
+    assert section.files == tuple(sorted(root / name for name in (
+        "corners/tt.spice", "shared/common.spice", "shared/extra.spice", "shared/nested.spice")))
+
+
+def test_one_byte_of_a_nested_file_changes_the_digest_and_the_deck_key(tmp_path, rc_setting, rc_planner, rc_sides):
+    copy = section_copy(tmp_path)
+    first = ngspice.model_section(copy / "library.spice", "tt")
+    nested = copy / "shared" / "nested.spice"
+    nested.write_text(nested.read_text().replace("rvia=2", "rvia=3"))
+    ngspice.model_section.cache_clear()
+    second = ngspice.model_section(copy / "library.spice", "tt")
+    assert second.lines == first.lines and second.digest != first.digest
+
+    deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "digest")
+    keys = [ngspice.deck_key(dataclasses.replace(deck, models=models), salt) for models in (first, second)]
+    assert keys[0] != keys[1]
+
+
+def test_a_section_is_read_once_in_a_process(tmp_path):
+    copy = section_copy(tmp_path)
+    first = ngspice.model_section(copy / "library.spice", "tt")
+    (copy / "shared" / "nested.spice").write_text("* changed after the first read\n")
+    assert ngspice.model_section(copy / "library.spice", "tt") is first
+
+
+def test_missing_reached_file_is_one_line():
+    with pytest.raises(ngspice.ModelError, match=r"missing.spice, reached from .*ss.spice by section ss, does not exist"):
+        ngspice.model_section(LIBRARY / "library.spice", "ss")
+
+
+@pytest.mark.parametrize("section, message", [
+    ("xx", "has no section xx"),
+    ("broken", r"line 21 of .*library.spice, in section broken, is not a .param, .include or .lib line"),
+    ("unclosed", "section unclosed of model library .* has no .endl")])
+def test_unusable_section_is_one_line(section, message):
+    with pytest.raises(ngspice.ModelError, match=message) as raised:
+        ngspice.model_section(LIBRARY / "library.spice", section)
+    assert "\n" not in str(raised.value)
+
+
+def test_missing_library_is_one_line(tmp_path):
+    with pytest.raises(ngspice.ModelError, match="does not exist"):
+        ngspice.model_section(tmp_path / "nokit.lib.spice", "tt")
+
+
+@pytest.mark.ngspice
+def test_section_lines_give_the_delay_of_lib(tmp_path):
+    # the same D to Q point of dlxtp_1, once with the section's lines and once by .lib
+    from catra import flow
+    from catra.kit import Kit, write_views
+
+    kit = Kit()
+    cell = "sky130_fd_sc_hd__dlxtp_1"
+    views = tmp_path / "views"
+    write_views(kit, [cell], "tt", views)
+    models = flow.corner_models("tt", kit)
+    work = flow.prepare(cell, "tt", views, models)
+    arc = next(item for item in work.arcs if item.pin == "D")
+    sides = arcs.all_sides(work.planner, arc)
+    point = arcs.build_point(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 23 * PS, 3.3 * FF,
+                             arcs.SWEEP_SCALE)
+    deck, measure, salt = arcs.edge_request(work.setting, "section", [point])
+    by_lib = dataclasses.replace(deck, job="lib", text=deck.text.replace(
+        "\n".join(models.lines), f'.lib "{kit.models}" tt'))
+    assert f'.lib "{kit.models}" tt' in by_lib.text and not any(line in by_lib.text for line in models.lines)
+
+    found = [ngspice.run(one, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points[0]
+             for one in (deck, by_lib)]
+    for section_event, lib_event in zip(*found):
+        assert section_event["delay"] == pytest.approx(lib_event["delay"], rel=0, abs=1e-16)
+        assert section_event["transition"] == pytest.approx(lib_event["transition"], rel=0, abs=1e-16)

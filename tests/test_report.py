@@ -1,14 +1,17 @@
 import argparse
 import json
+import os
+import subprocess
+import sys
 
 import pytest
 
 from catra import records
 from catra.records import (ArcTables, CellTables, HeldoutReport, MaxCapacitance, PinCapacitance, RefinementSummary,
                            RunOrigin, RunShare, ScanRecord, ScanRow)
-from catra.report import ReportError, kit_section, write_report
+from catra.report import ReportError, kit_section, liberty_arcs, summary_lines, write_report
 
-from conftest import TEST_ORIGIN
+from conftest import CASES, TEST_ORIGIN
 
 PS, FF = 1e-12, 1e-15
 EARLIER = RunOrigin(commit="abc1234", date="2026-12-19 10:00:00 UTC", cpus="0-7", workers=8)
@@ -25,7 +28,8 @@ def group(when, rows):
                      refinement=RefinementSummary(rounds=1, fit_points=85, midpoints=36, limited=[]))
 
 
-def project(tmp_path, figure=16.4, times=True, reference=True):
+def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci", name="ci"):
+    """The tables of cell_a and signoff's report of signoff/CONFIGURATION.toml, whose name field is name."""
     low = ScanRow("fall", "GATE=0 m0=1", "!GATE", [209e-12, 1260e-12, 241e-12, 1292e-12])
     high = ScanRow("fall", "GATE=1 m0=1", "GATE", [200e-12, 1250e-12, 230e-12, 1100e-12])
     caps = PinCapacitance(capacitance=1.33 * FF, rise_capacitance=1.34 * FF, fall_capacitance=1.32 * FF, states=[])
@@ -35,13 +39,15 @@ def project(tmp_path, figure=16.4, times=True, reference=True):
                         simulated_by=[RunShare(EARLIER, 300), RunShare(TEST_ORIGIN, 21)])
     records.save(record, tmp_path / "build" / "tables" / "tt" / "cell_a.json")
 
-    signoff = tmp_path / "build" / "signoff" / "ci"
+    signoff = tmp_path / "build" / "signoff" / configuration
     (signoff / "models").mkdir(parents=True)
     figures = {} if figure is None else {"kit_median_error_tt_plain_pct": figure}
     checks = {"liberty": {"status": "open"}, "arcs": {"status": "pass"}}
     if reference:
         checks["reference"] = {"status": "pass", "items": [{"name": "tt/plain", "text": "16.4 % (at most 25)"}]}
-    (signoff / "report.json").write_text(json.dumps({"figures": figures, "verdict": "OPEN", "checks": checks}))
+    named = {} if name is None else {"name": name}
+    (signoff / "report.json").write_text(json.dumps({**named, "figures": figures, "verdict": "OPEN",
+                                                     "checks": checks}))
     (signoff / "models" / "reference.tt.csv").write_text(
         "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
         "cell_a,D-Q,combinational,cell_rise,0 0,90,100\n"
@@ -128,3 +134,119 @@ def test_empty_reference_fails(tmp_path):
     with pytest.raises(ReportError, match="no entries"):
         kit_section({"figures": {"kit_median_error_tt_plain_pct": 10.0}, "checks": {"reference": {"status": "pass"}}},
                     csv)
+
+
+# THE RUN OF MAKE LIBRARY
+
+def catra(folder, *arguments):
+    return subprocess.run([sys.executable, "-m", "catra", *arguments], cwd=folder, capture_output=True, text=True)
+
+
+def test_report_after_make_library_alone_names_make_test(tmp_path):
+    project(tmp_path, configuration="catra", name="catra")
+    result = catra(tmp_path, "report", "--corner", "tt", "cell_a")
+    assert result.returncode == 2 and "Traceback" not in result.stderr
+    assert result.stderr.splitlines() == ["catra report: build/signoff/ci/report.json does not exist; run `make test` "
+                                          "first"]
+    assert not (tmp_path / "reports").exists()
+
+
+def test_library_report_after_make_test_alone_names_make_library(tmp_path):
+    project(tmp_path)
+    result = catra(tmp_path, "library-report", "--corner", "tt", "cell_a")
+    assert result.stderr.splitlines() == ["catra library-report: build/signoff/catra/report.json does not exist; run "
+                                          "`make library` first"]
+
+
+def test_library_report(tmp_path):
+    arguments = project(tmp_path, configuration="catra", name="catra")
+    del arguments.times
+    out = write_report(arguments, "library")
+    assert out == tmp_path / "reports" / "library-tt.md"
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# CATRA library at tt, from make library"
+    assert lines[2].startswith("Written by `python -m catra library-report --corner tt cell_a` after `make library`, "
+                               "from the tables that its `catra characterise` wrote and signoff's report "
+                               f"`{arguments.signoff}` of its `signoff run signoff/catra.toml`.")
+    assert arguments.signoff.endswith("build/signoff/catra/report.json")
+    assert "| cell_a | cell_rise | 3 | 10.0 |" in lines
+    assert "## Run time" not in lines and not (tmp_path / "reports" / "tt.md").exists()
+
+
+@pytest.mark.parametrize("configuration, name, run, named", [("ci", "ci", "library", "signoff/ci.toml"),
+                                                              ("catra", "catra", "test", "signoff/catra.toml"),
+                                                              ("ci", None, "test", "no configuration")])
+def test_report_of_another_run_fails(tmp_path, configuration, name, run, named):
+    arguments = project(tmp_path, configuration=configuration, name=name)
+    with pytest.raises(ReportError, match=f"is signoff's report of {named}, not of"):
+        write_report(arguments, run)
+    assert not (tmp_path / "reports").exists()
+
+
+# LIBRARY SUMMARY
+
+def library(tmp_path, text, views=("cell_a", "cell_b")):
+    """A build/lib folder with the Liberty text at tt and a Verilog view of each cell in views."""
+    lib = tmp_path / "lib"
+    (lib / "tt").mkdir(parents=True)
+    (lib / "tt" / "catra_tt.lib").write_text(text)
+    (lib / "verilog").mkdir()
+    for cell in views:
+        (lib / "verilog" / f"{cell}.v").write_text(f"module {cell} (); endmodule\n")
+    return lib
+
+
+def test_liberty_arcs_counts_every_timing_group():
+    assert liberty_arcs(CASES / "summary_library.lib") == {
+        "cell_a": ["CLK->GCLK combinational when GATE", "CLK->GCLK combinational when !GATE"],
+        "cell_b": ["GATE->Q rising_edge"]}
+
+
+def test_summary_lines(tmp_path):
+    lib = library(tmp_path, (CASES / "summary_library.lib").read_text())
+    lines = summary_lines(lib, "tt", ["cell_b", "cell_a"])
+    assert lines[0] == (f"Liberty {lib / 'tt' / 'catra_tt.lib'}: 2 cells, 3 timing arcs, with a Verilog view of each "
+                        f"cell in {lib / 'verilog'}")
+    assert lines[1:3] == ["  cell_b: 1 arc, GATE->Q rising_edge",
+                          "  cell_a: 2 arcs, CLK->GCLK combinational when GATE; CLK->GCLK combinational when !GATE"]
+    assert "SIGNOFF OPEN means that every check that failed stands in signoff/pending" in lines[3]
+
+
+@pytest.mark.parametrize("cells, views, found", [
+    (["cell_a"], ("cell_a", "cell_b"), "catra_tt.lib also holds cell_b"),
+    (["cell_a", "cell_b", "cell_c"], ("cell_a", "cell_b", "cell_c"), "catra_tt.lib lacks cell_c"),
+    (["cell_a", "cell_b"], ("cell_a",), "verilog has no Verilog view of cell_b"),
+    (["cell_a", "cell_b"], ("cell_a", "cell_b", "cell_c"), "verilog also holds a Verilog view of cell_c")])
+def test_summary_needs_the_same_cells_everywhere(tmp_path, cells, views, found):
+    lib = library(tmp_path, (CASES / "summary_library.lib").read_text(), views)
+    with pytest.raises(ReportError, match=found):
+        summary_lines(lib, "tt", cells)
+
+
+@pytest.mark.parametrize("text, found", [
+    ((CASES / "summary_cut_short.lib").read_text(), "ends inside its timing group; the file is cut short"),
+    ((CASES / "summary_library.lib").read_text() + "}\n", "closes a group that was never opened"),
+    ("library (\"catra_tt\") {\n}\n", "holds no cell group"),
+    ((CASES / "summary_library.lib").read_text().replace('related_pin : "GATE";', ""), "has no related_pin"),
+    ((CASES / "summary_library.lib").read_text().replace('cell ("cell_b") {', "cell_b {"), "opens a group")])
+def test_summary_of_a_garbled_library(tmp_path, text, found):
+    lib = library(tmp_path, text)
+    with pytest.raises(ReportError, match=found):
+        summary_lines(lib, "tt", ["cell_a", "cell_b"])
+
+
+def test_summary_without_a_library(tmp_path):
+    with pytest.raises(records.RecordError, match="does not exist; run `catra liberty` first"):
+        summary_lines(tmp_path / "lib", "tt", ["cell_a"])
+
+
+def test_make_library_ends_with_the_summary_after_signoff():
+    # a make that runs these tests would make this one a sub-make, which prints the folders it enters
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "-n", "library"], cwd=CASES.parent.parent, capture_output=True, text=True,
+                            env=environment)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if "signoff run" in line or "catra summary" in line]
+    assert "signoff/catra.toml" in lines[-2] and " -m catra summary --corner tt sky130_fd_sc_hd__" in lines[-1]
+    assert result.stdout.splitlines()[-1] == lines[-1]

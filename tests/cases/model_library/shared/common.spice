@@ -1,0 +1,2 @@
+* parameters that every corner shares
+.param rcontact=5

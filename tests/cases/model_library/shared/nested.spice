@@ -1,0 +1,2 @@
+* a file reached only through corners/tt.spice
+.param rvia=2

@@ -19,13 +19,16 @@ kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everyt
 
 | command | what it does |
 |---|---|
-| `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised afresh, its Liberty written and `signoff run signoff/ci.toml` run whole |
-| `make library` | the main job: the equivalence, playback and predictions of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole |
+| `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised, its Liberty written and `signoff run signoff/ci.toml` run whole |
+| `make library` | the main job: the equivalence, playback and predictions of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole, then a summary of the Liberty (`python -m catra summary`) |
 | `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/` |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
+| `make library-report` | `reports/library-tt.md` from the tables and signoff report (`build/signoff/catra/report.json`) of the last `make library` |
 | `make equivalence-report` | `reports/equivalence.md` from the equivalence records of the last `make test` |
 | `make predictions-report` | `reports/predictions.md` from the prediction records of the last `make test` |
 | `make calibration-report` | `reports/strengths.md` from the calibration record of the last `make test` |
+| `make cost-report` | `reports/cost.md`: the CPU time of a catra deck and of `signoff`'s deck for the same dlxtp_1 points, and of their model loads, from the last `make test` (a benchmark, not a test) |
+| `make step-report` | `reports/steps.md`: the step halved at the four grid corners of every table of the last `make test` under caps of 10 to 30 ps |
 
 `make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy gate
 (`python -m catra gate`), a cell that fails equivalence or playback without a `study:equivalence:CELL` row in
@@ -34,10 +37,43 @@ the order analysis cannot explore, and `signoff run` included. A disagreement am
 result and is reported, not failed. `JOBS=N` sets the number of ngspice workers; the default is the number of cores this
 process may use.
 
+A deck whose cache key is already in `build/cache` is read, not run. A characterisation is therefore fresh only when it
+starts from an empty `build/`, which `make clean` gives and which `.ci/run` has on a clean clone. A `make test` after
+`make library` takes every point of the CI sample from the cache, and the tables record which run simulated each point.
+`make report` and `make library-report` each read the signoff report of their own run and name the make target to run
+first when it is missing.
+
+`python -m catra characterise` and `python -m catra equivalence` print each stage as it starts and a line for each cell
+as it finishes. A characterisation round of at least eight decks also prints a line at each quarter of its decks.
+`make library` ends with the path of the Liberty, its cells and the arcs of each, read back from the written file.
+Ctrl-C ends a run with one line and exit status 130. The decks that finished are kept in `build/cache` and are read, not
+run, by the next run, and a deck that was interrupted leaves no cache entry. A cache entry that is not whole stops the
+run with one line that names its file, and that file must be deleted before the run is started again.
+
+## Decks on other machines
+
+`python -m catra decks --list CELLS` prints one shell line for each deck of the current round that is not in
+`build/cache`, and writes that deck's job file under `build/decks`. GNU parallel (`parallel < lines`, or over ssh with
+`--sshlogin`) or a Slurm job array with one line a task runs them into the cache. Each round depends on the results of
+the one before, so the list is made again after each round until it prints nothing. `catra characterise` then takes
+every point from the cache and simulates none.
+
+```
+while .venv/bin/python -m catra decks --list CELLS > lines && [ -s lines ]; do parallel --halt now,fail=1 < lines; done
+.venv/bin/python -m catra characterise CELLS
+```
+
+The lines and decks name the checkout, the Python interpreter, the cell netlists and the kit's model files by absolute
+path. Every machine must therefore see the checkout and the kit at the same paths and share `build/`. A machine whose
+ngspice, netlist or model files differ gives a deck another cache key, and it refuses the job in one line rather than
+write an entry that no run would read.
+
+## Setting up
+
 The first `make test` or `make library` on a machine makes the virtual environment `.venv` with `python3.11` and
 installs the package with its test tools into it from PyPI. It installs them again whenever `pyproject.toml` is newer
 than that install. Besides Python 3.11 it needs the Debian packages that `.ci/run` installs (ngspice, iverilog, yosys,
-patch, rsync, make), OpenSTA, `signoff` on the PATH and the kit in `$PDK_ROOT`. Every command runs `.venv/bin/python`
+patch, rsync, make, parallel), OpenSTA, `signoff` on the PATH and the kit in `$PDK_ROOT`. Every command runs `.venv/bin/python`
 whatever the PATH holds, so no environment needs activating. `PYTHON=` names another interpreter that has the packages,
 and `PYTHON_BASE=` another Python 3.11 to make `.venv` with.
 
@@ -46,6 +82,7 @@ and `PYTHON_BASE=` another Python 3.11 to make `.venv` with.
 | tool | used for |
 |---|---|
 | Python 3.11 with numpy, scipy, networkx, spicelib, jinja2, matplotlib, pytest | the package and its tests |
+| GNU parallel | running listed decks, in a test and on other machines |
 | ngspice 45 | every delay, slew and capacitance, and the playback of the switch-level models |
 | Yosys | the `sat -tempinduct` equivalence decision, and tests of the written Liberty |
 | iverilog, OpenSTA (`sta`) | tests of the written Verilog and Liberty |
