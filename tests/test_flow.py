@@ -187,3 +187,53 @@ def test_a_cell_says_each_stage_it_enters(monkeypatch):
     assert [line.split(" (")[0] if line.startswith("round") else line for line in log] == [
         "cell: first stage", "round 0: 1 decks, 1 points", "cell: second stage", "round 1: 1 decks, 1 points",
         "round 2: 1 decks, 1 points", "cell: flow finished after 3 rounds, 3 points (0 simulated, 3 from the cache)"]
+
+
+# DECKS THAT DO NOT DEPEND ON THE WORKER COUNT
+
+def recording_runner(seen):
+    def runner(requests, workers, root, keep_raw, origin):
+        seen.append([job for _, job in requests])
+        return [ngspice.DeckResult(points, origin, False, 1.0) for points, _ in requests]
+    return runner
+
+
+def test_decks_are_the_same_for_any_worker_count():
+    decks = {}
+    for workers in (1, 3, 8):
+        seen = []
+        driver = flow.Driver(workers, root=None, origin=TEST_ORIGIN, log=lambda text: None,
+                             runner=recording_runner(seen))
+        driver.run({"cell": asking_rounds([3, 1]), "other": asking_rounds([1])})
+        decks[workers] = seen
+    assert decks[1] == decks[3] == decks[8]
+    assert [len(jobs) for jobs in decks[1]] == [4, 1]
+
+
+@pytest.mark.parametrize("count, sizes", [(flow.DECK_POINTS - 1, [flow.DECK_POINTS - 1]),
+                                          (flow.DECK_POINTS + 1, [flow.DECK_POINTS, 1])])
+def test_points_go_into_decks_of_the_fixed_count_in_plan_order(count, sizes):
+    chunks = flow.split(list(range(count)))
+    assert [len(chunk) for chunk in chunks] == sizes
+    assert [point for chunk in chunks for point in chunk] == list(range(count))
+
+
+@pytest.mark.ngspice
+def test_a_run_with_another_worker_count_simulates_nothing(tmp_path, flow_setting, rc_planner, rc_sides):
+    from catra import arcs
+
+    setting = flow_setting("flow_rc", flow.ROOT / "tests" / "cases" / "flow_rc.spice")
+    pair = (rc_sides["rise"][0], rc_sides["fall"][0])
+    points = [arcs.build_point(setting, rc_planner, pair, slew * 1e-12, 10e-15, 60e3)
+              for slew in (10, 20, 40, 80, 160, 320, 640, 1280, 1500, 1000, 500)]
+
+    def cell():
+        yield {"rc": ("grid", points, lambda job, chunk: arcs.edge_request(setting, job, chunk))}
+
+    logs = {}
+    for workers in (2, 3):
+        logs[workers] = []
+        flow.Driver(workers, root=tmp_path, origin=TEST_ORIGIN, log=logs[workers].append).run({"flow_rc": cell()})
+    rounds = {workers: [line for line in log if line.startswith("round 0:")] for workers, log in logs.items()}
+    assert rounds[2][0].startswith("round 0: 2 decks, 11 points (11 simulated, 0 from the cache)")
+    assert rounds[3][0].startswith("round 0: 2 decks, 11 points (0 simulated, 11 from the cache)")

@@ -22,10 +22,16 @@ def views(tmp_path_factory):
     return folder
 
 
+def as_from_a_terminal():
+    # A shell without job control starts its background commands with SIGINT ignored, and Python keeps an ignored
+    # SIGINT, so the command is given the default back as a terminal gives it.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def start(folder, *arguments):
     """The command line in a session of its own, so that SIGINT can go to its whole process group as Ctrl-C does."""
     return subprocess.Popen([sys.executable, "-m", "catra", *arguments], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, start_new_session=True)
+                            stderr=subprocess.PIPE, text=True, start_new_session=True, preexec_fn=as_from_a_terminal)
 
 
 def wait_for_line(process, starts):
@@ -108,7 +114,8 @@ def test_ctrl_c_of_a_command_without_decks(tmp_path):
     process = subprocess.Popen([sys.executable, "-c", "import sys, catra.cli, signal, os; "
                                 "catra.cli.predictions_command = lambda arguments: os.kill(os.getpid(), "
                                 "signal.SIGINT); sys.exit(catra.cli.main(['predictions', 'cell']))"],
-                               cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=as_from_a_terminal)
     out, err = process.communicate(timeout=600)
     assert process.returncode == 130 and "Traceback" not in out + err
     assert err.strip().splitlines() == ["catra predictions: interrupted"]

@@ -73,9 +73,9 @@ write an entry that no run would read.
 The first `make test` or `make library` on a machine makes the virtual environment `.venv` with `python3.11` and
 installs the package with its test tools into it from PyPI. It installs them again whenever `pyproject.toml` is newer
 than that install. Besides Python 3.11 it needs the Debian packages that `.ci/run` installs (ngspice, iverilog, yosys,
-patch, rsync, make, parallel), OpenSTA, `signoff` on the PATH and the kit in `$PDK_ROOT`. Every command runs `.venv/bin/python`
-whatever the PATH holds, so no environment needs activating. `PYTHON=` names another interpreter that has the packages,
-and `PYTHON_BASE=` another Python 3.11 to make `.venv` with.
+patch, rsync, make, parallel), OpenSTA, `signoff` on the PATH and the kit in `$PDK_ROOT`. Every command runs
+`.venv/bin/python` whatever the PATH holds, so no environment needs activating. `PYTHON=` names another interpreter that
+has the packages, and `PYTHON_BASE=` another Python 3.11 to make `.venv` with.
 
 ## Tools
 
