@@ -54,7 +54,7 @@ def arc_section(record):
         for row in arc.scan.rows:
             lines.append(f"| {row.edge} | {row.side} | " + " | ".join(f"{delay / PS:.1f}" for delay in row.delays) + " |")
         lines += ["", f"Halving the time step moved no delay or slew by more than {max(arc.convergence.values()) / PS:.3f} "
-                  "ps at the fastest and slowest grid corners.", ""]
+                  "ps at the four grid corners.", ""]
     return lines
 
 

@@ -18,9 +18,9 @@ The models are not loaded with ``.lib``. ``catra.ngspice.model_section`` reads t
 ``.include`` (or ``.lib`` with a section) with its path made absolute. A line of any other kind, a section that is not in
 the file and a file that the section reaches but that does not exist are each a one-line error. Nothing of the kit is
 copied into the project. The reader follows every include of every reached file, so the cache key can hash the content
-of all of them (118 files for tt), and it reads them once in a process. Loading the section's lines costs ngspice about
-a twentieth of what ``.lib sky130.lib.spice tt`` costs (``reports/cost.md``), and both give the same delay to the last
-bit (``tests/test_ngspice.py``: ``test_section_lines_give_the_delay_of_lib``).
+of all of them (118 files for tt), and it reads them once in a process. Both ways of loading give the same delay to
+the last bit (``tests/test_ngspice.py``: ``test_section_lines_give_the_delay_of_lib``), and the section's lines load
+about 24 times faster (see Cost below).
 
 ``catra.ngspice`` runs each deck in its own folder under ``build/runs/CELL/CORNER/JOB/`` and reads the log as well as
 the exit code, because ngspice carries on after many errors inside a control script. Any error, a missing raw file or a
@@ -61,7 +61,28 @@ high-slew, low-load corner.
 
 Every table proves the rule at its own four grid corners. The first grid round runs the four corners again at half the
 step, and ``catra gate`` fails the run when a delay or transition moves by 0.2 ps or more. ``reports/tt.md`` gives the
-largest change of every table.
+largest change of every table. In the ``.ci/run`` of commit 5fe3675 it was 0.045 ps (dlxtp_1 D to Q), 0.044 ps (GATE
+to Q), 0.041 ps (dlclkp_4 CLK to GCLK when !GATE) and 0.129 ps (when GATE).
+
+Against the tables of the ``.ci/run`` of 2379bff, which used the earlier rule, every grid is the same and no entry moved
+by more than 0.24 ps. The largest moves are transitions at the 10 ps and 23 ps slews, where the step grew from about
+1 ps to 10 ps, so they are larger than what one halving shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - largest move of an entry (ps)
+   * - dlxtp_1 D to Q: cell_rise, rise_transition, cell_fall, fall_transition
+     - 0.050, 0.204, 0.111, 0.231
+   * - dlxtp_1 GATE to Q: cell_rise, rise_transition, cell_fall, fall_transition
+     - 0.028, 0.196, 0.112, 0.234
+   * - dlclkp_4 CLK to GCLK when !GATE: cell_fall, fall_transition
+     - 0.071, 0.150
+   * - dlclkp_4 CLK to GCLK when GATE: cell_rise, rise_transition, cell_fall, fall_transition
+     - 0.122, 0.202, 0.134, 0.241
+
+Pin capacitance and max_capacitance did not move, because their points take the cap at their slews under both rules.
 
 The rule was loosened as far as two checks allowed, and no further.
 
@@ -76,6 +97,41 @@ the ramp. The earlier rule gave a 0.8 ps step at the 10 ps slew. Gear integratio
 the fastest edge accurate. At dlclkp_4's CLK to GCLK edge at 10 ps and 0.5 fF, the rule's 10 ps step lies within
 0.06 ps of a run at ``reltol=1e-5`` and a 0.1 ps step, while the trapezoidal method at ngspice's own tolerances is about
 1 ps off (``test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run``).
+
+Cost
+----
+
+``python -m catra cost`` (``make cost-report``) times the dlxtp_1 points of signoff's own arc deck from
+``build/signoff/ci/models/`` beside a catra deck of the same arc points, one ngspice process at a time on one core, in
+seven alternating rounds. signoff's deck runs as it is, from a scratch folder. Each deck's model load is timed alone,
+from the same circuit with only an operating point. The figures below are medians of CPU seconds from
+``reports/cost.md``, written at commit 5fe3675 after the ``.ci/run`` of that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - catra
+     - signoff
+   * - model load by the section's lines
+     - 0.35 s
+     - 0.33 s
+   * - model load by ``.lib sky130.lib.spice tt``
+     - 8.1 s
+     -
+   * - one point (11 paired points, and signoff's 15 transients)
+     - 0.168 s
+     - 0.076 s
+   * - one simulated nanosecond
+     - 0.042 s
+     - 0.010 s
+
+A point of ours costs about 2.2 times one of signoff's, against 0.44 s under the earlier rule of a twentieth of the
+ramp (about 2.6 times more). The rest of the gap is the 10 ps cap. signoff's deck lets the step grow to ten times its
+print step (100 to 450 ps here), which the closed-form RC check does not allow us.
+
+The CI sample (710 points at commit 5fe3675) is characterised in 64 s on eight cores and 134 s on two, where the
+earlier rule and ``.lib`` took 151 s on eight (the ``.ci/run`` of 2379bff).
 
 Where our tables and signoff's runs part
 ----------------------------------------
@@ -98,8 +154,9 @@ was run four ways (``test_set_up_walk_and_not_the_settings_moves_the_latch_d_ris
      - 238.61 ps
 
 The step, ``reltol`` and ``trtol`` move it by less than 0.05 ps, and the threshold crossing is the same code in both
-rows. The start state accounts for the whole difference. The stack node ``a_465_369#`` between the two p devices of
-the feedback inverter has no path to a rail in this state, so it keeps the charge of the last edge that reached it.
+rows. The start state accounts for the whole difference. The stack node ``a_465_369#`` (between the p devices X4 and X3
+of the latch's feedback path) is cut off from both rails in this state, so it keeps the charge of the last edge that
+reached it.
 After our walk it sits at 0.84 V, and at the operating point leakage has set it to 0.50 V. The bias is one of physics,
 not of the simulator, and a table that copies one history cannot match a run that starts from the other. It takes up
 to 1.8 ps of the 2 ps floor of the held-out bound at the points where it appears. The tables keep the set-up walk in

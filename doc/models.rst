@@ -107,7 +107,7 @@ with the rule (``catra.fights``, ``reports/strengths.md``). A fight holds a pull
 pull-down of n switches from VGND with every gate on. ngspice's reading is 1 above 90% of VDD, 0 below 10% and X
 between, the same reading that playback uses. The set holds three fights of the kit's own devices, and two-switch fights
 at the smallest size (0.42/0.15) and with one switch scaled in width or in length by factors of root 2 up to 32. The
-volts below and the ratios come from the calibration run of ``.ci/run`` at commit ffd345f, which
+volts below and the ratios come from the calibration run of ``.ci/run`` at commit 5fe3675, which
 ``reports/strengths.md`` gives fight by fight.
 
 .. list-table::
@@ -276,7 +276,7 @@ the nearest change not yet made, ties going by input order. The walk is cut into
 which starts again from the all-X start and the initialising sequence and is one ngspice transient. Changes are 2 ns
 apart, and before each change every output and state net is sampled. It must read above 90% or below 10% of VDD at the
 value the switch model gives. The segments depend on the model alone, never on the number of workers, and the segments
-of all cells run in one pool. The counts below come from the equivalence run of ``.ci/run`` at commit ffd345f
+of all cells run in one pool. The counts below come from the equivalence run of ``.ci/run`` at commit 5fe3675
 (``reports/equivalence.md``), where every cell played back with no mismatch and no reading that differed at half the
 step.
 

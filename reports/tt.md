@@ -4,8 +4,8 @@ Written by `python -m catra report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_f
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC: 214 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC | commit ffd345f on CPUs 0-7 (8 workers), 2026-12-20 17:14:54 UTC: 488 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC: 218 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC: 492 points |
 
 ## Arcs
 
@@ -20,18 +20,18 @@ Grid of 7 slews by 7 loads; refinement rounds: 1; fit points: 85; cells left at 
 | table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
 |---|---|---|---|
 | cell_rise | 3.43 | 12.88 | 933.8, 0.76 |
-| rise_transition | 0.15 | 2.99 | 14.4, 5.01 |
+| rise_transition | 0.16 | 3.00 | 14.4, 5.01 |
 | cell_fall | 4.81 | 19.47 | 933.8, 5.01 |
-| fall_transition | 0.06 | 2.00 | 14.4, 0.76 |
+| fall_transition | 0.05 | 2.00 | 76.2, 5.01 |
 
 Delays of every side state at the grid corners (ps), from the scan that chose the groups:
 
 | edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
 |---|---|---|---|---|---|
 | rise | GATE=1 buf_Q=0 | 209.2 | 1260.2 | 241.1 | 1291.9 |
-| fall | GATE=1 buf_Q=1 | 138.2 | 604.9 | 454.9 | 921.8 |
+| fall | GATE=1 buf_Q=1 | 138.2 | 605.0 | 454.9 | 921.8 |
 
-Halving the time step moved no delay or slew by more than 0.045 ps at the fastest and slowest grid corners.
+Halving the time step moved no delay or slew by more than 0.045 ps at the four grid corners.
 
 ### sky130_fd_sc_hd__dlxtp_1 GATE->Q
 
@@ -46,16 +46,16 @@ Grid of 7 slews by 7 loads; refinement rounds: 1; fit points: 85; cells left at 
 | cell_rise | 4.34 | 13.73 | 933.8, 0.76 |
 | rise_transition | 0.18 | 3.00 | 933.8, 5.01 |
 | cell_fall | 4.74 | 11.29 | 933.8, 0.76 |
-| fall_transition | 0.05 | 2.00 | 14.4, 0.76 |
+| fall_transition | 0.05 | 2.00 | 76.2, 5.01 |
 
 Delays of every side state at the grid corners (ps), from the scan that chose the groups:
 
 | edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
 |---|---|---|---|---|---|
 | rise | D=1 buf_Q=0 | 187.0 | 1237.1 | 275.9 | 1326.0 |
-| fall | D=0 buf_Q=1 | 146.9 | 613.5 | 218.4 | 685.0 |
+| fall | D=0 buf_Q=1 | 147.0 | 613.6 | 218.4 | 685.0 |
 
-Halving the time step moved no delay or slew by more than 0.044 ps at the fastest and slowest grid corners.
+Halving the time step moved no delay or slew by more than 0.044 ps at the four grid corners.
 
 ### sky130_fd_sc_hd__dlclkp_4 CLK->GCLK when !GATE
 
@@ -76,7 +76,7 @@ Delays of the side states that `when !GATE` allows at the grid corners (ps), fro
 |---|---|---|---|---|---|
 | fall | GATE=0 m0=1 | 101.1 | 591.0 | 565.0 | 1044.1 |
 
-Halving the time step moved no delay or slew by more than 0.129 ps at the fastest and slowest grid corners.
+Halving the time step moved no delay or slew by more than 0.041 ps at the four grid corners.
 
 ### sky130_fd_sc_hd__dlclkp_4 CLK->GCLK when GATE
 
@@ -97,10 +97,10 @@ Delays of the side states that `when GATE` allows at the grid corners (ps), from
 
 | edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
 |---|---|---|---|---|---|
-| rise | GATE=1 m0=1 | 87.9 | 1152.2 | 245.6 | 1340.8 |
-| fall | GATE=1 m0=1 | 101.2 | 590.1 | 563.1 | 1105.2 |
+| rise | GATE=1 m0=1 | 87.9 | 1152.3 | 245.6 | 1340.8 |
+| fall | GATE=1 m0=1 | 101.2 | 590.2 | 563.1 | 1105.2 |
 
-Halving the time step moved no delay or slew by more than 0.129 ps at the fastest and slowest grid corners.
+Halving the time step moved no delay or slew by more than 0.129 ps at the four grid corners.
 
 ## Pins
 
@@ -139,14 +139,14 @@ signoff's `reference` check, status pass, gives a median error of 16.4% against 
 | sky130_fd_sc_hd__dlclkp_4 | cell_rise | 56 | 14.9 |
 | sky130_fd_sc_hd__dlclkp_4 | fall_transition | 188 | 18.9 |
 | sky130_fd_sc_hd__dlclkp_4 | rise_transition | 56 | 17.0 |
-| sky130_fd_sc_hd__dlxtp_1 | cell_fall | 98 | 24.7 |
+| sky130_fd_sc_hd__dlxtp_1 | cell_fall | 98 | 24.6 |
 | sky130_fd_sc_hd__dlxtp_1 | cell_rise | 98 | 24.4 |
-| sky130_fd_sc_hd__dlxtp_1 | fall_transition | 98 | 15.3 |
+| sky130_fd_sc_hd__dlxtp_1 | fall_transition | 98 | 15.2 |
 | sky130_fd_sc_hd__dlxtp_1 | rise_transition | 98 | 12.2 |
 
 ## Run time
 
 | CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |
 |---|---|---|---|---|---|
-| 0,1 | 2 | 11.8 | 0 | 5781221 | 2026-12-20 |
-| 0-7 | 8 | 6.9 | 0 | ffd345f | 2026-12-20 |
+| 0,1 | 2 | 9.7 | 0 | 5fe3675 | 2026-12-20 |
+| 0-7 | 8 | 7.3 | 0 | 5fe3675 | 2026-12-20 |
