@@ -6,7 +6,6 @@ import os
 import re
 import shutil
 import statistics
-import subprocess
 from pathlib import Path
 
 from . import arcs, flow, ngspice, rawfile
@@ -389,18 +388,12 @@ def simulate(run):
     environment["OMP_NUM_THREADS"] = "1"
     if run.userinit is not None:
         environment["SPICE_USERINIT_DIR"] = str(run.userinit)
-    log = run.folder / "ngspice.log"
-    with open(log, "wb") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(run.deck)], cwd=run.folder, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-
-        # Popen's wait drops the child's resource usage, so wait4 reaps it instead
-        _, status, usage = os.wait4(process.pid, 0)
-    ngspice.check_log(log.read_text(errors="replace"), os.waitstatus_to_exitcode(status), str(run.deck))
+    code, seconds = ngspice.simulate(run.folder, str(run.deck), environment)
+    ngspice.check_log((run.folder / "ngspice.log").read_text(errors="replace"), code, str(run.deck))
     missing = [name for name in run.outputs if not (run.folder / name).is_file()]
     if missing:
         raise ngspice.SimulationError(f"{run.deck} wrote no {missing[0]} in {run.folder}")
-    return usage.ru_utime + usage.ru_stime
+    return seconds
 
 
 def circuit_match(one, two):

@@ -242,13 +242,13 @@ def _default_interrupt():
     signal.signal(signal.SIGINT, signal.SIG_DFL)
 
 
-def simulate(folder: Path):
-    """Run ngspice on deck.sp in folder, its output in ngspice.log; returns its exit code and CPU seconds."""
+def simulate(folder: Path, deck: str = "deck.sp", environment: dict = None):
+    """Run ngspice on deck from folder, its output in folder/ngspice.log; returns its exit code and CPU seconds."""
     with open(folder / "ngspice.log", "wb") as log:
         # A pool worker ignores SIGINT and an ignored signal stays ignored across exec, so the child takes the
         # default back. Ctrl-C then ends ngspice, and the deck is void.
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   preexec_fn=_default_interrupt)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=log, stderr=subprocess.STDOUT, preexec_fn=_default_interrupt)
 
         # Popen's wait drops the child's resource usage, so wait4 reaps it instead
         try:
