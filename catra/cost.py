@@ -422,6 +422,12 @@ def solver(log_path):
     return sorted(set(found))[0] if len(set(found)) == 1 else "not stated once in the log"
 
 
+def shown(path):
+    """A path as the report gives it: relative to the working folder when it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(Path.cwd().resolve())) if path.is_relative_to(Path.cwd().resolve()) else str(path)
+
+
 def section_files(lines):
     return sorted(str(Path(found[1].strip("\"'")).resolve()) for line in lines if (found := INCLUDE.match(line)))
 
@@ -499,8 +505,8 @@ def measure_cost(cell, corner_name, views, tables, signoff, deck_name, build, re
     model_includes = [f".include {path}" for path in signoff_deck.includes if path.parent != deck_path.parent]
     return {
         "cell": cell, "corner": corner.name, "repeats": repeats, "ngspice": ngspice.version().split(" :")[0],
-        "decks": {name: str(run.deck) for name, run in runs.items()},
-        "signoff_startup": str(userinit / ".spiceinit"),
+        "decks": {name: shown(run.deck) for name, run in runs.items()},
+        "signoff_startup": shown(userinit / ".spiceinit"),
         "same_model_files": section_files(models.lines) == section_files(model_includes),
         "netlist": circuit_match(netlist_copies[0].read_text(), work.setting.netlist.read_text())
         if len(netlist_copies) == 1 else f"{len(netlist_copies)} netlist copies beside the deck",
