@@ -20,7 +20,7 @@ the file and a file that the section reaches but that does not exist are each a 
 copied into the project. The reader follows every include of every reached file, so the cache key can hash the content
 of all of them (118 files for tt), and it reads them once in a process. Both ways of loading give the same delay to
 the last bit (``tests/test_ngspice.py``: ``test_section_lines_give_the_delay_of_lib``), and the section's lines load
-about 24 times faster (see Cost below).
+about 18 times faster (see Cost below).
 
 ``catra.ngspice`` runs each deck in its own folder under ``build/runs/CELL/CORNER/JOB/`` and reads the log as well as
 the exit code, because ngspice carries on after many errors inside a control script. Any error, a missing raw file or a
@@ -105,7 +105,7 @@ Cost
 ``build/signoff/ci/models/`` beside a catra deck of the same arc points, one ngspice process at a time on one core, in
 seven alternating rounds. signoff's deck runs as it is, from a scratch folder. Each deck's model load is timed alone,
 from the same circuit with only an operating point. The figures below are medians of CPU seconds from
-``reports/cost.md``, written at commit 5fe3675 after the ``.ci/run`` of that commit.
+``reports/cost.md``, written at commit 6c0d38f after the ``.ci/run`` of e67de0e (whose tables and decks it times).
 
 .. list-table::
    :header-rows: 1
@@ -114,20 +114,20 @@ from the same circuit with only an operating point. The figures below are median
      - catra
      - signoff
    * - model load by the section's lines
-     - 0.35 s
-     - 0.33 s
+     - 0.36 s
+     - 0.28 s
    * - model load by ``.lib sky130.lib.spice tt``
-     - 8.1 s
+     - 6.4 s
      -
    * - one point (11 paired points, and signoff's 15 transients)
-     - 0.168 s
-     - 0.076 s
+     - 0.155 s
+     - 0.086 s
    * - one simulated nanosecond
-     - 0.042 s
-     - 0.010 s
+     - 0.039 s
+     - 0.012 s
 
-A point of ours costs about 2.2 times one of signoff's, against 0.44 s under the earlier rule of a twentieth of the
-ramp (about 2.6 times more). The rest of the gap is the 10 ps cap. signoff's deck lets the step grow to ten times its
+A point of ours costs about 2.1 times one of signoff's. Under the earlier rule of a twentieth of the ramp, a run of the
+same tool on a working tree at commit 39926e5 gave 0.44 s a point. The rest of the gap is the 10 ps cap. signoff's deck lets the step grow to ten times its
 print step (100 to 450 ps here), which the closed-form RC check does not allow us.
 
 The CI sample (710 points at commit 5fe3675) is characterised in 64 s on eight cores and 134 s on two, where the

@@ -1,6 +1,6 @@
 # Cost per point beside signoff's transient
 
-Written by `python -m catra cost sky130_fd_sc_hd__dlxtp_1` in the run of commit 5fe3675 on CPUs 3, 2026-12-20 19:05:00 UTC, with ngspice-45. Every deck ran once to be checked, then 7 timed rounds ran the decks one after another in the order of the tables below, one ngspice process at a time. Figures are CPU seconds (user and system) of the ngspice process, with the median, least and greatest over the rounds. Per-point figures and ratios are taken within a round.
+Written by `python -m catra cost sky130_fd_sc_hd__dlxtp_1` in the run of commit 6c0d38f on CPUs 3, 2026-12-20 19:28:18 UTC, with ngspice-45. Every deck ran once to be checked, then 7 timed rounds ran the decks one after another in the order of the tables below, one ngspice process at a time. Figures are CPU seconds (user and system) of the ngspice process, with the median, least and greatest over the rounds. Per-point figures and ratios are taken within a round.
 
 ## Model load
 
@@ -8,9 +8,9 @@ A load deck holds a deck's circuit with a control script that only solves the op
 
 | model load | median (s) | min (s) | max (s) |
 |---|---|---|---|
-| section lines, catra deck | 0.351 | 0.275 | 0.465 |
-| own lines, signoff deck | 0.331 | 0.294 | 0.469 |
-| `.lib sky130.lib.spice tt`, catra deck | 8.090 | 7.248 | 9.097 |
+| section lines, catra deck | 0.359 | 0.273 | 0.448 |
+| own lines, signoff deck | 0.284 | 0.265 | 0.446 |
+| `.lib sky130.lib.spice tt`, catra deck | 6.410 | 5.742 | 8.287 |
 
 ## Per point
 
@@ -18,21 +18,21 @@ A point costs the deck less its model load, divided by the deck's transients.
 
 | deck | transients | simulated (ns) | whole deck (s) | per point (s) | per simulated ns (s) |
 |---|---|---|---|---|---|
-| catra | 11 | 43.9 | 2.246 | 0.1684 | 0.0422 |
-| signoff | 15 | 111.8 | 1.557 | 0.0760 | 0.0102 |
+| catra | 11 | 43.9 | 1.994 | 0.1547 | 0.0387 |
+| signoff | 15 | 111.8 | 1.560 | 0.0863 | 0.0116 |
 
 | per point | median (s) | min (s) | max (s) |
 |---|---|---|---|
-| catra | 0.1684 | 0.1331 | 0.2152 |
-| signoff | 0.0760 | 0.0631 | 0.0997 |
+| catra | 0.1547 | 0.1354 | 0.2018 |
+| signoff | 0.0863 | 0.0707 | 0.1025 |
 
 ## Ratios
 
 | ratio | median | min | max |
 |---|---|---|---|
-| catra over signoff, per point | 2.16 | 1.91 | 2.70 |
-| catra over signoff, per model load | 0.99 | 0.86 | 1.19 |
-| `.lib` over the section lines | 24.22 | 16.65 | 26.84 |
+| catra over signoff, per point | 2.12 | 1.32 | 2.35 |
+| catra over signoff, per model load | 1.01 | 0.98 | 1.41 |
+| `.lib` over the section lines | 18.49 | 15.15 | 22.49 |
 
 ## Points
 
@@ -63,12 +63,12 @@ Left out of the pairing:
 
 ## Decks
 
-The model files of signoff's deck are those that the section lines of our deck reach. Its netlist copy has the lines of our netlist view with its nets renamed one to one. Signoff's decks ran with its own start-up file (`/work/ci8/build/signoff/ci/spice/.spiceinit`), ours with catra's. By the logs, our deck solves with SPARSE 1.3 and signoff's with KLU.
+The model files of signoff's deck are those that the section lines of our deck reach. Its netlist copy has the lines of our netlist view with its nets renamed one to one. Signoff's decks ran with its own start-up file (`build/signoff/ci/spice/.spiceinit`), ours with catra's. By the logs, our deck solves with SPARSE 1.3 and signoff's with KLU.
 
 | run | deck |
 |---|---|
-| catra deck | `/work/ci8/build/cost/sky130_fd_sc_hd__dlxtp_1/tt/catra/deck.sp` |
-| signoff deck | `/work/ci8/build/signoff/ci/models/sky130_fd_sc_hd__dlxtp_1/tt/arcs1-0.sp` |
-| catra model load (section lines) | `/work/ci8/build/cost/sky130_fd_sc_hd__dlxtp_1/tt/catra_load/deck.sp` |
-| signoff model load (its own lines) | `/work/ci8/build/cost/sky130_fd_sc_hd__dlxtp_1/tt/signoff_load/deck.sp` |
-| model load by .lib | `/work/ci8/build/cost/sky130_fd_sc_hd__dlxtp_1/tt/lib_load/deck.sp` |
+| catra deck | `build/cost/sky130_fd_sc_hd__dlxtp_1/tt/catra/deck.sp` |
+| signoff deck | `build/signoff/ci/models/sky130_fd_sc_hd__dlxtp_1/tt/arcs1-0.sp` |
+| catra model load (section lines) | `build/cost/sky130_fd_sc_hd__dlxtp_1/tt/catra_load/deck.sp` |
+| signoff model load (its own lines) | `build/cost/sky130_fd_sc_hd__dlxtp_1/tt/signoff_load/deck.sp` |
+| model load by .lib | `build/cost/sky130_fd_sc_hd__dlxtp_1/tt/lib_load/deck.sp` |
