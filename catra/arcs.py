@@ -280,8 +280,8 @@ def step_changes(pair, corners, normal, halved, model):
     for (slew, load), events, halves in zip(corners, normal, halved):
         for side, one, two in zip(pair, events, halves):
             for quantity in ("delay", "transition"):
-                key = f"{one['output_edge']} {quantity} at {slew / 1e-12:.1f} ps, {load / 1e-15:.2f} fF, {side.label(model)}"
-                changes[key] = abs(one[quantity] - two[quantity])
+                where = f"{slew / 1e-12:.1f} ps, {load / 1e-15:.2f} fF, {side.label(model)}"
+                changes[f"{one['output_edge']} {quantity} at {where}"] = abs(one[quantity] - two[quantity])
     return changes
 
 

@@ -299,12 +299,7 @@ def check_cells(cells, views, models, corner_name, jobs=None, root=Path("build")
                                                        if owners[number] == owner])
             say(_judged_line(judged[owner], len(judged), len(cells)))
 
-    # without a log, nothing needs the decks as they finish
-    if log:
-        run_all(requests, workers, root, origin=origin, progress=finished)
-    else:
-        for index, result in enumerate(run_all(requests, workers, root, origin=origin)):
-            finished(index, result)
+    run_all(requests, workers, root, origin=origin, progress=finished)
     return [_saved(record, judged[index], models) for index, (record, _) in enumerate(decided)]
 
 

@@ -410,7 +410,7 @@ def test_playback_decks_do_not_depend_on_the_worker_count(views, tmp_path, monke
 
     asked = {}
 
-    def capture(requests, jobs, root, origin=None):
+    def capture(requests, jobs, root, origin=None, progress=None):
         asked[jobs] = [(deck.job, deck.text) for deck, _, _ in requests]
         raise Stop
 
