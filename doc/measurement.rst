@@ -96,7 +96,8 @@ The cap therefore stays at 10 ps, and the step below it is the ramp or the trans
 the ramp. The earlier rule gave a 0.8 ps step at the 10 ps slew. Gear integration with the tight ``trtol`` is what keeps
 the fastest edge accurate. At dlclkp_4's CLK to GCLK edge at 10 ps and 0.5 fF, the rule's 10 ps step lies within
 0.06 ps of a run at ``reltol=1e-5`` and a 0.1 ps step, while the trapezoidal method at ngspice's own tolerances is about
-1 ps off (``test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run``).
+1 ps off (``test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run``, whose figures at commit da77287
+these are).
 
 Cost
 ----
@@ -138,7 +139,8 @@ Where our tables and signoff's runs part
 
 At grid points, signoff's own runs read up to 1.8 ps slower than our tables, mostly with the same sign. The largest
 case is dlxtp_1's D to Q rise at 23 ps and 3.3 fF (236.9 ps in the table, 238.7 ps in signoff's run). The same edge
-was run four ways (``test_set_up_walk_and_not_the_settings_moves_the_latch_d_rise``).
+was run four ways by ``test_set_up_walk_and_not_the_settings_moves_the_latch_d_rise``, and the table gives its figures
+at commit da77287.
 
 .. list-table::
    :header-rows: 1
@@ -147,20 +149,19 @@ was run four ways (``test_set_up_walk_and_not_the_settings_moves_the_latch_d_ris
      - our settings
      - ``reltol=1e-5``, 0.1 ps step
    * - after our set-up walk (GATE rises, then D)
-     - 236.87 ps
-     - 236.84 ps
+     - 236.83 ps
+     - 236.80 ps
    * - from the operating point with GATE high, as signoff starts
-     - 238.64 ps
+     - 238.65 ps
      - 238.61 ps
 
 The step, ``reltol`` and ``trtol`` move it by less than 0.05 ps, and the threshold crossing is the same code in both
 rows. The start state accounts for the whole difference. The stack node ``a_465_369#`` (between the p devices X4 and X3
 of the latch's feedback path) is cut off from both rails in this state, so it keeps the charge of the last edge that
-reached it.
-After our walk it sits at 0.84 V, and at the operating point leakage has set it to 0.50 V. The bias is one of physics,
-not of the simulator, and a table that copies one history cannot match a run that starts from the other. It takes up
-to 1.8 ps of the 2 ps floor of the held-out bound at the points where it appears. The tables keep the set-up walk in
-this release.
+reached it. In runs of both starts at commit 39926e5 it sat at 0.84 V when the D edge began after our walk, and at
+0.50 V at the operating point, where leakage sets it. The bias is one of physics, not of the simulator, and a table
+that copies one history cannot match a run that starts from the other. It takes up to 1.8 ps of the 2 ps floor of the
+held-out bound at the points where it appears. The tables keep the set-up walk in this release.
 
 Stimulus
 --------

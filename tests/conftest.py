@@ -84,3 +84,13 @@ def rc_planner():
 def rc_sides(rc_planner):
     """The one rise and one fall side state of the flow_rc buffer."""
     return {edge: rc_planner.side_states("A", edge, "Y", edge) for edge in ("rise", "fall")}
+
+
+@pytest.fixture(scope="session")
+def sample_views(tmp_path_factory):
+    """The kit views of the CI sample's dlxtp_1 and dlclkp_4, written once a session and only read by the tests."""
+    from catra.kit import Kit, write_views
+
+    folder = tmp_path_factory.mktemp("sample_views")
+    write_views(Kit(), ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4"], "tt", folder)
+    return folder

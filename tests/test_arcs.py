@@ -473,20 +473,18 @@ def run_at(setting, point, job, options, step, root):
     return found
 
 
-def kit_work(cell, folder):
+def kit_work(cell, views):
     from catra import flow
-    from catra.kit import Kit, write_views
+    from catra.kit import Kit
 
-    kit = Kit()
-    write_views(kit, [cell], "tt", folder / "views")
-    return flow.prepare(cell, "tt", folder / "views", flow.corner_models("tt", kit))
+    return flow.prepare(cell, "tt", views, flow.corner_models("tt", Kit()))
 
 
 @pytest.mark.ngspice
-def test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run(tmp_path):
+def test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run(tmp_path, sample_views):
     # dlclkp_4 CLK to GCLK at 10 ps and 0.5 fF: the rule's step there is the 10 ps cap. The trapezoidal run with
     # ngspice's own tolerances shows the error of about 1 ps that a loose integration leaves at this edge.
-    work = kit_work("sky130_fd_sc_hd__dlclkp_4", tmp_path)
+    work = kit_work("sky130_fd_sc_hd__dlclkp_4", sample_views)
     sides = arcs.all_sides(work.planner, work.arcs[0])
     point = arcs.build_point(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 10 * PS, 0.5 * FF,
                              arcs.SWEEP_SCALE)
@@ -501,11 +499,11 @@ def test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run(tmp_p
 
 
 @pytest.mark.ngspice
-def test_set_up_walk_and_not_the_settings_moves_the_latch_d_rise(tmp_path):
+def test_set_up_walk_and_not_the_settings_moves_the_latch_d_rise(tmp_path, sample_views):
     # signoff's run of D to Q rise of dlxtp_1 at 23 ps and 3.3 fF starts from the operating point with GATE high,
     # and reads 1.8 ps slower than our table. The same edge after our set-up walk and from the operating point,
     # each at our settings and at tight ones, shows that the start state moves it and the settings do not.
-    work = kit_work("sky130_fd_sc_hd__dlxtp_1", tmp_path)
+    work = kit_work("sky130_fd_sc_hd__dlxtp_1", sample_views)
     planner, setting = work.planner, work.setting
     arc = next(item for item in work.arcs if item.pin == "D")
     side = next(item for item in arcs.all_sides(planner, arc)["rise"] if item.label(planner.model) == "GATE=1 buf_Q=0")

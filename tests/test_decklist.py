@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from catra import arcs, decklist, flow, ngspice
-from catra.kit import Kit, KitError, write_views
+from catra.kit import KitError
 from catra.records import CellTables, RecordError
 
 from conftest import CASES, TEST_ORIGIN
@@ -50,13 +50,6 @@ def list_one(root, request):
     return job_path(line), line
 
 
-@pytest.fixture(scope="module")
-def latch_views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    write_views(Kit(), [LATCH], "tt", folder)
-    return folder
-
-
 # COMMAND LINE
 
 def test_list_and_run_exclude_each_other():
@@ -79,9 +72,9 @@ def test_list_needs_cells(tmp_path):
         decklist.list_command(parse("--list", "--build", str(tmp_path)))
 
 
-def test_list_at_an_unknown_corner(tmp_path, latch_views):
+def test_list_at_an_unknown_corner(tmp_path, sample_views):
     with pytest.raises(KitError, match="nokit") as failure:
-        decklist.list_command(parse("--list", "--corner", "nokit", "--views", str(latch_views), "--build",
+        decklist.list_command(parse("--list", "--corner", "nokit", "--views", str(sample_views), "--build",
                                     str(tmp_path), LATCH))
     assert "\n" not in str(failure.value)
     assert files(tmp_path) == {}
@@ -176,8 +169,8 @@ def test_missing_job_file(tmp_path):
 # ROUNDS
 
 @pytest.mark.ngspice
-def test_deck_list_does_not_depend_on_the_workers(tmp_path, latch_views):
-    lines = {jobs: decklist.listed([LATCH], "tt", latch_views, tmp_path, jobs=jobs, log=lambda text: None)
+def test_deck_list_does_not_depend_on_the_workers(tmp_path, sample_views):
+    lines = {jobs: decklist.listed([LATCH], "tt", sample_views, tmp_path, jobs=jobs, log=lambda text: None)
              for jobs in (1, 3, 8)}
     assert lines[1]
     assert [job_path(line).name for line in lines[1]] == [job_path(line).name for line in lines[3]]
@@ -187,7 +180,7 @@ def test_deck_list_does_not_depend_on_the_workers(tmp_path, latch_views):
 
 
 @pytest.mark.ngspice
-def test_parallel_characterises_a_cell_round_by_round(tmp_path, latch_views, capsys):
+def test_parallel_characterises_a_cell_round_by_round(tmp_path, sample_views, capsys):
     assert shutil.which("parallel"), "GNU parallel is not on PATH; .ci/run installs it"
     hooked = subprocess.run([sys.executable, "-m", "catra", "decks", "--help"], cwd=flow.ROOT, capture_output=True,
                             text=True)
@@ -196,7 +189,7 @@ def test_parallel_characterises_a_cell_round_by_round(tmp_path, latch_views, cap
     root = tmp_path / "build"
     listed = []
     for _ in range(ROUNDS):
-        lines = {jobs: decklist.listed([LATCH], "tt", latch_views, root, jobs=jobs, log=lambda text: None)
+        lines = {jobs: decklist.listed([LATCH], "tt", sample_views, root, jobs=jobs, log=lambda text: None)
                  for jobs in (1, 3, 8)}
         assert lines[1] == lines[3] == lines[8]
         if not lines[1]:
@@ -210,10 +203,10 @@ def test_parallel_characterises_a_cell_round_by_round(tmp_path, latch_views, cap
         pytest.fail(f"catra decks --list still printed lines after {ROUNDS} rounds")
 
     # a finished run lists nothing, and characterise takes every point from the cache
-    assert decklist.list_command(parse("--list", "--views", str(latch_views), "--build", str(root), LATCH)) == 0
+    assert decklist.list_command(parse("--list", "--views", str(sample_views), "--build", str(root), LATCH)) == 0
     assert capsys.readouterr().out == ""
     log = []
-    flow.characterise([LATCH], "tt", latch_views, tmp_path / "tables", jobs=2, root=root, log=log.append)
+    flow.characterise([LATCH], "tt", sample_views, tmp_path / "tables", jobs=2, root=root, log=log.append)
     rounds = [line for line in log if re.match(r"round \d+: \d+ decks, \d+ points \(", line)]
     assert len(rounds) == len(listed)
     assert all("(0 simulated, " in line for line in rounds), rounds

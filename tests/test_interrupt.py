@@ -8,18 +8,10 @@ import time
 import pytest
 
 from catra import ngspice
-from catra.kit import Kit, write_views
 
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 LINES = 200                  # stdout lines read while waiting for the stage to start
 POLLS = 3000                 # looks for a running ngspice, 10 ms apart
-
-
-@pytest.fixture(scope="module")
-def views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    write_views(Kit(), [LATCH], "tt", folder)
-    return folder
 
 
 def as_from_a_terminal():
@@ -83,9 +75,9 @@ def entries(cache):
 
 
 @pytest.mark.parametrize("jobs", ["1", "2"])
-def test_ctrl_c_during_characterise(views, tmp_path, jobs):
+def test_ctrl_c_during_characterise(sample_views, tmp_path, jobs):
     build = tmp_path / "run"
-    process = start(tmp_path, "characterise", "-j", jobs, "--views", str(views), "--tables", str(build / "tables"),
+    process = start(tmp_path, "characterise", "-j", jobs, "--views", str(sample_views), "--tables", str(build / "tables"),
                     "--build", str(build), LATCH)
     seen = wait_for_line(process, f"{LATCH}: pin stage")
     _, folder = running_ngspice(process.pid)
@@ -97,10 +89,10 @@ def test_ctrl_c_during_characterise(views, tmp_path, jobs):
     assert not (build / "tables").exists()
 
 
-def test_ctrl_c_during_equivalence(views, tmp_path):
+def test_ctrl_c_during_equivalence(sample_views, tmp_path):
     build, pending = tmp_path / "run", tmp_path / "pending"
     pending.write_text("")
-    process = start(tmp_path, "equivalence", "-j", "2", "--views", str(views), "--models", str(build / "models"),
+    process = start(tmp_path, "equivalence", "-j", "2", "--views", str(sample_views), "--models", str(build / "models"),
                     "--build", str(build), "--pending", str(pending), LATCH)
     seen = wait_for_line(process, "equivalence: playback")
     running_ngspice(process.pid)

@@ -364,17 +364,15 @@ def test_missing_library_is_one_line(tmp_path):
 
 
 @pytest.mark.ngspice
-def test_section_lines_give_the_delay_of_lib(tmp_path):
+def test_section_lines_give_the_delay_of_lib(tmp_path, sample_views):
     # the same D to Q point of dlxtp_1, once with the section's lines and once by .lib
     from catra import flow
-    from catra.kit import Kit, write_views
+    from catra.kit import Kit
 
     kit = Kit()
     cell = "sky130_fd_sc_hd__dlxtp_1"
-    views = tmp_path / "views"
-    write_views(kit, [cell], "tt", views)
     models = flow.corner_models("tt", kit)
-    work = flow.prepare(cell, "tt", views, models)
+    work = flow.prepare(cell, "tt", sample_views, models)
     arc = next(item for item in work.arcs if item.pin == "D")
     sides = arcs.all_sides(work.planner, arc)
     point = arcs.build_point(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 23 * PS, 3.3 * FF,
