@@ -28,7 +28,8 @@ def characterise_command(arguments):
         raise ValueError(f"--jobs must be at least 1, not {arguments.jobs}")
     started = time.monotonic()
     for path in characterise(arguments.cells, arguments.corner, Path(arguments.views), Path(arguments.tables),
-                             jobs=arguments.jobs, root=Path(arguments.build), keep_raw=arguments.keep_raw):
+                             jobs=arguments.jobs, root=Path(arguments.build), keep_raw=arguments.keep_raw,
+                             predictions=Path(arguments.predictions)):
         print(path)
     print(f"characterised {len(arguments.cells)} cells at {arguments.corner} in {time.monotonic() - started:.0f} s")
 
@@ -36,14 +37,22 @@ def characterise_command(arguments):
 def gate_command(arguments):
     corner(arguments.corner)
     tables = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
-    misses = gate.misses(tables)
+    listed = pending_rows(arguments.pending, "study:constraints:")
+    misses = gate.misses(tables, listed)
+    missing, stale = gate.listed_constraints(tables, listed)
     for line in gate.summary(tables):
         print(line)
+    for line in missing:
+        print(f"left out of the Liberty, listed in {arguments.pending}: {line}")
+    for key in stale:
+        misses.append(f"{key} now passes; remove its row from {arguments.pending}")
     if misses:
         for miss in misses:
             print(f"MISS {miss}")
         return 1
-    print(f"accuracy gate: every table of {len(tables)} cells within its bound")
+    left = f"; {gate.plural(len(missing), 'constraint table')} left out and listed" if missing else ""
+    print(f"accuracy gate: every table of {gate.plural(len(tables), 'cell')} that the Liberty holds is within its "
+          f"bound, constraint tables included{left}")
     return 0
 
 
@@ -69,7 +78,8 @@ def liberty_command(arguments):
     texts = {out / arguments.corner / f"{name}.lib":
              liberty.library_text(name, corner_record, header, measured, cell_views, functions)}
     for record in measured:
-        texts[out / "verilog" / f"{record.cell}.v"] = timing_view(functional[record.cell], record.arcs)
+        texts[out / "verilog" / f"{record.cell}.v"] = timing_view(functional[record.cell], record.arcs,
+                                                                      record.constraints)
     for path, text in texts.items():
         print(liberty.write(path, text))
     for path in liberty.remove_other_views(out / "verilog", arguments.cells):
@@ -213,17 +223,24 @@ def parser():
     views_option(views)
     views.add_argument("--kit", default="sky130hd", help="kit whose cells are read")
 
-    measure = add("characterise", characterise_command, "measure delay, slew and capacitance in ngspice")
+    measure = add("characterise", characterise_command,
+                  "measure delay, slew, capacitance and the predicted setup, hold and clock-gating checks in ngspice")
     corner_option(measure)
     views_option(measure)
     tables_option(measure)
     build_option(measure)
     jobs_option(measure, "ngspice workers")
     measure.add_argument("--keep-raw", action="store_true", help="keep the raw files after they are read")
+    measure.add_argument("--predictions", default="build/predictions",
+                         help="folder of the records of catra predictions, whose checks are measured")
 
-    gate_check = add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound")
+    gate_check = add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound, "
+                     "and on any setup, hold or clock-gating table that is void or misses its held-out bound")
     corner_option(gate_check)
     tables_option(gate_check)
+    gate_check.add_argument("--pending", default="signoff/pending",
+                            help="pending list whose study:constraints:CELL/PIN/TIMING_TYPE/EDGE_constraint rows name "
+                                 "the constraint tables left out of the Liberty")
 
     library = add("liberty", liberty_command, "write the corner's Liberty library and the Verilog views")
     corner_option(library)

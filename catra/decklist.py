@@ -9,7 +9,7 @@ from . import flow, ngspice
 from .kit import CORNERS, Kit, corner
 from .records import RecordError, RunOrigin
 
-LIST_DEFAULTS = {"corner": "tt", "views": "build/views", "build": "build"}
+LIST_DEFAULTS = {"corner": "tt", "views": "build/views", "build": "build", "predictions": "build/predictions"}
 JOB_FIELDS = {"deck": ngspice.Deck, "measure": object, "salt": str, "origin": RunOrigin, "root": Path, "key": str}
 
 
@@ -87,11 +87,12 @@ class ListingRunner:
         return [ngspice.read_entry(entry) for entry in entries]
 
 
-def listed(cells, corner_name, views: Path, root: Path, jobs=1, log=lambda text: print(text, file=sys.stderr)):
+def listed(cells, corner_name, views: Path, root: Path, jobs=1, log=lambda text: print(text, file=sys.stderr),
+           predictions: Path = None):
     """The shell lines of the current round's decks that are not in the cache; none when every round is there."""
     corner(corner_name)
     models = flow.corner_models(corner_name, Kit())
-    works = [flow.prepare(cell, corner_name, Path(views).resolve(), models) for cell in cells]
+    works = [flow.prepare(cell, corner_name, Path(views).resolve(), models, predictions) for cell in cells]
     runner = ListingRunner()
     driver = flow.Driver(jobs, Path(root).resolve(), origin=flow.current_origin(1), log=log, runner=runner)
     try:
@@ -109,7 +110,8 @@ def list_command(arguments):
     if not arguments.cells:
         raise ValueError("decks --list needs the cells to characterise")
     options = dict(LIST_DEFAULTS, **{name: value for name, value in vars(arguments).items() if name in LIST_DEFAULTS})
-    lines = listed(arguments.cells, options["corner"], Path(options["views"]), Path(options["build"]))
+    lines = listed(arguments.cells, options["corner"], Path(options["views"]), Path(options["build"]),
+                   predictions=Path(options["predictions"]).resolve())
     for line in lines:
         print(line, flush=True)
     return 0
@@ -164,4 +166,7 @@ def add_command(commands):
     command.add_argument("--build", default=argparse.SUPPRESS,
                          help="folder of the run folders, the deck cache and the job files "
                               "(--list only, default build)")
+    command.add_argument("--predictions", default=argparse.SUPPRESS,
+                         help="folder of the records of catra predictions, whose checks are measured "
+                              "(--list only, default build/predictions)")
     return command

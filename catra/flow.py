@@ -7,9 +7,9 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from . import arcs, capacitance, ngspice, records, tables, vericell
+from . import arcs, capacitance, constraints, ngspice, records, tables, vericell
 from .kit import Kit, corner as kit_corner
-from .records import CellTables, CellView, KitHeader, RunOrigin, RunShare
+from .records import CellPredictions, CellTables, CellView, KitHeader, RunOrigin, RunShare
 from .stimulus import Planner, Setting
 
 DECK_POINTS = 8              # points a deck, in plan order, whatever the worker count
@@ -54,10 +54,12 @@ class CellWork:
     planner: Planner
     arcs: list
     max_slew: float
+    checks: list
     capacitance: dict = None
     max_capacitance: dict = None
     scans: dict = None
     groups: list = None
+    constraints: list = None
 
 
 def corner_models(corner_name, kit: Kit):
@@ -76,8 +78,24 @@ def cell_setting(cell, corner_name, views: Path, models: ngspice.ModelSection, m
                    outputs=list(model.outputs), thresholds=header.thresholds)
 
 
-def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection):
-    """A cell's work from its views; every input is read here, before any deck runs."""
+def predicted_checks(cell, predictions: Path):
+    """The checks that the order analysis predicts on the cell's VeriCell model, which the switch model must share."""
+    record = CellPredictions.load(predictions, cell)
+    if record.vericell is None or record.switch is None:
+        raise ValueError(f"{cell}: the order analysis of both models is needed for its checks: {record.errors}")
+
+    def keys(analysis):
+        return sorted((check.pin, check.pin_edge, check.reference, check.reference_edge, tuple(check.timing_types),
+                       check.when) for check in analysis.checks)
+    if keys(record.vericell) != keys(record.switch):
+        raise ValueError(f"{cell}: the VeriCell and switch models predict different checks, so the checks to measure "
+                         f"are not decided: {keys(record.vericell)} against {keys(record.switch)}")
+    return list(record.vericell.checks)
+
+
+def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection, predictions: Path = None):
+    """A cell's work from its views and, when predictions names a folder, its predicted checks; every input is read
+    here, before any deck runs."""
     view = CellView.load(views / f"{cell}.json")
     model = vericell.load(views / f"{cell}.v")
     setting = cell_setting(cell, corner_name, views, models, model)
@@ -85,7 +103,9 @@ def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection):
     declared = arcs.arcs_from_declared(cell, view.paths)
     if not declared:
         raise ValueError(f"{cell} declares no delay path in its specify block")
-    return CellWork(cell, setting, Planner(model), declared, header.max_transition)
+    planner = Planner(model)
+    checks = [] if predictions is None else constraints.plan_checks(cell, planner, predicted_checks(cell, predictions))
+    return CellWork(cell, setting, planner, declared, header.max_transition, checks)
 
 
 # STAGES
@@ -156,8 +176,12 @@ def table_stage(work):
         for number, (when, chosen) in enumerate(scan.groups):
             flows[f"{arc.name}.{number}"] = asking(arcs.table_flow(work.setting, work.planner, scan, when, chosen,
                                                                    load_scale(work, arc.output)), edges)
+    # constraint flows name a maker with each request, one for their delay decks and one for their bisection decks
+    for check in work.checks:
+        flows[f"constraint.{check.name}"] = constraints.constraint_flow(work.setting, work.planner, check)
     found = yield from parallel(flows)
-    work.groups = list(found.values())
+    work.groups = [result for name, result in found.items() if not name.startswith("constraint.")]
+    work.constraints = [result for name, result in found.items() if name.startswith("constraint.")]
 
 
 STAGES = (pin_stage, scan_stage, table_stage)
@@ -173,6 +197,9 @@ def cell_flow(work, log=None):
 # ROUNDS
 
 def split(points, size=DECK_POINTS):
+    """Decks of size points in plan order, or one deck of every point when size is None."""
+    if size is None:
+        return [points]
     return [points[start:start + size] for start in range(0, len(points), size)]
 
 
@@ -229,7 +256,7 @@ class Driver:
             requests, owners = [], []
             for cell, named in asks.items():
                 for name, (job, points, maker) in named.items():
-                    for number, chunk in enumerate(split(points)):
+                    for number, chunk in enumerate(split(points, getattr(maker, "deck_points", DECK_POINTS))):
                         requests.append(maker(f"{name}-{job}-{number}", chunk))
                         owners.append((cell, name))
             started = time.monotonic()
@@ -250,9 +277,11 @@ class Driver:
 
 
 def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Path("build"), keep_raw=False,
-                 log=lambda text: print(text, flush=True)):
+                 log=lambda text: print(text, flush=True), predictions: Path = None):
+    """Tables of every cell, with the constraint tables of its predicted checks when predictions names the folder of
+    catra predictions."""
     models = corner_models(corner_name, Kit())
-    works = [prepare(cell, corner_name, views, models) for cell in cells]
+    works = [prepare(cell, corner_name, views, models, predictions) for cell in cells]
     driver = Driver(jobs, root, keep_raw, log=log)
     log(f"characterise: {len(works)} {'cell' if len(works) == 1 else 'cells'} at {corner_name} in rounds of decks of "
         f"{DECK_POINTS} points, {driver.workers} at once, cache {Path(root) / 'cache'}")
@@ -263,7 +292,7 @@ def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Pat
         record = CellTables(
             cell=work.cell, corner=corner_name, inputs=work.setting.inputs, outputs=work.setting.outputs,
             capacitance=work.capacitance, max_capacitance=work.max_capacitance, arcs=work.groups,
-            read_by=driver.origin,
+            constraints=work.constraints, read_by=driver.origin,
             simulated_by=[RunShare(origin, count) for origin, count in shares[work.cell].most_common()])
         written.append(records.save(record, out / corner_name / f"{work.cell}.json"))
     return written

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from .constraints import kept
 from .functions import ClockGateFunction, LatchFunction
 from .records import HEADER_DEFAULTS, HEADER_THRESHOLDS, HEADER_UNITS
 
@@ -7,6 +8,7 @@ TIME, CAPACITANCE = 1e-9, 1e-12        # Liberty's ns and pF, from SI
 SUPPLIES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"), "VPB": ("nwell", None),
             "VNB": ("pwell", None)}
 POWER_DOWN = "(!VPWR + VGND)"
+CHECK_TYPES = {"setup_rising": "rise", "hold_rising": "rise", "setup_falling": "fall", "hold_falling": "fall"}
 
 
 class LibertyError(ValueError):
@@ -48,11 +50,17 @@ class Writer:
 
 # TABLES
 
+def when_suffix(when):
+    return "_when_" + when.replace("!", "not_").replace("&", "_and_") if when else ""
+
+
 def template_name(arc):
-    name = f"catra_{arc.cell.split('__')[-1]}_{arc.pin}_{arc.output}"
-    if arc.when:
-        name += "_when_" + arc.when.replace("!", "not_").replace("&", "_and_")
-    return name
+    return f"catra_{arc.cell.split('__')[-1]}_{arc.pin}_{arc.output}" + when_suffix(arc.when)
+
+
+def constraint_template_name(table):
+    return (f"catra_{table.cell.split('__')[-1]}_{table.pin}_{table.reference}_{table.timing_type}_{table.pin_edge}"
+            + when_suffix(table.when))
 
 
 def write_values(writer, rows):
@@ -71,6 +79,14 @@ def write_table(writer, name, template, arc, values):
     writer.close()
 
 
+def write_constraint(writer, table):
+    writer.open(f'{table.pin_edge}_constraint ("{constraint_template_name(table)}")')
+    writer.line(f"index_1({quoted(table.related_slews, TIME)});")
+    writer.line(f"index_2({quoted(table.constrained_slews, TIME)});")
+    write_values(writer, [quoted(row, TIME) for row in table.values])
+    writer.close()
+
+
 def sdf_condition(when):
     """The SDF form of a when condition, a conjunction of pins and negated pins."""
     terms = []
@@ -81,6 +97,47 @@ def sdf_condition(when):
             raise LibertyError(f"cannot write {when!r} as an SDF condition: {term!r} is not a pin or its negation")
         terms.append(f"{pin} == {level}")
     return " && ".join(terms)
+
+
+# CONSTRAINTS
+
+def written_constraints(tables):
+    """The kept constraint tables; a kept table that cannot be written as it stands is an error."""
+    written, seen = [], set()
+    for table in tables:
+        if not kept(table):
+            continue
+        where = f"{table.cell} {table.name}"
+        if table.timing_type not in CHECK_TYPES:
+            raise LibertyError(f"{where}: no constraint of timing_type {table.timing_type!r}")
+        if table.reference_edge != CHECK_TYPES[table.timing_type]:
+            raise LibertyError(f"{where}: reference edge {table.reference_edge!r} does not suit {table.timing_type}")
+        if table.pin_edge not in ("rise", "fall"):
+            raise LibertyError(f"{where}: constrained edge {table.pin_edge!r} is neither rise nor fall")
+        for axis, slews in (("related", table.related_slews), ("constrained", table.constrained_slews)):
+            if not slews or any(slew <= 0 for slew in slews) or sorted(set(slews)) != list(slews):
+                raise LibertyError(f"{where}: {axis} slews {slews} are not positive and increasing")
+        shape = [len(row) for row in table.values]
+        if shape != [len(table.constrained_slews)] * len(table.related_slews):
+            raise LibertyError(f"{where}: values of row lengths {shape} do not fit {len(table.related_slews)} "
+                               f"related by {len(table.constrained_slews)} constrained slews")
+        if any(value is None for row in table.values for value in row):
+            raise LibertyError(f"{where}: kept with a value missing")
+        key = (table.pin, table.pin_edge, table.reference, table.timing_type, table.when)
+        if key in seen:
+            raise LibertyError(f"{where}: a second kept table of the same check")
+        seen.add(key)
+        written.append(table)
+    return written
+
+
+def constraint_groups(tables, pin):
+    """The written tables of one constrained pin, by related pin, timing_type and when."""
+    groups = {}
+    for table in written_constraints(tables):
+        if table.pin == pin:
+            groups.setdefault((table.reference, table.timing_type, table.when), {})[table.pin_edge] = table
+    return groups
 
 
 # FUNCTIONS
@@ -163,6 +220,13 @@ def templates(writer, measured):
             writer.line(f"index_1({quoted(arc.slews, TIME)});")
             writer.line(f"index_2({quoted(arc.loads, CAPACITANCE)});")
             writer.close()
+        for table in written_constraints(cell.constraints):
+            writer.open(f'lu_table_template ("{constraint_template_name(table)}")')
+            writer.attribute("variable_1", "related_pin_transition")
+            writer.attribute("variable_2", "constrained_pin_transition")
+            writer.line(f"index_1({quoted(table.related_slews, TIME)});")
+            writer.line(f"index_2({quoted(table.constrained_slews, TIME)});")
+            writer.close()
 
 
 def power_pins(writer, ports):
@@ -178,7 +242,8 @@ def power_pins(writer, ports):
         writer.close()
 
 
-def input_pin(writer, name, caps, attributes, max_transition):
+def input_pin(writer, name, cell, attributes, max_transition):
+    caps = cell.capacitance[name]
     writer.open(f'pin ("{name}")')
     writer.attribute("direction", "input")
     for attribute in attributes.get(name, []):
@@ -189,6 +254,17 @@ def input_pin(writer, name, caps, attributes, max_transition):
     writer.attribute("max_transition", number(max_transition))
     writer.attribute("related_power_pin", '"VPWR"')
     writer.attribute("related_ground_pin", '"VGND"')
+    for (reference, timing_type, when), tables in constraint_groups(cell.constraints, name).items():
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{reference}"')
+        writer.attribute("timing_type", timing_type)
+        if when:
+            writer.attribute("when", f'"{when}"')
+            writer.attribute("sdf_cond", f'"{sdf_condition(when)}"')
+        for edge in ("rise", "fall"):
+            if edge in tables:
+                write_constraint(writer, tables[edge])
+        writer.close()
     writer.close()
 
 
@@ -223,6 +299,10 @@ def output_pin(writer, name, cell, attributes):
 
 def cell_group(writer, cell, view, function, max_transition):
     attributes = pin_attributes(function, cell.inputs)
+    for table in written_constraints(cell.constraints):
+        if table.pin not in cell.inputs or table.reference not in cell.inputs:
+            raise LibertyError(f"{cell.cell} {table.name}: {table.pin} against {table.reference} is not a check "
+                               f"between inputs {', '.join(cell.inputs)}")
     writer.open(f'cell ("{cell.cell}")')
     writer.attribute("area", number(view.area))
     if isinstance(function, ClockGateFunction):
@@ -234,7 +314,7 @@ def cell_group(writer, cell, view, function, max_transition):
         writer.attribute("data_in", f'"{function.data_in}"')
         writer.close()
     for pin in cell.inputs:
-        input_pin(writer, pin, cell.capacitance[pin], attributes, max_transition)
+        input_pin(writer, pin, cell, attributes, max_transition)
     for pin in cell.outputs:
         output_pin(writer, pin, cell, attributes)
     if isinstance(function, ClockGateFunction):

@@ -217,18 +217,25 @@ def run(deck: Deck, measure, root: Path = Path("build"), keep_raw: bool = False,
     returncode, cpu_seconds = simulate(folder)
     check_log((folder / "ngspice.log").read_text(errors="replace"), returncode, str(folder / "deck.sp"))
 
-    points = []
-    for index, name in enumerate(deck.raws):
-        path = folder / name
-        if not path.exists():
-            raise SimulationError(f"{folder / 'deck.sp'} wrote no {name}; the deck is void")
-        plots = rawfile.read(path)
-        points.append(measure(index, plots))
-        if not keep_raw:
-            path.unlink()
     extra = sorted(path.name for path in folder.glob("*.raw") if path.name not in deck.raws)
     if extra:
         raise SimulationError(f"{folder / 'deck.sp'} wrote raw files that no point expects: {extra}")
+    if hasattr(measure, "read_deck"):
+        # a deck that decides in its own control script prints its results, and writes raw files only for some runs
+        points = measure.read_deck(folder, (folder / "ngspice.log").read_text(errors="replace"))
+        if not keep_raw:
+            for name in deck.raws:
+                (folder / name).unlink(missing_ok=True)
+    else:
+        points = []
+        for index, name in enumerate(deck.raws):
+            path = folder / name
+            if not path.exists():
+                raise SimulationError(f"{folder / 'deck.sp'} wrote no {name}; the deck is void")
+            plots = rawfile.read(path)
+            points.append(measure(index, plots))
+            if not keep_raw:
+                path.unlink()
 
     entry.parent.mkdir(parents=True, exist_ok=True)
     temporary = entry.with_suffix(".tmp")

@@ -351,6 +351,45 @@ class ArcTables:
         return {name: values for name, values in self.values.items() if self.heldout[name].ok}
 
 
+@dataclasses.dataclass
+class ConstraintPoint:
+    """One bisected constraint: the passing and failing ends of its final bracket, or why it is void."""
+    related_slew: float
+    constrained_slew: float
+    value: float | None                    # the passing end, None when void
+    failing: float | None                  # the failing end of the final bracket, None when void
+    runs: int                              # transients of this point, confirmations included
+    void: str                              # why the point is void, or empty
+
+
+@dataclasses.dataclass
+class ConstraintTable:
+    """One constraint table: a timing check of one constrained edge against its reference edge."""
+    cell: str
+    pin: str                               # the constrained pin
+    pin_edge: str                          # rise (rise_constraint) or fall (fall_constraint)
+    reference: str                         # related_pin
+    reference_edge: str
+    timing_type: str                       # such as setup_falling or hold_rising
+    when: str | None
+    kind: str                              # switch: the output must switch; stay: it must stay on its rail
+    side: str                              # the state before the two edges
+    load: float                            # on every output
+    related_slews: list[float]             # index_1
+    constrained_slews: list[float]         # index_2
+    values: list[list[float]] | None       # [related][constrained]; None while a grid point is void
+    points: list[ConstraintPoint]          # every bisected point: grid, midpoints and held-out points
+    heldout: HeldoutReport | None          # None when the table could not be finished
+    refinement: RefinementSummary
+    transients: int                        # ngspice transients of the table, confirmations included
+    start_error: float | None              # worst midpoint error of the start grid, None when it was not finished
+    void: list[str]                        # why the table could not be finished, one line a void point
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.pin_edge}_{self.timing_type}"
+
+
 @dataclasses.dataclass(frozen=True)
 class RunOrigin:
     """The characterisation run that simulated a deck."""
@@ -379,6 +418,7 @@ class CellTables:
     capacitance: dict[str, PinCapacitance]
     max_capacitance: dict[str, MaxCapacitance]
     arcs: list[ArcTables]
+    constraints: list[ConstraintTable]
     read_by: RunOrigin                     # the run that wrote this record
     simulated_by: list[RunShare]           # the runs whose ngspice decks gave its points, cache included
 

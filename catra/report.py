@@ -4,8 +4,8 @@ import re
 import statistics
 from pathlib import Path
 
-from .gate import label
-from . import records
+from . import constraints, records
+from .gate import constraint_label, label, library_figure, transitions, worst_constraint
 from .records import CellTables, read_json
 
 PS, FF = 1e-12, 1e-15
@@ -56,6 +56,87 @@ def arc_section(record):
         lines += ["", f"Halving the time step moved no delay or slew by more than {max(arc.convergence.values()) / PS:.3f} "
                   "ps at the four grid corners.", ""]
     return lines
+
+
+# CONSTRAINTS
+
+KIT_CONSTRAINT_GOAL_PCT = 25             # median error against the kit's tt constraint tables
+KIT_CONSTRAINT_FIGURE = "kit_median_error_tt_constraints_pct"
+
+
+def _cell_text(text):
+    return text.replace("|", "\\|")
+
+
+def constraint_rows(records, bound=constraints.HELDOUT_BOUND):
+    lines = [f"Every setup, hold and clock-gating table of the records is listed with its bisected points and their "
+             f"ngspice transients, confirmations included. A table is written to the Liberty only when no point is "
+             f"void, its held-out error is at most {bound / PS:.1f} ps, and no midpoint left at the limit of "
+             f"{constraints.MAX_POINTS} points an axis is further than that from the table.", "",
+             "| cell | constrained pin | timing_type | related_pin | kind | size (related x constrained) | "
+             "points bisected | transients | worst midpoint error of the 3x3 start grid (ps) | "
+             "worst held-out error (ps) | at related_pin_transition, constrained_pin_transition (ps) | "
+             "written to the Liberty |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for record in records:
+        for table in record.constraints:
+            misses = constraints.table_misses(table)
+            written = "no: " + _cell_text("; ".join(misses)) if misses else "yes"
+            if table.heldout is None:
+                error, point = "none", ""
+            else:
+                related, constrained = table.heldout.worst_point
+                error, point = f"{table.heldout.worst_error / PS:.2f}", f"{related / PS:.1f}, {constrained / PS:.1f}"
+            start = "none" if table.start_error is None else f"{table.start_error / PS:.1f}"
+            lines.append(f"| {record.cell} | {table.pin} {table.pin_edge} | {table.timing_type}{_when(table.when)} | "
+                         f"{table.reference} {table.reference_edge} | {table.kind} | "
+                         f"{len(table.related_slews)}x{len(table.constrained_slews)} | {len(table.points)} | "
+                         f"{table.transients} | {start} | {error} | {point} | {written} |")
+    return lines
+
+
+def constraint_figure(records, bound=constraints.HELDOUT_BOUND):
+    tables = [table for record in records for table in record.constraints]
+    found = worst_constraint(records)
+    if not tables:
+        return [f"These records hold no setup, hold or clock-gating table, so there is no worst held-out error to set "
+                f"against the bound of {bound / PS:.1f} ps."]
+    if found is None:
+        return [f"None of the {len(tables)} setup, hold and clock-gating tables has a held-out error, so there is no "
+                f"worst held-out error to set against the bound of {bound / PS:.1f} ps."]
+    record, table = found
+    error = table.heldout.worst_error
+    finished = sum(table.heldout is not None for table in tables)
+    text = (f"The worst held-out error over every setup, hold and clock-gating table is {error / PS:.2f} ps, "
+            f"{'within' if error <= bound else 'over'} the bound of {bound / PS:.1f} ps, in "
+            f"{constraint_label(record, table)} at {transitions(table.heldout.worst_point)}. "
+            f"The tables of {record.cell} were written by {record.read_by.describe()}.")
+    void = len(tables) - finished
+    if void:
+        text += (f" {void} of the {len(tables)} tables {'is' if void == 1 else 'are'} void, with no held-out error, "
+                 "and not part of this figure.")
+    return [text]
+
+
+def kit_constraint_figure(signoff_report, signoff_path, target):
+    figures = signoff_report.get("figures") or {}
+    median = figures.get(KIT_CONSTRAINT_FIGURE)
+    if median is None:
+        return [f"signoff's report `{signoff_path}` of `{target}` gives no {KIT_CONSTRAINT_FIGURE} figure, so the "
+                "median error against the kit's tt constraint tables is missing from this report."]
+    if isinstance(median, bool) or not isinstance(median, (int, float)):
+        raise ReportError(f"{signoff_path}: {KIT_CONSTRAINT_FIGURE} is not a number: {median!r}")
+    return [f"signoff's report `{signoff_path}` of `{target}` gives a median error of {median:.1f}% against the "
+            f"kit's tt constraint tables ({KIT_CONSTRAINT_FIGURE}), "
+            f"{'within' if median <= KIT_CONSTRAINT_GOAL_PCT else 'over'} the goal of at most "
+            f"{KIT_CONSTRAINT_GOAL_PCT}%."]
+
+
+def constraint_section(records, signoff_report, signoff_path, target):
+    written = library_figure(records)
+    return (constraint_rows(records) + [""] + constraint_figure(records) + ["", written[0].upper() + written[1:] + "."]
+            + [""]
+            + kit_constraint_figure(signoff_report, signoff_path, target))
 
 
 def pin_section(records):
@@ -151,6 +232,7 @@ def write_report(arguments, run="test"):
     reference_csv = Path(arguments.signoff).parent / "models" / f"reference.{arguments.corner}.csv"
     times = time_section(arguments.times) if run == "test" else []
     kit = kit_section(signoff_report, reference_csv, made.target)
+    checked = constraint_section(records, signoff_report, arguments.signoff, made.target)
     checks = check_section(signoff_report)
 
     command = f"python -m catra {made.command} --corner {arguments.corner} {' '.join(arguments.cells)}"
@@ -171,7 +253,8 @@ def write_report(arguments, run="test"):
     lines += ["", "## Arcs", ""]
     for record in records:
         lines += arc_section(record)
-    lines += ["## Pins", ""] + pin_section(records)
+    lines += ["## Constraints", ""] + checked
+    lines += ["", "## Pins", ""] + pin_section(records)
     lines += ["", "## Sign-off", ""] + checks
     lines += ["", "## Against the kit", ""] + kit
     if run == "test":
@@ -226,9 +309,18 @@ def liberty_arcs(path):
     return found
 
 
+CONSTRAINT_TYPES = ("setup_", "hold_", "recovery_", "removal_", "skew_", "non_seq_", "nochange_", "min_pulse_width",
+                    "minimum_period")
+
+
+def is_constraint(arc):
+    """Whether a timing group's text from liberty_arcs is a timing check rather than a delay arc."""
+    return arc.split()[1].startswith(CONSTRAINT_TYPES)
+
+
 def summary_lines(lib: Path, corner, cells):
-    """The Liberty library of a corner under lib, its cells and arcs, and what signoff's OPEN verdict means; the
-    library and its Verilog views must hold exactly the given cells."""
+    """The Liberty library of a corner under lib, its cells, arcs and constraint groups, and what signoff's OPEN
+    verdict means; the library and its Verilog views must hold exactly the given cells."""
     path = Path(lib) / corner / f"catra_{corner}.lib"
     found = liberty_arcs(path)
     folder = Path(lib) / "verilog"
@@ -240,12 +332,19 @@ def summary_lines(lib: Path, corner, cells):
         if listed:
             raise ReportError(f"{holder} {', '.join(sorted(listed))}; run `catra liberty --corner {corner}` on the "
                               "library's cells")
-    arcs = sum(len(found[cell]) for cell in cells)
-    lines = [f"Liberty {path}: {plural(len(cells), 'cell')}, {plural(arcs, 'timing arc')}, with a Verilog view of "
-             f"each cell in {folder}"]
+    arcs = {cell: [arc for arc in found[cell] if not is_constraint(arc)] for cell in cells}
+    checks = {cell: [arc for arc in found[cell] if is_constraint(arc)] for cell in cells}
+    counted = plural(sum(map(len, arcs.values())), "timing arc")
+    total = sum(map(len, checks.values()))
+    if total:
+        counted += f", {plural(total, 'constraint group')}"
+    lines = [f"Liberty {path}: {plural(len(cells), 'cell')}, {counted}, with a Verilog view of each cell in {folder}"]
     for cell in cells:
-        listed = f", {'; '.join(found[cell])}" if found[cell] else ""
-        lines.append(f"  {cell}: {plural(len(found[cell]), 'arc')}{listed}")
+        listed = f", {'; '.join(arcs[cell])}" if arcs[cell] else ""
+        lines.append(f"  {cell}: {plural(len(arcs[cell]), 'arc')}{listed}")
+        if total:
+            listed = f", {'; '.join(checks[cell])}" if checks[cell] else ""
+            lines.append(f"  {cell}: {plural(len(checks[cell]), 'constraint group')}{listed}")
     lines.append("signoff's last line SIGNOFF OPEN means that every check that failed stands in signoff/pending, a row "
                  "each; only SIGNOFF PASS signs the library off.")
     return lines

@@ -195,9 +195,11 @@ class Timeline:
 
 # DECKS
 
-def code_salt():
+def code_salt(extra=()):
     """Part of every cache key: the measuring code, so that a change to it is never answered from the cache."""
     digest = hashlib.sha256()
+    for module in extra:
+        digest.update((Path(__file__).parent / module).read_bytes())
     for module in ("arcs.py", "capacitance.py", "waveform.py", "rawfile.py", "stimulus.py", "vericell.py",
                    "records.py", "decks/transient.sp"):
         digest.update((Path(__file__).parent / module).read_bytes())

@@ -105,7 +105,8 @@ def _second_derivative(axis: np.ndarray, samples: np.ndarray, first: int) -> flo
 class Refinement:
     """Midpoint refinement of one arc's tables on a shared slew by load grid."""
 
-    def __init__(self, slews, loads, tables, max_points: int = 12, pct: float = 3.0, floor: float = 1e-12):
+    def __init__(self, slews, loads, tables, max_points: int = 12, pct: float = 3.0, floor: float = 1e-12,
+                 per_round: int | None = None):
         self.slews = _axis(slews, "slews")
         self.loads = _axis(loads, "loads")
         self.tables = list(tables)
@@ -117,6 +118,7 @@ class Refinement:
             if axis.size > max_points:
                 raise ValueError(f"the starting {name} axis has {axis.size} points, more than max_points {max_points}")
         self.max_points = max_points
+        self.per_round = per_round  # new points an axis in one step, the worst cells first; None for no limit
         self.pct = pct
         self.floor = floor
         self.results: dict[tuple[float, float], dict[str, float]] = {}
@@ -243,6 +245,10 @@ class Refinement:
             for axis in self._split_axes(i, j, failing, grids):
                 value = centre[0] if axis == "slew" else centre[1]
                 if value in new_points[axis]:
+                    continue
+                if self.per_round is not None and len(new_points[axis]) >= self.per_round:
+                    # checked again after the split, when it may no longer fail or may claim a point of its own
+                    self.checked.pop(centre, None)
                     continue
                 if sizes[axis] + len(new_points[axis]) >= self.max_points:
                     self.limited.append(LimitedCell(

@@ -1,6 +1,9 @@
 import re
 
+from .liberty import sdf_condition, written_constraints
+
 NS = 1e-9
+EVENTS = {"rise": "posedge", "fall": "negedge"}
 
 
 def triple(values, middle):
@@ -23,8 +26,48 @@ def path_delays(groups, edge):
     return triple(values, max(middle_value(arc, table) for arc in kept))
 
 
-def specify_block(records):
-    """Module paths of the written Liberty arcs, with delays taken from their tables."""
+def limits(table, floor=None):
+    """min:typ:max over a constraint table; typ is its entry at the middle related and constrained slew."""
+    values = [value for row in table.values for value in row]
+    middle = table.values[len(table.values) // 2][len(table.values[0]) // 2]
+    if floor is not None:
+        values, middle = [max(value, floor) for value in values], max(middle, floor)
+    return triple(values, middle)
+
+
+def event(edge, pin, when):
+    text = f"{EVENTS[edge]} {pin}"
+    # the condition is written as the sdf_cond of the Liberty group, so that the view and an SDF COND written from
+    # the library spell it alike
+    return text + f" &&& ({sdf_condition(when)})" if when else text
+
+
+def timing_checks(constraints):
+    """$setuphold where a setup and a hold table of one edge pair are written, $setup or $hold otherwise."""
+    pairs = {}
+    for table in written_constraints(constraints):
+        check, _ = table.timing_type.split("_")
+        key = (table.pin, table.pin_edge, table.reference, table.reference_edge, table.when)
+        pairs.setdefault(key, {})[check] = table
+    lines = []
+    for (pin, pin_edge, reference, reference_edge, when), checks in pairs.items():
+        data, clock = event(pin_edge, pin, when), event(reference_edge, reference, when)
+        if len(checks) == 2:
+            lines.append(f"        $setuphold({clock}, {data}, {limits(checks['setup'])}, {limits(checks['hold'])});")
+            continue
+
+        # the window of a lone $setup or $hold lies on one side of the reference edge, so a negative limit flags
+        # nothing, as zero does, and a negative entry is written as zero
+        if "setup" in checks:
+            lines.append(f"        $setup({data}, {clock}, {limits(checks['setup'], floor=0.0)});")
+        else:
+            lines.append(f"        $hold({clock}, {data}, {limits(checks['hold'], floor=0.0)});")
+    return lines
+
+
+def specify_block(records, constraints=()):
+    """Module paths of the written Liberty arcs with delays taken from their tables, and the timing checks of the
+    written constraint tables."""
     lines = ["    specify"]
     arcs = {}
     for arc in records:
@@ -43,13 +86,14 @@ def specify_block(records):
             lines.append(f"        ({edge} {pin} => {target}) = ({rise}, {fall});")
         else:
             raise ValueError(f"no Verilog path for timing_type {timing_type}")
+    lines += timing_checks(constraints)
     lines.append("    endspecify")
     return "\n".join(lines) + "\n"
 
 
-def timing_view(functional, records):
+def timing_view(functional, records, constraints=()):
     """The extracted functional view with a specify block from the written tables."""
     ends = [match.start() for match in re.finditer(r"^\s*endmodule\b", functional, re.M)]
     if len(ends) != 1:
         raise ValueError(f"the functional view holds {len(ends)} endmodule lines, expected one")
-    return functional[:ends[0]] + "\n" + specify_block(records) + functional[ends[0]:]
+    return functional[:ends[0]] + "\n" + specify_block(records, constraints) + functional[ends[0]:]

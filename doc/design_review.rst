@@ -41,15 +41,24 @@ Findings of the first review
      - dlclkp_4's GATE hold has no GCLK edge in its passing case, so a 10% pushout deadline borrowed from the enabled
        case passes a run with a full false GCLK pulse.
      - high
-     - Two pass tests by class: pushout where the output switches, a glitch bound of 10% of VDD and a read-back where
-       it must stay. Not built yet.
-     - Not built yet (pending ``study:constraints:sky130_fd_sc_hd__dlclkp_4/GATE/hold_rising``).
+     - Two pass tests by class (``catra.constraints``): where the output switches, it must lie past 50% of VDD from
+       1.1 times its delay at a large skew to the end of the window; where it must stay, within 10% of VDD of its rail
+       over the whole window, whose end shows the stored value. The control script measures only with ``max``,
+       ``min`` and ``find ... at=``.
+     - ``tests/test_constraint_runs.py``: ``test_clock_gate_hold_fails_a_late_false_edge_that_a_deadline_sample_passes``
+       (GATE rising 40 ps before CLK at 10 ps slews: GCLK rises to 1.8 V, crossing 50% 212.7 ps after CLK, while at
+       the borrowed deadline of 96.9 ps it is still low, and the pass test fails the run).
+       ``tests/test_constraints.py``: ``test_failed_measure_voids_only_its_point`` and
+       ``test_stay_glitch_limit``.
    * - R4
-     - 3 by 3 constraint tables miss the 3 ps held-out bound by up to 37 ps (sedfxtp_1 D setup).
+     - 3 by 3 constraint tables miss the 3 ps held-out bound. In the CI run of {RUN}, the 3 by 3 start grids of the
+       eight tables of dlxtp_1 and dlclkp_4 miss their own midpoints by {START_RANGE} ({START_WORST}).
      - high
-     - Refined constraint axes, seeded brackets, 0.4 ps resolution. Not built yet, and the refinement rule itself is
-       changed by case S2 below.
-     - Not built yet (pending rows under ``study:constraints``).
+     - Refined constraint axes (case S2 below), brackets seeded by the previous point or by the table, checked at
+       both ends and halved to 0.4 ps.
+     - ``catra gate`` in CI: the worst held-out error of the tables that the Liberty holds, bounded by 3 ps
+       ({LIBRARY_FIGURE} in the run of {RUN}, ``reports/tt.md``). {MISSES} tables still miss at 7 points an axis and
+       stand in ``signoff/pending`` by name with their errors.
    * - R5
      - Yosys ``sat`` fails at step 1 from undefined states and stops at the first ``$dlatch``.
      - high
@@ -123,14 +132,19 @@ as written, and the rule each needs is written into the part's notes (:doc:`mode
        stays 1 at every unit step) and ``test_sdfxtp_4_falling_clock_is_a_ternary_race``. ``reports/equivalence.md``
        lists the races of every cell and states the delay assumption.
    * - S2
-     - The delay tables' midpoint rule (1 ps or 3%) on constraint tables admits a midpoint 10 ps off at 337 ps,
-       against a 3 ps bound, and held-out points sample only three intervals of each axis.
-     - Constraint tables split on a midpoint error above 2 ps with no percentage term, and a table still above 3 ps
-       at its point limit is a miss.
-     - Not built yet (pending ``study:constraints:refinement-rule``). The same gap in the delay tables is closed:
-       ``catra gate`` fails on a cell left at the 12-point limit whose midpoint misses the held-out bound
+     - The delay tables' midpoint rule (1 ps or 3%) on constraint tables admits {S2_FIGURE} at the largest value of
+       {S2_TABLE} in the CI run of {RUN}, against a 3 ps bound, and held-out points sample only three
+       intervals of each axis.
+     - Constraint tables split on a midpoint error above 2 ps with no percentage term, one new point an axis a round
+       for the worst cell, and a table still above 3 ps at its point limit is a miss.
+     - ``tests/test_constraints.py``: ``test_midpoint_exactly_at_the_split_bound_stays``,
+       ``test_midpoint_just_past_the_split_bound_splits``, ``test_one_new_point_an_axis_a_step`` and
+       ``test_limited_midpoint_error_limit``. ``tests/test_gate.py``:
+       ``test_listed_constraint_miss_is_left_out_and_a_passing_row_is_stale``. The same gap in the delay tables is
+       closed: ``catra gate`` fails on a cell left at the 12-point limit whose midpoint misses the held-out bound
        (``tests/test_gate.py``: ``test_limited_cell_past_the_heldout_bound_is_a_miss``,
        ``test_limited_cell_uses_the_floor_on_small_values``).
+
 
 Cases of the review of the revised plan
 ---------------------------------------
@@ -258,8 +272,9 @@ Findings of the third review
    * - W6
      - A constraint table split over decks of a fixed count leaves the first point of every later deck without a
        neighbour to seed its bracket.
-     - The points of one constraint table stay in one deck. Not built yet.
-     - Not built yet (pending rows under ``study:constraints``).
+     - Every round of a table is one deck, whatever its size, and the models load once in it.
+     - ``tests/test_flow.py``: ``test_a_constraint_table_round_stays_in_one_deck``. In the CI run of {RUN} the
+       constraint tables took {TRANSIENTS} transients, {PER_POINT} a bisected point on average.
    * - W7
      - One mobility ratio fits a fight scaled by width at about 3.5 and one scaled by length at about 7.3.
      - The calibration set holds fights of both kinds and sdfxtp_4's clock overlap, and each must resolve as

@@ -231,13 +231,88 @@ their mean.
 largest input slew. Four loads from 20 fF to 540 fF give a first line through slew against load, and secant steps on the
 two measurements either side of 1.5 ns follow until the slew lies within 0.2% of it, at most six rounds.
 
-Constraint tables (not built yet)
----------------------------------
+Setup, hold and clock-gating checks
+-----------------------------------
 
-Setup, hold and clock-gating tables come with the constraint work. Their refinement must not reuse the delay tables'
-rule, whose 3% term admits about 10 ps at a 337 ps setup against a 3 ps bound. A constraint cell is split when its
-midpoint is off by more than 2 ps, with no percentage term, and a table that is still more than 3 ps off at its point
-limit is a miss.
+The checks to measure come from the order analysis (``doc/predictions.rst``), not from the kit's ``specify`` block.
+``catra characterise`` reads the predictions of both models from ``build/predictions``, refuses a cell whose two models
+predict different checks, and measures each predicted check as one setup and one hold table for each edge of the
+constrained pin (``rise_constraint`` and ``fall_constraint``). For each table it takes the first defined reachable state
+in which the order of the two edges decides an output. The skew is read between the 50% crossings of the two inputs, and
+a larger skew is always the safe side: a setup skew is the time by which the constrained edge comes before the
+reference edge, a hold skew the time by which it comes after.
+
+Pass tests
+~~~~~~~~~~
+
+Whether the output moves in the passing order decides the pass test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - tables of this release
+     - a skew passes when
+   * - the output switches
+     - dlxtp_1 D setup (both edges), dlclkp_4 GATE rise setup (GCLK must pulse), dlclkp_4 GATE fall hold (the pulse
+       must not be cut)
+     - the output lies past 50% of VDD towards its new rail from the deadline to the end of the window; the deadline
+       is 1.1 times the delay at the largest skew searched, timed from the edge that moves the output (the D edge for
+       latch setup, the CLK edge for the clock gate)
+   * - the output must stay
+     - dlxtp_1 D hold (both edges), dlclkp_4 GATE fall setup and GATE rise hold (GCLK must stay low)
+     - the output keeps within 10% of VDD of its rail from the start of the earlier edge to the end of the window
+
+The window ends 1.5 ns after the later of the two edges. The output then shows the stored value, because dlxtp_1 is
+closed and dlclkp_4 passes its latch to GCLK while CLK is high, so the window itself reads the stored value back. Every
+output carries 0.5 fF, the least load of the delay tables. The maximum step follows the delay tables' rule with the two
+input ramps.
+
+The delay that sets a deadline is measured at a skew of 1.5 ns in an ordinary transient deck, with the crossing code of
+the delay tables, in the round before the bisection of its points.
+
+Bisection
+~~~~~~~~~
+
+Each round of a table is one deck, so the models load once and every point of the round can seed the next. The
+bisection runs in the deck's control script. A run is judged with ``meas ... max`` (or ``min``) over the window and
+``meas ... find ... at=`` at both ends of it, which cannot fail inside the window, and the three must all lie on the
+passing side. ``trig`` and ``targ`` measures are not used, because a failed one stops the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - rule
+   * - first point of a deck with no seed
+     - a scan down from a skew of 1.5 ns in steps of 100 ps to the first failing skew
+   * - later points of the first round
+     - a bracket of 25.6 ps either side of the previous point's result
+   * - points of later rounds and held-out points
+     - a bracket of 3.2 ps either side of the table's bilinear value
+   * - a bracket that does not hold
+     - widened by doubling up to 6 times, then the point is void
+   * - halving
+     - until the bracket is 0.4 ps wide or less; the result is its passing end
+   * - confirmation
+     - runs 0.5 ps inside the result (must pass) and 0.5 ps outside it (must fail)
+
+The two confirmation runs write raw files. Python reads the skew back from the input waveforms (it must lie within
+0.01 ps of the one asked for) and judges the output with its own window code under the same rule. A confirmation that
+disagrees with the script or with the expected verdict voids its point. A void point is never filled in, and a table with
+a void point is not finished.
+
+Tables
+~~~~~~
+
+A table has the related pin's slew as ``index_1`` and the constrained pin's slew as ``index_2``. It starts at three
+geometric points from 10 ps to 1.5 ns on both axes. The centre of every cell is bisected directly and compared with
+the bilinear value, and a cell more than 2 ps off is split, with no percentage term. A round adds at most one point an
+axis, taken by the worst failing cell, so that the limit of 7 points an axis goes where the table bends most. A cell
+that is still more than 3 ps off when its axis is full is a miss. Once the table is final, nine held-out points one
+third across the first, a middle and the last interval of each axis are bisected directly, and the worst error over
+every setup, hold and clock-gating table is one figure, bounded by 3 ps. ``catra gate`` fails on a miss of either kind
+or on a void table, and ``catra liberty`` leaves such a table out.
 
 Liberty and Verilog views
 -------------------------

@@ -94,3 +94,13 @@ def sample_views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sample_views")
     write_views(Kit(), ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4"], "tt", folder)
     return folder
+
+
+def unchecked_predictions(cell):
+    """The JSON of a prediction record whose two models predict no check."""
+    def analysis(model):
+        return {"model": model, "function": "latch", "states": 1, "classes": 1, "pairs": 0, "dependent": 0,
+                "checks": [], "unclassified": [], "paths": [], "seconds": 0.0}
+    origin = {"commit": "abc1234", "date": "2026-12-20 10:00:00 UTC", "cpus": "0", "workers": 1}
+    return {"cell": cell, "vericell": analysis("VeriCell"), "switch": analysis("switch"), "errors": [],
+            "declared_checks": [], "declared_paths": [], "disagreements": [], "analysed_by": origin}

@@ -1,4 +1,5 @@
 import argparse
+import json
 import shutil
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from catra.cli import parser
 from catra.equivalence import check_cell
 from catra.kit import Kit
 
-from conftest import TEST_ORIGIN
+from conftest import TEST_ORIGIN, unchecked_predictions
 from test_liberty import measured
 
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
@@ -78,7 +79,13 @@ def test_characterise_at_an_unknown_corner(views):
 
 def test_characterise_a_cell_without_views(views):
     before = files(views)
-    assert_one_line(catra(views, "characterise", LATCH, UNKNOWN), f"{UNKNOWN}.json", "catra views")
+    assert_one_line(catra(views, "characterise", UNKNOWN, LATCH), f"{UNKNOWN}.json", "catra views")
+    assert files(views) == before
+
+
+def test_characterise_a_cell_without_predictions(views):
+    before = files(views)
+    assert_one_line(catra(views, "characterise", LATCH), f"{LATCH}.json does not exist", "catra predictions")
     assert files(views) == before
 
 
@@ -155,8 +162,8 @@ def test_every_option_says_its_default():
 # every option each command reads, and no other
 OPTIONS = {
     "views": {"--corner", "--views", "--kit"},
-    "characterise": {"--corner", "--views", "--tables", "--build", "--jobs", "--keep-raw"},
-    "gate": {"--corner", "--tables"},
+    "characterise": {"--corner", "--views", "--tables", "--build", "--jobs", "--keep-raw", "--predictions"},
+    "gate": {"--corner", "--tables", "--pending"},
     "liberty": {"--corner", "--views", "--tables", "--out", "--models"},
     "summary": {"--corner", "--lib"},
     "equivalence": {"--corner", "--views", "--build", "--models", "--jobs", "--pending"},
@@ -167,7 +174,7 @@ OPTIONS = {
     "equivalence-report": {"--models", "--out"},
     "predictions-report": {"--predictions", "--out"},
     "calibration-report": {"--corner", "--models", "--out"},
-    "decks": {"--list", "--run", "--corner", "--views", "--build"},
+    "decks": {"--list", "--run", "--corner", "--views", "--build", "--predictions"},
     "cost": {"--corner", "--views", "--tables", "--signoff", "--deck", "--build", "--out", "--repeats"},
     "steps": {"--corner", "--views", "--tables", "--caps", "--build", "--out", "--jobs"},
 }
@@ -224,8 +231,11 @@ def test_garbled_cache_entry_is_named(views, tmp_path, monkeypatch, jobs):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text('{"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "tt", "job": "capacitance-')
 
+    predictions = tmp_path / "predictions"
+    predictions.mkdir()
+    (predictions / f"{LATCH}.json").write_text(json.dumps(unchecked_predictions(LATCH)))
     result = catra(views, "characterise", "-j", jobs, "--build", str(tmp_path), "--tables", str(tmp_path / "tables"),
-                   LATCH)
+                   "--predictions", str(predictions), LATCH)
     assert_one_line(result, "cache entry", "is not JSON")
     assert any(str(path) in result.stderr for path in garbled), result.stderr
     assert result.returncode == 2

@@ -1,4 +1,5 @@
 import argparse
+import json
 import pickle
 import re
 import shlex
@@ -13,7 +14,7 @@ from catra import arcs, decklist, flow, ngspice
 from catra.kit import KitError
 from catra.records import CellTables, RecordError
 
-from conftest import CASES, TEST_ORIGIN
+from conftest import CASES, TEST_ORIGIN, unchecked_predictions
 
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 PS = 1e-12
@@ -186,10 +187,16 @@ def test_parallel_characterises_a_cell_round_by_round(tmp_path, sample_views, ca
                             text=True)
     assert hooked.returncode == 0, f"catra has no decks command; add_command is not in catra/cli.py: {hooked.stderr}"
 
+    # a prediction record with no check keeps the run to the arcs, whose rounds this test counts
+    predictions = tmp_path / "predictions"
+    predictions.mkdir()
+    (predictions / f"{LATCH}.json").write_text(json.dumps(unchecked_predictions(LATCH)))
+
     root = tmp_path / "build"
     listed = []
     for _ in range(ROUNDS):
-        lines = {jobs: decklist.listed([LATCH], "tt", sample_views, root, jobs=jobs, log=lambda text: None)
+        lines = {jobs: decklist.listed([LATCH], "tt", sample_views, root, jobs=jobs, log=lambda text: None,
+                                       predictions=predictions)
                  for jobs in (1, 3, 8)}
         assert lines[1] == lines[3] == lines[8]
         if not lines[1]:
@@ -203,10 +210,12 @@ def test_parallel_characterises_a_cell_round_by_round(tmp_path, sample_views, ca
         pytest.fail(f"catra decks --list still printed lines after {ROUNDS} rounds")
 
     # a finished run lists nothing, and characterise takes every point from the cache
-    assert decklist.list_command(parse("--list", "--views", str(sample_views), "--build", str(root), LATCH)) == 0
+    assert decklist.list_command(parse("--list", "--views", str(sample_views), "--build", str(root),
+                                       "--predictions", str(predictions), LATCH)) == 0
     assert capsys.readouterr().out == ""
     log = []
-    flow.characterise([LATCH], "tt", sample_views, tmp_path / "tables", jobs=2, root=root, log=log.append)
+    flow.characterise([LATCH], "tt", sample_views, tmp_path / "tables", jobs=2, root=root, log=log.append,
+                      predictions=predictions)
     rounds = [line for line in log if re.match(r"round \d+: \d+ decks, \d+ points \(", line)]
     assert len(rounds) == len(listed)
     assert all("(0 simulated, " in line for line in rounds), rounds

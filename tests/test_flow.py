@@ -3,7 +3,7 @@ import types
 
 import pytest
 
-from catra import flow, ngspice
+from catra import constraints, flow, ngspice
 from catra.records import RunOrigin
 
 from conftest import TEST_ORIGIN
@@ -216,6 +216,25 @@ def test_points_go_into_decks_of_the_fixed_count_in_plan_order(count, sizes):
     chunks = flow.split(list(range(count)))
     assert [len(chunk) for chunk in chunks] == sizes
     assert [point for chunk in chunks for point in chunk] == list(range(count))
+
+
+def test_a_constraint_table_round_stays_in_one_deck():
+    """Review finding W6: every point of a table's round goes into one deck, so each can seed the next."""
+    def maker(job, points):
+        return points, job
+    maker.deck_points = None
+    count = 3 * flow.DECK_POINTS + 1
+
+    def table():
+        yield "grid0", list(range(count)), maker
+        yield "grid1", list(range(2)), maker
+
+    seen = []
+    flow.Driver(2, root=None, origin=TEST_ORIGIN, log=lambda text: None, runner=recording_runner(seen)).run(
+        {"cell": flow.parallel({"table": table()})})
+    assert seen == [["table-grid0-0"], ["table-grid1-0"]]
+    assert flow.split(list(range(count)), None) == [list(range(count))]
+    assert constraints.TableDeck.deck_points is None
 
 
 @pytest.mark.ngspice

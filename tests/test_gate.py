@@ -1,8 +1,10 @@
 import dataclasses
+import json
 
 import pytest
 
 from catra import gate
+from catra.cli import main
 from catra.records import CellTables, RecordError, from_json, to_json
 
 from conftest import TEST_ORIGIN
@@ -11,7 +13,7 @@ PS = 1e-12
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 
 
-def record_data(heldout_error=1 * PS, heldout_bound=2 * PS, change=0.1 * PS, limited=()):
+def record_data(heldout_error=1 * PS, heldout_bound=2 * PS, change=0.1 * PS, limited=(), constraints=()):
     """A characterised cell in its JSON form, as catra characterise writes it."""
     report = {"worst_error": heldout_error, "worst_point": [10e-12, 1e-15], "bound": heldout_bound,
               "ok": heldout_error <= heldout_bound, "points": []}
@@ -22,7 +24,8 @@ def record_data(heldout_error=1 * PS, heldout_bound=2 * PS, change=0.1 * PS, lim
            "refinement": {"rounds": 1, "fit_points": 4, "midpoints": 1, "limited": list(limited)}}
     origin = to_json(TEST_ORIGIN)
     return {"cell": CELL, "corner": "tt", "inputs": ["D", "GATE"], "outputs": ["Q"], "capacitance": {},
-            "max_capacitance": {}, "arcs": [arc], "read_by": origin, "simulated_by": [{"origin": origin, "points": 4}]}
+            "max_capacitance": {}, "arcs": [arc], "constraints": list(constraints), "read_by": origin,
+            "simulated_by": [{"origin": origin, "points": 4}]}
 
 
 def record(**settings):
@@ -99,6 +102,209 @@ def test_summary_names_when_groups():
 
 
 def test_summary_says_what_its_figures_are():
-    (line,) = gate.summary([record(heldout_error=1.25 * PS, change=0.125 * PS)])
+    line, written, figure = gate.summary([record(heldout_error=1.25 * PS, change=0.125 * PS)])
+    assert figure == ("constraint tables: 0 in these records, none with a held-out error, so no worst held-out error "
+                      "against the bound of 3.0 ps")
+    assert written == "constraint tables written to the Liberty: none, 0 tables left out"
     assert line == (f"{CELL} D->Q 2x2, worst held-out error: cell_rise 1.25 ps (bound 2.00 ps); "
                     "step halving moved 0.125 ps at most")
+
+
+# CONSTRAINT TABLES
+
+def constraint_table(error=1 * PS, pin_edge="rise", timing_type="setup_falling", when=None, limited=(), void=(),
+                     points=(), transients=40):
+    """A D against GATE table of 3 by 3 points in its JSON form; void reasons leave it without values."""
+    slews = [10e-12, 100e-12, 1500e-12]
+    heldout = {"worst_error": error, "worst_point": [50e-12, 400e-12], "bound": 3 * PS, "ok": error <= 3 * PS,
+               "points": []}
+    return {"cell": CELL, "pin": "D", "pin_edge": pin_edge, "reference": "GATE", "reference_edge": "fall",
+            "timing_type": timing_type, "when": when, "kind": "switch", "side": "GATE=1 Q=0", "load": 1e-15,
+            "related_slews": slews, "constrained_slews": slews,
+            "values": None if void else [[100e-12] * 3] * 3, "points": list(points),
+            "heldout": None if void else heldout,
+            "refinement": {"rounds": 1, "fit_points": 9, "midpoints": 4, "limited": list(limited)},
+            "transients": transients, "start_error": 9 * PS, "void": list(void)}
+
+
+def limited_midpoint(error):
+    return {"axis": "related", "midpoint": [400e-12, 50e-12], "slew_interval": [100e-12, 1500e-12],
+            "load_interval": [10e-12, 100e-12], "errors": {"value": error}, "bounds": {"value": 3 * PS},
+            "measured": {"value": 120e-12}}
+
+
+def point(void=""):
+    value, failing = (None, None) if void else (110e-12, 109.6e-12)
+    return {"related_slew": 100e-12, "constrained_slew": 10e-12, "value": value, "failing": failing, "runs": 12,
+            "void": void}
+
+
+def constrained(*tables):
+    return record(constraints=tables)
+
+
+def test_constraint_heldout_just_past_its_bound_is_a_miss():
+    (line,) = gate.misses([constrained(constraint_table(3.001 * PS))])
+    assert line == (f"{CELL} D rise_constraint setup_falling related_pin GATE: held-out error 3.00 ps over 3.0 ps at "
+                    "50.0 ps, 400.0 ps")
+    assert not gate.misses([constrained(constraint_table(2.999 * PS))])
+
+
+def test_constraint_miss_names_its_edge_timing_type_and_when():
+    table = constraint_table(3.5 * PS, pin_edge="fall", timing_type="hold_rising", when="!SCE")
+    (line,) = gate.misses([constrained(table)])
+    assert line.startswith(f"{CELL} D fall_constraint hold_rising related_pin GATE when !SCE: held-out error 3.50 ps")
+
+
+def test_constraint_miss_names_every_reason():
+    table = constraint_table(3.5 * PS, limited=[limited_midpoint(4 * PS), limited_midpoint(1 * PS)])
+    (line,) = gate.misses([constrained(table)])
+    assert "held-out error 3.50 ps over 3.0 ps" in line
+    assert "; midpoint error 4.00 ps over 3.0 ps at 400.0 ps, 50.0 ps, left at the point limit" in line
+    assert "1.00 ps" not in line
+
+
+def test_limited_midpoint_past_the_bound_is_a_miss():
+    assert gate.misses([constrained(constraint_table(limited=[limited_midpoint(3.001 * PS)]))])
+    assert not gate.misses([constrained(constraint_table(limited=[limited_midpoint(2.999 * PS)]))])
+
+
+def test_void_table_is_a_miss_with_every_reason():
+    reasons = ["100.0 ps, 10.0 ps: the output never switched", "1500.0 ps, 10.0 ps: no passing skew"]
+    (line,) = gate.misses([constrained(constraint_table(void=reasons, points=[point("never switched")]))])
+    assert line == f"{CELL} D rise_constraint setup_falling related_pin GATE: " + "; ".join(reasons)
+
+
+def test_void_point_missing_from_the_void_list_is_a_miss():
+    (line,) = gate.misses([constrained(constraint_table(points=[point(), point("no passing skew")]))])
+    assert line.endswith(": void point at related_pin_transition 100.0 ps, "
+                                "constrained_pin_transition 10.0 ps: no passing skew")
+    assert not gate.misses([constrained(constraint_table(points=[point()]))])
+
+
+def test_unfinished_table_without_a_reason_fails():
+    table = constraint_table()
+    table["heldout"] = None
+    with pytest.raises(ValueError, match="no values and gives no reason"):
+        gate.misses([constrained(table)])
+
+
+@pytest.mark.parametrize("errors", [(1.25, 2.75), (2.75, 1.25)])
+def test_worst_constraint_found_in_either_order(errors):
+    first, second = (constraint_table(error * PS, pin_edge=edge) for error, edge in zip(errors, ("rise", "fall")))
+    worst_edge = "rise" if errors[0] > errors[1] else "fall"
+    figure = gate.summary([constrained(first, second)])[-1]
+    assert figure == ("constraint tables: worst held-out error 2.75 ps over 2 of 2 tables, within the bound of "
+                      f"3.0 ps, in {CELL} D {worst_edge}_constraint setup_falling related_pin GATE at "
+                      "related_pin_transition 50.0 ps, constrained_pin_transition 400.0 ps")
+
+
+@pytest.mark.parametrize("errors", [(1.25, 3.25), (3.25, 1.25)])
+def test_worst_constraint_found_across_records_in_either_order(errors):
+    cells = [constrained(constraint_table(error * PS)) for error in errors]
+    cells[1].cell = "sky130_fd_sc_hd__dlclkp_4"
+    worst = cells[0].cell if errors[0] > errors[1] else cells[1].cell
+    figure = gate.summary(cells)[-1]
+    assert "worst held-out error 3.25 ps over 2 of 2 tables, over the bound of 3.0 ps" in figure
+    assert f"in {worst} D rise_constraint" in figure
+
+
+def test_figure_leaves_out_void_tables_and_says_so():
+    tables = [constraint_table(2 * PS), constraint_table(void=["10.0 ps, 10.0 ps: no passing skew"])]
+    figure = gate.summary([constrained(*tables)])[-1]
+    assert "worst held-out error 2.00 ps over 1 of 2 tables" in figure
+    assert figure.endswith("; 1 table without held-out points")
+
+
+def test_figure_of_void_tables_alone_is_missing():
+    figure = gate.summary([constrained(constraint_table(void=["10.0 ps, 10.0 ps: no passing skew"]))])[-1]
+    assert figure == ("constraint tables: 1 in these records, none with a held-out error, so no worst held-out error "
+                      "against the bound of 3.0 ps")
+
+
+def test_summary_line_of_each_constraint_table():
+    tables = [constraint_table(1.5 * PS, when="!SCE", transients=1), constraint_table(void=["a", "b"])]
+    lines = gate.summary([constrained(*tables)])
+    assert lines[1:3] == [
+        f"{CELL} D rise_constraint setup_falling related_pin GATE when !SCE 3x3, worst held-out error 1.50 ps at "
+        "related_pin_transition 50.0 ps, constrained_pin_transition 400.0 ps; 1 transient",
+        f"{CELL} D rise_constraint setup_falling related_pin GATE 3x3, no held-out error, 2 void points; 40 transients"]
+
+
+@pytest.mark.parametrize("field, value, found", [
+    ("heldout", "3 ps", "expected a mapping"), ("values", [[1e-10, "x"]], "expected a number"),
+    ("void", "none", "expected a list")])
+def test_garbled_constraint_table_fails(field, value, found):
+    table = constraint_table()
+    table[field] = value
+    with pytest.raises(RecordError, match=found):
+        constrained(table)
+
+
+def test_constraint_table_without_a_field_fails():
+    table = constraint_table()
+    del table["transients"]
+    with pytest.raises(RecordError, match="missing field transients"):
+        constrained(table)
+
+
+def test_record_without_its_constraints_fails():
+    broken = record_data()
+    del broken["constraints"]
+    with pytest.raises(RecordError, match="missing field constraints"):
+        from_json(CellTables, broken)
+
+
+# THE COMMAND
+
+def run_gate(tmp_path, capsys, *tables, rows=()):
+    path = tmp_path / "tt" / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record_data(constraints=tables)))
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n" + "".join(f"study:constraints:{row}   left out\n" for row in rows))
+    status = main(["gate", "--tables", str(tmp_path), "--pending", str(pending), CELL])
+    return status, capsys.readouterr()
+
+
+def test_gate_command_fails_on_a_constraint_miss(tmp_path, capsys):
+    status, output = run_gate(tmp_path, capsys, constraint_table(3.001 * PS))
+    assert status == 1
+    assert f"MISS {CELL} D rise_constraint setup_falling related_pin GATE: held-out error 3.00 ps" in output.out
+    status, output = run_gate(tmp_path, capsys, constraint_table(2.999 * PS))
+    assert status == 0
+    assert output.out.splitlines()[-1] == ("accuracy gate: every table of 1 cell that the Liberty holds is within its "
+                                           "bound, constraint tables included")
+
+
+def test_listed_constraint_miss_is_left_out_and_a_passing_row_is_stale(tmp_path, capsys):
+    key = f"{CELL}/D/setup_falling/rise_constraint"
+    status, output = run_gate(tmp_path, capsys, constraint_table(3.001 * PS), rows=[key])
+    assert status == 0 and "MISS" not in output.out
+    assert f"left out of the Liberty, listed in {tmp_path / 'pending'}: {key}: held-out error 3.00 ps" in output.out
+    assert output.out.splitlines()[-1].endswith("; 1 constraint table left out and listed")
+
+    status, output = run_gate(tmp_path, capsys, constraint_table(2.999 * PS), rows=[key])
+    assert status == 1
+    assert f"MISS {key} now passes; remove its row from {tmp_path / 'pending'}" in output.out
+
+    # a row of another edge leaves this table's miss unlisted
+    status, output = run_gate(tmp_path, capsys, constraint_table(3.001 * PS),
+                              rows=[f"{CELL}/D/setup_falling/fall_constraint"])
+    assert status == 1 and f"MISS {CELL} D rise_constraint setup_falling" in output.out
+
+
+def test_gate_command_on_an_unfinished_table_without_a_reason(tmp_path, capsys):
+    table = constraint_table()
+    table["values"] = None
+    status, output = run_gate(tmp_path, capsys, table)
+    assert status == 2 and "MISS" not in output.out
+    assert output.err.splitlines() == [f"catra gate: {CELL} D_rise_setup_falling has no values and gives no reason"]
+
+
+def test_gate_command_on_a_garbled_record(tmp_path, capsys):
+    path = tmp_path / "tt" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record_data())[:-40])
+    assert main(["gate", "--tables", str(tmp_path), CELL]) == 2
+    assert "is not JSON" in capsys.readouterr().err

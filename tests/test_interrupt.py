@@ -9,6 +9,8 @@ import pytest
 
 from catra import ngspice
 
+from conftest import unchecked_predictions
+
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 LINES = 200                  # stdout lines read while waiting for the stage to start
 POLLS = 3000                 # looks for a running ngspice, 10 ms apart
@@ -76,9 +78,11 @@ def entries(cache):
 
 @pytest.mark.parametrize("jobs", ["1", "2"])
 def test_ctrl_c_during_characterise(sample_views, tmp_path, jobs):
-    build = tmp_path / "run"
+    build, predictions = tmp_path / "run", tmp_path / "predictions"
+    predictions.mkdir()
+    (predictions / f"{LATCH}.json").write_text(json.dumps(unchecked_predictions(LATCH)))
     process = start(tmp_path, "characterise", "-j", jobs, "--views", str(sample_views), "--tables", str(build / "tables"),
-                    "--build", str(build), LATCH)
+                    "--build", str(build), "--predictions", str(predictions), LATCH)
     seen = wait_for_line(process, f"{LATCH}: pin stage")
     _, folder = running_ngspice(process.pid)
     out, err = interrupt(process, seen)

@@ -7,8 +7,8 @@ import sys
 import pytest
 
 from catra import records
-from catra.records import (ArcTables, CellTables, HeldoutReport, MaxCapacitance, PinCapacitance, RefinementSummary,
-                           RunOrigin, RunShare, ScanRecord, ScanRow)
+from catra.records import (ArcTables, CellTables, ConstraintPoint, ConstraintTable, HeldoutReport, LimitedCell,
+                           MaxCapacitance, PinCapacitance, RefinementSummary, RunOrigin, RunShare, ScanRecord, ScanRow)
 from catra.report import ReportError, kit_section, liberty_arcs, summary_lines, write_report
 
 from conftest import CASES, TEST_ORIGIN
@@ -28,20 +28,42 @@ def group(when, rows):
                      refinement=RefinementSummary(rounds=1, fit_points=85, midpoints=36, limited=[]))
 
 
-def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci", name="ci"):
+def constraint(error=1.5 * PS, pin_edge="rise", when=None, void=(), limited=()):
+    """A GATE against CLK table of cell_a; void reasons leave it without values or held-out report."""
+    slews = [10e-12, 200e-12, 1.5e-9]
+    heldout = HeldoutReport(worst_error=error, worst_point=(100e-12, 600e-12), bound=3 * PS, ok=error <= 3 * PS,
+                            points=[])
+    points = [ConstraintPoint(related, constrained, 80e-12, 79.6e-12, 11, "") for related in slews
+              for constrained in slews[:2]]
+    if void:
+        points[0] = ConstraintPoint(slews[0], slews[0], None, None, 14, void[0])
+    return ConstraintTable(cell="cell_a", pin="GATE", pin_edge=pin_edge, reference="CLK", reference_edge="rise",
+                           timing_type="setup_rising", when=when, kind="stay", side="CLK=0 GCLK=0", load=1e-15,
+                           related_slews=slews, constrained_slews=slews[:2],
+                           values=None if void else [[80e-12, 90e-12]] * 3, points=points,
+                           heldout=None if void else heldout,
+                           refinement=RefinementSummary(rounds=1, fit_points=6, midpoints=3, limited=list(limited)),
+                           transients=120, start_error=9e-12, void=list(void))
+
+
+def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci", name="ci", constraints=(),
+            constraint_figure=None):
     """The tables of cell_a and signoff's report of signoff/CONFIGURATION.toml, whose name field is name."""
     low = ScanRow("fall", "GATE=0 m0=1", "!GATE", [209e-12, 1260e-12, 241e-12, 1292e-12])
     high = ScanRow("fall", "GATE=1 m0=1", "GATE", [200e-12, 1250e-12, 230e-12, 1100e-12])
     caps = PinCapacitance(capacitance=1.33 * FF, rise_capacitance=1.34 * FF, fall_capacitance=1.32 * FF, states=[])
     record = CellTables(cell="cell_a", corner="tt", inputs=["CLK", "GATE"], outputs=["GCLK"], capacitance={"CLK": caps},
                         max_capacitance={"GCLK": MaxCapacitance(142e-15, 1.5e-9, [], [])},
-                        arcs=[group("!GATE", [low]), group("GATE", [high])], read_by=TEST_ORIGIN,
+                        arcs=[group("!GATE", [low]), group("GATE", [high])], constraints=list(constraints),
+                        read_by=TEST_ORIGIN,
                         simulated_by=[RunShare(EARLIER, 300), RunShare(TEST_ORIGIN, 21)])
     records.save(record, tmp_path / "build" / "tables" / "tt" / "cell_a.json")
 
     signoff = tmp_path / "build" / "signoff" / configuration
     (signoff / "models").mkdir(parents=True)
     figures = {} if figure is None else {"kit_median_error_tt_plain_pct": figure}
+    if constraint_figure is not None:
+        figures["kit_median_error_tt_constraints_pct"] = constraint_figure
     checks = {"liberty": {"status": "open"}, "arcs": {"status": "pass"}}
     if reference:
         checks["reference"] = {"status": "pass", "items": [{"name": "tt/plain", "text": "16.4 % (at most 25)"}]}
@@ -136,6 +158,118 @@ def test_empty_reference_fails(tmp_path):
                     csv)
 
 
+# CONSTRAINTS
+
+def section(text, heading="## Constraints"):
+    start = text.index(heading)
+    return text[start:text.index("\n## ", start + 1)]
+
+
+def test_constraint_rows(tmp_path):
+    void = constraint(pin_edge="fall", when="!SCE", void=["10.0 ps, 10.0 ps: no passing skew"])
+    tables = [constraint(1.5 * PS), void]
+    text = section(write_report(project(tmp_path, constraints=tables)).read_text())
+    assert ("| cell_a | GATE rise | setup_rising | CLK rise | stay | 3x2 | 6 | 120 | 9.0 | 1.50 | 100.0, 600.0 | yes |"
+            in text)
+    assert ("| cell_a | GATE fall | setup_rising when `!SCE` | CLK rise | stay | 3x2 | 6 | 120 | 9.0 | none |  | "
+            "no: 10.0 ps, 10.0 ps: no passing skew |") in text
+    assert ("Constraint tables written to the Liberty: 1, worst held-out error 1.50 ps, within the bound of 3.0 ps, "
+            "in cell_a GATE rise_constraint setup_rising related_pin CLK; 1 table left out.") in text
+
+
+def test_constraints_follow_the_arcs(tmp_path):
+    text = write_report(project(tmp_path, constraints=[constraint()])).read_text()
+    assert text.index("## Arcs") < text.index("## Constraints") < text.index("## Pins")
+
+
+def test_constraint_row_names_every_reason(tmp_path):
+    limited = LimitedCell(axis="related", midpoint=(400e-12, 50e-12), slew_interval=(200e-12, 1.5e-9),
+                          load_interval=(10e-12, 200e-12), errors={"value": 3.5 * PS}, bounds={"value": 3 * PS},
+                          measured={"value": 90e-12})
+    text = section(write_report(project(tmp_path, constraints=[constraint(3.25 * PS, limited=[limited])])).read_text())
+    assert ("| 3.25 | 100.0, 600.0 | no: held-out error 3.25 ps over 3.0 ps at 100.0 ps, 600.0 ps; midpoint error "
+            "3.50 ps over 3.0 ps at 400.0 ps, 50.0 ps, left at the point limit |") in text
+
+
+@pytest.mark.parametrize("error, verdict", [(3.001, "over"), (2.999, "within")])
+def test_constraint_figure_against_its_bound(tmp_path, error, verdict):
+    text = section(write_report(project(tmp_path, constraints=[constraint(error * PS)])).read_text())
+    assert (f"The worst held-out error over every setup, hold and clock-gating table is {error:.2f} ps, {verdict} the "
+            "bound of 3.0 ps, in cell_a GATE rise_constraint setup_rising related_pin CLK at related_pin_transition "
+            "100.0 ps, constrained_pin_transition 600.0 ps. The tables of cell_a were written by "
+            f"{TEST_ORIGIN.describe()}.") in text
+
+
+@pytest.mark.parametrize("errors", [(1.25, 2.5), (2.5, 1.25)])
+def test_constraint_figure_finds_the_worst_in_either_order(tmp_path, errors):
+    tables = [constraint(error * PS, pin_edge=edge) for error, edge in zip(errors, ("rise", "fall"))]
+    worst = "rise" if errors[0] > errors[1] else "fall"
+    text = section(write_report(project(tmp_path, constraints=tables)).read_text())
+    assert f"is 2.50 ps, within the bound of 3.0 ps, in cell_a GATE {worst}_constraint setup_rising" in text
+
+
+def test_constraint_figure_leaves_void_tables_out_and_says_so(tmp_path):
+    tables = [constraint(2 * PS), constraint(void=["a point"]), constraint(void=["another"])]
+    text = section(write_report(project(tmp_path, constraints=tables)).read_text())
+    assert "table is 2.00 ps" in text
+    assert "2 of the 3 tables are void, with no held-out error, and not part of this figure." in text
+
+
+def test_constraint_figure_of_void_tables_alone(tmp_path):
+    text = section(write_report(project(tmp_path, constraints=[constraint(void=["a point"])])).read_text())
+    assert ("None of the 1 setup, hold and clock-gating tables has a held-out error, so there is no worst held-out "
+            "error to set against the bound of 3.0 ps.") in text
+
+
+def test_constraints_without_tables(tmp_path):
+    text = section(write_report(project(tmp_path)).read_text())
+    assert ("These records hold no setup, hold or clock-gating table, so there is no worst held-out error to set "
+            "against the bound of 3.0 ps.") in text
+
+
+@pytest.mark.parametrize("median, verdict", [(25.1, "over"), (24.9, "within")])
+def test_kit_constraint_median(tmp_path, median, verdict):
+    arguments = project(tmp_path, constraints=[constraint()], constraint_figure=median)
+    text = section(write_report(arguments).read_text())
+    assert (f"signoff's report `{arguments.signoff}` of `make test` gives a median error of {median:.1f}% against the "
+            f"kit's tt constraint tables (kit_median_error_tt_constraints_pct), {verdict} the goal of at most "
+            "25%.") in text
+
+
+def test_missing_kit_constraint_median_is_written_as_missing(tmp_path):
+    arguments = project(tmp_path, constraints=[constraint()])
+    text = section(write_report(arguments).read_text())
+    assert (f"signoff's report `{arguments.signoff}` of `make test` gives no kit_median_error_tt_constraints_pct "
+            "figure, so the median error against the kit's tt constraint tables is missing from this report.") in text
+    assert "0.0%" not in text
+
+
+@pytest.mark.parametrize("median", ["18 %", True])
+def test_garbled_kit_constraint_median_fails_and_writes_nothing(tmp_path, median):
+    with pytest.raises(ReportError, match="kit_median_error_tt_constraints_pct is not a number"):
+        write_report(project(tmp_path, constraint_figure=median))
+    assert not (tmp_path / "reports").exists()
+
+
+def test_unfinished_constraint_table_without_a_reason_fails_and_writes_nothing(tmp_path):
+    table = constraint()
+    table.heldout = None
+    with pytest.raises(ValueError, match="has no values and gives no reason"):
+        write_report(project(tmp_path, constraints=[table]))
+    assert not (tmp_path / "reports").exists()
+
+
+def test_garbled_constraint_record_fails(tmp_path):
+    arguments = project(tmp_path, constraints=[constraint()])
+    path = tmp_path / "build" / "tables" / "tt" / "cell_a.json"
+    data = json.loads(path.read_text())
+    del data["constraints"][0]["kind"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(records.RecordError, match=r"constraints\[0\]: missing field kind"):
+        write_report(arguments)
+    assert not (tmp_path / "reports").exists()
+
+
 # THE RUN OF MAKE LIBRARY
 
 def catra(folder, *arguments):
@@ -171,6 +305,14 @@ def test_library_report(tmp_path):
     assert arguments.signoff.endswith("build/signoff/catra/report.json")
     assert "| cell_a | cell_rise | 3 | 10.0 |" in lines
     assert "## Run time" not in lines and not (tmp_path / "reports" / "tt.md").exists()
+
+
+def test_library_report_names_its_own_run_for_the_kit_constraint_median(tmp_path):
+    arguments = project(tmp_path, configuration="catra", name="catra", constraints=[constraint()],
+                        constraint_figure=19.0)
+    text = section(write_report(arguments, "library").read_text())
+    assert f"signoff's report `{arguments.signoff}` of `make library` gives a median error of 19.0%" in text
+    assert "| cell_a | GATE rise | setup_rising | CLK rise |" in text
 
 
 @pytest.mark.parametrize("configuration, name, run, named", [("ci", "ci", "library", "signoff/ci.toml"),
@@ -210,6 +352,36 @@ def test_summary_lines(tmp_path):
     assert lines[1:3] == ["  cell_b: 1 arc, GATE->Q rising_edge",
                           "  cell_a: 2 arcs, CLK->GCLK combinational when GATE; CLK->GCLK combinational when !GATE"]
     assert "SIGNOFF OPEN means that every check that failed stands in signoff/pending" in lines[3]
+
+
+CONSTRAINT_PIN = """        pin ("D") {
+            direction : input;
+            timing () {
+                related_pin : "GATE";
+                timing_type : setup_falling;
+                rise_constraint ("catra_b_D_GATE_setup_falling_rise") {
+                    values("0.1");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : hold_falling;
+                when : "!SCE";
+            }
+        }
+        pin ("Q") {"""
+
+
+def test_summary_lists_constraint_groups_apart_from_arcs(tmp_path):
+    text = (CASES / "summary_library.lib").read_text()
+    lib = library(tmp_path, text.replace('        pin ("Q") {', CONSTRAINT_PIN, 1))
+    lines = summary_lines(lib, "tt", ["cell_b", "cell_a"])
+    assert lines[0].startswith(f"Liberty {lib / 'tt' / 'catra_tt.lib'}: 2 cells, 3 timing arcs, 2 constraint groups, "
+                               "with a Verilog view")
+    assert lines[1:5] == ["  cell_b: 1 arc, GATE->Q rising_edge",
+                          "  cell_b: 2 constraint groups, GATE->D setup_falling; GATE->D hold_falling when !SCE",
+                          "  cell_a: 2 arcs, CLK->GCLK combinational when GATE; CLK->GCLK combinational when !GATE",
+                          "  cell_a: 0 constraint groups"]
 
 
 @pytest.mark.parametrize("cells, views, found", [

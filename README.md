@@ -5,8 +5,11 @@ standard cell needs can be decided from its Verilog model and its transistor net
 them for clock gates, latches and scan flip-flops of sky130_fd_sc_hd, measures them in ngspice, compares the two, and
 writes Liberty that OpenSTA and Yosys read.
 
-This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q) and
-sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK). For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1, dlxtn_2,
+This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q, and the setup and
+hold of D to the closing edge of GATE) and sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK, and the clock-gating setup and hold of
+GATE to the rising edge of CLK). The checks it measures are the ones that the order analysis predicts, and each is found
+by bisection inside an ngspice deck, confirmed by two more runs and refined to 7 points an axis (`doc/measurement.rst`).
+A table that misses its 3 ps bound is left out of the Liberty and stands in `signoff/pending`. For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1, dlxtn_2,
 sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist, decides its equivalence with the kit's Verilog
 model twice (by exploration and by Yosys `sat`), and plays it back in ngspice over every reachable change
 (`doc/models.rst`, `reports/equivalence.md`). The switch model resolves fights by conductance, with a mobility ratio and
@@ -21,7 +24,7 @@ kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everyt
 |---|---|
 | `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised, its Liberty written and `signoff run signoff/ci.toml` run whole |
 | `make library` | the main job: the equivalence, playback and predictions of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole, then a summary of the Liberty (`python -m catra summary`) |
-| `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/` |
+| `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/`, which `python -m catra characterise` reads for the checks it measures |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
 | `make library-report` | `reports/library-tt.md` from the tables and signoff report (`build/signoff/catra/report.json`) of the last `make library` |
 | `make equivalence-report` | `reports/equivalence.md` from the equivalence records of the last `make test` |
@@ -31,7 +34,8 @@ kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everyt
 | `make step-report` | `reports/steps.md`: the step halved at the four grid corners of every table of the last `make test` under caps of 10 to 30 ps |
 
 `make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy gate
-(`python -m catra gate`), a cell that fails equivalence or playback without a `study:equivalence:CELL` row in
+(`python -m catra gate`, which fails on any table that misses its bound unless that constraint table is left out of the
+Liberty and has its own `study:constraints:` row), a cell that fails equivalence or playback without a `study:equivalence:CELL` row in
 `signoff/pending`, a calibration fight at a wrong level or left at X without a `study:strengths:FIGHT` row, a model that
 the order analysis cannot explore, and `signoff run` included. A disagreement among the predictions and the kit is a
 result and is reported, not failed. `JOBS=N` sets the number of ngspice workers; the default is the number of cores this
@@ -87,7 +91,7 @@ has the packages, and `PYTHON_BASE=` another Python 3.11 to make `.venv` with.
 |---|---|
 | Python 3.11 with numpy, scipy, networkx, spicelib, jinja2, matplotlib, pytest | the package and its tests |
 | GNU parallel | running listed decks, in a test and on other machines |
-| ngspice 45 | every delay, slew and capacitance, and the playback of the switch-level models |
+| ngspice 45 | every delay, slew, capacitance and constraint, and the playback of the switch-level models |
 | Yosys | the `sat -tempinduct` equivalence decision, and tests of the written Liberty |
 | iverilog, OpenSTA (`sta`) | tests of the written Verilog and Liberty |
 | `signoff` | the project's sign-off |
@@ -101,7 +105,7 @@ that failed stands in `signoff/pending`. Every package named above was served by
 | folder | contents |
 |---|---|
 | catra/ | the Python package, one module a stage |
-| catra/decks/ | the SPICE deck template |
+| catra/decks/ | the SPICE deck templates: `transient.sp` for delays, slews and charge, `constraint.sp` for bisection |
 | signoff/ | `ci.toml`, `catra.toml`, the locked `catra.limits.toml` and `pending` |
 | tests/ | pytest tests; `cases/` own inputs, `fixtures/` extracts of kit files, `faults/` planted-bug patches |
 | doc/ | engineering notes, `design_review.rst` among them |
