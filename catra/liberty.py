@@ -211,22 +211,23 @@ def header(writer, view_header, corner, slews):
     writer.close()
 
 
+def template(writer, name, variables, index_1, index_2):
+    writer.open(f'lu_table_template ("{name}")')
+    for number, variable in enumerate(variables, 1):
+        writer.attribute(f"variable_{number}", variable)
+    writer.line(f"index_1({index_1});")
+    writer.line(f"index_2({index_2});")
+    writer.close()
+
+
 def templates(writer, measured):
     for cell in measured:
         for arc in cell.arcs:
-            writer.open(f'lu_table_template ("{template_name(arc)}")')
-            writer.attribute("variable_1", "input_net_transition")
-            writer.attribute("variable_2", "total_output_net_capacitance")
-            writer.line(f"index_1({quoted(arc.slews, TIME)});")
-            writer.line(f"index_2({quoted(arc.loads, CAPACITANCE)});")
-            writer.close()
+            template(writer, template_name(arc), ("input_net_transition", "total_output_net_capacitance"),
+                     quoted(arc.slews, TIME), quoted(arc.loads, CAPACITANCE))
         for table in written_constraints(cell.constraints):
-            writer.open(f'lu_table_template ("{constraint_template_name(table)}")')
-            writer.attribute("variable_1", "related_pin_transition")
-            writer.attribute("variable_2", "constrained_pin_transition")
-            writer.line(f"index_1({quoted(table.related_slews, TIME)});")
-            writer.line(f"index_2({quoted(table.constrained_slews, TIME)});")
-            writer.close()
+            template(writer, constraint_template_name(table), ("related_pin_transition", "constrained_pin_transition"),
+                     quoted(table.related_slews, TIME), quoted(table.constrained_slews, TIME))
 
 
 def power_pins(writer, ports):

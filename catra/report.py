@@ -173,16 +173,17 @@ def kit_section(signoff_report, reference_csv, target="make test"):
     items = "; ".join(f"{item['name']}: {item['text']}" for item in reference.get("items", []))
     lines = [f"signoff's `reference` check, status {reference['status']}, gives a median error of {median:.1f}% against "
              f"the kit's tt tables ({items}).", "",
-             "| cell | table | entries | median error against the kit (%) |", "|---|---|---|---|"]
+             "| cell | timing_type | table | entries | median error against the kit (%) |", "|---|---|---|---|---|"]
     groups = {}
     with open(records.stage_file(reference_csv, target)) as handle:
         for row in csv.DictReader(handle):
             kit = float(row["kit_ps"])
-            groups.setdefault((row["cell"], row["table"]), []).append(abs(float(row["own_ps"]) - kit) / abs(kit) * 100)
+            groups.setdefault((row["cell"], row["timing_type"], row["table"]), []).append(
+                abs(float(row["own_ps"]) - kit) / abs(kit) * 100)
     if not groups:
         raise ReportError(f"{reference_csv} holds no entries")
-    for (cell, table), errors in sorted(groups.items()):
-        lines.append(f"| {cell} | {table} | {len(errors)} | {statistics.median(errors):.1f} |")
+    for (cell, timing_type, table), errors in sorted(groups.items()):
+        lines.append(f"| {cell} | {timing_type} | {table} | {len(errors)} | {statistics.median(errors):.1f} |")
     return lines
 
 

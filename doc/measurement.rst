@@ -324,3 +324,17 @@ derived from the VeriCell model. It also writes ``build/lib/verilog/CELL.v``: th
 ``specify`` block whose delays are the minimum, the middle entry and the maximum of the written tables. ``signoff``'s
 ``liberty`` check requires every Liberty arc to have such a delay in the Verilog model, so ``[library] verilog`` points
 at these files rather than at the bare views.
+
+Each constraint table that passes its checks becomes a ``rise_constraint`` or ``fall_constraint`` in a ``timing``
+group of the constrained pin, one group for each related pin, ``timing_type`` and ``when``, with ``sdf_cond`` beside a
+``when``. Its template names ``related_pin_transition`` as ``variable_1`` and ``constrained_pin_transition`` as
+``variable_2``, and each table carries its own indices. dlclkp_4 keeps ``clock_gate_enable_pin`` on GATE, so OpenSTA
+times GATE as a clock-gating check. The Verilog view gains a ``$setuphold`` for each edge pair whose setup and hold
+tables are both written (``$setup`` or ``$hold`` alone otherwise), with the same minimum, middle entry and maximum. A
+lone ``$setup`` or ``$hold`` writes a negative limit as zero, because such a check flags nothing on the far side of
+its reference edge.
+
+``tests/test_liberty.py`` (``test_opensta_checks_come_from_the_constraint_tables``) times a latch and a register
+clocked through dlclkp_4 in OpenSTA, with input slews that lie off both axes of the tables, and compares every setup,
+hold and clock-gating figure of ``report_checks`` with a bilinear lookup of the test's own tables. OpenSTA prints the
+latch's setup only under its time-borrowing lines, with the sign turned.

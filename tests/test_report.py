@@ -89,7 +89,7 @@ def test_report_figures(tmp_path):
     assert "0.120 ps" in text
     assert "16.4%" in text
     # errors of 10, 30 and 0 percent have the median 10
-    assert "| cell_a | cell_rise | 3 | 10.0 |" in text
+    assert "| cell_a | combinational | cell_rise | 3 | 10.0 |" in text
     assert "| 0,1 | 2 | 10.0 | 0 | abc1234 | 2026-12-20 |" in text
 
 
@@ -303,7 +303,7 @@ def test_library_report(tmp_path):
                                "from the tables that its `catra characterise` wrote and signoff's report "
                                f"`{arguments.signoff}` of its `signoff run signoff/catra.toml`.")
     assert arguments.signoff.endswith("build/signoff/catra/report.json")
-    assert "| cell_a | cell_rise | 3 | 10.0 |" in lines
+    assert "| cell_a | combinational | cell_rise | 3 | 10.0 |" in lines
     assert "## Run time" not in lines and not (tmp_path / "reports" / "tt.md").exists()
 
 
