@@ -36,8 +36,13 @@ TAIL = 0.1e-9                # past the judged window to the end of the transien
 # WHAT A TABLE MISSES
 
 def limited_misses(table: ConstraintTable, limit=HELDOUT_BOUND):
-    """Midpoints left at the point limit whose error is above the held-out bound."""
-    return [cell for cell in table.refinement.limited if max(cell.errors.values()) > limit]
+    """Midpoints left at the point limit whose error is above the held-out bound, each once though both axes were
+    full."""
+    found = {}
+    for cell in table.refinement.limited:
+        if max(cell.errors.values()) > limit:
+            found.setdefault(tuple(cell.midpoint), cell)
+    return list(found.values())
 
 
 def table_misses(table: ConstraintTable, limit=HELDOUT_BOUND):

@@ -51,14 +51,15 @@ Findings of the first review
        ``tests/test_constraints.py``: ``test_failed_measure_voids_only_its_point`` and
        ``test_stay_glitch_limit``.
    * - R4
-     - 3 by 3 constraint tables miss the 3 ps held-out bound. In the CI run of {RUN}, the 3 by 3 start grids of the
-       eight tables of dlxtp_1 and dlclkp_4 miss their own midpoints by {START_RANGE} ({START_WORST}).
+     - 3 by 3 constraint tables miss the 3 ps held-out bound. In the CI run of 74a05e3, the 3 by 3 start grids of the
+       eight tables of dlxtp_1 and dlclkp_4 miss their own midpoints by 15.0 to 31.1 ps (the worst is dlxtp_1's D fall
+       setup at a related slew of 811.2 ps and a constrained slew of 66.2 ps).
      - high
      - Refined constraint axes (case S2 below), brackets seeded by the previous point or by the table, checked at
        both ends and halved to 0.4 ps.
-     - ``catra gate`` in CI: the worst held-out error of the tables that the Liberty holds, bounded by 3 ps
-       ({LIBRARY_FIGURE} in the run of {RUN}, ``reports/tt.md``). {MISSES} tables still miss at 7 points an axis and
-       stand in ``signoff/pending`` by name with their errors.
+     - ``catra gate`` in CI: the worst held-out error of the tables that the Liberty holds, bounded by 3 ps (2.80 ps
+       over the four written tables in the run of 74a05e3, ``reports/tt.md``). Four tables still miss at 7 points an
+       axis and stand in ``signoff/pending`` by name with their errors.
    * - R5
      - Yosys ``sat`` fails at step 1 from undefined states and stops at the first ``$dlatch``.
      - high
@@ -132,9 +133,9 @@ as written, and the rule each needs is written into the part's notes (:doc:`mode
        stays 1 at every unit step) and ``test_sdfxtp_4_falling_clock_is_a_ternary_race``. ``reports/equivalence.md``
        lists the races of every cell and states the delay assumption.
    * - S2
-     - The delay tables' midpoint rule (1 ps or 3%) on constraint tables admits {S2_FIGURE} at the largest value of
-       {S2_TABLE} in the CI run of {RUN}, against a 3 ps bound, and held-out points sample only three
-       intervals of each axis.
+     - The delay tables' midpoint rule (1 ps or 3%) on constraint tables admits 14.0 ps at the largest value of
+       dlclkp_4's GATE fall setup table (468.3 ps) in the CI run of 74a05e3, against a 3 ps bound, and held-out points
+       sample only three intervals of each axis.
      - Constraint tables split on a midpoint error above 2 ps with no percentage term, one new point an axis a round
        for the worst cell, and a table still above 3 ps at its point limit is a miss.
      - ``tests/test_constraints.py``: ``test_midpoint_exactly_at_the_split_bound_stays``,
@@ -273,8 +274,8 @@ Findings of the third review
      - A constraint table split over decks of a fixed count leaves the first point of every later deck without a
        neighbour to seed its bracket.
      - Every round of a table is one deck, whatever its size, and the models load once in it.
-     - ``tests/test_flow.py``: ``test_a_constraint_table_round_stays_in_one_deck``. In the CI run of {RUN} the
-       constraint tables took {TRANSIENTS} transients, {PER_POINT} a bisected point on average.
+     - ``tests/test_flow.py``: ``test_a_constraint_table_round_stays_in_one_deck``. In the CI run of 74a05e3 the
+       constraint tables took 9,324 transients, 10.6 a bisected point on average.
    * - W7
      - One mobility ratio fits a fight scaled by width at about 3.5 and one scaled by length at about 7.3.
      - The calibration set holds fights of both kinds and sdfxtp_4's clock overlap, and each must resolve as

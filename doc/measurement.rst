@@ -35,7 +35,8 @@ be read is an error that names its file, never a miss.
 Each cell goes through a fixed list of stages (pin capacitance with the maximum-capacitance search of each output, then
 the side-state scans, then the tables of every timing group). Within a stage every flow asks for its next points in
 rounds, and the cells run side by side. The points of each request go into decks of eight in plan order, so the same
-points make the same decks, and the same cache keys, for any number of workers. ``-j`` sets only how many decks run at
+points make the same decks, and the same cache keys, for any number of workers. A round of a constraint table is the
+one exception: all its points stay in one deck, so that each can seed the next. ``-j`` sets only how many decks run at
 once (by default the cores that ``os.sched_getaffinity`` allows). Every round prints how many of its points were
 simulated and how many came from the cache.
 
@@ -297,10 +298,10 @@ passing side. ``trig`` and ``targ`` measures are not used, because a failed one 
    * - confirmation
      - runs 0.5 ps inside the result (must pass) and 0.5 ps outside it (must fail)
 
-The two confirmation runs write raw files. Python reads the skew back from the input waveforms (it must lie within
-0.01 ps of the one asked for) and judges the output with its own window code under the same rule. A confirmation that
-disagrees with the script or with the expected verdict voids its point. A void point is never filled in, and a table with
-a void point is not finished.
+The two confirmation runs write raw files. Python reads the skew back from the input waveforms (it must lie within 0.01
+ps of the one asked for) and judges the output with its own window code under the same rule. A confirmation that
+disagrees with the script or with the expected verdict voids its point. A void point is never filled in, and a table
+with a void point is not finished.
 
 Tables
 ~~~~~~
@@ -313,6 +314,36 @@ that is still more than 3 ps off when its axis is full is a miss. Once the table
 third across the first, a middle and the last interval of each axis are bisected directly, and the worst error over
 every setup, hold and clock-gating table is one figure, bounded by 3 ps. ``catra gate`` fails on a miss of either kind
 or on a void table, and ``catra liberty`` leaves such a table out.
+
+Results
+~~~~~~~
+
+The figures below come from the ``.ci/run`` of commit 74a05e3, and ``reports/tt.md`` gives every table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - tables of dlxtp_1 and dlclkp_4
+     - 8, seven filled to 7 by 7 and one (dlclkp_4's GATE fall hold) stopped at 6 by 7
+   * - bisected points, with midpoints and held-out points
+     - 877
+   * - ngspice transients, with the delay runs and confirmations
+     - 9,324 (10.6 a point)
+   * - ngspice CPU time of the constraint decks
+     - 1,718 s (0.18 s a transient)
+   * - worst midpoint error of the 3 by 3 start grids
+     - 15.0 to 31.1 ps
+   * - worst held-out error of the four tables written to the Liberty
+     - 2.80 ps (dlxtp_1's D fall hold)
+   * - median error against the kit over the written tables (``kit_median_error_tt_constraints_pct``)
+     - 12.0%, against a goal of 25%
+
+The four tables of the falling constrained edge keep within the bound. The four of the rising edge miss it at their
+point limit, with midpoints 3.4 to 4.1 ps off and, in dlxtp_1's D rise hold, a held-out point 3.2 ps off. Their worst
+midpoints lie in intervals that refinement had not split when both axes were full. They are left out of the Liberty and
+each stands in ``signoff/pending`` by name with its error.
 
 Liberty and Verilog views
 -------------------------

@@ -718,6 +718,15 @@ def test_limited_midpoint_error_limit(errors, misses):
     assert all("3.00 ps over 3.0 ps at 55.0 ps, 55.0 ps, left at the point limit" in reason for reason in reasons)
 
 
+def test_midpoint_left_on_both_axes_is_one_reason():
+    both = [limited(3.5 * PS), dataclasses.replace(limited(3.5 * PS), axis="load")]
+    other = dataclasses.replace(limited(3.2 * PS), midpoint=(77 * PS, 55 * PS))
+    record = table(refinement=RefinementSummary(rounds=4, fit_points=20, midpoints=9, limited=both + [other]))
+    assert constraints.table_misses(record) == [
+        "midpoint error 3.50 ps over 3.0 ps at 55.0 ps, 55.0 ps, left at the point limit",
+        "midpoint error 3.20 ps over 3.0 ps at 77.0 ps, 55.0 ps, left at the point limit"]
+
+
 def test_void_table_gives_its_reasons():
     reasons = ["void at 10.0 ps, 10.0 ps: " + constraints.VOID_REASONS[1]]
     record = table(values=None, heldout=None, void=reasons)

@@ -5,18 +5,18 @@ standard cell needs can be decided from its Verilog model and its transistor net
 them for clock gates, latches and scan flip-flops of sky130_fd_sc_hd, measures them in ngspice, compares the two, and
 writes Liberty that OpenSTA and Yosys read.
 
-This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q, and the setup and
-hold of D to the closing edge of GATE) and sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK, and the clock-gating setup and hold of
+This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q, and the setup and hold
+of D to the closing edge of GATE) and sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK, and the clock-gating setup and hold of
 GATE to the rising edge of CLK). The checks it measures are the ones that the order analysis predicts, and each is found
 by bisection inside an ngspice deck, confirmed by two more runs and refined to 7 points an axis (`doc/measurement.rst`).
-A table that misses its 3 ps bound is left out of the Liberty and stands in `signoff/pending`. For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1, dlxtn_2,
-sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist, decides its equivalence with the kit's Verilog
-model twice (by exploration and by Yosys `sat`), and plays it back in ngspice over every reachable change
-(`doc/models.rst`, `reports/equivalence.md`). The switch model resolves fights by conductance, with a mobility ratio and
-a win ratio set from calibration fights run in ngspice (`reports/strengths.md`). On both models of the six cells it
-predicts the timing checks from order dependence and the module paths with their unateness, and sets them beside the
-kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everything else of the study stands in
-`signoff/pending`, a row each.
+A table that misses its 3 ps bound is left out of the Liberty and stands in `signoff/pending`. For all six cells of the
+study (dlclkp_4, sdlclkp_2, dlxtp_1, dlxtn_2, sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist,
+decides its equivalence with the kit's Verilog model twice (by exploration and by Yosys `sat`), and plays it back in
+ngspice over every reachable change (`doc/models.rst`, `reports/equivalence.md`). The switch model resolves fights by
+conductance, with a mobility ratio and a win ratio set from calibration fights run in ngspice (`reports/strengths.md`).
+On both models of the six cells it predicts the timing checks from order dependence and the module paths with their
+unateness, and sets them beside the kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everything
+else of the study stands in `signoff/pending`, a row each.
 
 ## Commands
 
