@@ -58,8 +58,9 @@ Findings of the first review
      - Refined constraint axes (case S2 below), brackets seeded by the previous point or by the table, checked at
        both ends and halved to 0.4 ps.
      - ``catra gate`` in CI: the worst held-out error of the tables that the Liberty holds, bounded by 3 ps (2.80 ps
-       over the four written tables in the run of 74a05e3, ``reports/tt.md``). Four tables still miss at 7 points an
-       axis and stand in ``signoff/pending`` by name with their errors.
+       over the four written tables in the run of 74a05e3, and the same in the run of cd82ab4 that ``reports/tt.md``
+       is written from). Four tables still miss at 7 points an axis and stand in ``signoff/pending`` by name with
+       their errors.
    * - R5
      - Yosys ``sat`` fails at step 1 from undefined states and stops at the first ``$dlatch``.
      - high

@@ -318,7 +318,8 @@ or on a void table, and ``catra liberty`` leaves such a table out.
 Results
 ~~~~~~~
 
-The figures below come from the ``.ci/run`` of commit 74a05e3, and ``reports/tt.md`` gives every table.
+The figures below come from the ``.ci/run`` of commit 74a05e3 on eight cores. The run of commit cd82ab4 on two cores
+gave the same tables, point for point, and ``reports/tt.md``, written from it, gives every table.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +333,7 @@ The figures below come from the ``.ci/run`` of commit 74a05e3, and ``reports/tt.
    * - ngspice transients, with the delay runs and confirmations
      - 9,324 (10.6 a point)
    * - ngspice CPU time of the constraint decks
-     - 1,718 s (0.18 s a transient)
+     - 1,718 s (0.18 s a transient), and 1,898 s in the run on two cores
    * - worst midpoint error of the 3 by 3 start grids
      - 15.0 to 31.1 ps
    * - worst held-out error of the four tables written to the Liberty

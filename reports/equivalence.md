@@ -8,14 +8,14 @@ The two decisions prove different things. Exploration compares the two step mach
 
 | cell | exploration | yosys sat | playback in ngspice | races | derived functions |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dlclkp_4 | equivalent, 0.00 s | equivalent, 0.21 s | 0 mismatches in 19 changes, 12 of 12 reachable changes made, 6 core-seconds | 4 in 20 changes | equal by truth table, the stored bit is the complement in one of them |
-| sky130_fd_sc_hd__sdlclkp_2 | equivalent, 0.01 s | equivalent, 0.45 s | 0 mismatches in 53 changes, 36 of 36 reachable changes made, 10 core-seconds | 11 in 63 changes | equal by truth table, the same stored bit |
-| sky130_fd_sc_hd__dlxtp_1 | equivalent, 0.01 s | equivalent, 0.16 s | 0 mismatches in 17 changes, 12 of 12 reachable changes made, 5 core-seconds | 4 in 20 changes | identical |
-| sky130_fd_sc_hd__dlxtn_2 | equivalent, 0.00 s | equivalent, 0.15 s | 0 mismatches in 15 changes, 12 of 12 reachable changes made, 5 core-seconds | 4 in 20 changes | identical |
-| sky130_fd_sc_hd__sdfxtp_4 | equivalent, 0.06 s | equivalent, 0.22 s | 0 mismatches in 154 changes, 128 of 128 reachable changes made, 37 core-seconds | 120 in 480 changes | identical |
-| sky130_fd_sc_hd__sedfxtp_1 | equivalent, 0.34 s | equivalent, 0.41 s | 0 mismatches in 378 changes, 320 of 320 reachable changes made, 79 core-seconds | 441 in 2205 changes | identical |
+| sky130_fd_sc_hd__dlclkp_4 | equivalent, 0.00 s | equivalent, 0.13 s | 0 mismatches in 19 changes, 12 of 12 reachable changes made, 6 core-seconds | 4 in 20 changes | equal by truth table, the stored bit is the complement in one of them |
+| sky130_fd_sc_hd__sdlclkp_2 | equivalent, 0.01 s | equivalent, 0.42 s | 0 mismatches in 53 changes, 36 of 36 reachable changes made, 10 core-seconds | 11 in 63 changes | equal by truth table, the same stored bit |
+| sky130_fd_sc_hd__dlxtp_1 | equivalent, 0.00 s | equivalent, 0.08 s | 0 mismatches in 17 changes, 12 of 12 reachable changes made, 4 core-seconds | 4 in 20 changes | identical |
+| sky130_fd_sc_hd__dlxtn_2 | equivalent, 0.00 s | equivalent, 0.10 s | 0 mismatches in 15 changes, 12 of 12 reachable changes made, 4 core-seconds | 4 in 20 changes | identical |
+| sky130_fd_sc_hd__sdfxtp_4 | equivalent, 0.04 s | equivalent, 0.21 s | 0 mismatches in 154 changes, 128 of 128 reachable changes made, 32 core-seconds | 120 in 480 changes | identical |
+| sky130_fd_sc_hd__sedfxtp_1 | equivalent, 0.22 s | equivalent, 0.36 s | 0 mismatches in 378 changes, 320 of 320 reachable changes made, 72 core-seconds | 441 in 2205 changes | identical |
 
-Checked by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
+Checked by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:25:16 UTC.
 
 ## sky130_fd_sc_hd__dlclkp_4
 
@@ -29,8 +29,8 @@ Checked by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
 The derived functions compare as equal by truth table, the stored bit is the complement in one of them.
 
 - exploration equivalent (10 state pairs, 20 input changes, 0.00 s)
-- yosys sat equivalent (induction closed at length 2, 0.21 s)
-- playback: a covering walk of 19 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling GCLK, a_477_413#, a_627_153#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 6 core-seconds, the halved run included; simulated by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
+- yosys sat equivalent (induction closed at length 2, 0.13 s)
+- playback: a covering walk of 19 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling GCLK, a_477_413#, a_627_153#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 6 core-seconds, the halved run included; simulated by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:25:16 UTC.
 
 No reachable stable state has a fight or a floating gate net.
 
@@ -52,8 +52,8 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 The derived functions compare as equal by truth table, the same stored bit.
 
 - exploration equivalent (21 state pairs, 63 input changes, 0.01 s)
-- yosys sat equivalent (induction closed at length 4, 0.45 s)
-- playback: a covering walk of 53 changes in 1 segment of at most 80, making 36 of the 36 reachable changes (states by inputs and state nets); sampling GCLK, a_287_413#, a_465_315#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 10 core-seconds, the halved run included; simulated by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
+- yosys sat equivalent (induction closed at length 4, 0.42 s)
+- playback: a covering walk of 53 changes in 1 segment of at most 80, making 36 of the 36 reachable changes (states by inputs and state nets); sampling GCLK, a_287_413#, a_465_315#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 10 core-seconds, the halved run included; simulated by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:25:16 UTC.
 
 No reachable stable state has a fight or a floating gate net.
 
@@ -74,9 +74,9 @@ Internal races (ternary settle X where the unit-delay settle is defined): 11 of 
 
 The derived functions compare as identical.
 
-- exploration equivalent (10 state pairs, 20 input changes, 0.01 s)
-- yosys sat equivalent (induction closed at length 1, 0.16 s)
-- playback: a covering walk of 17 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling Q, a_560_47#, a_713_21#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 5 core-seconds, the halved run included; simulated by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
+- exploration equivalent (10 state pairs, 20 input changes, 0.00 s)
+- yosys sat equivalent (induction closed at length 1, 0.08 s)
+- playback: a covering walk of 17 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling Q, a_560_47#, a_713_21#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 4 core-seconds, the halved run included; simulated by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:25:16 UTC.
 
 No reachable stable state has a fight or a floating gate net.
 
@@ -98,8 +98,8 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 The derived functions compare as identical.
 
 - exploration equivalent (10 state pairs, 20 input changes, 0.00 s)
-- yosys sat equivalent (induction closed at length 1, 0.15 s)
-- playback: a covering walk of 15 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling Q, a_565_413#, a_728_21#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 5 core-seconds, the halved run included; simulated by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
+- yosys sat equivalent (induction closed at length 1, 0.10 s)
+- playback: a covering walk of 15 changes in 1 segment of at most 80, making 12 of the 12 reachable changes (states by inputs and state nets); sampling Q, a_565_413#, a_728_21#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 4 core-seconds, the halved run included; simulated by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:25:16 UTC.
 
 No reachable stable state has a fight or a floating gate net.
 
@@ -120,9 +120,9 @@ Internal races (ternary settle X where the unit-delay settle is defined): 4 of 2
 
 The derived functions compare as identical.
 
-- exploration equivalent (120 state pairs, 480 input changes, 0.06 s)
-- yosys sat equivalent (induction closed at length 1, 0.22 s)
-- playback: a covering walk of 154 changes in 2 segments of at most 80, making 128 of the 128 reachable changes (states by inputs and state nets); sampling Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 37 core-seconds, the halved run included; simulated by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
+- exploration equivalent (120 state pairs, 480 input changes, 0.04 s)
+- yosys sat equivalent (induction closed at length 1, 0.21 s)
+- playback: a covering walk of 154 changes in 2 segments of at most 80, making 128 of the 128 reachable changes (states by inputs and state nets); sampling Q, a_1099_183#, a_1356_413#, a_1527_315#, a_940_413#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 32 core-seconds, the halved run included; simulated by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:25:16 UTC.
 
 No reachable stable state has a fight or a floating gate net.
 
@@ -144,9 +144,9 @@ Internal races (ternary settle X where the unit-delay settle is defined): 120 of
 
 The derived functions compare as identical.
 
-- exploration equivalent (441 state pairs, 2205 input changes, 0.34 s)
-- yosys sat equivalent (induction closed at length 1, 0.41 s)
-- playback: a covering walk of 378 changes in 5 segments of at most 80, making 320 of the 320 reachable changes (states by inputs and state nets); sampling Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 79 core-seconds, the halved run included; simulated by commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:43:43 UTC.
+- exploration equivalent (441 state pairs, 2205 input changes, 0.22 s)
+- yosys sat equivalent (induction closed at length 1, 0.36 s)
+- playback: a covering walk of 378 changes in 5 segments of at most 80, making 320 of the 320 reachable changes (states by inputs and state nets); sampling Q, a_1446_413#, a_1610_159#, a_2051_413#, a_791_264#; 0 mismatches; maximum step 20 ps, and the first segment again at 10 ps with 0 readings that differ; 72 core-seconds, the halved run included; simulated by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:25:16 UTC.
 
 No reachable stable state has a fight or a floating gate net.
 

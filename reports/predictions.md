@@ -15,7 +15,7 @@ The ngspice column and the confusion tables against it come with the skew sweep,
 | sky130_fd_sc_hd__sdfxtp_4 | flip-flop / flip-flop | 32 / 120 | 24 of 192 / 84 of 720 | 6 / 6 / 6 | 1 / 1 / 1 | 1 |
 | sky130_fd_sc_hd__sedfxtp_1 | flip-flop / flip-flop | 64 / 441 | 48 of 640 / 320 of 4410 | 8 / 8 / 8 | 1 / 1 / 1 | 5 |
 
-Figures are VeriCell / switch, then declared. Analysed by commit 5fe3675 on CPUs 0-7 (1 worker), 2026-12-20 18:44:17 UTC.
+Figures are VeriCell / switch, then declared. Analysed by commit cd82ab4 on CPUs 0-1 (1 worker), 2026-12-20 21:26:33 UTC.
 
 ## sky130_fd_sc_hd__dlclkp_4
 

@@ -9,7 +9,7 @@ Written by `python -m catra calibration-report --corner tt` from the record of `
 
 The rule reads a fight as 0 up to a pull-up over pull-down ratio by W/L of 1.189 (mobility over win ratio) and as 1 from 26.909 (their product). Each boundary sits midway, on a log scale, across the gap that leaves no fight at a wrong level and the fewest at X.
 
-40 of 44 fights resolve as ngspice does, 4 are left at X where ngspice reads a level (listed misses, each with a row in signoff/pending), and 0 take a wrong level. Simulated by commit 5fe3675 on CPUs 0-7 (1 worker), 2026-12-20 18:43:40 UTC.
+40 of 44 fights resolve as ngspice does, 4 are left at X where ngspice reads a level (listed misses, each with a row in signoff/pending), and 0 take a wrong level. Simulated by commit cd82ab4 on CPUs 0-1 (1 worker), 2026-12-20 21:25:13 UTC.
 
 | fight | pull-up | pull-down | ratio by W/L | volts | ngspice | rule | |
 |---|---|---|---|---|---|---|---|

@@ -4,8 +4,8 @@ Written by `python -m catra report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_f
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC: 218 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC | commit 5fe3675 on CPUs 0-7 (8 workers), 2026-12-20 18:44:22 UTC: 492 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:26:37 UTC | commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:26:37 UTC: 890 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:26:37 UTC | commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:26:37 UTC: 1129 points |
 
 ## Arcs
 
@@ -102,6 +102,27 @@ Delays of the side states that `when GATE` allows at the grid corners (ps), from
 
 Halving the time step moved no delay or slew by more than 0.129 ps at the four grid corners.
 
+## Constraints
+
+Every setup, hold and clock-gating table of the records is listed with its bisected points and their ngspice transients, confirmations included. A table is written to the Liberty only when no point is void, its held-out error is at most 3.0 ps, and no midpoint left at the limit of 7 points an axis is further than that from the table.
+
+| cell | constrained pin | timing_type | related_pin | kind | size (related x constrained) | points bisected | transients | worst midpoint error of the 3x3 start grid (ps) | worst held-out error (ps) | at related_pin_transition, constrained_pin_transition (ps) | written to the Liberty |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | D fall | setup_falling | GATE fall | switch | 7x7 | 112 | 1286 | 31.1 | 2.40 | 1040.8, 47.5 | yes |
+| sky130_fd_sc_hd__dlxtp_1 | D fall | hold_falling | GATE fall | stay | 7x7 | 112 | 1176 | 29.3 | 2.80 | 1040.8, 1270.4 | yes |
+| sky130_fd_sc_hd__dlxtp_1 | D rise | setup_falling | GATE fall | switch | 7x7 | 112 | 1200 | 15.0 | 2.60 | 47.5, 1270.4 | no: midpoint error 3.78 ps over 3.0 ps at 725.1 ps, 294.7 ps, left at the point limit; midpoint error 3.63 ps over 3.0 ps at 553.0 ps, 294.7 ps, left at the point limit; midpoint error 3.33 ps over 3.0 ps at 380.8 ps, 294.7 ps, left at the point limit |
+| sky130_fd_sc_hd__dlxtp_1 | D rise | hold_falling | GATE fall | stay | 7x7 | 112 | 1105 | 15.9 | 3.20 | 1270.4, 47.5 | no: held-out error 3.20 ps over 3.0 ps at 1270.4 ps, 47.5 ps; midpoint error 3.40 ps over 3.0 ps at 983.4 ps, 66.2 ps, left at the point limit; midpoint error 3.40 ps over 3.0 ps at 1327.8 ps, 66.2 ps, left at the point limit |
+| sky130_fd_sc_hd__dlclkp_4 | GATE fall | setup_rising | CLK rise | stay | 7x7 | 112 | 1154 | 24.5 | 2.00 | 47.5, 1270.4 | yes |
+| sky130_fd_sc_hd__dlclkp_4 | GATE fall | hold_rising | CLK rise | switch | 6x7 | 96 | 1080 | 23.4 | 1.60 | 1040.8, 352.1 | yes |
+| sky130_fd_sc_hd__dlclkp_4 | GATE rise | setup_rising | CLK rise | switch | 7x7 | 112 | 1248 | 26.4 | 2.00 | 47.5, 47.5 | no: midpoint error 4.14 ps over 3.0 ps at 725.1 ps, 294.7 ps, left at the point limit; midpoint error 4.01 ps over 3.0 ps at 553.0 ps, 294.7 ps, left at the point limit; midpoint error 3.43 ps over 3.0 ps at 380.8 ps, 294.7 ps, left at the point limit; midpoint error 3.18 ps over 3.0 ps at 208.6 ps, 725.1 ps, left at the point limit; midpoint error 3.10 ps over 3.0 ps at 208.6 ps, 1327.8 ps, left at the point limit; midpoint error 3.00 ps over 3.0 ps at 66.2 ps, 66.2 ps, left at the point limit |
+| sky130_fd_sc_hd__dlclkp_4 | GATE rise | hold_rising | CLK rise | stay | 7x7 | 109 | 1075 | 22.8 | 2.80 | 237.3, 352.1 | no: midpoint error 3.51 ps over 3.0 ps at 294.7 ps, 725.1 ps, left at the point limit; midpoint error 3.25 ps over 3.0 ps at 294.7 ps, 553.0 ps, left at the point limit |
+
+The worst held-out error over every setup, hold and clock-gating table is 3.20 ps, over the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D rise_constraint hold_falling related_pin GATE at related_pin_transition 1270.4 ps, constrained_pin_transition 47.5 ps. The tables of sky130_fd_sc_hd__dlxtp_1 were written by commit cd82ab4 on CPUs 0-1 (2 workers), 2026-12-20 21:26:37 UTC.
+
+Constraint tables written to the Liberty: 4, worst held-out error 2.80 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint hold_falling related_pin GATE; 4 tables left out.
+
+signoff's report `build/signoff/ci/report.json` of `make test` gives a median error of 12.0% against the kit's tt constraint tables (kit_median_error_tt_constraints_pct), within the goal of at most 25%.
+
 ## Pins
 
 | cell | pin | capacitance (fF) | rise (fF) | fall (fF) | max_capacitance (fF) |
@@ -124,7 +145,7 @@ Halving the time step moved no delay or slew by more than 0.129 ps at the four g
 | reference | pass |
 | spec | n/a |
 | rebuilt | n/a |
-| goals | n/a |
+| goals | pass |
 | faults | pass |
 
 The run's verdict is OPEN: a check that stands open fails only on rows of `signoff/pending`.
@@ -133,20 +154,28 @@ The run's verdict is OPEN: a check that stands open fails only on rows of `signo
 
 signoff's `reference` check, status pass, gives a median error of 16.4% against the kit's tt tables (tt/plain: 16.366 % (at most 25), the median of 880 entries; sky130_fd_sc_hd__dlxtp_1 is furthest, at 19.8%).
 
-| cell | table | entries | median error against the kit (%) |
-|---|---|---|---|
-| sky130_fd_sc_hd__dlclkp_4 | cell_fall | 188 | 14.2 |
-| sky130_fd_sc_hd__dlclkp_4 | cell_rise | 56 | 14.9 |
-| sky130_fd_sc_hd__dlclkp_4 | fall_transition | 188 | 18.9 |
-| sky130_fd_sc_hd__dlclkp_4 | rise_transition | 56 | 17.0 |
-| sky130_fd_sc_hd__dlxtp_1 | cell_fall | 98 | 24.6 |
-| sky130_fd_sc_hd__dlxtp_1 | cell_rise | 98 | 24.4 |
-| sky130_fd_sc_hd__dlxtp_1 | fall_transition | 98 | 15.2 |
-| sky130_fd_sc_hd__dlxtp_1 | rise_transition | 98 | 12.2 |
+| cell | timing_type | table | entries | median error against the kit (%) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dlclkp_4 | combinational | cell_fall | 188 | 14.2 |
+| sky130_fd_sc_hd__dlclkp_4 | combinational | cell_rise | 56 | 14.9 |
+| sky130_fd_sc_hd__dlclkp_4 | combinational | fall_transition | 188 | 18.9 |
+| sky130_fd_sc_hd__dlclkp_4 | combinational | rise_transition | 56 | 17.0 |
+| sky130_fd_sc_hd__dlclkp_4 | hold_rising | fall_constraint | 42 | 17.3 |
+| sky130_fd_sc_hd__dlclkp_4 | setup_rising | fall_constraint | 49 | 15.6 |
+| sky130_fd_sc_hd__dlxtp_1 | combinational | cell_fall | 49 | 18.9 |
+| sky130_fd_sc_hd__dlxtp_1 | combinational | cell_rise | 49 | 24.0 |
+| sky130_fd_sc_hd__dlxtp_1 | combinational | fall_transition | 49 | 15.2 |
+| sky130_fd_sc_hd__dlxtp_1 | combinational | rise_transition | 49 | 12.2 |
+| sky130_fd_sc_hd__dlxtp_1 | hold_falling | fall_constraint | 49 | 11.6 |
+| sky130_fd_sc_hd__dlxtp_1 | rising_edge | cell_fall | 49 | 34.5 |
+| sky130_fd_sc_hd__dlxtp_1 | rising_edge | cell_rise | 49 | 25.8 |
+| sky130_fd_sc_hd__dlxtp_1 | rising_edge | fall_transition | 49 | 15.3 |
+| sky130_fd_sc_hd__dlxtp_1 | rising_edge | rise_transition | 49 | 12.2 |
+| sky130_fd_sc_hd__dlxtp_1 | setup_falling | fall_constraint | 49 | 7.1 |
 
 ## Run time
 
 | CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |
 |---|---|---|---|---|---|
-| 0,1 | 2 | 9.7 | 0 | 5fe3675 | 2026-12-20 |
-| 0-7 | 8 | 7.3 | 0 | 5fe3675 | 2026-12-20 |
+| 0,1 | 2 | 27.8 | 0 | cd82ab4 | 2026-12-20 |
+| 0-7 | 8 | 14.3 | 0 | 74a05e3 | 2026-12-20 |
