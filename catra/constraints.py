@@ -49,6 +49,10 @@ def table_misses(table: ConstraintTable, limit=HELDOUT_BOUND):
     """Why a table cannot be written: void points, a held-out error above the bound, or a midpoint left at the point
     limit above it; empty when the table is kept."""
     reasons = list(table.void)
+    if not reasons:
+        # a void point is never filled in, so a record that lists none while holding one cannot be written
+        reasons = [f"void point at {point.related_slew / 1e-12:.1f} ps, {point.constrained_slew / 1e-12:.1f} ps: "
+                   f"{point.void}" for point in table.points if point.void]
     if table.values is None or table.heldout is None:
         if not reasons:
             raise ValueError(f"{table.cell} {table.name} has no values and gives no reason")
@@ -203,10 +207,13 @@ class Frame:
     def reference_end(self, skew):
         return self.reference_start(skew) + self.related_ramp
 
+    def window_end(self, skew):
+        return max(self.edge_time(skew) + self.trail, self.reference_end(skew)) + SETTLE
+
     def window(self, skew, delay=None):
         """Start and end of the judged window at a skew; a switching output is judged from its deadline."""
         edge = self.edge_time(skew)
-        end = max(edge + self.trail, self.reference_end(skew)) + SETTLE
+        end = self.window_end(skew)
         if self.check.kind == "stay":
             return min(edge - self.lead, self.reference_start(skew)), end
         if delay is None:
@@ -264,7 +271,7 @@ def transient_point(setting, frame_, skew, events=()):
     sources = dict(frame_.sources)
     sources[frame_.check.pin] = _pairs_text(frame_.pairs(skew))
     sources[frame_.check.reference] = _pairs_text(frame_.reference_pairs(skew))
-    _, end = frame_.window(skew, 0.0) if frame_.check.kind == "switch" else frame_.window(skew)
+    end = frame_.window_end(skew)
     return {"sources": [(pin, sources[pin]) for pin in setting.inputs],
             "loads": [(out, f"{LOAD:.6e}") for out in setting.outputs], "tstop": f"{end + TAIL:.12e}",
             "tmax": f"{frame_.step:.4e}", "tstep": f"{frame_.step:.4e}", "events": list(events), "step": frame_.step}
@@ -277,7 +284,7 @@ def delay_point(setting, frame_):
     check = frame_.check
     origin_pin, origin_edge = ((check.pin, check.pin_edge) if check.origin == "pin"
                                else (check.reference, check.reference_edge))
-    _, end = frame_.window(LIMIT, 0.0)
+    end = frame_.window_end(LIMIT)
     event = {"pin": origin_pin, "pin_edge": origin_edge, "output": check.output,
              "output_edge": "rise" if check.rail == "1" else "fall", "start": frame_.origin_start(LIMIT), "end": end}
     return transient_point(setting, frame_, LIMIT, [event])

@@ -71,17 +71,12 @@ def constraint_key(table):
 
 
 def constraint_misses(record, listed=frozenset()):
-    """(table, reasons) for every constraint table that cannot be written and whose row is not in listed.
-
-    A void point missing from the table's void list is a reason too, so that such a table cannot pass."""
+    """(table, reasons) for every constraint table that cannot be written and whose row is not in listed."""
     found = []
     for table in record.constraints:
         if constraint_key(table) in listed:
             continue
         reasons = constraints.table_misses(table)
-        if not table.void:
-            reasons += [f"void point at {transitions((point.related_slew, point.constrained_slew))}: {point.void}"
-                        for point in table.points if point.void]
         if reasons:
             found.append((table, reasons))
     return found

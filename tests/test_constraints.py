@@ -727,6 +727,13 @@ def test_midpoint_left_on_both_axes_is_one_reason():
         "midpoint error 3.20 ps over 3.0 ps at 77.0 ps, 55.0 ps, left at the point limit"]
 
 
+def test_void_point_missing_from_the_void_list_keeps_the_table_out():
+    record = table(points=[ConstraintPoint(10 * PS, 10 * PS, 10 * PS, 9.8 * PS, 11, ""),
+                           ConstraintPoint(100 * PS, 10 * PS, None, None, 9, "no passing skew")])
+    assert constraints.table_misses(record) == ["void point at 100.0 ps, 10.0 ps: no passing skew"]
+    assert not constraints.kept(record)
+
+
 def test_void_table_gives_its_reasons():
     reasons = ["void at 10.0 ps, 10.0 ps: " + constraints.VOID_REASONS[1]]
     record = table(values=None, heldout=None, void=reasons)

@@ -177,8 +177,7 @@ def test_void_table_is_a_miss_with_every_reason():
 
 def test_void_point_missing_from_the_void_list_is_a_miss():
     (line,) = gate.misses([constrained(constraint_table(points=[point(), point("no passing skew")]))])
-    assert line.endswith(": void point at related_pin_transition 100.0 ps, "
-                                "constrained_pin_transition 10.0 ps: no passing skew")
+    assert line.endswith(": void point at 100.0 ps, 10.0 ps: no passing skew")
     assert not gate.misses([constrained(constraint_table(points=[point()]))])
 
 
