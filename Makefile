@@ -11,6 +11,8 @@ SIGNOFF = signoff run -D python=$(PYTHON)
 SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 
 CI_CELLS = sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
+# the constraint tables that make test measures of the CI sample; make library measures every one
+CI_TABLES = .ci/constraint-tables
 # the other five cells of the brief stand in signoff/pending until their arcs are built
 LIBRARY_CELLS = $(CI_CELLS)
 # equivalence and playback need no characterisation, so they run on every cell of the study
@@ -18,11 +20,11 @@ MODEL_CELLS = sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_
               sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1
 
 .PHONY: test library models characterise unit report library-report equivalence-report predictions-report \
-        calibration-report cost-report step-report clean
+        calibration-report cost-report step-report history-report clean
 
 test: unit
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
-	$(MAKE) characterise CELLS="$(CI_CELLS)"
+	$(MAKE) characterise CELLS="$(CI_CELLS)" TABLE_LIST=$(CI_TABLES)
 	$(SIGNOFF) signoff/ci.toml
 
 library: $(SETUP)
@@ -42,7 +44,7 @@ unit: $(SETUP)
 
 characterise: $(SETUP)
 	$(CATRA) views --corner $(CORNER) $(CELLS)
-	$(CATRA) characterise --corner $(CORNER) $(JOBS_FLAG) $(CELLS)
+	$(CATRA) characterise --corner $(CORNER) $(JOBS_FLAG) $(if $(TABLE_LIST),--constraint-tables $(TABLE_LIST),) $(CELLS)
 	$(CATRA) liberty --corner $(CORNER) $(CELLS)
 	$(CATRA) gate --corner $(CORNER) $(CELLS)
 
@@ -63,6 +65,9 @@ calibration-report: $(SETUP)
 
 cost-report: $(SETUP)
 	$(CATRA) cost --corner $(CORNER)
+
+history-report: $(SETUP)
+	$(CATRA) history --corner $(CORNER) $(JOBS_FLAG) $(CI_CELLS)
 
 step-report: $(SETUP)
 	$(CATRA) steps --corner $(CORNER) $(JOBS_FLAG) $(CI_CELLS)

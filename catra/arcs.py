@@ -5,7 +5,7 @@ import numpy as np
 
 from . import ngspice, tables, waveform
 from .records import ArcTables, MaxCapacitance, RefinementSummary, ScanRecord, ScanRow
-from .stimulus import QUIET_GAP, Timeline, code_salt, deck_for, max_step, ramp
+from .stimulus import QUIET_GAP, Timeline, check_storage, code_salt, deck_for, max_step, ramp
 
 SLEW_POINTS = 7
 LOAD_POINTS = 7
@@ -61,9 +61,28 @@ def settle_time(load, scale):
     return 0.5e-9 + scale * load
 
 
-def build_point(setting, planner, sides, slew, load, scale, transition=math.inf):
-    """One transient: the set-up moves and measured edge for each side state in turn, its maximum step from the
-    shortest input ramp and the least output transition expected."""
+def build_points(setting, planner, sides, slew, load, scale, transition=math.inf):
+    """One transient for each side state: the cell settled in the side's state with its inputs held from time zero,
+    then the measured edge; the maximum step from the input ramp and the least output transition expected."""
+    points = []
+    for side in sides:
+        timeline = Timeline(setting, dict(zip(planner.inputs, side.before.inputs)))
+        edge_ramp = ramp(slew, setting.thresholds, side.pin_edge)
+        timeline.move(side.pin, "1" if side.pin_edge == "rise" else "0", edge_ramp)
+        end = timeline.time + edge_ramp + settle_time(load, scale)
+        point = timeline.point(load, max_step(edge_ramp, transition), [], side.before)
+        point["events"] = [{"pin": side.pin, "pin_edge": side.pin_edge, "output": side.output,
+                            "output_edge": side.output_edge, "start": timeline.time, "end": end,
+                            "storage": point["storage"]}]
+        timeline.time = end
+        point["tstop"] = f"{end:.12e}"
+        points.append(point)
+    return points
+
+
+def walked_point(setting, planner, sides, slew, load, scale, transition=math.inf):
+    """The transient of the earlier rule, kept for the history report: the set-up moves from the all-x start and the
+    measured edge of each side state in turn, in one transient."""
     here = planner.start()
     timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
     events = []
@@ -75,11 +94,22 @@ def build_point(setting, planner, sides, slew, load, scale, transition=math.inf)
         timeline.move(side.pin, new, edge_ramp)
         end = timeline.time + edge_ramp + settle_time(load, scale)
         events.append({"pin": side.pin, "pin_edge": side.pin_edge, "output": side.output,
-                       "output_edge": side.output_edge, "start": timeline.time, "end": end})
+                       "output_edge": side.output_edge, "start": timeline.time, "end": end, "storage": {}})
         timeline.time = end
         here = planner.apply(here, side.pin, new)
     shortest = min(ramp(slew, setting.thresholds, side.pin_edge) for side in sides)
     return timeline.point(load, max_step(shortest, transition), events)
+
+
+def side_major(positions, sides, make):
+    """Points for every side at every position, side by side, so that a deck holds long runs of one start state;
+    and a function that turns their results back into one list of events for each position."""
+    points = [point for side in sides for position in positions for point in make(side, position)]
+
+    def regroup(found):
+        return [[found[number * len(positions) + index][0] for number in range(len(sides))]
+                for index in range(len(positions))]
+    return points, regroup
 
 
 def at_step(point, step):
@@ -107,6 +137,7 @@ class EdgeMeasure:
         time = plot.time
         found = []
         for event in self.events[index]:
+            check_storage(plot, event.get("storage", {}), self.vdd)
             found.append(measure_event(time, plot[f"v({event['pin'].lower()})"], plot[f"v({event['output'].lower()})"],
                                        event, self.vdd, self.thresholds))
         return found
@@ -184,19 +215,6 @@ def grid_corners(slews, loads):
     return [(float(slew), float(load)) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
 
 
-def pair_sides(rise_sides, fall_sides):
-    count = max(len(rise_sides), len(fall_sides), 1)
-    pairs = []
-    for index in range(count):
-        pair = []
-        if rise_sides:
-            pair.append(rise_sides[index % len(rise_sides)])
-        if fall_sides:
-            pair.append(fall_sides[index % len(fall_sides)])
-        pairs.append(tuple(pair))
-    return pairs
-
-
 def all_sides(planner, arc):
     sides = {edge: [side for pin_edge in arc.edges[edge]
                     for side in planner.side_states(arc.pin, pin_edge, arc.output, edge)] for edge in ("rise", "fall")}
@@ -204,6 +222,20 @@ def all_sides(planner, arc):
         if not found:
             raise ValueError(f"{arc.cell} {arc.name}: no side state lets {arc.pin} move {arc.output} to {edge}")
     return sides
+
+
+def recorded_pair(planner, declared, group):
+    """(arc, side states) of a measured timing group, found again by its pin, output and side-state labels; a group
+    that no declared arc or side state matches is an error."""
+    arc = next((item for item in declared if (item.pin, item.output) == (group.pin, group.output)), None)
+    if arc is None:
+        raise ValueError(f"{group.cell} has no declared arc {group.pin} to {group.output}")
+    sides = all_sides(planner, arc)
+    labels = {edge: {side.label(planner.model): side for side in found} for edge, found in sides.items()}
+    try:
+        return arc, tuple(labels[edge][label] for edge, label in group.sides.items())
+    except KeyError as missing:
+        raise ValueError(f"{group.cell} {group.pin} to {group.output}: no side state {missing}") from None
 
 
 def slowest(candidates, delays):
@@ -245,26 +277,20 @@ def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
     slews = tables.geometric_axis(LEAST_SLEW, max_slew, SLEW_POINTS)
     loads = tables.geometric_axis(LEAST_LOAD, max_capacitance, LOAD_POINTS)
     corners = grid_corners(slews, loads)
-    pairs = pair_sides(sides["rise"], sides["fall"])
+    every = sides["rise"] + sides["fall"]
 
     # SIDE STATES AT THE CORNERS
     # no output transition is known yet, so the step follows the input ramp alone
-    points, keys = [], []
-    for slew, load in corners:
-        for number, pair in enumerate(pairs):
-            points.append(build_point(setting, planner, pair, slew, load, scale))
-            keys.append((slew, load, number))
+    points, regroup = side_major(corners, every, lambda side, corner: build_points(setting, planner, (side,),
+                                                                                   *corner, scale))
     found = yield "scan", points
-    measured = dict(zip(keys, found))
+    measured = regroup(found)
 
     delays, transitions = {}, {}
-    for number, pair in enumerate(pairs):
-        for event_number, side in enumerate(pair):
-            if side in delays:
-                continue
-            events = [measured[(slew, load, number)][event_number] for slew, load in corners]
-            delays[side] = [event["delay"] for event in events]
-            transitions[side] = [event["transition"] for event in events]
+    for number, side in enumerate(every):
+        events = [measured[index][number] for index in range(len(corners))]
+        delays[side] = [event["delay"] for event in events]
+        transitions[side] = [event["transition"] for event in events]
     model = planner.model
     rows = [ScanRow(edge, side.label(model), side.when(model), delays[side]) for edge, found in sides.items()
             for side in found]
@@ -293,22 +319,27 @@ def table_flow(setting, planner, scan, when, chosen, scale):
     refinement = tables.Refinement(scan.slews, scan.loads, names, max_points=MAX_POINTS, pct=REFINE_PCT,
                                    floor=REFINE_FLOOR)
 
-    def point_at(slew, load):
-        return build_point(setting, planner, pair, slew, load, scale, scan.transition(pair, slew, load))
+    def points_at(positions, change=lambda point: point):
+        """Points of every side of the pair at every (slew, load), and the function that regroups their events."""
+        return side_major(positions, pair, lambda side, position: [
+            change(point) for point in build_points(setting, planner, (side,), *position, scale,
+                                                    scan.transition(pair, *position))])
 
     # GRID AND MIDPOINT REFINEMENT, WITH THE STEP HALVED AT THE FOUR GRID CORNERS
     corners = grid_corners(scan.slews, scan.loads)
     rounds = 0
     while True:
         wanted = refinement.pending()
-        points = [point_at(slew, load) for slew, load in wanted]
+        points, regroup = points_at(wanted)
+        count = len(points)
         if rounds == 0:
-            points += [halved(point_at(slew, load)) for slew, load in corners]
+            extra, regroup_halved = points_at(corners, halved)
+            points += extra
         found = yield f"grid{rounds}", points
-        measured = dict(zip(wanted, found))
+        measured = dict(zip(wanted, regroup(found[:count])))
         if rounds == 0:
-            convergence = step_changes(pair, corners, [measured[corner] for corner in corners], found[len(wanted):],
-                                       planner.model)
+            convergence = step_changes(pair, corners, [measured[corner] for corner in corners],
+                                       regroup_halved(found[count:]), planner.model)
         refinement.add({point: table_values(events) for point, events in measured.items()})
         rounds += 1
         if not refinement.step():
@@ -316,8 +347,9 @@ def table_flow(setting, planner, scan, when, chosen, scale):
 
     # HELD-OUT POINTS
     heldout = tables.heldout_points(refinement.slews, refinement.loads)
-    found = yield "heldout", [point_at(slew, load) for slew, load in heldout]
-    direct = {point: table_values(events) for point, events in zip(heldout, found)}
+    points, regroup = points_at(heldout)
+    found = yield "heldout", points
+    direct = {point: table_values(events) for point, events in zip(heldout, regroup(found))}
     grids = {name: refinement.values(name) for name in names}
     report = tables.heldout_report(refinement.slews, refinement.loads, grids, direct, pct=HELDOUT_PCT,
                                    floor=HELDOUT_FLOOR)
@@ -367,27 +399,27 @@ def next_load(loads, slews, target):
 
 def max_capacitance_flow(setting, planner, arcs, max_slew, max_transition):
     """A generator of (job, points) requests; returns the load at which the slowest output edge reaches max_transition."""
-    pairs = []
+    every = []
     for arc in arcs:
         sides = all_sides(planner, arc)
-        pairs += pair_sides(sides["rise"], sides["fall"])
+        every += [side for side in sides["rise"] + sides["fall"] if side not in every]
 
     def largest_slew(found):
         return max(event["transition"] for events in found for event in events)
 
     loads, slews = [], []
-    points = [build_point(setting, planner, pair, max_slew, load, SWEEP_SCALE) for load in FIRST_LOADS for pair in pairs]
+    points = [point for load in FIRST_LOADS
+              for point in build_points(setting, planner, every, max_slew, load, SWEEP_SCALE)]
     found = yield "maxcap0", points
     for number, load in enumerate(FIRST_LOADS):
         loads.append(load)
-        slews.append(largest_slew(found[number * len(pairs):(number + 1) * len(pairs)]))
+        slews.append(largest_slew(found[number * len(every):(number + 1) * len(every)]))
 
     for round_number in range(1, MAX_CAP_ROUNDS + 1):
         load = next_load(loads, slews, max_transition)
         if load <= 0:
             raise ValueError(f"no positive load reaches {max_transition:.3e} s: slews {slews} at {loads}")
-        found = yield f"maxcap{round_number}", [build_point(setting, planner, pair, max_slew, load, SWEEP_SCALE)
-                                                for pair in pairs]
+        found = yield f"maxcap{round_number}", build_points(setting, planner, every, max_slew, load, SWEEP_SCALE)
         loads.append(load)
         slews.append(largest_slew(found))
         if abs(slews[-1] / max_transition - 1) <= MAX_CAP_TOLERANCE:

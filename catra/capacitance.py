@@ -4,7 +4,7 @@ import numpy as np
 
 from . import ngspice, waveform
 from .records import ChargeEdge, PinCapacitance
-from .stimulus import QUIET_GAP, Timeline, code_salt, deck_for, max_step, ramp
+from .stimulus import Timeline, check_storage, code_salt, deck_for, max_step, ramp
 
 SETTLE = 1.0e-9              # after the ramp, for the pin's charge to finish flowing
 
@@ -20,6 +20,7 @@ class ChargeMeasure:
         plot = plots[0]
         found = []
         for event in self.events[index]:
+            check_storage(plot, event.get("storage", {}), self.vdd)
             current = plot[f"i(v{event['pin'].lower()})"]
             # the source's branch current flows into its positive node, so the charge given to the pin is its negative
             charge = -waveform.charge(plot.time, current, event["start"], event["end"])
@@ -29,7 +30,8 @@ class ChargeMeasure:
 
 
 def pin_points(setting, planner, pin, slew, load):
-    """Transients that move pin up and down once in each combination of the other inputs that the cell can reach."""
+    """Transients that move pin up, and down, once in each combination of the other inputs that the cell can reach,
+    each edge from the settled state before it."""
     chosen = {}
     for situation in planner.reachable():
         if not planner.defined(situation) or situation.inputs[planner.inputs.index(pin)] != "0":
@@ -39,18 +41,19 @@ def pin_points(setting, planner, pin, slew, load):
 
     points = []
     for others, situation in sorted(chosen.items()):
-        here = planner.start()
-        timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
-        timeline.walk(planner, here, situation, lambda moved: QUIET_GAP + SETTLE)
         label = " ".join(f"{name}={value}" for name, value in zip(planner.inputs, situation.inputs) if name != pin)
-        events = []
-        for edge, value in (("rise", "1"), ("fall", "0")):
+        # each edge starts from the operating point of its own state: pin low for the rise, high for the fall
+        for edge, value, start in (("rise", "1", situation), ("fall", "0", planner.apply(situation, pin, "1"))):
+            timeline = Timeline(setting, dict(zip(planner.inputs, start.inputs)))
             edge_ramp = ramp(slew, setting.thresholds, edge)
             timeline.move(pin, value, edge_ramp)
             end = timeline.time + edge_ramp + SETTLE
-            events.append({"pin": pin, "pin_edge": edge, "state": label, "start": timeline.time, "end": end})
-            timeline.time = end + QUIET_GAP
-        points.append(timeline.point(load, max_step(ramp(slew, setting.thresholds, "rise")), events))
+            point = timeline.point(load, max_step(edge_ramp), [], start)
+            point["events"] = [{"pin": pin, "pin_edge": edge, "state": label, "start": timeline.time, "end": end,
+                                "storage": point["storage"]}]
+            timeline.time = end
+            point["tstop"] = f"{end:.12e}"
+            points.append(point)
     return points
 
 

@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cost, decklist, gate, liberty, ngspice, records, steps
+from . import cost, decklist, gate, history, liberty, ngspice, records, steps
 from .functions import FunctionError, derive
 from .kit import CORNERS, Kit, KitError, corner, write_views
 from .netlist import NetlistError
@@ -29,7 +29,8 @@ def characterise_command(arguments):
     started = time.monotonic()
     for path in characterise(arguments.cells, arguments.corner, Path(arguments.views), Path(arguments.tables),
                              jobs=arguments.jobs, root=Path(arguments.build), keep_raw=arguments.keep_raw,
-                             predictions=Path(arguments.predictions)):
+                             predictions=Path(arguments.predictions),
+                             table_list=None if arguments.constraint_tables is None else Path(arguments.constraint_tables)):
         print(path)
     print(f"characterised {len(arguments.cells)} cells at {arguments.corner} in {time.monotonic() - started:.0f} s")
 
@@ -233,6 +234,9 @@ def parser():
     measure.add_argument("--keep-raw", action="store_true", help="keep the raw files after they are read")
     measure.add_argument("--predictions", default="build/predictions",
                          help="folder of the records of catra predictions, whose checks are measured")
+    measure.add_argument("--constraint-tables", default=None,
+                         help="file of the constraint tables to measure, one CELL NAME a line; all predicted ones "
+                              "when not given")
 
     gate_check = add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound, "
                      "and on any setup, hold or clock-gating table that is void or misses its held-out bound")
@@ -313,6 +317,7 @@ def parser():
     decklist.add_command(commands)
     cost.add_command(commands)
     steps.add_command(commands)
+    history.add_command(commands)
     return top
 
 

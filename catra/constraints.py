@@ -6,15 +6,17 @@ import numpy as np
 
 from . import arcs, ngspice, rawfile, tables, waveform
 from .records import ConstraintPoint, ConstraintTable, RefinementSummary
-from .stimulus import OPTIONS, QUIET_GAP, PlanError, Situation, Timeline, code_salt, deck_for, max_step, ramp
+from .stimulus import (OPTIONS, QUIET_GAP, PlanError, SettleError, Situation, Timeline, check_storage, code_salt,
+                       deck_for, max_step, ramp, settled, storage_vectors)
 
 CODE = ("constraints.py", "decks/constraint.sp")   # in the cache key of every deck of this module
 
 # LIMITS
 LEAST_SLEW, MOST_SLEW = 10e-12, 1.5e-9
 START_POINTS = 3             # on each axis before refinement
-MAX_POINTS = 7               # on either axis
+MAX_POINTS = 12              # on either axis
 SPLIT_BOUND = 2e-12          # a midpoint further than this from the bilinear estimate splits its interval
+PREDICTION_BOUND = 1e-12     # a grid-line midpoint is run where the second differences predict more error than this
 HELDOUT_BOUND = 3e-12        # one figure over every setup, hold and clock-gating table
 RESOLUTION = 0.4e-12         # halving stops at this bracket width
 CONFIRM = 0.5e-12            # the confirmation runs lie this far inside and outside the passing end
@@ -31,6 +33,7 @@ LOAD = arcs.LEAST_LOAD       # on every output, the least load of the delay tabl
 SETTLE = 1.5e-9              # after the later of the two edges, to the end of the judged window
 MARGIN = 0.2e-9              # between the set-up moves and the earliest constrained edge
 TAIL = 0.1e-9                # past the judged window to the end of the transient
+KIT_BOUND = 25.0             # percent: the specification's bound on the median error against the kit
 
 
 # WHAT A TABLE MISSES
@@ -65,7 +68,29 @@ def table_misses(table: ConstraintTable, limit=HELDOUT_BOUND):
         slew, constrained = cell.midpoint
         reasons.append(f"midpoint error {max(cell.errors.values()) / 1e-12:.2f} ps over {limit / 1e-12:.1f} ps at "
                        f"{slew / 1e-12:.1f} ps, {constrained / 1e-12:.1f} ps, left at the point limit")
+    if table.kit_error is not None and table.kit_error > KIT_BOUND:
+        reasons.append(f"median error {table.kit_error:.1f}% against the kit's table, over {KIT_BOUND:.0f}%")
     return reasons
+
+
+def kit_error(table: ConstraintTable, kit_tables):
+    """The median error in percent of the table's grid values against the kit's table of the same pin, related pin,
+    timing type and edge, interpolated at our grid points; None when the kit has no such table."""
+    if table.values is None:
+        return None
+    found = kit_tables.get((table.pin, table.reference, table.timing_type, table.pin_edge))
+    if found is None:
+        return None
+    index_1, index_2, values = found
+    errors = []
+    for row, related in zip(table.values, table.related_slews):
+        for own, constrained in zip(row, table.constrained_slews):
+            kit = tables.bilinear(index_1, index_2, values, related, constrained)
+            if kit == 0:
+                raise ValueError(f"{table.cell} {table.name}: the kit's table is zero at {related:.3e} s, "
+                                 f"{constrained:.3e} s, so no error in percent can be taken")
+            errors.append(abs(own - kit) / abs(kit) * 100)
+    return float(np.median(errors))
 
 
 def kept(table: ConstraintTable):
@@ -188,6 +213,7 @@ class Frame:
     reference_old: float
     reference_new: float
     step: float
+    start: dict = dataclasses.field(default_factory=dict)   # .nodeset and stored levels of a settled start
 
     @property
     def sign(self):
@@ -240,11 +266,17 @@ def _pairs_text(values):
     return " ".join(f"{value:.12e}" for value in values)
 
 
-def frame(setting, planner, check, related_slew, constrained_slew):
-    """The frame of a point: set-up moves to the check's state, then the two edges."""
-    here = planner.start()
-    timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
-    timeline.walk(planner, here, check.before, lambda moved: SETTLE if moved else QUIET_GAP)
+def frame(setting, planner, check, related_slew, constrained_slew, walk=False):
+    """The frame of a point: the cell settled in the check's state with its inputs held from time zero, then the two
+    edges. walk, kept for the history report, puts the earlier rule's set-up moves from the all-x start before them."""
+    if walk:
+        here = planner.start()
+        timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
+        timeline.walk(planner, here, check.before, lambda moved: SETTLE if moved else QUIET_GAP)
+        start = MARGIN
+    else:
+        timeline = Timeline(setting, dict(zip(planner.inputs, check.before.inputs)))
+        start = 0.0
     thresholds = setting.thresholds
     related_ramp = ramp(related_slew, thresholds, check.reference_edge)
     constrained_ramp = ramp(constrained_slew, thresholds, check.pin_edge)
@@ -260,10 +292,10 @@ def frame(setting, planner, check, related_slew, constrained_slew):
     volts = lambda edge, after: setting.vdd * float(_level(edge, after))
     sources = [(pin, pairs) for pin, pairs in timeline.sources() if pin not in (check.pin, check.reference)]
     return Frame(check, related_slew, constrained_slew, sources, flattened(check.pin), flattened(check.reference),
-                 timeline.time + MARGIN, related_ramp * share(check.reference_edge), related_ramp, lead,
+                 timeline.time + start, related_ramp * share(check.reference_edge), related_ramp, lead,
                  constrained_ramp - lead, volts(check.pin_edge, False), volts(check.pin_edge, True),
                  volts(check.reference_edge, False), volts(check.reference_edge, True),
-                 max_step(min(related_ramp, constrained_ramp)))
+                 max_step(min(related_ramp, constrained_ramp)), {} if walk else settled(setting, check.before))
 
 
 def transient_point(setting, frame_, skew, events=()):
@@ -272,9 +304,12 @@ def transient_point(setting, frame_, skew, events=()):
     sources[frame_.check.pin] = _pairs_text(frame_.pairs(skew))
     sources[frame_.check.reference] = _pairs_text(frame_.reference_pairs(skew))
     end = frame_.window_end(skew)
+    storage = frame_.start.get("storage", {})
     return {"sources": [(pin, sources[pin]) for pin in setting.inputs],
             "loads": [(out, f"{LOAD:.6e}") for out in setting.outputs], "tstop": f"{end + TAIL:.12e}",
-            "tmax": f"{frame_.step:.4e}", "tstep": f"{frame_.step:.4e}", "events": list(events), "step": frame_.step}
+            "tmax": f"{frame_.step:.4e}", "tstep": f"{frame_.step:.4e}",
+            "events": [dict(event, storage=storage) for event in events], "step": frame_.step,
+            "nodeset": frame_.start.get("nodeset", []), "storage": storage}
 
 
 # DELAY AT A LARGE SKEW
@@ -344,6 +379,7 @@ VOID_REASONS = {
     3: "its bracket still passed at both ends after every widening allowed, or left the skews searched",
     4: "its bracket still failed at both ends after every widening allowed, or left the skews searched",
     5: "its seeded bracket passed at the low end and failed at the high end",
+    6: "the operating point left a state net on the other side of VDD/2 from the stored value",
 }
 SKEW_TOLERANCE = 0.01e-12   # between the skew a confirmation should run at and the one read from its raw file
 RESULTS = ("voidcode", "hi", "lo", "runs", "insidepass", "outsidepass")   # as the deck prints them
@@ -381,9 +417,11 @@ def deck_point(setting, frame_, delay=None, seed=None, neighbour=False, index=0)
             "seed": None if seed is None else [_number(value) for value in seed],
             "neighbour": _number(NEIGHBOUR) if neighbour else None,
             "inside": f"p{index}_inside.raw", "outside": f"p{index}_outside.raw",
+            "nodeset": frame_.start.get("nodeset", []), "storage": sorted(frame_.start.get("storage", {}).items()),
             "judge": {"delay": delay, "base": frame_.base, "reference_lead": frame_.reference_lead,
                       "related_ramp": frame_.related_ramp, "lead": frame_.lead, "trail": frame_.trail,
-                      "related_slew": frame_.related_slew, "constrained_slew": frame_.constrained_slew}}
+                      "related_slew": frame_.related_slew, "constrained_slew": frame_.constrained_slew,
+                      "storage": frame_.start.get("storage", {})}}
 
 
 @dataclasses.dataclass
@@ -397,13 +435,14 @@ class ConstraintMeasure:
     def frame_of(self, point):
         return Frame(self.check, point["related_slew"], point["constrained_slew"], [], [], [], point["base"],
                      point["reference_lead"], point["related_ramp"], point["lead"], point["trail"], 0.0, 0.0, 0.0,
-                     0.0, 0.0)
+                     0.0, 0.0, {"storage": point.get("storage", {})})
 
     def confirm(self, plots, frame_, expected, delay):
         """(passed, measured skew, extreme) of a confirmation run read from its raw file."""
         if len(plots) != 1:
             raise ngspice.SimulationError(f"a confirmation run wrote {len(plots)} plots, expected 1")
         plot = plots[0]
+        check_storage(plot, frame_.start.get("storage", {}), self.vdd)
         time = plot.time
         check = self.check
         level = lambda edge: self.thresholds.input[edge] * self.vdd
@@ -449,7 +488,7 @@ class ConstraintMeasure:
                 raise ngspice.SimulationError(f"{folder / 'deck.sp'} wrote no {path.name} for point {index}")
             try:
                 passed, skew, extreme = self.confirm(rawfile.read(path), frame_, expected, point["delay"])
-            except waveform.CrossingError as error:
+            except (waveform.CrossingError, SettleError) as error:
                 result["void"] = f"the {name} confirmation could not be judged: {error}"
                 return result
             if abs(skew - expected) > SKEW_TOLERANCE:
@@ -472,13 +511,22 @@ class ConstraintMeasure:
 
 def constraint_request(setting, check, job, points):
     """(deck, measure, salt) of one table's points, all in one deck so that each seeds the next."""
-    vectors = [f"v({pin.lower()})" for pin in setting.inputs + setting.outputs]
+    vectors = [f"v({pin.lower()})" for pin in setting.inputs + setting.outputs] + storage_vectors(setting)
+    for point in points:
+        for net, level in point["storage"]:
+            if level not in ("0", "1"):
+                raise PlanError(f"{setting.cell} {check.name}: the stored level of {net} is {level!r}, not 0 or 1")
+    starts = {tuple(point["nodeset"]) for point in points}
+    if len(starts) > 1:
+        raise PlanError(f"{setting.cell} {check.name}: the points of one constraint deck start from {len(starts)} "
+                        f"states, and its .nodeset holds one")
     text = ngspice.render(
         "constraint.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
         netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS, supplies=setting.supplies(),
         inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports, cell=setting.cell, vectors=vectors,
         load=f"{LOAD:.6e}", limit=_number(LIMIT), coarse=_number(COARSE), doublings=DOUBLINGS,
-        confirm=_number(CONFIRM), resolution=_number(RESOLUTION), points=points)
+        confirm=_number(CONFIRM), resolution=_number(RESOLUTION), points=points,
+        nodeset=list(zip(setting.storage_nets, points[0]["nodeset"])), half=_number(setting.vdd / 2))
     raws = [name for point in points for name in (point["inside"], point["outside"])]
     deck = ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)
     measure = ConstraintMeasure(setting.vdd, setting.thresholds, check, [point["judge"] for point in points])
@@ -540,13 +588,21 @@ class DelayDeck:
         return delay_request(self.setting, job, points)
 
 
+def table_refinement(related_slews, constrained_slews, per_round=1):
+    """The refinement of one constraint table, which runs grid-line midpoints as well as cell centres.
+
+    Constraint surfaces curve in opposite directions along their two axes, so the errors of the two axes cancel at a
+    cell's centre and only the grid-line midpoints show them."""
+    return tables.Refinement(related_slews, constrained_slews, ["constraint"], max_points=MAX_POINTS, pct=0.0,
+                             floor=SPLIT_BOUND, per_round=per_round, line_pct=0.0, line_floor=PREDICTION_BOUND)
+
+
 def constraint_flow(setting, planner, check):
     """A generator of (job, points, maker) requests that refines one constraint table, then bisects its held-out
     points directly; returns a ConstraintTable."""
     axis = tables.geometric_axis(LEAST_SLEW, MOST_SLEW, START_POINTS)
-    # one new point an axis a round, to the worst cell, so that the point limit goes where the table bends most
-    refinement = tables.Refinement(axis, axis, ["constraint"], max_points=MAX_POINTS, pct=0.0, floor=SPLIT_BOUND,
-                                   per_round=1)
+    # one new point an axis a round, to the worst miss, so that the point limit goes where the table bends most
+    refinement = table_refinement(axis, axis)
     measured, void = [], []
     rounds = 0
     start_error = None
@@ -577,7 +633,7 @@ def constraint_flow(setting, planner, check):
     values, heldout = None, None
     if not void:
         values = refinement.values("constraint")
-        points = tables.heldout_points(refinement.slews, refinement.loads)
+        points = tables.heldout_points(refinement.slews, refinement.loads, lines=True)
         refuse_fit_points(points, refinement.fit_points)
         found = yield from bisect(setting, planner, check, snake(points),
                                   estimate_of(refinement.slews, refinement.loads, values), "heldout")
@@ -586,7 +642,7 @@ def constraint_flow(setting, planner, check):
         if not void:
             direct = {(point.related_slew, point.constrained_slew): {"constraint": point.value} for point in found}
             heldout = tables.heldout_report(refinement.slews, refinement.loads, {"constraint": values}, direct,
-                                            pct=0.0, floor=HELDOUT_BOUND)["constraint"]
+                                            pct=0.0, floor=HELDOUT_BOUND, lines=True)["constraint"]
     return ConstraintTable(
         cell=check.cell, pin=check.pin, pin_edge=check.pin_edge, reference=check.reference,
         reference_edge=check.reference_edge, timing_type=check.timing_type, when=check.when, kind=check.kind,
@@ -595,7 +651,7 @@ def constraint_flow(setting, planner, check):
         values=None if values is None else values.tolist(), points=measured, heldout=heldout,
         refinement=RefinementSummary(rounds=rounds, fit_points=len(refinement.fit_points),
                                      midpoints=len(refinement.checked), limited=list(refinement.limited)),
-        transients=sum(point.runs for point in measured), start_error=start_error,
+        transients=sum(point.runs for point in measured), start_error=start_error, kit_error=None,
         void=[f"void at {point.related_slew / 1e-12:.1f} ps, {point.constrained_slew / 1e-12:.1f} ps: {point.void}"
               for point in void])
 

@@ -456,8 +456,9 @@ def measure_cost(cell, corner_name, views, tables, signoff, deck_name, build, re
     paired = [pairing for pairing in pairings if pairing.reason is None]
     if not paired:
         raise CostError(f"no transient of {deck_path} is a delay point of {cell}")
-    points = [arcs.build_point(work.setting, work.planner, (pairing.side,), pairing.slew, pairing.load,
-                               flow.load_scale(work, pairing.output)) for pairing in paired]
+    points = [point for pairing in paired
+              for point in arcs.build_points(work.setting, work.planner, (pairing.side,), pairing.slew,
+                                             pairing.load, flow.load_scale(work, pairing.output))]
 
     # DECKS
     root = Path(build).resolve() / "cost" / cell / corner_name

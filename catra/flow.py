@@ -7,10 +7,10 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from . import arcs, capacitance, constraints, ngspice, records, tables, vericell
+from . import arcs, capacitance, constraints, ngspice, records, switchlevel, tables, vericell
 from .kit import Kit, corner as kit_corner
 from .records import CellPredictions, CellTables, CellView, KitHeader, RunOrigin, RunShare
-from .stimulus import Planner, Setting
+from .stimulus import Planner, Setting, StorageMap
 
 DECK_POINTS = 8              # points a deck, in plan order, whatever the worker count
 PROGRESS_DECKS = 8           # least decks of a round that prints a line at each quarter
@@ -73,9 +73,10 @@ def cell_setting(cell, corner_name, views: Path, models: ngspice.ModelSection, m
     view = CellView.load(views / f"{cell}.json")
     header = KitHeader.load(views / f"header.{corner_name}.json")
     netlist = records.stage_file(views / f"{cell}.spice", "catra views")
+    storage = StorageMap(Planner(model), switchlevel.load(views, cell))
     return Setting(cell=cell, corner=corner_name, vdd=corner.vdd, temp=corner.temp,
                    netlist=netlist, models=models, ports=view.ports, inputs=list(model.inputs),
-                   outputs=list(model.outputs), thresholds=header.thresholds)
+                   outputs=list(model.outputs), thresholds=header.thresholds, storage=storage)
 
 
 def predicted_checks(cell, predictions: Path):
@@ -93,9 +94,40 @@ def predicted_checks(cell, predictions: Path):
     return list(record.vericell.checks)
 
 
-def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection, predictions: Path = None):
-    """A cell's work from its views and, when predictions names a folder, its predicted checks; every input is read
-    here, before any deck runs."""
+def read_table_list(path: Path):
+    """{cell: [table names]} of a list of constraint tables, one "CELL NAME" a line, # starting a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"the list of constraint tables {path} does not exist")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path} line {number} is not a cell and a table name: {line.strip()}")
+        cell, name = fields
+        if name in found.get(cell, []):
+            raise ValueError(f"{path} line {number} names {cell} {name} a second time")
+        found.setdefault(cell, []).append(name)
+    return found
+
+
+def chosen_checks(cell, checks, listed):
+    """The checks whose tables the list names for the cell; a name that is no predicted table is an error."""
+    names = listed.get(cell, [])
+    known = {check.name: check for check in checks}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError(f"the list of constraint tables names {', '.join(unknown)} for {cell}, which has the tables "
+                         f"{', '.join(sorted(known)) or 'none'}")
+    return [check for check in checks if check.name in names]
+
+
+def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection, predictions: Path = None, listed=None):
+    """A cell's work from its views and, when predictions names a folder, its predicted checks, all of them or those
+    that listed ({cell: [table names]}) names; every input is read here, before any deck runs."""
     view = CellView.load(views / f"{cell}.json")
     model = vericell.load(views / f"{cell}.v")
     setting = cell_setting(cell, corner_name, views, models, model)
@@ -105,6 +137,8 @@ def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection, predic
         raise ValueError(f"{cell} declares no delay path in its specify block")
     planner = Planner(model)
     checks = [] if predictions is None else constraints.plan_checks(cell, planner, predicted_checks(cell, predictions))
+    if listed is not None:
+        checks = chosen_checks(cell, checks, listed)
     return CellWork(cell, setting, planner, declared, header.max_transition, checks)
 
 
@@ -277,15 +311,31 @@ class Driver:
 
 
 def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Path("build"), keep_raw=False,
-                 log=lambda text: print(text, flush=True), predictions: Path = None):
+                 log=lambda text: print(text, flush=True), predictions: Path = None, table_list: Path = None):
     """Tables of every cell, with the constraint tables of its predicted checks when predictions names the folder of
     catra predictions."""
     models = corner_models(corner_name, Kit())
-    works = [prepare(cell, corner_name, views, models, predictions) for cell in cells]
+    listed = None
+    if table_list is not None:
+        listed = read_table_list(table_list)
+        strangers = sorted(set(listed) - set(cells))
+        if strangers:
+            raise ValueError(f"the list of constraint tables {table_list} names {', '.join(strangers)}, which this run "
+                             f"does not characterise")
+    works = [prepare(cell, corner_name, views, models, predictions, listed) for cell in cells]
     driver = Driver(jobs, root, keep_raw, log=log)
     log(f"characterise: {len(works)} {'cell' if len(works) == 1 else 'cells'} at {corner_name} in rounds of decks of "
         f"{DECK_POINTS} points, {driver.workers} at once, cache {Path(root) / 'cache'}")
     shares = driver.run({work.cell: cell_flow(work, log) for work in works})
+
+    # MEDIAN AGAINST THE KIT
+    # a table whose median misses the specification's bound is a miss like one that misses its held-out bound
+    kit = Kit()
+    for work in works:
+        if work.constraints:
+            found = kit.constraint_tables(work.cell, corner_name)
+            for table in work.constraints:
+                table.kit_error = constraints.kit_error(table, found)
 
     written = []
     for work in works:

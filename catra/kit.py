@@ -536,6 +536,7 @@ class VerilogView:
 
 # LIBERTY HEADER
 
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "1us": 1e-6}
 _LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
 THRESHOLDS = [
     f"{kind}_pct_{edge}"
@@ -760,6 +761,48 @@ class Kit:
             else:
                 raise KitError(f"{path} has no cell group")
         return parse_liberty_header("".join(lines))
+
+    def constraint_tables(self, cell, corner_name):
+        """{(pin, related_pin, timing_type, edge): (index_1, index_2, values)} of the cell's setup, hold and other
+        two-axis constraint tables in the kit Liberty of the corner, in seconds; edge is rise or fall."""
+        cell = self.cell_name(cell)
+        path = self.liberty_file(corner_name)
+        text = self._cached(f"liberty {corner_name}", path.read_text)
+        found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+        if not found:
+            raise KitError(f"cell {cell} is not in {path}")
+        body = re.sub(r"/\*.*?\*/", " ", text[found.end():], flags=re.DOTALL).replace("\\\n", " ")
+        unit = self.liberty_header(corner_name).get("time_unit")
+        scale = TIME_UNITS.get(unit)
+        if scale is None:
+            raise KitError(f"{path}: time_unit {unit!r} is not one of {', '.join(TIME_UNITS)}")
+        tokens = _LIBERTY_TOKEN.findall(body)
+        try:
+            statements, _ = _liberty_group(tokens, 0, 1)
+        except KitError as error:
+            raise KitError(f"{path}, cell {cell}: {error}") from None
+        tables = {}
+        for pin in statements:
+            if pin[0] != "group" or pin[1] != "pin":
+                continue
+            for timing in pin[3]:
+                if timing[0] != "group" or timing[1] != "timing":
+                    continue
+                simple = {entry[1]: entry[2] for entry in timing[3] if entry[0] == "simple"}
+                for entry in timing[3]:
+                    if entry[0] != "group" or entry[1] not in ("rise_constraint", "fall_constraint"):
+                        continue
+                    parts = {item[1]: item[2] for item in entry[3] if item[0] == "complex"}
+                    if "index_2" not in parts:
+                        continue
+                    what = f"{path}, {cell} {pin[2][0]} {simple.get('timing_type')} {entry[1]}"
+                    index_1 = [value * scale for value in _liberty_numbers(parts["index_1"][0], what)]
+                    index_2 = [value * scale for value in _liberty_numbers(parts["index_2"][0], what)]
+                    values = [[value * scale for value in _liberty_numbers(row, what)] for row in parts["values"]]
+                    key = (str(pin[2][0]), simple.get("related_pin"), simple.get("timing_type"),
+                           entry[1].split("_")[0])
+                    tables[key] = (index_1, index_2, values)
+        return tables
 
     def lef_size(self, cell):
         """Return (width, height) in um from the cell's LEF MACRO."""

@@ -384,6 +384,8 @@ class ConstraintTable:
     transients: int                        # ngspice transients of the table, confirmations included
     start_error: float | None              # worst midpoint error of the start grid, None when it was not finished
     void: list[str]                        # why the table could not be finished, one line a void point
+    kit_error: float | None                # median error in percent against the kit's table at our grid points,
+                                           # None when the kit has no such table or the table is not finished
 
     @property
     def name(self):

@@ -36,28 +36,24 @@ def corner_requests(work, record, caps=CAPS):
     """(request, cell, table, slew, load, steps) for every grid corner of every timing group of the record."""
     found = []
     for group in record.arcs:
-        arc = next((item for item in work.arcs if (item.pin, item.output) == (group.pin, group.output)), None)
-        if arc is None:
-            raise StepStudyError(f"{record.cell} has no declared arc {group.pin} to {group.output}")
-        sides = arcs.all_sides(work.planner, arc)
-        labels = {edge: {side.label(work.planner.model): side for side in found_sides}
-                  for edge, found_sides in sides.items()}
         try:
-            pair = tuple(labels[edge][label] for edge, label in group.sides.items())
-        except KeyError as missing:
-            raise StepStudyError(f"{record.cell} {group_name(group)}: no side state {missing}") from None
+            arc, pair = arcs.recorded_pair(work.planner, work.arcs, group)
+        except ValueError as error:
+            raise StepStudyError(str(error)) from None
         edges = [f"{edge}_transition" for edge in group.sides]
         for slew_index, load_index in ((0, 0), (0, -1), (-1, 0), (-1, -1)):
             slew, load = group.slews[slew_index], group.loads[load_index]
             transition = min(group.values[name][slew_index][load_index] for name in edges)
-            base = arcs.build_point(work.setting, work.planner, pair, slew, load, flow.load_scale(work, arc.output))
-            shortest = min(ramp(slew, work.setting.thresholds, side.pin_edge) for side in pair)
-            steps = [min(shortest, transition, cap) for cap in caps]
-            points = [arcs.at_step(base, step / divisor) for step in steps for divisor in (1, 2)]
-            points.append(arcs.at_step(base, REFERENCE_STEP))
-            job = f"steps-{record.arcs.index(group)}-{group.pin}-{group.output}-{slew_index}{load_index}"
-            request = arcs.edge_request(work.setting, job, points)
-            found.append((request, record.cell, group_name(group), slew, load, steps))
+            for side in pair:
+                (base,) = arcs.build_points(work.setting, work.planner, (side,), slew, load,
+                                            flow.load_scale(work, arc.output))
+                steps = [min(ramp(slew, work.setting.thresholds, side.pin_edge), transition, cap) for cap in caps]
+                points = [arcs.at_step(base, step / divisor) for step in steps for divisor in (1, 2)]
+                points.append(arcs.at_step(base, REFERENCE_STEP))
+                job = (f"steps-{record.arcs.index(group)}-{group.pin}-{group.output}-{slew_index}{load_index}-"
+                       f"{side.output_edge}")
+                request = arcs.edge_request(work.setting, job, points)
+                found.append((request, record.cell, f"{group_name(group)} {side.output_edge}", slew, load, steps))
     return found
 
 

@@ -18,6 +18,10 @@ class PlanError(ValueError):
     pass
 
 
+class SettleError(ValueError):
+    """An operating point that does not hold the state a point was planned from."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Situation:
     """A settled cell: every net's value, with the inputs that hold it there."""
@@ -141,10 +145,69 @@ class Setting:
     inputs: list
     outputs: list
     thresholds: Thresholds
+    storage: "StorageMap" = None       # the switch model's stored values behind each state, for .nodeset
+
+    @property
+    def storage_nets(self):
+        return [] if self.storage is None else self.storage.nets
 
     def supplies(self):
         levels = {"VPWR": self.vdd, "VPB": self.vdd, "VGND": 0.0, "VNB": 0.0}
         return [(port, levels[port]) for port in self.ports if port in levels]
+
+
+class StorageMap:
+    """The values of the switch model's state nets behind each state of the VeriCell planner. A measured edge starts
+    from the operating point with its inputs held, and .nodeset on these nets picks the stored value."""
+
+    def __init__(self, planner, switch_model):
+        self.planner = planner
+        self.switch = Planner(switch_model)
+        self.nets = list(switch_model.state_nets)
+        self._found = {}
+
+    def values(self, situation):
+        """{net: level} of the state nets, from the VeriCell planner's path to situation played on the switch model."""
+        if situation not in self._found:
+            here = self.switch.start()
+            for pin, value in self.planner.path(self.planner.start(), situation):
+                here = self.switch.apply(here, pin, value)
+            label = " ".join(f"{pin}={value}" for pin, value in zip(self.planner.inputs, situation.inputs))
+            for output in self.planner.model.outputs:
+                if here.value(output) != situation.value(output):
+                    raise PlanError(f"{self.planner.model.name}: the switch model holds {output}={here.value(output)} "
+                                    f"where the VeriCell model holds {situation.value(output)}, at {label}")
+            missing = [net for net in self.nets if here.value(net) not in ("0", "1")]
+            if missing:
+                raise PlanError(f"{self.planner.model.name}: the switch model leaves the state nets "
+                                f"{', '.join(missing)} undefined at {label}, so no .nodeset picks the stored value")
+            self._found[situation] = {net: here.value(net) for net in self.nets}
+        return self._found[situation]
+
+
+def settled(setting, situation):
+    """The part of a point that starts it from situation: the .nodeset volts of the state nets, in the order of
+    setting.storage_nets, and their levels, which the operating point must keep."""
+    if setting.storage is None:
+        return {"nodeset": [], "storage": {}}
+    levels = setting.storage.values(situation)
+    return {"nodeset": [f"{setting.vdd * float(levels[net]):.4g}" for net in setting.storage_nets],
+            "storage": levels}
+
+
+def storage_vectors(setting):
+    return [f"v(xdut.{net.lower()})" for net in setting.storage_nets]
+
+
+def check_storage(plot, storage, vdd):
+    """The operating point at the start of a transient must hold each state net on its level's side of VDD/2."""
+    for net, level in storage.items():
+        if level not in ("0", "1"):
+            raise SettleError(f"the stored level of {net} is {level!r}, not 0 or 1")
+        volts = float(plot[f"v(xdut.{net.lower()})"][0])
+        if (volts > vdd / 2) != (level == "1"):
+            raise SettleError(f"the operating point left {net} at {volts:.3f} V, on the other side of VDD/2 from "
+                              f"the stored {level}")
 
 
 def ramp(slew, thresholds, edge):
@@ -180,11 +243,15 @@ class Timeline:
             here = after
         return here
 
-    def point(self, load, step, events):
-        """The deck's description of this transient, with its output load and maximum step."""
-        return {"sources": self.sources(), "loads": [(out, f"{load:.6e}") for out in self.setting.outputs],
-                "tstop": f"{self.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
-                "step": step}
+    def point(self, load, step, events, start=None):
+        """The deck's description of this transient, with its output load and maximum step; start, the settled
+        situation it begins from, gives its .nodeset."""
+        point = {"sources": self.sources(), "loads": [(out, f"{load:.6e}") for out in self.setting.outputs],
+                 "tstop": f"{self.time:.12e}", "tmax": f"{step:.4e}", "tstep": f"{step:.4e}", "events": events,
+                 "step": step, "nodeset": [], "storage": {}}
+        if start is not None:
+            point.update(settled(self.setting, start))
+        return point
 
     def sources(self):
         # every source ends on a point far past the transient, so that no PWL is a single pair
@@ -206,12 +273,26 @@ def code_salt(extra=()):
     return digest.hexdigest()[:16]
 
 
+def nodeset_resets(points):
+    """For each point, whether its .nodeset differs from the one before it in the deck, which costs a reset."""
+    return [index > 0 and point.get("nodeset", []) != points[index - 1].get("nodeset", [])
+            for index, point in enumerate(points)]
+
+
 def deck_for(setting, job, points, vectors):
     raws = [f"p{index}.raw" for index in range(len(points))]
+    # a deck starts every point from a settled state or none, as playback and the history report start theirs
+    settled_start = any(point.get("nodeset") for point in points)
+    for point in points:
+        given = len(point.get("nodeset", []))
+        if settled_start and given != len(setting.storage_nets):
+            raise PlanError(f"{setting.cell}: a point gives {given} .nodeset values for the "
+                            f"{len(setting.storage_nets)} state nets")
     text = ngspice.render(
         "transient.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
         netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS,
         supplies=setting.supplies(), inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports,
-        cell=setting.cell, vectors=vectors,
-        points=[dict(point, raw=raw) for point, raw in zip(points, raws)])
+        cell=setting.cell, vectors=vectors + (storage_vectors(setting) if settled_start else []),
+        storage_nets=setting.storage_nets if settled_start else [],
+        points=[dict(point, raw=raw, reset=reset) for point, raw, reset in zip(points, raws, nodeset_resets(points))])
     return ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)

@@ -106,7 +106,7 @@ class Refinement:
     """Midpoint refinement of one arc's tables on a shared slew by load grid."""
 
     def __init__(self, slews, loads, tables, max_points: int = 12, pct: float = 3.0, floor: float = 1e-12,
-                 per_round: int | None = None):
+                 per_round: int | None = None, line_pct: float | None = 1.5, line_floor: float = 0.5e-12):
         self.slews = _axis(slews, "slews")
         self.loads = _axis(loads, "loads")
         self.tables = list(tables)
@@ -121,9 +121,19 @@ class Refinement:
         self.per_round = per_round  # new points an axis in one step, the worst cells first; None for no limit
         self.pct = pct
         self.floor = floor
+        # Grid-line midpoints are run where the second differences predict more error than line_pct percent or
+        # line_floor, because a surface that curves in opposite directions along its two axes can meet its cell
+        # centres and miss between them on the grid lines. The defaults are half the delay tables' split bound; None
+        # runs cell centres alone.
+        if line_pct is not None and (line_pct < 0 or line_floor < 0):
+            raise ValueError(f"the grid-line percentage and floor must not be negative, got {line_pct} and "
+                             f"{line_floor}")
+        self.line_pct = line_pct
+        self.line_floor = line_floor
         self.results: dict[tuple[float, float], dict[str, float]] = {}
         self.checked: dict[tuple[float, float], dict[str, float]] = {}
         self.limited: list[LimitedCell] = []
+        self._checked_as: dict[tuple[float, float], str] = {}  # cell, slew or load: what a point was checked as
 
     @property
     def fit_points(self) -> list[tuple[float, float]]:
@@ -153,20 +163,66 @@ class Refinement:
         return [centre for i, j, centre in self._cells()
                 if centre not in self.results and self._corners_known(i, j)]
 
+    def _lines(self):
+        # (axis, interval, line, midpoint): the midpoint of an interval of one axis on a grid line of the other
+        for i in range(self.slews.size - 1):
+            middle = float((self.slews[i] + self.slews[i + 1]) / 2)
+            for j, load in enumerate(self.loads):
+                yield "slew", i, j, (middle, float(load))
+        for j in range(self.loads.size - 1):
+            middle = float((self.loads[j] + self.loads[j + 1]) / 2)
+            for i, slew in enumerate(self.slews):
+                yield "load", j, i, (float(slew), middle)
+
+    def _line_estimate(self, grid: np.ndarray, axis: str, interval: int, line: int) -> tuple[float | None, float]:
+        # (predicted error, linear value) at the midpoint of an interval of one axis on a grid line of the other
+        if axis == "slew":
+            estimate = self._axis_estimate(self.slews, interval, (line,), lambda column: grid[:, column])
+            return estimate, float(grid[interval:interval + 2, line].mean())
+        if axis == "load":
+            estimate = self._axis_estimate(self.loads, interval, (line,), lambda row: grid[row, :])
+            return estimate, float(grid[line, interval:interval + 2].mean())
+        raise ValueError(f"unknown axis {axis!r}, expected slew or load")
+
+    def predicted(self, table: str, axis: str, interval: int, line: int) -> float | None:
+        """Return the error that the table's second differences predict at the midpoint of an interval of one axis on
+        a grid line of the other; None on an axis of two points."""
+        return self._line_estimate(self.values(table), axis, interval, line)[0]
+
+    def _line_wanted(self, grids, axis: str, interval: int, line: int) -> bool:
+        # An axis of two points shows no curvature, so its grid-line midpoints are run rather than assumed straight.
+        for grid in grids.values():
+            estimate, value = self._line_estimate(grid, axis, interval, line)
+            if estimate is None or estimate > bound(value, self.line_pct, self.line_floor):
+                return True
+        return False
+
+    def line_midpoints(self) -> list[tuple[float, float]]:
+        """Return the grid-line midpoints whose predicted error exceeds the grid-line bound and that have not been
+        run; empty while a grid point has no direct result or when only cell centres are run."""
+        if self.line_pct is None or self.grid_points():
+            return []
+        grids = {table: self.values(table) for table in self.tables}
+        return [point for axis, interval, line, point in self._lines()
+                if point not in self.results and self._line_wanted(grids, axis, interval, line)]
+
     def pending(self) -> list[tuple[float, float]]:
-        """Return the grid points and cell centres that still need a direct run, so that one batch serves both."""
+        """Return the grid points, cell centres and wanted grid-line midpoints that still need a direct run, so that
+        one batch serves them all; grid-line midpoints follow once the grid points are known."""
         centres = [centre for _, _, centre in self._cells() if centre not in self.results]
-        return self.grid_points() + centres
+        return self.grid_points() + centres + self.line_midpoints()
 
     def add(self, points) -> None:
-        """Record direct results for grid points or cell centres."""
-        allowed = set(self.grid_points()) | {centre for _, _, centre in self._cells() if centre not in self.results}
+        """Record direct results for grid points, cell centres or wanted grid-line midpoints."""
+        allowed = (set(self.grid_points()) | {centre for _, _, centre in self._cells() if centre not in self.results}
+                   | set(self.line_midpoints()))
         for point, result in points.items():
             key = (float(point[0]), float(point[1]))
             if key in self.results:
                 raise ValueError(f"point {key} already has a direct result")
             if key not in allowed:
-                raise ValueError(f"point {key} is neither a grid point nor a cell centre of the current grid")
+                raise ValueError(f"point {key} is neither a grid point, a cell centre nor a wanted grid-line midpoint "
+                                 f"of the current grid")
             if set(result) != set(self.tables):
                 raise ValueError(f"point {key} has results for {sorted(result)}, expected {sorted(self.tables)}")
             values = {name: float(result[name]) for name in self.tables}
@@ -211,55 +267,77 @@ class Refinement:
         first, second = sorted(ratios, key=ratios.get, reverse=True)
         return [first, second] if ratios[second] > 1 else [first]
 
+    def _due(self):
+        # (kind, i, j, point) of every run midpoint: a cell centre, or a grid-line midpoint along the slew or the load
+        # axis. A centre whose cell split on one axis lies on the new grid line and is checked again there.
+        for i, j, centre in self._cells():
+            yield "cell", i, j, centre
+        if self.line_pct is None:
+            return
+        for axis, interval, line, point in self._lines():
+            if point in self.results:
+                yield (axis, interval, line, point) if axis == "slew" else (axis, line, interval, point)
+
+    def _limited(self, kind: str, axis: str, i: int, j: int, point, failing) -> LimitedCell:
+        # a grid-line midpoint's interval on the other axis is its one grid value
+        slew_end = i + 1 if kind in ("cell", "slew") else i
+        load_end = j + 1 if kind in ("cell", "load") else j
+        slew_interval = (float(self.slews[i]), float(self.slews[slew_end]))
+        load_interval = (float(self.loads[j]), float(self.loads[load_end]))
+        return LimitedCell(axis=axis, midpoint=point, slew_interval=slew_interval, load_interval=load_interval,
+                           errors={table: float(error) for table, (error, _) in failing.items()},
+                           bounds={table: float(limit) for table, (_, limit) in failing.items()},
+                           measured={table: self.results[point][table] for table in failing})
+
     def step(self) -> bool:
-        """Check the new cell centres and split failing cells; return True when the grid grew."""
+        """Check the new cell centres and grid-line midpoints and split failing intervals; return True while more
+        points are to be run, when the grid grew or wanted grid-line midpoints have no direct result yet."""
         if self.grid_points():
             raise ValueError(f"{len(self.grid_points())} grid points still need a direct run")
         if self.midpoints():
             raise ValueError(f"{len(self.midpoints())} cell centres still need a direct run")
+        # Every wanted grid-line midpoint is run before any split, so that the worst misses claim the points first.
+        if self.line_midpoints():
+            return True
 
-        # CHECK CENTRES
+        # CHECK MIDPOINTS
         grids = {table: self.values(table) for table in self.tables}
         failures = []
-        for i, j, centre in self._cells():
-            if centre in self.checked:
+        for kind, i, j, point in self._due():
+            if self._checked_as.get(point) == kind:
                 continue
             errors, failing = {}, {}
             for table in self.tables:
-                estimate = bilinear(self.slews, self.loads, grids[table], *centre)
-                ok, error, limit = error_within(estimate, self.results[centre][table], self.pct, self.floor)
+                estimate = bilinear(self.slews, self.loads, grids[table], *point)
+                ok, error, limit = error_within(estimate, self.results[point][table], self.pct, self.floor)
                 errors[table] = error
                 if not ok:
                     failing[table] = (error, limit)
-            self.checked[centre] = errors
+            self.checked[point] = errors
+            self._checked_as[point] = kind
             if failing:
                 worst = max(_ratio(error, limit) for error, limit in failing.values())
-                failures.append((worst, i, j, centre, failing))
+                failures.append((worst, point, kind, i, j, failing))
 
-        # SPLIT CELLS
-        # Worst cells claim the remaining axis points first, so the cap keeps the splits that matter most.
-        failures.sort(key=lambda failure: (-failure[0], failure[1], failure[2]))
+        # SPLIT INTERVALS
+        # Worst misses claim the remaining axis points first, so the cap keeps the splits that matter most. A
+        # grid-line midpoint splits the interval it lies in; a centre splits the axes its curvature names.
+        failures.sort(key=lambda failure: (-failure[0], failure[1]))
         new_points = {"slew": set(), "load": set()}
         sizes = {"slew": self.slews.size, "load": self.loads.size}
-        for worst, i, j, centre, failing in failures:
-            for axis in self._split_axes(i, j, failing, grids):
-                value = centre[0] if axis == "slew" else centre[1]
+        for worst, point, kind, i, j, failing in failures:
+            axes = self._split_axes(i, j, failing, grids) if kind == "cell" else [kind]
+            for axis in axes:
+                value = point[0] if axis == "slew" else point[1]
                 if value in new_points[axis]:
                     continue
                 if self.per_round is not None and len(new_points[axis]) >= self.per_round:
                     # checked again after the split, when it may no longer fail or may claim a point of its own
-                    self.checked.pop(centre, None)
+                    self.checked.pop(point, None)
+                    self._checked_as.pop(point, None)
                     continue
                 if sizes[axis] + len(new_points[axis]) >= self.max_points:
-                    self.limited.append(LimitedCell(
-                        axis=axis,
-                        midpoint=centre,
-                        slew_interval=(float(self.slews[i]), float(self.slews[i + 1])),
-                        load_interval=(float(self.loads[j]), float(self.loads[j + 1])),
-                        errors={table: float(error) for table, (error, _) in failing.items()},
-                        bounds={table: float(limit) for table, (_, limit) in failing.items()},
-                        measured={table: self.results[centre][table] for table in failing},
-                    ))
+                    self.limited.append(self._limited(kind, axis, i, j, point, failing))
                     continue
                 new_points[axis].add(value)
 
@@ -278,11 +356,22 @@ def _third_points(axis: np.ndarray) -> list[float]:
     return [float(axis[k] + (axis[k + 1] - axis[k]) / 3) for k in chosen]
 
 
-def heldout_points(slews, loads) -> list[tuple[float, float]]:
-    """Return the points one third across the first, a middle and the last cell of each axis."""
+def _line_values(axis: np.ndarray) -> list[float]:
+    chosen = sorted({0, (axis.size - 1) // 2, axis.size - 1})
+    return [float(axis[k]) for k in chosen]
+
+
+def heldout_points(slews, loads, lines: bool = False) -> list[tuple[float, float]]:
+    """Return the points one third across the first, a middle and the last cell of each axis; with lines, also the
+    points one third along those intervals of each axis on the first, a middle and the last grid line of the other."""
     slew_axis = _axis(slews, "slews")
     load_axis = _axis(loads, "loads")
-    return list(itertools.product(_third_points(slew_axis), _third_points(load_axis)))
+    slew_thirds, load_thirds = _third_points(slew_axis), _third_points(load_axis)
+    points = list(itertools.product(slew_thirds, load_thirds))
+    if lines:
+        points += itertools.product(slew_thirds, _line_values(load_axis))
+        points += itertools.product(_line_values(slew_axis), load_thirds)
+    return points
 
 
 def _direct_result(direct, point: tuple[float, float]) -> dict[str, float]:
@@ -294,11 +383,12 @@ def _direct_result(direct, point: tuple[float, float]) -> dict[str, float]:
     raise ValueError(f"no direct result for the held-out point {point}")
 
 
-def heldout_report(slews, loads, values, direct, pct: float = 5.0, floor: float = 2e-12) -> dict[str, HeldoutReport]:
-    """Return, per table, the held-out point with the largest error against its bound."""
+def heldout_report(slews, loads, values, direct, pct: float = 5.0, floor: float = 2e-12,
+                   lines: bool = False) -> dict[str, HeldoutReport]:
+    """Return, per table, the held-out point with the largest error against its bound; lines as heldout_points."""
     slew_axis = _axis(slews, "slews")
     load_axis = _axis(loads, "loads")
-    points = heldout_points(slew_axis, load_axis)
+    points = heldout_points(slew_axis, load_axis, lines)
     results = {point: _direct_result(direct, point) for point in points}
     if not values:
         raise ValueError("no tables to compare at the held-out points")

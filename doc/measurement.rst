@@ -162,18 +162,30 @@ of the latch's feedback path) is cut off from both rails in this state, so it ke
 reached it. In runs of both starts at commit 39926e5 it sat at 0.84 V when the D edge began after our walk, and at
 0.50 V at the operating point, where leakage sets it. The bias is one of physics, not of the simulator, and a table
 that copies one history cannot match a run that starts from the other. It takes up to 1.8 ps of the 2 ps floor of the
-held-out bound at the points where it appears. The tables keep the set-up walk in this release.
+held-out bound at the points where it appears. Every measured edge now starts from the operating point (see Stimulus
+below), as signoff's runs start, so the walk no longer enters the tables. ``make history-report`` runs the middle grid
+point of every table of the CI sample again after the walk and writes the difference per table to
+``reports/history.md``.
 
 Stimulus
 --------
 
 The stimulus comes from the VeriCell model, not from hand-written sequences. ``catra.stimulus`` holds the planner, the
-point timelines with their set-up walks and the deck rendering, which the delay and charge measurements share. The
-planner settles the model from the
-all-X state with every input at 0, searches single input changes breadth-first, and lists the side states of an arc: the
-defined states in which the related pin's edge alone moves the output the wanted way. The path to each side state becomes
-set-up edges of 100 ps, followed by 0.5 ns where no output moves, or by the output's settle time where one does. The
-measured edge is a linear ramp from rail to rail over slew / 0.6, which is the kit's ``ramp`` driver waveform.
+point timelines and the deck rendering, which the delay, charge and constraint measurements share. The planner settles
+the model from the all-X state with every input at 0, searches single input changes breadth-first, and lists the side
+states of an arc: the defined states in which the related pin's edge alone moves the output the wanted way.
+
+Every measured edge starts from the settled state, in a transient of its own. The inputs hold their levels of that
+state from time zero, so the transient begins at the operating point, and the measured edge starts 0.2 ns later. A
+latch or clock gate has two operating points for most input levels, so ``.nodeset`` on the switch model's state nets
+picks the stored value. The planner's path to the state is played on the switch model, whose state nets give the
+levels (``a_560_47#`` and ``a_713_21#`` for dlxtp_1, ``a_477_413#`` and ``a_627_153#`` for dlclkp_4). A state in which the
+switch model leaves a state net undefined cannot be planned. The transient deck sets the values through ``.param`` and
+``alterparam``. ngspice applies a changed ``.nodeset`` only after ``reset``, which also undoes every ``alter``, so the
+points of a deck are ordered side state by side state and a reset is spent only where the state changes. The
+operating point must hold every state net on its level's side of VDD/2, and a point where it does not is void with the
+net and its voltage. The measured edge is a linear ramp from rail to rail over slew / 0.6, which is the kit's ``ramp``
+driver waveform.
 
 Each measured edge is checked before it is used. The output must lie within 2% of VDD of its old rail when the edge
 starts and within 2% of its new rail when the window ends, and both crossings must exist in the window.
@@ -307,13 +319,24 @@ Tables
 ~~~~~~
 
 A table has the related pin's slew as ``index_1`` and the constrained pin's slew as ``index_2``. It starts at three
-geometric points from 10 ps to 1.5 ns on both axes. The centre of every cell is bisected directly and compared with
-the bilinear value, and a cell more than 2 ps off is split, with no percentage term. A round adds at most one point an
-axis, taken by the worst failing cell, so that the limit of 7 points an axis goes where the table bends most. A cell
-that is still more than 3 ps off when its axis is full is a miss. Once the table is final, nine held-out points one
-third across the first, a middle and the last interval of each axis are bisected directly, and the worst error over
-every setup, hold and clock-gating table is one figure, bounded by 3 ps. ``catra gate`` fails on a miss of either kind
-or on a void table, and ``catra liberty`` leaves such a table out.
+geometric points from 10 ps to 1.5 ns on both axes and is refined up to 12 points an axis, the limit of the delay
+tables. Constraint surfaces curve in opposite directions along their two axes, so the bilinear error can cancel at a
+cell's centre while the midpoints of the grid lines miss. Refinement therefore predicts the error of every interval on
+every grid line from the second differences of the table's own values along that axis (h²/8 times the second
+derivative), and bisects the grid-line midpoint directly wherever the prediction exceeds 1 ps, besides the centre of
+every cell. A centre more than 2 ps off the bilinear value splits the axis whose second differences explain the error,
+and a grid-line midpoint more than 2 ps off splits its own interval, with no percentage term. A round adds at most one
+point an axis, taken by the worst miss. A midpoint that is still more than 3 ps off when its axis is full is a miss.
+
+Once the table is final, held-out points are bisected directly. They lie one third across the first, a middle and the
+last interval of each axis, inside the cells and also on the first, middle and last grid lines of the other axis, 27
+points for a table of at least three points an axis. None is a point that refinement ran. The worst error over every
+setup, hold and clock-gating table is one figure, bounded by 3 ps. ``catra gate`` fails on a miss of either kind or on a
+void table, and ``catra liberty`` leaves such a table out.
+
+The delay tables share the blind spot in a smaller form, because most of their transition tables curve in opposite
+directions too. Their refinement runs the same grid-line midpoints where the prediction exceeds half their split bound
+(1.5% or 0.5 ps), and their held-out points stay inside the cells.
 
 Results
 ~~~~~~~

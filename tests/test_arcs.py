@@ -29,23 +29,25 @@ def ramp_response(elapsed):
     return elapsed - TAU * -np.expm1(-elapsed / TAU)
 
 
-def rc_output(time, rise_start, fall_start, ramp_time):
-    # up and down ramps are each the difference of two unit ramps, so the response is a sum of four
+def rc_output(time, start, ramp_time, edge):
+    # a ramp is the difference of two unit ramps; a fall is the rise turned over, from the settled upper rail
     slope = VDD / ramp_time
-    return slope * (ramp_response(time - rise_start) - ramp_response(time - rise_start - ramp_time)
-                    - ramp_response(time - fall_start) + ramp_response(time - fall_start - ramp_time))
+    rise = slope * (ramp_response(time - start) - ramp_response(time - start - ramp_time))
+    return rise if edge == "rise" else VDD - rise
 
 
-def hand_edges(rise_start, fall_start, ramp_time, stop):
-    def when(level, low, high):
-        return brentq(lambda time: rc_output(time, rise_start, fall_start, ramp_time) - level, low, high, xtol=1e-18)
+def hand_edges(events, ramp_time, stops):
+    """The closed-form delay and transition of each event, each from its own settled start."""
+    found = {}
+    for event, stop in zip(events, stops):
+        edge, start = event["output_edge"], event["start"]
 
-    rise = (rise_start, fall_start)
-    fall = (fall_start, stop)
-    return {"cell_rise": when(0.5 * VDD, *rise) - (rise_start + ramp_time / 2),
-            "rise_transition": when(0.8 * VDD, *rise) - when(0.2 * VDD, *rise),
-            "cell_fall": when(0.5 * VDD, *fall) - (fall_start + ramp_time / 2),
-            "fall_transition": when(0.2 * VDD, *fall) - when(0.8 * VDD, *fall)}
+        def when(level):
+            return brentq(lambda time: rc_output(time, start, ramp_time, edge) - level, start, stop, xtol=1e-18)
+        low, high = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+        found[f"cell_{edge}"] = when(0.5 * VDD) - (start + ramp_time / 2)
+        found[f"{edge}_transition"] = when(high * VDD) - when(low * VDD)
+    return found
 
 
 # DELAY AND SLEW OF AN RC AGAINST THE CLOSED FORM
@@ -55,19 +57,20 @@ def hand_edges(rise_start, fall_start, ramp_time, stop):
 def test_rc_delay_and_slew_match_hand_calculation(tmp_path, flow_setting, rc_planner, rc_sides, slew):
     setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
     (rise,), (fall,) = rc_sides["rise"], rc_sides["fall"]
-    point = arcs.build_point(setting, rc_planner, (rise, fall), slew, LOAD, SETTLE_SCALE)
+    points = arcs.build_points(setting, rc_planner, (rise, fall), slew, LOAD, SETTLE_SCALE)
 
     ramp_time = slew / (0.8 - 0.2)
     assert stimulus.ramp(slew, setting.thresholds, "rise") == pytest.approx(ramp_time, rel=1e-12, abs=0)
-    assert point["step"] == pytest.approx(min(ramp_time, stimulus.MAX_STEP), rel=1e-12, abs=0)
-    assert float(point["tmax"]) == pytest.approx(point["step"], rel=1e-4, abs=0)
+    for point in points:
+        assert point["step"] == pytest.approx(min(ramp_time, stimulus.MAX_STEP), rel=1e-12, abs=0)
+        assert float(point["tmax"]) == pytest.approx(point["step"], rel=1e-4, abs=0)
 
-    deck, measure, salt = arcs.edge_request(setting, f"rc_{slew / PS:.0f}ps", [point])
-    (found,) = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points
+    deck, measure, salt = arcs.edge_request(setting, f"rc_{slew / PS:.0f}ps", points)
+    found = [events[0] for events in ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points]
     measured = arcs.table_values(found)
 
-    rise_event, fall_event = point["events"]
-    expected = hand_edges(rise_event["start"], fall_event["start"], ramp_time, float(point["tstop"]))
+    expected = hand_edges([point["events"][0] for point in points], ramp_time,
+                          [float(point["tstop"]) for point in points])
     assert [event["output_edge"] for event in found] == ["rise", "fall"]
     for name, value in expected.items():
         assert abs(measured[name] - value) < 0.2 * PS, (
@@ -81,13 +84,13 @@ def test_rc_hand_calculation_misses_at_a_cap_past_the_rule(tmp_path, flow_settin
     monkeypatch.setattr(stimulus, "MAX_STEP", 15 * PS)
     setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
     (rise,), (fall,) = rc_sides["rise"], rc_sides["fall"]
-    point = arcs.build_point(setting, rc_planner, (rise, fall), 10 * PS, LOAD, SETTLE_SCALE)
-    assert point["step"] == 15 * PS
-    deck, measure, salt = arcs.edge_request(setting, "rc_cap15", [point])
-    (found,) = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points
+    points = arcs.build_points(setting, rc_planner, (rise, fall), 10 * PS, LOAD, SETTLE_SCALE)
+    assert [point["step"] for point in points] == [15 * PS, 15 * PS]
+    deck, measure, salt = arcs.edge_request(setting, "rc_cap15", points)
+    found = [events[0] for events in ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points]
     measured = arcs.table_values(found)
-    rise_event, fall_event = point["events"]
-    expected = hand_edges(rise_event["start"], fall_event["start"], 10 * PS / 0.6, float(point["tstop"]))
+    expected = hand_edges([point["events"][0] for point in points], 10 * PS / 0.6,
+                          [float(point["tstop"]) for point in points])
     assert max(abs(measured[name] - value) for name, value in expected.items()) > 0.2 * PS
 
 
@@ -247,10 +250,10 @@ def scan_with_recorded_points(monkeypatch, flow_setting, rc_planner):
     """Drive scan_flow on the flow_rc buffer with a stand-in point builder; each delay encodes its slew and load."""
     requested = []
 
-    def recording_point(setting, planner, sides, slew, load, scale, transition=np.inf):
+    def recording_points(setting, planner, sides, slew, load, scale, transition=np.inf):
         requested.append((slew, load))
-        return {"step": 1e-12, "slew": slew, "load": load, "sides": sides}
-    monkeypatch.setattr(arcs, "build_point", recording_point)
+        return [{"step": 1e-12, "slew": slew, "load": load, "sides": (side,)} for side in sides]
+    monkeypatch.setattr(arcs, "build_points", recording_points)
 
     def code(slew, load):
         return slew + 1e3 * load
@@ -277,7 +280,8 @@ def test_scan_runs_each_of_the_four_grid_corners(monkeypatch, flow_setting, rc_p
 
 def test_scan_keeps_the_transition_of_each_side_at_each_corner(monkeypatch, flow_setting, rc_planner):
     scan, requested, _ = scan_with_recorded_points(monkeypatch, flow_setting, rc_planner)
-    assert len(requested) == 4
+    # one settled transient for each side at each corner: the buffer's rise and fall at four corners
+    assert len(requested) == 2 * 4 and all(requested.count(corner) == 2 for corner in scan.corners)
     assert all(values == [10 * PS] * 4 for values in scan.transitions.values())
 
 
@@ -343,20 +347,6 @@ def test_convergence_needs_a_comparison():
         arcs.convergence_ok({})
 
 
-# PAIRS OF SIDE STATES
-
-def test_pair_sides_more_rises():
-    assert arcs.pair_sides(["r0", "r1", "r2"], ["f0"]) == [("r0", "f0"), ("r1", "f0"), ("r2", "f0")]
-
-
-def test_pair_sides_more_falls():
-    assert arcs.pair_sides(["r0"], ["f0", "f1"]) == [("r0", "f0"), ("r0", "f1")]
-
-
-def test_pair_sides_one_edge_only():
-    assert arcs.pair_sides([], ["f0", "f1"]) == [("f0",), ("f1",)]
-
-
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_measure_event_transient_cut_short(kit_thresholds, edge):
     event, source, output = synthetic(edge)
@@ -417,8 +407,9 @@ def table_flow_changes(monkeypatch, flow_setting, rc_planner, halved_delay):
     """Drive table_flow on the flow_rc buffer with made-up bilinear results; the halved run at the slow, heavy
     corner reads its delay moved by halved_delay. Returns the flow's ArcTables and the first round's points."""
     def stand_in(setting, planner, sides, slew, load, scale, transition=np.inf):
-        return {"step": 1 * PS, "tmax": "1e-12", "tstep": "1e-12", "slew": slew, "load": load, "sides": sides}
-    monkeypatch.setattr(arcs, "build_point", stand_in)
+        return [{"step": 1 * PS, "tmax": "1e-12", "tstep": "1e-12", "slew": slew, "load": load, "sides": (side,)}
+                for side in sides]
+    monkeypatch.setattr(arcs, "build_points", stand_in)
 
     setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
     arc = Arc("flow_rc", "A", "Y", "combinational", "positive_unate", {"rise": ["rise"], "fall": ["fall"]})
@@ -430,7 +421,7 @@ def table_flow_changes(monkeypatch, flow_setting, rc_planner, halved_delay):
         delay = 50 * PS + 0.1 * point["slew"] + 2e3 * point["load"]
         if point["step"] == 0.5 * PS and point["slew"] == 1.5e-9 and point["load"] == 100 * FF:
             delay += halved_delay
-        return [{"output_edge": edge, "delay": delay, "transition": 20 * PS} for edge in ("rise", "fall")]
+        return [{"output_edge": side.output_edge, "delay": delay, "transition": 20 * PS} for side in point["sides"]]
 
     flow = arcs.table_flow(setting, rc_planner, scan, None, {"rise": rise, "fall": fall}, SETTLE_SCALE)
     job, points = next(flow)
@@ -444,8 +435,11 @@ def table_flow_changes(monkeypatch, flow_setting, rc_planner, halved_delay):
 
 def test_table_flow_halves_the_step_at_all_four_corners(monkeypatch, flow_setting, rc_planner):
     tables, first = table_flow_changes(monkeypatch, flow_setting, rc_planner, 0.0)
-    halves = {(point["slew"], point["load"]) for point in first if point["step"] == 0.5 * PS}
-    assert halves == {(10 * PS, 0.5 * FF), (10 * PS, 100 * FF), (1.5e-9, 0.5 * FF), (1.5e-9, 100 * FF)}
+    halves = [(point["slew"], point["load"], point["sides"][0].output_edge) for point in first
+              if point["step"] == 0.5 * PS]
+    # a settled transient of its own for the rise and for the fall at each corner
+    assert sorted(halves) == sorted((slew, load, edge) for slew in (10 * PS, 1.5e-9) for load in (0.5 * FF, 100 * FF)
+                                    for edge in ("rise", "fall"))
     assert len(tables.convergence) == 4 * 2 * 2
     assert arcs.convergence_ok(tables.convergence)[0]
 
@@ -486,11 +480,14 @@ def test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run(tmp_p
     # ngspice's own tolerances shows the error of about 1 ps that a loose integration leaves at this edge.
     work = kit_work("sky130_fd_sc_hd__dlclkp_4", sample_views)
     sides = arcs.all_sides(work.planner, work.arcs[0])
-    point = arcs.build_point(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 10 * PS, 0.5 * FF,
-                             arcs.SWEEP_SCALE)
-    assert point["step"] == stimulus.MAX_STEP
-    found = {settings: run_at(work.setting, point, settings, SETTINGS[settings],
-                              point["step"] if settings != "tight" else 0.1 * PS, tmp_path) for settings in SETTINGS}
+    points = arcs.build_points(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 10 * PS, 0.5 * FF,
+                               arcs.SWEEP_SCALE)
+    assert [point["step"] for point in points] == [stimulus.MAX_STEP] * 2
+    found = {settings: [event for number, point in enumerate(points)
+                        for event in run_at(work.setting, point, f"{settings}-{number}", SETTINGS[settings],
+                                            point["step"] if settings != "tight" else 0.1 * PS, tmp_path)]
+             for settings in SETTINGS}
+    assert [event["output_edge"] for event in found["ours"]] == ["rise", "fall"]
     for quantity in ("delay", "transition"):
         ours = [abs(one[quantity] - two[quantity]) for one, two in zip(found["ours"], found["tight"])]
         assert max(ours) < arcs.CONVERGENCE_LIMIT, (quantity, found)
@@ -501,29 +498,31 @@ def test_rule_at_the_fastest_clock_edge_is_within_the_limit_of_a_tight_run(tmp_p
 @pytest.mark.ngspice
 def test_set_up_walk_and_not_the_settings_moves_the_latch_d_rise(tmp_path, sample_views):
     # signoff's run of D to Q rise of dlxtp_1 at 23 ps and 3.3 fF starts from the operating point with GATE high,
-    # and reads 1.8 ps slower than our table. The same edge after our set-up walk and from the operating point,
-    # each at our settings and at tight ones, shows that the start state moves it and the settings do not.
+    # and read 1.8 ps slower than our table of the earlier rule. The edge after that rule's set-up walk and the edge
+    # the tables now hold, from the settled start, each at our settings and at tight ones, show that the walk moves
+    # the value and the settings do not.
     work = kit_work("sky130_fd_sc_hd__dlxtp_1", sample_views)
     planner, setting = work.planner, work.setting
     arc = next(item for item in work.arcs if item.pin == "D")
     side = next(item for item in arcs.all_sides(planner, arc)["rise"] if item.label(planner.model) == "GATE=1 buf_Q=0")
     slew, load = 23.05 * PS, 3.289 * FF
 
-    walked = arcs.build_point(setting, planner, (side,), slew, load, arcs.SWEEP_SCALE)
-    timeline = stimulus.Timeline(setting, dict(zip(planner.inputs, side.before.inputs)))
-    edge_ramp = stimulus.ramp(slew, setting.thresholds, "rise")
-    timeline.move("D", "1", edge_ramp)
-    window = walked["events"][0]["end"] - walked["events"][0]["start"]
-    event = dict(walked["events"][0], start=timeline.time, end=timeline.time + window)
-    timeline.time += window
-    from_rest = timeline.point(load, walked["step"], [event])
+    # the walk starts from the all-x state and so has no .nodeset to give
+    walked = arcs.walked_point(setting, planner, (side,), slew, load, arcs.SWEEP_SCALE)
+    walk_setting = dataclasses.replace(setting, storage=None)
+    (settled,) = arcs.build_points(setting, planner, (side,), slew, load, arcs.SWEEP_SCALE)
+    assert settled["events"][0]["storage"] == settled["storage"] and settled["storage"]
+    assert settled["step"] == walked["step"]
+    assert (settled["events"][0]["end"] - settled["events"][0]["start"]
+            == pytest.approx(walked["events"][0]["end"] - walked["events"][0]["start"], rel=1e-12, abs=0))
+    assert settled["events"][0]["start"] < walked["events"][0]["start"]
 
     delays = {}
-    for name, point in (("walked", walked), ("from rest", from_rest)):
+    for name, point, used in (("walked", walked, walk_setting), ("settled", settled, setting)):
         for settings, step in (("ours", point["step"]), ("tight", 0.1 * PS)):
-            found = run_at(setting, point, f"{name}-{settings}".replace(" ", "-"), SETTINGS[settings], step, tmp_path)
+            found = run_at(used, point, f"{name}-{settings}", SETTINGS[settings], step, tmp_path)
             delays[name, settings] = found[0]["delay"]
 
     assert abs(delays["walked", "ours"] - delays["walked", "tight"]) < 0.1 * PS, delays
-    assert abs(delays["from rest", "ours"] - delays["from rest", "tight"]) < 0.1 * PS, delays
-    assert 1.5 * PS < delays["from rest", "tight"] - delays["walked", "tight"] < 2.1 * PS, delays
+    assert abs(delays["settled", "ours"] - delays["settled", "tight"]) < 0.1 * PS, delays
+    assert 1.5 * PS < delays["settled", "tight"] - delays["walked", "tight"] < 2.1 * PS, delays

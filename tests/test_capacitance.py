@@ -24,8 +24,9 @@ def cap_planner():
 def test_known_capacitor(tmp_path, flow_setting, cap_planner, cell, farads):
     setting = flow_setting(cell, CASES / "flow_cap.spice")
     points = capacitance.pin_points(setting, cap_planner, "A", 100 * PS, 1 * FF)
-    assert len(points) == 1
-    assert [event["pin_edge"] for event in points[0]["events"]] == ["rise", "fall"]
+    # one settled transient for each edge: the rise from A low, the fall from A high
+    assert [[event["pin_edge"] for event in point["events"]] for point in points] == [["rise"], ["fall"]]
+    assert [point["sources"][0][1].split()[1] for point in points] == ["0", "1.8"]
 
     deck, measure, salt = capacitance.charge_request(setting, "capacitance", points)
     found = ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points

@@ -143,7 +143,8 @@ def test_every_option_says_its_default():
     commands = subcommands()
     assert sorted(commands) == [
         "calibrate", "calibration-report", "characterise", "cost", "decks", "equivalence", "equivalence-report", "gate",
-        "liberty", "library-report", "predictions", "predictions-report", "report", "steps", "summary", "views"]
+        "history", "liberty", "library-report", "predictions", "predictions-report", "report", "steps", "summary",
+        "views"]
 
     # the defaults of decks are those of --list alone, and its help names them
     for name, command in commands.items():
@@ -162,7 +163,8 @@ def test_every_option_says_its_default():
 # every option each command reads, and no other
 OPTIONS = {
     "views": {"--corner", "--views", "--kit"},
-    "characterise": {"--corner", "--views", "--tables", "--build", "--jobs", "--keep-raw", "--predictions"},
+    "characterise": {"--corner", "--views", "--tables", "--build", "--jobs", "--keep-raw", "--predictions",
+                     "--constraint-tables"},
     "gate": {"--corner", "--tables", "--pending"},
     "liberty": {"--corner", "--views", "--tables", "--out", "--models"},
     "summary": {"--corner", "--lib"},
@@ -177,6 +179,7 @@ OPTIONS = {
     "decks": {"--list", "--run", "--corner", "--views", "--build", "--predictions"},
     "cost": {"--corner", "--views", "--tables", "--signoff", "--deck", "--build", "--out", "--repeats"},
     "steps": {"--corner", "--views", "--tables", "--caps", "--build", "--out", "--jobs"},
+    "history": {"--corner", "--views", "--tables", "--predictions", "--jobs", "--build", "--out"},
 }
 
 

@@ -5,7 +5,7 @@ import types
 import numpy as np
 import pytest
 
-from catra import constraints, flow, ngspice, rawfile, stimulus, vericell, waveform
+from catra import constraints, flow, ngspice, rawfile, stimulus, tables, vericell, waveform
 from catra.kit import Kit
 
 from conftest import TEST_ORIGIN
@@ -16,6 +16,8 @@ CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_4"
 GATE_RISE = types.SimpleNamespace(pin="GATE", pin_edge="rise", reference="CLK", reference_edge="rise", when=None)
 D_RISE = types.SimpleNamespace(pin="D", pin_edge="rise", reference="GATE", reference_edge="fall", when=None)
 D_FALL = types.SimpleNamespace(pin="D", pin_edge="fall", reference="GATE", reference_edge="fall", when=None)
+GATE_FALL = types.SimpleNamespace(pin="GATE", pin_edge="fall", reference="CLK", reference_edge="rise", when=None)
+MIDDLE = float(tables.geometric_axis(constraints.LEAST_SLEW, constraints.MOST_SLEW, constraints.START_POINTS)[1])
 SCAN_STEPS = range(-6, 7)    # in ps about the bisected value
 
 
@@ -132,7 +134,14 @@ def test_clock_gate_hold_fails_a_late_false_edge_that_a_deadline_sample_passes(t
     # at the fastest edges the deadline falls between the samples of a steep output
     (LATCH, D_FALL, "setup_falling", 10 * PS, 10 * PS, "switch"),
     (CLOCK_GATE, GATE_RISE, "hold_rising", 10 * PS, 10 * PS, "stay"),
-], ids=["latch-setup-switch", "latch-fall-setup-switch", "clock-gate-hold-stay"])
+    # every other table of the CI sample at the middle point of its start grid
+    (LATCH, D_RISE, "hold_falling", MIDDLE, MIDDLE, "stay"),
+    (LATCH, D_FALL, "hold_falling", MIDDLE, MIDDLE, "stay"),
+    (CLOCK_GATE, GATE_RISE, "setup_rising", MIDDLE, MIDDLE, "switch"),
+    (CLOCK_GATE, GATE_FALL, "setup_rising", MIDDLE, MIDDLE, "stay"),
+    (CLOCK_GATE, GATE_FALL, "hold_rising", MIDDLE, MIDDLE, "switch"),
+], ids=["latch-setup-switch", "latch-fall-setup-switch", "clock-gate-hold-stay", "latch-rise-hold",
+        "latch-fall-hold", "clock-gate-rise-setup", "clock-gate-fall-setup", "clock-gate-fall-hold"])
 def test_bisected_value_agrees_with_a_one_picosecond_scan(tmp_path, sample_views, cell, predicted, timing_type,
                                                           related_slew, constrained_slew, kind):
     setting, planner = kit_setting(cell, sample_views)

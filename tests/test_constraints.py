@@ -1,11 +1,14 @@
 import dataclasses
 import json
+import math
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from catra import constraints, ngspice, rawfile, stimulus, tables, waveform
+from catra import constraints, flow, ngspice, rawfile, stimulus, tables, vericell, waveform
+from catra.kit import Kit
 from catra.records import (ConstraintPoint, ConstraintTable, HeldoutPoint, HeldoutReport, LimitedCell, RecordError,
                            RefinementSummary, from_json, to_json)
 
@@ -566,8 +569,7 @@ def test_constraint_table_lookup_past_the_last_slew():
 
 def start_refinement():
     axis = tables.geometric_axis(constraints.LEAST_SLEW, constraints.MOST_SLEW, constraints.START_POINTS)
-    refinement = tables.Refinement(axis, axis, ["constraint"], max_points=constraints.MAX_POINTS, pct=0.0,
-                                   floor=constraints.SPLIT_BOUND, per_round=1)
+    refinement = constraints.table_refinement(axis, axis)
     refinement.add({point: {"constraint": 0.0} for point in refinement.grid_points()})
     return refinement
 
@@ -596,56 +598,255 @@ def test_midpoint_just_past_the_split_bound_splits(sign):
 BOWL_AXIS = [100 * PS, 200 * PS, 300 * PS]
 
 
-def bowl(slew):
-    # curved along the related slew alone, 4 ps under the straight line at the centre of each interval
-    return 0.0016 / PS * (slew - 200 * PS) ** 2
+def across(value):
+    # half-intervals of BOWL_AXIS from its middle value
+    return (value - 200 * PS) / (50 * PS)
+
+
+def bowl(first, second):
+    """Curved along the related slew alone; the midpoints of the first and the second interval of BOWL_AXIS lie first
+    and second under the straight line, and the second derivative changes between them."""
+    return lambda related, constrained: (first if related < 200 * PS else second) * across(related) ** 2
+
+
+def saddle(related, constrained, bumps=None):
+    """Curved along each axis: a midpoint of a grid line of BOWL_AXIS lies related above the straight line along the
+    related slew and constrained above it along the constrained slew, and a cell centre their sum above its bilinear
+    value. bumps adds to the direct result at single points."""
+    bumps = bumps or {}
+    return lambda x, y: -related * across(x) ** 2 - constrained * across(y) ** 2 + bumps.get((x, y), 0.0)
 
 
 def bowl_centre(i, j):
     return (BOWL_AXIS[i] + BOWL_AXIS[i + 1]) / 2, (BOWL_AXIS[j] + BOWL_AXIS[j + 1]) / 2
 
 
-def run_bowl(refinement, errors):
-    """Direct results of the pending points: the bowl on the grid, the table's estimate plus any error at a centre."""
-    refinement.add({point: {"constraint": bowl(point[0])} for point in refinement.grid_points()})
-    values = refinement.values("constraint")
-    refinement.add({centre: {"constraint": tables.bilinear(refinement.slews, refinement.loads, values, *centre)
-                             + errors.get(centre, 0.0)} for centre in refinement.midpoints()})
+def run_surface(refinement, surface):
+    """Direct results of every pending point, grid points first, from a made-up surface."""
+    refinement.add({point: {"constraint": surface(*point)} for point in refinement.grid_points()})
+    refinement.add({point: {"constraint": surface(*point)} for point in refinement.midpoints()})
+    refinement.add({point: {"constraint": surface(*point)} for point in refinement.line_midpoints()})
 
 
-# two cells of the first load interval fail, and each wants a point on the related slew axis alone
-@pytest.mark.parametrize("errors", [(3 * PS, 3.5 * PS), (3.5 * PS, 3 * PS)])
-def test_one_new_point_an_axis_a_step(errors):
-    refinement = tables.Refinement(BOWL_AXIS, BOWL_AXIS, ["constraint"], max_points=constraints.MAX_POINTS, pct=0.0,
-                                   floor=constraints.SPLIT_BOUND, per_round=1)
+def centre_errors(refinement):
+    return [refinement.checked[centre]["constraint"] for centre in (bowl_centre(i, j) for i in (0, 1) for j in (0, 1))]
+
+
+# both related slew intervals fail, and each wants a point on the related slew axis alone
+@pytest.mark.parametrize("misses", [(3 * PS, 3.5 * PS), (3.5 * PS, 3 * PS)])
+def test_one_new_point_an_axis_a_step(misses):
+    refinement = constraints.table_refinement(BOWL_AXIS, BOWL_AXIS)
     failing = [bowl_centre(0, 0), bowl_centre(1, 0)]
-    worse, other = failing if errors[0] > errors[1] else failing[::-1]
-    run_bowl(refinement, dict(zip(failing, errors)))
+    worse, other = failing if misses[0] > misses[1] else failing[::-1]
+    run_surface(refinement, bowl(*misses))
 
     assert refinement.step()
     assert refinement.slews.tolist() == sorted(BOWL_AXIS + [worse[0]])
     assert refinement.loads.tolist() == BOWL_AXIS
     assert worse in refinement.checked and other not in refinement.checked
 
-    # the other cell keeps its corners and its midpoint result, so it fails again
-    run_bowl(refinement, {})
+    # the other interval keeps its ends and its midpoint results, so it fails again
+    run_surface(refinement, bowl(*misses))
     assert refinement.step()
     assert refinement.slews.tolist() == sorted(BOWL_AXIS + [worse[0], other[0]])
     assert refinement.loads.tolist() == BOWL_AXIS
-    assert refinement.checked[other]["constraint"] == pytest.approx(min(errors), rel=1e-9)
+    assert refinement.checked[other]["constraint"] == pytest.approx(min(misses), rel=1e-9)
 
-    run_bowl(refinement, {})
+    run_surface(refinement, bowl(*misses))
     assert not refinement.step()
 
 
 def test_no_limit_of_points_an_axis_a_step():
-    refinement = tables.Refinement(BOWL_AXIS, BOWL_AXIS, ["constraint"], max_points=constraints.MAX_POINTS, pct=0.0,
-                                   floor=constraints.SPLIT_BOUND, per_round=None)
+    refinement = constraints.table_refinement(BOWL_AXIS, BOWL_AXIS, per_round=None)
     failing = [bowl_centre(0, 0), bowl_centre(1, 0)]
-    run_bowl(refinement, dict(zip(failing, (3 * PS, 3.5 * PS))))
+    run_surface(refinement, bowl(3 * PS, 3.5 * PS))
     assert refinement.step()
     assert refinement.slews.tolist() == sorted(BOWL_AXIS + [centre[0] for centre in failing])
     assert refinement.loads.tolist() == BOWL_AXIS
+
+
+# SADDLES AND GRID-LINE MIDPOINTS
+
+@pytest.mark.parametrize("related, constrained", [(3 * PS, -3 * PS), (-3 * PS, 3 * PS)])
+def test_saddle_with_no_centre_error_splits(related, constrained):
+    refinement = constraints.table_refinement(BOWL_AXIS, BOWL_AXIS)
+    run_surface(refinement, saddle(related, constrained))
+
+    # the second differences predict 3 ps on both axes, which the grid-line midpoints measure
+    assert refinement.predicted("constraint", "slew", 0, 0) == pytest.approx(3 * PS, rel=1e-9)
+    assert refinement.predicted("constraint", "load", 1, 2) == pytest.approx(3 * PS, rel=1e-9)
+    assert refinement.step()
+    assert centre_errors(refinement) == pytest.approx([0.0] * 4, abs=1e-18)
+    assert refinement.checked[(150 * PS, 300 * PS)]["constraint"] == pytest.approx(3 * PS, rel=1e-9)
+    assert refinement.checked[(300 * PS, 150 * PS)]["constraint"] == pytest.approx(3 * PS, rel=1e-9)
+    assert refinement.slews.tolist() == sorted(BOWL_AXIS + [150 * PS])
+    assert refinement.loads.tolist() == sorted(BOWL_AXIS + [150 * PS])
+
+
+def test_saddle_seen_at_cell_centres_alone_stays():
+    centres_alone = tables.Refinement(BOWL_AXIS, BOWL_AXIS, ["constraint"], max_points=constraints.MAX_POINTS,
+                                      pct=0.0, floor=constraints.SPLIT_BOUND, per_round=1, line_pct=None)
+    run_surface(centres_alone, saddle(3 * PS, -3 * PS))
+    assert centres_alone.line_midpoints() == []
+    assert not centres_alone.step()
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_saddle_splits_the_axis_its_curvature_names(swap):
+    misses = (-1.5 * PS, 3 * PS) if swap else (3 * PS, -1.5 * PS)
+    refinement = constraints.table_refinement(BOWL_AXIS, BOWL_AXIS)
+    run_surface(refinement, saddle(*misses))
+    assert refinement.step()
+
+    # the centres miss by 1.5 ps, inside the split bound; the grid-line midpoints of both axes were run
+    assert centre_errors(refinement) == pytest.approx([1.5 * PS] * 4, rel=1e-9)
+    assert refinement.checked[(150 * PS, 100 * PS)]["constraint"] == pytest.approx(abs(misses[0]), rel=1e-9)
+    assert refinement.checked[(100 * PS, 150 * PS)]["constraint"] == pytest.approx(abs(misses[1]), rel=1e-9)
+    split, kept = (refinement.loads, refinement.slews) if swap else (refinement.slews, refinement.loads)
+    assert split.tolist() == sorted(BOWL_AXIS + [150 * PS])
+    assert kept.tolist() == BOWL_AXIS
+
+
+@pytest.mark.parametrize("miss, runs", [(1.001 * PS, True), (0.999 * PS, False)])
+def test_grid_line_midpoints_run_past_the_prediction_bound(miss, runs):
+    refinement = constraints.table_refinement(BOWL_AXIS, BOWL_AXIS)
+    surface = saddle(miss, 0.0)
+    refinement.add({point: {"constraint": surface(*point)} for point in refinement.grid_points()})
+    assert refinement.predicted("constraint", "slew", 1, 0) == pytest.approx(miss, rel=1e-9)
+    assert refinement.predicted("constraint", "load", 0, 0) == 0.0
+    lines = [(slew, load) for slew in (150 * PS, 250 * PS) for load in BOWL_AXIS]
+    assert sorted(refinement.line_midpoints()) == (lines if runs else [])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worse_of_a_centre_and_a_grid_line_midpoint_splits_first(swap):
+    # a 1.5 ps bowl has its grid-line midpoints run and passes; one line midpoint and one centre miss more
+    line, centre = (150 * PS, 100 * PS), bowl_centre(1, 0)
+    line_miss, centre_miss = (1.5 * PS, 2 * PS) if swap else (2 * PS, 1.5 * PS)
+    refinement = constraints.table_refinement(BOWL_AXIS, BOWL_AXIS)
+    run_surface(refinement, saddle(1.5 * PS, 0.0, {line: line_miss, centre: centre_miss}))
+    assert refinement.step()
+    winner, loser = (centre, line) if swap else (line, centre)
+    assert refinement.checked[winner]["constraint"] == pytest.approx(3.5 * PS, rel=1e-9)
+    assert refinement.slews.tolist() == sorted(BOWL_AXIS + [winner[0]])
+    assert refinement.loads.tolist() == BOWL_AXIS
+
+    # the loser is checked again once the winner's split is run, and then claims its own point
+    assert loser not in refinement.checked
+    run_surface(refinement, saddle(1.5 * PS, 0.0, {line: line_miss, centre: centre_miss}))
+    assert refinement.step()
+    assert refinement.checked[loser]["constraint"] == pytest.approx(3 * PS, rel=1e-9)
+    assert refinement.slews.tolist() == sorted(BOWL_AXIS + [line[0], centre[0]])
+
+
+def test_grid_line_midpoint_left_at_the_point_limit():
+    full = tables.Refinement(BOWL_AXIS, BOWL_AXIS, ["constraint"], max_points=3, pct=0.0,
+                             floor=constraints.SPLIT_BOUND, per_round=1, line_pct=0.0,
+                             line_floor=constraints.PREDICTION_BOUND)
+    run_surface(full, saddle(3.5 * PS, -3.2 * PS))
+    assert not full.step()
+    cells = {cell.midpoint: cell for cell in full.limited}
+    assert len(cells) == len(full.limited) == 12
+    along = cells[(150 * PS, 100 * PS)]
+    assert along.axis == "slew" and along.slew_interval == (100 * PS, 200 * PS)
+    assert along.load_interval == (100 * PS, 100 * PS)
+    assert along.errors["constraint"] == pytest.approx(3.5 * PS, rel=1e-9)
+    across_load = cells[(300 * PS, 250 * PS)]
+    assert across_load.axis == "load" and across_load.slew_interval == (300 * PS, 300 * PS)
+    assert across_load.load_interval == (200 * PS, 300 * PS)
+
+    record = table(refinement=RefinementSummary(rounds=1, fit_points=len(full.fit_points),
+                                                midpoints=len(full.checked), limited=full.limited))
+    reasons = constraints.table_misses(record)
+    assert len(reasons) == 12
+    assert "midpoint error 3.50 ps over 3.0 ps at 150.0 ps, 100.0 ps, left at the point limit" in reasons
+    assert "midpoint error 3.20 ps over 3.0 ps at 300.0 ps, 250.0 ps, left at the point limit" in reasons
+
+
+def test_grid_line_midpoint_not_wanted_is_refused():
+    refinement = constraints.table_refinement(BOWL_AXIS, BOWL_AXIS)
+    surface = saddle(3 * PS, 0.0)
+    refinement.add({point: {"constraint": surface(*point)} for point in refinement.grid_points()})
+    with pytest.raises(ValueError, match="neither a grid point, a cell centre nor a wanted grid-line midpoint"):
+        refinement.add({(100 * PS, 150 * PS): {"constraint": 0.0}})
+    with pytest.raises(ValueError, match="unknown axis 'related'"):
+        refinement.predicted("constraint", "related", 0, 0)
+
+
+# A TABLE'S FLOW WITH MADE-UP BISECTIONS
+
+@pytest.fixture(scope="module")
+def latch_setup(sample_views):
+    """Setting, planner and the D rise setup_falling check of the kit's dlxtp_1, a check whose output switches."""
+    cell = "sky130_fd_sc_hd__dlxtp_1"
+    model = vericell.load(sample_views / f"{cell}.v")
+    setting = flow.cell_setting(cell, "tt", sample_views, flow.corner_models("tt", Kit()), model)
+    planner = stimulus.Planner(model)
+    predicted = types.SimpleNamespace(pin="D", pin_edge="rise", reference="GATE", reference_edge="fall", when=None,
+                                      timing_types=["setup_falling"])
+    (check,) = constraints.plan_checks(cell, planner, [predicted])
+    assert check.kind == "switch"
+    return setting, planner, check
+
+
+def drive(setup, surface):
+    """(table, fit points, held-out points) of constraint_flow answered by hand: every delay at a large skew is
+    100 ps, and every bisected point passes at the surface's value."""
+    generator = constraints.constraint_flow(*setup)
+    fit, heldout = [], []
+    found = None
+    try:
+        while True:
+            job, points, maker = generator.send(found)
+            if job.endswith("-delay"):
+                found = [[{"delay": 1e-10, "output_edge": "rise", "transition": 5e-11}] for _ in points]
+                continue
+            slews = [(point["judge"]["related_slew"], point["judge"]["constrained_slew"]) for point in points]
+            (heldout if job == "heldout" else fit).extend(slews)
+            found = [{"related_slew": related, "constrained_slew": constrained, "value": surface(related, constrained),
+                      "failing": surface(related, constrained) - constraints.RESOLUTION, "runs": 8, "void": ""}
+                     for related, constrained in slews]
+    except StopIteration as stop:
+        return stop.value, fit, heldout
+
+
+def bend(amplitude):
+    # curved along the related slew alone, most at its fast end
+    return lambda related, constrained: amplitude * math.log(1 + related / (20 * PS))
+
+
+def test_table_that_fits_in_twelve_points_is_kept(latch_setup):
+    record, fit, heldout = drive(latch_setup, bend(60 * PS))
+    assert len(record.related_slews) == constraints.MAX_POINTS
+    assert len(record.constrained_slews) == constraints.START_POINTS
+    assert record.refinement.limited == []
+    assert constraints.table_misses(record) == []
+
+
+def test_table_that_needs_a_thirteenth_point_is_a_miss(latch_setup):
+    record, fit, heldout = drive(latch_setup, bend(100 * PS))
+    assert len(record.related_slews) == constraints.MAX_POINTS
+    reasons = constraints.table_misses(record)
+    assert reasons
+    assert all(reason.startswith("midpoint error 3.12 ps over 3.0 ps at 94.4 ps, ") for reason in reasons)
+    assert "midpoint error 3.12 ps over 3.0 ps at 94.4 ps, 10.0 ps, left at the point limit" in reasons
+    assert not constraints.kept(record)
+
+
+def test_saddle_table_splits_and_holds_out_points_on_grid_lines(latch_setup):
+    # the sdfxtp_4 D setup rise curvatures of finding X3, +0.199 and -0.210 per ns
+    record, fit, heldout = drive(latch_setup, lambda x, y: 0.0995e9 * x * x - 0.105e9 * y * y)
+    assert len(record.related_slews) > constraints.START_POINTS
+    assert len(record.constrained_slews) > constraints.START_POINTS
+    assert constraints.kept(record)
+
+    # a third of the held-out points lie one third across cells, the rest on grid lines of either axis
+    on_lines = [(x, y) for x, y in heldout if x in record.related_slews or y in record.constrained_slews]
+    assert len(heldout) == 27 and len(on_lines) == 18
+    assert {row.point for row in record.heldout.points} == set(heldout)
+    assert not set(heldout) & set(fit)
+    constraints.refuse_fit_points(heldout, fit)
+    assert len(set(fit)) == len(fit) == record.refinement.fit_points
 
 
 # HELD-OUT POINTS AND KEPT TABLES
@@ -654,7 +855,7 @@ def test_heldout_points_are_not_fit_points():
     refinement = start_refinement()
     centres = refinement.midpoints()
     refinement.add({centre: {"constraint": 0.0} for centre in centres})
-    heldout = tables.heldout_points(refinement.slews, refinement.loads)
+    heldout = tables.heldout_points(refinement.slews, refinement.loads, lines=True)
     constraints.refuse_fit_points(heldout, refinement.fit_points)
 
     for fit in (refinement.fit_points[0], refinement.fit_points[-1], centres[2]):
@@ -680,7 +881,7 @@ def table(**changes):
         related_slews=[10 * PS, 100 * PS], constrained_slews=[10 * PS, 100 * PS], values=values,
         points=[ConstraintPoint(10 * PS, 10 * PS, 10 * PS, 9.8 * PS, 11, "")], heldout=heldout,
         refinement=RefinementSummary(rounds=1, fit_points=5, midpoints=1, limited=[]), transients=55, start_error=None,
-        void=[])
+        void=[], kit_error=None)
     return dataclasses.replace(record, **changes)
 
 
@@ -772,3 +973,58 @@ def test_constraint_table_json_missing_field(field):
     del data[field]
     with pytest.raises(RecordError, match=f"missing field {field}"):
         from_json(ConstraintTable, data)
+
+
+# MEDIAN AGAINST THE KIT
+
+KIT_TABLE = ([10 * PS, 100 * PS], [10 * PS, 100 * PS], [[8 * PS, 16 * PS], [24 * PS, 32 * PS]])
+
+
+def kit_tables(values=KIT_TABLE):
+    return {("D", "GATE", "hold_falling", "rise"): values}
+
+
+def test_the_kit_median_is_taken_at_our_grid_points():
+    # errors 25%, 25%, 25% and 25%: 10 against 8, 20 against 16, 30 against 24, 40 against 32
+    assert constraints.kit_error(table(), kit_tables()) == pytest.approx(25.0)
+
+
+def test_the_kit_table_is_interpolated_off_its_grid_in_both_axes_and_in_the_last_interval():
+    # the kit's table on a wider grid whose corners all differ, read at our 10 and 100 ps
+    kit = ([0.0, 50 * PS, 200 * PS], [0.0, 50 * PS, 200 * PS],
+           [[0.0, 10 * PS, 40 * PS], [20 * PS, 30 * PS, 60 * PS], [80 * PS, 90 * PS, 120 * PS]])
+    # at (10, 10): 4 + 2 = 6 ps; (10, 100): 4 + 20 = 24 ps; (100, 10): 40 + 2 = 42 ps; (100, 100): 40 + 20 = 60 ps
+    errors = sorted(abs(own - kit_value) / kit_value * 100 for own, kit_value in
+                    ((10 * PS, 6 * PS), (20 * PS, 24 * PS), (30 * PS, 42 * PS), (40 * PS, 60 * PS)))
+    assert constraints.kit_error(table(), kit_tables(kit)) == pytest.approx((errors[1] + errors[2]) / 2)
+
+
+@pytest.mark.parametrize("error, missed", [(24.9, False), (25.1, True)])
+def test_a_kit_median_just_past_the_bound_is_a_miss(error, missed):
+    reasons = constraints.table_misses(table(kit_error=error))
+    assert bool(reasons) == missed
+    if missed:
+        assert reasons == ["median error 25.1% against the kit's table, over 25%"]
+
+
+def test_a_table_the_kit_lacks_has_no_kit_median():
+    assert constraints.kit_error(table(), {}) is None
+    assert constraints.kit_error(table(values=None), kit_tables()) is None
+
+
+def test_a_zero_in_the_kit_table_cannot_give_a_percentage():
+    with pytest.raises(ValueError, match="the kit's table is zero"):
+        constraints.kit_error(table(), kit_tables(([10 * PS, 100 * PS], [10 * PS, 100 * PS],
+                                                   [[0.0, 16 * PS], [24 * PS, 32 * PS]])))
+
+
+def test_the_kit_constraint_tables_come_from_its_liberty():
+    from catra.kit import Kit, KitError
+    found = Kit().constraint_tables("sky130_fd_sc_hd__dlxtp_1", "tt")
+    assert set(found) == {("D", "GATE", timing_type, edge) for timing_type in ("setup_falling", "hold_falling")
+                          for edge in ("rise", "fall")}
+    index_1, index_2, values = found[("D", "GATE", "setup_falling", "rise")]
+    assert index_1 == pytest.approx([10 * PS, 500 * PS, 1500 * PS]) and index_2 == index_1
+    assert values[0][0] == pytest.approx(194.8711 * PS)
+    with pytest.raises(KitError, match="is not in"):
+        Kit().constraint_tables("sky130_fd_sc_hd__nokit_1", "tt")

@@ -38,8 +38,9 @@ def files(folder):
 
 
 def rc_request(setting, planner, sides, job):
-    points = [arcs.build_point(setting, planner, (sides["rise"][0], sides["fall"][0]), 10 * PS, load, 6e4)
-              for load in (100 * FF, 50 * FF)]
+    pair = (sides["rise"][0], sides["fall"][0])
+    points = [point for load in (100 * FF, 50 * FF)
+              for point in arcs.build_points(setting, planner, pair, 10 * PS, load, 6e4)]
     return arcs.edge_request(setting, job, points)
 
 
@@ -103,7 +104,7 @@ def test_listed_job_runs_into_the_cache_and_then_does_nothing(tmp_path, flow_set
     assert (tmp_path / "runs" / "flow_rc" / "tt" / "listed" / "deck.sp").read_text() == deck.text
 
     assert decklist.run_command(parse("--run", str(job))) == 0
-    assert capsys.readouterr().out.startswith("flow_rc tt listed: 2 points, ")
+    assert capsys.readouterr().out.startswith("flow_rc tt listed: 4 points, ")
     direct = ngspice.run(deck, measure, tmp_path / "direct", salt=salt, origin=TEST_ORIGIN)
     (answered,) = decklist.ListingRunner()([request], 1, tmp_path, False, TEST_ORIGIN)
     assert answered.cached and answered.origin == TEST_ORIGIN

@@ -243,8 +243,9 @@ def test_a_run_with_another_worker_count_simulates_nothing(tmp_path, flow_settin
 
     setting = flow_setting("flow_rc", flow.ROOT / "tests" / "cases" / "flow_rc.spice")
     pair = (rc_sides["rise"][0], rc_sides["fall"][0])
-    points = [arcs.build_point(setting, rc_planner, pair, slew * 1e-12, 10e-15, 60e3)
-              for slew in (10, 20, 40, 80, 160, 320, 640, 1280, 1500, 1000, 500)]
+    points = [point for slew in (10, 20, 40, 80, 160, 320, 640, 1280, 1500, 1000, 500)
+              for point in arcs.build_points(setting, rc_planner, pair, slew * 1e-12, 10e-15, 60e3)]
+    assert len(points) == 22
 
     def cell():
         yield {"rc": ("grid", points, lambda job, chunk: arcs.edge_request(setting, job, chunk))}
@@ -254,5 +255,5 @@ def test_a_run_with_another_worker_count_simulates_nothing(tmp_path, flow_settin
         logs[workers] = []
         flow.Driver(workers, root=tmp_path, origin=TEST_ORIGIN, log=logs[workers].append).run({"flow_rc": cell()})
     rounds = {workers: [line for line in log if line.startswith("round 0:")] for workers, log in logs.items()}
-    assert rounds[2][0].startswith("round 0: 2 decks, 11 points (11 simulated, 0 from the cache)")
-    assert rounds[3][0].startswith("round 0: 2 decks, 11 points (0 simulated, 11 from the cache)")
+    assert rounds[2][0].startswith("round 0: 3 decks, 22 points (22 simulated, 0 from the cache)")
+    assert rounds[3][0].startswith("round 0: 3 decks, 22 points (0 simulated, 22 from the cache)")

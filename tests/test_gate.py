@@ -124,7 +124,7 @@ def constraint_table(error=1 * PS, pin_edge="rise", timing_type="setup_falling",
             "values": None if void else [[100e-12] * 3] * 3, "points": list(points),
             "heldout": None if void else heldout,
             "refinement": {"rounds": 1, "fit_points": 9, "midpoints": 4, "limited": list(limited)},
-            "transients": transients, "start_error": 9 * PS, "void": list(void)}
+            "transients": transients, "start_error": 9 * PS, "void": list(void), "kit_error": None}
 
 
 def limited_midpoint(error):

@@ -72,7 +72,7 @@ def constraint(pin, pin_edge, reference, timing_type, offset, scale=1.0, when=No
                            heldout=HeldoutReport(worst_error=error, worst_point=(RELATED[1], CONSTRAINED[1]),
                                                  bound=HELDOUT_BOUND, ok=error <= HELDOUT_BOUND, points=[]),
                            refinement=RefinementSummary(rounds=1, fit_points=12, midpoints=6, limited=[]),
-                           transients=240, start_error=None, void=[])
+                           transients=240, start_error=None, void=[], kit_error=None)
 
 
 def latch_constraints():

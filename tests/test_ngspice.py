@@ -116,8 +116,9 @@ def test_check_log_error_line_with_zero_exit(excerpt, line):
 # RUNS AND THE CACHE
 
 def rc_deck(setting, planner, sides, job, loads=(100 * FF,), slew=10 * PS):
-    points = [arcs.build_point(setting, planner, (sides["rise"][0], sides["fall"][0]), slew, load, 6e4)
-              for load in loads]
+    # a settled transient for the rise and one for the fall at each load
+    pair = (sides["rise"][0], sides["fall"][0])
+    points = [point for load in loads for point in arcs.build_points(setting, planner, pair, slew, load, 6e4)]
     return arcs.edge_request(setting, job, points)
 
 
@@ -142,8 +143,9 @@ def test_run_unknown_model(tmp_path, flow_setting, rc_planner, rc_sides):
 @pytest.mark.ngspice
 def test_run_raw_file_never_written(tmp_path, rc_setting, rc_planner, rc_sides):
     deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "missing")
-    deck = dataclasses.replace(deck, raws=deck.raws + ["p1.raw"])
-    with pytest.raises(ngspice.SimulationError, match="wrote no p1.raw"):
+    assert deck.raws == ["p0.raw", "p1.raw"]
+    deck = dataclasses.replace(deck, raws=deck.raws + ["p2.raw"])
+    with pytest.raises(ngspice.SimulationError, match="wrote no p2.raw"):
         ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
     assert cache_entries(tmp_path) == []
 
@@ -152,7 +154,7 @@ def test_run_raw_file_never_written(tmp_path, rc_setting, rc_planner, rc_sides):
 def test_run_raw_file_no_point_expects(tmp_path, rc_setting, rc_planner, rc_sides):
     deck, measure, salt = rc_deck(rc_setting, rc_planner, rc_sides, "extra", loads=(100 * FF, 50 * FF))
     deck = dataclasses.replace(deck, raws=deck.raws[:1])
-    with pytest.raises(ngspice.SimulationError, match=r"no point expects: \['p1.raw'\]"):
+    with pytest.raises(ngspice.SimulationError, match=r"no point expects: \['p1.raw', 'p2.raw', 'p3.raw'\]"):
         ngspice.run(deck, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN)
     assert cache_entries(tmp_path) == []
 
@@ -268,7 +270,8 @@ def test_run_raw_files_kept_only_when_asked(tmp_path, rc_setting, rc_planner, rc
     ngspice.run(deck, measure, root=tmp_path, keep_raw=keep_raw, salt=salt, origin=TEST_ORIGIN)
     folder = tmp_path / "runs" / deck.cell / deck.corner / deck.job
     assert (folder / "ngspice.log").is_file()
-    assert sorted(path.name for path in folder.glob("*.raw")) == (["p0.raw", "p1.raw"] if keep_raw else [])
+    kept = [f"p{index}.raw" for index in range(4)] if keep_raw else []
+    assert sorted(path.name for path in folder.glob("*.raw")) == kept
 
 
 @pytest.mark.ngspice
@@ -280,7 +283,7 @@ def test_run_all_keeps_request_order(tmp_path, rc_setting, rc_planner, rc_sides)
     serial = [ngspice.run(deck, measure, tmp_path / "serial", salt=salt, origin=TEST_ORIGIN).points
               for deck, measure, salt in requests]
     assert pooled == serial
-    assert [len(points) for points in pooled] == [3, 1]
+    assert [len(points) for points in pooled] == [6, 2]
     assert pooled[0][0][0]["delay"] > 5 * pooled[1][0][0]["delay"]
 
 
@@ -375,15 +378,17 @@ def test_section_lines_give_the_delay_of_lib(tmp_path, sample_views):
     work = flow.prepare(cell, "tt", sample_views, models)
     arc = next(item for item in work.arcs if item.pin == "D")
     sides = arcs.all_sides(work.planner, arc)
-    point = arcs.build_point(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 23 * PS, 3.3 * FF,
-                             arcs.SWEEP_SCALE)
-    deck, measure, salt = arcs.edge_request(work.setting, "section", [point])
+    points = arcs.build_points(work.setting, work.planner, (sides["rise"][0], sides["fall"][0]), 23 * PS, 3.3 * FF,
+                               arcs.SWEEP_SCALE)
+    deck, measure, salt = arcs.edge_request(work.setting, "section", points)
     by_lib = dataclasses.replace(deck, job="lib", text=deck.text.replace(
         "\n".join(models.lines), f'.lib "{kit.models}" tt'))
     assert f'.lib "{kit.models}" tt' in by_lib.text and not any(line in by_lib.text for line in models.lines)
 
-    found = [ngspice.run(one, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points[0]
-             for one in (deck, by_lib)]
+    found = [[event for events in ngspice.run(one, measure, root=tmp_path, salt=salt, origin=TEST_ORIGIN).points
+              for event in events] for one in (deck, by_lib)]
+    for events in found:
+        assert [event["output_edge"] for event in events] == ["rise", "fall"]
     for section_event, lib_event in zip(*found):
         assert section_event["delay"] == pytest.approx(lib_event["delay"], rel=0, abs=1e-16)
         assert section_event["transition"] == pytest.approx(lib_event["transition"], rel=0, abs=1e-16)

@@ -43,7 +43,7 @@ def constraint(error=1.5 * PS, pin_edge="rise", when=None, void=(), limited=()):
                            values=None if void else [[80e-12, 90e-12]] * 3, points=points,
                            heldout=None if void else heldout,
                            refinement=RefinementSummary(rounds=1, fit_points=6, midpoints=3, limited=list(limited)),
-                           transients=120, start_error=9e-12, void=list(void))
+                           transients=120, start_error=9e-12, void=list(void), kit_error=None)
 
 
 def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci", name="ci", constraints=(),

@@ -38,6 +38,7 @@ def run_to_end(refinement, functions, rounds=40):
     for _ in range(rounds):
         refinement.add(sample(refinement.grid_points(), functions))
         refinement.add(sample(refinement.midpoints(), functions))
+        refinement.add(sample(refinement.line_midpoints(), functions))
         if not refinement.step():
             return
     raise AssertionError("refinement did not finish")
@@ -229,6 +230,10 @@ def test_refinement_cap_respected_and_reported():
     functions = {"cell_rise": curved}
     refinement.add(sample(refinement.grid_points(), functions))
     refinement.add(sample(refinement.midpoints(), functions))
+    # The grid-line midpoints that the curvature names are run before anything splits
+    assert refinement.step() is True
+    assert refinement.slews.size == 7 and refinement.line_midpoints()
+    refinement.add(sample(refinement.line_midpoints(), functions))
     assert refinement.step() is True
     assert refinement.slews.size == 8
     # The last interval misses by most, so it takes the one point left
@@ -349,6 +354,70 @@ def test_refinement_start_grid_over_cap_raises():
         Refinement(SLEWS, LOADS, ["cell_rise"], max_points=6)
 
 
+# GRID-LINE MIDPOINTS
+
+def small_saddle(along_slew, along_load, level=100 * PS):
+    """A grid-line midpoint of SMALL_SLEWS by SMALL_LOADS lies along_slew above the straight line along the slew and
+    along_load above it along the load; a cell centre their sum above its bilinear value."""
+    def value(slew, load):
+        u = (slew - 200 * PS) / (50 * PS)
+        v = (load - 20 * FF) / (5 * FF)
+        return level - along_slew * u ** 2 - along_load * v ** 2
+    return value
+
+
+def test_refinement_line_midpoints_wait_for_the_grid():
+    refinement = Refinement(SMALL_SLEWS, SMALL_LOADS, ["cell_rise"])
+    functions = {"cell_rise": small_saddle(4 * PS, -4 * PS)}
+    assert len(refinement.pending()) == 9 + 4
+    refinement.add(sample(refinement.pending(), functions))
+
+    # Every grid line is curved, so all twelve grid-line midpoints are run before anything splits
+    assert len(refinement.pending()) == len(refinement.line_midpoints()) == 12
+    assert refinement.step() is True
+    assert refinement.slews.tolist() == SMALL_SLEWS and refinement.loads.tolist() == SMALL_LOADS
+    refinement.add(sample(refinement.pending(), functions))
+    assert refinement.step() is True
+    assert refinement.slews.size == 4 + 1 and refinement.loads.size == 4 + 1
+
+
+@pytest.mark.parametrize("lines, splits", [(1.5, True), (None, False)])
+def test_refinement_saddle_of_a_delay_table(lines, splits):
+    # Centres meet the bilinear value exactly, and grid-line midpoints miss by 4 ps, over the 3 ps bound
+    function = small_saddle(4 * PS, -4 * PS)
+    start = grid_of(SMALL_SLEWS, SMALL_LOADS, function)
+    for centre in centres(SMALL_SLEWS, SMALL_LOADS):
+        assert bilinear(SMALL_SLEWS, SMALL_LOADS, start, *centre) == pytest.approx(function(*centre), abs=1e-18)
+
+    refinement = Refinement(SMALL_SLEWS, SMALL_LOADS, ["cell_rise"], line_pct=lines)
+    run_to_end(refinement, {"cell_rise": function})
+    grew = refinement.slews.size > 3 and refinement.loads.size > 3
+    assert grew is splits
+
+
+@pytest.mark.parametrize("level, ratio, runs", [
+    (100 * PS, 1.001, True),  # 1.5% of the linear value
+    (100 * PS, 0.999, False),
+    (10 * PS, 1.001, True),  # the 0.5 ps floor above 1.5% of 10 ps
+    (10 * PS, 0.999, False),
+])
+def test_refinement_delay_prediction_bound(level, ratio, runs):
+    # The linear value at a slew-line midpoint of the first interval is level less twice the miss
+    miss = ratio * max(0.015 * level / 1.03, 0.5 * PS)
+    refinement = Refinement(SMALL_SLEWS, SMALL_LOADS, ["cell_rise"])
+    refinement.add(sample(refinement.grid_points(), {"cell_rise": small_saddle(miss, 0.0, level)}))
+    assert refinement.predicted("cell_rise", "slew", 0, 1) == pytest.approx(miss, rel=1e-9)
+    expected = [(slew, load) for slew in (150 * PS, 250 * PS) for load in SMALL_LOADS]
+    assert sorted(refinement.line_midpoints()) == (expected if runs else [])
+
+
+def test_refinement_garbled_line_bound_raises():
+    with pytest.raises(ValueError, match="must not be negative"):
+        Refinement(SMALL_SLEWS, SMALL_LOADS, ["cell_rise"], line_pct=-1.0)
+    with pytest.raises(ValueError, match="must not be negative"):
+        Refinement(SMALL_SLEWS, SMALL_LOADS, ["cell_rise"], line_floor=-1e-12)
+
+
 # VALIDATION POINTS
 
 def test_heldout_points_seven_by_seven():
@@ -366,7 +435,30 @@ def test_heldout_points_two_intervals():
     assert points[1] == pytest.approx((2.0 + 2 / 3, 20.0))
 
 
-def test_heldout_points_avoid_grid_and_fit_points():
+def test_heldout_points_on_grid_lines_seven_by_seven():
+    points = heldout_points(SLEWS, LOADS, lines=True)
+    assert len(points) == 27 and len(set(points)) == 27
+    assert points[:9] == heldout_points(SLEWS, LOADS)
+
+    # One third along the first, a middle and the last interval, on the first, the middle and the last grid line
+    thirds = [SLEWS[k] + (SLEWS[k + 1] - SLEWS[k]) / 3 for k in (0, 2, 5)]
+    load_thirds = [LOADS[k] + (LOADS[k + 1] - LOADS[k]) / 3 for k in (0, 2, 5)]
+    along_slew = [(s, l) for s in thirds for l in (LOADS[0], LOADS[3], LOADS[6])]
+    along_load = [(s, l) for s in (SLEWS[0], SLEWS[3], SLEWS[6]) for l in load_thirds]
+    for expected, found in zip(along_slew + along_load, points[9:]):
+        assert close(found[0], expected[0]) and close(found[1], expected[1])
+
+
+def test_heldout_points_on_grid_lines_two_intervals():
+    points = heldout_points([1.0, 2.0, 4.0], [10.0, 40.0], lines=True)
+    expected = [(4 / 3, 20.0), (8 / 3, 20.0),
+                (4 / 3, 10.0), (4 / 3, 40.0), (8 / 3, 10.0), (8 / 3, 40.0),
+                (1.0, 20.0), (2.0, 20.0), (4.0, 20.0)]
+    assert points == [pytest.approx(point) for point in expected]
+
+
+@pytest.mark.parametrize("lines, count", [(False, 9), (True, 27)])
+def test_heldout_points_avoid_grid_and_fit_points(lines, count):
     def curved(slew, load):
         return 20 * PS + 1.3e8 * slew ** 2 + 3e16 * load ** 2
 
@@ -377,8 +469,8 @@ def test_heldout_points_avoid_grid_and_fit_points():
     slews, loads = refinement.slews.tolist(), refinement.loads.tolist()
     grid = [(s, l) for s in slews for l in loads]
     others = grid + centres(slews, loads) + refinement.fit_points + list(refinement.checked)
-    points = heldout_points(slews, loads)
-    assert len(points) == 9
+    points = heldout_points(slews, loads, lines)
+    assert len(points) == count
     for point in points:
         assert not coincides(point, others)
 
@@ -453,3 +545,20 @@ def test_heldout_report_missing_result_raises():
 
     with pytest.raises(ValueError):
         heldout_report(SLEWS, LOADS, {}, direct)
+
+
+def test_heldout_report_on_grid_lines():
+    values = {"cell_rise": grid_of(SLEWS, LOADS, linear_delay)}
+    points = heldout_points(SLEWS, LOADS, lines=True)
+    direct = {point: {"cell_rise": bilinear(SLEWS, LOADS, values["cell_rise"], *point)} for point in points}
+    last = points[-1]
+    direct[last] = {"cell_rise": direct[last]["cell_rise"] + 2.5 * PS}
+    entry = heldout_report(SLEWS, LOADS, values, direct, pct=0.0, floor=3 * PS, lines=True)["cell_rise"]
+    assert len(entry.points) == 27
+    assert entry.worst_point == last and entry.worst_error == pytest.approx(2.5 * PS, rel=1e-6)
+
+    # the plain report asks for none of the grid-line points, and the grid-line report for all of them
+    assert len(heldout_report(SLEWS, LOADS, values, direct)["cell_rise"].points) == 9
+    del direct[last]
+    with pytest.raises(ValueError, match="no direct result for the held-out point"):
+        heldout_report(SLEWS, LOADS, values, direct, lines=True)

@@ -20,6 +20,9 @@ cload_{{ pin | lower }} {{ pin | lower }} 0 {{ load }}
 {% endfor %}
 
 xdut {{ ports | join(' ') | lower }} {{ cell }}
+{% for net, volts in nodeset %}
+.nodeset v(xdut.{{ net | lower }})={{ volts }}
+{% endfor %}
 
 {% macro run(point) %}
 * one transient with the constrained edge at skew x, the earlier edge starting at the same time at every skew
@@ -59,6 +62,15 @@ meas tran first find v({{ point.output | lower }}) at=$&wstart
 meas tran last find v({{ point.output | lower }}) at=$&wend
 let verdict = extreme {{ point.compare }} {{ point.level }} and first {{ point.compare }} {{ point.level }} and last {{ point.compare }} {{ point.level }}
 set verdict = "$&verdict"
+* the operating point must hold the stored value that .nodeset picked
+let opbad = 0
+{% for net, level in point.storage %}
+meas tran opnet find v(xdut.{{ net | lower }}) at=0
+if opnet {{ 'lt' if level == '1' else 'gt' }} {{ half }}
+  let opbad = 1
+end
+{% endfor %}
+set opbad = "$&opbad"
 if phase eq 30
   write {{ point.inside }} {{ vectors | join(' ') }}
 end
@@ -68,6 +80,7 @@ end
 destroy all
 setplot const
 let pass = $verdict
+let opwrong = $opbad
 let runs = runs + 1
 {% endmacro %}
 .control
@@ -131,6 +144,10 @@ if phase eq 1
 end
 while phase lt 99
 {{ run(point) }}
+  if opwrong
+    let voidcode = 6
+    let phase = 99
+  end
   * COARSE SCAN DOWN FROM THE LIMIT
   if phase eq 10
     if pass

@@ -20,11 +20,27 @@ cload_{{ pin | lower }} {{ pin | lower }} 0 1f
 {% endfor %}
 
 xdut {{ ports | join(' ') | lower }} {{ cell }}
+{% if storage_nets %}
+
+* STORED VALUE OF THE OPERATING POINT
+{% for net in storage_nets %}
+.param ns{{ loop.index0 }}={{ points[0].nodeset[loop.index0] }}
+.nodeset v(xdut.{{ net | lower }})={ns{{ loop.index0 }}}
+{% endfor %}
+{% endif %}
 
 .control
 save {{ vectors | join(' ') }}
 {% for point in points %}
 * point {{ loop.index0 }}
+{% if point.reset %}
+* alterparam reaches .nodeset only through a reset, which also undoes every alter
+{% for volts in point.nodeset %}
+alterparam ns{{ loop.index0 }}={{ volts }}
+{% endfor %}
+reset
+save {{ vectors | join(' ') }}
+{% endif %}
 {% for pin, pairs in point.sources %}
 alter @v{{ pin | lower }}[pwl] = [ {{ pairs }} ]
 {% endfor %}

@@ -8,21 +8,23 @@ writes Liberty that OpenSTA and Yosys read.
 This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q, and the setup and hold
 of D to the closing edge of GATE) and sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK, and the clock-gating setup and hold of
 GATE to the rising edge of CLK). The checks it measures are the ones that the order analysis predicts, and each is found
-by bisection inside an ngspice deck, confirmed by two more runs and refined to 7 points an axis (`doc/measurement.rst`).
-A table that misses its 3 ps bound is left out of the Liberty and stands in `signoff/pending`. For all six cells of the
-study (dlclkp_4, sdlclkp_2, dlxtp_1, dlxtn_2, sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist,
-decides its equivalence with the kit's Verilog model twice (by exploration and by Yosys `sat`), and plays it back in
-ngspice over every reachable change (`doc/models.rst`, `reports/equivalence.md`). The switch model resolves fights by
-conductance, with a mobility ratio and a win ratio set from calibration fights run in ngspice (`reports/strengths.md`).
-On both models of the six cells it predicts the timing checks from order dependence and the module paths with their
-unateness, and sets them beside the kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everything
-else of the study stands in `signoff/pending`, a row each.
+by bisection inside an ngspice deck, confirmed by two more runs and refined up to 12 points an axis
+(`doc/measurement.rst`). Every measured edge starts from the operating point of its state, with the stored value picked
+by `.nodeset`. A table that misses its 3 ps bound, or whose median error against the kit's table exceeds 25%, is left
+out of the Liberty and stands in `signoff/pending`. For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1,
+dlxtn_2, sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist, decides its equivalence with the
+kit's Verilog model twice (by exploration and by Yosys `sat`), and plays it back in ngspice over every reachable change
+(`doc/models.rst`, `reports/equivalence.md`). The switch model resolves fights by conductance, with a mobility ratio and
+a win ratio set from calibration fights run in ngspice (`reports/strengths.md`). On both models of the six cells it
+predicts the timing checks from order dependence and the module paths with their unateness, and sets them beside the
+kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everything else of the study stands in
+`signoff/pending`, a row each.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised, its Liberty written and `signoff run signoff/ci.toml` run whole |
+| `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised with the constraint tables that `.ci/constraint-tables` names, its Liberty written and `signoff run signoff/ci.toml` run whole |
 | `make library` | the main job: the equivalence, playback and predictions of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole, then a summary of the Liberty (`python -m catra summary`) |
 | `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/`, which `python -m catra characterise` reads for the checks it measures |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
@@ -31,6 +33,7 @@ else of the study stands in `signoff/pending`, a row each.
 | `make predictions-report` | `reports/predictions.md` from the prediction records of the last `make test` |
 | `make calibration-report` | `reports/strengths.md` from the calibration record of the last `make test` |
 | `make cost-report` | `reports/cost.md`: the CPU time of a catra deck and of `signoff`'s deck for the same dlxtp_1 points, and of their model loads, from the last `make test` (a benchmark, not a test) |
+| `make history-report` | `reports/history.md`: the middle grid point of every table of the last `make test` run again after the earlier rule's set-up walk, beside the table's settled value, and a 1 ps skew scan at the same point of every constraint table (`python -m catra history`) |
 | `make step-report` | `reports/steps.md`: the step halved at the four grid corners of every table of the last `make test` under caps of 10 to 30 ps |
 
 `make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy gate
