@@ -71,13 +71,14 @@ def _cell_text(text):
 def constraint_rows(records, bound=constraints.HELDOUT_BOUND):
     lines = [f"Every setup, hold and clock-gating table of the records is listed with its bisected points and their "
              f"ngspice transients, confirmations included. A table is written to the Liberty only when no point is "
-             f"void, its held-out error is at most {bound / PS:.1f} ps, and no midpoint left at the limit of "
-             f"{constraints.MAX_POINTS} points an axis is further than that from the table.", "",
+             f"void, its held-out error is at most {bound / PS:.1f} ps, no midpoint left at the limit of "
+             f"{constraints.MAX_POINTS} points an axis is further than that from the table, and its median error "
+             f"against the kit's table at its grid points is at most {constraints.KIT_BOUND:.0f}%.", "",
              "| cell | constrained pin | timing_type | related_pin | kind | size (related x constrained) | "
              "points bisected | transients | worst midpoint error of the 3x3 start grid (ps) | "
              "worst held-out error (ps) | at related_pin_transition, constrained_pin_transition (ps) | "
-             "written to the Liberty |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "median error against the kit (%) | written to the Liberty |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         for table in record.constraints:
             misses = constraints.table_misses(table)
@@ -88,10 +89,11 @@ def constraint_rows(records, bound=constraints.HELDOUT_BOUND):
                 related, constrained = table.heldout.worst_point
                 error, point = f"{table.heldout.worst_error / PS:.2f}", f"{related / PS:.1f}, {constrained / PS:.1f}"
             start = "none" if table.start_error is None else f"{table.start_error / PS:.1f}"
+            kit = "none" if table.kit_error is None else f"{table.kit_error:.1f}"
             lines.append(f"| {record.cell} | {table.pin} {table.pin_edge} | {table.timing_type}{_when(table.when)} | "
                          f"{table.reference} {table.reference_edge} | {table.kind} | "
                          f"{len(table.related_slews)}x{len(table.constrained_slews)} | {len(table.points)} | "
-                         f"{table.transients} | {start} | {error} | {point} | {written} |")
+                         f"{table.transients} | {start} | {error} | {point} | {kit} | {written} |")
     return lines
 
 

@@ -3,7 +3,8 @@ Design review findings
 
 The findings below come from the design review of the plan (R1 to R11), from a second review of the plan and the
 specification (S1 and S2), from the review of the revised plan (V1 to V4), from building the switch-level model (B1),
-and from the third review, which ran netlist copies with planted changes through the landed models (W1 to W7). Every
+from the third review, which ran netlist copies with planted changes through the landed models (W1 to W7), and from
+the fourth review of the constraint landing (X1 to X4; X5 comes with the kit gate by arc type). Every
 finding has a row with the part that answers it. A finding whose part is not built yet says so, and its part stands in
 ``signoff/pending`` until it is built.
 
@@ -55,12 +56,11 @@ Findings of the first review
        eight tables of dlxtp_1 and dlclkp_4 miss their own midpoints by 15.0 to 31.1 ps (the worst is dlxtp_1's D fall
        setup at a related slew of 811.2 ps and a constrained slew of 66.2 ps).
      - high
-     - Refined constraint axes (case S2 below), brackets seeded by the previous point or by the table, checked at
-       both ends and halved to 0.4 ps.
-     - ``catra gate`` in CI: the worst held-out error of the tables that the Liberty holds, bounded by 3 ps (2.80 ps
-       over the four written tables in the run of 74a05e3, and the same in the run of cd82ab4 that ``reports/tt.md``
-       is written from). Four tables still miss at 7 points an axis and stand in ``signoff/pending`` by name with
-       their errors.
+     - Refined constraint axes (case S2 below, and X2 and X3 of the fourth review), brackets seeded by the previous
+       point or by the table, checked at both ends and halved to 0.4 ps.
+     - ``catra gate`` in CI: the worst held-out error of the tables that the Liberty holds, bounded by 3 ps (1.20 ps
+       over the four tables of the CI sample in the ``.ci/run`` of 198702d). In ``make library`` at the same commit
+       all eight tables of dlxtp_1 and dlclkp_4 keep within 3 ps at 7 to 10 points an axis (``reports/library-tt.md``).
    * - R5
      - Yosys ``sat`` fails at step 1 from undefined states and stops at the first ``$dlatch``.
      - high
@@ -284,3 +284,55 @@ Findings of the third review
      - ``tests/test_fights.py``: ``test_calibration_fights_resolve_as_ngspice_does`` and
        ``test_one_fight_by_a_second_simulation``. ``reports/strengths.md`` gives every fight with its ngspice level
        beside the rule's, and four misses stand in ``signoff/pending`` under ``study:strengths:``.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - X1
+     - A measured edge carries the history of a set-up walk or of the transient's first edge. dlclkp_4's GATE fall
+       ``setup_rising`` at 10 ps and 466.9 ps read 252.6 ps from the operating point against 247.9 ps in the table.
+     - high
+     - Every measured edge, delay, charge and constraint alike, starts from the operating point of its state in a
+       transient of its own, with ``.nodeset`` on the switch model's state nets. An operating point on the wrong side
+       of VDD/2 voids its point.
+     - ``tests/test_constraint_runs.py``: ``test_bisected_value_agrees_with_a_one_picosecond_scan`` (the deck's
+       bisection against a 1 ps scan of plain transients, at one point of every table of the CI sample).
+       ``tests/test_settled.py``: a ``.nodeset`` on the wrong rail voids its delay point and its constraint point.
+       ``reports/history.md`` (``make history-report``): the walk against the settled start at the middle grid point of
+       every table, and the 1 ps scan against the table.
+   * - X2
+     - Four rising-edge constraint tables miss 3 ps at the 7-point limit.
+     - high
+     - 12 points an axis, as the delay tables.
+     - ``tests/test_constraints.py``: ``test_table_that_needs_a_thirteenth_point_is_a_miss`` and
+       ``test_table_that_fits_in_twelve_points_is_kept``. The tables of every run are written or listed by name with
+       their error (``catra gate``).
+   * - X3
+     - A saddle-shaped table meets its cell centres and its held-out points one third across both axes, while its
+       grid-line midpoints miss by +3.4 and -3.6 ps.
+     - high
+     - The error of every grid-line interval is predicted from the table's second differences, the midpoint is
+       bisected where the prediction exceeds 1 ps and splits its interval when it misses by more than 2 ps, and
+       held-out points also lie one third along grid lines. The delay tables run the same grid-line midpoints above
+       half their split bound.
+     - ``tests/test_constraints.py``: ``test_saddle_with_no_centre_error_splits``, ``test_saddle_splits_the_axis_its_curvature_names``
+       (both axis orders) and ``test_grid_line_midpoints_run_past_the_prediction_bound`` (just past and at 1 ps).
+       ``tests/test_tables.py``: ``test_heldout_points_on_grid_lines_seven_by_seven`` and
+       ``test_refinement_saddle_of_a_delay_table``.
+   * - X4
+     - The constraint budget counted a quarter of the transients that the eight tables took.
+     - high
+     - A fixed list of constraint tables for CI (``.ci/constraint-tables``, read by the Makefile) and every table in
+       ``make library``.
+     - ``tests/test_table_list.py`` (an unknown table name fails in one line). The wall time of ``.ci/run`` on two
+       cores, in ``reports/ci-time-2cores.json``.
+

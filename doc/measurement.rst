@@ -341,33 +341,52 @@ directions too. Their refinement runs the same grid-line midpoints where the pre
 Results
 ~~~~~~~
 
-The figures below come from the ``.ci/run`` of commit 74a05e3 on eight cores. The run of commit cd82ab4 on two cores
-gave the same tables, point for point, and ``reports/tt.md``, written from it, gives every table.
+The figures below come from two runs at commit 198702d: the ``.ci/run`` on eight cores, which measures the four
+tables that ``.ci/constraint-tables`` names, and ``make library`` in the same clone on six cores, which measures all
+eight tables of dlxtp_1 and dlclkp_4 and reads the first four from the cache. ``reports/tt.md`` and
+``reports/library-tt.md`` give every table.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
-   * - tables of dlxtp_1 and dlclkp_4
-     - 8, seven filled to 7 by 7 and one (dlclkp_4's GATE fall hold) stopped at 6 by 7
+     - CI sample (4 tables)
+     - ``make library`` (8 tables)
+   * - table sizes, related by constrained
+     - 9x9, 9x8, 10x8 and 9x8
+     - the same, and 8x9, 9x9, 10x9 and 7x9
    * - bisected points, with midpoints and held-out points
-     - 877
+     - 904
+     - 1,826
    * - ngspice transients, with the delay runs and confirmations
-     - 9,324 (10.6 a point)
+     - 9,197 (10.2 a point)
+     - 18,418 (10.1 a point)
    * - ngspice CPU time of the constraint decks
-     - 1,718 s (0.18 s a transient), and 1,898 s in the run on two cores
+     - 1,146 s (0.125 s a transient)
+     - 2,176 s (0.118 s a transient)
    * - worst midpoint error of the 3 by 3 start grids
-     - 15.0 to 31.1 ps
-   * - worst held-out error of the four tables written to the Liberty
-     - 2.80 ps (dlxtp_1's D fall hold)
-   * - median error against the kit over the written tables (``kit_median_error_tt_constraints_pct``)
-     - 12.0%, against a goal of 25%
+     - 24.0 to 29.9 ps
+     - 15.1 to 29.9 ps
+   * - worst held-out error
+     - 1.20 ps
+     - 2.40 ps (dlclkp_4's GATE rise hold)
+   * - median error against the kit, per table
+     - 8.0 to 15.6%
+     - the same, and 25.8 to 45.5% for the rising constrained edge
+   * - ``kit_median_error_tt_constraints_pct`` of the written tables
+     - 11.3%
+     - 11.3%, the same four tables
 
-The four tables of the falling constrained edge keep within the bound. The four of the rising edge miss it at their
-point limit, with midpoints 3.4 to 4.1 ps off and, in dlxtp_1's D rise hold, a held-out point 3.2 ps off. Their worst
-midpoints lie in intervals that refinement had not split when both axes were full. They are left out of the Liberty and
-each stands in ``signoff/pending`` by name with its error.
+No table reaches the 12-point limit, and no point is void. The four tables of the rising constrained edge keep within
+the 3 ps bound, but their medians against the kit's tables are 39.6% (dlxtp_1's D rise setup), 45.5% (D rise hold),
+25.8% (dlclkp_4's GATE rise setup) and 28.0% (GATE rise hold), all on the same side, below the kit's values. They are
+left out of the Liberty, and each stands in ``signoff/pending`` by name with its median. Written, they raised the
+median of the CI sample to 25.7%, over the goal of 25%.
+
+The budget of the plan counted 3,400 transients for the constraints of the CI sample. The eight tables took 18,418,
+about 2,300 a table, at 0.12 s of CPU a transient, because the settled start leaves out the walk's several
+nanoseconds. The CI list keeps four of them, 1,146 s of CPU. ``.ci/run`` took 18.7 minutes on eight cores
+(``reports/ci-time-8cores.json``) and the time on two cores is in ``reports/ci-time-2cores.json``.
 
 Liberty and Verilog views
 -------------------------

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import os
 import subprocess
@@ -169,9 +170,9 @@ def test_constraint_rows(tmp_path):
     void = constraint(pin_edge="fall", when="!SCE", void=["10.0 ps, 10.0 ps: no passing skew"])
     tables = [constraint(1.5 * PS), void]
     text = section(write_report(project(tmp_path, constraints=tables)).read_text())
-    assert ("| cell_a | GATE rise | setup_rising | CLK rise | stay | 3x2 | 6 | 120 | 9.0 | 1.50 | 100.0, 600.0 | yes |"
-            in text)
-    assert ("| cell_a | GATE fall | setup_rising when `!SCE` | CLK rise | stay | 3x2 | 6 | 120 | 9.0 | none |  | "
+    assert ("| cell_a | GATE rise | setup_rising | CLK rise | stay | 3x2 | 6 | 120 | 9.0 | 1.50 | 100.0, 600.0 | "
+            "none | yes |") in text
+    assert ("| cell_a | GATE fall | setup_rising when `!SCE` | CLK rise | stay | 3x2 | 6 | 120 | 9.0 | none |  | none | "
             "no: 10.0 ps, 10.0 ps: no passing skew |") in text
     assert ("Constraint tables written to the Liberty: 1, worst held-out error 1.50 ps, within the bound of 3.0 ps, "
             "in cell_a GATE rise_constraint setup_rising related_pin CLK; 1 table left out.") in text
@@ -187,8 +188,14 @@ def test_constraint_row_names_every_reason(tmp_path):
                           load_interval=(10e-12, 200e-12), errors={"value": 3.5 * PS}, bounds={"value": 3 * PS},
                           measured={"value": 90e-12})
     text = section(write_report(project(tmp_path, constraints=[constraint(3.25 * PS, limited=[limited])])).read_text())
-    assert ("| 3.25 | 100.0, 600.0 | no: held-out error 3.25 ps over 3.0 ps at 100.0 ps, 600.0 ps; midpoint error "
+    assert ("| 3.25 | 100.0, 600.0 | none | no: held-out error 3.25 ps over 3.0 ps at 100.0 ps, 600.0 ps; midpoint error "
             "3.50 ps over 3.0 ps at 400.0 ps, 50.0 ps, left at the point limit |") in text
+
+
+def test_constraint_row_gives_the_kit_median_and_its_miss(tmp_path):
+    text = section(write_report(project(tmp_path, constraints=[
+        dataclasses.replace(constraint(1.5 * PS), kit_error=30.25)])).read_text())
+    assert "| 30.2 | no: median error 30.2% against the kit's table, over 25% |" in text
 
 
 @pytest.mark.parametrize("error, verdict", [(3.001, "over"), (2.999, "within")])
