@@ -333,6 +333,7 @@ Findings of the fourth review
      - high
      - A fixed list of constraint tables for CI (``.ci/constraint-tables``, read by the Makefile) and every table in
        ``make library``.
-     - ``tests/test_table_list.py`` (an unknown table name fails in one line). The wall time of ``.ci/run`` on two
-       cores, in ``reports/ci-time-2cores.json``.
+     - ``tests/test_table_list.py`` (an unknown table name fails in one line). ``.ci/run`` of 198702d took 20.1
+       minutes under ``taskset -c 0,1`` (``reports/ci-time-2cores.json``), with 9,197 constraint transients. The
+       eight tables of ``make library`` took 18,418.
 

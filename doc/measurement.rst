@@ -386,7 +386,7 @@ median of the CI sample to 25.7%, over the goal of 25%.
 The budget of the plan counted 3,400 transients for the constraints of the CI sample. The eight tables took 18,418,
 about 2,300 a table, at 0.12 s of CPU a transient, because the settled start leaves out the walk's several
 nanoseconds. The CI list keeps four of them, 1,146 s of CPU. ``.ci/run`` took 18.7 minutes on eight cores
-(``reports/ci-time-8cores.json``) and the time on two cores is in ``reports/ci-time-2cores.json``.
+and 20.1 minutes on two (``reports/ci-time-*.json``), within the 40 minutes allowed on two.
 
 Liberty and Verilog views
 -------------------------

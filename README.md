@@ -44,11 +44,10 @@ the order analysis cannot explore, and `signoff run` included. A disagreement am
 result and is reported, not failed. `JOBS=N` sets the number of ngspice workers; the default is the number of cores this
 process may use.
 
-From an empty `build/`, `.ci/run` on a clean clone took 14.3 minutes on eight cores at commit 74a05e3 and 27.8 minutes
-on two (`taskset -c 0,1`) at commit cd82ab4, which changed only the Liberty template writer, a report table and notes.
-The constraint tables take most of the difference from the 7.3 and 9.7 minutes of commit 5fe3675. `make library` took
-2.3 minutes on eight cores and 4.5 minutes on two at commit 5fe3675, before the constraint tables, and has not been
-timed since. The figures of `.ci/run` are kept in `reports/ci-time-*.json`.
+From an empty `build/`, `.ci/run` on a clean clone took 18.7 minutes on eight cores and 20.1 minutes on two
+(`taskset -c 0,1`) at commit 198702d. The constraint tables refine in rounds that depend on each other, so eight cores
+gain little over two. `make library` then took 9.9 minutes on six cores in the same clone, with the four tables of the
+CI sample read from the cache. The figures of `.ci/run` are kept in `reports/ci-time-*.json`.
 
 A deck whose cache key is already in `build/cache` is read, not run. A characterisation is therefore fresh only when it
 starts from an empty `build/`, which `make clean` gives and which `.ci/run` has on a clean clone. A `make test` after
