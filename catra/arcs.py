@@ -5,7 +5,7 @@ import numpy as np
 
 from . import ngspice, tables, waveform
 from .records import ArcTables, MaxCapacitance, RefinementSummary, ScanRecord, ScanRow
-from .stimulus import QUIET_GAP, Timeline, check_storage, code_salt, deck_for, max_step, ramp
+from .stimulus import QUIET_GAP, Timeline, check_storage, code_salt, deck_for, max_step, ramp, settled_edge
 
 SLEW_POINTS = 7
 LOAD_POINTS = 7
@@ -66,17 +66,11 @@ def build_points(setting, planner, sides, slew, load, scale, transition=math.inf
     then the measured edge; the maximum step from the input ramp and the least output transition expected."""
     points = []
     for side in sides:
-        timeline = Timeline(setting, dict(zip(planner.inputs, side.before.inputs)))
         edge_ramp = ramp(slew, setting.thresholds, side.pin_edge)
-        timeline.move(side.pin, "1" if side.pin_edge == "rise" else "0", edge_ramp)
-        end = timeline.time + edge_ramp + settle_time(load, scale)
-        point = timeline.point(load, max_step(edge_ramp, transition), [], side.before)
-        point["events"] = [{"pin": side.pin, "pin_edge": side.pin_edge, "output": side.output,
-                            "output_edge": side.output_edge, "start": timeline.time, "end": end,
-                            "storage": point["storage"]}]
-        timeline.time = end
-        point["tstop"] = f"{end:.12e}"
-        points.append(point)
+        points.append(settled_edge(setting, side.before, side.pin, "1" if side.pin_edge == "rise" else "0", edge_ramp,
+                                   settle_time(load, scale), load, max_step(edge_ramp, transition),
+                                   {"pin_edge": side.pin_edge, "output": side.output,
+                                    "output_edge": side.output_edge}))
     return points
 
 

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import ngspice, waveform
 from .records import ChargeEdge, PinCapacitance
-from .stimulus import Timeline, check_storage, code_salt, deck_for, max_step, ramp
+from .stimulus import check_storage, code_salt, deck_for, max_step, ramp, settled_edge
 
 SETTLE = 1.0e-9              # after the ramp, for the pin's charge to finish flowing
 
@@ -44,16 +44,9 @@ def pin_points(setting, planner, pin, slew, load):
         label = " ".join(f"{name}={value}" for name, value in zip(planner.inputs, situation.inputs) if name != pin)
         # each edge starts from the operating point of its own state: pin low for the rise, high for the fall
         for edge, value, start in (("rise", "1", situation), ("fall", "0", planner.apply(situation, pin, "1"))):
-            timeline = Timeline(setting, dict(zip(planner.inputs, start.inputs)))
             edge_ramp = ramp(slew, setting.thresholds, edge)
-            timeline.move(pin, value, edge_ramp)
-            end = timeline.time + edge_ramp + SETTLE
-            point = timeline.point(load, max_step(edge_ramp), [], start)
-            point["events"] = [{"pin": pin, "pin_edge": edge, "state": label, "start": timeline.time, "end": end,
-                                "storage": point["storage"]}]
-            timeline.time = end
-            point["tstop"] = f"{end:.12e}"
-            points.append(point)
+            points.append(settled_edge(setting, start, pin, value, edge_ramp, SETTLE, load, max_step(edge_ramp),
+                                       {"pin_edge": edge, "state": label}))
     return points
 
 

@@ -67,13 +67,14 @@ def corner_models(corner_name, kit: Kit):
     return ngspice.model_section(kit.models, kit_corner(corner_name).section)
 
 
-def cell_setting(cell, corner_name, views: Path, models: ngspice.ModelSection, model):
-    """What every deck of the cell shares, with the pins in the order of model."""
+def cell_setting(cell, corner_name, views: Path, models: ngspice.ModelSection, model, planner=None):
+    """What every deck of the cell shares, with the pins in the order of model; planner, the cell's own, plans the
+    paths whose stored values the switch model gives."""
     corner = kit_corner(corner_name)
     view = CellView.load(views / f"{cell}.json")
     header = KitHeader.load(views / f"header.{corner_name}.json")
     netlist = records.stage_file(views / f"{cell}.spice", "catra views")
-    storage = StorageMap(Planner(model), switchlevel.load(views, cell))
+    storage = StorageMap(planner or Planner(model), switchlevel.load(views, cell))
     return Setting(cell=cell, corner=corner_name, vdd=corner.vdd, temp=corner.temp,
                    netlist=netlist, models=models, ports=view.ports, inputs=list(model.inputs),
                    outputs=list(model.outputs), thresholds=header.thresholds, storage=storage)
@@ -130,12 +131,12 @@ def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection, predic
     that listed ({cell: [table names]}) names; every input is read here, before any deck runs."""
     view = CellView.load(views / f"{cell}.json")
     model = vericell.load(views / f"{cell}.v")
-    setting = cell_setting(cell, corner_name, views, models, model)
+    planner = Planner(model)
+    setting = cell_setting(cell, corner_name, views, models, model, planner)
     header = KitHeader.load(views / f"header.{corner_name}.json")
     declared = arcs.arcs_from_declared(cell, view.paths)
     if not declared:
         raise ValueError(f"{cell} declares no delay path in its specify block")
-    planner = Planner(model)
     checks = [] if predictions is None else constraints.plan_checks(cell, planner, predicted_checks(cell, predictions))
     if listed is not None:
         checks = chosen_checks(cell, checks, listed)

@@ -195,6 +195,17 @@ def settled(setting, situation):
             "storage": levels}
 
 
+def settled_edge(setting, situation, pin, value, edge_ramp, settle, load, step, event):
+    """One transient from the settled situation: pin moves to value over edge_ramp, and the window of the measured
+    edge ends settle after the ramp; event holds the edge's own keys, to which its pin, window and storage are added."""
+    timeline = Timeline(setting, dict(zip(setting.inputs, situation.inputs)))
+    timeline.move(pin, value, edge_ramp)
+    start = timeline.time
+    timeline.time = start + edge_ramp + settle
+    event = dict(event, pin=pin, start=start, end=timeline.time, storage=settled(setting, situation)["storage"])
+    return timeline.point(load, step, [event], situation)
+
+
 def storage_vectors(setting):
     return [f"v(xdut.{net.lower()})" for net in setting.storage_nets]
 
