@@ -15,23 +15,26 @@ CI_CELLS = sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
 CI_TABLES = .ci/constraint-tables
 # the other five cells of the brief stand in signoff/pending until their arcs are built
 LIBRARY_CELLS = $(CI_CELLS)
+# the signoff configuration whose reference table the gate reads, and the gate's record of it
+CONFIGURATION ?= ci
+KIT_TYPES = build/tables/$(CORNER)/kit-types.json
 # equivalence and playback need no characterisation, so they run on every cell of the study
 MODEL_CELLS = sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 \
               sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1
 
 .PHONY: test library models characterise unit report library-report equivalence-report predictions-report \
-        calibration-report cost-report step-report history-report clean
+        calibration-report cost-report step-report history-report extraction-report clean
 
 test: unit
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
-	$(MAKE) characterise CELLS="$(CI_CELLS)" TABLE_LIST=$(CI_TABLES)
+	$(MAKE) characterise CELLS="$(CI_CELLS)" TABLE_LIST=$(CI_TABLES) CONFIGURATION=ci
 	$(SIGNOFF) signoff/ci.toml
 
 library: $(SETUP)
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
-	$(MAKE) characterise CELLS="$(LIBRARY_CELLS)"
+	$(MAKE) characterise CELLS="$(LIBRARY_CELLS)" CONFIGURATION=catra
 	$(SIGNOFF) signoff/catra.toml
-	$(CATRA) summary --corner $(CORNER) $(LIBRARY_CELLS)
+	$(CATRA) summary --corner $(CORNER) --leave-out $(KIT_TYPES) $(LIBRARY_CELLS)
 
 models: $(SETUP)
 	$(CATRA) views --corner $(CORNER) $(CELLS)
@@ -42,11 +45,15 @@ models: $(SETUP)
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q
 
+# The Liberty is written of every cell, signoff's reference check sets our entries beside the kit's, and the gate leaves
+# out whole each cell whose own median misses on an arc type that misses; the Liberty is then written again without them.
 characterise: $(SETUP)
 	$(CATRA) views --corner $(CORNER) $(CELLS)
 	$(CATRA) characterise --corner $(CORNER) $(JOBS_FLAG) $(if $(TABLE_LIST),--constraint-tables $(TABLE_LIST),) $(CELLS)
 	$(CATRA) liberty --corner $(CORNER) $(CELLS)
-	$(CATRA) gate --corner $(CORNER) $(CELLS)
+	$(SIGNOFF) signoff/$(CONFIGURATION).toml --only reference
+	$(CATRA) gate --corner $(CORNER) --configuration $(CONFIGURATION) --kit-types $(KIT_TYPES) $(CELLS)
+	$(CATRA) liberty --corner $(CORNER) --leave-out $(KIT_TYPES) $(CELLS)
 
 report: $(SETUP)
 	$(CATRA) report --corner $(CORNER) $(CI_CELLS) --times $(sort $(wildcard reports/ci-time-*.json))
@@ -68,6 +75,11 @@ cost-report: $(SETUP)
 
 history-report: $(SETUP)
 	$(CATRA) history --corner $(CORNER) $(JOBS_FLAG) $(CI_CELLS)
+
+# the extracted netlist of the kit's layout, beside the plain one, for one latch
+extraction-report: $(SETUP)
+	signoff extract signoff/ci.toml sky130_fd_sc_hd__dlxtp_1
+	$(CATRA) extraction --corner $(CORNER) $(JOBS_FLAG) sky130_fd_sc_hd__dlxtp_1
 
 step-report: $(SETUP)
 	$(CATRA) steps --corner $(CORNER) $(JOBS_FLAG) $(CI_CELLS)

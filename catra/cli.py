@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cost, decklist, gate, history, liberty, ngspice, records, steps
+from . import comparison, cost, decklist, extraction, gate, history, liberty, ngspice, records, steps
 from .functions import FunctionError, derive
 from .kit import CORNERS, Kit, KitError, corner, write_views
 from .netlist import NetlistError
@@ -39,6 +39,7 @@ def gate_command(arguments):
     corner(arguments.corner)
     tables = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
     listed = pending_rows(arguments.pending, "study:constraints:")
+    decision, written = kit_types(arguments)
     misses = gate.misses(tables, listed)
     missing, stale = gate.listed_constraints(tables, listed)
     for line in gate.summary(tables):
@@ -47,27 +48,70 @@ def gate_command(arguments):
         print(f"left out of the Liberty, listed in {arguments.pending}: {line}")
     for key in stale:
         misses.append(f"{key} now passes; remove its row from {arguments.pending}")
+
+    # each arc type's median against the kit
+    for figure in decision.every.values():
+        print(f"kit median by arc type, every cell: {comparison.type_line(figure, decision.bound)}")
+    for cell, missed in decision.left_out.items():
+        types = ", ".join(f"{timing_type} {value:.1f}%" for timing_type, value in missed.items())
+        print(f"left out of the Liberty whole, its own median over {decision.bound:g}%: {cell} ({types})")
+    if decision.left_out:
+        for figure in decision.kept.values():
+            print(f"kit median by arc type, over the cells that stay: {comparison.type_line(figure, decision.bound)}")
+    misses += [f"kit median of {comparison.type_line(figure, decision.bound)}" for figure in decision.misses]
+    misses += comparison.unlisted(decision, arguments.configuration, arguments.pending)
+    print(f"kit medians by arc type written to {written}")
+
     if misses:
         for miss in misses:
             print(f"MISS {miss}")
         return 1
     left = f"; {gate.plural(len(missing), 'constraint table')} left out and listed" if missing else ""
+    whole = (f"; {gate.plural(len(decision.left_out), 'cell')} left out whole and listed" if decision.left_out
+             else "")
     print(f"accuracy gate: every table of {gate.plural(len(tables), 'cell')} that the Liberty holds is within its "
-          f"bound, constraint tables included{left}")
+          f"bound, constraint tables included{left}; every arc type's median against the kit is within "
+          f"{decision.bound:g}%{whole}")
     return 0
+
+
+def kit_types(arguments):
+    """The decision on each arc type's median against the kit, from the Liberty written of every cell and signoff's
+    reference table of it; saved to arguments.kit_types before the Liberty is written again without left-out cells."""
+    from .report import liberty_arcs
+    lib = Path(arguments.lib) / arguments.corner / f"catra_{arguments.corner}.lib"
+    reference = Path(arguments.reference or
+                     f"build/signoff/{arguments.configuration}/models/reference.{arguments.corner}.csv")
+    arcs = liberty_arcs(lib)
+    if set(arcs) != set(arguments.cells):
+        raise comparison.ComparisonError(f"{lib} holds {', '.join(sorted(arcs))}, not the cells gated "
+                                         f"({', '.join(arguments.cells)}); run `catra liberty` on them")
+    entries = comparison.read_reference(reference, f"signoff run signoff/{arguments.configuration}.toml --only "
+                                                   "reference")
+    if reference.stat().st_mtime < lib.stat().st_mtime:
+        raise comparison.ComparisonError(f"{reference} is older than {lib}; run `signoff run "
+                                         f"signoff/{arguments.configuration}.toml --only reference` again")
+    decision = comparison.decide(entries, comparison.expected_types(arcs), arguments.corner, reference)
+    written = records.save(decision, kit_types_path(arguments))
+    return decision, written
+
+
+def kit_types_path(arguments):
+    return Path(arguments.kit_types or Path(arguments.tables) / arguments.corner / "kit-types.json")
 
 
 def liberty_command(arguments):
     from .verilog import timing_view
     corner_record = corner(arguments.corner)
     views = Path(arguments.views)
+    cells = left_out_of(arguments)
     header = KitHeader.load(views / f"header.{arguments.corner}.json")
-    measured = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
-    cell_views = {cell: CellView.load(views / f"{cell}.json") for cell in arguments.cells}
-    paths = {cell: records.stage_file(views / f"{cell}.v", "catra views") for cell in arguments.cells}
+    measured = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in cells]
+    cell_views = {cell: CellView.load(views / f"{cell}.json") for cell in cells}
+    paths = {cell: records.stage_file(views / f"{cell}.v", "catra views") for cell in cells}
     functional = {cell: path.read_text() for cell, path in paths.items()}
     functions = {cell: derive(load(path)) for cell, path in paths.items()}
-    for cell in arguments.cells:
+    for cell in cells:
         checked = CellEquivalence.load(arguments.models, cell)
         if not checked.functions_equal:
             raise FunctionError(f"{cell}: the functions derived from the VeriCell and switch models are not equal "
@@ -83,8 +127,30 @@ def liberty_command(arguments):
                                                                       record.constraints)
     for path, text in texts.items():
         print(liberty.write(path, text))
-    for path in liberty.remove_other_views(out / "verilog", arguments.cells):
+    for path in liberty.remove_other_views(out / "verilog", cells):
         print(f"removed {path}, the Verilog view of a cell that this Liberty does not hold")
+
+
+def left_out_of(arguments):
+    """The cells to write: those given, less the cells that catra gate's record leaves out whole."""
+    if arguments.leave_out is None:
+        return list(arguments.cells)
+    decision = comparison.KitTypes.load(arguments.leave_out)
+    if decision.corner != arguments.corner:
+        raise comparison.ComparisonError(f"{arguments.leave_out} is the gate's record of {decision.corner}, not of "
+                                         f"{arguments.corner}")
+    unknown = sorted(set(decision.left_out) - set(arguments.cells))
+    if unknown:
+        raise comparison.ComparisonError(f"{arguments.leave_out} leaves out {', '.join(unknown)}, which is not among "
+                                         f"the cells given")
+    for cell, missed in decision.left_out.items():
+        types = ", ".join(f"{timing_type} {value:.1f}%" for timing_type, value in missed.items())
+        print(f"{cell} is left out of the Liberty whole: its own median against the kit exceeds "
+              f"{decision.bound:g}% in {types}")
+    cells = [cell for cell in arguments.cells if cell not in decision.left_out]
+    if not cells:
+        raise comparison.ComparisonError(f"{arguments.leave_out} leaves out every cell, so no Liberty is written")
+    return cells
 
 
 def equivalence_command(arguments):
@@ -185,7 +251,7 @@ def library_report_command(arguments):
 
 def summary_command(arguments):
     from .report import summary_lines
-    for line in summary_lines(Path(arguments.lib), arguments.corner, arguments.cells):
+    for line in summary_lines(Path(arguments.lib), arguments.corner, left_out_of(arguments)):
         print(line)
 
 
@@ -245,6 +311,16 @@ def parser():
     gate_check.add_argument("--pending", default="signoff/pending",
                             help="pending list whose study:constraints:CELL/PIN/TIMING_TYPE/EDGE_constraint rows name "
                                  "the constraint tables left out of the Liberty")
+    gate_check.add_argument("--configuration", default="ci",
+                            help="signoff configuration signoff/NAME.toml whose reference table is read and whose "
+                                 "NAME:liberty:CELL/CORNER/present rows name the cells left out whole")
+    gate_check.add_argument("--reference", default=None,
+                            help="signoff's table of our entries beside the kit's; by default "
+                                 "build/signoff/NAME/models/reference.CORNER.csv")
+    gate_check.add_argument("--lib", default="build/lib", help="folder of the Liberty written of every cell")
+    gate_check.add_argument("--kit-types", default=None,
+                            help="record of the medians by arc type and the cells left out; by default "
+                                 "kit-types.json in the corner's tables folder")
 
     library = add("liberty", liberty_command, "write the corner's Liberty library and the Verilog views")
     corner_option(library)
@@ -253,10 +329,15 @@ def parser():
     library.add_argument("--out", default="build/lib", help="folder of the written library and Verilog views")
     library.add_argument("--models", default="build/models",
                          help="folder of the equivalence records, whose function comparison must hold")
+    library.add_argument("--leave-out", default=None,
+                         help="catra gate's record of the medians by arc type; the cells it leaves out are not written")
 
     summary = add("summary", summary_command, "print the cells and arcs of the written Liberty library")
     corner_option(summary)
     summary.add_argument("--lib", default="build/lib", help="folder of the written library and Verilog views")
+    summary.add_argument("--leave-out", default=None,
+                         help="catra gate's record of the medians by arc type; the cells it leaves out are not in the "
+                              "library")
 
     # MODELS
     models = add("equivalence", equivalence_command,
@@ -289,6 +370,10 @@ def parser():
     report.add_argument("--signoff", default="build/signoff/ci/report.json", help="signoff's report of make test")
     report.add_argument("--times", nargs="*", default=[], help="wall-time records written by .ci/run")
     report.add_argument("--out", default="reports", help="folder of the report")
+    report.add_argument("--kit-types", default=None,
+                        help="catra gate's record of the medians by arc type; by default kit-types.json in the "
+                             "corner's tables folder")
+    report.add_argument("--plots", default="build/plots", help="folder of the histogram plots")
 
     library_report = add("library-report", library_report_command,
                          "write reports/library-CORNER.md from the run of make library")
@@ -297,6 +382,10 @@ def parser():
     library_report.add_argument("--signoff", default="build/signoff/catra/report.json",
                                 help="signoff's report of make library")
     library_report.add_argument("--out", default="reports", help="folder of the report")
+    library_report.add_argument("--kit-types", default=None,
+                                help="catra gate's record of the medians by arc type; by default kit-types.json in "
+                                     "the corner's tables folder")
+    library_report.add_argument("--plots", default="build/plots", help="folder of the histogram plots")
 
     models_report = add("equivalence-report", equivalence_report_command, "write reports/equivalence.md")
     models_report.add_argument("--models", default="build/models", help="folder of the equivalence records")
@@ -318,7 +407,15 @@ def parser():
     cost.add_command(commands)
     steps.add_command(commands)
     history.add_command(commands)
+    extraction.add_command(commands)
     return top
+
+
+def known_cells(names, kit_name):
+    """The full names of the cells, each of which the kit must hold; an unknown one is named with the kit's file."""
+    kit = Kit(kit_name)
+    kit.check_cells(names)
+    return [kit.cell_name(name) for name in names]
 
 
 def main(argv=None):
@@ -326,6 +423,10 @@ def main(argv=None):
     try:
         if getattr(arguments, "corner", None) is not None:
             corner(arguments.corner)
+        if getattr(arguments, "cells", None):
+            arguments.cells = known_cells(arguments.cells, getattr(arguments, "kit", "sky130hd"))
+        if isinstance(getattr(arguments, "cell", None), str):
+            (arguments.cell,) = known_cells([arguments.cell], "sky130hd")
         return arguments.function(arguments) or 0
     except INPUT_ERRORS as error:
         message = str(error).strip().splitlines() or [type(error).__name__]

@@ -1,16 +1,28 @@
 import argparse
 import dataclasses
-import pickle
+import json
+import re
 import shlex
 import sys
+import types
+import typing
 from pathlib import Path
 
-from . import flow, ngspice
+import numpy as np
+
+from . import arcs, capacitance, constraints, flow, ngspice, stimulus
 from .kit import CORNERS, Kit, corner
-from .records import RecordError, RunOrigin
+from .records import RecordError, RunOrigin, Thresholds
 
 LIST_DEFAULTS = {"corner": "tt", "views": "build/views", "build": "build", "predictions": "build/predictions"}
-JOB_FIELDS = {"deck": ngspice.Deck, "measure": object, "salt": str, "origin": RunOrigin, "root": Path, "key": str}
+JOB_FIELDS = ("deck", "measure", "salt", "origin", "root", "key")
+
+# A job file names its classes from these lists alone, so reading one never imports what the file chooses. The
+# measures are those of the requests that flow.cell_flow makes, the only ones a ListingRunner sees.
+MEASURES = {kind.__name__: kind for kind in (arcs.EdgeMeasure, capacitance.ChargeMeasure, constraints.ConstraintMeasure)}
+PARTS = {kind.__name__: kind for kind in (ngspice.Deck, ngspice.ModelSection, RunOrigin, Thresholds, constraints.Check,
+                                          stimulus.Situation)}
+NUMPY_SCALARS = {kind.__name__: kind for kind in (np.float64, np.float32, np.int64, np.int32, np.bool_)}
 
 
 class _Listed(Exception):
@@ -30,19 +42,106 @@ def run_line(job: Path) -> str:
     return f"cd {shlex.quote(str(flow.ROOT))} && {shlex.join(command)}"
 
 
+class _Garbled(Exception):
+    """What makes a job file's text no job; read_job names it after the path."""
+
+
+def _encode(value):
+    """value as JSON, with each tuple, mapping, path, numpy scalar and registered dataclass tagged by its own object, so
+    that the value read back has the same repr and so the same cache key."""
+    kind = type(value)
+    if value is None or kind in (bool, int, float, str):
+        return value
+    if kind is list:
+        return [_encode(item) for item in value]
+    if kind is tuple:
+        return {"tuple": [_encode(item) for item in value]}
+    if kind is dict:
+        return {"dict": [[_encode(key), _encode(item)] for key, item in value.items()]}
+    if isinstance(value, Path):
+        return {"path": str(value)}
+
+    # numpy scalars keep their type, because their repr, and so the cache key, names it
+    if NUMPY_SCALARS.get(kind.__name__) is kind:
+        return {"numpy": [kind.__name__, value.item()]}
+    if MEASURES.get(kind.__name__) is kind or PARTS.get(kind.__name__) is kind:
+        return {"class": kind.__name__, "fields": {field.name: _encode(getattr(value, field.name))
+                                                   for field in dataclasses.fields(value)}}
+    raise TypeError(f"a job file cannot hold a {kind.__module__}.{kind.__qualname__}; add its class to MEASURES or "
+                    f"PARTS in catra/decklist.py")
+
+
+def _fits(value, hint):
+    origin, arguments = typing.get_origin(hint), typing.get_args(hint)
+    if origin in (typing.Union, types.UnionType):
+        return any(_fits(value, argument) for argument in arguments)
+    if hint in (bool, int, float, str):
+        return type(value) is hint
+    if origin is list:
+        return type(value) is list and all(_fits(item, arguments[0]) for item in value)
+    if origin is tuple:
+        return (type(value) is tuple and len(value) == len(arguments)
+                and all(_fits(item, argument) for item, argument in zip(value, arguments)))
+    if origin is dict:
+        return type(value) is dict and all(_fits(key, arguments[0]) and _fits(item, arguments[1])
+                                           for key, item in value.items())
+    return isinstance(value, origin or hint)
+
+
+def _decode(data, classes):
+    """The value that _encode gave data; classes are those its outermost object may name."""
+    if data is None or type(data) in (bool, int, float, str):
+        return data
+    if type(data) is list:
+        return [_decode(item, PARTS) for item in data]
+    if type(data) is dict and set(data) == {"class", "fields"}:
+        name, fields = data["class"], data["fields"]
+        if type(name) is not str or name not in classes:
+            what = "measure class" if classes is MEASURES else "class"
+            raise _Garbled(f"it names the unknown {what} {str(name)[:40]}")
+        kind = classes[name]
+        names = [field.name for field in dataclasses.fields(kind)]
+        if type(fields) is not dict or sorted(fields) != sorted(names):
+            raise _Garbled(f"its {name} does not have exactly the fields {', '.join(names)}")
+        values = {field: _decode(fields[field], PARTS) for field in names}
+
+        # A measure's own fields are left to the cache key, which run_command computes again from their repr.
+        if classes is PARTS:
+            hints = typing.get_type_hints(kind)
+            for field, value in values.items():
+                if not _fits(value, hints[field]):
+                    raise _Garbled(f"its {name}.{field} is not a {getattr(hints[field], '__name__', hints[field])}")
+        return kind(**values)
+    tag, body = next(iter(data.items())) if type(data) is dict and len(data) == 1 else (None, None)
+    if tag == "tuple" and type(body) is list:
+        return tuple(_decode(item, PARTS) for item in body)
+    if tag == "dict" and type(body) is list and all(type(pair) is list and len(pair) == 2 for pair in body):
+        try:
+            return {_decode(key, PARTS): _decode(item, PARTS) for key, item in body}
+        except TypeError:
+            raise _Garbled("it holds a mapping whose key cannot be one") from None
+    if tag == "path" and type(body) is str:
+        return Path(body)
+    if (tag == "numpy" and type(body) is list and len(body) == 2 and body[0] in NUMPY_SCALARS
+            and type(body[1]) in (bool, int, float)):
+        return NUMPY_SCALARS[body[0]](body[1])
+    raise _Garbled(f"it holds the unknown value {str(data)[:40]}")
+
+
 def write_job(root: Path, key: str, request, origin: RunOrigin) -> Path:
-    """The deck text in its run folder and the request as a job file under root/decks, named by its cache key."""
+    """The deck text in its run folder and the request as a JSON job file under root/decks, named by its cache key."""
     deck, measure, salt = request
     deck = dataclasses.replace(deck, netlist=deck.netlist.resolve())
+    text = json.dumps({"deck": _encode(deck), "measure": _encode(measure), "salt": salt, "origin": _encode(origin),
+                       "root": str(root), "key": key}) + "\n"
+
     folder = root / "runs" / deck.cell / deck.corner / deck.job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck.text)
-
-    job = root / "decks" / f"{key}.pickle"
+    job = root / "decks" / f"{key}.json"
     job.parent.mkdir(parents=True, exist_ok=True)
     temporary = job.with_suffix(".tmp")
-    temporary.write_bytes(pickle.dumps({"deck": deck, "measure": measure, "salt": salt, "origin": origin,
-                                        "root": root, "key": key}))
+    temporary.write_text(text)
     temporary.replace(job)
     return job
 
@@ -51,17 +150,37 @@ def read_job(path: Path) -> dict:
     """The request of a job file; a missing file or one that is not a job is a one-line error."""
     if not path.is_file():
         raise RecordError(f"job file {path} does not exist; list the round again with catra decks --list")
-    garbled = RecordError(f"job file {path} is not a job written by catra decks --list")
-
-    # unpickling arbitrary bytes can raise almost any exception, so every one of them means a garbled file
     try:
-        job = pickle.loads(path.read_bytes())
-    except Exception:
-        raise garbled from None
-    if not isinstance(job, dict) or set(job) != set(JOB_FIELDS):
-        raise garbled
-    if not all(isinstance(job[name], kind) for name, kind in JOB_FIELDS.items()):
-        raise garbled
+        return _job(path.read_bytes())
+    except _Garbled as error:
+        raise RecordError(f"job file {path} is not a job written by catra decks --list: {error}") from None
+
+
+def _job(content):
+    # a pickle of protocol 2 or later starts with the PROTO opcode 0x80, and JSON text never does
+    if content.startswith(b"\x80"):
+        raise _Garbled("it is a pickle, which catra no longer reads; list the round again to write JSON jobs")
+    try:
+        data = json.loads(content)
+    except (ValueError, RecursionError):
+        raise _Garbled("it is not JSON") from None
+    if type(data) is not dict or sorted(data) != sorted(JOB_FIELDS):
+        raise _Garbled(f"it does not have exactly the fields {', '.join(JOB_FIELDS)}")
+    for name in ("salt", "root", "key"):
+        if type(data[name]) is not str:
+            raise _Garbled(f"its {name} is not a text")
+    if not re.fullmatch(r"[0-9a-f]{64}", data["key"]):
+        raise _Garbled("its key is not a SHA-256 in hex")
+    if type(data["measure"]) is not dict or "class" not in data["measure"]:
+        raise _Garbled("its measure names no class")
+    try:
+        job = {"deck": _decode(data["deck"], PARTS), "measure": _decode(data["measure"], MEASURES),
+               "salt": data["salt"], "origin": _decode(data["origin"], PARTS), "root": Path(data["root"]),
+               "key": data["key"]}
+    except RecursionError:
+        raise _Garbled("it nests too deep") from None
+    if not isinstance(job["deck"], ngspice.Deck) or not isinstance(job["origin"], RunOrigin):
+        raise _Garbled("its deck or origin is not one")
     return job
 
 

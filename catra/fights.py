@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import time
 from pathlib import Path
 
 from . import ngspice
@@ -185,11 +186,15 @@ def choose_ratios(readings):
 
 
 def calibrate(corner_name, origin, root=Path("build"), kit=None, mobility_ratio=MOBILITY_RATIO,
-              win_ratio=WIN_RATIO):
-    """The StrengthCalibration of the switch model's rule against ngspice at a corner."""
+              win_ratio=WIN_RATIO, log=lambda text: print(text, flush=True)):
+    """The StrengthCalibration of the switch model's rule against ngspice at a corner; log(text) takes a line when its
+    deck is done."""
     kit = kit or Kit()
     fights = calibration_fights(kit)
+    started = time.monotonic()
     volts, run = measure(fights, corner_name, origin, root, kit)
+    log(f"calibrate: 1 of 1 decks done (fights at {corner_name}, {len(fights)} fights, "
+        f"{'from the cache' if run.cached else 'simulated'}), {time.monotonic() - started:.1f} s")
     vdd = corner(corner_name).vdd
     readings = []
     for fight, value in zip(fights, volts):

@@ -13,7 +13,7 @@ from .records import CellPredictions, CellTables, CellView, KitHeader, RunOrigin
 from .stimulus import Planner, Setting, StorageMap
 
 DECK_POINTS = 8              # points a deck, in plan order, whatever the worker count
-PROGRESS_DECKS = 8           # least decks of a round that prints a line at each quarter
+PROGRESS_DECKS = 8           # least decks of a round that prints a line at each quarter, not at each deck
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -254,16 +254,22 @@ class Driver:
         # the round being run
         self.round_number = 0
         self.decks = 0
+        self.names = []
         self.finished = 0
         self.started = 0.0
 
     def deck_finished(self, index, result):
-        """A progress line each time another quarter of a round of at least PROGRESS_DECKS decks is done."""
+        """A progress line as each deck of a round of fewer than PROGRESS_DECKS decks finishes, else each time another
+        quarter of the round is done."""
         self.finished += 1
+        elapsed = time.monotonic() - self.started
+        if self.decks < PROGRESS_DECKS:
+            self.log(f"round {self.round_number}: {self.finished} of {self.decks} decks done ({self.names[index]}), "
+                     f"{elapsed:.1f} s")
+            return
         quarters = self.finished * 4 // self.decks, (self.finished - 1) * 4 // self.decks
-        if self.decks >= PROGRESS_DECKS and self.finished < self.decks and quarters[0] > quarters[1]:
-            self.log(f"round {self.round_number}: {self.finished} of {self.decks} decks done, "
-                     f"{time.monotonic() - self.started:.1f} s")
+        if self.finished < self.decks and quarters[0] > quarters[1]:
+            self.log(f"round {self.round_number}: {self.finished} of {self.decks} decks done, {elapsed:.1f} s")
 
     def run(self, flows):
         """flows: {cell: flow}; returns {cell: Counter of points by the run that simulated them}."""
@@ -288,11 +294,12 @@ class Driver:
 
             # the same points make the same decks for any worker count, so a run with another -j reads the cache
             total = sum(len(points) for named in asks.values() for _, points, _ in named.values())
-            requests, owners = [], []
+            requests, owners, self.names = [], [], []
             for cell, named in asks.items():
                 for name, (job, points, maker) in named.items():
                     for number, chunk in enumerate(split(points, getattr(maker, "deck_points", DECK_POINTS))):
-                        requests.append(maker(f"{name}-{job}-{number}", chunk))
+                        self.names.append(f"{name}-{job}-{number}")
+                        requests.append(maker(self.names[-1], chunk))
                         owners.append((cell, name))
             started = time.monotonic()
             self.round_number, self.decks, self.finished, self.started = round_number, len(requests), 0, started

@@ -704,6 +704,15 @@ class Kit:
             raise KitError(f"cell {cell} is not in {self.spice}")
         return parse_subckt(blocks[cell])
 
+    def check_cells(self, cells):
+        """Raise a KitError naming every cell, short or full name, that the kit SPICE holds no subcircuit of."""
+        blocks = self._cached("spice", lambda: subckt_blocks(self.spice.read_text()))
+        unknown = [name for name in dict.fromkeys(cells) if self.cell_name(name) not in blocks]
+        if unknown:
+            noun = "cell" if len(unknown) == 1 else "cells"
+            raise KitError(f"unknown {noun} {', '.join(unknown)}: no such subcircuit in {self.spice}, the SPICE file "
+                           f"of kit {self.name}")
+
     # Verilog
     def _verilog_blocks(self):
         text = self.verilog_file.read_text()

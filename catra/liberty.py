@@ -2,7 +2,7 @@ from pathlib import Path
 
 from .constraints import kept
 from .functions import ClockGateFunction, LatchFunction
-from .records import HEADER_DEFAULTS, HEADER_THRESHOLDS, HEADER_UNITS
+from .records import HEADER_THRESHOLDS, HEADER_UNITS
 
 TIME, CAPACITANCE = 1e-9, 1e-12        # Liberty's ns and pF, from SI
 SUPPLIES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"), "VPB": ("nwell", None),
@@ -175,8 +175,6 @@ def header(writer, view_header, corner, slews):
         writer.attribute(key, number(view_header.threshold_pct[key]))
     writer.attribute("slew_derate_from_library", number(view_header.slew_derate_from_library))
     writer.attribute("default_max_transition", number(view_header.default_max_transition))
-    for key in HEADER_DEFAULTS:
-        writer.attribute(key, number(view_header.defaults[key]))
     for key in ("nom_process", "nom_temperature", "nom_voltage"):
         writer.attribute(key, number(view_header.nominal[key]))
     conditions = view_header.operating_conditions

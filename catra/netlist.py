@@ -63,7 +63,7 @@ def transistor_kind(model):
 
 # SUBCIRCUITS
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
@@ -80,7 +80,7 @@ def _logical_lines(text):
 
 def parse_subckt(text):
     """Return the Subckt of one `.subckt ... .ends` block."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     if not lines or not lines[0].lower().startswith(".subckt"):
         raise NetlistError("text does not start with .subckt")
     if not lines[-1].lower().startswith(".ends"):

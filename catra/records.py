@@ -118,8 +118,6 @@ HEADER_UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit
 HEADER_THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                      "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
                      "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
-HEADER_DEFAULTS = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
-                   "default_input_pin_cap", "default_leakage_power_density", "default_output_pin_cap")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -131,7 +129,6 @@ class KitHeader:
     threshold_pct: dict[str, float]
     slew_derate_from_library: float
     default_max_transition: float          # in the kit's time unit
-    defaults: dict[str, float]
     nominal: dict[str, float]              # nom_process, nom_temperature, nom_voltage
     operating_conditions: OperatingConditions
 
@@ -160,7 +157,6 @@ class KitHeader:
                    threshold_pct={name: number(name) for name in HEADER_THRESHOLDS},
                    slew_derate_from_library=number("slew_derate_from_library"),
                    default_max_transition=number("default_max_transition"),
-                   defaults={name: number(name) for name in HEADER_DEFAULTS},
                    nominal={name: number(name) for name in ("nom_process", "nom_temperature", "nom_voltage")},
                    operating_conditions=OperatingConditions(
                        name=str(conditions["name"]), process=float(conditions["process"]),

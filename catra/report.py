@@ -1,10 +1,8 @@
-import csv
 import dataclasses
 import re
-import statistics
 from pathlib import Path
 
-from . import constraints, records
+from . import comparison, constraints, records
 from .gate import constraint_label, label, library_figure, transitions, worst_constraint
 from .records import CellTables, read_json
 
@@ -177,15 +175,43 @@ def kit_section(signoff_report, reference_csv, target="make test"):
              f"the kit's tt tables ({items}).", "",
              "| cell | timing_type | table | entries | median error against the kit (%) |", "|---|---|---|---|---|"]
     groups = {}
-    with open(records.stage_file(reference_csv, target)) as handle:
-        for row in csv.DictReader(handle):
-            kit = float(row["kit_ps"])
-            groups.setdefault((row["cell"], row["timing_type"], row["table"]), []).append(
-                abs(float(row["own_ps"]) - kit) / abs(kit) * 100)
-    if not groups:
-        raise ReportError(f"{reference_csv} holds no entries")
-    for (cell, timing_type, table), errors in sorted(groups.items()):
-        lines.append(f"| {cell} | {timing_type} | {table} | {len(errors)} | {statistics.median(errors):.1f} |")
+    for entry in comparison.read_reference(reference_csv, target):
+        groups.setdefault((entry.cell, entry.timing_type, entry.table), []).append(entry)
+    for (cell, timing_type, table), entries in sorted(groups.items()):
+        lines.append(f"| {cell} | {timing_type} | {table} | {len(entries)} | {comparison.median(entries):.1f} |")
+    return lines
+
+
+def percent(value):
+    return "" if value is None else f"{value:.1f}"
+
+
+def type_section(reference_csv, kit_types, plots, target="make test"):
+    """Each arc type's median against the kit with its text histogram, from the reference table of the run's whole
+    signoff run, and the cells that catra gate left out whole; writes a PNG of each type under plots."""
+    entries = comparison.read_reference(reference_csv, target)
+    decision = comparison.KitTypes.load(kit_types)
+    figures = comparison.type_figures(entries)
+    lines = [f"Every delay, slew and constraint entry of the written arcs, against the kit's table at our grid point, "
+             f"from `{reference_csv}`. `catra gate` bounds each arc type's median at {decision.bound:g}%. The "
+             "medians of the delays alone and the slews alone are given beside it and are not gated.", "",
+             "| timing_type | entries | cells | median (%) | delays alone (%) | slews alone (%) |",
+             "|---|---|---|---|---|---|"]
+    for figure in figures.values():
+        lines.append(f"| {figure.timing_type} | {figure.entries} | {len(figure.cells)} | {figure.median:.1f} | "
+                     f"{percent(figure.delays)} | {percent(figure.slews)} |")
+    lines.append("")
+    if decision.left_out:
+        lines += ["Cells that the gate left out of the Liberty whole, with their own median of each arc type that "
+                  "missed:", ""]
+        for cell, missed in decision.left_out.items():
+            lines.append(f"- {cell}: " + ", ".join(f"{timing_type} {value:.1f}%" for timing_type, value in missed.items()))
+    else:
+        lines.append(f"The gate left no cell out: every arc type's median over every cell is within {decision.bound:g}%.")
+    paths = comparison.plot(entries, plots)
+    lines += ["", f"Histograms of the error in percent, in 5% bins (PNG plots of the same in `{Path(plots)}`, "
+              f"{', '.join(path.name for path in paths)}):", ""]
+    lines += comparison.histogram_lines(entries)
     return lines
 
 
@@ -235,6 +261,8 @@ def write_report(arguments, run="test"):
     reference_csv = Path(arguments.signoff).parent / "models" / f"reference.{arguments.corner}.csv"
     times = time_section(arguments.times) if run == "test" else []
     kit = kit_section(signoff_report, reference_csv, made.target)
+    kit_types = arguments.kit_types or Path(arguments.tables) / arguments.corner / "kit-types.json"
+    by_type = type_section(reference_csv, kit_types, arguments.plots, made.target)
     checked = constraint_section(records, signoff_report, arguments.signoff, made.target)
     checks = check_section(signoff_report)
 
@@ -259,7 +287,8 @@ def write_report(arguments, run="test"):
     lines += ["## Constraints", ""] + checked
     lines += ["", "## Pins", ""] + pin_section(records)
     lines += ["", "## Sign-off", ""] + checks
-    lines += ["", "## Against the kit", ""] + kit
+    lines += ["", "## Against the kit by arc type", ""] + by_type
+    lines += ["## Against the kit by table", ""] + kit
     if run == "test":
         lines += ["", "## Run time", ""] + times
     out = Path(arguments.out) / made.file.format(corner=arguments.corner)

@@ -4,7 +4,7 @@ Design review findings
 The findings below come from the design review of the plan (R1 to R11), from a second review of the plan and the
 specification (S1 and S2), from the review of the revised plan (V1 to V4), from building the switch-level model (B1),
 from the third review, which ran netlist copies with planted changes through the landed models (W1 to W7), and from
-the fourth review of the constraint landing (X1 to X4; X5 comes with the kit gate by arc type). Every
+the fourth review of the constraint landing (X1 to X5). Every
 finding has a row with the part that answers it. A finding whose part is not built yet says so, and its part stands in
 ``signoff/pending`` until it is built.
 
@@ -336,4 +336,19 @@ Findings of the fourth review
      - ``tests/test_table_list.py`` (an unknown table name fails in one line). ``.ci/run`` of 198702d took 20.1
        minutes under ``taskset -c 0,1`` (``reports/ci-time-2cores.json``), with 9,197 constraint transients. The
        eight tables of ``make library`` took 18,418.
-
+   * - X5
+     - The brief's 25% median against the kit is per arc type, and nothing gated it. rising_edge stood at 23.6% (its
+       delays alone at 29.6%, every one faster than the kit's). A miss that stripped the type's arcs would leave
+       dlxtp_1 without GATE to Q, so OpenSTA would build no latch enable and borrow nothing, with no warning.
+     - high
+     - ``catra gate`` takes every arc type's median from signoff's reference table of the Liberty written of every
+       cell. Where a type misses, each cell whose own median of that type exceeds 25% is left out of the Liberty whole
+       and must stand in ``signoff/pending`` with its median, and every type is taken again over the cells that stay.
+       A type with no entries, or a garbled or stale reference table, fails.
+     - ``tests/test_comparison.py``: ``test_median_of_five_entries_by_hand``, ``test_type_at_the_bound_passes``,
+       ``test_type_just_past_the_bound_leaves_its_cell_out``, ``test_the_worse_of_two_cells_is_left_out_in_either_order``,
+       ``test_leaving_a_cell_out_takes_every_type_again``, ``test_an_arc_type_with_no_entries_fails`` and
+       ``test_garbled_reference_fails_with_one_line``. ``tests/test_gate.py``:
+       ``test_gate_leaves_a_cell_out_whole_and_needs_its_pending_row``. ``tests/test_liberty.py``:
+       ``test_a_library_with_a_cell_left_out_whole_reads_without_warning``. The medians of each run stand in
+       ``reports/tt.md`` under "Against the kit by arc type".

@@ -324,6 +324,41 @@ def test_next_load_needs_two_loads(loads, slews):
         arcs.next_load(loads, slews, 15 * PS)
 
 
+def cubic_slew(load):
+    return 0.1e-9 + 1.5e-9 * (load / (400 * FF)) ** 3
+
+
+@pytest.mark.parametrize("slow", ["rise", "fall"])
+def test_max_capacitance_converges_on_its_last_round(monkeypatch, flow_setting, rc_planner, slow):
+    def stand_in(setting, planner, sides, slew, load, scale, transition=np.inf):
+        return [{"load": load, "sides": (side,)} for side in sides]
+    monkeypatch.setattr(arcs, "build_points", stand_in)
+
+    # the other edge is faster, so the search follows the slower one
+    def events(point):
+        side = point["sides"][0]
+        scale = 1.0 if side.output_edge == slow else 0.8
+        return [{"output_edge": side.output_edge, "transition": scale * cubic_slew(point["load"])}]
+
+    setting = flow_setting("flow_rc", CASES / "flow_rc.spice")
+    arc = Arc("flow_rc", "A", "Y", "combinational", "positive_unate", {"rise": ["rise"], "fall": ["fall"]})
+    search = arcs.max_capacitance_flow(setting, rc_planner, [arc], 1.5e-9, 1.5e-9)
+    jobs = []
+    job, points = next(search)
+    with pytest.raises(StopIteration) as stop:
+        while True:
+            jobs.append(job)
+            job, points = search.send([events(point) for point in points])
+    found = stop.value.value
+
+    # secant rounds 1 to 5 stop 47.7, 18.5, 6.0, 1.9 and 0.57% short of 1.5 ns, and round 6 lies within 0.2%
+    assert jobs == [f"maxcap{number}" for number in range(7)]
+    assert found.max_capacitance == pytest.approx(390.7 * FF, rel=0, abs=0.05 * FF)
+    assert found.slew == cubic_slew(found.max_capacitance)
+    assert abs(found.slew / 1.5e-9 - 1) <= arcs.MAX_CAP_TOLERANCE
+    assert found.loads[:len(arcs.FIRST_LOADS)] == list(arcs.FIRST_LOADS) and len(found.loads) == 10
+
+
 # STEP-HALVING CONVERGENCE
 
 def test_convergence_just_under_limit():

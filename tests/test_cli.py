@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from catra import flow, ngspice, records
-from catra.cli import parser
+from catra import cli, flow, ngspice, records
+from catra.cli import main, parser
 from catra.equivalence import check_cell
 from catra.kit import Kit
 
@@ -16,6 +16,7 @@ from conftest import TEST_ORIGIN, unchecked_predictions
 from test_liberty import measured
 
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
+GATE_CELL = "sky130_fd_sc_hd__dlclkp_4"
 UNKNOWN = "sky130_fd_sc_hd__nokit_1"
 
 
@@ -69,6 +70,41 @@ def test_views_with_one_unknown_cell_leave_the_others_alone(views):
     assert {path: (views / path).stat().st_mtime_ns for path in files(views)} == before
 
 
+# UNKNOWN CELLS
+
+def cell_commands():
+    """Every command that takes cell names, with the options it needs besides them."""
+    found = []
+    choices = next(action for action in parser()._actions if isinstance(action, argparse._SubParsersAction)).choices
+    for name, command in choices.items():
+        if any(action.dest == "cells" for action in command._actions):
+            found.append([name, "--list"] if name == "decks" else [name])
+    return found
+
+
+def test_the_commands_that_take_cells_are_found():
+    named = [command[0] for command in cell_commands()]
+    for name in ("views", "characterise", "liberty", "equivalence", "decks"):
+        assert name in named
+
+
+@pytest.mark.parametrize("command", cell_commands(), ids=lambda command: command[0])
+def test_unknown_cell_is_named_by_every_command(tmp_path, command):
+    result = catra(tmp_path, *command, LATCH, UNKNOWN)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert_one_line(result, f"catra {command[0]}: unknown cell {UNKNOWN}: ", str(Kit().spice))
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cells", [[UNKNOWN, "nokit_2"], ["nokit_2", UNKNOWN]], ids=["given order", "reversed"])
+def test_every_unknown_cell_is_named_in_one_line(views, cells):
+    before = files(views)
+    result = catra(views, "characterise", cells[0], LATCH, cells[1])
+    assert_one_line(result, f"catra characterise: unknown cells {cells[0]}, {cells[1]}: ")
+    assert result.returncode == 2
+    assert files(views) == before
+
+
 # LATER STAGES
 
 def test_characterise_at_an_unknown_corner(views):
@@ -79,7 +115,7 @@ def test_characterise_at_an_unknown_corner(views):
 
 def test_characterise_a_cell_without_views(views):
     before = files(views)
-    assert_one_line(catra(views, "characterise", UNKNOWN, LATCH), f"{UNKNOWN}.json", "catra views")
+    assert_one_line(catra(views, "characterise", GATE_CELL, LATCH), f"{GATE_CELL}.json", "catra views")
     assert files(views) == before
 
 
@@ -129,8 +165,8 @@ def test_predictions_without_views(tmp_path):
 
 
 def test_prediction_report_without_records(views):
-    assert_one_line(catra(views, "predictions-report", "--out", "elsewhere", UNKNOWN), f"{UNKNOWN}.json does not exist",
-                    "catra predictions")
+    assert_one_line(catra(views, "predictions-report", "--predictions", "elsewhere", "--out", "elsewhere", LATCH),
+                    f"{LATCH}.json does not exist", "catra predictions")
 
 
 # HELP
@@ -142,9 +178,9 @@ def subcommands():
 def test_every_option_says_its_default():
     commands = subcommands()
     assert sorted(commands) == [
-        "calibrate", "calibration-report", "characterise", "cost", "decks", "equivalence", "equivalence-report", "gate",
-        "history", "liberty", "library-report", "predictions", "predictions-report", "report", "steps", "summary",
-        "views"]
+        "calibrate", "calibration-report", "characterise", "cost", "decks", "equivalence", "equivalence-report",
+        "extraction", "gate", "history", "liberty", "library-report", "predictions", "predictions-report", "report",
+        "steps", "summary", "views"]
 
     # the defaults of decks are those of --list alone, and its help names them
     for name, command in commands.items():
@@ -165,14 +201,14 @@ OPTIONS = {
     "views": {"--corner", "--views", "--kit"},
     "characterise": {"--corner", "--views", "--tables", "--build", "--jobs", "--keep-raw", "--predictions",
                      "--constraint-tables"},
-    "gate": {"--corner", "--tables", "--pending"},
-    "liberty": {"--corner", "--views", "--tables", "--out", "--models"},
-    "summary": {"--corner", "--lib"},
+    "gate": {"--corner", "--tables", "--pending", "--configuration", "--reference", "--lib", "--kit-types"},
+    "liberty": {"--corner", "--views", "--tables", "--out", "--models", "--leave-out"},
+    "summary": {"--corner", "--lib", "--leave-out"},
     "equivalence": {"--corner", "--views", "--build", "--models", "--jobs", "--pending"},
     "calibrate": {"--corner", "--build", "--out", "--pending"},
     "predictions": {"--views", "--out"},
-    "report": {"--corner", "--tables", "--signoff", "--times", "--out"},
-    "library-report": {"--corner", "--tables", "--signoff", "--out"},
+    "report": {"--corner", "--tables", "--signoff", "--times", "--out", "--kit-types", "--plots"},
+    "library-report": {"--corner", "--tables", "--signoff", "--out", "--kit-types", "--plots"},
     "equivalence-report": {"--models", "--out"},
     "predictions-report": {"--predictions", "--out"},
     "calibration-report": {"--corner", "--models", "--out"},
@@ -180,6 +216,8 @@ OPTIONS = {
     "cost": {"--corner", "--views", "--tables", "--signoff", "--deck", "--build", "--out", "--repeats"},
     "steps": {"--corner", "--views", "--tables", "--caps", "--build", "--out", "--jobs"},
     "history": {"--corner", "--views", "--tables", "--predictions", "--jobs", "--build", "--out"},
+    "extraction": {"--corner", "--arc", "--views", "--tables", "--extracted", "--reference", "--jobs", "--build",
+                   "--out"},
 }
 
 
@@ -299,3 +337,16 @@ def test_summary_of_another_cell_set(measured_project):
 
 def test_summary_before_liberty(measured_project):
     assert_one_line(catra(measured_project, "summary", LATCH), "catra_tt.lib does not exist", "catra liberty")
+
+
+def test_short_cell_names_become_full_names():
+    assert cli.known_cells(["dlxtp_1", "sky130_fd_sc_hd__dlclkp_4"], "sky130hd") == [
+        "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4"]
+
+
+def test_extraction_names_an_unknown_cell(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert main(["extraction", "sky130_fd_sc_hd__nokit_1"]) == 2
+    err = capsys.readouterr().err.splitlines()
+    assert len(err) == 1 and "unknown cell sky130_fd_sc_hd__nokit_1" in err[0]
+    assert list(tmp_path.iterdir()) == []

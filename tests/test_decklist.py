@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import pickle
 import re
@@ -6,17 +7,21 @@ import shlex
 import shutil
 import subprocess
 import sys
+import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from catra import arcs, decklist, flow, ngspice
-from catra.kit import KitError
+from catra import arcs, capacitance, cli, constraints, decklist, flow, ngspice, vericell
+from catra.kit import Kit, KitError
 from catra.records import CellTables, RecordError
+from catra.stimulus import Planner
 
 from conftest import CASES, TEST_ORIGIN, unchecked_predictions
 
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
+UNKNOWN = "sky130_fd_sc_hd__nokit_1"
 PS = 1e-12
 FF = 1e-15
 ROUNDS = 20                  # listing rounds after which the parallel test gives up
@@ -56,7 +61,7 @@ def list_one(root, request):
 
 def test_list_and_run_exclude_each_other():
     with pytest.raises(SystemExit):
-        parse("--list", "--run", "job.pickle", LATCH)
+        parse("--list", "--run", "job.json", LATCH)
     with pytest.raises(SystemExit):
         parse(LATCH)
 
@@ -65,7 +70,7 @@ def test_list_and_run_exclude_each_other():
                          ids=["cell", "corner", "views", "build"])
 def test_run_refuses_the_options_of_list(tmp_path, extra):
     with pytest.raises(ValueError, match="takes the job file alone") as failure:
-        decklist.run_command(parse("--run", str(tmp_path / "job.pickle"), *extra))
+        decklist.run_command(parse("--run", str(tmp_path / "job.json"), *extra))
     assert "\n" not in str(failure.value)
 
 
@@ -85,9 +90,19 @@ def test_list_at_an_unknown_corner(tmp_path, sample_views):
 def test_list_of_a_cell_without_views(tmp_path):
     with pytest.raises(RecordError, match="catra views") as failure:
         decklist.list_command(parse("--list", "--views", str(tmp_path / "views"), "--build", str(tmp_path / "build"),
-                                    "sky130_fd_sc_hd__nokit_1"))
+                                    LATCH))
     assert "\n" not in str(failure.value)
     assert not (tmp_path / "build").exists()
+
+
+def test_list_of_an_unknown_cell(tmp_path, sample_views, capsys):
+    build = tmp_path / "build"
+    assert cli.main(["decks", "--list", "--views", str(sample_views), "--build", str(build), LATCH, UNKNOWN]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"catra decks: unknown cell {UNKNOWN}: no such subcircuit in ")
+    assert captured.err.count("\n") == 1
+    assert files(tmp_path) == {}
 
 
 # JOB FILES
@@ -99,7 +114,7 @@ def test_listed_job_runs_into_the_cache_and_then_does_nothing(tmp_path, flow_set
     deck, measure, salt = request
     job, line = list_one(tmp_path, request)
     key = ngspice.deck_key(deck, salt + repr(measure))
-    assert job == tmp_path.resolve() / "decks" / f"{key}.pickle"
+    assert job == tmp_path.resolve() / "decks" / f"{key}.json"
     assert line == f"cd {flow.ROOT} && {sys.executable} -m catra decks --run {job}"
     assert (tmp_path / "runs" / "flow_rc" / "tt" / "listed" / "deck.sp").read_text() == deck.text
 
@@ -135,32 +150,122 @@ def test_job_on_a_machine_with_another_netlist(tmp_path, flow_setting, rc_planne
     assert not (tmp_path / "build" / "cache").exists()
 
 
-def garbled_jobs(folder):
-    """Job files that --list never writes, by name."""
-    good = {"deck": None, "measure": None, "salt": "", "origin": TEST_ORIGIN, "root": folder, "key": "0" * 64}
-    contents = {"empty": b"", "text": b"cd build && ngspice deck.sp\n",
-                "cut short": pickle.dumps(good)[:-8], "list": pickle.dumps([good]),
-                "no key": pickle.dumps({name: value for name, value in good.items() if name != "key"}),
-                "no deck": pickle.dumps(good), "extra field": pickle.dumps(dict(good, jobs=3))}
+def kit_requests(views):
+    """The three kinds of request a listing writes, for the latch of the kit: a charge deck, a setup check's delay deck
+    and its bisection deck."""
+    model = vericell.load(views / f"{LATCH}.v")
+    setting = flow.cell_setting(LATCH, "tt", views, flow.corner_models("tt", Kit()), model)
+    planner = Planner(model)
+    predicted = types.SimpleNamespace(pin="D", pin_edge="rise", reference="GATE", reference_edge="fall", when=None)
+    check = constraints.plan_check(LATCH, planner, predicted, "setup_falling")
+    frame = constraints.frame(setting, planner, check, 10 * PS, 10 * PS)
+    return [capacitance.charge_request(setting, "charge", capacitance.pin_points(setting, planner, "D", 10 * PS, FF)),
+            constraints.delay_request(setting, "delay", [constraints.delay_point(setting, frame)]),
+            constraints.constraint_request(setting, check, "bisect", [constraints.deck_point(setting, frame, 100 * PS)])]
+
+
+def test_job_file_gives_back_the_request_and_its_key(tmp_path, sample_views):
+    requests = kit_requests(sample_views)
+    assert [type(measure) for _, measure, _ in requests] == [capacitance.ChargeMeasure, arcs.EdgeMeasure,
+                                                             constraints.ConstraintMeasure]
+
+    # the charge decks of a cell's flow end some events at a numpy float, whose repr the key takes in
+    deck, measure, salt = requests[0]
+    events = [[dict(event, end=np.float64(event["end"])) for event in point] for point in measure.events]
+    requests.append((dataclasses.replace(deck, job="numpy"), dataclasses.replace(measure, events=events), salt))
+    for request in requests:
+        deck, measure, salt = request
+        job, _ = list_one(tmp_path, request)
+        assert job.suffix == ".json" and json.loads(job.read_text())["measure"]["class"] == type(measure).__name__
+        read = decklist.read_job(job)
+        assert read["deck"] == dataclasses.replace(deck, netlist=deck.netlist.resolve())
+        assert read["measure"] == measure and repr(read["measure"]) == repr(measure)
+        assert (read["salt"], read["origin"], read["root"]) == (salt, TEST_ORIGIN, tmp_path.resolve())
+        assert ngspice.cache_entry(read["deck"], read["measure"], read["salt"], read["root"]).stem == read["key"]
+        assert read["key"] == job.stem
+
+
+@pytest.mark.parametrize("value", [np.float64(1.4041241452319316e-09), np.float32(0.1), np.int64(-3), np.int32(7),
+                                   np.bool_(True), np.float64("inf"), (1, "a", (2.5,)), {1: "a", "b": [None, 0.0]}],
+                         ids=repr)
+def test_value_read_back_keeps_its_type_and_repr(value):
+    read = decklist._decode(json.loads(json.dumps(decklist._encode(value))), decklist.PARTS)
+    assert type(read) is type(value) and repr(read) == repr(value)
+
+
+def test_measure_of_an_unregistered_class_is_not_written(tmp_path, sample_views):
+    deck, measure, salt = kit_requests(sample_views)[0]
+
+    @dataclasses.dataclass
+    class ChargeMeasure:
+        vdd: float
+        events: list
+
+    stranger = ChargeMeasure(measure.vdd, measure.events)
+    array = dataclasses.replace(measure, vdd=np.array([measure.vdd]))
+    for request in ((deck, stranger, salt), (deck, array, salt)):
+        with pytest.raises(TypeError, match="a job file cannot hold"):
+            decklist.write_job(tmp_path, "0" * 64, request, TEST_ORIGIN)
+    assert files(tmp_path) == {}
+
+
+def garbled_jobs(folder, good):
+    """Job files that --list never writes, by name, made from the text of a good one."""
+    data = json.loads(good.read_text())
+    request = {"deck": None, "measure": None, "salt": "", "origin": TEST_ORIGIN, "root": folder, "key": "0" * 64}
+    stranger = dict(data, measure=dict(data["measure"], **{"class": "NokitMeasure"}))
+    part_as_measure = dict(data, measure=data["origin"])
+    fields = dict(data["measure"]["fields"], vdd={"numpy": ["object_", 1.8]})
+    numpy_object = dict(data, measure=dict(data["measure"], fields=fields))
+    deck_fields = dict(data, deck={"class": "Deck", "fields": dict(data["deck"]["fields"], netlist="flow_rc.spice")})
+    contents = {"empty": b"", "text": b"cd build && ngspice deck.sp\n", "cut short": good.read_bytes()[:-20],
+                "list": json.dumps([data]).encode(),
+                "no key": json.dumps({name: value for name, value in data.items() if name != "key"}).encode(),
+                "no deck": json.dumps(dict(data, deck=None)).encode(),
+                "extra field": json.dumps(dict(data, jobs=3)).encode(),
+                "unknown measure": json.dumps(stranger).encode(),
+                "part as measure": json.dumps(part_as_measure).encode(),
+                "numpy object": json.dumps(numpy_object).encode(),
+                "netlist as text": json.dumps(deck_fields).encode(),
+                "pickle": pickle.dumps(request), "old pickle": pickle.dumps({"deck": None, "key": "0" * 64}, protocol=0)}
     paths = {}
     for name, content in contents.items():
-        paths[name] = folder / f"{name.replace(' ', '_')}.pickle"
+        paths[name] = folder / "garbled" / f"{name.replace(' ', '_')}.json"
+        paths[name].parent.mkdir(exist_ok=True)
         paths[name].write_bytes(content)
     return paths
 
 
-@pytest.mark.parametrize("name", ["empty", "text", "cut short", "list", "no key", "no deck", "extra field"])
-def test_garbled_job_file(tmp_path, name):
-    paths = garbled_jobs(tmp_path)
+GARBLED = {"empty": "it is not JSON", "text": "it is not JSON", "cut short": "it is not JSON",
+           "list": "it does not have exactly the fields deck, measure, salt, origin, root, key",
+           "no key": "it does not have exactly the fields", "no deck": "its deck or origin is not one",
+           "extra field": "it does not have exactly the fields", "unknown measure": "unknown measure class NokitMeasure",
+           "part as measure": "unknown measure class RunOrigin", "numpy object": "it holds the unknown value",
+           "netlist as text": "its Deck.netlist is not a Path",
+           "pickle": "it is a pickle, which catra no longer reads", "old pickle": "it is not JSON"}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_job_file(tmp_path, flow_setting, rc_planner, rc_sides, name, capsys):
+    good, _ = list_one(tmp_path, rc_request(flow_setting("flow_rc", CASES / "flow_rc.spice"), rc_planner, rc_sides,
+                                            "good"))
+    paths = garbled_jobs(tmp_path, good)
     before = files(tmp_path)
     with pytest.raises(RecordError) as failure:
         decklist.run_command(parse("--run", str(paths[name])))
-    assert str(failure.value) == f"job file {paths[name]} is not a job written by catra decks --list"
+    assert str(failure.value).startswith(f"job file {paths[name]} is not a job written by catra decks --list: ")
+    assert GARBLED[name] in str(failure.value) and "\n" not in str(failure.value)
+    assert files(tmp_path) == before
+
+    # the command line says it in one line and exits with 2
+    assert cli.main(["decks", "--run", str(paths[name])]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == f"catra decks: {failure.value}\n"
     assert files(tmp_path) == before
 
 
 def test_missing_job_file(tmp_path):
-    path = tmp_path / "decks" / "absent.pickle"
+    path = tmp_path / "decks" / "absent.json"
     with pytest.raises(RecordError, match="does not exist") as failure:
         decklist.run_command(parse("--run", str(path)))
     assert str(failure.value).startswith(f"job file {path} ")

@@ -333,6 +333,7 @@ def run_command(monkeypatch, tmp_path, records, pending_rows):
     pending = tmp_path / "pending"
     pending.write_text("# rows\n" + "".join(f"{row}   reason\n" for row in pending_rows))
     monkeypatch.setattr(equivalence, "check_cells", lambda *arguments: records)
+    monkeypatch.setattr(cli, "known_cells", lambda names, kit: list(names))     # a and b are no kit cells
     return cli.main(["equivalence", *[record.cell for record in records], "--pending", str(pending)])
 
 
@@ -357,8 +358,9 @@ def test_command_without_pending_list_stops(monkeypatch, tmp_path, capsys):
     from catra import cli
 
     monkeypatch.setattr(equivalence, "check_cells", lambda *arguments: pytest.fail("checked before the inputs"))
-    assert cli.main(["equivalence", "a", "--pending", str(tmp_path / "absent")]) == 2
-    assert "catra equivalence:" in capsys.readouterr().err
+    assert cli.main(["equivalence", "sky130_fd_sc_hd__dlxtp_1", "--pending", str(tmp_path / "absent")]) == 2
+    err = capsys.readouterr().err
+    assert "catra equivalence:" in err and "absent" in err
 
 
 def test_race_groups_count_each_change():

@@ -110,7 +110,7 @@ def test_round_says_what_was_simulated_and_what_came_from_the_cache(monkeypatch)
     log = []
     driver = flow.Driver(1, root=None, origin=TEST_ORIGIN, log=log.append)
     shares = driver.run({"cell": cell()})
-    assert log[0].startswith("round 0: 2 decks, 5 points (3 simulated, 2 from the cache), ")
+    assert round_lines(log)[0].startswith("round 0: 2 decks, 5 points (3 simulated, 2 from the cache), ")
     assert shares == {"cell": {EARLIER: 2, TEST_ORIGIN: 3}}
 
 
@@ -130,8 +130,12 @@ def progress_lines(log):
     return [line for line in log if "decks done" in line]
 
 
+def round_lines(log):
+    """The log without the lines that each deck or quarter of a round prints as it finishes."""
+    return [line for line in log if "decks done" not in line]
+
+
 @pytest.mark.parametrize("decks, lines", [
-    (flow.PROGRESS_DECKS - 1, []),
     (flow.PROGRESS_DECKS, ["round 0: 2 of 8 decks done", "round 0: 4 of 8 decks done", "round 0: 6 of 8 decks done"]),
     (9, ["round 0: 3 of 9 decks done", "round 0: 5 of 9 decks done", "round 0: 7 of 9 decks done"]),
     (44, ["round 0: 11 of 44 decks done", "round 0: 22 of 44 decks done", "round 0: 33 of 44 decks done"])])
@@ -168,7 +172,7 @@ def test_each_cell_says_when_its_flow_finishes(monkeypatch, first, second, lines
 
     # each line comes after its flow's last round and before the next round
     for line, rounds in zip(lines, sorted((first, second))):
-        assert len([earlier for earlier in log[:log.index(line)] if earlier.startswith("round ")]) == rounds
+        assert len([earlier for earlier in round_lines(log[:log.index(line)]) if earlier.startswith("round ")]) == rounds
 
 
 def test_a_cell_says_each_stage_it_enters(monkeypatch):
@@ -184,7 +188,7 @@ def test_a_cell_says_each_stage_it_enters(monkeypatch):
     log = []
     work = types.SimpleNamespace(cell="cell")
     flow.Driver(1, root=None, origin=TEST_ORIGIN, log=log.append).run({"cell": flow.cell_flow(work, log.append)})
-    assert [line.split(" (")[0] if line.startswith("round") else line for line in log] == [
+    assert [line.split(" (")[0] if line.startswith("round") else line for line in round_lines(log)] == [
         "cell: first stage", "round 0: 1 decks, 1 points", "cell: second stage", "round 1: 1 decks, 1 points",
         "round 2: 1 decks, 1 points", "cell: flow finished after 3 rounds, 3 points (0 simulated, 3 from the cache)"]
 
@@ -254,6 +258,7 @@ def test_a_run_with_another_worker_count_simulates_nothing(tmp_path, flow_settin
     for workers in (2, 3):
         logs[workers] = []
         flow.Driver(workers, root=tmp_path, origin=TEST_ORIGIN, log=logs[workers].append).run({"flow_rc": cell()})
-    rounds = {workers: [line for line in log if line.startswith("round 0:")] for workers, log in logs.items()}
+    rounds = {workers: [line for line in round_lines(log) if line.startswith("round 0:")]
+              for workers, log in logs.items()}
     assert rounds[2][0].startswith("round 0: 3 decks, 22 points (22 simulated, 0 from the cache)")
     assert rounds[3][0].startswith("round 0: 3 decks, 22 points (0 simulated, 22 from the cache)")

@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import os
 
 import pytest
 
@@ -256,13 +257,38 @@ def test_record_without_its_constraints_fails():
 
 # THE COMMAND
 
-def run_gate(tmp_path, capsys, *tables, rows=()):
+LIBERTY = """library (catra_tt) {
+  cell ("%s") {
+    pin ("Q") {
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+      }
+    }
+  }
+}
+""" % CELL
+
+
+def kit_files(tmp_path, own=(104, 110, 130)):
+    """The Liberty written of every cell and signoff's reference table of it, the kit's values all 100 ps."""
+    lib = tmp_path / "lib" / "tt" / "catra_tt.lib"
+    lib.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_text(LIBERTY)
+    reference = tmp_path / "reference.tt.csv"
+    reference.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n" + "".join(
+        f"{CELL},D-Q,combinational,cell_rise,0 {n},{value},100\n" for n, value in enumerate(own)))
+    return ["--lib", str(tmp_path / "lib"), "--reference", str(reference), "--kit-types",
+            str(tmp_path / "kit-types.json")]
+
+
+def run_gate(tmp_path, capsys, *tables, rows=(), own=(104, 110, 130), listed=""):
     path = tmp_path / "tt" / f"{CELL}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record_data(constraints=tables)))
     pending = tmp_path / "pending"
-    pending.write_text("# rows\n" + "".join(f"study:constraints:{row}   left out\n" for row in rows))
-    status = main(["gate", "--tables", str(tmp_path), "--pending", str(pending), CELL])
+    pending.write_text("# rows\n" + "".join(f"study:constraints:{row}   left out\n" for row in rows) + listed)
+    status = main(["gate", "--tables", str(tmp_path), "--pending", str(pending)] + kit_files(tmp_path, own) + [CELL])
     return status, capsys.readouterr()
 
 
@@ -273,7 +299,8 @@ def test_gate_command_fails_on_a_constraint_miss(tmp_path, capsys):
     status, output = run_gate(tmp_path, capsys, constraint_table(2.999 * PS))
     assert status == 0
     assert output.out.splitlines()[-1] == ("accuracy gate: every table of 1 cell that the Liberty holds is within its "
-                                           "bound, constraint tables included")
+                                           "bound, constraint tables included; every arc type's median against the "
+                                           "kit is within 25%")
 
 
 def test_listed_constraint_miss_is_left_out_and_a_passing_row_is_stale(tmp_path, capsys):
@@ -281,7 +308,8 @@ def test_listed_constraint_miss_is_left_out_and_a_passing_row_is_stale(tmp_path,
     status, output = run_gate(tmp_path, capsys, constraint_table(3.001 * PS), rows=[key])
     assert status == 0 and "MISS" not in output.out
     assert f"left out of the Liberty, listed in {tmp_path / 'pending'}: {key}: held-out error 3.00 ps" in output.out
-    assert output.out.splitlines()[-1].endswith("; 1 constraint table left out and listed")
+    assert output.out.splitlines()[-1].endswith("; 1 constraint table left out and listed; every arc type's median "
+                                                "against the kit is within 25%")
 
     status, output = run_gate(tmp_path, capsys, constraint_table(2.999 * PS), rows=[key])
     assert status == 1
@@ -305,5 +333,50 @@ def test_gate_command_on_a_garbled_record(tmp_path, capsys):
     path = tmp_path / "tt" / f"{CELL}.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(record_data())[:-40])
-    assert main(["gate", "--tables", str(tmp_path), CELL]) == 2
+    assert main(["gate", "--tables", str(tmp_path)] + kit_files(tmp_path) + [CELL]) == 2
     assert "is not JSON" in capsys.readouterr().err
+
+
+# KIT MEDIANS BY ARC TYPE
+
+def test_gate_prints_each_arc_type_and_passes_at_the_bound(tmp_path, capsys):
+    # errors of 4, 25 and 30 percent
+    status, output = run_gate(tmp_path, capsys, own=(104, 125, 130))
+    assert status == 0
+    assert ("kit median by arc type, every cell: combinational: median 25.0% over 3 entries of 1 cell (delays alone "
+            "25.0%, not gated), within 25%") in output.out
+    assert json.loads((tmp_path / "kit-types.json").read_text())["left_out"] == {}
+
+
+def test_gate_leaves_a_cell_out_whole_and_needs_its_pending_row(tmp_path, capsys):
+    status, output = run_gate(tmp_path, capsys, own=(104, 125.1, 130))
+    assert status == 1
+    assert f"left out of the Liberty whole, its own median over 25%: {CELL} (combinational 25.1%)" in output.out
+    assert f"MISS {CELL} is left out of the Liberty, and {tmp_path / 'pending'} has no row ci:liberty:{CELL}/tt/present" \
+        in output.out
+    assert json.loads((tmp_path / "kit-types.json").read_text())["left_out"] == {CELL: {"combinational": pytest.approx(25.1)}}
+
+    row = f"ci:liberty:{CELL}/tt/present   left out whole: median of combinational 25.1% against the kit, over 25%\n"
+    status, output = run_gate(tmp_path, capsys, own=(104, 125.1, 130), listed=row)
+    assert status == 0 and "MISS" not in output.out
+    assert output.out.splitlines()[-1].endswith("; 1 cell left out whole and listed")
+
+
+def test_gate_fails_on_a_reference_older_than_the_liberty(tmp_path, capsys):
+    arguments = kit_files(tmp_path)
+    lib = tmp_path / "lib" / "tt" / "catra_tt.lib"
+    os.utime(tmp_path / "reference.tt.csv", (lib.stat().st_mtime - 10,) * 2)
+    path = tmp_path / "tt" / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record_data()))
+    assert main(["gate", "--tables", str(tmp_path)] + arguments + [CELL]) == 2
+    assert "is older than" in capsys.readouterr().err
+
+
+def test_gate_fails_on_a_liberty_of_other_cells(tmp_path, capsys):
+    arguments = kit_files(tmp_path)
+    path = tmp_path / "tt" / "sky130_fd_sc_hd__dlclkp_4.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(dict(record_data(), cell="sky130_fd_sc_hd__dlclkp_4")))
+    assert main(["gate", "--tables", str(tmp_path)] + arguments + ["sky130_fd_sc_hd__dlclkp_4"]) == 2
+    assert "not the cells gated" in capsys.readouterr().err

@@ -109,7 +109,7 @@ def test_ctrl_c_of_a_command_without_decks(tmp_path):
     # a command that runs no deck says only that it was interrupted
     process = subprocess.Popen([sys.executable, "-c", "import sys, catra.cli, signal, os; "
                                 "catra.cli.predictions_command = lambda arguments: os.kill(os.getpid(), "
-                                "signal.SIGINT); sys.exit(catra.cli.main(['predictions', 'cell']))"],
+                                "signal.SIGINT); sys.exit(catra.cli.main(['predictions', 'sky130_fd_sc_hd__dlxtp_1']))"],
                                cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                preexec_fn=as_from_a_terminal)
     out, err = process.communicate(timeout=600)

@@ -92,6 +92,44 @@ def test_unknown_cell_raises(kit):
         kit.lef_size("dlxtp_9")
 
 
+def test_check_cells_takes_full_and_short_names(kit):
+    kit.check_cells(["sky130_fd_sc_hd__dlxtp_1", "dlclkp_4", "conb_1"])
+    kit.check_cells([])
+
+
+def test_check_cells_names_the_unknown_cell_and_the_file(kit):
+    with pytest.raises(KitError) as failure:
+        kit.check_cells(["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__nokit_1"])
+    assert str(failure.value) == (f"unknown cell sky130_fd_sc_hd__nokit_1: no such subcircuit in {kit.spice}, the "
+                                  f"SPICE file of kit sky130hd")
+
+
+@pytest.mark.parametrize("cells", [["sky130_fd_sc_hd__nokit_1", "dlxtp_1", "nokit_2", "sky130_fd_sc_hd__nokit_1"],
+                                   ["nokit_2", "dlxtp_1", "sky130_fd_sc_hd__nokit_1"]], ids=["given order", "reversed"])
+def test_check_cells_names_every_unknown_cell_once(kit, cells):
+    with pytest.raises(KitError) as failure:
+        kit.check_cells(cells)
+    unknown = [name for name in dict.fromkeys(cells) if name != "dlxtp_1"]
+    assert str(failure.value).startswith(f"unknown cells {', '.join(unknown)}: no such subcircuit in {kit.spice}")
+    assert "\n" not in str(failure.value)
+
+
+def test_check_cells_of_a_kit_without_its_spice(tmp_path, kit):
+    # a kit whose SPICE file is gone after the Kit was made fails on the read, never as a pass
+    root = tmp_path / "pdk"
+    for path in (kit.spice, kit.verilog_file, kit.primitives, kit.lef, kit.models):
+        (root / kit.relative(path)).parent.mkdir(parents=True, exist_ok=True)
+        (root / kit.relative(path)).write_text("")
+    (root / kit.relative(kit.liberty_dir)).mkdir(parents=True)
+    copy = Kit(pdk_root=root)
+    copy.spice.unlink()
+    with pytest.raises(OSError):
+        copy.check_cells(["dlxtp_1"])
+    copy.spice.write_text("* no subcircuits\n")
+    with pytest.raises(KitError, match="unknown cell dlxtp_1"):
+        copy.check_cells(["dlxtp_1"])
+
+
 def test_kit_subckt_is_the_parsed_block(kit):
     assert kit.subckt("dlxtp_1") == read_subckt(kit.spice, "sky130_fd_sc_hd__dlxtp_1")
     with pytest.raises(NetlistError, match="unknown transistor model"):

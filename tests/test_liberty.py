@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import re
 import subprocess
@@ -7,11 +8,13 @@ import numpy as np
 import pytest
 
 from catra import liberty
+from catra.cli import left_out_of
+from catra.comparison import Entry, decide
 from catra.constraints import HELDOUT_BOUND
 from catra.functions import ClockGateFunction, LatchFunction, derive
 from catra.kit import CORNERS, Kit, parse_liberty_header
 from catra.records import (ArcTables, CellTables, CellView, ConstraintTable, HeldoutReport, KitHeader, MaxCapacitance,
-                           PinCapacitance, RecordError, RefinementSummary, RunShare, ScanRecord)
+                           PinCapacitance, RecordError, RefinementSummary, RunShare, ScanRecord, save)
 from catra.verilog import specify_block, timing_view
 from catra.vericell import model_from_view
 
@@ -460,6 +463,26 @@ def test_constraint_with_a_when_has_its_sdf_cond(kit, tmp_path):
 
 def test_opensta_and_yosys_read_the_constraint_tables_without_warning(tmp_path):
     assert_opensta_and_yosys_read(tmp_path, constrained_library())
+
+
+def test_a_library_with_a_cell_left_out_whole_reads_without_warning(tmp_path):
+    # the gate on the kit medians by arc type leaves the latch out; the clock gate's groups stand alone
+    entries = [Entry(CELL, "GATE-Q", "rising_edge", "cell_rise", "0 0", 130.0, 100.0),
+               Entry(GATE_CELL, "CLK-GCLK", "combinational", "cell_rise", "0 0", 110.0, 100.0)]
+    decision = decide(entries, {(CELL, "rising_edge"), (GATE_CELL, "combinational")}, "tt", "reference")
+    path = save(decision, tmp_path / "kit-types.json")
+    cells = left_out_of(argparse.Namespace(cells=[CELL, GATE_CELL], corner="tt", leave_out=str(path)))
+    assert cells == [GATE_CELL]
+    text = liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [gate_measured(gate_constraints())],
+                                {GATE_CELL: GATE_VIEW}, {GATE_CELL: GATE_FUNCTION})
+    assert CELL not in text and f'cell ("{GATE_CELL}")' in text
+    assert_opensta_and_yosys_read(tmp_path, text)
+
+
+def test_header_states_no_default_figure_that_is_not_measured():
+    # a default_cell_leakage_power of 0 would tell a power tool that every cell leaks nothing
+    defaults = re.findall(r"^\s*(default_\w+) :", library(), re.M)
+    assert defaults == ["default_max_transition", "default_operating_conditions"]
 
 
 # GARBLED CONSTRAINT TABLES

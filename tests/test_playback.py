@@ -323,6 +323,20 @@ def test_sampler_short_transient_is_an_error():
         sampler(0, [plot(["time", "v(q)"], [[0.0, 0.0], [2.9e-9, 1.8]])])
 
 
+# the end check allows a part in 1e9 short of the last sample
+@pytest.mark.parametrize("end", [3e-9, 3e-9 * (1 - 1e-9)])
+def test_sampler_reads_a_transient_that_ends_at_the_last_sample(end):
+    sampler = Sampler([("Q", "v(q)")], [1e-9, 3e-9])
+    found = sampler(0, [plot(["time", "v(q)"], [[0.0, 0.0], [2e-9, 1.8], [end, 0.6]])])
+    assert found == {"Q": [0.9, 0.6]}
+
+
+def test_sampler_refuses_an_end_just_past_the_rounding_allowance():
+    sampler = Sampler([("Q", "v(q)")], [1e-9, 3e-9])
+    with pytest.raises(ngspice.SimulationError, match="before the last sample"):
+        sampler(0, [plot(["time", "v(q)"], [[0.0, 0.0], [2e-9, 1.8], [3e-9 * (1 - 2e-9), 0.6]])])
+
+
 def test_sampler_needs_one_plot():
     sampler = Sampler([("Q", "v(q)")], [1e-9])
     single = plot(["time", "v(q)"], [[0.0, 0.0], [2e-9, 1.8]])

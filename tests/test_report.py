@@ -4,10 +4,11 @@ import json
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from catra import records
+from catra import comparison, records
 from catra.records import (ArcTables, CellTables, ConstraintPoint, ConstraintTable, HeldoutReport, LimitedCell,
                            MaxCapacitance, PinCapacitance, RefinementSummary, RunOrigin, RunShare, ScanRecord, ScanRow)
 from catra.report import ReportError, kit_section, liberty_arcs, summary_lines, write_report
@@ -76,12 +77,15 @@ def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci
         "cell_a,D-Q,combinational,cell_rise,0 0,90,100\n"
         "cell_a,D-Q,combinational,cell_rise,0 1,130,100\n"
         "cell_a,D-Q,combinational,cell_rise,1 0,100,100\n")
+    entries = comparison.read_reference(signoff / "models" / "reference.tt.csv")
+    decision = comparison.decide(entries, {("cell_a", "combinational")}, "tt", "reference.tt.csv")
+    records.save(decision, tmp_path / "build" / "tables" / "tt" / "kit-types.json")
     time = tmp_path / "ci-time-2cores.json"
     time.write_text(json.dumps({"seconds": 600, "cores": 2, "cpus": "0,1", "status": 0, "commit": "abc1234",
                                 "date": "2026-12-20"}))
     return argparse.Namespace(corner="tt", cells=["cell_a"], tables=str(tmp_path / "build" / "tables"),
                               signoff=str(signoff / "report.json"), times=[str(time)] if times else [],
-                              out=str(tmp_path / "reports"))
+                              out=str(tmp_path / "reports"), kit_types=None, plots=str(tmp_path / "build" / "plots"))
 
 
 def test_report_figures(tmp_path):
@@ -92,6 +96,31 @@ def test_report_figures(tmp_path):
     # errors of 10, 30 and 0 percent have the median 10
     assert "| cell_a | combinational | cell_rise | 3 | 10.0 |" in text
     assert "| 0,1 | 2 | 10.0 | 0 | abc1234 | 2026-12-20 |" in text
+
+
+def test_report_gives_each_arc_type_with_its_histogram_and_plot(tmp_path):
+    text = write_report(project(tmp_path)).read_text()
+    # errors of 10, 30 and 0 percent, all delays
+    assert "| combinational | 3 | 1 | 10.0 | 10.0 |  |" in text
+    assert "The gate left no cell out" in text
+    assert "   10 to 15 %      1  " in text and "   30 to 35 %      1  " in text
+    assert (tmp_path / "build" / "plots" / "kit-combinational.png").is_file()
+
+
+def test_report_lists_a_cell_that_the_gate_left_out(tmp_path):
+    arguments = project(tmp_path)
+    path = tmp_path / "build" / "tables" / "tt" / "kit-types.json"
+    decision = comparison.KitTypes.load(path)
+    records.save(dataclasses.replace(decision, left_out={"cell_b": {"rising_edge": 31.25}}), path)
+    text = write_report(arguments).read_text()
+    assert "- cell_b: rising_edge 31.2%" in text
+
+
+def test_report_needs_the_gate_record(tmp_path):
+    arguments = project(tmp_path)
+    (tmp_path / "build" / "tables" / "tt" / "kit-types.json").unlink()
+    with pytest.raises(records.RecordError, match="run `catra gate` first"):
+        write_report(arguments)
 
 
 def test_each_group_lists_its_own_side_states(tmp_path):
@@ -154,7 +183,7 @@ def test_cell_never_characterised_fails_and_writes_nothing(tmp_path):
 def test_empty_reference_fails(tmp_path):
     csv = tmp_path / "reference.csv"
     csv.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n")
-    with pytest.raises(ReportError, match="no entries"):
+    with pytest.raises(comparison.ComparisonError, match="no entries"):
         kit_section({"figures": {"kit_median_error_tt_plain_pct": 10.0}, "checks": {"reference": {"status": "pass"}}},
                     csv)
 
@@ -280,7 +309,11 @@ def test_garbled_constraint_record_fails(tmp_path):
 # THE RUN OF MAKE LIBRARY
 
 def catra(folder, *arguments):
-    return subprocess.run([sys.executable, "-m", "catra", *arguments], cwd=folder, capture_output=True, text=True)
+    # cell_a is no kit cell, so the command is run with the kit's cell check left out
+    script = ("import sys, catra.cli as cli; cli.known_cells = lambda names, kit: list(names); "
+              "sys.exit(cli.main(sys.argv[1:]))")
+    return subprocess.run([sys.executable, "-c", script, *arguments], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(Path(__file__).resolve().parent.parent)})
 
 
 def test_report_after_make_library_alone_names_make_test(tmp_path):
@@ -427,5 +460,5 @@ def test_make_library_ends_with_the_summary_after_signoff():
                             env=environment)
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if "signoff run" in line or "catra summary" in line]
-    assert "signoff/catra.toml" in lines[-2] and " -m catra summary --corner tt sky130_fd_sc_hd__" in lines[-1]
+    assert "signoff/catra.toml" in lines[-2] and " -m catra summary --corner tt --leave-out build/tables/tt/kit-types.json sky130_fd_sc_hd__" in lines[-1]
     assert result.stdout.splitlines()[-1] == lines[-1]

@@ -24,7 +24,7 @@ kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everyt
 
 | command | what it does |
 |---|---|
-| `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised with the constraint tables that `.ci/constraint-tables` names, its Liberty written and `signoff run signoff/ci.toml` run whole |
+| `make test` | the tests, the equivalence, playback and predictions of the six cells, then the CI sample characterised with the constraint tables that `.ci/constraint-tables` names, its Liberty written, compared with the kit's tables by arc type and gated, and `signoff run signoff/ci.toml` run whole |
 | `make library` | the main job: the equivalence, playback and predictions of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole, then a summary of the Liberty (`python -m catra summary`) |
 | `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/`, which `python -m catra characterise` reads for the checks it measures |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
@@ -34,13 +34,24 @@ kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everyt
 | `make calibration-report` | `reports/strengths.md` from the calibration record of the last `make test` |
 | `make cost-report` | `reports/cost.md`: the CPU time of a catra deck and of `signoff`'s deck for the same dlxtp_1 points, and of their model loads, from the last `make test` (a benchmark, not a test) |
 | `make history-report` | `reports/history.md`: the middle grid point of every table of the last `make test` run again after the earlier rule's set-up walk, beside the table's settled value, and a 1 ps skew scan at the same point of every constraint table (`python -m catra history`) |
+| `make extraction-report` | `reports/extraction.md`: dlxtp_1's GATE to Q at three grid points on the kit's layout-extracted netlist (`signoff extract`), beside the plain netlist and the kit's table (`python -m catra extraction`), from the tables of the last `make test` |
 | `make step-report` | `reports/steps.md`: the step halved at the four grid corners of every table of the last `make test` under caps of 10 to 30 ps |
 
-`make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, the accuracy gate
-(`python -m catra gate`, which fails on any table that misses its bound unless that constraint table is left out of the
-Liberty and has its own `study:constraints:` row), a cell that fails equivalence or playback without a `study:equivalence:CELL` row in
-`signoff/pending`, a calibration fight at a wrong level or left at X without a `study:strengths:FIGHT` row, a model that
-the order analysis cannot explore, and `signoff run` included. A disagreement among the predictions and the kit is a
+`make test` is the test command that CI (`.ci/run`) calls. Both make targets fail when any step fails, and so on:
+
+- a table that misses its bound in `python -m catra gate`, unless it is a constraint table that is left out of the
+  Liberty and has its own `study:constraints:` row,
+- an arc type whose median error against the kit's tables exceeds 25% in `python -m catra gate`, once every cell whose
+  own median of that type exceeds 25% is left out of the Liberty, or a cell left out without its
+  `NAME:liberty:CELL/tt/present` row in `signoff/pending` giving that median,
+- a cell that fails equivalence or playback without a `study:equivalence:CELL` row,
+- a calibration fight at a wrong level or left at X without a `study:strengths:FIGHT` row,
+- a model that the order analysis cannot explore,
+- `signoff run`.
+
+The gate reads our entries beside the kit's from signoff's own reference table, so the characterisation writes the
+Liberty of every cell, runs `signoff run signoff/NAME.toml --only reference` (a few seconds, whose verdict is PARTIAL),
+gates, and writes the Liberty again without the cells left out. A disagreement among the predictions and the kit is a
 result and is reported, not failed. `JOBS=N` sets the number of ngspice workers; the default is the number of cores this
 process may use.
 
@@ -56,7 +67,8 @@ starts from an empty `build/`, which `make clean` gives and which `.ci/run` has 
 first when it is missing.
 
 `python -m catra characterise` and `python -m catra equivalence` print each stage as it starts and a line for each cell
-as it finishes. A characterisation round of at least eight decks also prints a line at each quarter of its decks.
+as it finishes. A characterisation round of fewer than eight decks also prints a line with the name of each deck as
+it finishes, and a larger round prints one at each quarter of its decks.
 `make library` ends with the path of the Liberty, its cells and the arcs of each, read back from the written file.
 Ctrl-C ends a run with one line and exit status 130. The decks that finished are kept in `build/cache` and are read, not
 run, by the next run, and a deck that was interrupted leaves no cache entry. A cache entry that is not whole stops the
@@ -65,20 +77,25 @@ run with one line that names its file, and that file must be deleted before the 
 ## Decks on other machines
 
 `python -m catra decks --list CELLS` prints one shell line for each deck of the current round that is not in
-`build/cache`, and writes that deck's job file under `build/decks`. GNU parallel (`parallel < lines`, or over ssh with
-`--sshlogin`) or a Slurm job array with one line a task runs them into the cache. Each round depends on the results of
-the one before, so the list is made again after each round until it prints nothing. `catra characterise` then takes
-every point from the cache and simulates none.
+`build/cache`, and writes that deck's job file under `build/decks`. A job file is JSON, named by the deck's cache key.
+GNU parallel (`parallel < build/decks/lines`, or over ssh with `--sshlogin`) or a Slurm job array with one line a task
+runs them into the cache. Each round depends on the results of the one before, so the list is made again after each
+round until it prints nothing. `catra characterise` then takes every point from the cache and simulates none. The loop
+below keeps the lines in `build/decks/lines`, so the checkout itself gets no new file.
 
 ```
-while .venv/bin/python -m catra decks --list CELLS > lines && [ -s lines ]; do parallel --halt now,fail=1 < lines; done
+mkdir -p build/decks
+while .venv/bin/python -m catra decks --list CELLS > build/decks/lines && [ -s build/decks/lines ]; do
+    parallel --halt now,fail=1 < build/decks/lines
+done
 .venv/bin/python -m catra characterise CELLS
 ```
 
 The lines and decks name the checkout, the Python interpreter, the cell netlists and the kit's model files by absolute
 path. Every machine must therefore see the checkout and the kit at the same paths and share `build/`. A machine whose
 ngspice, netlist or model files differ gives a deck another cache key, and it refuses the job in one line rather than
-write an entry that no run would read.
+write an entry that no run would read. A file that `--list` did not write, such as a pickled job of an earlier catra,
+is refused in one line too, and nothing is written.
 
 ## Setting up
 
@@ -111,7 +128,7 @@ that failed stands in `signoff/pending`. Every package named above was served by
 | catra/ | the Python package, one module a stage |
 | catra/decks/ | the SPICE deck templates: `transient.sp` for delays, slews and charge, `constraint.sp` for bisection |
 | signoff/ | `ci.toml`, `catra.toml`, the locked `catra.limits.toml` and `pending` |
-| tests/ | pytest tests; `cases/` own inputs, `fixtures/` extracts of kit files, `faults/` planted-bug patches |
+| tests/ | pytest tests; `cases/` own inputs, `fixtures/` extracts of kit files and of signoff's outputs, `faults/` planted-bug patches |
 | doc/ | engineering notes, `design_review.rst` among them |
 | reports/ | short generated reports with the records they were made from |
 | build/ | everything generated (not in git) |
@@ -124,3 +141,7 @@ project's root; `signoff run` compares the copy with the lock. CI never copies t
 The fault commands of `signoff/*.toml` run `$python`, which make sets to its own `PYTHON` with `-D python=...`. A
 `signoff run` called directly takes `.venv/bin/python`. Signoff plants each fault in a copy of the project that has a
 `.venv` of its own, whose editable install points at the copy, so the test imports the patched `catra`.
+
+Signoff's fault step prints nothing until every fault has run, which took 74 s on two workers for the five faults of
+`signoff/ci.toml`. The output of each fault's command is in `build/signoff/NAME/faults/FAULT/command.log` as it runs,
+and that of the runs without a fault in `build/signoff/NAME/faults/clean-*.log`.
