@@ -412,3 +412,119 @@ its reference edge.
 clocked through dlclkp_4 in OpenSTA, with input slews that lie off both axes of the tables, and compares every setup,
 hold and clock-gating figure of ``report_checks`` with a bilinear lookup of the test's own tables. OpenSTA prints the
 latch's setup only under its time-borrowing lines, with the sign turned.
+
+Comparison with the kit
+-----------------------
+
+Every delay, slew and constraint entry of the written arcs is compared with the kit's tt table at our grid point. We
+take these pairs from signoff's own reference table, ``build/signoff/NAME/models/reference.tt.csv``, rather than
+interpolate the kit's tables a second time. The error of an entry is ``|ours - kit| / |kit|`` in percent, and a kit
+value of zero stops the gate, because no percentage can be taken of it. The arc type is the Liberty ``timing_type``.
+
+Signoff writes the reference table only of a Liberty, so ``make characterise`` runs in this order:
+
+#. ``catra liberty`` writes the Liberty of every cell whose arcs pass their own checks.
+#. ``signoff run signoff/NAME.toml --only reference`` writes the reference table of it, in a few seconds.
+#. ``catra gate`` takes each arc type's median and decides which cells are left out. It writes its decision to
+   ``build/tables/tt/kit-types.json``.
+#. ``catra liberty --leave-out`` writes the Liberty again without those cells.
+
+The whole ``signoff run`` then judges the second Liberty. The gate fails when the reference table is missing, older
+than the Liberty, or has a line that does not parse. It also fails when a type of the Liberty has no entries, or when the
+table holds a cell or type that the Liberty lacks.
+
+Each arc type's median over all its entries is bounded by 25%, at most. Where a type misses, every cell whose own
+median of that type exceeds 25% is left out of the Liberty whole, because a latch without its enable arc or a clock gate
+without its checks reads cleanly in OpenSTA and times nothing. Every type is then taken again over the cells that stay,
+and a type that still misses fails the gate. A pooled median never exceeds the greatest median of its cells, so the type
+that missed passes once its cells are out. A miss that stays comes from another type, whose good entries left with the
+cell. A cell that is left out must stand in ``signoff/pending`` as ``NAME:liberty:CELL/tt/present``, with a reason that
+gives its median of each type that missed (such as ``rising_edge 30.0%``). The medians of a type's delays alone and its
+slews alone are printed beside it and are not gated.
+
+The per-table rule of the constraint tables comes first. A constraint table whose own median misses 25% is left out of
+the Liberty, so it is in neither the reference table nor the arc type's median.
+
+The ``.ci/run`` of dead37a on two cores gave these medians (``reports/tt.md``, which also gives a text histogram of
+each type; ``make report`` draws a PNG of each in ``build/plots/``). ``make library`` in the six-core clone of the same
+commit gave the same figures, because the four tables that it adds are left out by the per-table rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing_type
+     - entries
+     - median (%)
+     - delays alone (%)
+     - slews alone (%)
+   * - combinational
+     - 684
+     - 15.6
+     - 14.9
+     - 17.0
+   * - rising_edge
+     - 196
+     - 23.5
+     - 30.7
+     - 12.5
+   * - setup_falling
+     - 81
+     - 8.0
+     -
+     -
+   * - hold_falling
+     - 72
+     - 13.6
+     -
+     -
+   * - setup_rising
+     - 80
+     - 15.6
+     -
+     -
+   * - hold_rising
+     - 72
+     - 12.9
+     -
+     -
+
+No type misses, so no cell is left out. rising_edge, which holds dlxtp_1's GATE to Q alone, is the closest to the bound.
+Every one of its delays is faster than the kit's.
+
+Extracted netlist
+~~~~~~~~~~~~~~~~~
+
+The kit's Liberty was characterised on netlists extracted from its layout, and ours on its plain SPICE netlists, which
+carry no wiring capacitance and no junction areas. ``make extraction-report`` runs our own delay deck for dlxtp_1's
+GATE to Q at the first corner, the middle and the far corner of the 7 by 7 table. The same settled start is used on
+both the plain netlist and the one that ``signoff extract`` writes, whose state nets lose their ``#``
+(``reports/extraction.md``, run on the six-core clone of dead37a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - GATE slew, Q load
+     - table
+     - plain (ps)
+     - extracted (ps)
+     - kit (ps)
+   * - 10 ps, 0.50 fF
+     - cell_rise / cell_fall
+     - 182.5 / 145.9
+     - 278.5 / 257.9
+     - 272.7 / 240.9
+   * - 122.5 ps, 8.44 fF
+     - cell_rise / cell_fall
+     - 275.3 / 212.6
+     - 378.9 / 333.3
+     - 367.6 / 317.1
+   * - 1500 ps, 142.38 fF
+     - cell_rise / cell_fall
+     - 1321.7 / 685.1
+     - 1498.5 / 888.3
+     - 1395.8 / 911.8
+
+The extracted delays are 13 to 77% slower than the plain ones, and at the 12 delay and transition entries the median
+error against the kit falls from 25.0% on the plain netlist to 6.1% on the extracted one. The plain run gives the
+stored table's values to within 0.001 ps. Most of the rising_edge median is therefore the difference between the two
+netlists. The brief bounds plain netlists at 25%, and we keep characterising them.

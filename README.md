@@ -55,10 +55,11 @@ gates, and writes the Liberty again without the cells left out. A disagreement a
 result and is reported, not failed. `JOBS=N` sets the number of ngspice workers; the default is the number of cores this
 process may use.
 
-From an empty `build/`, `.ci/run` on a clean clone took 18.7 minutes on eight cores and 20.1 minutes on two
-(`taskset -c 0,1`) at commit 198702d. The constraint tables refine in rounds that depend on each other, so eight cores
-gain little over two. `make library` then took 9.9 minutes on six cores in the same clone, with the four tables of the
-CI sample read from the cache. The figures of `.ci/run` are kept in `reports/ci-time-*.json`.
+From an empty `build/`, `.ci/run` on a clean clone of commit dead37a took 20.5 minutes on two cores
+(`taskset -c 0,1`) and 16.1 minutes on six (`taskset -c 2-7`), the two running at the same time. The constraint tables
+refine in rounds that depend on each other, so more cores gain little. `make library` then took 9.6 minutes on the
+same six cores in the six-core clone, with the four tables of the CI sample read from the cache. The figures of
+`.ci/run` are kept in `reports/ci-time-*.json`.
 
 A deck whose cache key is already in `build/cache` is read, not run. A characterisation is therefore fresh only when it
 starts from an empty `build/`, which `make clean` gives and which `.ci/run` has on a clean clone. A `make test` after

@@ -4,8 +4,8 @@ Written by `python -m catra library-report --corner tt sky130_fd_sc_hd__dlxtp_1 
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit 198702d on CPUs 2-7 (6 workers), 2026-12-21 01:20:34 UTC | commit 198702d on CPUs 0-7 (8 workers), 2026-12-21 01:06:55 UTC: 1201 points; commit 198702d on CPUs 2-7 (6 workers), 2026-12-21 01:20:34 UTC: 664 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit 198702d on CPUs 2-7 (6 workers), 2026-12-21 01:20:34 UTC | commit 198702d on CPUs 0-7 (8 workers), 2026-12-21 01:06:55 UTC: 1347 points; commit 198702d on CPUs 2-7 (6 workers), 2026-12-21 01:20:34 UTC: 742 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:38:39 UTC: 1201 points; commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC: 664 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:38:39 UTC: 1347 points; commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC: 742 points |
 
 ## Arcs
 
@@ -117,7 +117,7 @@ Every setup, hold and clock-gating table of the records is listed with its bisec
 | sky130_fd_sc_hd__dlclkp_4 | GATE rise | setup_rising | CLK rise | switch | 10x9 | 270 | 2861 | 26.4 | 1.60 | 352.1, 1500.0 | 25.8 | no: median error 25.8% against the kit's table, over 25% |
 | sky130_fd_sc_hd__dlclkp_4 | GATE rise | hold_rising | CLK rise | stay | 7x9 | 202 | 1924 | 22.8 | 2.40 | 28.7, 10.0 | 28.0 | no: median error 28.0% against the kit's table, over 25% |
 
-The worst held-out error over every setup, hold and clock-gating table is 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlclkp_4 GATE rise_constraint hold_rising related_pin CLK at related_pin_transition 28.7 ps, constrained_pin_transition 10.0 ps. The tables of sky130_fd_sc_hd__dlclkp_4 were written by commit 198702d on CPUs 2-7 (6 workers), 2026-12-21 01:20:34 UTC.
+The worst held-out error over every setup, hold and clock-gating table is 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlclkp_4 GATE rise_constraint hold_rising related_pin CLK at related_pin_transition 28.7 ps, constrained_pin_transition 10.0 ps. The tables of sky130_fd_sc_hd__dlclkp_4 were written by commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC.
 
 Constraint tables written to the Liberty: 4, worst held-out error 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE; 4 tables left out.
 
@@ -150,7 +150,120 @@ signoff's report `build/signoff/catra/report.json` of `make library` gives a med
 
 The run's verdict is OPEN: a check that stands open fails only on rows of `signoff/pending`.
 
-## Against the kit
+## Against the kit by arc type
+
+Every delay, slew and constraint entry of the written arcs, against the kit's table at our grid point, from `build/signoff/catra/models/reference.tt.csv`. `catra gate` bounds each arc type's median at 25%. The medians of the delays alone and the slews alone are given beside it and are not gated.
+
+| timing_type | entries | cells | median (%) | delays alone (%) | slews alone (%) |
+|---|---|---|---|---|---|
+| combinational | 684 | 2 | 15.6 | 14.9 | 17.0 |
+| hold_falling | 72 | 1 | 13.6 |  |  |
+| hold_rising | 72 | 1 | 12.9 |  |  |
+| rising_edge | 196 | 1 | 23.5 | 30.7 | 12.5 |
+| setup_falling | 81 | 1 | 8.0 |  |  |
+| setup_rising | 80 | 1 | 15.6 |  |  |
+
+The gate left no cell out: every arc type's median over every cell is within 25%.
+
+Histograms of the error in percent, in 5% bins (PNG plots of the same in `build/plots`, kit-combinational.png, kit-hold_falling.png, kit-hold_rising.png, kit-rising_edge.png, kit-setup_falling.png, kit-setup_rising.png):
+
+combinational, 684 entries:
+
+```
+      0 to 5 %     22  ####
+     5 to 10 %     56  #########
+    10 to 15 %    238  ########################################
+    15 to 20 %    141  ########################
+    20 to 25 %    109  ##################
+    25 to 30 %     61  ##########
+    30 to 35 %     20  ###
+    35 to 40 %     20  ###
+    40 to 45 %      4  #
+    45 to 50 %      4  #
+ 50 and over %      9  ##
+```
+
+hold_falling, 72 entries:
+
+```
+      0 to 5 %     14  ########################################
+     5 to 10 %     12  ##################################
+    10 to 15 %     14  ########################################
+    15 to 20 %      8  #######################
+    20 to 25 %      5  ##############
+    25 to 30 %      5  ##############
+    30 to 35 %      4  ###########
+    35 to 40 %      2  ######
+    40 to 45 %      1  ###
+    45 to 50 %      0  
+ 50 and over %      7  ####################
+```
+
+hold_rising, 72 entries:
+
+```
+      0 to 5 %     21  ########################################
+     5 to 10 %     13  #########################
+    10 to 15 %      3  ######
+    15 to 20 %      3  ######
+    20 to 25 %      5  ##########
+    25 to 30 %      3  ######
+    30 to 35 %      1  ##
+    35 to 40 %      3  ######
+    40 to 45 %      1  ##
+    45 to 50 %      1  ##
+ 50 and over %     18  ##################################
+```
+
+rising_edge, 196 entries:
+
+```
+      0 to 5 %     15  ###############
+     5 to 10 %     39  ########################################
+    10 to 15 %     15  ###############
+    15 to 20 %     19  ###################
+    20 to 25 %     22  #######################
+    25 to 30 %     13  #############
+    30 to 35 %     30  ###############################
+    35 to 40 %     33  ##################################
+    40 to 45 %      6  ######
+    45 to 50 %      4  ####
+ 50 and over %      0  
+```
+
+setup_falling, 81 entries:
+
+```
+      0 to 5 %     25  ########################################
+     5 to 10 %     24  ######################################
+    10 to 15 %     15  ########################
+    15 to 20 %      6  ##########
+    20 to 25 %      1  ##
+    25 to 30 %      4  ######
+    30 to 35 %      1  ##
+    35 to 40 %      1  ##
+    40 to 45 %      0  
+    45 to 50 %      0  
+ 50 and over %      4  ######
+```
+
+setup_rising, 80 entries:
+
+```
+      0 to 5 %     27  ########################################
+     5 to 10 %      7  ##########
+    10 to 15 %      6  #########
+    15 to 20 %      6  #########
+    20 to 25 %      4  ######
+    25 to 30 %      2  ###
+    30 to 35 %      5  #######
+    35 to 40 %      2  ###
+    40 to 45 %      0  
+    45 to 50 %      1  #
+ 50 and over %     20  ##############################
+```
+
+## Against the kit by table
 
 signoff's `reference` check, status pass, gives a median error of 16.2% against the kit's tt tables (tt/plain: 16.21 % (at most 25), the median of 880 entries; sky130_fd_sc_hd__dlxtp_1 is furthest, at 19.7%).
 
