@@ -13,8 +13,8 @@ SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 CI_CELLS = sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
 # the constraint tables that make test measures of the CI sample; make library measures every one
 CI_TABLES = .ci/constraint-tables
-# the other five cells of the brief stand in signoff/pending until their arcs are built
-LIBRARY_CELLS = $(CI_CELLS)
+# the other three cells of the brief stand in signoff/pending until their arcs are built
+LIBRARY_CELLS = $(CI_CELLS) sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdlclkp_2
 # the signoff configuration whose reference table the gate reads, and the gate's record of it
 CONFIGURATION ?= ci
 KIT_TYPES = build/tables/$(CORNER)/kit-types.json

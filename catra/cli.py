@@ -70,8 +70,8 @@ def gate_command(arguments):
     whole = (f"; {gate.plural(len(decision.left_out), 'cell')} left out whole and listed" if decision.left_out
              else "")
     print(f"accuracy gate: every table of {gate.plural(len(tables), 'cell')} that the Liberty holds is within its "
-          f"bound, constraint tables included{left}; every arc type's median against the kit is within "
-          f"{decision.bound:g}%{whole}")
+          f"bound, setup, hold, clock-gating and pulse-width tables included{left}; every arc type's median against "
+          f"the kit is within {decision.bound:g}%{whole}")
     return 0
 
 
@@ -101,12 +101,14 @@ def kit_types_path(arguments):
 
 
 def liberty_command(arguments):
+    from . import contents
     from .verilog import timing_view
     corner_record = corner(arguments.corner)
     views = Path(arguments.views)
     cells = left_out_of(arguments)
     header = KitHeader.load(views / f"header.{arguments.corner}.json")
     measured = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in cells]
+    pending = contents.read_pending(arguments.pending)
     cell_views = {cell: CellView.load(views / f"{cell}.json") for cell in cells}
     paths = {cell: records.stage_file(views / f"{cell}.v", "catra views") for cell in cells}
     functional = {cell: path.read_text() for cell, path in paths.items()}
@@ -121,10 +123,10 @@ def liberty_command(arguments):
     name = f"catra_{arguments.corner}"
     out = Path(arguments.out)
     texts = {out / arguments.corner / f"{name}.lib":
-             liberty.library_text(name, corner_record, header, measured, cell_views, functions)}
+             liberty.library_text(name, corner_record, header, measured, cell_views, functions, pending)}
     for record in measured:
         texts[out / "verilog" / f"{record.cell}.v"] = timing_view(functional[record.cell], record.arcs,
-                                                                      record.constraints)
+                                                                      record.constraints, record.widths)
     for path, text in texts.items():
         print(liberty.write(path, text))
     for path in liberty.remove_other_views(out / "verilog", cells):
@@ -245,8 +247,27 @@ def report_command(arguments):
 
 
 def library_report_command(arguments):
-    from .report import write_report
+    from . import contents
+    from .report import RUNS, liberty_arcs, signoff_of, write_report
+
+    # everything is read and checked before the report and the README are written
+    measured = [CellTables.load(arguments.tables, arguments.corner, cell) for cell in arguments.cells]
+    signoff_of(arguments.signoff, RUNS["library"])
+    pending = contents.read_pending(arguments.pending)
+    lib = Path(arguments.lib) / arguments.corner / f"catra_{arguments.corner}.lib"
+    held = set(liberty_arcs(lib))
+    if held != set(arguments.cells):
+        raise ValueError(f"{lib} holds {', '.join(sorted(held))}, not the cells named, {', '.join(arguments.cells)}; "
+                         "run `make library` again")
+    readme = Path(arguments.readme)
+    if not readme.is_file():
+        raise ValueError(f"{readme} does not exist; its library contents cannot be written")
+    described = contents.describe(measured, arguments.corner, pending)
+    text = contents.readme_with(readme.read_text(), contents.markdown_lines(described), readme)
+
     print(write_report(arguments, "library"))
+    readme.write_text(text)
+    print(f"{readme}: library contents rewritten")
 
 
 def summary_command(arguments):
@@ -305,12 +326,15 @@ def parser():
                               "when not given")
 
     gate_check = add("gate", gate_command, "fail on any table whose held-out or step-halving check misses its bound, "
-                     "and on any setup, hold or clock-gating table that is void or misses its held-out bound")
+                     "and on any setup, hold, clock-gating or pulse-width table that is void or misses its held-out "
+                     "bound")
     corner_option(gate_check)
     tables_option(gate_check)
     gate_check.add_argument("--pending", default="signoff/pending",
                             help="pending list whose study:constraints:CELL/PIN/TIMING_TYPE/EDGE_constraint rows name "
-                                 "the constraint tables left out of the Liberty")
+                                 "the constraint tables left out of the Liberty, with min_pulse_width as the "
+                                 "TIMING_TYPE of a pulse-width table, rise_constraint for a high pulse and "
+                                 "fall_constraint for a low one")
     gate_check.add_argument("--configuration", default="ci",
                             help="signoff configuration signoff/NAME.toml whose reference table is read and whose "
                                  "NAME:liberty:CELL/CORNER/present rows name the cells left out whole")
@@ -331,6 +355,8 @@ def parser():
                          help="folder of the equivalence records, whose function comparison must hold")
     library.add_argument("--leave-out", default=None,
                          help="catra gate's record of the medians by arc type; the cells it leaves out are not written")
+    library.add_argument("--pending", default="signoff/pending",
+                         help="pending list whose rows the library's contents comment gives for what it leaves out")
 
     summary = add("summary", summary_command, "print the cells and arcs of the written Liberty library")
     corner_option(summary)
@@ -386,6 +412,12 @@ def parser():
                                 help="catra gate's record of the medians by arc type; by default kit-types.json in "
                                      "the corner's tables folder")
     library_report.add_argument("--plots", default="build/plots", help="folder of the histogram plots")
+    library_report.add_argument("--lib", default="build/lib",
+                                help="folder of the written library, which must hold exactly the cells named")
+    library_report.add_argument("--pending", default="signoff/pending",
+                                help="pending list whose rows the library's contents give for what it leaves out")
+    library_report.add_argument("--readme", default="README.md",
+                                help="README whose block between the library contents markers is rewritten")
 
     models_report = add("equivalence-report", equivalence_report_command, "write reports/equivalence.md")
     models_report.add_argument("--models", default="build/models", help="folder of the equivalence records")

@@ -404,7 +404,7 @@ def deck_point(setting, frame_, delay=None, seed=None, neighbour=False, index=0)
                             f"the judged window of {SETTLE:.3e} s")
     if seed is not None:
         seed = tuple(sorted(float(value) for value in seed))
-    return {"sources": frame_.sources, "prefix": [_number(value) for value in frame_.prefix],
+    return {"pulse": False, "sources": frame_.sources, "prefix": [_number(value) for value in frame_.prefix],
             "slot": len(frame_.prefix), "old": _number(frame_.old), "new": _number(frame_.new),
             "reference": check.reference, "reference_prefix": [_number(value) for value in frame_.reference_prefix],
             "reference_slot": len(frame_.reference_prefix), "reference_old": _number(frame_.reference_old),
@@ -413,7 +413,7 @@ def deck_point(setting, frame_, delay=None, seed=None, neighbour=False, index=0)
             "lead": _number(frame_.lead), "trail": _number(frame_.trail), "sign": frame_.sign, "kind": check.kind,
             "origin": check.origin, "deadline_delay": _number(deadline_delay), "settle": _number(SETTLE),
             "tail": _number(TAIL), "step": f"{frame_.step:.4e}", "pin": check.pin, "output": check.output,
-            "extreme": extreme, "compare": compare, "level": _number(level),
+            "extreme": extreme, "compare": compare, "level": _number(level), "least": _number(-LIMIT),
             "seed": None if seed is None else [_number(value) for value in seed],
             "neighbour": _number(NEIGHBOUR) if neighbour else None,
             "inside": f"p{index}_inside.raw", "outside": f"p{index}_outside.raw",
@@ -431,6 +431,7 @@ class ConstraintMeasure:
     thresholds: object
     check: Check
     points: list                 # the judge part of each deck point
+    reasons = VOID_REASONS
 
     def frame_of(self, point):
         return Frame(self.check, point["related_slew"], point["constrained_slew"], [], [], [], point["base"],
@@ -476,7 +477,7 @@ class ConstraintMeasure:
             raise ngspice.SimulationError(f"the result lines of point {index} are garbled: {match[0]}") from None
         result["runs"] = runs
         if code:
-            result["void"] = VOID_REASONS.get(code, f"the deck gave the unknown void code {code}")
+            result["void"] = self.reasons.get(code, f"the deck gave the unknown void code {code}")
             return result
 
         # CONFIRMATION RUNS

@@ -7,7 +7,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from . import arcs, capacitance, constraints, ngspice, records, switchlevel, tables, vericell
+from . import arcs, capacitance, constraints, ngspice, records, switchlevel, tables, vericell, widths
 from .kit import Kit, corner as kit_corner
 from .records import CellPredictions, CellTables, CellView, KitHeader, RunOrigin, RunShare
 from .stimulus import Planner, Setting, StorageMap
@@ -55,11 +55,13 @@ class CellWork:
     arcs: list
     max_slew: float
     checks: list
+    pulses: list                 # the stored cases of each predicted pulse width
     capacitance: dict = None
     max_capacitance: dict = None
     scans: dict = None
     groups: list = None
     constraints: list = None
+    widths: list = None
 
 
 def corner_models(corner_name, kit: Kit):
@@ -126,6 +128,21 @@ def chosen_checks(cell, checks, listed):
     return [check for check in checks if check.name in names]
 
 
+def predicted_widths(cell, predictions: Path):
+    """The pulse widths that the order analysis predicts on the cell's VeriCell model, which the switch model must
+    share."""
+    record = CellPredictions.load(predictions, cell)
+    if record.vericell is None or record.switch is None:
+        raise ValueError(f"{cell}: the order analysis of both models is needed for its pulse widths: {record.errors}")
+
+    def keys(analysis):
+        return sorted((width.pin, width.level) for width in analysis.widths)
+    if keys(record.vericell) != keys(record.switch):
+        raise ValueError(f"{cell}: the VeriCell and switch models predict different pulse widths, so the widths to "
+                         f"measure are not decided: {keys(record.vericell)} against {keys(record.switch)}")
+    return list(record.vericell.widths)
+
+
 def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection, predictions: Path = None, listed=None):
     """A cell's work from its views and, when predictions names a folder, its predicted checks, all of them or those
     that listed ({cell: [table names]}) names; every input is read here, before any deck runs."""
@@ -137,10 +154,13 @@ def prepare(cell, corner_name, views: Path, models: ngspice.ModelSection, predic
     declared = arcs.arcs_from_declared(cell, view.paths)
     if not declared:
         raise ValueError(f"{cell} declares no delay path in its specify block")
-    checks = [] if predictions is None else constraints.plan_checks(cell, planner, predicted_checks(cell, predictions))
+    checks, pulses = [], []
+    if predictions is not None:
+        checks = constraints.plan_checks(cell, planner, predicted_checks(cell, predictions))
+        pulses = [widths.plan_pulses(cell, planner, width) for width in predicted_widths(cell, predictions)]
     if listed is not None:
         checks = chosen_checks(cell, checks, listed)
-    return CellWork(cell, setting, planner, declared, header.max_transition, checks)
+    return CellWork(cell, setting, planner, declared, header.max_transition, checks, pulses)
 
 
 # STAGES
@@ -214,9 +234,12 @@ def table_stage(work):
     # constraint flows name a maker with each request, one for their delay decks and one for their bisection decks
     for check in work.checks:
         flows[f"constraint.{check.name}"] = constraints.constraint_flow(work.setting, work.planner, check)
+    for pulses in work.pulses:
+        flows[f"width.{pulses[0].name}"] = widths.width_flow(work.setting, work.planner, pulses)
     found = yield from parallel(flows)
-    work.groups = [result for name, result in found.items() if not name.startswith("constraint.")]
+    work.groups = [result for name, result in found.items() if not name.startswith(("constraint.", "width."))]
     work.constraints = [result for name, result in found.items() if name.startswith("constraint.")]
+    work.widths = [result for name, result in found.items() if name.startswith("width.")]
 
 
 STAGES = (pin_stage, scan_stage, table_stage)
@@ -350,7 +373,7 @@ def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Pat
         record = CellTables(
             cell=work.cell, corner=corner_name, inputs=work.setting.inputs, outputs=work.setting.outputs,
             capacitance=work.capacitance, max_capacitance=work.max_capacitance, arcs=work.groups,
-            constraints=work.constraints, read_by=driver.origin,
+            constraints=work.constraints, widths=work.widths, read_by=driver.origin,
             simulated_by=[RunShare(origin, count) for origin, count in shares[work.cell].most_common()])
         written.append(records.save(record, out / corner_name / f"{work.cell}.json"))
     return written

@@ -1,8 +1,10 @@
-from . import constraints
+from . import constraints, widths
 from .arcs import CONVERGENCE_LIMIT, HELDOUT_FLOOR, HELDOUT_PCT
+from .records import WidthTable
 from .tables import bound
 
 PS = 1e-12
+WIDTH_EDGES = {"high": "rise", "low": "fall"}    # OpenSTA reads a min_pulse_width rise_constraint as the high pulse
 
 
 def label(record, arc):
@@ -70,6 +72,24 @@ def constraint_key(table):
     return key + (f"/when_{table.when}" if table.when else "")
 
 
+def width_edge(table):
+    """rise for a high pulse and fall for a low one: the edge of the Liberty constraint that holds the table."""
+    if table.level not in WIDTH_EDGES:
+        raise ValueError(f"{table.cell} {table.name}: level {table.level!r} is neither high nor low")
+    return WIDTH_EDGES[table.level]
+
+
+def width_label(record, table):
+    return (f"{record.cell} {table.pin} {width_edge(table)}_constraint min_pulse_width ({table.level} pulse) "
+            f"related_output_pin {table.output}")
+
+
+def width_key(table):
+    """The item of a pulse-width table's row in the pending list, such as
+    sky130_fd_sc_hd__dlxtp_1/GATE/min_pulse_width/rise_constraint."""
+    return f"{table.cell}/{table.pin}/min_pulse_width/{width_edge(table)}_constraint"
+
+
 def constraint_misses(record, listed=frozenset()):
     """(table, reasons) for every constraint table that cannot be written and whose row is not in listed."""
     found = []
@@ -82,36 +102,90 @@ def constraint_misses(record, listed=frozenset()):
     return found
 
 
+def width_misses(record, listed=frozenset()):
+    """(table, reasons) for every pulse-width table that cannot be written and whose row is not in listed."""
+    found = []
+    for table in record.widths:
+        if width_key(table) in listed:
+            continue
+        reasons = widths.table_misses(table)
+        if reasons:
+            found.append((table, reasons))
+    return found
+
+
+# CONSTRAINT AND PULSE-WIDTH TABLES ALIKE
+
+def checks(records):
+    """(record, table) of every setup, hold, clock-gating and pulse-width table."""
+    return [(record, table) for record in records for table in [*record.constraints, *record.widths]]
+
+
+def heldout_error(table):
+    """The worst held-out error of a constraint or pulse-width table, None when it has no held-out points."""
+    if table.heldout is None:
+        return None
+    if isinstance(table, WidthTable):
+        return widths.worst_heldout(table).error
+    return table.heldout.worst_error
+
+
+def heldout_place(table):
+    """Where the worst held-out point of a finished table lies."""
+    if isinstance(table, WidthTable):
+        return f"related_pin_transition {widths.worst_heldout(table).slew / PS:.1f} ps"
+    return transitions(table.heldout.worst_point)
+
+
+def check_label(record, table):
+    return width_label(record, table) if isinstance(table, WidthTable) else constraint_label(record, table)
+
+
+def check_key(table):
+    return width_key(table) if isinstance(table, WidthTable) else constraint_key(table)
+
+
+def check_misses(table):
+    return widths.table_misses(table) if isinstance(table, WidthTable) else constraints.table_misses(table)
+
+
+def counted(tables):
+    """How many of the tables are setup, hold and clock-gating tables and how many are pulse-width tables."""
+    pulses = sum(isinstance(table, WidthTable) for table in tables)
+    return (f"{plural(len(tables) - pulses, 'setup, hold or clock-gating table')} and "
+            f"{plural(pulses, 'pulse-width table')}")
+
+
 def worst_constraint(records):
-    """(record, table) of the largest held-out error over every constraint table that has one, or None."""
-    worst = None
-    for record in records:
-        for table in record.constraints:
-            if table.heldout is None:
-                continue
-            if worst is None or table.heldout.worst_error > worst[1].heldout.worst_error:
-                worst = (record, table)
+    """(record, table) of the largest held-out error over every constraint and pulse-width table that has one, or
+    None."""
+    worst, largest = None, None
+    for record, table in checks(records):
+        error = heldout_error(table)
+        if error is not None and (largest is None or error > largest):
+            worst, largest = (record, table), error
     return worst
 
 
 def listed_constraints(records, listed):
-    """(missing, stale): lines for the listed tables that miss, and the keys of listed tables that now pass."""
+    """(missing, stale): lines for the listed constraint and pulse-width tables that miss, and the keys of listed
+    tables that now pass."""
     missing, stale = [], []
-    for record in records:
-        for table in record.constraints:
-            key = constraint_key(table)
-            if key not in listed:
-                continue
-            reasons = constraints.table_misses(table)
-            if reasons:
-                missing.append(f"{key}: " + "; ".join(reasons))
-            else:
-                stale.append(key)
+    for _, table in checks(records):
+        key = check_key(table)
+        if key not in listed:
+            continue
+        reasons = check_misses(table)
+        if reasons:
+            missing.append(f"{key}: " + "; ".join(reasons))
+        else:
+            stale.append(key)
     return missing, stale
 
 
 def misses(records, listed=frozenset()):
-    """Lines for every miss of the records; a constraint table whose key is in listed is left to the pending list."""
+    """Lines for every miss of the records; a constraint or pulse-width table whose key is in listed is left to the
+    pending list."""
     lines = []
     for record in records:
         for arc, table, report in table_misses(record):
@@ -128,6 +202,8 @@ def misses(records, listed=frozenset()):
                          f"{change / PS:.3f} ps, not under {CONVERGENCE_LIMIT / PS:.1f} ps")
         for table, reasons in constraint_misses(record, listed):
             lines.append(f"{constraint_label(record, table)}: " + "; ".join(reasons))
+        for table, reasons in width_misses(record, listed):
+            lines.append(f"{width_label(record, table)}: " + "; ".join(reasons))
     return lines
 
 
@@ -148,37 +224,50 @@ def summary(records):
                 error = (f"worst held-out error {table.heldout.worst_error / PS:.2f} ps at "
                          f"{transitions(table.heldout.worst_point)}")
             lines.append(f"{constraint_label(record, table)} {size}, {error}; {plural(table.transients, 'transient')}")
+        for table in record.widths:
+            if table.heldout is None:
+                error = f"no held-out error, {plural(len(table.void), 'void point')}"
+            else:
+                error = f"worst held-out error {heldout_error(table) / PS:.2f} ps at {heldout_place(table)}"
+            lines.append(f"{width_label(record, table)} {plural(len(table.slews), 'slew')}, {error}; "
+                         f"{plural(table.transients, 'transient')}")
     lines.append(library_figure(records))
     lines.append(constraint_figure(records))
     return lines
 
 
 def library_figure(records, bound=constraints.HELDOUT_BOUND):
-    """The one figure of the tables that the Liberty holds: their worst held-out error, against the bound."""
-    kept = [(record, table) for record in records for table in record.constraints if constraints.kept(table)]
-    left = sum(len(record.constraints) for record in records) - len(kept)
+    """The one figure of the constraint and pulse-width tables that the Liberty holds: their worst held-out error,
+    against the bound."""
+    kept, left = [], []
+    for record, table in checks(records):
+        if check_misses(table):
+            left.append(table)
+        else:
+            kept.append((record, table))
+    left_text = f"{plural(len(left), 'table')} left out ({counted(left)})"
     if not kept:
-        return f"constraint tables written to the Liberty: none, {plural(left, 'table')} left out"
-    record, table = max(kept, key=lambda pair: pair[1].heldout.worst_error)
-    error = table.heldout.worst_error
-    return (f"constraint tables written to the Liberty: {len(kept)}, worst held-out error {error / PS:.2f} ps, "
-            f"{'within' if error <= bound else 'over'} the bound of {bound / PS:.1f} ps, in "
-            f"{constraint_label(record, table)}; {plural(left, 'table')} left out")
+        return f"constraint tables written to the Liberty: none, {left_text}"
+    record, table = max(kept, key=lambda pair: heldout_error(pair[1]))
+    error = heldout_error(table)
+    return (f"constraint tables written to the Liberty: {len(kept)} ({counted([table for _, table in kept])}), "
+            f"worst held-out error {error / PS:.2f} ps, {'within' if error <= bound else 'over'} the bound of "
+            f"{bound / PS:.1f} ps, in {check_label(record, table)}; {left_text}")
 
 
 def constraint_figure(records, bound=constraints.HELDOUT_BOUND):
-    """The worst held-out error over every setup, hold and clock-gating table, against its one bound."""
-    tables = [table for record in records for table in record.constraints]
+    """The worst held-out error over every setup, hold, clock-gating and pulse-width table, against its one bound."""
+    tables = [table for _, table in checks(records)]
     found = worst_constraint(records)
     if found is None:
-        return (f"constraint tables: {len(tables)} in these records, none with a held-out error, so no worst "
-                f"held-out error against the bound of {bound / PS:.1f} ps")
+        return (f"constraint tables: {len(tables)} in these records ({counted(tables)}), none with a held-out error, "
+                f"so no worst held-out error against the bound of {bound / PS:.1f} ps")
     record, table = found
-    error = table.heldout.worst_error
-    finished = sum(table.heldout is not None for table in tables)
-    text = (f"constraint tables: worst held-out error {error / PS:.2f} ps over {finished} of {len(tables)} tables, "
-            f"{'within' if error <= bound else 'over'} the bound of {bound / PS:.1f} ps, in "
-            f"{constraint_label(record, table)} at {transitions(table.heldout.worst_point)}")
-    if finished < len(tables):
-        text += f"; {plural(len(tables) - finished, 'table')} without held-out points"
+    error = heldout_error(table)
+    finished = [table for table in tables if table.heldout is not None]
+    text = (f"constraint tables: worst held-out error {error / PS:.2f} ps over {len(finished)} of {len(tables)} tables "
+            f"({counted(finished)} with held-out points), {'within' if error <= bound else 'over'} the bound of "
+            f"{bound / PS:.1f} ps, in {check_label(record, table)} at {heldout_place(table)}")
+    if len(finished) < len(tables):
+        text += f"; {plural(len(tables) - len(finished), 'table')} without held-out points"
     return text

@@ -1,8 +1,11 @@
 from pathlib import Path
 
+from . import contents
 from .constraints import kept
 from .functions import ClockGateFunction, LatchFunction
+from .gate import width_edge
 from .records import HEADER_THRESHOLDS, HEADER_UNITS
+from .widths import HELDOUT_BOUND, kept as kept_width
 
 TIME, CAPACITANCE = 1e-9, 1e-12        # Liberty's ns and pF, from SI
 SUPPLIES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"), "VPB": ("nwell", None),
@@ -63,6 +66,10 @@ def constraint_template_name(table):
             + when_suffix(table.when))
 
 
+def width_template_name(table):
+    return f"catra_{table.cell.split('__')[-1]}_{table.name}"
+
+
 def write_values(writer, rows):
     writer.line("values( \\")
     writer.depth += 1
@@ -84,6 +91,18 @@ def write_constraint(writer, table):
     writer.line(f"index_1({quoted(table.related_slews, TIME)});")
     writer.line(f"index_2({quoted(table.constrained_slews, TIME)});")
     write_values(writer, [quoted(row, TIME) for row in table.values])
+    writer.close()
+
+
+def write_width(writer, table):
+    edge = width_edge(table)
+    if table.scalar:
+        writer.open(f'{edge}_constraint ("scalar")')
+        write_values(writer, [quoted([max(table.values)], TIME)])
+    else:
+        writer.open(f'{edge}_constraint ("{width_template_name(table)}")')
+        writer.line(f"index_1({quoted(table.slews, TIME)});")
+        write_values(writer, [quoted(table.values, TIME)])
     writer.close()
 
 
@@ -137,6 +156,42 @@ def constraint_groups(tables, pin):
     for table in written_constraints(tables):
         if table.pin == pin:
             groups.setdefault((table.reference, table.timing_type, table.when), {})[table.pin_edge] = table
+    return groups
+
+
+# PULSE WIDTHS
+
+def written_widths(tables):
+    """The kept pulse-width tables; a kept table that cannot be written as it stands is an error."""
+    written, seen = [], set()
+    for table in tables:
+        if not kept_width(table):
+            continue
+        where = f"{table.cell} {table.name}"
+        width_edge(table)                  # fails on a level neither high nor low
+        if not table.slews or any(slew <= 0 for slew in table.slews) or sorted(set(table.slews)) != list(table.slews):
+            raise LibertyError(f"{where}: slews {table.slews} are not positive and increasing")
+        if len(table.values) != len(table.slews):
+            raise LibertyError(f"{where}: {len(table.values)} values do not fit {len(table.slews)} slews")
+        if any(value is None for value in table.values):
+            raise LibertyError(f"{where}: kept with a value missing")
+        spread = max(table.values) - min(table.values)
+        if table.scalar and spread > HELDOUT_BOUND:
+            raise LibertyError(f"{where}: a scalar whose values spread {spread / 1e-12:.2f} ps, more than the "
+                               f"held-out bound of {HELDOUT_BOUND / 1e-12:.1f} ps")
+        if (table.pin, table.level) in seen:
+            raise LibertyError(f"{where}: a second kept table of the same pulse")
+        seen.add((table.pin, table.level))
+        written.append(table)
+    return written
+
+
+def width_groups(tables, pin):
+    """The written pulse-width tables of one pin, by related_output_pin and constraint edge."""
+    groups = {}
+    for table in written_widths(tables):
+        if table.pin == pin:
+            groups.setdefault(table.output, {})[width_edge(table)] = table
     return groups
 
 
@@ -209,12 +264,13 @@ def header(writer, view_header, corner, slews):
     writer.close()
 
 
-def template(writer, name, variables, index_1, index_2):
+def template(writer, name, variables, index_1, index_2=None):
     writer.open(f'lu_table_template ("{name}")')
     for number, variable in enumerate(variables, 1):
         writer.attribute(f"variable_{number}", variable)
     writer.line(f"index_1({index_1});")
-    writer.line(f"index_2({index_2});")
+    if index_2 is not None:
+        writer.line(f"index_2({index_2});")
     writer.close()
 
 
@@ -226,6 +282,9 @@ def templates(writer, measured):
         for table in written_constraints(cell.constraints):
             template(writer, constraint_template_name(table), ("related_pin_transition", "constrained_pin_transition"),
                      quoted(table.related_slews, TIME), quoted(table.constrained_slews, TIME))
+        for table in written_widths(cell.widths):
+            if not table.scalar:
+                template(writer, width_template_name(table), ("related_pin_transition",), quoted(table.slews, TIME))
 
 
 def power_pins(writer, ports):
@@ -263,6 +322,15 @@ def input_pin(writer, name, cell, attributes, max_transition):
         for edge in ("rise", "fall"):
             if edge in tables:
                 write_constraint(writer, tables[edge])
+        writer.close()
+    for output, tables in width_groups(cell.widths, name).items():
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{name}"')
+        writer.attribute("related_output_pin", f'"{output}"')
+        writer.attribute("timing_type", "min_pulse_width")
+        for edge in ("rise", "fall"):
+            if edge in tables:
+                write_width(writer, tables[edge])
         writer.close()
     writer.close()
 
@@ -302,6 +370,11 @@ def cell_group(writer, cell, view, function, max_transition):
         if table.pin not in cell.inputs or table.reference not in cell.inputs:
             raise LibertyError(f"{cell.cell} {table.name}: {table.pin} against {table.reference} is not a check "
                                f"between inputs {', '.join(cell.inputs)}")
+    for table in written_widths(cell.widths):
+        if table.pin not in cell.inputs or table.output not in cell.outputs:
+            raise LibertyError(f"{cell.cell} {table.name}: a pulse on {table.pin} judged at {table.output} is not one "
+                               f"on an input ({', '.join(cell.inputs)}) judged at an output "
+                               f"({', '.join(cell.outputs)})")
     writer.open(f'cell ("{cell.cell}")')
     writer.attribute("area", number(view.area))
     if isinstance(function, ClockGateFunction):
@@ -327,13 +400,23 @@ def cell_group(writer, cell, view, function, max_transition):
     writer.close()
 
 
-def library_text(name, corner, view_header, measured, views, functions):
-    """The library of measured cells (CellTables) with their views (CellView) and derived functions."""
+def library_text(name, corner, view_header, measured, views, functions, pending):
+    """The library of measured cells (CellTables) with their views (CellView) and derived functions, and a comment
+    on what it holds and leaves out by the rows of the pending list (catra.contents.PendingList)."""
     if not measured:
         raise LibertyError("no measured cell to write")
     slews = sorted({slew for cell in measured for arc in cell.arcs for slew in arc.slews})
     writer = Writer()
     writer.line(f"/* {name}: written by catra.liberty from CATRA's own ngspice runs at corner {corner.name} */")
+
+    # contents, at most 118 characters a line with the " * " before each
+    writer.line("/*")
+    for line in contents.text_lines(contents.describe(measured, corner.name, pending), width=115):
+        if "*/" in line:
+            raise LibertyError(f"cannot write {line.strip()!r} in a Liberty comment, which it would end")
+        writer.line(f" * {line}".rstrip())
+    writer.line(" */")
+
     writer.open(f'library ("{name}")')
     header(writer, view_header, corner, slews)
     templates(writer, measured)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import functions
 from .functions import MODEL_ERRORS, ClockGateFunction, FlipFlopFunction, FunctionError, LatchFunction, minimal_sop
-from .records import ModulePath, OrderAnalysis, OrderExample, PredictedCheck, UnclassifiedPair
+from .records import ModulePath, OrderAnalysis, OrderExample, PredictedCheck, PredictedWidth, UnclassifiedPair
 
 STATE_LIMIT = 4096
 
@@ -305,6 +305,36 @@ def predicted_checks(graph, function):
     return checks, unclassified
 
 
+def level_of(value):
+    """The level of a pulse on an input that is at this value before it."""
+    return "high" if value == "0" else "low"
+
+
+def pulse_example(graph, state, pin):
+    after = _then(graph, state, pin, pin)
+    changes, left, right = read_back(graph, state, after)
+    shown = {end: " ".join(f"{name}={graph.states[end][name]}" for name in graph.outputs) for end in (left, right)}
+    return OrderExample(graph.label(state), changes, f"{shown[right]} after the pulse, {shown[left]} without it")
+
+
+def predicted_widths(graph):
+    """The PredictedWidths of a Graph: every input pulse, a change and the change back, that leaves a state the
+    outputs tell apart from the one before it."""
+    found = {}
+    for state in range(len(graph.states)):
+        for pin in graph.inputs:
+            if not graph.same(_then(graph, state, pin, pin), state):
+                found.setdefault((pin, level_of(graph.states[state][pin])), []).append(state)
+
+    widths = []
+    names = graph.inputs + graph.outputs
+    for (pin, level), states in sorted(found.items()):
+        shown = pulse_example(graph, min(states, key=graph.label), pin)
+        widths.append(PredictedWidth(pin, level, _labels([graph.pins(state) for state in states], names),
+                                     len(states), shown))
+    return widths
+
+
 def module_paths(graph):
     """The ModulePaths of a Graph: every input whose change alone moves an output in some reachable state."""
     paths = []
@@ -378,14 +408,15 @@ def analyse(machine, label, limit=STATE_LIMIT):
     pairs = len(graph.states) * len(graph.inputs) * (len(graph.inputs) - 1) // 2
     dependent = sum(check.states for check in checks) + sum(pair.states for pair in unclassified)
     return OrderAnalysis(model=label, function=kind, states=len(graph.states), classes=len(set(graph.rounds[-1])),
-                         pairs=pairs, dependent=dependent, checks=checks, unclassified=unclassified,
-                         paths=module_paths(graph), seconds=time.monotonic() - begun)
+                         pairs=pairs, dependent=dependent, checks=checks, widths=predicted_widths(graph),
+                         unclassified=unclassified, paths=module_paths(graph), seconds=time.monotonic() - begun)
 
 
 # CELLS
 
 DECLARED_EDGES = {"posedge": "rise", "negedge": "fall", None: None}
 CHECK_KINDS = ("setuphold", "setup", "hold", "recrem", "recovery", "removal")
+WIDTH_LEVELS = {"posedge": "high", "negedge": "low"}
 
 
 def parse_vector(label):
@@ -454,6 +485,20 @@ def check_columns(analyses, declared):
     return found, kit, keys
 
 
+def width_columns(analyses, declared):
+    """({model: {key: PredictedWidth}}, {key: [DeclaredCheck]}, keys) by (pin, level), the keys sorted."""
+    found = {analysis.model: {(width.pin, width.level): width for width in analysis.widths} for analysis in analyses}
+    kit = {}
+    for check in declared:
+        if check.kind != "width":
+            continue
+        if check.pin_edge not in WIDTH_LEVELS:
+            raise OrderError(f"the kit's width check on {check.pin} has the edge {check.pin_edge}, not posedge or "
+                             f"negedge")
+        kit.setdefault((check.pin, WIDTH_LEVELS[check.pin_edge]), []).append(check)
+    return found, kit, sorted(set(kit).union(*found.values()))
+
+
 def path_columns(analyses, declared):
     """({model: {key: ModulePath}}, {key: [DeclaredPath]}, keys) by (source, target), the keys sorted."""
     found = {analysis.model: {(path.source, path.target): path for path in analysis.paths} for analysis in analyses}
@@ -510,6 +555,44 @@ def compare_checks(analyses, declared):
             if len(conditions) > 1:
                 messages.append(f"{label}: the kit declares it under different conditions {conditions}")
             messages += _against_declared(label, conditions[0], having, (pin, reference))
+    return messages
+
+
+def compare_widths(analyses, declared):
+    """Disagreements among the models' predicted pulse widths and the declared ones.
+
+    The conditions of declared widths are not compared, because a PredictedWidth keeps only the states from which
+    the pulse stores and not those from which it does not."""
+    found, kit, keys = width_columns(analyses, declared)
+    messages = []
+    for key in keys:
+        pin, level = key
+        label = f"{pin} {level} pulse"
+        having, lacking = _having(found, key)
+
+        # the two models
+        if having and lacking:
+            shown = next(iter(having.values()))
+            messages.append(f"{label}: the {_joined(list(having))} model predicts a width check (the pulse stores "
+                            f"from {shown.example.state}), the {_joined(lacking)} model none")
+        elif len(having) > 1:
+            first, *others = having.values()
+            for other in others:
+                visited = first.dependent + other.dependent
+                for width, rival in ((first, other), (other, first)):
+                    only = sorted(set(width.dependent) - set(rival.dependent))
+                    if only:
+                        name = next(name for name, item in having.items() if item is width)
+                        messages.append(f"{label}: the pulse stores in the {name} model only at "
+                                        f"{_sop(only, visited, (pin,))}")
+
+        # the kit
+        if key in kit and not having:
+            messages.append(f"{label}: the kit declares a width check, and no model finds the pulse to store")
+        elif having and key not in kit:
+            subject = "models predict" if len(having) > 1 else "model predicts"
+            messages.append(f"{label}: the {_joined(list(having))} {subject} a width check, and the kit declares "
+                            f"none")
     return messages
 
 
@@ -603,7 +686,8 @@ def predict_cell(cell, views, origin):
         except MODEL_ERRORS as error:
             errors.append(f"{label} model: {error}")
     by_model = {analysis.model: analysis for analysis in analyses}
-    disagreements = compare_checks(analyses, view.checks) + compare_paths(analyses, view.paths)
+    disagreements = (compare_checks(analyses, view.checks) + compare_widths(analyses, view.checks)
+                     + compare_paths(analyses, view.paths))
     return CellPredictions(cell=cell, vericell=by_model.get("VeriCell"), switch=by_model.get("switch"),
                            errors=errors, declared_checks=list(view.checks), declared_paths=list(view.paths),
                            disagreements=disagreements, analysed_by=origin)
@@ -615,10 +699,12 @@ def summary_line(record):
     for analysis in (record.vericell, record.switch):
         if analysis is not None:
             parts.append(f"{analysis.model} {analysis.dependent} of {analysis.pairs} pairs order-dependent, "
-                         f"{len(analysis.checks)} checks, {len(analysis.unclassified)} unclassified, "
+                         f"{len(analysis.checks)} checks, {len(analysis.widths)} widths, "
+                         f"{len(analysis.unclassified)} unclassified, "
                          f"{len(analysis.paths)} paths")
     declared = [check for check in record.declared_checks if check.kind in CHECK_KINDS]
-    parts.append(f"declared {len(declared)} checks, {len(record.declared_paths)} paths")
+    widths = [check for check in record.declared_checks if check.kind == "width"]
+    parts.append(f"declared {len(declared)} checks, {len(widths)} widths, {len(record.declared_paths)} paths")
     parts.append(f"{len(record.disagreements)} disagreements")
     parts += record.errors
     return f"{record.cell}: {'; '.join(parts)}"

@@ -389,6 +389,49 @@ class ConstraintTable:
 
 
 @dataclasses.dataclass(frozen=True)
+class WidthPoint:
+    """One bisected pulse width of one stored case: the passing and failing ends of its final bracket."""
+    slew: float                            # of both edges of the pulse
+    case: str                              # the state before the pulse
+    value: float | None                    # the least passing width, threshold to threshold; None when void
+    failing: float | None                  # the failing end of the final bracket, None when void
+    runs: int                              # transients of this point, delay runs and confirmations included
+    void: str                              # why the point is void, or empty
+
+
+@dataclasses.dataclass(frozen=True)
+class WidthHeldout:
+    """One held-out slew of a pulse-width table: the table's value there against a direct bisection."""
+    slew: float
+    table: float
+    direct: float
+    error: float
+
+
+@dataclasses.dataclass
+class WidthTable:
+    """The min_pulse_width of one pin at one level: at each slew, the greatest width over the stored cases."""
+    cell: str
+    pin: str                               # related_pin as well
+    level: str                             # high (rise_constraint) or low (fall_constraint)
+    output: str                            # related_output_pin: the output judged
+    cases: list[str]                       # the states before the pulse, one for each value it stores
+    slews: list[float]                     # index_1, related_pin_transition
+    values: list[float] | None             # None while a point is void
+    scalar: bool                           # every value lies within the held-out bound of the greatest
+    points: list[WidthPoint]               # every bisected point: grid, midpoints and held-out slews
+    heldout: list[WidthHeldout] | None     # None when the table could not be finished
+    limited: list[WidthHeldout]            # midpoints above the split bound left at the point limit
+    rounds: int
+    transients: int
+    void: list[str]                        # why the table could not be finished, one line a void point
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.level}_min_pulse_width"
+
+
+@dataclasses.dataclass(frozen=True)
 class RunOrigin:
     """The characterisation run that simulated a deck."""
     commit: str                            # short hash, with -dirty when the tree differed from it
@@ -417,6 +460,7 @@ class CellTables:
     max_capacitance: dict[str, MaxCapacitance]
     arcs: list[ArcTables]
     constraints: list[ConstraintTable]
+    widths: list[WidthTable]
     read_by: RunOrigin                     # the run that wrote this record
     simulated_by: list[RunShare]           # the runs whose ngspice decks gave its points, cache included
 
@@ -592,6 +636,17 @@ class PredictedCheck:
 
 
 @dataclasses.dataclass(frozen=True)
+class PredictedWidth:
+    """A pulse on one input that stores: from some reachable state, the input's change and its change back leave a
+    state that later inputs tell apart from the one before the pulse."""
+    pin: str
+    level: str                             # high or low: the pin's level during the pulse
+    dependent: list[str]                   # pin values before the pulse where it stores
+    states: int                            # stable states from which it stores
+    example: OrderExample                  # a state before the pulse, the read-back and the two outcomes
+
+
+@dataclasses.dataclass(frozen=True)
 class UnclassifiedPair:
     """Order-dependent input edges that map to no check type."""
     first: str                             # such as "D rise"
@@ -624,6 +679,7 @@ class OrderAnalysis:
     pairs: int                             # state and input pairs settled in both orders
     dependent: int                         # of them, order-dependent
     checks: list[PredictedCheck]
+    widths: list[PredictedWidth]
     unclassified: list[UnclassifiedPair]
     paths: list[ModulePath]
     seconds: float

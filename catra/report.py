@@ -2,9 +2,12 @@ import dataclasses
 import re
 from pathlib import Path
 
-from . import comparison, constraints, records
-from .gate import constraint_label, label, library_figure, transitions, worst_constraint
+from . import comparison, constraints, records, widths
+from .gate import WIDTH_EDGES, check_label, checks, counted, heldout_error, heldout_place, label, library_figure
+from .gate import worst_constraint
+from .kit import _LIBERTY_TOKEN, Kit, _liberty_group
 from .records import CellTables, read_json
+from .tables import EDGE_TOLERANCE, _axis, _bracket
 
 PS, FF = 1e-12, 1e-15
 
@@ -95,23 +98,156 @@ def constraint_rows(records, bound=constraints.HELDOUT_BOUND):
     return lines
 
 
+# PULSE WIDTHS
+
+def kit_liberty(corner):
+    """The kit's Liberty of a corner, whose min_pulse_width tables are set beside ours."""
+    return Kit().liberty_file(corner)
+
+
+def _braced(text, start, path):
+    """The text from start, which is an opening brace, to the brace that closes it."""
+    depth = 0
+    for found in re.finditer(r"[{}]", text[start:]):
+        depth += 1 if found[0] == "{" else -1
+        if depth == 0:
+            return text[start:start + found.end()]
+    raise ReportError(f"{path} ends inside the group that opens at character {start}; the file is cut short")
+
+
+def _numbers(text, what, path):
+    try:
+        return [float(part) for part in text.split(",") if part.strip()]
+    except ValueError:
+        raise ReportError(f"{path}: {what} is not a list of numbers: {text!r}") from None
+
+
+def kit_widths(path, cells):
+    """{(cell, pin, level): [(index_1 or None, values)]} of the min_pulse_width tables of the given cells in a kit's
+    Liberty, in seconds; a rise_constraint is the high pulse, as OpenSTA reads it, and a scalar has no index_1."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist; the kit's pulse widths are read from it")
+    text = path.read_text()
+    unit = re.search(r'^\s*time_unit\s*:\s*"?1(ns|ps)"?\s*;', text, re.M)
+    if not unit:
+        raise ReportError(f"{path} gives no time_unit of 1ns or 1ps")
+    scale = {"ns": 1e-9, "ps": 1e-12}[unit[1]]
+    levels = {edge: level for level, edge in WIDTH_EDGES.items()}
+    found = {}
+    for cell in cells:
+        head = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+        if not head:
+            continue
+        body = re.sub(r"/\*.*?\*/", " ", _braced(text, head.end() - 1, path), flags=re.S).replace("\\\n", " ")
+        statements, _ = _liberty_group(_LIBERTY_TOKEN.findall(body), 1, 1)
+        for pin in statements:
+            if pin[0] != "group" or pin[1] != "pin":
+                continue
+            for timing in pin[3]:
+                if timing[0] != "group" or timing[1] != "timing":
+                    continue
+                attributes = {entry[1]: entry[2] for entry in timing[3] if entry[0] == "simple"}
+                if attributes.get("timing_type") != "min_pulse_width":
+                    continue
+                for group in timing[3]:
+                    if group[0] != "group" or group[1] not in ("rise_constraint", "fall_constraint"):
+                        continue
+                    where = f"{cell} pin {pin[2][0]} min_pulse_width {group[1]}"
+                    entries = {entry[1]: entry[2] for entry in group[3] if entry[0] == "complex"}
+                    if len(entries.get("values", [])) != 1:
+                        raise ReportError(f"{path}: {where} has no single row of values")
+                    values = [value * scale for value in _numbers(entries["values"][0], f"{where} values", path)]
+                    index = None
+                    if "index_1" in entries:
+                        index = [slew * scale for slew in _numbers(entries["index_1"][0], f"{where} index_1", path)]
+                        if len(index) != len(values):
+                            raise ReportError(f"{path}: {where} has {len(values)} values for {len(index)} slews")
+                    elif len(values) != 1:
+                        raise ReportError(f"{path}: {where} has {len(values)} values and no index_1")
+                    key = (cell, str(pin[2][0]), levels[group[1].split("_")[0]])
+                    found.setdefault(key, []).append((index, values))
+    return found
+
+
+def kit_value(index, values, slew):
+    """A kit table's value at one slew, linear between the two index entries around it; None outside its index."""
+    if index is None:
+        return values[0]
+    axis = _axis(index, "the kit's index_1")
+    tolerance = EDGE_TOLERANCE * axis[-1]
+    if slew < axis[0] - tolerance or slew > axis[-1] + tolerance:
+        return None
+    position, fraction = _bracket(axis, slew, "related_pin_transition")
+    return float(values[position] + (values[position + 1] - values[position]) * fraction)
+
+
+def width_values(table, found):
+    """Our width beside the kit's at each slew, in ps; the greatest where the kit has more than one table."""
+    if table.values is None:
+        return "none while a point is void"
+    parts = []
+    for slew, value in zip(table.slews, table.values):
+        theirs = [kit_value(index, values, slew) for index, values in found]
+        theirs = [item for item in theirs if item is not None]
+        kit = "none" if not found else f"{max(theirs) / PS:.1f}" if theirs else "outside"
+        parts.append(f"{slew / PS:.1f}: {value / PS:.1f} / {kit}")
+    return "; ".join(parts)
+
+
+def width_rows(records, kit, kit_path, bound=constraints.HELDOUT_BOUND):
+    pulses = [(record, table) for record in records for table in record.widths]
+    if not pulses:
+        return ["These records hold no pulse-width table."]
+    lines = ["Every pulse-width table of the records is listed with its bisected points and their ngspice transients, "
+             "confirmations included. A table is written to the Liberty on the same terms as a setup or hold table, "
+             "as the rise_constraint of a min_pulse_width group for a high pulse and as the fall_constraint for a low "
+             f"one. It is written as a scalar of its greatest value when every value lies within {bound / PS:.1f} ps "
+             "of that. Each of our widths stands beside the kit's, from the kit's min_pulse_width table of the same "
+             f"pin and level in its `{Path(kit_path).name}`, interpolated linearly in related_pin_transition. The "
+             "kit's value reads none where the kit has no such table and outside where the slew lies outside its "
+             "index.", "",
+             "| cell | pin | level | cases | points bisected | transients | worst held-out error (ps) | "
+             "at related_pin_transition (ps) | written to the Liberty | width at related_pin_transition (ps), ours / "
+             "kit's |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for record, table in pulses:
+        misses = widths.table_misses(table)
+        if misses:
+            written = "no: " + _cell_text("; ".join(misses))
+        elif table.scalar:
+            written = f"yes, as a scalar of {max(table.values) / PS:.1f} ps"
+        else:
+            written = "yes"
+        if table.heldout is None:
+            error, place = "none", ""
+        else:
+            worst = widths.worst_heldout(table)
+            error, place = f"{worst.error / PS:.2f}", f"{worst.slew / PS:.1f}"
+        found = kit.get((record.cell, table.pin, table.level), [])
+        lines.append(f"| {record.cell} | {table.pin} | {table.level} | {_cell_text('; '.join(table.cases))} | "
+                     f"{len(table.points)} | {table.transients} | {error} | {place} | {written} | "
+                     f"{width_values(table, found)} |")
+    return lines
+
+
 def constraint_figure(records, bound=constraints.HELDOUT_BOUND):
-    tables = [table for record in records for table in record.constraints]
+    tables = [table for _, table in checks(records)]
     found = worst_constraint(records)
     if not tables:
-        return [f"These records hold no setup, hold or clock-gating table, so there is no worst held-out error to set "
-                f"against the bound of {bound / PS:.1f} ps."]
+        return [f"These records hold no setup, hold, clock-gating or pulse-width table, so there is no worst held-out "
+                f"error to set against the bound of {bound / PS:.1f} ps."]
     if found is None:
-        return [f"None of the {len(tables)} setup, hold and clock-gating tables has a held-out error, so there is no "
-                f"worst held-out error to set against the bound of {bound / PS:.1f} ps."]
+        return [f"None of the {counted(tables)} has a held-out error, so there is no worst held-out error to set "
+                f"against the bound of {bound / PS:.1f} ps."]
     record, table = found
-    error = table.heldout.worst_error
-    finished = sum(table.heldout is not None for table in tables)
-    text = (f"The worst held-out error over every setup, hold and clock-gating table is {error / PS:.2f} ps, "
+    error = heldout_error(table)
+    finished = [table for table in tables if table.heldout is not None]
+    text = (f"The worst held-out error over the {counted(finished)} with held-out points is {error / PS:.2f} ps, "
             f"{'within' if error <= bound else 'over'} the bound of {bound / PS:.1f} ps, in "
-            f"{constraint_label(record, table)} at {transitions(table.heldout.worst_point)}. "
+            f"{check_label(record, table)} at {heldout_place(table)}. "
             f"The tables of {record.cell} were written by {record.read_by.describe()}.")
-    void = len(tables) - finished
+    void = len(tables) - len(finished)
     if void:
         text += (f" {void} of the {len(tables)} tables {'is' if void == 1 else 'are'} void, with no held-out error, "
                  "and not part of this figure.")
@@ -132,10 +268,10 @@ def kit_constraint_figure(signoff_report, signoff_path, target):
             f"{KIT_CONSTRAINT_GOAL_PCT}%."]
 
 
-def constraint_section(records, signoff_report, signoff_path, target):
+def constraint_section(records, signoff_report, signoff_path, target, kit=None, kit_path=None):
     written = library_figure(records)
-    return (constraint_rows(records) + [""] + constraint_figure(records) + ["", written[0].upper() + written[1:] + "."]
-            + [""]
+    return (constraint_rows(records) + [""] + width_rows(records, kit or {}, kit_path) + [""]
+            + constraint_figure(records) + ["", written[0].upper() + written[1:] + "."] + [""]
             + kit_constraint_figure(signoff_report, signoff_path, target))
 
 
@@ -263,7 +399,11 @@ def write_report(arguments, run="test"):
     kit = kit_section(signoff_report, reference_csv, made.target)
     kit_types = arguments.kit_types or Path(arguments.tables) / arguments.corner / "kit-types.json"
     by_type = type_section(reference_csv, kit_types, arguments.plots, made.target)
-    checked = constraint_section(records, signoff_report, arguments.signoff, made.target)
+    pulses, kit_path = {}, None
+    if any(record.widths for record in records):
+        kit_path = kit_liberty(arguments.corner)
+        pulses = kit_widths(kit_path, arguments.cells)
+    checked = constraint_section(records, signoff_report, arguments.signoff, made.target, pulses, kit_path)
     checks = check_section(signoff_report)
 
     command = f"python -m catra {made.command} --corner {arguments.corner} {' '.join(arguments.cells)}"
@@ -576,6 +716,18 @@ def _declared_check_text(entries):
     return "; ".join(f"{entry.kind}{_when(entry.when)}" for entry in entries)
 
 
+def _width_text(width):
+    if width is None:
+        return "none"
+    return f"stores ({width.states} {'state' if width.states == 1 else 'states'})"
+
+
+def _declared_width_text(entries):
+    if not entries:
+        return "none"
+    return "; ".join(f"width{_when(entry.when)}" for entry in entries)
+
+
 def _path_text(path):
     if path is None:
         return "none"
@@ -598,7 +750,7 @@ def _declared_path_text(entries):
 
 
 def prediction_lines(predicted, command):
-    from .order import CHECK_KINDS, DECLARED_EDGES, check_columns, path_columns
+    from .order import CHECK_KINDS, check_columns, path_columns, width_columns
     lines = ["# Predicted timing checks and module paths", "",
              f"Written by `{command}` from the records of `catra predictions` in build/predictions. For each cell, "
              "both the VeriCell model (the kit's functional Verilog) and the switch-level model (the kit netlist) "
@@ -613,13 +765,19 @@ def prediction_lines(predicted, command):
              "the other inputs, and the outputs where the inputs alone do not decide it. The declared column is "
              "the kit's specify block, with the conditions of its checks resolved through the module's assign "
              "statements.", "",
+             "A pulse-width check is predicted on an input when, from some reachable stable state, the input's "
+             "change and its change back leave a state that the outputs tell apart from the one before. The pulse "
+             "then stores a value, and its level is the input's level between the two changes. The conditions of "
+             "the kit's width checks are shown but not compared.", "",
              "The ngspice column and the confusion tables against it come with the skew sweep, in a later issue. "
              "Disagreements are results, and none of them fails the run.", "",
-             "| cell | function | reachable states | order-dependent pairs | checks | module paths | disagreements |",
-             "|---|---|---|---|---|---|---|"]
+             "| cell | function | reachable states | order-dependent pairs | checks | widths | module paths "
+             "| disagreements |",
+             "|---|---|---|---|---|---|---|---|"]
     for record in predicted:
         analyses = [analysis for analysis in (record.vericell, record.switch) if analysis is not None]
         declared = [check for check in record.declared_checks if check.kind in CHECK_KINDS]
+        widths = [check for check in record.declared_checks if check.kind == "width"]
 
         def both(field):
             return " / ".join(str(field(analysis)) for analysis in analyses) or "not analysed"
@@ -627,6 +785,7 @@ def prediction_lines(predicted, command):
                      f"{both(lambda analysis: analysis.states)} | "
                      f"{both(lambda analysis: f'{analysis.dependent} of {analysis.pairs}')} | "
                      f"{both(lambda analysis: len(analysis.checks))} / {len(declared)} | "
+                     f"{both(lambda analysis: len(analysis.widths))} / {len(widths)} | "
                      f"{both(lambda analysis: len(analysis.paths))} / {len(record.declared_paths)} | "
                      f"{len(record.disagreements)} |")
     origins = sorted({record.analysed_by.describe() for record in predicted})
@@ -647,12 +806,7 @@ def prediction_lines(predicted, command):
                          f"{_check_text(checks.get('VeriCell', {}).get(key))} | "
                          f"{_check_text(checks.get('switch', {}).get(key))} | "
                          f"{_declared_check_text(declared.get(key))} |")
-        widths = [f"{entry.pin} {DECLARED_EDGES[entry.pin_edge]}{_when(entry.when)}"
-                  for entry in record.declared_checks if entry.kind == "width"]
         lines.append("")
-        if widths:
-            lines += [f"The kit also declares pulse-width checks on {', '.join(widths)}. A width check is not an "
-                      "order dependence of two inputs, so the analysis predicts none.", ""]
         for analysis in analyses.values():
             for pair in analysis.unclassified:
                 lines.append(f"- {analysis.model} model: {pair.first} with {pair.second} is order-dependent in "
@@ -664,6 +818,22 @@ def prediction_lines(predicted, command):
                 read_back = f", read back by {' '.join(check.example.read_back)}" if check.example.read_back else ""
                 lines.append(f"- {check.pin} {check.pin_edge} against {check.reference} {check.reference_edge}: "
                              f"from {_code(check.example.state)}{read_back}, {check.example.outcome}.")
+            lines.append("")
+
+        # pulse widths
+        widths, declared, keys = width_columns(analyses.values(), record.declared_checks)
+        lines += ["| pin | level | VeriCell | switch | declared |", "|---|---|---|---|---|"]
+        for key in keys:
+            lines.append(f"| {key[0]} | {key[1]} | {_width_text(widths.get('VeriCell', {}).get(key))} | "
+                         f"{_width_text(widths.get('switch', {}).get(key))} | "
+                         f"{_declared_width_text(declared.get(key))} |")
+        lines.append("")
+        if switch is not None and switch.widths:
+            lines += ["One state of each pulse width in the switch model:", ""]
+            for width in switch.widths:
+                read_back = f", read back by {' '.join(width.example.read_back)}" if width.example.read_back else ""
+                lines.append(f"- {width.pin} {width.level}: from {_code(width.example.state)}{read_back}, "
+                             f"{width.example.outcome}.")
             lines.append("")
 
         # module paths

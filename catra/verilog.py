@@ -1,6 +1,7 @@
 import re
 
-from .liberty import sdf_condition, written_constraints
+from .gate import width_edge
+from .liberty import sdf_condition, written_constraints, written_widths
 
 NS = 1e-9
 EVENTS = {"rise": "posedge", "fall": "negedge"}
@@ -65,9 +66,20 @@ def timing_checks(constraints):
     return lines
 
 
-def specify_block(records, constraints=()):
+def width_checks(widths):
+    """$width of every written pulse-width table: posedge for a high pulse, negedge for a low one."""
+    lines = []
+    for table in written_widths(widths):
+        # min:typ:max over the values the Liberty holds, typ at the middle slew, as the $setuphold limits take them
+        values = [max(table.values)] if table.scalar else table.values
+        lines.append(f"        $width({EVENTS[width_edge(table)]} {table.pin}, "
+                     f"{triple(values, values[len(values) // 2])});")
+    return lines
+
+
+def specify_block(records, constraints=(), widths=()):
     """Module paths of the written Liberty arcs with delays taken from their tables, and the timing checks of the
-    written constraint tables."""
+    written constraint and pulse-width tables."""
     lines = ["    specify"]
     arcs = {}
     for arc in records:
@@ -87,13 +99,14 @@ def specify_block(records, constraints=()):
         else:
             raise ValueError(f"no Verilog path for timing_type {timing_type}")
     lines += timing_checks(constraints)
+    lines += width_checks(widths)
     lines.append("    endspecify")
     return "\n".join(lines) + "\n"
 
 
-def timing_view(functional, records, constraints=()):
+def timing_view(functional, records, constraints=(), widths=()):
     """The extracted functional view with a specify block from the written tables."""
     ends = [match.start() for match in re.finditer(r"^\s*endmodule\b", functional, re.M)]
     if len(ends) != 1:
         raise ValueError(f"the functional view holds {len(ends)} endmodule lines, expected one")
-    return functional[:ends[0]] + "\n" + specify_block(records, constraints) + functional[ends[0]:]
+    return functional[:ends[0]] + "\n" + specify_block(records, constraints, widths) + functional[ends[0]:]

@@ -388,6 +388,49 @@ about 2,300 a table, at 0.12 s of CPU a transient, because the settled start lea
 nanoseconds. The CI list keeps four of them, 1,146 s of CPU. ``.ci/run`` took 18.7 minutes on eight cores
 and 20.1 minutes on two (``reports/ci-time-*.json``), within the 40 minutes allowed on two.
 
+Pulse widths
+------------
+
+The pulse widths to measure also come from the order analysis. A pulse on an input is its change and its change back,
+and it stores when the state after it is told apart from the state before it. On the four latches and clock gates this
+gives dlxtp_1's GATE high, dlxtn_2's GATE_N low and the CLK low of dlclkp_4 and sdlclkp_2, which are the widths that the
+kit declares. ``catra characterise`` refuses a cell whose two models predict different widths.
+
+A width is read between the 50% crossings of the pulse's two edges, and both edges take the slew of the table's point.
+A pulse narrower than its own ramp never reaches the far rail. Its two ramps meet below it, and the crossings still lie
+the width apart, so the search runs down to a width of zero, where the pulse just touches 50%. The kit's tables keep
+every width at least as long as the full ramp (their values at 0.5 ns and 1.5 ns are the ramp times, 0.833 ns and
+2.5 ns), and ours do not. A pulse that is shorter than the full ramp and still stores is counted as passing.
+
+Each value that the pulse can store is one case, taken from the first defined reachable state in which the output after
+the pulse differs from the output before it. Every case is a switching test of the kind used for setup. The output must
+lie past 50% of VDD towards its new rail from the deadline to 1.5 ns after the pulse ends. The deadline is 1.1 times
+the delay of a pulse long enough for the output to settle before the second edge starts. It is timed from the edge
+that moves the output, which is the first edge where the output follows the pin through the open latch (dlxtp_1,
+dlxtn_2, and a clock gate that stores 0) and the second edge where the output shows the stored value only after the
+clock returns (a clock gate that stores 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and pulse
+     - cases
+     - deadline timed from
+   * - dlxtp_1 GATE high, dlxtn_2 GATE_N low
+     - Q stores 1, Q stores 0
+     - the opening edge in both
+   * - dlclkp_4 and sdlclkp_2 CLK low
+     - GCLK stores 1, GCLK stores 0
+     - CLK rise for 1, CLK fall for 0
+
+Bisection, seeds and confirmations are those of the setup and hold tables, on the width instead of the skew. The
+scan starts at 1.5 ns and steps down by 100 ps, and runs a width of zero once before a point that still passes there is
+void. The confirmations read both crossings back from the raw file. A table has one axis, the pin's slew, with the
+greatest width over the cases at each slew. It starts at three geometric points from 10 ps to 1.5 ns, and every
+interval whose centre lies more than 2 ps off the straight line is split there, worst first, up to 7 points. Held-out
+slews one third along the first, a middle and the last interval are bisected directly and join the one figure of every
+constraint table, bounded by 3 ps. A table whose values all lie within 3 ps of its greatest is written as a scalar.
+
 Liberty and Verilog views
 -------------------------
 

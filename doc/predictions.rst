@@ -84,6 +84,20 @@ An input has a path to an output when a change of that input alone moves the out
 - The condition is over the inputs before the change, with the outputs added where needed. For an edge path the source
   is left out, because its edge fixes its level.
 
+Pulse widths
+------------
+
+A pulse on an input is its change and its change back, two steps of the graph from a stable state. The pulse stores
+when the state after it is in a different class from the state before it, that is when some read-back shows the
+difference at an output. A width check is predicted for every input and level (the input's level during the pulse) at
+which a pulse stores from some reachable state, with the pin values of those states. A pulse that moves only an
+internal net predicts nothing.
+
+On the six cells both models predict the widths that the kit declares with ``$width`` and no others. A latch stores on
+a pulse that opens its enable (GATE high in dlxtp_1, GATE_N low in dlxtn_2), and a clock gate on a low pulse of CLK,
+which opens its enable latch. The flip-flops store on CLK pulses of both levels, because a low pulse gives a second
+rising edge that takes D again after D changed while CLK was high.
+
 Declared checks and paths
 -------------------------
 
@@ -100,8 +114,9 @@ Comparison
 For every check and path, the report gives the VeriCell, switch and declared columns and lists each disagreement. A
 condition is compared on the pin values that the model reaches. We list where the kit's condition holds and the order
 does not decide, and where the order decides and the kit's condition does not hold, each as a sum of products.
-Disagreements are results and do not fail the run. The kit's pulse-width checks are not order dependences of two inputs
-and are listed apart.
+Disagreements are results and do not fail the run. Pulse widths are compared by pin and level only. A predicted width
+keeps the states where the pulse stores and not the others, so the conditions of the kit's width checks are shown but
+not compared.
 
 The run of ``catra predictions`` in the ``.ci/run`` of commit b9bee76, recorded in ``reports/predictions.md``, gives these results.
 

@@ -88,11 +88,13 @@ def rc_sides(rc_planner):
 
 @pytest.fixture(scope="session")
 def sample_views(tmp_path_factory):
-    """The kit views of the CI sample's dlxtp_1 and dlclkp_4, written once a session and only read by the tests."""
+    """The kit views of the four latches and clock gates of the library, written once a session and only read by the
+    tests."""
     from catra.kit import Kit, write_views
 
     folder = tmp_path_factory.mktemp("sample_views")
-    write_views(Kit(), ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4"], "tt", folder)
+    write_views(Kit(), ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4", "sky130_fd_sc_hd__dlxtn_2",
+                        "sky130_fd_sc_hd__sdlclkp_2"], "tt", folder)
     return folder
 
 
@@ -100,7 +102,7 @@ def unchecked_predictions(cell):
     """The JSON of a prediction record whose two models predict no check."""
     def analysis(model):
         return {"model": model, "function": "latch", "states": 1, "classes": 1, "pairs": 0, "dependent": 0,
-                "checks": [], "unclassified": [], "paths": [], "seconds": 0.0}
+                "checks": [], "widths": [], "unclassified": [], "paths": [], "seconds": 0.0}
     origin = {"commit": "abc1234", "date": "2026-12-20 10:00:00 UTC", "cpus": "0", "workers": 1}
     return {"cell": cell, "vericell": analysis("VeriCell"), "switch": analysis("switch"), "errors": [],
             "declared_checks": [], "declared_paths": [], "disagreements": [], "analysed_by": origin}

@@ -202,13 +202,14 @@ OPTIONS = {
     "characterise": {"--corner", "--views", "--tables", "--build", "--jobs", "--keep-raw", "--predictions",
                      "--constraint-tables"},
     "gate": {"--corner", "--tables", "--pending", "--configuration", "--reference", "--lib", "--kit-types"},
-    "liberty": {"--corner", "--views", "--tables", "--out", "--models", "--leave-out"},
+    "liberty": {"--corner", "--views", "--tables", "--out", "--models", "--leave-out", "--pending"},
     "summary": {"--corner", "--lib", "--leave-out"},
     "equivalence": {"--corner", "--views", "--build", "--models", "--jobs", "--pending"},
     "calibrate": {"--corner", "--build", "--out", "--pending"},
     "predictions": {"--views", "--out"},
     "report": {"--corner", "--tables", "--signoff", "--times", "--out", "--kit-types", "--plots"},
-    "library-report": {"--corner", "--tables", "--signoff", "--out", "--kit-types", "--plots"},
+    "library-report": {"--corner", "--tables", "--signoff", "--out", "--kit-types", "--plots", "--lib", "--pending",
+                       "--readme"},
     "equivalence-report": {"--models", "--out"},
     "predictions-report": {"--predictions", "--out"},
     "calibration-report": {"--corner", "--models", "--out"},
@@ -291,6 +292,8 @@ def measured_project(views, tmp_path):
     shutil.copytree(views / "build" / "views", tmp_path / "build" / "views")
     records.save(measured(), tmp_path / "build" / "tables" / "tt" / f"{LATCH}.json")
     check_cell(LATCH, tmp_path / "build" / "views", tmp_path / "build" / "models", None, TEST_ORIGIN)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("study:liberty:power   the library holds timing only\n")
     return tmp_path
 
 

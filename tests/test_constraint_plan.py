@@ -8,6 +8,7 @@ from catra.stimulus import PlanError
 
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_4"
+SCAN_GATE = "sky130_fd_sc_hd__sdlclkp_2"
 
 
 def predicted(pin, pin_edge, reference, reference_edge, when=None, timing_types=None):
@@ -59,15 +60,15 @@ def test_a_condition_no_state_meets_is_refused(sample_views):
 
 # CHECKS FROM THE PREDICTIONS
 
-def write_predictions(folder, vericell_checks, switch_checks):
-    """A prediction record of the latch with the given checks on each model, the rest empty."""
-    def analysis(model, checks):
+def write_predictions(folder, vericell_checks, switch_checks, vericell_widths=(), switch_widths=()):
+    """A prediction record of the latch with the given checks and widths on each model, the rest empty."""
+    def analysis(model, checks, found):
         return {"model": model, "function": "latch", "states": 1, "classes": 1, "pairs": 1, "dependent": 1,
-                "checks": checks, "unclassified": [], "paths": [], "seconds": 0.1}
+                "checks": checks, "widths": list(found), "unclassified": [], "paths": [], "seconds": 0.1}
     origin = {"commit": "abc1234", "date": "2026-12-20 10:00:00 UTC", "cpus": "0", "workers": 1}
-    data = {"cell": LATCH, "vericell": analysis("VeriCell", vericell_checks),
-            "switch": analysis("switch", switch_checks), "errors": [], "declared_checks": [], "declared_paths": [],
-            "disagreements": [], "analysed_by": origin}
+    data = {"cell": LATCH, "vericell": analysis("VeriCell", vericell_checks, vericell_widths),
+            "switch": analysis("switch", switch_checks, switch_widths), "errors": [], "declared_checks": [],
+            "declared_paths": [], "disagreements": [], "analysed_by": origin}
     (folder / f"{LATCH}.json").write_text(json.dumps(data))
 
 
@@ -88,6 +89,44 @@ def test_models_that_predict_other_checks_are_refused(tmp_path, switch):
     write_predictions(tmp_path, [check_data("rise"), check_data("fall")], switch)
     with pytest.raises(ValueError, match="predict different checks"):
         flow.predicted_checks(LATCH, tmp_path)
+
+
+def width_data(pin, level):
+    example = {"state": "D=1 GATE=0 Q=0", "read_back": [], "outcome": "Q=1 after the pulse, Q=0 without it"}
+    return {"pin": pin, "level": level, "dependent": ["D=1 GATE=0 Q=0"], "states": 1, "example": example}
+
+
+def test_widths_come_from_the_predictions_of_both_models(tmp_path):
+    write_predictions(tmp_path, [], [], [width_data("GATE", "high")], [width_data("GATE", "high")])
+    assert [(width.pin, width.level) for width in flow.predicted_widths(LATCH, tmp_path)] == [("GATE", "high")]
+
+
+@pytest.mark.parametrize("switch", [[], [width_data("GATE", "low")],
+                                    [width_data("GATE", "high"), width_data("D", "high")]])
+def test_models_that_predict_other_widths_are_refused(tmp_path, switch):
+    write_predictions(tmp_path, [], [], [width_data("GATE", "high")], switch)
+    with pytest.raises(ValueError, match="predict different pulse widths"):
+        flow.predicted_widths(LATCH, tmp_path)
+
+
+# THE SCAN CLOCK GATE'S TWO ENABLES
+
+def test_each_enable_of_the_scan_clock_gate_is_measured_with_the_other_low(sample_views):
+    found = constraints.plan_checks(SCAN_GATE, planner(sample_views, SCAN_GATE), [
+        predicted(pin, edge, "CLK", "rise", when=f"!{other}")
+        for pin, other in (("GATE", "SCE"), ("SCE", "GATE")) for edge in ("rise", "fall")])
+    assert len(found) == 8
+    for check in found:
+        other = "SCE" if check.pin == "GATE" else "GATE"
+        assert f"{other}=0" in check.side.split() and check.output == "GCLK"
+
+
+@pytest.mark.parametrize("pin, other", [("GATE", "SCE"), ("SCE", "GATE")])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_with_the_other_enable_high_the_order_decides_nothing(sample_views, pin, other, edge):
+    with pytest.raises(PlanError, match="no defined state lets the order"):
+        constraints.plan_checks(SCAN_GATE, planner(sample_views, SCAN_GATE),
+                                [predicted(pin, edge, "CLK", "rise", when=other)])
 
 
 def test_missing_or_garbled_predictions_fail(tmp_path):

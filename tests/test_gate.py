@@ -14,7 +14,7 @@ PS = 1e-12
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 
 
-def record_data(heldout_error=1 * PS, heldout_bound=2 * PS, change=0.1 * PS, limited=(), constraints=()):
+def record_data(heldout_error=1 * PS, heldout_bound=2 * PS, change=0.1 * PS, limited=(), constraints=(), widths=()):
     """A characterised cell in its JSON form, as catra characterise writes it."""
     report = {"worst_error": heldout_error, "worst_point": [10e-12, 1e-15], "bound": heldout_bound,
               "ok": heldout_error <= heldout_bound, "points": []}
@@ -25,7 +25,8 @@ def record_data(heldout_error=1 * PS, heldout_bound=2 * PS, change=0.1 * PS, lim
            "refinement": {"rounds": 1, "fit_points": 4, "midpoints": 1, "limited": list(limited)}}
     origin = to_json(TEST_ORIGIN)
     return {"cell": CELL, "corner": "tt", "inputs": ["D", "GATE"], "outputs": ["Q"], "capacitance": {},
-            "max_capacitance": {}, "arcs": [arc], "constraints": list(constraints), "read_by": origin,
+            "max_capacitance": {}, "arcs": [arc], "constraints": list(constraints), "widths": list(widths),
+            "read_by": origin,
             "simulated_by": [{"origin": origin, "points": 4}]}
 
 
@@ -104,9 +105,10 @@ def test_summary_names_when_groups():
 
 def test_summary_says_what_its_figures_are():
     line, written, figure = gate.summary([record(heldout_error=1.25 * PS, change=0.125 * PS)])
-    assert figure == ("constraint tables: 0 in these records, none with a held-out error, so no worst held-out error "
-                      "against the bound of 3.0 ps")
-    assert written == "constraint tables written to the Liberty: none, 0 tables left out"
+    assert figure == ("constraint tables: 0 in these records (0 setup, hold or clock-gating tables and 0 pulse-width "
+                      "tables), none with a held-out error, so no worst held-out error against the bound of 3.0 ps")
+    assert written == ("constraint tables written to the Liberty: none, 0 tables left out (0 setup, hold or "
+                       "clock-gating tables and 0 pulse-width tables)")
     assert line == (f"{CELL} D->Q 2x2, worst held-out error: cell_rise 1.25 ps (bound 2.00 ps); "
                     "step halving moved 0.125 ps at most")
 
@@ -194,7 +196,8 @@ def test_worst_constraint_found_in_either_order(errors):
     first, second = (constraint_table(error * PS, pin_edge=edge) for error, edge in zip(errors, ("rise", "fall")))
     worst_edge = "rise" if errors[0] > errors[1] else "fall"
     figure = gate.summary([constrained(first, second)])[-1]
-    assert figure == ("constraint tables: worst held-out error 2.75 ps over 2 of 2 tables, within the bound of "
+    assert figure == ("constraint tables: worst held-out error 2.75 ps over 2 of 2 tables (2 setup, hold or "
+                      "clock-gating tables and 0 pulse-width tables with held-out points), within the bound of "
                       f"3.0 ps, in {CELL} D {worst_edge}_constraint setup_falling related_pin GATE at "
                       "related_pin_transition 50.0 ps, constrained_pin_transition 400.0 ps")
 
@@ -205,7 +208,8 @@ def test_worst_constraint_found_across_records_in_either_order(errors):
     cells[1].cell = "sky130_fd_sc_hd__dlclkp_4"
     worst = cells[0].cell if errors[0] > errors[1] else cells[1].cell
     figure = gate.summary(cells)[-1]
-    assert "worst held-out error 3.25 ps over 2 of 2 tables, over the bound of 3.0 ps" in figure
+    assert "worst held-out error 3.25 ps over 2 of 2 tables (2 setup, hold or clock-gating" in figure
+    assert "with held-out points), over the bound of 3.0 ps" in figure
     assert f"in {worst} D rise_constraint" in figure
 
 
@@ -218,8 +222,8 @@ def test_figure_leaves_out_void_tables_and_says_so():
 
 def test_figure_of_void_tables_alone_is_missing():
     figure = gate.summary([constrained(constraint_table(void=["10.0 ps, 10.0 ps: no passing skew"]))])[-1]
-    assert figure == ("constraint tables: 1 in these records, none with a held-out error, so no worst held-out error "
-                      "against the bound of 3.0 ps")
+    assert figure == ("constraint tables: 1 in these records (1 setup, hold or clock-gating table and 0 pulse-width "
+                      "tables), none with a held-out error, so no worst held-out error against the bound of 3.0 ps")
 
 
 def test_summary_line_of_each_constraint_table():
@@ -282,10 +286,10 @@ def kit_files(tmp_path, own=(104, 110, 130)):
             str(tmp_path / "kit-types.json")]
 
 
-def run_gate(tmp_path, capsys, *tables, rows=(), own=(104, 110, 130), listed=""):
+def run_gate(tmp_path, capsys, *tables, rows=(), own=(104, 110, 130), listed="", widths=()):
     path = tmp_path / "tt" / f"{CELL}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record_data(constraints=tables)))
+    path.write_text(json.dumps(record_data(constraints=tables, widths=widths)))
     pending = tmp_path / "pending"
     pending.write_text("# rows\n" + "".join(f"study:constraints:{row}   left out\n" for row in rows) + listed)
     status = main(["gate", "--tables", str(tmp_path), "--pending", str(pending)] + kit_files(tmp_path, own) + [CELL])
@@ -299,8 +303,8 @@ def test_gate_command_fails_on_a_constraint_miss(tmp_path, capsys):
     status, output = run_gate(tmp_path, capsys, constraint_table(2.999 * PS))
     assert status == 0
     assert output.out.splitlines()[-1] == ("accuracy gate: every table of 1 cell that the Liberty holds is within its "
-                                           "bound, constraint tables included; every arc type's median against the "
-                                           "kit is within 25%")
+                                           "bound, setup, hold, clock-gating and pulse-width tables included; "
+                                           "every arc type's median against the kit is within 25%")
 
 
 def test_listed_constraint_miss_is_left_out_and_a_passing_row_is_stale(tmp_path, capsys):
@@ -380,3 +384,129 @@ def test_gate_fails_on_a_liberty_of_other_cells(tmp_path, capsys):
     path.write_text(json.dumps(dict(record_data(), cell="sky130_fd_sc_hd__dlclkp_4")))
     assert main(["gate", "--tables", str(tmp_path)] + arguments + ["sky130_fd_sc_hd__dlclkp_4"]) == 2
     assert "not the cells gated" in capsys.readouterr().err
+
+
+# PULSE-WIDTH TABLES
+
+def width_table(error=1 * PS, level="high", void=(), limited=(), heldout=None, transients=30):
+    """A GATE pulse-width table of three slews in its JSON form; void reasons leave it without values."""
+    if heldout is None:
+        heldout = [{"slew": 90e-12, "table": 190e-12, "direct": 190e-12 + error, "error": error}]
+    return {"cell": CELL, "pin": "GATE", "level": level, "output": "Q", "cases": ["D=0 Q=0"],
+            "slews": [10e-12, 300e-12, 1500e-12], "values": None if void else [180e-12, 230e-12, 410e-12],
+            "scalar": False, "points": [], "heldout": None if void else heldout, "limited": list(limited),
+            "rounds": 1, "transients": transients, "void": list(void)}
+
+
+def pulsed(*tables, constraints=()):
+    return record(constraints=constraints, widths=tables)
+
+
+def test_width_heldout_just_past_its_bound_is_a_miss():
+    (line,) = gate.misses([pulsed(width_table(3.001 * PS))])
+    assert line == (f"{CELL} GATE rise_constraint min_pulse_width (high pulse) related_output_pin Q: held-out error "
+                    "3.00 ps over 3.0 ps at 90.0 ps")
+    assert not gate.misses([pulsed(width_table(2.999 * PS))])
+
+
+def test_low_pulse_miss_names_the_fall_constraint():
+    (line,) = gate.misses([pulsed(width_table(3.5 * PS, level="low"))])
+    assert line.startswith(f"{CELL} GATE fall_constraint min_pulse_width (low pulse) related_output_pin Q: ")
+
+
+def test_void_width_table_is_a_miss_with_every_reason():
+    reasons = ["10.0 ps from D=0 Q=0: the output never switched", "1500.0 ps from D=0 Q=0: no passing width"]
+    (line,) = gate.misses([pulsed(width_table(void=reasons))])
+    assert line.endswith(": " + "; ".join(reasons))
+
+
+def test_width_of_a_garbled_level_fails():
+    with pytest.raises(ValueError, match="level 'middle' is neither high nor low"):
+        gate.misses([pulsed(width_table(3.5 * PS, level="middle"))])
+
+
+def test_width_keys():
+    high, low = (from_json(CellTables, record_data(widths=[width_table(level=level)])).widths[0]
+                 for level in ("high", "low"))
+    assert gate.width_key(high) == f"{CELL}/GATE/min_pulse_width/rise_constraint"
+    assert gate.width_key(low) == f"{CELL}/GATE/min_pulse_width/fall_constraint"
+
+
+@pytest.mark.parametrize("errors", [(1.25, 2.75), (2.75, 1.25)])
+def test_worst_found_across_a_constraint_and_a_width_table_in_either_order(errors):
+    constraint_error, width_error = errors
+    cell = pulsed(width_table(width_error * PS), constraints=[constraint_table(constraint_error * PS)])
+    written, figure = gate.summary([cell])[-2:]
+    where = ("D rise_constraint setup_falling related_pin GATE at related_pin_transition 50.0 ps, "
+             "constrained_pin_transition 400.0 ps" if constraint_error > width_error else
+             "GATE rise_constraint min_pulse_width (high pulse) related_output_pin Q at related_pin_transition 90.0 ps")
+    assert figure == ("constraint tables: worst held-out error 2.75 ps over 2 of 2 tables (1 setup, hold or "
+                      "clock-gating table and 1 pulse-width table with held-out points), within the bound of 3.0 ps, "
+                      f"in {CELL} {where}")
+    assert written == ("constraint tables written to the Liberty: 2 (1 setup, hold or clock-gating table and 1 "
+                       f"pulse-width table), worst held-out error 2.75 ps, within the bound of 3.0 ps, in {CELL} "
+                       f"{where.split(' at ')[0]}; 0 tables left out (0 setup, hold or clock-gating tables and 0 "
+                       "pulse-width tables)")
+
+
+@pytest.mark.parametrize("errors", [(0.5, 3.25), (3.25, 0.5)])
+def test_worst_heldout_slew_of_a_width_table_in_either_order(errors):
+    points = [{"slew": slew, "table": 200e-12, "direct": 200e-12 + error * PS, "error": error * PS}
+              for slew, error in zip((90e-12, 700e-12), errors)]
+    figure = gate.summary([pulsed(width_table(heldout=points))])[-1]
+    slew = 90.0 if errors[0] > errors[1] else 700.0
+    assert "worst held-out error 3.25 ps over 1 of 1 tables" in figure
+    assert figure.endswith(f"related_output_pin Q at related_pin_transition {slew:.1f} ps")
+
+
+def test_left_out_width_table_is_counted_apart():
+    cell = pulsed(width_table(3.5 * PS), width_table(1 * PS, level="low"),
+                  constraints=[constraint_table(2 * PS)])
+    written = gate.summary([cell])[-2]
+    assert written.startswith("constraint tables written to the Liberty: 2 (1 setup, hold or clock-gating table and "
+                              "1 pulse-width table), worst held-out error 2.00 ps")
+    assert written.endswith("; 1 table left out (0 setup, hold or clock-gating tables and 1 pulse-width table)")
+
+
+def test_summary_line_of_each_width_table():
+    lines = gate.summary([pulsed(width_table(1.5 * PS, transients=1), width_table(level="low", void=["a", "b"]))])
+    assert lines[1:3] == [
+        f"{CELL} GATE rise_constraint min_pulse_width (high pulse) related_output_pin Q 3 slews, worst held-out error "
+        "1.50 ps at related_pin_transition 90.0 ps; 1 transient",
+        f"{CELL} GATE fall_constraint min_pulse_width (low pulse) related_output_pin Q 3 slews, no held-out error, "
+        "2 void points; 30 transients"]
+
+
+def test_finished_width_table_without_heldout_points_fails():
+    with pytest.raises(ValueError, match="has no held-out points"):
+        gate.misses([pulsed(width_table(heldout=[]))])
+
+
+def test_gate_command_on_width_tables(tmp_path, capsys):
+    key = f"{CELL}/GATE/min_pulse_width/rise_constraint"
+    status, output = run_gate(tmp_path, capsys, widths=[width_table(3.001 * PS)])
+    assert status == 1
+    assert f"MISS {CELL} GATE rise_constraint min_pulse_width (high pulse) related_output_pin Q: held-out" in output.out
+
+    # a listed miss passes and is left out
+    status, output = run_gate(tmp_path, capsys, widths=[width_table(3.001 * PS)], rows=[key])
+    assert status == 0 and "MISS" not in output.out
+    assert f"left out of the Liberty, listed in {tmp_path / 'pending'}: {key}: held-out error 3.00 ps" in output.out
+    assert output.out.splitlines()[-1].endswith("; 1 constraint table left out and listed")
+
+    # a listed table that now passes is a stale row
+    status, output = run_gate(tmp_path, capsys, widths=[width_table(2.999 * PS)], rows=[key])
+    assert status == 1
+    assert f"MISS {key} now passes; remove its row from {tmp_path / 'pending'}" in output.out
+
+    # the row of the low pulse does not list the high one
+    status, output = run_gate(tmp_path, capsys, widths=[width_table(3.001 * PS)],
+                              rows=[f"{CELL}/GATE/min_pulse_width/fall_constraint"])
+    assert status == 1 and f"MISS {CELL} GATE rise_constraint min_pulse_width" in output.out
+
+
+def test_record_without_its_widths_fails():
+    broken = record_data()
+    del broken["widths"]
+    with pytest.raises(RecordError, match="missing field widths"):
+        from_json(CellTables, broken)

@@ -10,11 +10,13 @@ import pytest
 from catra import liberty
 from catra.cli import left_out_of
 from catra.comparison import Entry, decide
+from catra.contents import PendingList
 from catra.constraints import HELDOUT_BOUND
 from catra.functions import ClockGateFunction, LatchFunction, derive
 from catra.kit import CORNERS, Kit, parse_liberty_header
 from catra.records import (ArcTables, CellTables, CellView, ConstraintTable, HeldoutReport, KitHeader, MaxCapacitance,
-                           PinCapacitance, RecordError, RefinementSummary, RunShare, ScanRecord, save)
+                           PinCapacitance, RecordError, RefinementSummary, RunShare, ScanRecord, WidthHeldout,
+                           WidthTable, save)
 from catra.verilog import specify_block, timing_view
 from catra.vericell import model_from_view
 
@@ -46,14 +48,15 @@ def arc(pin, output, timing_type, sense, when=None, failed=()):
                      refinement=RefinementSummary(rounds=1, fit_points=9, midpoints=4, limited=[]))
 
 
-def measured(failed=(), arcs=None, constraints=()):
+def measured(failed=(), arcs=None, constraints=(), widths=()):
     caps = PinCapacitance(capacitance=1.33e-15, rise_capacitance=1.34e-15, fall_capacitance=1.32e-15, states=[])
     return CellTables(cell=CELL, corner="tt", inputs=["D", "GATE"], outputs=["Q"],
                       capacitance={"D": caps, "GATE": caps},
                       max_capacitance={"Q": MaxCapacitance(max_capacitance=142e-15, slew=1.5e-9, loads=[], slews=[])},
                       arcs=arcs or [arc("D", "Q", "combinational", "positive_unate", failed=failed),
                                     arc("GATE", "Q", "rising_edge", "non_unate")],
-                      constraints=list(constraints), read_by=TEST_ORIGIN, simulated_by=[RunShare(TEST_ORIGIN, 1)])
+                      constraints=list(constraints), widths=list(widths), read_by=TEST_ORIGIN,
+                      simulated_by=[RunShare(TEST_ORIGIN, 1)])
 
 
 RELATED = [20e-12, 250e-12, 900e-12]                  # index_1
@@ -92,7 +95,7 @@ def gate_constraints():
             constraint("GATE", "fall", "CLK", "hold_rising", 30e-12, 0.9, cell=GATE_CELL)]
 
 
-def gate_measured(constraints=()):
+def gate_measured(constraints=(), widths=()):
     enabled = dataclasses.replace(arc("CLK", "GCLK", "combinational", "positive_unate", when="GATE"), cell=GATE_CELL)
     disabled = dataclasses.replace(arc("CLK", "GCLK", "combinational", "positive_unate", when="!GATE"), cell=GATE_CELL)
     disabled.values = {name: values for name, values in disabled.values.items() if "fall" in name}
@@ -100,7 +103,8 @@ def gate_measured(constraints=()):
     limit = MaxCapacitance(max_capacitance=500e-15, slew=1.5e-9, loads=[], slews=[])
     return CellTables(cell=GATE_CELL, corner="tt", inputs=["CLK", "GATE"], outputs=["GCLK"],
                       capacitance={"CLK": caps, "GATE": caps}, max_capacitance={"GCLK": limit},
-                      arcs=[disabled, enabled], constraints=list(constraints), read_by=TEST_ORIGIN, simulated_by=[])
+                      arcs=[disabled, enabled], constraints=list(constraints), widths=list(widths),
+                      read_by=TEST_ORIGIN, simulated_by=[])
 
 
 VIEW = CellView(name=CELL, ports=["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
@@ -116,13 +120,16 @@ GATE_FUNCTION = ClockGateFunction(kind="latch_posedge", clock="CLK", enable="GAT
                                   statetable="L L : - : L, L H : - : H, H - : - : N", state_function="CLK & M0")
 
 
+NO_ROWS = PendingList("signoff/pending", [])
+
+
 def kit_header():
     return KitHeader.from_kit(parse_liberty_header((FIXTURES / "kit_tt_header.lib").read_text()))
 
 
 def library(failed=(), cell=None):
     return liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [cell or measured(failed)], {CELL: VIEW},
-                                {CELL: FUNCTION})
+                                {CELL: FUNCTION}, NO_ROWS)
 
 
 def groups(text, kind):
@@ -235,7 +242,7 @@ def test_pin_attributes_of_an_unknown_function():
 
 def test_no_cell_fails():
     with pytest.raises(liberty.LibertyError):
-        liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [], {}, {})
+        liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [], {}, {}, NO_ROWS)
 
 
 def test_missing_threshold_fails():
@@ -296,7 +303,7 @@ def test_sdf_condition_of_a_garbled_when(when):
 
 def clock_gate_library():
     return liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [gate_measured()], {GATE_CELL: GATE_VIEW},
-                                {GATE_CELL: GATE_FUNCTION})
+                                {GATE_CELL: GATE_FUNCTION}, NO_ROWS)
 
 
 def test_every_when_has_its_sdf_cond():
@@ -345,7 +352,7 @@ def constrained_library(latch=None, gate=None):
     cells = [measured(constraints=latch_constraints() if latch is None else latch),
              gate_measured(gate_constraints() if gate is None else gate)]
     return liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), cells, {CELL: VIEW, GATE_CELL: GATE_VIEW},
-                                {CELL: FUNCTION, GATE_CELL: GATE_FUNCTION})
+                                {CELL: FUNCTION, GATE_CELL: GATE_FUNCTION}, NO_ROWS)
 
 
 def braced(text, start):
@@ -438,7 +445,9 @@ def test_void_table_and_a_group_with_no_kept_table_are_left_out():
     text = constrained_library(latch=tables)
     assert [timing_type for _, timing_type, _, _ in timing_groups(pin_group(text, CELL, "D"))] == [
         "setup_falling"]
-    assert "hold_falling" not in text
+    # the contents comment names the tables left out, the library after it does not
+    assert "D hold_falling rise_constraint" in text.split("library (")[0]
+    assert "hold_falling" not in text.split("library (")[1]
 
 
 def test_constraint_with_a_when_has_its_sdf_cond(kit, tmp_path):
@@ -452,7 +461,7 @@ def test_constraint_with_a_when_has_its_sdf_cond(kit, tmp_path):
     view = dataclasses.replace(GATE_VIEW, name=cell, ports=["CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"],
                                directions={"CLK": "input", "GATE": "input", "SCE": "input", "GCLK": "output"})
     text = liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [record], {cell: view},
-                                {cell: derived(kit, "sdlclkp_2")})
+                                {cell: derived(kit, "sdlclkp_2")}, NO_ROWS)
     found = timing_groups(pin_group(text, cell, "GATE"))
     assert [(timing_type, when) for _, timing_type, when, _ in found] == [
         ("setup_rising", "!SCE"), ("hold_rising", "!SCE")]
@@ -713,3 +722,174 @@ def test_opensta_checks_come_from_the_constraint_tables(kit, tmp_path):
                 assert printed, report
                 value = float(printed.group(1)) * (-1 if check == "setup" else 1)
                 assert value == pytest.approx(expected / 1e-9, abs=1.1e-5), f"{pin} {edge} {check}\n{report}"
+
+
+# PULSE WIDTHS
+
+WIDTH_SLEWS = [10e-12, 180e-12, 700e-12, 1500e-12]
+HIGH = [181e-12, 205e-12, 290e-12, 470e-12]             # every value differs, so a shifted table shows
+LOW = [150e-12, 172e-12, 236e-12, 390e-12]
+FLAT = [301e-12, 302.5e-12, 303e-12, 300.8e-12]         # within the held-out bound of its greatest, 303 ps
+
+
+def pulse(level, values, pin="GATE", output="Q", scalar=False, error=1e-12, cell=CELL):
+    heldout = [WidthHeldout(slew=95e-12, table=values[0], direct=values[0] + error, error=error)]
+    return WidthTable(cell=cell, pin=pin, level=level, output=output, cases=["D=0 Q=0"], slews=list(WIDTH_SLEWS),
+                      values=list(values), scalar=scalar, points=[], heldout=heldout, limited=[], rounds=1,
+                      transients=60, void=[])
+
+
+def latch_pulses():
+    return [pulse("high", HIGH), pulse("low", LOW)]
+
+
+def pulse_library(pulses, constraints=()):
+    return liberty.library_text("catra_tt", CORNERS["tt"], kit_header(),
+                                [measured(constraints=constraints, widths=pulses)], {CELL: VIEW}, {CELL: FUNCTION},
+                                NO_ROWS)
+
+
+def pulse_groups(text):
+    """The min_pulse_width groups of a pin's text as (related_pin, related_output_pin, {constraint: group text})."""
+    found, start = [], 0
+    while (start := text.find("timing ()", start)) >= 0:
+        group = braced(text, start)
+        start += len(group)
+        if "timing_type : min_pulse_width;" not in group:
+            continue
+        tables = {kind: braced(group, group.index(kind)) for kind in ("rise_constraint", "fall_constraint")
+                  if kind in group}
+        found.append((re.search(r'related_pin : "([^"]+)";', group).group(1),
+                      re.search(r'related_output_pin : "([^"]+)";', group).group(1), tables))
+    return found
+
+
+def one_row(text, name):
+    return [float(value) for value in re.search(rf'{name}\("([^"]+)"\)', re.sub(r"\s*\\\s*", "", text)).group(1)
+            .split(",")]
+
+
+def test_width_tables_land_on_their_pin_high_as_rise_and_low_as_fall():
+    left_out = pulse("high", [100e-12] * 4, pin="D", error=HELDOUT_BOUND + 0.01e-12)
+    text = pulse_library(latch_pulses() + [left_out])
+    ((related, output, tables),) = pulse_groups(pin_group(text, CELL, "GATE"))
+    assert (related, output, sorted(tables)) == ("GATE", "Q", ["fall_constraint", "rise_constraint"])
+    for kind, level, values in (("rise_constraint", "high", HIGH), ("fall_constraint", "low", LOW)):
+        table = tables[kind]
+        assert table.startswith(f'{kind} ("catra_dlxtp_1_GATE_{level}_min_pulse_width")')
+        assert one_row(table, "index_1") == pytest.approx([slew / 1e-9 for slew in WIDTH_SLEWS], abs=1e-7)
+        assert one_row(table, "values") == pytest.approx([value / 1e-9 for value in values], abs=1e-7)
+        template = braced(text, text.index(f'lu_table_template ("catra_dlxtp_1_GATE_{level}_min_pulse_width")'))
+        assert "variable_1 : related_pin_transition;" in template
+        assert "variable_2" not in template and "index_2" not in template
+        assert one_row(template, "index_1") == pytest.approx([slew / 1e-9 for slew in WIDTH_SLEWS], abs=1e-7)
+
+    # the D table misses its held-out bound, so neither it nor its template is written
+    assert pulse_groups(pin_group(text, CELL, "D")) == []
+    assert "D_high_min_pulse_width" not in text
+
+
+def test_scalar_width_is_its_greatest_value_with_no_template():
+    text = pulse_library([pulse("high", HIGH), pulse("low", FLAT, scalar=True)])
+    ((_, _, tables),) = pulse_groups(pin_group(text, CELL, "GATE"))
+    assert tables["fall_constraint"].startswith('fall_constraint ("scalar")')
+    assert "index_1" not in tables["fall_constraint"]
+    assert one_row(tables["fall_constraint"], "values") == pytest.approx([0.303], abs=1e-7)
+    assert "catra_dlxtp_1_GATE_low_min_pulse_width" not in text
+    assert "catra_dlxtp_1_GATE_high_min_pulse_width" in text
+
+
+def test_width_heldout_just_past_the_bound_leaves_its_table_out():
+    text = pulse_library([pulse("high", HIGH, error=HELDOUT_BOUND + 0.01e-12), pulse("low", LOW, error=HELDOUT_BOUND)])
+    ((_, _, tables),) = pulse_groups(pin_group(text, CELL, "GATE"))
+    assert sorted(tables) == ["fall_constraint"]
+
+
+def test_a_pin_without_a_kept_width_has_no_width_group():
+    void = dataclasses.replace(pulse("high", HIGH), values=None, heldout=None, void=["no bracket at 10.0 ps"])
+    text = pulse_library([void])
+    assert pulse_groups(pin_group(text, CELL, "GATE")) == []
+    assert "min_pulse_width" not in text[text.index('library ("catra_tt")'):]
+
+
+@pytest.mark.parametrize("spread, kept", [(HELDOUT_BOUND, True), (HELDOUT_BOUND + 0.01e-12, False)])
+def test_scalar_spread_just_past_the_bound_fails(spread, kept):
+    table = pulse("low", [300e-12, 300e-12 + spread, 301e-12, 300.5e-12], scalar=True)
+    if kept:
+        assert "scalar" in pulse_library([table])
+    else:
+        with pytest.raises(liberty.LibertyError, match="a scalar whose values spread 3.01 ps"):
+            pulse_library([table])
+
+
+@pytest.mark.parametrize("table, message", [
+    (pulse("middle", HIGH), "neither high nor low"),
+    (dataclasses.replace(pulse("high", HIGH), slews=WIDTH_SLEWS[::-1]), "not positive and increasing"),
+    (dataclasses.replace(pulse("high", HIGH), slews=[0.0] + WIDTH_SLEWS[1:]), "not positive and increasing"),
+    (pulse("high", HIGH[:3]), "3 values do not fit 4 slews"),
+    (pulse("high", HIGH, pin="Q"), "is not one on an input"),
+    (pulse("high", HIGH, output="D"), "is not one on an input"),
+])
+def test_garbled_kept_width_fails(table, message):
+    with pytest.raises(ValueError, match=message):
+        pulse_library([table])
+
+
+def test_second_kept_table_of_one_pulse_fails():
+    with pytest.raises(liberty.LibertyError, match="a second kept table of the same pulse"):
+        pulse_library([pulse("high", HIGH), pulse("high", LOW)])
+
+
+def test_opensta_and_yosys_read_the_width_tables_without_warning(tmp_path):
+    assert_opensta_and_yosys_read(tmp_path, pulse_library([pulse("high", HIGH), pulse("low", FLAT, scalar=True)]))
+
+
+def test_opensta_checks_a_high_pulse_by_rise_constraint_and_a_low_one_by_fall_constraint(tmp_path):
+    # OpenSTA 3.1.0 takes no min_pulse_width group of a cell that has no setup or hold group, with the kit's Liberty as
+    # with ours, so the latch keeps its setup and hold tables here
+    pulses = [pulse("high", HIGH), pulse("low", FLAT, scalar=True)]
+    catra = liberty.write(tmp_path / "catra_tt.lib", pulse_library(pulses, latch_constraints()))
+    slew = 0.3                                          # ns, in the inner interval from 180 to 700 ps
+    script = tmp_path / "widths.tcl"
+    script.write_text(f"set catra_library {catra}\nset design {CASES / 'sta_widths.v'}\nset clk_slew {slew}\n"
+                      f"source {CASES / 'sta_widths.tcl'}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    required = dict(re.findall(r"^latch/GATE \((high|low)\)\s+(-?\d+\.\d+)\s", output, re.M))
+    assert sorted(required) == ["high", "low"], output
+    assert float(required["high"]) == pytest.approx(np.interp(slew * 1e-9, WIDTH_SLEWS, HIGH) / 1e-9, abs=2e-6)
+    assert float(required["low"]) == pytest.approx(0.303, abs=2e-6)
+
+
+def test_width_checks_are_table_extremes_and_middle_slew():
+    block = specify_block([], [], [pulse("high", HIGH), pulse("low", LOW)])
+    assert "        $width(posedge GATE, 0.1810:0.2900:0.4700);" in block, block
+    assert "        $width(negedge GATE, 0.1500:0.2360:0.3900);" in block, block
+
+
+@pytest.mark.parametrize("values", [[290e-12, 181e-12, 470e-12, 205e-12], [205e-12, 470e-12, 181e-12, 290e-12]])
+def test_width_limits_take_least_and_greatest_in_either_order(values):
+    block = specify_block([], [], [pulse("high", values)])
+    assert f"$width(posedge GATE, 0.1810:{values[2] / 1e-9:.4f}:0.4700);" in block, block
+
+
+def test_scalar_width_check_is_the_one_value_the_liberty_holds():
+    block = specify_block([], [], [pulse("low", FLAT, scalar=True)])
+    assert "$width(negedge GATE, 0.3030:0.3030:0.3030);" in block, block
+
+
+def test_left_out_width_has_no_check():
+    block = specify_block([], [], [pulse("high", HIGH, error=HELDOUT_BOUND + 0.01e-12), pulse("low", LOW)])
+    assert "posedge GATE" not in block and "$width(negedge GATE, " in block, block
+
+
+def test_slang_and_icarus_read_the_width_checks_of_a_view(tmp_path):
+    functional = ("`timescale 1ns / 1ps\nmodule sky130_fd_sc_hd__dlxtp_1 (Q, D, GATE);\n    output Q;\n    input D;\n"
+                  "    input GATE;\n    buf b (Q, D);\nendmodule\n")
+    path = tmp_path / "sky130_fd_sc_hd__dlxtp_1.v"
+    path.write_text(timing_view(functional, measured().arcs, latch_constraints(),
+                                [pulse("high", HIGH), pulse("low", FLAT, scalar=True)]))
+    assert path.read_text().count("$width(") == 2
+    assert_slang_and_icarus_read(path, tmp_path)

@@ -9,7 +9,7 @@ from catra.functions import FlipFlopFunction, LatchFunction, evaluate
 from catra.kit import Kit
 from catra.netlist import read_subckt
 from catra.order import OrderError
-from catra.records import DeclaredCheck, DeclaredPath, OrderExample, PredictedCheck, RunOrigin
+from catra.records import DeclaredCheck, DeclaredPath, OrderExample, PredictedCheck, PredictedWidth, RunOrigin
 from catra.switchlevel import SwitchModel
 from catra.vericell import load, model_from_view
 
@@ -186,11 +186,48 @@ def test_data_enable_check_and_its_when(models, analyses, label):
     assert not any(order.outcome(graph, state, "D", "CLK").dependent for state in disabled)
 
 
+WIDTH_CELLS = {
+    "dlxtp_1": ("GATE", "high", ["D=0 GATE=0 Q=1", "D=1 GATE=0 Q=0"]),
+    "dlxtn_2": ("GATE_N", "low", ["D=0 GATE_N=1 Q=1", "D=1 GATE_N=1 Q=0"]),
+    "dlclkp_4": ("CLK", "low", ["CLK=1 GATE=0 GCLK=1", "CLK=1 GATE=1 GCLK=0"]),
+    "sdlclkp_2": ("CLK", "low", ["CLK=1 GATE=0 SCE=0 GCLK=1", "CLK=1 GATE=0 SCE=1 GCLK=0",
+                                 "CLK=1 GATE=1 SCE=0 GCLK=0", "CLK=1 GATE=1 SCE=1 GCLK=0"]),
+}
+
+
+@pytest.mark.parametrize("cell", list(WIDTH_CELLS))
+@pytest.mark.parametrize("label", ["VeriCell", "switch"])
+def test_latch_and_clock_gate_widths(kit, cell, label):
+    verilog = model_from_view(kit.verilog(cell))
+    model = verilog if label == "VeriCell" else SwitchModel(kit.subckt(cell), verilog.inputs, verilog.outputs)
+    widths = order.predicted_widths(order.reachable(model))
+    pin, level, dependent = WIDTH_CELLS[cell]
+    assert [(width.pin, width.level, width.dependent) for width in widths] == [(pin, level, dependent)]
+
+    # the least state stores the opposite of what the output shows, and the output shows it at once
+    output = "Q" if pin.startswith("GATE") else "GCLK"
+    assert widths[0].example.state.startswith(dependent[0] + " | ")
+    assert widths[0].example.read_back == []
+    shown = dependent[0].split()[-1]
+    assert widths[0].example.outcome == f"{output}={1 - int(shown[-1])} after the pulse, {shown} without it"
+
+
+@pytest.mark.parametrize("cell", ["sdfxtp_4", "sedfxtp_1"])
+@pytest.mark.parametrize("label", ["VeriCell", "switch"])
+def test_flip_flop_clock_pulses_of_both_levels_store(analyses, cell, label):
+    widths = analyses[cell][label].widths
+    assert [(width.pin, width.level) for width in widths] == [("CLK", "high"), ("CLK", "low")]
+    assert all(vector.startswith("CLK=0 ") for vector in widths[0].dependent)
+    assert all(vector.startswith("CLK=1 ") for vector in widths[1].dependent)
+
+
 def test_both_models_predict_the_same(analyses):
     for cell, pair in analyses.items():
         vericell, switch = pair["VeriCell"], pair["switch"]
         strip = [dataclasses.replace(check, states=0, example=None) for check in vericell.checks]
         assert strip == [dataclasses.replace(check, states=0, example=None) for check in switch.checks], cell
+        strip = [dataclasses.replace(width, states=0, example=None) for width in vericell.widths]
+        assert strip == [dataclasses.replace(width, states=0, example=None) for width in switch.widths], cell
         assert vericell.paths == [dataclasses.replace(path, changes=vericell_path.changes)
                                   for path, vericell_path in zip(switch.paths, vericell.paths)], cell
 
@@ -253,6 +290,38 @@ def test_recorder_pairs_without_a_function_are_unclassified():
     assert {(pair.first, pair.second) for pair in analysis.unclassified} == {
         ("A fall", "B fall"), ("A fall", "B rise"), ("A rise", "B fall"), ("A rise", "B rise")}
     assert {pair.reason for pair in analysis.unclassified} == {"no function was derived"}
+
+
+# PULSE WIDTHS
+
+def _reversed_states(graph):
+    """The same Graph with its states listed in the reverse order."""
+    last = len(graph.states) - 1
+    return dataclasses.replace(graph, states=graph.states[::-1],
+                               step=[{pin: last - after for pin, after in steps.items()} for steps in graph.step[::-1]],
+                               rounds=[classes[::-1] for classes in graph.rounds])
+
+
+def test_pulse_that_changes_no_output_stores_nothing():
+    assert order.predicted_widths(order.reachable(Gates())) == []
+    # LAST changes under a pulse of A or B, and no output ever shows it
+    assert order.predicted_widths(order.reachable(Recorder(hide=True))) == []
+
+
+def test_recorder_pulses_store_and_are_read_back():
+    widths = order.predicted_widths(order.reachable(Recorder()))
+    assert [(width.pin, width.level, width.states) for width in widths] == [
+        ("A", "high", 4), ("A", "low", 4), ("B", "high", 4), ("B", "low", 4)]
+    assert widths[0].dependent == ["A=0 B=0 R=0 Y=0", "A=0 B=0 R=1 Y=1", "A=0 B=1 R=0 Y=0", "A=0 B=1 R=1 Y=1"]
+    assert widths[0].example == OrderExample("A=0 B=0 R=0 Y=0 | LAST=1", ["R rise"],
+                                             "Y=0 after the pulse, Y=1 without it")
+
+
+def test_pulse_example_is_the_least_state_in_either_listing():
+    graph = order.reachable(Recorder())
+    backward = _reversed_states(graph)
+    assert backward.states[0] == graph.states[-1]
+    assert order.predicted_widths(backward) == order.predicted_widths(graph)
 
 
 # CHECK TYPES
@@ -398,8 +467,12 @@ def _check(pin, when, dependent, independent, edge="rise"):
                           dependent, independent, len(dependent), example)
 
 
-def _analysis(label, checks=(), paths=()):
-    return order.OrderAnalysis(label, "flip-flop", 1, 1, 1, 1, list(checks), [], list(paths), 0.0)
+def _analysis(label, checks=(), paths=(), widths=()):
+    return order.OrderAnalysis(label, "flip-flop", 1, 1, 1, 1, list(checks), list(widths), [], list(paths), 0.0)
+
+
+def _width(level, dependent):
+    return PredictedWidth("CLK", level, dependent, len(dependent), OrderExample("state", [], "outcome"))
 
 
 def test_kit_condition_wider_and_narrower_than_the_models():
@@ -438,6 +511,45 @@ def test_models_that_disagree_on_states():
     assert "D rise against CLK rise: the order decides in the VeriCell model only at Q" in messages
 
 
+def test_width_in_the_models_only_and_in_the_kit_only():
+    analyses = [_analysis(label, widths=[_width("high", ["CLK=0 D=0 Q=1"])]) for label in ("VeriCell", "switch")]
+    assert order.compare_widths(analyses, [DeclaredCheck("width", "CLK", "negedge")]) == [
+        "CLK high pulse: the VeriCell and switch models predict a width check, and the kit declares none",
+        "CLK low pulse: the kit declares a width check, and no model finds the pulse to store"]
+    assert order.compare_widths(analyses, [DeclaredCheck("width", "CLK", "posedge"),
+                                           DeclaredCheck("setuphold", "D", "posedge", "CLK", "posedge")]) == []
+
+
+def test_width_in_one_model_only():
+    vericell = _analysis("VeriCell")
+    switch = _analysis("switch", widths=[_width("low", ["CLK=1 D=0 Q=1"])])
+    assert order.compare_widths([vericell, switch], [DeclaredCheck("width", "CLK", "negedge")]) == [
+        "CLK low pulse: the switch model predicts a width check (the pulse stores from state), the VeriCell model "
+        "none"]
+
+
+def test_models_that_disagree_on_where_a_pulse_stores():
+    wide, narrow = ["CLK=0 D=0 Q=0", "CLK=0 D=0 Q=1"], ["CLK=0 D=0 Q=1"]
+    declared = [DeclaredCheck("width", "CLK", "posedge")]
+    for first, second, name in ((wide, narrow, "VeriCell"), (narrow, wide, "switch")):
+        analyses = [_analysis("VeriCell", widths=[_width("high", first)]),
+                    _analysis("switch", widths=[_width("high", second)])]
+        assert order.compare_widths(analyses, declared) == [
+            f"CLK high pulse: the pulse stores in the {name} model only at !Q"]
+
+    # each model stores from a state the other does not
+    analyses = [_analysis("VeriCell", widths=[_width("high", ["CLK=0 D=0 Q=0"])]),
+                _analysis("switch", widths=[_width("high", ["CLK=0 D=1 Q=0"])])]
+    assert order.compare_widths(analyses, declared) == [
+        "CLK high pulse: the pulse stores in the VeriCell model only at !D",
+        "CLK high pulse: the pulse stores in the switch model only at D"]
+
+
+def test_declared_width_without_an_edge_fails():
+    with pytest.raises(OrderError, match="the kit's width check on CLK has the edge None, not posedge or negedge"):
+        order.compare_widths([_analysis("switch")], [DeclaredCheck("width", "CLK")])
+
+
 def test_declared_paths_against_the_models():
     def path(kind, sense, data):
         return order.ModulePath("CLK", "Q", kind, sense, data, None, True, ["CLK=0 Q=0"], [], {"rise to rise": 1})
@@ -464,7 +576,10 @@ def test_predict_cell_on_extracted_views(tmp_path, kit):
     assert record.errors == [] and record.disagreements == []
     assert [check.pin for check in record.vericell.checks] == ["D", "D"]
     assert len(record.declared_checks) == 3
-    assert "0 disagreements" in order.summary_line(record)
+    assert [(width.pin, width.level) for width in record.switch.widths] == [("GATE", "high")]
+    line = order.summary_line(record)
+    assert line.endswith("2 checks, 1 widths, 0 unclassified, 2 paths; declared 2 checks, 1 widths, 2 paths; "
+                         "0 disagreements")
 
 
 def test_dead_scan_enable_copy_predicts_clock_gating_on_gate_only(tmp_path, kit):

@@ -9,9 +9,11 @@ from pathlib import Path
 import pytest
 
 from catra import comparison, records
+from catra import report as reporting
 from catra.records import (ArcTables, CellTables, ConstraintPoint, ConstraintTable, HeldoutReport, LimitedCell,
-                           MaxCapacitance, PinCapacitance, RefinementSummary, RunOrigin, RunShare, ScanRecord, ScanRow)
-from catra.report import ReportError, kit_section, liberty_arcs, summary_lines, write_report
+                           MaxCapacitance, PinCapacitance, RefinementSummary, RunOrigin, RunShare, ScanRecord, ScanRow,
+                           WidthHeldout, WidthPoint, WidthTable)
+from catra.report import ReportError, kit_section, kit_value, kit_widths, liberty_arcs, summary_lines, write_report
 
 from conftest import CASES, TEST_ORIGIN
 
@@ -49,7 +51,7 @@ def constraint(error=1.5 * PS, pin_edge="rise", when=None, void=(), limited=()):
 
 
 def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci", name="ci", constraints=(),
-            constraint_figure=None):
+            constraint_figure=None, widths=()):
     """The tables of cell_a and signoff's report of signoff/CONFIGURATION.toml, whose name field is name."""
     low = ScanRow("fall", "GATE=0 m0=1", "!GATE", [209e-12, 1260e-12, 241e-12, 1292e-12])
     high = ScanRow("fall", "GATE=1 m0=1", "GATE", [200e-12, 1250e-12, 230e-12, 1100e-12])
@@ -57,7 +59,7 @@ def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci
     record = CellTables(cell="cell_a", corner="tt", inputs=["CLK", "GATE"], outputs=["GCLK"], capacitance={"CLK": caps},
                         max_capacitance={"GCLK": MaxCapacitance(142e-15, 1.5e-9, [], [])},
                         arcs=[group("!GATE", [low]), group("GATE", [high])], constraints=list(constraints),
-                        read_by=TEST_ORIGIN,
+                        widths=list(widths), read_by=TEST_ORIGIN,
                         simulated_by=[RunShare(EARLIER, 300), RunShare(TEST_ORIGIN, 21)])
     records.save(record, tmp_path / "build" / "tables" / "tt" / "cell_a.json")
 
@@ -203,8 +205,10 @@ def test_constraint_rows(tmp_path):
             "none | yes |") in text
     assert ("| cell_a | GATE fall | setup_rising when `!SCE` | CLK rise | stay | 3x2 | 6 | 120 | 9.0 | none |  | none | "
             "no: 10.0 ps, 10.0 ps: no passing skew |") in text
-    assert ("Constraint tables written to the Liberty: 1, worst held-out error 1.50 ps, within the bound of 3.0 ps, "
-            "in cell_a GATE rise_constraint setup_rising related_pin CLK; 1 table left out.") in text
+    assert ("Constraint tables written to the Liberty: 1 (1 setup, hold or clock-gating table and 0 pulse-width "
+            "tables), worst held-out error 1.50 ps, within the bound of 3.0 ps, in cell_a GATE rise_constraint "
+            "setup_rising related_pin CLK; 1 table left out (1 setup, hold or clock-gating table and 0 pulse-width "
+            "tables).") in text
 
 
 def test_constraints_follow_the_arcs(tmp_path):
@@ -230,7 +234,8 @@ def test_constraint_row_gives_the_kit_median_and_its_miss(tmp_path):
 @pytest.mark.parametrize("error, verdict", [(3.001, "over"), (2.999, "within")])
 def test_constraint_figure_against_its_bound(tmp_path, error, verdict):
     text = section(write_report(project(tmp_path, constraints=[constraint(error * PS)])).read_text())
-    assert (f"The worst held-out error over every setup, hold and clock-gating table is {error:.2f} ps, {verdict} the "
+    assert ("The worst held-out error over the 1 setup, hold or clock-gating table and 0 pulse-width tables with "
+            f"held-out points is {error:.2f} ps, {verdict} the "
             "bound of 3.0 ps, in cell_a GATE rise_constraint setup_rising related_pin CLK at related_pin_transition "
             "100.0 ps, constrained_pin_transition 600.0 ps. The tables of cell_a were written by "
             f"{TEST_ORIGIN.describe()}.") in text
@@ -247,20 +252,21 @@ def test_constraint_figure_finds_the_worst_in_either_order(tmp_path, errors):
 def test_constraint_figure_leaves_void_tables_out_and_says_so(tmp_path):
     tables = [constraint(2 * PS), constraint(void=["a point"]), constraint(void=["another"])]
     text = section(write_report(project(tmp_path, constraints=tables)).read_text())
-    assert "table is 2.00 ps" in text
+    assert "with held-out points is 2.00 ps" in text
     assert "2 of the 3 tables are void, with no held-out error, and not part of this figure." in text
 
 
 def test_constraint_figure_of_void_tables_alone(tmp_path):
     text = section(write_report(project(tmp_path, constraints=[constraint(void=["a point"])])).read_text())
-    assert ("None of the 1 setup, hold and clock-gating tables has a held-out error, so there is no worst held-out "
-            "error to set against the bound of 3.0 ps.") in text
+    assert ("None of the 1 setup, hold or clock-gating table and 0 pulse-width tables has a held-out error, so there "
+            "is no worst held-out error to set against the bound of 3.0 ps.") in text
 
 
 def test_constraints_without_tables(tmp_path):
     text = section(write_report(project(tmp_path)).read_text())
-    assert ("These records hold no setup, hold or clock-gating table, so there is no worst held-out error to set "
-            "against the bound of 3.0 ps.") in text
+    assert ("These records hold no setup, hold, clock-gating or pulse-width table, so there is no worst held-out "
+            "error to set against the bound of 3.0 ps.") in text
+    assert "These records hold no pulse-width table." in text
 
 
 @pytest.mark.parametrize("median, verdict", [(25.1, "over"), (24.9, "within")])
@@ -304,6 +310,138 @@ def test_garbled_constraint_record_fails(tmp_path):
     with pytest.raises(records.RecordError, match=r"constraints\[0\]: missing field kind"):
         write_report(arguments)
     assert not (tmp_path / "reports").exists()
+
+
+# PULSE WIDTHS
+
+WIDTH_SLEWS = [10e-12, 450e-12, 1100e-12, 1600e-12]   # 450 and 1100 ps lie off the kit's grid, 1600 ps past its end
+KIT_INDEX = [10e-12, 200e-12, 700e-12, 1500e-12]       # the rise_constraint of cell_a GATE in cases/kit_widths.lib
+KIT_VALUES = [150e-12, 260e-12, 480e-12, 900e-12]
+
+
+def width(error=1 * PS, level="high", values=(181e-12, 330e-12, 700e-12, 950e-12), scalar=False, void=()):
+    """A GATE pulse-width table of cell_a; void reasons leave it without values or held-out points."""
+    heldout = [WidthHeldout(slew=95e-12, table=200e-12, direct=200e-12 + error, error=error)]
+    points = [WidthPoint(slew, "CLK=0 GCLK=0", value, value - 0.4e-12, 9, "")
+              for slew, value in zip(WIDTH_SLEWS, values)]
+    return WidthTable(cell="cell_a", pin="GATE", level=level, output="GCLK", cases=["CLK=0 GCLK=0", "CLK=1 GCLK=0"],
+                      slews=list(WIDTH_SLEWS), values=None if void else list(values), scalar=scalar, points=points,
+                      heldout=None if void else heldout, limited=[], rounds=1, transients=60, void=list(void))
+
+
+@pytest.fixture
+def kit_widths_case(monkeypatch):
+    monkeypatch.setattr(reporting, "kit_liberty", lambda corner: CASES / "kit_widths.lib")
+
+
+def test_kit_value_is_linear_between_its_neighbours():
+    # off the grid in an inner interval and in the last one
+    assert kit_value(KIT_INDEX, KIT_VALUES, 450e-12) == pytest.approx(370e-12, abs=1e-18)
+    assert kit_value(KIT_INDEX, KIT_VALUES, 1100e-12) == pytest.approx(690e-12, abs=1e-18)
+    assert kit_value(KIT_INDEX, KIT_VALUES, 10e-12) == pytest.approx(150e-12, abs=1e-18)
+    assert kit_value(KIT_INDEX, KIT_VALUES, 1500e-12) == pytest.approx(900e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("slew", [9.9e-12, 1501e-12])
+def test_kit_value_just_outside_the_index_is_none(slew):
+    assert kit_value(KIT_INDEX, KIT_VALUES, slew) is None
+
+
+def test_kit_scalar_holds_at_every_slew():
+    assert kit_value(None, [400e-12], 1e-9) == 400e-12
+
+
+def test_kit_widths_read_rise_as_high_and_fall_as_low():
+    found = kit_widths(CASES / "kit_widths.lib", ["cell_a", "cell_b", "nokit_cell"])
+    assert sorted(found) == [("cell_a", "GATE", "high"), ("cell_b", "GATE", "low")]
+    ((index, values),) = found["cell_a", "GATE", "high"]
+    assert index == pytest.approx(KIT_INDEX, abs=1e-18) and values == pytest.approx(KIT_VALUES, abs=1e-18)
+    assert found["cell_b", "GATE", "low"] == [(None, [pytest.approx(400e-12, abs=1e-18)])]
+
+
+def test_kit_widths_of_the_kits_own_tt_liberty():
+    from catra.kit import Kit
+    found = kit_widths(Kit().liberty_file("tt"), ["sky130_fd_sc_hd__dlxtp_1"])
+    ((index, values),) = found["sky130_fd_sc_hd__dlxtp_1", "GATE", "high"]
+    assert sorted(found) == [("sky130_fd_sc_hd__dlxtp_1", "GATE", "high")]
+    assert index == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9], abs=1e-18)
+    assert values == pytest.approx([0.1774742e-9, 0.8333333e-9, 2.5e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('values("0.1500000000, 0.2600000000, 0.4800000000, 0.9000000000")',
+     'values("0.1500000000, 0.2600000000, 0.4800000000")', "has 3 values for 4 slews"),
+    ('values("0.4000000000")', 'values("0.4000000000, 0.5")', "has 2 values and no index_1"),
+    ('values("0.1500000000, 0.2600000000', 'values("0.1500000000, 0.26x', "is not a list of numbers"),
+    ('time_unit : "1ns";', 'time_unit : "1us";', "no time_unit of 1ns or 1ps"),
+])
+def test_garbled_kit_width_table_fails(tmp_path, old, new, message):
+    text = (CASES / "kit_widths.lib").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "kit.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ReportError, match=message):
+        kit_widths(path, ["cell_a", "cell_b"])
+
+
+def test_kit_liberty_cut_short_fails(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text((CASES / "kit_widths.lib").read_text()[:-200])
+    with pytest.raises(ReportError, match="the file is cut short"):
+        kit_widths(path, ["cell_b"])
+
+
+def test_width_rows_beside_the_kit(tmp_path, kit_widths_case):
+    flat = width(level="low", values=(301e-12, 302.5e-12, 303e-12, 300.8e-12), scalar=True)
+    text = section(write_report(project(tmp_path, widths=[width(), flat])).read_text())
+    assert "pin and level in its `kit_widths.lib`, interpolated linearly in related_pin_transition" in text
+    assert ("| cell_a | GATE | high | CLK=0 GCLK=0; CLK=1 GCLK=0 | 4 | 60 | 1.00 | 95.0 | yes | "
+            "10.0: 181.0 / 150.0; 450.0: 330.0 / 370.0; 1100.0: 700.0 / 690.0; 1600.0: 950.0 / outside |") in text
+    assert ("| cell_a | GATE | low | CLK=0 GCLK=0; CLK=1 GCLK=0 | 4 | 60 | 1.00 | 95.0 | "
+            "yes, as a scalar of 303.0 ps | 10.0: 301.0 / none; 450.0: 302.5 / none; 1100.0: 303.0 / none; "
+            "1600.0: 300.8 / none |") in text
+
+
+def test_width_row_of_a_table_left_out(tmp_path, kit_widths_case):
+    tables = [width(3.25 * PS), width(level="low", void=["10.0 ps from CLK=0 GCLK=0: no passing width"])]
+    text = section(write_report(project(tmp_path, widths=tables)).read_text())
+    assert "| 3.25 | 95.0 | no: held-out error 3.25 ps over 3.0 ps at 95.0 ps | 10.0: 181.0 / 150.0;" in text
+    assert ("| none |  | no: 10.0 ps from CLK=0 GCLK=0: no passing width | none while a point is void |") in text
+    assert ("Constraint tables written to the Liberty: none, 2 tables left out (0 setup, hold or clock-gating tables "
+            "and 2 pulse-width tables).") in text
+    assert "1 of the 2 tables is void, with no held-out error, and not part of this figure." in text
+
+
+@pytest.mark.parametrize("errors", [(1.25, 2.5), (2.5, 1.25)])
+def test_constraint_figure_finds_the_worst_across_a_constraint_and_a_width_table(tmp_path, kit_widths_case, errors):
+    constraint_error, width_error = errors
+    arguments = project(tmp_path, constraints=[constraint(constraint_error * PS)], widths=[width(width_error * PS)])
+    text = section(write_report(arguments).read_text())
+    worst = ("GATE rise_constraint setup_rising related_pin CLK at related_pin_transition 100.0 ps"
+             if constraint_error > width_error else
+             "GATE rise_constraint min_pulse_width (high pulse) related_output_pin GCLK at related_pin_transition "
+             "95.0 ps")
+    assert ("The worst held-out error over the 1 setup, hold or clock-gating table and 1 pulse-width table with "
+            f"held-out points is 2.50 ps, within the bound of 3.0 ps, in cell_a {worst}") in text
+
+
+def test_report_with_widths_needs_the_kit_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(reporting, "kit_liberty", lambda corner: tmp_path / "nokit.lib")
+    with pytest.raises(ReportError, match="nokit.lib does not exist"):
+        write_report(project(tmp_path, widths=[width()]))
+    assert not (tmp_path / "reports").exists()
+
+
+def test_kit_medians_hold_width_entries_by_their_own_timing_type(tmp_path):
+    arguments = project(tmp_path, widths=[width()])
+    csv = tmp_path / "build" / "signoff" / "ci" / "models" / "reference.tt.csv"
+    csv.write_text(csv.read_text() + "cell_a,GATE-GATE,min_pulse_width,rise_constraint,0,190,200\n"
+                   "cell_a,GATE-GATE,min_pulse_width,rise_constraint,1,240,200\n"
+                   "cell_a,GATE-CLK,setup_rising,rise_constraint,0 0,90,100\n")
+    lines = kit_section(json.loads((tmp_path / "build" / "signoff" / "ci" / "report.json").read_text()), csv)
+    # errors of 5 and 20 percent have the median 12.5
+    assert "| cell_a | min_pulse_width | rise_constraint | 2 | 12.5 |" in lines
+    assert "| cell_a | setup_rising | rise_constraint | 1 | 10.0 |" in lines
 
 
 # THE RUN OF MAKE LIBRARY
@@ -462,3 +600,31 @@ def test_make_library_ends_with_the_summary_after_signoff():
     lines = [line for line in result.stdout.splitlines() if "signoff run" in line or "catra summary" in line]
     assert "signoff/catra.toml" in lines[-2] and " -m catra summary --corner tt --leave-out build/tables/tt/kit-types.json sky130_fd_sc_hd__" in lines[-1]
     assert result.stdout.splitlines()[-1] == lines[-1]
+
+
+# PREDICTIONS
+
+def _predictions(switch_states):
+    from catra.records import CellPredictions, DeclaredCheck, OrderAnalysis, OrderExample, PredictedWidth
+
+    def analysis(model, states):
+        width = PredictedWidth("CLK", "high", ["CLK=0 D=0 Q=1"], states,
+                               OrderExample("CLK=0 D=0 Q=1 | IQ=1", ["D rise"], "Q=0 after the pulse, Q=1 without it"))
+        return OrderAnalysis(model, "flip-flop", 4, 4, 4, 0, [], [width], [], [], 0.0)
+    return CellPredictions("cell_a", analysis("VeriCell", 1), analysis("switch", switch_states), [],
+                           [DeclaredCheck("width", "CLK", "negedge", when="!SCE")], [],
+                           ["CLK high pulse: ...", "CLK low pulse: ..."], TEST_ORIGIN)
+
+
+def test_prediction_report_lists_pulse_widths():
+    from catra.report import prediction_lines
+    lines = prediction_lines([_predictions(5)], "catra predictions-report cell_a")
+    assert "| cell | function | reachable states | order-dependent pairs | checks | widths | module paths " \
+           "| disagreements |" in lines
+    assert "| cell_a | flip-flop / flip-flop | 4 / 4 | 0 of 4 / 0 of 4 | 0 / 0 / 0 | 1 / 1 / 1 | 0 / 0 / 0 | 2 |" in lines
+    table = lines.index("| pin | level | VeriCell | switch | declared |")
+    assert lines[table + 2:table + 4] == ["| CLK | high | stores (1 state) | stores (5 states) | none |",
+                                          "| CLK | low | none | none | width when `!SCE` |"]
+    assert "- CLK high: from `CLK=0 D=0 Q=1 \\| IQ=1`, read back by D rise, Q=0 after the pulse, Q=1 without it." \
+        in lines
+    assert not [line for line in lines if "not an order dependence" in line]

@@ -25,6 +25,36 @@ xdut {{ ports | join(' ') | lower }} {{ cell }}
 {% endfor %}
 
 {% macro run(point) %}
+{% if point.pulse %}
+* one transient with a pulse x wide from crossing to crossing, its first edge starting at the same time at every width
+setplot const
+let first = {{ point.base }} + {{ point.lead }}
+let second = first + x - {{ point.second_lead }}
+let top = {{ point.base }} + {{ point.ramp }}
+let pw[{{ point.slot }}] = {{ point.base }}
+let pw[{{ point.slot + 1 }}] = {{ point.old }}
+if second lt top
+  * the ramps meet below the far rail
+  let share = (second - {{ point.base }} + {{ point.ramp }}) / (2 * {{ point.ramp }})
+  let pw[{{ point.slot + 2 }}] = {{ point.base }} + share * {{ point.ramp }}
+  let pw[{{ point.slot + 3 }}] = {{ point.old }} + share * ({{ point.new }} - {{ point.old }})
+  let pw[{{ point.slot + 4 }}] = second + {{ point.ramp }}
+  let pw[{{ point.slot + 5 }}] = {{ point.old }}
+  let pw[{{ point.slot + 6 }}] = second + 2 * {{ point.ramp }}
+  let pw[{{ point.slot + 7 }}] = {{ point.old }}
+else
+  let pw[{{ point.slot + 2 }}] = top
+  let pw[{{ point.slot + 3 }}] = {{ point.new }}
+  let pw[{{ point.slot + 4 }}] = second
+  let pw[{{ point.slot + 5 }}] = {{ point.new }}
+  let pw[{{ point.slot + 6 }}] = second + {{ point.ramp }}
+  let pw[{{ point.slot + 7 }}] = {{ point.old }}
+end
+let wend = second + {{ point.ramp }} + {{ point.settle }}
+let wstart = {{ 'first' if point.origin == 'first' else 'first + x' }} + {{ point.deadline_delay }}
+let tstop = wend + {{ point.tail }}
+alter @v{{ point.pin | lower }}[pwl] = pw
+{% else %}
 * one transient with the constrained edge at skew x, the earlier edge starting at the same time at every skew
 setplot const
 let tref = {{ point.base }} + {{ point.reference_lead }}
@@ -55,6 +85,7 @@ end
 let tstop = wend + {{ point.tail }}
 alter @v{{ point.pin | lower }}[pwl] = pw
 alter @v{{ point.reference | lower }}[pwl] = rw
+{% endif %}
 tran {{ point.step }} $&tstop 0 {{ point.step }}
 * the extreme of the samples inside the window, and the window's ends interpolated
 meas tran extreme {{ point.extreme }} v({{ point.output | lower }}) from=$&wstart to=$&wend
@@ -96,6 +127,14 @@ let previousvoid = 1
 alter @v{{ pin | lower }}[pwl] = [ {{ pairs }} ]
 {% endfor %}
 setplot const
+{% if point.pulse %}
+let pw = vector({{ point.prefix | length + 10 }})
+{% for value in point.prefix %}
+let pw[{{ loop.index0 }}] = {{ value }}
+{% endfor %}
+let pw[{{ point.slot + 8 }}] = 1
+let pw[{{ point.slot + 9 }}] = {{ point.old }}
+{% else %}
 let pw = vector({{ point.prefix | length + 6 }})
 {% for value in point.prefix %}
 let pw[{{ loop.index0 }}] = {{ value }}
@@ -112,6 +151,7 @@ let rw[{{ point.reference_slot + 1 }}] = {{ point.reference_old }}
 let rw[{{ point.reference_slot + 3 }}] = {{ point.reference_new }}
 let rw[{{ point.reference_slot + 4 }}] = 1
 let rw[{{ point.reference_slot + 5 }}] = {{ point.reference_new }}
+{% endif %}
 let runs = 0
 let voidcode = 0
 let anypass = 0
@@ -154,9 +194,14 @@ while phase lt 99
       let anypass = 1
       let hi = x
       let x = x - {{ coarse }}
-      if x lt -{{ limit }}
-        let voidcode = 2
-        let phase = 99
+      if x lt {{ point.least }}
+        * the least value searched is run once before the point is void
+        if hi gt {{ point.least }}
+          let x = {{ point.least }}
+        else
+          let voidcode = 2
+          let phase = 99
+        end
       end
     else
       if anypass eq 0
@@ -213,7 +258,7 @@ while phase lt 99
     let lo = lo - width
     let x = lo
     let phase = 13
-    if doublings gt {{ doublings }} or lo lt -{{ limit }}
+    if doublings gt {{ doublings }} or lo lt {{ point.least }}
       let voidcode = 3
       let phase = 99
     end

@@ -5,20 +5,26 @@ standard cell needs can be decided from its Verilog model and its transistor net
 them for clock gates, latches and scan flip-flops of sky130_fd_sc_hd, measures them in ngspice, compares the two, and
 writes Liberty that OpenSTA and Yosys read.
 
-This release measures two cells at the tt corner: sky130_fd_sc_hd__dlxtp_1 (D to Q and GATE to Q, and the setup and hold
-of D to the closing edge of GATE) and sky130_fd_sc_hd__dlclkp_4 (CLK to GCLK, and the clock-gating setup and hold of
-GATE to the rising edge of CLK). The checks it measures are the ones that the order analysis predicts, and each is found
-by bisection inside an ngspice deck, confirmed by two more runs and refined up to 12 points an axis
-(`doc/measurement.rst`). Every measured edge starts from the operating point of its state, with the stored value picked
-by `.nodeset`. A table that misses its 3 ps bound, or whose median error against the kit's table exceeds 25%, is left
-out of the Liberty and stands in `signoff/pending`. For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1,
+This release measures four cells at the tt corner: the latches sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__dlxtn_2 (D
+to Q and the enable to Q, the setup and hold of D to the closing edge of the enable, and the width of the enable's open
+pulse), and the clock gates sky130_fd_sc_hd__dlclkp_4 and sky130_fd_sc_hd__sdlclkp_2 (CLK to GCLK, the clock-gating
+setup and hold of GATE, and of SCE where the cell has it, to the rising edge of CLK, and the width of the CLK low
+pulse). The CI sample is dlxtp_1 and dlclkp_4. The checks and pulse widths it measures are the ones that the order
+analysis predicts, and each is found by bisection inside an ngspice deck, confirmed by two more runs and refined up to
+12 points an axis (`doc/measurement.rst`). Every measured edge starts from the operating point of its state, with the
+stored value picked by `.nodeset`. A table that misses its 3 ps bound, or whose median error against the kit's table
+exceeds 25%, is left out of the Liberty and stands in `signoff/pending`. For all six cells of the study (dlclkp_4, sdlclkp_2, dlxtp_1,
 dlxtn_2, sdfxtp_4, sedfxtp_1) it builds a switch-level model from the kit netlist, decides its equivalence with the
 kit's Verilog model twice (by exploration and by Yosys `sat`), and plays it back in ngspice over every reachable change
 (`doc/models.rst`, `reports/equivalence.md`). The switch model resolves fights by conductance, with a mobility ratio and
 a win ratio set from calibration fights run in ngspice (`reports/strengths.md`). On both models of the six cells it
-predicts the timing checks from order dependence and the module paths with their unateness, and sets them beside the
-kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everything else of the study stands in
-`signoff/pending`, a row each.
+predicts the timing checks from order dependence, the pulse widths from pulses that store, and the module paths with
+their unateness, and sets them beside the kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`).
+Everything else of the study stands in `signoff/pending`, a row each.
+
+<!-- library contents: written by python -m catra library-report; do not edit -->
+The table of what the written library holds and leaves out is written here by the next `make library-report`.
+<!-- end of library contents -->
 
 ## Commands
 
@@ -28,7 +34,7 @@ kit's `specify` blocks (`doc/predictions.rst`, `reports/predictions.md`). Everyt
 | `make library` | the main job: the equivalence, playback and predictions of the six cells, every built cell characterised and `signoff run signoff/catra.toml` run whole, then a summary of the Liberty (`python -m catra summary`) |
 | `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/`, which `python -m catra characterise` reads for the checks it measures |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
-| `make library-report` | `reports/library-tt.md` from the tables and signoff report (`build/signoff/catra/report.json`) of the last `make library` |
+| `make library-report` | `reports/library-tt.md` from the tables and signoff report (`build/signoff/catra/report.json`) of the last `make library`, and the table of the library's contents above, between its two marker lines, generated from those tables and `signoff/pending` |
 | `make equivalence-report` | `reports/equivalence.md` from the equivalence records of the last `make test` |
 | `make predictions-report` | `reports/predictions.md` from the prediction records of the last `make test` |
 | `make calibration-report` | `reports/strengths.md` from the calibration record of the last `make test` |
