@@ -367,6 +367,10 @@ def characterise(cells, corner_name, views: Path, out: Path, jobs=None, root=Pat
             found = kit.constraint_tables(work.cell, corner_name)
             for table in work.constraints:
                 table.kit_error = constraints.kit_error(table, found)
+        if work.widths:
+            found = kit.width_tables(work.cell, corner_name)
+            for table in work.widths:
+                table.kit_error = widths.kit_error(table, found)
 
     written = []
     for work in works:

@@ -654,6 +654,55 @@ def parse_liberty_header(text):
 
 # KIT
 
+# KIT LIBERTY TIMING GROUPS
+
+def liberty_timing_groups(path, text, cell):
+    """[(pin, simple attributes, entries)] of every timing group of a cell in the text of a Liberty file."""
+    found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+    if not found:
+        raise KitError(f"cell {cell} is not in {path}")
+    body = re.sub(r"/\*.*?\*/", " ", text[found.end():], flags=re.DOTALL).replace("\\\n", " ")
+    try:
+        statements, _ = _liberty_group(_LIBERTY_TOKEN.findall(body), 0, 1)
+    except KitError as error:
+        raise KitError(f"{path}, cell {cell}: {error}") from None
+    groups = []
+    for pin in statements:
+        if pin[0] != "group" or pin[1] != "pin":
+            continue
+        for timing in pin[3]:
+            if timing[0] == "group" and timing[1] == "timing":
+                simple = {entry[1]: entry[2] for entry in timing[3] if entry[0] == "simple"}
+                groups.append((str(pin[2][0]), simple, timing[3]))
+    return groups
+
+
+def width_tables_of(where, groups, scale):
+    """{(pin, level): [(index_1 or None, values)]} of the min_pulse_width tables among timing groups, in seconds; a
+    rise_constraint is the high pulse, as OpenSTA reads it, and a scalar has no index_1."""
+    found = {}
+    for pin, simple, entries in groups:
+        if simple.get("timing_type") != "min_pulse_width":
+            continue
+        for entry in entries:
+            if entry[0] != "group" or entry[1] not in ("rise_constraint", "fall_constraint"):
+                continue
+            what = f"{where} pin {pin} min_pulse_width {entry[1]}"
+            parts = {item[1]: item[2] for item in entry[3] if item[0] == "complex"}
+            if len(parts.get("values", [])) != 1:
+                raise KitError(f"{what} has no single row of values")
+            values = [value * scale for value in _liberty_numbers(parts["values"][0], what)]
+            index = None
+            if "index_1" in parts:
+                index = [value * scale for value in _liberty_numbers(parts["index_1"][0], what)]
+                if len(index) != len(values):
+                    raise KitError(f"{what} has {len(values)} values for {len(index)} slews")
+            elif len(values) != 1:
+                raise KitError(f"{what} has {len(values)} values and no index_1")
+            found.setdefault((pin, "high" if entry[1] == "rise_constraint" else "low"), []).append((index, values))
+    return found
+
+
 class Kit:
     def __init__(self, name="sky130hd", pdk_root=None):
         if name not in KITS:
@@ -771,47 +820,42 @@ class Kit:
                 raise KitError(f"{path} has no cell group")
         return parse_liberty_header("".join(lines))
 
-    def constraint_tables(self, cell, corner_name):
-        """{(pin, related_pin, timing_type, edge): (index_1, index_2, values)} of the cell's setup, hold and other
-        two-axis constraint tables in the kit Liberty of the corner, in seconds; edge is rise or fall."""
-        cell = self.cell_name(cell)
+    def _timing_groups(self, cell, corner_name):
+        """(path, scale, [(pin, simple attributes, entries)]) of every timing group of the cell in the kit Liberty of
+        the corner; scale turns its times into seconds."""
         path = self.liberty_file(corner_name)
         text = self._cached(f"liberty {corner_name}", path.read_text)
-        found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-        if not found:
-            raise KitError(f"cell {cell} is not in {path}")
-        body = re.sub(r"/\*.*?\*/", " ", text[found.end():], flags=re.DOTALL).replace("\\\n", " ")
         unit = self.liberty_header(corner_name).get("time_unit")
         scale = TIME_UNITS.get(unit)
         if scale is None:
             raise KitError(f"{path}: time_unit {unit!r} is not one of {', '.join(TIME_UNITS)}")
-        tokens = _LIBERTY_TOKEN.findall(body)
-        try:
-            statements, _ = _liberty_group(tokens, 0, 1)
-        except KitError as error:
-            raise KitError(f"{path}, cell {cell}: {error}") from None
+        return path, scale, liberty_timing_groups(path, text, self.cell_name(cell))
+
+    def constraint_tables(self, cell, corner_name):
+        """{(pin, related_pin, timing_type, edge): (index_1, index_2, values)} of the cell's setup, hold and other
+        two-axis constraint tables in the kit Liberty of the corner, in seconds; edge is rise or fall."""
+        path, scale, groups = self._timing_groups(cell, corner_name)
         tables = {}
-        for pin in statements:
-            if pin[0] != "group" or pin[1] != "pin":
-                continue
-            for timing in pin[3]:
-                if timing[0] != "group" or timing[1] != "timing":
+        for pin, simple, entries in groups:
+            for entry in entries:
+                if entry[0] != "group" or entry[1] not in ("rise_constraint", "fall_constraint"):
                     continue
-                simple = {entry[1]: entry[2] for entry in timing[3] if entry[0] == "simple"}
-                for entry in timing[3]:
-                    if entry[0] != "group" or entry[1] not in ("rise_constraint", "fall_constraint"):
-                        continue
-                    parts = {item[1]: item[2] for item in entry[3] if item[0] == "complex"}
-                    if "index_2" not in parts:
-                        continue
-                    what = f"{path}, {cell} {pin[2][0]} {simple.get('timing_type')} {entry[1]}"
-                    index_1 = [value * scale for value in _liberty_numbers(parts["index_1"][0], what)]
-                    index_2 = [value * scale for value in _liberty_numbers(parts["index_2"][0], what)]
-                    values = [[value * scale for value in _liberty_numbers(row, what)] for row in parts["values"]]
-                    key = (str(pin[2][0]), simple.get("related_pin"), simple.get("timing_type"),
-                           entry[1].split("_")[0])
-                    tables[key] = (index_1, index_2, values)
+                parts = {item[1]: item[2] for item in entry[3] if item[0] == "complex"}
+                if "index_2" not in parts:
+                    continue
+                what = f"{path}, {self.cell_name(cell)} {pin} {simple.get('timing_type')} {entry[1]}"
+                index_1 = [value * scale for value in _liberty_numbers(parts["index_1"][0], what)]
+                index_2 = [value * scale for value in _liberty_numbers(parts["index_2"][0], what)]
+                values = [[value * scale for value in _liberty_numbers(row, what)] for row in parts["values"]]
+                tables[(pin, simple.get("related_pin"), simple.get("timing_type"), entry[1].split("_")[0])] = (
+                    index_1, index_2, values)
         return tables
+
+    def width_tables(self, cell, corner_name):
+        """{(pin, level): [(index_1 or None, values)]} of the cell's min_pulse_width tables in the kit Liberty of the
+        corner, in seconds."""
+        path, scale, groups = self._timing_groups(cell, corner_name)
+        return width_tables_of(f"{path}, {self.cell_name(cell)}", groups, scale)
 
     def lef_size(self, cell):
         """Return (width, height) in um from the cell's LEF MACRO."""

@@ -397,6 +397,7 @@ class WidthPoint:
     failing: float | None                  # the failing end of the final bracket, None when void
     runs: int                              # transients of this point, delay runs and confirmations included
     void: str                              # why the point is void, or empty
+    swing: float                           # the least width whose pulse reaches the far rail, threshold to threshold
 
 
 @dataclasses.dataclass(frozen=True)
@@ -425,6 +426,7 @@ class WidthTable:
     rounds: int
     transients: int
     void: list[str]                        # why the table could not be finished, one line a void point
+    kit_error: float | None                # median error in percent against the kit's table; None without one
 
     @property
     def name(self):

@@ -3,11 +3,11 @@ import re
 from pathlib import Path
 
 from . import comparison, constraints, records, widths
-from .gate import WIDTH_EDGES, check_label, checks, counted, heldout_error, heldout_place, label, library_figure
+from .gate import check_label, checks, counted, heldout_error, heldout_place, label, library_figure
 from .gate import worst_constraint
-from .kit import _LIBERTY_TOKEN, Kit, _liberty_group
+from .kit import Kit, liberty_timing_groups, width_tables_of
 from .records import CellTables, read_json
-from .tables import EDGE_TOLERANCE, _axis, _bracket
+from .widths import kit_value
 
 PS, FF = 1e-12, 1e-15
 
@@ -105,26 +105,9 @@ def kit_liberty(corner):
     return Kit().liberty_file(corner)
 
 
-def _braced(text, start, path):
-    """The text from start, which is an opening brace, to the brace that closes it."""
-    depth = 0
-    for found in re.finditer(r"[{}]", text[start:]):
-        depth += 1 if found[0] == "{" else -1
-        if depth == 0:
-            return text[start:start + found.end()]
-    raise ReportError(f"{path} ends inside the group that opens at character {start}; the file is cut short")
-
-
-def _numbers(text, what, path):
-    try:
-        return [float(part) for part in text.split(",") if part.strip()]
-    except ValueError:
-        raise ReportError(f"{path}: {what} is not a list of numbers: {text!r}") from None
-
-
 def kit_widths(path, cells):
     """{(cell, pin, level): [(index_1 or None, values)]} of the min_pulse_width tables of the given cells in a kit's
-    Liberty, in seconds; a rise_constraint is the high pulse, as OpenSTA reads it, and a scalar has no index_1."""
+    Liberty, in seconds."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} does not exist; the kit's pulse widths are read from it")
@@ -133,53 +116,14 @@ def kit_widths(path, cells):
     if not unit:
         raise ReportError(f"{path} gives no time_unit of 1ns or 1ps")
     scale = {"ns": 1e-9, "ps": 1e-12}[unit[1]]
-    levels = {edge: level for level, edge in WIDTH_EDGES.items()}
     found = {}
     for cell in cells:
-        head = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-        if not head:
+        if not re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M):
             continue
-        body = re.sub(r"/\*.*?\*/", " ", _braced(text, head.end() - 1, path), flags=re.S).replace("\\\n", " ")
-        statements, _ = _liberty_group(_LIBERTY_TOKEN.findall(body), 1, 1)
-        for pin in statements:
-            if pin[0] != "group" or pin[1] != "pin":
-                continue
-            for timing in pin[3]:
-                if timing[0] != "group" or timing[1] != "timing":
-                    continue
-                attributes = {entry[1]: entry[2] for entry in timing[3] if entry[0] == "simple"}
-                if attributes.get("timing_type") != "min_pulse_width":
-                    continue
-                for group in timing[3]:
-                    if group[0] != "group" or group[1] not in ("rise_constraint", "fall_constraint"):
-                        continue
-                    where = f"{cell} pin {pin[2][0]} min_pulse_width {group[1]}"
-                    entries = {entry[1]: entry[2] for entry in group[3] if entry[0] == "complex"}
-                    if len(entries.get("values", [])) != 1:
-                        raise ReportError(f"{path}: {where} has no single row of values")
-                    values = [value * scale for value in _numbers(entries["values"][0], f"{where} values", path)]
-                    index = None
-                    if "index_1" in entries:
-                        index = [slew * scale for slew in _numbers(entries["index_1"][0], f"{where} index_1", path)]
-                        if len(index) != len(values):
-                            raise ReportError(f"{path}: {where} has {len(values)} values for {len(index)} slews")
-                    elif len(values) != 1:
-                        raise ReportError(f"{path}: {where} has {len(values)} values and no index_1")
-                    key = (cell, str(pin[2][0]), levels[group[1].split("_")[0]])
-                    found.setdefault(key, []).append((index, values))
+        for (pin, level), tables in width_tables_of(f"{path}, {cell}", liberty_timing_groups(path, text, cell),
+                                                    scale).items():
+            found[(cell, pin, level)] = tables
     return found
-
-
-def kit_value(index, values, slew):
-    """A kit table's value at one slew, linear between the two index entries around it; None outside its index."""
-    if index is None:
-        return values[0]
-    axis = _axis(index, "the kit's index_1")
-    tolerance = EDGE_TOLERANCE * axis[-1]
-    if slew < axis[0] - tolerance or slew > axis[-1] + tolerance:
-        return None
-    position, fraction = _bracket(axis, slew, "related_pin_transition")
-    return float(values[position] + (values[position + 1] - values[position]) * fraction)
 
 
 def width_values(table, found):
@@ -208,9 +152,9 @@ def width_rows(records, kit, kit_path, bound=constraints.HELDOUT_BOUND):
              "kit's value reads none where the kit has no such table and outside where the slew lies outside its "
              "index.", "",
              "| cell | pin | level | cases | points bisected | transients | worst held-out error (ps) | "
-             "at related_pin_transition (ps) | written to the Liberty | width at related_pin_transition (ps), ours / "
-             "kit's |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "at related_pin_transition (ps) | median error against the kit (%) | written to the Liberty | "
+             "width at related_pin_transition (ps), ours / kit's |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for record, table in pulses:
         misses = widths.table_misses(table)
         if misses:
@@ -226,7 +170,8 @@ def width_rows(records, kit, kit_path, bound=constraints.HELDOUT_BOUND):
             error, place = f"{worst.error / PS:.2f}", f"{worst.slew / PS:.1f}"
         found = kit.get((record.cell, table.pin, table.level), [])
         lines.append(f"| {record.cell} | {table.pin} | {table.level} | {_cell_text('; '.join(table.cases))} | "
-                     f"{len(table.points)} | {table.transients} | {error} | {place} | {written} | "
+                     f"{len(table.points)} | {table.transients} | {error} | {place} | "
+                     f"{'none' if table.kit_error is None else f'{table.kit_error:.1f}'} | {written} | "
                      f"{width_values(table, found)} |")
     return lines
 

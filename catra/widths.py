@@ -6,7 +6,8 @@ import numpy as np
 from . import arcs, constraints, ngspice, tables, waveform
 from .constraints import CONFIRM, HELDOUT_BOUND, LIMIT, PUSHOUT, SETTLE, SPLIT_BOUND, TAIL
 from .records import WidthHeldout, WidthPoint, WidthTable
-from .stimulus import PlanError, Situation, Timeline, code_salt, max_step, ramp
+from .stimulus import (PlanError, Situation, Timeline, check_storage, code_salt, max_step, ramp, settled,
+                       storage_vectors)
 
 CODE = ("widths.py", "constraints.py", "decks/constraint.sp")   # in the cache key of every pulse-width deck
 
@@ -40,7 +41,45 @@ def table_misses(table: WidthTable, limit=HELDOUT_BOUND):
         if point.error > limit:
             reasons.append(f"midpoint error {point.error / 1e-12:.2f} ps over {limit / 1e-12:.1f} ps at "
                            f"{point.slew / 1e-12:.1f} ps, left at the point limit")
+    if table.kit_error is not None and table.kit_error > constraints.KIT_BOUND:
+        reasons.append(f"median error {table.kit_error:.1f}% against the kit's table, over "
+                       f"{constraints.KIT_BOUND:.0f}%")
     return reasons
+
+
+def kit_value(index, values, slew):
+    """A kit table's value at one slew, linear between the two index entries around it; None outside its index."""
+    if index is None:
+        return values[0]
+    axis = tables._axis(index, "the kit's index_1")
+    tolerance = tables.EDGE_TOLERANCE * axis[-1]
+    if slew < axis[0] - tolerance or slew > axis[-1] + tolerance:
+        return None
+    position, fraction = tables._bracket(axis, slew, "related_pin_transition")
+    return float(values[position] + (values[position + 1] - values[position]) * fraction)
+
+
+def kit_widths(table: WidthTable, kit_tables):
+    """The kit's width at each of our slews, the greatest where the kit has more than one table of the pin and level;
+    None at a slew outside every kit index, and an empty list when the kit has no such table."""
+    found = kit_tables.get((table.pin, table.level), [])
+    if not found:
+        return []
+    widths = []
+    for slew in table.slews:
+        theirs = [value for value in (kit_value(index, values, slew) for index, values in found) if value is not None]
+        widths.append(max(theirs) if theirs else None)
+    return widths
+
+
+def kit_error(table: WidthTable, kit_tables):
+    """The median error in percent of the table's values against the kit's at our slews; None without values or a
+    kit table that covers one of our slews."""
+    if table.values is None:
+        return None
+    errors = [abs(ours - theirs) / theirs * 100 for ours, theirs in zip(table.values, kit_widths(table, kit_tables))
+              if theirs is not None]
+    return float(np.median(errors)) if errors else None
 
 
 def kept(table: WidthTable):
@@ -128,10 +167,16 @@ class PulseFrame:
     old: float                   # volts of the pin outside and during the pulse
     new: float
     step: float
+    start: dict = dataclasses.field(default_factory=dict)   # .nodeset and stored levels of a settled start
 
     @property
     def first_time(self):
         return self.base + self.lead
+
+    @property
+    def swing(self):
+        """The least width whose pulse reaches the far rail: its second edge starts as the first one ends."""
+        return self.ramp - self.lead + self.second_lead
 
     def second_start(self, width):
         return self.first_time + width - self.second_lead
@@ -169,14 +214,13 @@ class PulseFrame:
 
 
 def pulse_frame(setting, planner, pulse, slew):
-    """The frame of one slew: set-up moves to the case's state, then the pulse."""
+    """The frame of one slew: the cell settled in the case's state with its inputs held from time zero, then the
+    pulse."""
     thresholds = setting.thresholds
     if not math.isclose(thresholds.input["rise"], thresholds.input["fall"]):
         raise PlanError(f"{pulse.cell}: a pulse width needs one input threshold for both edges, not "
                         f"{thresholds.input['rise']} and {thresholds.input['fall']}")
-    here = planner.start()
-    timeline = Timeline(setting, dict(zip(planner.inputs, here.inputs)))
-    timeline.walk(planner, here, pulse.before, lambda moved: SETTLE if moved else constraints.QUIET_GAP)
+    timeline = Timeline(setting, dict(zip(planner.inputs, pulse.before.inputs)))
     full = ramp(slew, thresholds, pulse.first_edge)
     rising_share = thresholds.input["rise"]
     lead = full * (rising_share if pulse.first_edge == "rise" else 1 - rising_share)
@@ -185,8 +229,8 @@ def pulse_frame(setting, planner, pulse, slew):
     prefix = [float(value) for time, level in timeline.pairs[pulse.pin]
               for value in (time, setting.vdd * float(level))]
     sources = [(pin, pairs) for pin, pairs in timeline.sources() if pin != pulse.pin]
-    return PulseFrame(pulse, slew, sources, prefix, timeline.time + constraints.MARGIN, full, lead, second_lead, old,
-                      setting.vdd - old, max_step(full))
+    return PulseFrame(pulse, slew, sources, prefix, timeline.time, full, lead, second_lead, old, setting.vdd - old,
+                      max_step(full), settled(setting, pulse.before))
 
 
 def transient_point(setting, frame_, width, events=()):
@@ -194,9 +238,12 @@ def transient_point(setting, frame_, width, events=()):
     sources = dict(frame_.sources)
     sources[frame_.pulse.pin] = constraints._pairs_text(frame_.pairs(width))
     end = frame_.window_end(width)
+    storage = frame_.start.get("storage", {})
     return {"sources": [(pin, sources[pin]) for pin in setting.inputs],
             "loads": [(out, f"{constraints.LOAD:.6e}") for out in setting.outputs], "tstop": f"{end + TAIL:.12e}",
-            "tmax": f"{frame_.step:.4e}", "tstep": f"{frame_.step:.4e}", "events": list(events), "step": frame_.step}
+            "tmax": f"{frame_.step:.4e}", "tstep": f"{frame_.step:.4e}",
+            "events": [dict(event, storage=storage) for event in events], "step": frame_.step,
+            "nodeset": frame_.start.get("nodeset", []), "storage": storage}
 
 
 # DELAY OF A WIDE PULSE
@@ -242,9 +289,11 @@ def deck_point(setting, frame_, delay, seed=None, neighbour=False, index=0):
             "compare": compare, "level": number(level), "least": number(LEAST_WIDTH), "seed": seed,
             "neighbour": number(constraints.NEIGHBOUR) if neighbour else None,
             "inside": f"p{index}_inside.raw", "outside": f"p{index}_outside.raw",
+            "nodeset": frame_.start.get("nodeset", []), "storage": sorted(frame_.start.get("storage", {}).items()),
             "judge": {"delay": delay, "slew": frame_.slew, "related_slew": frame_.slew,
                       "constrained_slew": frame_.slew, "base": frame_.base, "ramp": frame_.ramp,
-                      "lead": frame_.lead, "second_lead": frame_.second_lead}}
+                      "lead": frame_.lead, "second_lead": frame_.second_lead,
+                      "storage": frame_.start.get("storage", {})}}
 
 
 @dataclasses.dataclass
@@ -256,17 +305,19 @@ class WidthMeasure(constraints.ConstraintMeasure):
         3: "its bracket still passed at both ends after every widening allowed, or left the widths searched",
         4: "its bracket still failed at both ends after every widening allowed, or left the widths searched",
         5: "its seeded bracket passed at the low end and failed at the high end",
+        6: constraints.VOID_REASONS[6],
     }
 
     def frame_of(self, point):
         return PulseFrame(self.check, point["slew"], [], [], point["base"], point["ramp"], point["lead"],
-                          point["second_lead"], 0.0, 0.0, 0.0)
+                          point["second_lead"], 0.0, 0.0, 0.0, {"storage": point.get("storage", {})})
 
     def confirm(self, plots, frame_, expected, delay):
         """(passed, measured width, extreme) of a confirmation run read from its raw file."""
         if len(plots) != 1:
             raise ngspice.SimulationError(f"a confirmation run wrote {len(plots)} plots, expected 1")
         plot = plots[0]
+        check_storage(plot, frame_.start.get("storage", {}), self.vdd)
         time = plot.time
         pulse = self.check
         source = plot[f"v({pulse.pin.lower()})"]
@@ -282,14 +333,18 @@ class WidthMeasure(constraints.ConstraintMeasure):
 def width_request(setting, pulse, job, points):
     """(deck, measure, salt) of one case's points, all in one deck so that each seeds the next."""
     number = constraints._number
-    vectors = [f"v({pin.lower()})" for pin in setting.inputs + setting.outputs]
+    vectors = [f"v({pin.lower()})" for pin in setting.inputs + setting.outputs] + storage_vectors(setting)
+    if len({tuple(point["nodeset"]) for point in points}) > 1:
+        raise PlanError(f"{setting.cell} {pulse.name}: the points of one pulse-width deck start from more than one "
+                        "state, and its .nodeset holds one")
     text = ngspice.render(
         "constraint.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
         netlist=setting.netlist.resolve(), temp=setting.temp, options=constraints.OPTIONS,
         supplies=setting.supplies(), inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports,
         cell=setting.cell, vectors=vectors, load=f"{constraints.LOAD:.6e}", limit=number(LIMIT),
         coarse=number(constraints.COARSE), doublings=constraints.DOUBLINGS, confirm=number(CONFIRM),
-        resolution=number(constraints.RESOLUTION), points=points)
+        resolution=number(constraints.RESOLUTION), points=points,
+        nodeset=list(zip(setting.storage_nets, points[0]["nodeset"])), half=number(setting.vdd / 2))
     raws = [name for point in points for name in (point["inside"], point["outside"])]
     deck = ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)
     measure = WidthMeasure(setting.vdd, setting.thresholds, pulse, [point["judge"] for point in points])
@@ -323,8 +378,9 @@ def bisect(setting, planner, pulse, slews, estimate, job):
         points.append(deck_point(setting, frame_, delay, seed, estimate is None and index > 0, index))
     found = yield job, points, WidthDeck(setting, pulse)
     return [WidthPoint(slew=float(result["related_slew"]), case=pulse.side, value=result["value"],
-                       failing=result["failing"], runs=int(result["runs"]) + 1, void=result["void"])
-            for result in found]
+                       failing=result["failing"], runs=int(result["runs"]) + 1, void=result["void"],
+                       swing=frame_.swing)
+            for result, frame_ in zip(found, frames)]
 
 
 # TABLE FLOW
@@ -338,13 +394,14 @@ def interpolate(slews, values, slew):
 
 
 def greatest(found, slews):
-    """At each slew, the greatest width over the cases; None where any case is void."""
+    """At each slew, the greatest width over the cases, and never less than the pulse that reaches the far rail;
+    None where any case is void."""
     values = []
     for slew in slews:
         here = [point for point in found if math.isclose(point.slew, slew, rel_tol=1e-9)]
         if not here or any(point.value is None for point in here):
             return None
-        values.append(max(point.value for point in here))
+        values.append(max(max(point.value, point.swing) for point in here))
     return values
 
 
@@ -432,4 +489,5 @@ def width_flow(setting, planner, pulses):
         cell=first.cell, pin=first.pin, level=first.level, output=first.output,
         cases=[pulse.side for pulse in pulses], slews=slews, values=values, scalar=scalar, points=measured,
         heldout=heldout, limited=limited, rounds=rounds, transients=sum(point.runs for point in measured),
-        void=[f"void at {point.slew / 1e-12:.1f} ps from {point.case}: {point.void}" for point in void])
+        void=[f"void at {point.slew / 1e-12:.1f} ps from {point.case}: {point.void}" for point in void],
+        kit_error=None)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from catra import cli, contents, liberty, records
+from catra import cli, comparison, contents, liberty, records
 from catra.constraints import HELDOUT_BOUND
 from catra.contents import ContentsError, LeftOut
 from catra.kit import CORNERS, parse_liberty_header
@@ -53,7 +53,7 @@ def width(pin, level, error=1e-12, cell=CELL):
     return WidthTable(cell=cell, pin=pin, level=level, output="Q", cases=["D=1"], slews=slews,
                       values=[200e-12, 210e-12, 260e-12], scalar=False, points=[],
                       heldout=[WidthHeldout(slew=100e-12, table=205e-12, direct=205e-12 + error, error=error)],
-                      limited=[], rounds=1, transients=40, void=[])
+                      limited=[], rounds=1, transients=40, void=[], kit_error=None)
 
 
 def cell_tables(cell, inputs, output, arcs, constraints, widths, origin):
@@ -396,11 +396,14 @@ def report_project(folder, readme=README):
         "checks": {"reference": {"status": "pass", "items": []}, "liberty": {"status": "open"}}}))
     (signoff / "models" / "reference.tt.csv").write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
                                                          f"{CELL},D-Q,combinational,cell_rise,0 0,90,100\n")
+    entries = comparison.read_reference(signoff / "models" / "reference.tt.csv")
+    records.save(comparison.decide(entries, {(CELL, "combinational")}, "tt", "reference.tt.csv"),
+                 folder / "build" / "tables" / "tt" / "kit-types.json")
     (folder / "README.md").write_text(readme)
     return ["library-report", "--corner", "tt", "--tables", str(folder / "build" / "tables"),
             "--signoff", str(signoff / "report.json"), "--out", str(folder / "reports"),
             "--lib", str(folder / "build" / "lib"), "--pending", str(folder / "pending"),
-            "--readme", str(folder / "README.md"), CELL, GATE_CELL]
+            "--readme", str(folder / "README.md"), "--plots", str(folder / "build" / "plots"), CELL, GATE_CELL]
 
 
 def test_library_report_rewrites_the_readme_block(tmp_path, capsys):

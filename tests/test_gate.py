@@ -395,7 +395,7 @@ def width_table(error=1 * PS, level="high", void=(), limited=(), heldout=None, t
     return {"cell": CELL, "pin": "GATE", "level": level, "output": "Q", "cases": ["D=0 Q=0"],
             "slews": [10e-12, 300e-12, 1500e-12], "values": None if void else [180e-12, 230e-12, 410e-12],
             "scalar": False, "points": [], "heldout": None if void else heldout, "limited": list(limited),
-            "rounds": 1, "transients": transients, "void": list(void)}
+            "rounds": 1, "transients": transients, "void": list(void), "kit_error": None}
 
 
 def pulsed(*tables, constraints=()):
@@ -492,7 +492,7 @@ def test_gate_command_on_width_tables(tmp_path, capsys):
     status, output = run_gate(tmp_path, capsys, widths=[width_table(3.001 * PS)], rows=[key])
     assert status == 0 and "MISS" not in output.out
     assert f"left out of the Liberty, listed in {tmp_path / 'pending'}: {key}: held-out error 3.00 ps" in output.out
-    assert output.out.splitlines()[-1].endswith("; 1 constraint table left out and listed")
+    assert "; 1 constraint table left out and listed;" in output.out.splitlines()[-1]
 
     # a listed table that now passes is a stale row
     status, output = run_gate(tmp_path, capsys, widths=[width_table(2.999 * PS)], rows=[key])

@@ -483,8 +483,8 @@ def test_a_library_with_a_cell_left_out_whole_reads_without_warning(tmp_path):
     cells = left_out_of(argparse.Namespace(cells=[CELL, GATE_CELL], corner="tt", leave_out=str(path)))
     assert cells == [GATE_CELL]
     text = liberty.library_text("catra_tt", CORNERS["tt"], kit_header(), [gate_measured(gate_constraints())],
-                                {GATE_CELL: GATE_VIEW}, {GATE_CELL: GATE_FUNCTION})
-    assert CELL not in text and f'cell ("{GATE_CELL}")' in text
+                                {GATE_CELL: GATE_VIEW}, {GATE_CELL: GATE_FUNCTION}, NO_ROWS)
+    assert f'cell ("{CELL}")' not in text and f'cell ("{GATE_CELL}")' in text
     assert_opensta_and_yosys_read(tmp_path, text)
 
 
@@ -736,7 +736,7 @@ def pulse(level, values, pin="GATE", output="Q", scalar=False, error=1e-12, cell
     heldout = [WidthHeldout(slew=95e-12, table=values[0], direct=values[0] + error, error=error)]
     return WidthTable(cell=cell, pin=pin, level=level, output=output, cases=["D=0 Q=0"], slews=list(WIDTH_SLEWS),
                       values=list(values), scalar=scalar, points=[], heldout=heldout, limited=[], rounds=1,
-                      transients=60, void=[])
+                      transients=60, void=[], kit_error=None)
 
 
 def latch_pulses():

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from catra import comparison, records
+from catra.kit import KitError
 from catra import report as reporting
 from catra.records import (ArcTables, CellTables, ConstraintPoint, ConstraintTable, HeldoutReport, LimitedCell,
                            MaxCapacitance, PinCapacitance, RefinementSummary, RunOrigin, RunShare, ScanRecord, ScanRow,
@@ -322,11 +323,12 @@ KIT_VALUES = [150e-12, 260e-12, 480e-12, 900e-12]
 def width(error=1 * PS, level="high", values=(181e-12, 330e-12, 700e-12, 950e-12), scalar=False, void=()):
     """A GATE pulse-width table of cell_a; void reasons leave it without values or held-out points."""
     heldout = [WidthHeldout(slew=95e-12, table=200e-12, direct=200e-12 + error, error=error)]
-    points = [WidthPoint(slew, "CLK=0 GCLK=0", value, value - 0.4e-12, 9, "")
+    points = [WidthPoint(slew, "CLK=0 GCLK=0", value, value - 0.4e-12, 9, "", 0.0)
               for slew, value in zip(WIDTH_SLEWS, values)]
     return WidthTable(cell="cell_a", pin="GATE", level=level, output="GCLK", cases=["CLK=0 GCLK=0", "CLK=1 GCLK=0"],
                       slews=list(WIDTH_SLEWS), values=None if void else list(values), scalar=scalar, points=points,
-                      heldout=None if void else heldout, limited=[], rounds=1, transients=60, void=list(void))
+                      heldout=None if void else heldout, limited=[], rounds=1, transients=60, void=list(void),
+                      kit_error=None)
 
 
 @pytest.fixture
@@ -372,7 +374,7 @@ def test_kit_widths_of_the_kits_own_tt_liberty():
     ('values("0.1500000000, 0.2600000000, 0.4800000000, 0.9000000000")',
      'values("0.1500000000, 0.2600000000, 0.4800000000")', "has 3 values for 4 slews"),
     ('values("0.4000000000")', 'values("0.4000000000, 0.5")', "has 2 values and no index_1"),
-    ('values("0.1500000000, 0.2600000000', 'values("0.1500000000, 0.26x', "is not a list of numbers"),
+    ('values("0.1500000000, 0.2600000000', 'values("0.1500000000, 0.26x', "not a list of numbers"),
     ('time_unit : "1ns";', 'time_unit : "1us";', "no time_unit of 1ns or 1ps"),
 ])
 def test_garbled_kit_width_table_fails(tmp_path, old, new, message):
@@ -380,14 +382,14 @@ def test_garbled_kit_width_table_fails(tmp_path, old, new, message):
     assert text.count(old) == 1
     path = tmp_path / "kit.lib"
     path.write_text(text.replace(old, new))
-    with pytest.raises(ReportError, match=message):
+    with pytest.raises((ReportError, KitError), match=message):
         kit_widths(path, ["cell_a", "cell_b"])
 
 
 def test_kit_liberty_cut_short_fails(tmp_path):
     path = tmp_path / "kit.lib"
     path.write_text((CASES / "kit_widths.lib").read_text()[:-200])
-    with pytest.raises(ReportError, match="the file is cut short"):
+    with pytest.raises(KitError, match="ends early"):
         kit_widths(path, ["cell_b"])
 
 
@@ -395,9 +397,9 @@ def test_width_rows_beside_the_kit(tmp_path, kit_widths_case):
     flat = width(level="low", values=(301e-12, 302.5e-12, 303e-12, 300.8e-12), scalar=True)
     text = section(write_report(project(tmp_path, widths=[width(), flat])).read_text())
     assert "pin and level in its `kit_widths.lib`, interpolated linearly in related_pin_transition" in text
-    assert ("| cell_a | GATE | high | CLK=0 GCLK=0; CLK=1 GCLK=0 | 4 | 60 | 1.00 | 95.0 | yes | "
+    assert ("| cell_a | GATE | high | CLK=0 GCLK=0; CLK=1 GCLK=0 | 4 | 60 | 1.00 | 95.0 | none | yes | "
             "10.0: 181.0 / 150.0; 450.0: 330.0 / 370.0; 1100.0: 700.0 / 690.0; 1600.0: 950.0 / outside |") in text
-    assert ("| cell_a | GATE | low | CLK=0 GCLK=0; CLK=1 GCLK=0 | 4 | 60 | 1.00 | 95.0 | "
+    assert ("| cell_a | GATE | low | CLK=0 GCLK=0; CLK=1 GCLK=0 | 4 | 60 | 1.00 | 95.0 | none | "
             "yes, as a scalar of 303.0 ps | 10.0: 301.0 / none; 450.0: 302.5 / none; 1100.0: 303.0 / none; "
             "1600.0: 300.8 / none |") in text
 
@@ -405,8 +407,8 @@ def test_width_rows_beside_the_kit(tmp_path, kit_widths_case):
 def test_width_row_of_a_table_left_out(tmp_path, kit_widths_case):
     tables = [width(3.25 * PS), width(level="low", void=["10.0 ps from CLK=0 GCLK=0: no passing width"])]
     text = section(write_report(project(tmp_path, widths=tables)).read_text())
-    assert "| 3.25 | 95.0 | no: held-out error 3.25 ps over 3.0 ps at 95.0 ps | 10.0: 181.0 / 150.0;" in text
-    assert ("| none |  | no: 10.0 ps from CLK=0 GCLK=0: no passing width | none while a point is void |") in text
+    assert "| 3.25 | 95.0 | none | no: held-out error 3.25 ps over 3.0 ps at 95.0 ps | 10.0: 181.0 / 150.0;" in text
+    assert ("| none |  | none | no: 10.0 ps from CLK=0 GCLK=0: no passing width | none while a point is void |") in text
     assert ("Constraint tables written to the Liberty: none, 2 tables left out (0 setup, hold or clock-gating tables "
             "and 2 pulse-width tables).") in text
     assert "1 of the 2 tables is void, with no held-out error, and not part of this figure." in text

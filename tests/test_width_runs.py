@@ -70,3 +70,33 @@ def test_the_bisected_width_agrees_with_a_scan_at_1_ps(bisected):
     first = chosen[verdicts.index(True)]
     # the scan puts the least passing width in (first - 1 ps, first], the bisection in (failing, value]
     assert first - 1 * PS < result["value"] and result["failing"] < first, (first, result)
+
+
+def test_the_pulse_starts_from_the_settled_state(bisected):
+    setting, frame, delay, result, root = bisected
+    assert frame.start["nodeset"] and set(frame.start["storage"]) == set(setting.storage_nets)
+    assert frame.base == stimulus.START and frame.prefix == [0.0, 0.0]
+    deck, _, _ = widths.width_request(setting, frame.pulse, "look", [widths.deck_point(setting, frame, delay)])
+    for net, volts in zip(setting.storage_nets, frame.start["nodeset"]):
+        assert f".nodeset v(xdut.{net.lower()})={volts}" in deck.text
+
+
+def test_width_point_from_the_wrong_stored_value_is_void(bisected):
+    # before a high pulse GATE is low and the latch holds, so the other rail is an operating point too
+    setting, frame, delay, result, root = bisected
+    flipped = [f"{setting.vdd - float(volts):.4g}" for volts in frame.start["nodeset"]]
+    wrong = dataclasses.replace(frame, start=dict(frame.start, nodeset=flipped))
+    deck, measure, salt = widths.width_request(setting, frame.pulse, "wrong-start",
+                                               [widths.deck_point(setting, wrong, delay)])
+    (found,) = ngspice.run(deck, measure, root=root, salt=salt, origin=TEST_ORIGIN).points
+    assert found["void"] == constraints.VOID_REASONS[6] and found["value"] is None, found
+
+
+def test_width_deck_holds_one_start(bisected):
+    setting, frame, delay, result, root = bisected
+    other = dataclasses.replace(frame, start=dict(frame.start, nodeset=[f"{setting.vdd - float(volts):.4g}"
+                                                                        for volts in frame.start["nodeset"]]))
+    for frames in ((frame, other), (other, frame)):
+        points = [widths.deck_point(setting, one, delay, index=index) for index, one in enumerate(frames)]
+        with pytest.raises(stimulus.PlanError, match="start from more than one state"):
+            widths.width_request(setting, frame.pulse, "two-starts", points)

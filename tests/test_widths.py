@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import types
@@ -105,8 +106,8 @@ def dataclass_replace(shape, **changes):
 
 # GREATEST OVER THE CASES
 
-def point(slew, case, value, void=""):
-    return WidthPoint(slew, case, value, None if value is None else value - 0.4 * PS, 10, void)
+def point(slew, case, value, void="", swing=0.0):
+    return WidthPoint(slew, case, value, None if value is None else value - 0.4 * PS, 10, void, swing)
 
 
 @pytest.mark.parametrize("first, second", [(120 * PS, 50 * PS), (50 * PS, 120 * PS)])
@@ -145,7 +146,7 @@ def test_a_slew_outside_the_table_is_an_error(slew):
 
 # WHAT A TABLE MISSES
 
-def table(heldout_error=1 * PS, limited_error=None, void=(), values=VALUES):
+def table(heldout_error=1 * PS, limited_error=None, void=(), values=VALUES, kit_error=None):
     heldout = [WidthHeldout(50 * PS, 130 * PS, 130 * PS + heldout_error, heldout_error),
                WidthHeldout(400 * PS, 200 * PS, 200 * PS, 0.0)]
     limited = [] if limited_error is None else [WidthHeldout(1100 * PS, 475 * PS, 475 * PS + limited_error,
@@ -153,7 +154,7 @@ def table(heldout_error=1 * PS, limited_error=None, void=(), values=VALUES):
     return WidthTable(cell=LATCH, pin="GATE", level="high", output="Q", cases=["a", "b"], slews=SLEWS,
                       values=None if void else list(values), scalar=False, points=[],
                       heldout=None if void else heldout, limited=limited, rounds=3, transients=100,
-                      void=list(void))
+                      void=list(void), kit_error=kit_error)
 
 
 def test_a_held_out_error_just_inside_the_bound_is_kept():
@@ -225,21 +226,24 @@ def refinement(monkeypatch, sample_views):
     return lambda width_of: drive(widths.width_flow(setting, stimulus.Planner(model), pulses), width_of)
 
 
+# the kit's slew runs from 20 to 80% of the swing, so a pulse reaches the far rail from a width of slew / 0.6, and
+# widths above 2 slew stand clear of that
+
 def test_a_straight_table_stops_at_its_start_grid(refinement):
-    found, asked = refinement(lambda slew, rail: 100 * PS + 0.1 * slew + (5 * PS if rail == "1" else 0.0))
-    assert len(found.slews) == 3 and found.values[0] == pytest.approx(105 * PS + 1 * PS)
+    found, asked = refinement(lambda slew, rail: 100 * PS + 2 * slew + (5 * PS if rail == "1" else 0.0))
+    assert len(found.slews) == 3 and found.values[0] == pytest.approx(105 * PS + 20 * PS)
     assert not found.limited and widths.kept(found) and not found.scalar
     assert [job for job, _ in asked if not job.endswith("delay")] == ["grid0-Q0", "grid0-Q1", "grid1-Q0", "grid1-Q1",
                                                                        "heldout-Q0", "heldout-Q1"]
 
 
 def test_each_case_is_seeded_from_its_own_widths(refinement):
-    found, _ = refinement(lambda slew, rail: 100 * PS + 0.1 * slew if rail == "1" else 20 * PS)
+    found, _ = refinement(lambda slew, rail: 100 * PS + 2 * slew if rail == "1" else 20 * PS)
     later = [(job, slew, seed) for job, slew, seed in seeds if seed is not None]
     assert later and {job.split("-")[0] for job, _, _ in later} == {"grid1", "heldout"}
     for job, slew, seed in later:
         low, high = (float(value) for value in seed)
-        expected = 20 * PS if job.endswith("Q0") else 100 * PS + 0.1 * slew
+        expected = 20 * PS if job.endswith("Q0") else 100 * PS + 2 * slew
         assert low < expected < high and high - low == pytest.approx(2 * constraints.ESTIMATE)
 
 
@@ -251,10 +255,33 @@ def test_a_bent_table_is_split_up_to_the_point_limit(refinement):
 
 
 def test_a_flat_table_is_scalar(refinement):
-    found, _ = refinement(lambda slew, rail: 150 * PS + (1 * PS if slew > 1e-9 else 0.0))
+    found, _ = refinement(lambda slew, rail: 2600 * PS + (1 * PS if slew > 1e-9 else 0.0))
     assert found.scalar
-    found, _ = refinement(lambda slew, rail: 150 * PS + (3.5 * PS if slew > 1e-9 else 0.0))
+    found, _ = refinement(lambda slew, rail: 2600 * PS + (3.5 * PS if slew > 1e-9 else 0.0))
     assert not found.scalar
+
+
+def test_the_table_is_never_narrower_than_the_pulse_that_reaches_the_rail(refinement):
+    # the bisected widths stay at 150 ps, and from a slew of 90 ps the full-swing pulse is wider
+    found, _ = refinement(lambda slew, rail: 150 * PS)
+    assert found.values[0] == pytest.approx(150 * PS)
+    assert found.values[-1] == pytest.approx(1500 * PS / 0.6)
+    assert all(value == pytest.approx(max(150 * PS, slew / 0.6)) for slew, value in zip(found.slews, found.values))
+    assert all(point.value == pytest.approx(150 * PS) for point in found.points)
+
+
+@pytest.mark.parametrize("first, second", [(120 * PS, 50 * PS), (50 * PS, 120 * PS)])
+def test_the_swing_stands_in_where_it_is_the_greater_in_either_order(first, second):
+    found = [point(10 * PS, "a", 40 * PS, swing=first), point(10 * PS, "b", 45 * PS, swing=second)]
+    assert widths.greatest(found, [10 * PS]) == [120 * PS]
+
+
+def test_the_swing_of_a_frame_by_hand():
+    # a 100 ps ramp crossing its threshold halfway on both edges reaches the rail from a width of 100 ps
+    assert frame().swing == pytest.approx(100 * PS)
+    skewed = dataclasses.replace(frame(), lead=30 * PS, second_lead=70 * PS)
+    assert skewed.swing == pytest.approx(140 * PS)
+    assert max(skewed.pulse_pairs(skewed.swing)[1::2]) == pytest.approx(1.8)
 
 
 def test_the_held_out_slews_are_none_of_the_run_ones(refinement):
@@ -312,3 +339,39 @@ def test_missing_confirmation_raws_fail(tmp_path):
     log = "catra point 0\nvoidcode = 0\nhi = 1e-10\nlo = 9e-11\nruns = 15\ninsidepass = 1\noutsidepass = 0\n"
     with pytest.raises(ngspice.SimulationError, match="wrote no p0_inside.raw"):
         measure().read_deck(tmp_path, log)
+
+
+# AGAINST THE KIT
+
+def test_kit_error_is_the_median_at_our_slews_by_hand():
+    # the kit's line runs 100 ps at 10 ps to 300 ps at 1010 ps, so at our slews it reads 100, 110 and 300 ps
+    ours = table(values=[110 * PS, 99 * PS, 240 * PS])
+    ours = dataclasses.replace(ours, slews=[10 * PS, 60 * PS, 1010 * PS])
+    kit = {("GATE", "high"): [([10 * PS, 1010 * PS], [100 * PS, 300 * PS])]}
+    assert widths.kit_widths(ours, kit) == pytest.approx([100 * PS, 110 * PS, 300 * PS])
+    # errors 10, 10 and 20 percent
+    assert widths.kit_error(ours, kit) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kit_width_takes_the_greater_of_two_kit_tables_in_either_order(order):
+    ours = dataclasses.replace(table(values=[100 * PS, 100 * PS, 100 * PS]), slews=[10 * PS, 500 * PS, 1000 * PS])
+    found = [([10 * PS, 1000 * PS], [80 * PS, 80 * PS]), (None, [90 * PS])]
+    kit = {("GATE", "high"): found if order == 0 else found[::-1]}
+    assert widths.kit_widths(ours, kit) == pytest.approx([90 * PS] * 3)
+
+
+def test_kit_width_outside_the_kit_index_is_not_compared():
+    ours = dataclasses.replace(table(values=[100 * PS, 100 * PS, 100 * PS]), slews=[5 * PS, 500 * PS, 2000 * PS])
+    kit = {("GATE", "high"): [([10 * PS, 1500 * PS], [50 * PS, 200 * PS])]}
+    assert widths.kit_widths(ours, kit)[0] is None and widths.kit_widths(ours, kit)[2] is None
+    assert widths.kit_error(ours, kit) == pytest.approx(abs(100 - (50 + 150 * 490 / 1490)) / (50 + 150 * 490 / 1490) * 100)
+
+
+def test_no_kit_table_gives_no_kit_error():
+    assert widths.kit_error(table(), {("GATE", "low"): [(None, [1e-10])]}) is None
+
+
+def test_kit_error_just_past_the_bound_leaves_the_table_out():
+    assert widths.kept(table(kit_error=25.0))
+    assert widths.table_misses(table(kit_error=25.1)) == ["median error 25.1% against the kit's table, over 25%"]
