@@ -398,9 +398,11 @@ kit declares. ``catra characterise`` refuses a cell whose two models predict dif
 
 A width is read between the 50% crossings of the pulse's two edges, and both edges take the slew of the table's point.
 A pulse narrower than its own ramp never reaches the far rail. Its two ramps meet below it, and the crossings still lie
-the width apart, so the search runs down to a width of zero, where the pulse just touches 50%. The kit's tables keep
-every width at least as long as the full ramp (their values at 0.5 ns and 1.5 ns are the ramp times, 0.833 ns and
-2.5 ns), and ours do not. A pulse that is shorter than the full ramp and still stores is counted as passing.
+the width apart, so the search runs down to a width of zero, where the pulse just touches 50%. The bisected width is
+the cell's own least width. The table takes the greater of it and the least width whose pulse reaches the far rail,
+which is the full ramp for 50% thresholds. A clock or enable pulse that never reaches the rail is no pulse that a
+timing check should accept, and the kit's tables follow the same rule (their values at 0.5 ns and 1.5 ns are the ramp
+times, 0.833 ns and 2.5 ns). Each point records both widths.
 
 Each value that the pulse can store is one case, taken from the first defined reachable state in which the output after
 the pulse differs from the output before it. Every case is a switching test of the kind used for setup. The output must
@@ -423,13 +425,68 @@ clock returns (a clock gate that stores 1).
      - GCLK stores 1, GCLK stores 0
      - CLK rise for 1, CLK fall for 0
 
-Bisection, seeds and confirmations are those of the setup and hold tables, on the width instead of the skew. The
-scan starts at 1.5 ns and steps down by 100 ps, and runs a width of zero once before a point that still passes there is
-void. The confirmations read both crossings back from the raw file. A table has one axis, the pin's slew, with the
-greatest width over the cases at each slew. It starts at three geometric points from 10 ps to 1.5 ns, and every
-interval whose centre lies more than 2 ps off the straight line is split there, worst first, up to 7 points. Held-out
-slews one third along the first, a middle and the last interval are bisected directly and join the one figure of every
-constraint table, bounded by 3 ps. A table whose values all lie within 3 ps of its greatest is written as a scalar.
+Bisection, seeds and confirmations are those of the setup and hold tables, on the width instead of the skew. Every
+transient starts from the settled state of its case, with ``.nodeset`` on the switch model's state nets, and a point
+whose operating point leaves a state net on the wrong side of VDD/2 is void. The scan starts at 1.5 ns and steps down
+by 100 ps, and runs a width of zero once before a point that still passes there is void. The confirmations read both
+crossings back from the raw file. A table has one axis, the pin's slew, with the greatest width over the cases at each
+slew. It starts at three geometric points from 10 ps to 1.5 ns, and every interval whose centre lies more than 2 ps off
+the straight line is split there, worst first, up to 12 points. Held-out slews one third along the first, a middle and
+the last interval are bisected directly and join the one figure of every constraint table, bounded by 3 ps. A table
+whose values all lie within 3 ps of its greatest is written as a scalar. As for the setup and hold tables, a table
+whose median error against the kit's table at our slews exceeds 25% is left out of the Liberty and stands in
+``signoff/pending`` with that median.
+
+The ``make library`` of commit 26fe669 on eight cores simulated these widths (``reports/library-tt.md``). Each is the
+table's value, the greater of the bisected width and the full-swing pulse, beside the kit's value interpolated at the
+same slew. All four tables meet the 3 ps bound at their held-out slews.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse
+     - slews
+     - at 10 ps, ours / kit (ps)
+     - at 66.2 ps, ours / kit (ps)
+     - median against the kit
+     - written
+   * - dlxtp_1 GATE high
+     - 4
+     - 114.5 / 177.5
+     - 111.0 / 252.7
+     - 36.6%
+     - no
+   * - dlclkp_4 CLK low
+     - 5
+     - 150.4 / 135.2
+     - 168.2 / 215.4
+     - 11.6%
+     - yes
+   * - dlxtn_2 GATE_N low
+     - 6
+     - 168.8 / 146.7
+     - 172.8 / 225.5
+     - 28.2%
+     - no
+   * - sdlclkp_2 CLK low
+     - 8
+     - 128.1 / 131.6
+     - 143.8 / 212.1
+     - 31.2%
+     - no
+
+The kit indexes its widths at 10 ps, 0.5 ns and 1.5 ns only, and its values at the two slow slews are the full-swing
+widths. Between 10 ps and 0.5 ns the kit's table is read on a straight line, which lies far above the full-swing width
+there (252.7 ps against our 111.0 ps at 66.2 ps for dlxtp_1). Most of the three misses come from these interior slews.
+At 10 ps ours are 35% narrower than the kit's for dlxtp_1 and 15% wider for dlxtn_2, so the pass test and the kit's
+differ too. Three tables stay out of the Liberty and stand in ``signoff/pending`` with their medians.
+
+The same run measured the twelve setup, hold and clock-gating tables of dlxtn_2 (D against GATE_N) and sdlclkp_2
+(GATE when !SCE and SCE when !GATE, against CLK). All of them meet the 3 ps bound, with a worst held-out error of
+2.40 ps (sdlclkp_2's SCE fall hold). As for dlxtp_1 and dlclkp_4, every table of the falling constrained edge is
+written, and every table of the rising edge misses the kit's median by 26.2 to 28.7% and is left out. The whole
+``make library`` took 26.7 minutes on eight cores until the gate stopped it on the rows that were not yet in
+``signoff/pending``. With the rows in place it ran again from the cache in 2.5 minutes to SIGNOFF OPEN.
 
 Liberty and Verilog views
 -------------------------

@@ -63,9 +63,10 @@ process may use.
 
 From an empty `build/`, `.ci/run` on a clean clone of commit dead37a took 20.5 minutes on two cores
 (`taskset -c 0,1`) and 16.1 minutes on six (`taskset -c 2-7`), the two running at the same time. The constraint tables
-refine in rounds that depend on each other, so more cores gain little. `make library` then took 9.6 minutes on the
-same six cores in the six-core clone, with the four tables of the CI sample read from the cache. The figures of
-`.ci/run` are kept in `reports/ci-time-*.json`.
+refine in rounds that depend on each other, so more cores gain little. The figures of `.ci/run` are kept in
+`reports/ci-time-*.json`. From an empty `build/`, `make library` of the four cells ran 26.7 minutes on eight cores at
+commit 26fe669 up to the gate, 24.8 of them in `catra characterise`, and its signoff run and summary took 2.5 minutes
+more in a second run that read every deck from the cache.
 
 A deck whose cache key is already in `build/cache` is read, not run. A characterisation is therefore fresh only when it
 starts from an empty `build/`, which `make clean` gives and which `.ci/run` has on a clean clone. A `make test` after
