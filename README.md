@@ -23,7 +23,41 @@ their unateness, and sets them beside the kit's `specify` blocks (`doc/predictio
 Everything else of the study stands in `signoff/pending`, a row each.
 
 <!-- library contents: written by python -m catra library-report; do not edit -->
-The table of what the written library holds and leaves out is written here by the next `make library-report`.
+The Liberty `catra_tt` of the last `make library` holds 4 cells at the tt corner. Its tables were written by commit 388e72f on 2026-12-21 05:08:20 UTC.
+
+| cell | timing arcs | constraint tables | pulse widths |
+|---|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | 2 (combinational 1, rising_edge 1) | D setup_falling fall_constraint, D hold_falling fall_constraint | none |
+| sky130_fd_sc_hd__dlclkp_4 | 2 (combinational 2) | GATE setup_rising fall_constraint, GATE hold_rising fall_constraint | CLK min_pulse_width low |
+| sky130_fd_sc_hd__dlxtn_2 | 2 (combinational 1, falling_edge 1) | D setup_rising fall_constraint, D hold_rising fall_constraint | none |
+| sky130_fd_sc_hd__sdlclkp_2 | 1 (combinational 1) | GATE setup_rising fall_constraint when !SCE, GATE hold_rising fall_constraint when !SCE, SCE setup_rising fall_constraint when !GATE, SCE hold_rising fall_constraint when !GATE | none |
+
+It leaves out the following, each with its row of `signoff/pending` where one lists it.
+
+| cell, corner or library | row | reason |
+|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | `study:constraints:sky130_fd_sc_hd__dlxtp_1/D/setup_falling/rise_constraint` | left out of the Liberty: median error 39.6% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlxtp_1 | `study:constraints:sky130_fd_sc_hd__dlxtp_1/D/hold_falling/rise_constraint` | left out of the Liberty: median error 45.5% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlxtp_1 | `study:constraints:sky130_fd_sc_hd__dlxtp_1/GATE/min_pulse_width/rise_constraint` | left out of the Liberty: median error 36.6% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlclkp_4 | `study:constraints:sky130_fd_sc_hd__dlclkp_4/GATE/setup_rising/rise_constraint` | left out of the Liberty: median error 25.8% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlclkp_4 | `study:constraints:sky130_fd_sc_hd__dlclkp_4/GATE/hold_rising/rise_constraint` | left out of the Liberty: median error 28.0% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlxtn_2 | `study:constraints:sky130_fd_sc_hd__dlxtn_2/D/setup_rising/rise_constraint` | left out of the Liberty: median error 26.2% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlxtn_2 | `study:constraints:sky130_fd_sc_hd__dlxtn_2/D/hold_rising/rise_constraint` | left out of the Liberty: median error 28.3% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlxtn_2 | `study:constraints:sky130_fd_sc_hd__dlxtn_2/GATE_N/min_pulse_width/fall_constraint` | left out of the Liberty: median error 28.2% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | `study:constraints:sky130_fd_sc_hd__sdlclkp_2/GATE/setup_rising/rise_constraint/when_!SCE` | left out of the Liberty: median error 27.4% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | `study:constraints:sky130_fd_sc_hd__sdlclkp_2/GATE/hold_rising/rise_constraint/when_!SCE` | left out of the Liberty: median error 28.6% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | `study:constraints:sky130_fd_sc_hd__sdlclkp_2/SCE/setup_rising/rise_constraint/when_!GATE` | left out of the Liberty: median error 28.7% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | `study:constraints:sky130_fd_sc_hd__sdlclkp_2/SCE/hold_rising/rise_constraint/when_!GATE` | left out of the Liberty: median error 26.6% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | `study:constraints:sky130_fd_sc_hd__sdlclkp_2/CLK/min_pulse_width/fall_constraint` | left out of the Liberty: median error 31.2% against the kit's table, over 25% |
+| ss corner | `ci:liberty:ss/present` | the ss corner is not characterised yet; only tt is built |
+| ff corner | `ci:liberty:ff/present` | the ff corner is not characterised yet; only tt is built |
+| ss corner | `catra:liberty:ss/present` | the ss corner is not characterised yet; only tt is built |
+| ff corner | `catra:liberty:ff/present` | the ff corner is not characterised yet; only tt is built |
+| sky130_fd_sc_hd__sdfxtp_4 | `catra:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present` | not characterised yet; it needs the ff and test_cell groups and its constraints |
+| sky130_fd_sc_hd__sedfxtp_1 | `catra:liberty:sky130_fd_sc_hd__sedfxtp_1/tt/present` | not characterised yet; it needs the ff and test_cell groups and its constraints |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | `catra:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present` | planned for the next release, not characterised yet |
+| library | `study:liberty:ff-test_cell` | the ff and test_cell groups of the scan flip-flops are not built yet |
+| library | `study:liberty:power` | internal_power and leakage_power are not characterised yet; the library holds timing only |
 <!-- end of library contents -->
 
 ## Commands

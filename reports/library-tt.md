@@ -1,11 +1,13 @@
 # CATRA library at tt, from make library
 
-Written by `python -m catra library-report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4` after `make library`, from the tables that its `catra characterise` wrote and signoff's report `build/signoff/catra/report.json` of its `signoff run signoff/catra.toml`. The run that wrote a cell's tables is not always the one that simulated them, because decks already in `build/cache` are read, not run again:
+Written by `python -m catra library-report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdlclkp_2` after `make library`, from the tables that its `catra characterise` wrote and signoff's report `build/signoff/catra/report.json` of its `signoff run signoff/catra.toml`. The run that wrote a cell's tables is not always the one that simulated them, because decks already in `build/cache` are read, not run again:
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:38:39 UTC: 1201 points; commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC: 664 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC | commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:38:39 UTC: 1347 points; commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC: 742 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 1905 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 2137 points |
+| sky130_fd_sc_hd__dlxtn_2 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 2013 points |
+| sky130_fd_sc_hd__sdlclkp_2 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 3639 points |
 
 ## Arcs
 
@@ -102,6 +104,83 @@ Delays of the side states that `when GATE` allows at the grid corners (ps), from
 
 Halving the time step moved no delay or slew by more than 0.131 ps at the four grid corners.
 
+### sky130_fd_sc_hd__dlxtn_2 D->Q
+
+combinational, positive_unate; side state rise: GATE_N=0 buf_Q=0, fall: GATE_N=0 buf_Q=1.
+Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 95; cells left at the point limit: 0.
+
+- slews (ps): 10.0, 23.1, 53.1, 122.5, 282.3, 650.7, 1500.0
+- loads (fF): 0.50, 1.44, 4.14, 11.93, 34.35, 98.88, 284.67
+
+| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
+|---|---|---|---|
+| cell_rise | 3.45 | 13.56 | 933.8, 0.81 |
+| rise_transition | 0.31 | 2.22 | 76.2, 6.74 |
+| cell_fall | 5.10 | 20.31 | 933.8, 6.74 |
+| fall_transition | 0.17 | 2.00 | 76.2, 6.74 |
+
+Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+
+| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 284.67 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.67 fF |
+|---|---|---|---|---|---|
+| rise | GATE_N=0 buf_Q=0 | 223.0 | 1276.8 | 255.4 | 1309.2 |
+| fall | GATE_N=0 buf_Q=1 | 155.5 | 631.3 | 473.3 | 949.1 |
+
+Halving the time step moved no delay or slew by more than 0.042 ps at the four grid corners.
+
+### sky130_fd_sc_hd__dlxtn_2 GATE_N->Q
+
+falling_edge, non_unate; side state rise: D=1 buf_Q=0, fall: D=0 buf_Q=1.
+Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 96; cells left at the point limit: 0.
+
+- slews (ps): 10.0, 23.1, 53.1, 122.5, 282.3, 650.7, 1500.0
+- loads (fF): 0.50, 1.44, 4.14, 11.93, 34.35, 98.88, 284.67
+
+| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
+|---|---|---|---|
+| cell_rise | 5.15 | 24.43 | 933.8, 0.81 |
+| rise_transition | 0.31 | 2.22 | 76.2, 6.74 |
+| cell_fall | 7.00 | 22.66 | 933.8, 6.74 |
+| fall_transition | 0.14 | 2.00 | 933.8, 6.74 |
+
+Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+
+| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 284.67 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.67 fF |
+|---|---|---|---|---|---|
+| rise | D=1 buf_Q=0 | 243.9 | 1297.8 | 577.4 | 1631.3 |
+| fall | D=0 buf_Q=1 | 162.5 | 638.6 | 533.4 | 1009.7 |
+
+Halving the time step moved no delay or slew by more than 0.043 ps at the four grid corners.
+
+### sky130_fd_sc_hd__sdlclkp_2 CLK->GCLK
+
+combinational, positive_unate; side state rise: SCE=0 GATE=1 m0=0, fall: SCE=0 GATE=0 m0=0.
+Grid of 11 slews by 10 loads; refinement rounds: 7; fit points: 249; cells left at the point limit: 0.
+
+- slews (ps): 10.0, 23.1, 53.1, 122.5, 202.4, 282.3, 650.7, 863.1, 1075.4, 1287.7, 1500.0
+- loads (fF): 0.50, 1.44, 4.14, 8.03, 11.92, 17.51, 23.11, 34.30, 98.70, 284.05
+
+| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
+|---|---|---|---|
+| cell_rise | 0.52 | 6.86 | 229.0, 0.81 |
+| rise_transition | 0.23 | 2.11 | 1358.5, 0.81 |
+| cell_fall | 0.71 | 9.51 | 229.0, 0.81 |
+| fall_transition | 0.81 | 2.57 | 1358.5, 0.81 |
+
+Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+
+| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 284.05 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.05 fF |
+|---|---|---|---|---|---|
+| rise | SCE=0 GATE=1 m0=0 | 80.5 | 1139.7 | 223.6 | 1310.3 |
+| rise | SCE=1 GATE=0 m0=0 | 80.5 | 1139.7 | 223.6 | 1310.3 |
+| rise | SCE=1 GATE=1 m0=0 | 80.4 | 1139.7 | 223.6 | 1310.3 |
+| fall | SCE=0 GATE=0 m0=0 | 88.8 | 571.3 | 518.7 | 1013.7 |
+| fall | SCE=0 GATE=1 m0=0 | 89.1 | 570.0 | 515.3 | 1044.9 |
+| fall | SCE=1 GATE=0 m0=0 | 89.1 | 570.0 | 515.3 | 1044.9 |
+| fall | SCE=1 GATE=1 m0=0 | 89.1 | 570.0 | 515.3 | 1044.9 |
+
+Halving the time step moved no delay or slew by more than 0.096 ps at the four grid corners.
+
 ## Constraints
 
 Every setup, hold and clock-gating table of the records is listed with its bisected points and their ngspice transients, confirmations included. A table is written to the Liberty only when no point is void, its held-out error is at most 3.0 ps, no midpoint left at the limit of 12 points an axis is further than that from the table, and its median error against the kit's table at its grid points is at most 25%.
@@ -116,12 +195,33 @@ Every setup, hold and clock-gating table of the records is listed with its bisec
 | sky130_fd_sc_hd__dlclkp_4 | GATE fall | hold_rising | CLK rise | switch | 9x8 | 206 | 2181 | 24.0 | 1.20 | 1500.0, 47.5 | 12.9 | yes |
 | sky130_fd_sc_hd__dlclkp_4 | GATE rise | setup_rising | CLK rise | switch | 10x9 | 270 | 2861 | 26.4 | 1.60 | 352.1, 1500.0 | 25.8 | no: median error 25.8% against the kit's table, over 25% |
 | sky130_fd_sc_hd__dlclkp_4 | GATE rise | hold_rising | CLK rise | stay | 7x9 | 202 | 1924 | 22.8 | 2.40 | 28.7, 10.0 | 28.0 | no: median error 28.0% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlxtn_2 | D fall | setup_rising | GATE_N rise | switch | 9x9 | 243 | 2538 | 20.2 | 1.80 | 179.9, 28.7 | 14.0 | yes |
+| sky130_fd_sc_hd__dlxtn_2 | D fall | hold_rising | GATE_N rise | stay | 9x9 | 240 | 2288 | 21.3 | 1.00 | 179.9, 1500.0 | 11.8 | yes |
+| sky130_fd_sc_hd__dlxtn_2 | D rise | setup_rising | GATE_N rise | switch | 10x8 | 245 | 2576 | 22.9 | 1.00 | 352.1, 10.0 | 26.2 | no: median error 26.2% against the kit's table, over 25% |
+| sky130_fd_sc_hd__dlxtn_2 | D rise | hold_rising | GATE_N rise | stay | 10x9 | 263 | 2495 | 22.6 | 1.00 | 1500.0, 28.7 | 28.3 | no: median error 28.3% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE fall | setup_rising when `!SCE` | CLK rise | stay | 12x10 | 333 | 3192 | 34.7 | 1.40 | 1270.4, 28.7 | 16.2 | yes |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE fall | hold_rising when `!SCE` | CLK rise | switch | 12x9 | 296 | 3114 | 38.3 | 2.40 | 352.1, 47.5 | 16.3 | yes |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE rise | setup_rising when `!SCE` | CLK rise | switch | 8x10 | 244 | 2560 | 26.1 | 1.60 | 1040.8, 1500.0 | 27.4 | no: median error 27.4% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE rise | hold_rising when `!SCE` | CLK rise | stay | 8x9 | 222 | 2071 | 23.4 | 2.00 | 28.7, 10.0 | 28.6 | no: median error 28.6% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE fall | setup_rising when `!GATE` | CLK rise | stay | 8x8 | 210 | 2075 | 26.4 | 1.80 | 28.7, 1500.0 | 13.9 | yes |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE fall | hold_rising when `!GATE` | CLK rise | switch | 7x8 | 170 | 1879 | 30.1 | 2.40 | 47.5, 1500.0 | 14.6 | yes |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE rise | setup_rising when `!GATE` | CLK rise | switch | 9x10 | 257 | 2669 | 28.6 | 1.20 | 10.0, 352.1 | 28.7 | no: median error 28.7% against the kit's table, over 25% |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE rise | hold_rising when `!GATE` | CLK rise | stay | 9x10 | 257 | 2379 | 25.7 | 1.60 | 179.9, 1500.0 | 26.6 | no: median error 26.6% against the kit's table, over 25% |
 
-The worst held-out error over every setup, hold and clock-gating table is 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlclkp_4 GATE rise_constraint hold_rising related_pin CLK at related_pin_transition 28.7 ps, constrained_pin_transition 10.0 ps. The tables of sky130_fd_sc_hd__dlclkp_4 were written by commit dead37a on CPUs 2-7 (6 workers), 2026-12-21 03:48:06 UTC.
+Every pulse-width table of the records is listed with its bisected points and their ngspice transients, confirmations included. A table is written to the Liberty on the same terms as a setup or hold table, as the rise_constraint of a min_pulse_width group for a high pulse and as the fall_constraint for a low one. It is written as a scalar of its greatest value when every value lies within 3.0 ps of that. Each of our widths stands beside the kit's, from the kit's min_pulse_width table of the same pin and level in its `sky130_fd_sc_hd__tt_025C_1v80.lib`, interpolated linearly in related_pin_transition. The kit's value reads none where the kit has no such table and outside where the slew lies outside its index.
 
-Constraint tables written to the Liberty: 4, worst held-out error 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE; 4 tables left out.
+| cell | pin | level | cases | points bisected | transients | worst held-out error (ps) | at related_pin_transition (ps) | median error against the kit (%) | written to the Liberty | width at related_pin_transition (ps), ours / kit's |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | GATE | high | D=0 GATE=0 buf_Q=1; D=1 GATE=0 buf_Q=0 | 20 | 253 | 0.60 | 28.7 | 36.6 | no: median error 36.6% against the kit's table, over 25% | 10.0: 114.5 / 177.5; 66.2: 111.0 / 252.7; 122.5: 204.1 / 328.0; 1500.0: 2500.0 / 2500.0 |
+| sky130_fd_sc_hd__dlclkp_4 | CLK | low | GATE=0 CLK=1 m0=1; GATE=1 CLK=1 m0=0 | 24 | 308 | 1.07 | 19.4 | 11.6 | yes | 10.0: 150.4 / 135.2; 38.1: 154.9 / 175.3; 66.2: 168.2 / 215.4; 122.5: 204.1 / 295.5; 1500.0: 2500.0 / 2500.0 |
+| sky130_fd_sc_hd__dlxtn_2 | GATE_N | low | D=0 GATE_N=1 buf_Q=1; D=1 GATE_N=1 buf_Q=0 | 28 | 343 | 0.67 | 28.7 | 28.2 | no: median error 28.2% against the kit's table, over 25% | 10.0: 168.8 / 146.7; 66.2: 172.8 / 225.5; 94.4: 177.8 / 264.9; 108.4: 180.7 / 284.6; 122.5: 204.1 / 304.3; 1500.0: 2500.0 / 2500.0 |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK | low | SCE=0 GATE=0 CLK=1 m0=0; SCE=0 GATE=1 CLK=1 m0=1 | 36 | 423 | 0.40 | 19.4 | 31.2 | no: median error 31.2% against the kit's table, over 25% | 10.0: 128.1 / 131.6; 38.1: 130.1 / 171.9; 66.2: 143.8 / 212.1; 94.4: 162.8 / 252.4; 101.4: 169.0 / 262.5; 108.4: 180.7 / 272.5; 122.5: 204.1 / 292.7; 1500.0: 2500.0 / 2500.0 |
 
-signoff's report `build/signoff/catra/report.json` of `make library` gives a median error of 11.3% against the kit's tt constraint tables (kit_median_error_tt_constraints_pct), within the goal of at most 25%.
+The worst held-out error over the 20 setup, hold or clock-gating tables and 4 pulse-width tables with held-out points is 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__sdlclkp_2 SCE fall_constraint hold_rising related_pin CLK when !GATE at related_pin_transition 47.5 ps, constrained_pin_transition 1500.0 ps. The tables of sky130_fd_sc_hd__sdlclkp_2 were written by commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC.
+
+Constraint tables written to the Liberty: 11 (10 setup, hold or clock-gating tables and 1 pulse-width table), worst held-out error 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__sdlclkp_2 SCE fall_constraint hold_rising related_pin CLK when !GATE; 13 tables left out (10 setup, hold or clock-gating tables and 3 pulse-width tables).
+
+signoff's report `build/signoff/catra/report.json` of `make library` gives a median error of 13.7% against the kit's tt constraint tables (kit_median_error_tt_constraints_pct), within the goal of at most 25%.
 
 ## Pins
 
@@ -133,6 +233,13 @@ signoff's report `build/signoff/catra/report.json` of `make library` gives a med
 | sky130_fd_sc_hd__dlclkp_4 | GATE | 1.283 | 1.286 | 1.280 | |
 | sky130_fd_sc_hd__dlclkp_4 | CLK | 3.339 | 3.352 | 3.327 | |
 | sky130_fd_sc_hd__dlclkp_4 | GCLK | | | | 567.9 |
+| sky130_fd_sc_hd__dlxtn_2 | D | 1.330 | 1.330 | 1.330 | |
+| sky130_fd_sc_hd__dlxtn_2 | GATE_N | 1.330 | 1.331 | 1.330 | |
+| sky130_fd_sc_hd__dlxtn_2 | Q | | | | 284.7 |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE | 1.314 | 1.310 | 1.318 | |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE | 1.331 | 1.331 | 1.331 | |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK | 2.630 | 2.637 | 2.622 | |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK | | | | 284.0 |
 
 ## Sign-off
 
@@ -156,31 +263,49 @@ Every delay, slew and constraint entry of the written arcs, against the kit's ta
 
 | timing_type | entries | cells | median (%) | delays alone (%) | slews alone (%) |
 |---|---|---|---|---|---|
-| combinational | 684 | 2 | 15.6 | 14.9 | 17.0 |
+| combinational | 1320 | 4 | 13.9 | 14.3 | 13.5 |
+| falling_edge | 196 | 1 | 18.3 | 22.1 | 11.4 |
 | hold_falling | 72 | 1 | 13.6 |  |  |
-| hold_rising | 72 | 1 | 12.9 |  |  |
+| hold_rising | 317 | 3 | 14.1 |  |  |
+| min_pulse_width | 5 | 1 | 11.6 |  |  |
 | rising_edge | 196 | 1 | 23.5 | 30.7 | 12.5 |
 | setup_falling | 81 | 1 | 8.0 |  |  |
-| setup_rising | 80 | 1 | 15.6 |  |  |
+| setup_rising | 345 | 3 | 15.3 |  |  |
 
 The gate left no cell out: every arc type's median over every cell is within 25%.
 
-Histograms of the error in percent, in 5% bins (PNG plots of the same in `build/plots`, kit-combinational.png, kit-hold_falling.png, kit-hold_rising.png, kit-rising_edge.png, kit-setup_falling.png, kit-setup_rising.png):
+Histograms of the error in percent, in 5% bins (PNG plots of the same in `build/plots`, kit-combinational.png, kit-falling_edge.png, kit-hold_falling.png, kit-hold_rising.png, kit-min_pulse_width.png, kit-rising_edge.png, kit-setup_falling.png, kit-setup_rising.png):
 
-combinational, 684 entries:
+combinational, 1320 entries:
 
 ```
-      0 to 5 %     22  ####
-     5 to 10 %     56  #########
-    10 to 15 %    238  ########################################
-    15 to 20 %    141  ########################
-    20 to 25 %    109  ##################
-    25 to 30 %     61  ##########
-    30 to 35 %     20  ###
-    35 to 40 %     20  ###
-    40 to 45 %      4  #
-    45 to 50 %      4  #
- 50 and over %      9  ##
+      0 to 5 %    141  ###############
+     5 to 10 %    221  ########################
+    10 to 15 %    375  ########################################
+    15 to 20 %    234  #########################
+    20 to 25 %    176  ###################
+    25 to 30 %     95  ##########
+    30 to 35 %     34  ####
+    35 to 40 %     26  ###
+    40 to 45 %      5  #
+    45 to 50 %      4  
+ 50 and over %      9  #
+```
+
+falling_edge, 196 entries:
+
+```
+      0 to 5 %     25  ##########################
+     5 to 10 %     31  #################################
+    10 to 15 %     29  ###############################
+    15 to 20 %     25  ##########################
+    20 to 25 %     38  ########################################
+    25 to 30 %     28  #############################
+    30 to 35 %     20  #####################
+    35 to 40 %      0  
+    40 to 45 %      0  
+    45 to 50 %      0  
+ 50 and over %      0  
 ```
 
 hold_falling, 72 entries:
@@ -199,20 +324,36 @@ hold_falling, 72 entries:
  50 and over %      7  ####################
 ```
 
-hold_rising, 72 entries:
+hold_rising, 317 entries:
 
 ```
-      0 to 5 %     21  ########################################
-     5 to 10 %     13  #########################
-    10 to 15 %      3  ######
-    15 to 20 %      3  ######
-    20 to 25 %      5  ##########
-    25 to 30 %      3  ######
-    30 to 35 %      1  ##
-    35 to 40 %      3  ######
-    40 to 45 %      1  ##
-    45 to 50 %      1  ##
- 50 and over %     18  ##################################
+      0 to 5 %     61  ########################################
+     5 to 10 %     53  ###################################
+    10 to 15 %     54  ###################################
+    15 to 20 %     41  ###########################
+    20 to 25 %     30  ####################
+    25 to 30 %     15  ##########
+    30 to 35 %     11  #######
+    35 to 40 %      9  ######
+    40 to 45 %      8  #####
+    45 to 50 %      2  #
+ 50 and over %     33  ######################
+```
+
+min_pulse_width, 5 entries:
+
+```
+      0 to 5 %      1  ####################
+     5 to 10 %      0  
+    10 to 15 %      2  ########################################
+    15 to 20 %      0  
+    20 to 25 %      1  ####################
+    25 to 30 %      0  
+    30 to 35 %      1  ####################
+    35 to 40 %      0  
+    40 to 45 %      0  
+    45 to 50 %      0  
+ 50 and over %      0  
 ```
 
 rising_edge, 196 entries:
@@ -247,25 +388,25 @@ setup_falling, 81 entries:
  50 and over %      4  ######
 ```
 
-setup_rising, 80 entries:
+setup_rising, 345 entries:
 
 ```
-      0 to 5 %     27  ########################################
-     5 to 10 %      7  ##########
-    10 to 15 %      6  #########
-    15 to 20 %      6  #########
-    20 to 25 %      4  ######
-    25 to 30 %      2  ###
-    30 to 35 %      5  #######
-    35 to 40 %      2  ###
-    40 to 45 %      0  
-    45 to 50 %      1  #
- 50 and over %     20  ##############################
+      0 to 5 %     66  ######################################
+     5 to 10 %     42  ########################
+    10 to 15 %     62  ####################################
+    15 to 20 %     69  ########################################
+    20 to 25 %     20  ############
+    25 to 30 %     21  ############
+    30 to 35 %     19  ###########
+    35 to 40 %     10  ######
+    40 to 45 %      1  #
+    45 to 50 %      3  ##
+ 50 and over %     32  ###################
 ```
 
 ## Against the kit by table
 
-signoff's `reference` check, status pass, gives a median error of 16.2% against the kit's tt tables (tt/plain: 16.21 % (at most 25), the median of 880 entries; sky130_fd_sc_hd__dlxtp_1 is furthest, at 19.7%).
+signoff's `reference` check, status pass, gives a median error of 14.5% against the kit's tt tables (tt/plain: 14.51 % (at most 25), the median of 1712 entries; sky130_fd_sc_hd__dlxtp_1 is furthest, at 19.7%).
 
 | cell | timing_type | table | entries | median error against the kit (%) |
 |---|---|---|---|---|
@@ -274,7 +415,18 @@ signoff's `reference` check, status pass, gives a median error of 16.2% against 
 | sky130_fd_sc_hd__dlclkp_4 | combinational | fall_transition | 188 | 18.4 |
 | sky130_fd_sc_hd__dlclkp_4 | combinational | rise_transition | 56 | 17.0 |
 | sky130_fd_sc_hd__dlclkp_4 | hold_rising | fall_constraint | 72 | 12.9 |
+| sky130_fd_sc_hd__dlclkp_4 | min_pulse_width | fall_constraint | 5 | 11.6 |
 | sky130_fd_sc_hd__dlclkp_4 | setup_rising | fall_constraint | 80 | 15.6 |
+| sky130_fd_sc_hd__dlxtn_2 | combinational | cell_fall | 49 | 17.8 |
+| sky130_fd_sc_hd__dlxtn_2 | combinational | cell_rise | 49 | 24.8 |
+| sky130_fd_sc_hd__dlxtn_2 | combinational | fall_transition | 49 | 14.2 |
+| sky130_fd_sc_hd__dlxtn_2 | combinational | rise_transition | 49 | 6.5 |
+| sky130_fd_sc_hd__dlxtn_2 | falling_edge | cell_fall | 49 | 20.0 |
+| sky130_fd_sc_hd__dlxtn_2 | falling_edge | cell_rise | 49 | 23.6 |
+| sky130_fd_sc_hd__dlxtn_2 | falling_edge | fall_transition | 49 | 14.4 |
+| sky130_fd_sc_hd__dlxtn_2 | falling_edge | rise_transition | 49 | 6.8 |
+| sky130_fd_sc_hd__dlxtn_2 | hold_rising | fall_constraint | 81 | 11.8 |
+| sky130_fd_sc_hd__dlxtn_2 | setup_rising | fall_constraint | 81 | 14.0 |
 | sky130_fd_sc_hd__dlxtp_1 | combinational | cell_fall | 49 | 18.5 |
 | sky130_fd_sc_hd__dlxtp_1 | combinational | cell_rise | 49 | 23.5 |
 | sky130_fd_sc_hd__dlxtp_1 | combinational | fall_transition | 49 | 15.2 |
@@ -285,3 +437,9 @@ signoff's `reference` check, status pass, gives a median error of 16.2% against 
 | sky130_fd_sc_hd__dlxtp_1 | rising_edge | fall_transition | 49 | 15.3 |
 | sky130_fd_sc_hd__dlxtp_1 | rising_edge | rise_transition | 49 | 12.2 |
 | sky130_fd_sc_hd__dlxtp_1 | setup_falling | fall_constraint | 81 | 8.0 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | cell_fall | 110 | 9.9 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | cell_rise | 110 | 13.2 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | fall_transition | 110 | 11.4 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | rise_transition | 110 | 5.7 |
+| sky130_fd_sc_hd__sdlclkp_2 | hold_rising | fall_constraint | 164 | 15.4 |
+| sky130_fd_sc_hd__sdlclkp_2 | setup_rising | fall_constraint | 184 | 15.4 |
