@@ -510,17 +510,17 @@ class ConstraintMeasure:
         return result
 
 
-def constraint_request(setting, check, job, points):
-    """(deck, measure, salt) of one table's points, all in one deck so that each seeds the next."""
+def bisection_deck(setting, name, job, points):
+    """The bisection deck of points that share one settled start; name is the table's, for the errors."""
     vectors = [f"v({pin.lower()})" for pin in setting.inputs + setting.outputs] + storage_vectors(setting)
     for point in points:
         for net, level in point["storage"]:
             if level not in ("0", "1"):
-                raise PlanError(f"{setting.cell} {check.name}: the stored level of {net} is {level!r}, not 0 or 1")
+                raise PlanError(f"{setting.cell} {name}: the stored level of {net} is {level!r}, not 0 or 1")
     starts = {tuple(point["nodeset"]) for point in points}
     if len(starts) > 1:
-        raise PlanError(f"{setting.cell} {check.name}: the points of one constraint deck start from {len(starts)} "
-                        f"states, and its .nodeset holds one")
+        raise PlanError(f"{setting.cell} {name}: the points of one bisection deck start from {len(starts)} states, "
+                        "and its .nodeset holds one")
     text = ngspice.render(
         "constraint.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
         netlist=setting.netlist.resolve(), temp=setting.temp, options=OPTIONS, supplies=setting.supplies(),
@@ -529,7 +529,12 @@ def constraint_request(setting, check, job, points):
         confirm=_number(CONFIRM), resolution=_number(RESOLUTION), points=points,
         nodeset=list(zip(setting.storage_nets, points[0]["nodeset"])), half=_number(setting.vdd / 2))
     raws = [name for point in points for name in (point["inside"], point["outside"])]
-    deck = ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)
+    return ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)
+
+
+def constraint_request(setting, check, job, points):
+    """(deck, measure, salt) of one table's points, all in one deck so that each seeds the next."""
+    deck = bisection_deck(setting, check.name, job, points)
     measure = ConstraintMeasure(setting.vdd, setting.thresholds, check, [point["judge"] for point in points])
     return deck, measure, code_salt(CODE)
 

@@ -6,8 +6,7 @@ import numpy as np
 from . import arcs, constraints, ngspice, tables, waveform
 from .constraints import CONFIRM, HELDOUT_BOUND, LIMIT, PUSHOUT, SETTLE, SPLIT_BOUND, TAIL
 from .records import WidthHeldout, WidthPoint, WidthTable
-from .stimulus import (PlanError, Situation, Timeline, check_storage, code_salt, max_step, ramp, settled,
-                       storage_vectors)
+from .stimulus import PlanError, Situation, Timeline, check_storage, code_salt, max_step, ramp, settled
 
 CODE = ("widths.py", "constraints.py", "decks/constraint.sp")   # in the cache key of every pulse-width deck
 
@@ -332,21 +331,7 @@ class WidthMeasure(constraints.ConstraintMeasure):
 
 def width_request(setting, pulse, job, points):
     """(deck, measure, salt) of one case's points, all in one deck so that each seeds the next."""
-    number = constraints._number
-    vectors = [f"v({pin.lower()})" for pin in setting.inputs + setting.outputs] + storage_vectors(setting)
-    if len({tuple(point["nodeset"]) for point in points}) > 1:
-        raise PlanError(f"{setting.cell} {pulse.name}: the points of one pulse-width deck start from more than one "
-                        "state, and its .nodeset holds one")
-    text = ngspice.render(
-        "constraint.sp", title=f"{setting.cell} {setting.corner} {job}", models=setting.models,
-        netlist=setting.netlist.resolve(), temp=setting.temp, options=constraints.OPTIONS,
-        supplies=setting.supplies(), inputs=setting.inputs, outputs=setting.outputs, ports=setting.ports,
-        cell=setting.cell, vectors=vectors, load=f"{constraints.LOAD:.6e}", limit=number(LIMIT),
-        coarse=number(constraints.COARSE), doublings=constraints.DOUBLINGS, confirm=number(CONFIRM),
-        resolution=number(constraints.RESOLUTION), points=points,
-        nodeset=list(zip(setting.storage_nets, points[0]["nodeset"])), half=number(setting.vdd / 2))
-    raws = [name for point in points for name in (point["inside"], point["outside"])]
-    deck = ngspice.Deck(setting.cell, setting.corner, job, text, raws, setting.netlist, setting.models)
+    deck = constraints.bisection_deck(setting, pulse.name, job, points)
     measure = WidthMeasure(setting.vdd, setting.thresholds, pulse, [point["judge"] for point in points])
     return deck, measure, code_salt(CODE)
 

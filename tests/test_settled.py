@@ -268,3 +268,14 @@ def test_transient_point_with_the_wrong_count_of_nodeset_values(d_points, count)
     with pytest.raises(PlanError, match=f"a point gives {count} .nodeset values for the 2 state nets") as failure:
         stimulus.deck_for(setting, "count", [rise, point], ["v(q)"])
     assert "\n" not in str(failure.value)
+
+
+def test_bisection_deck_refuses_a_stored_level_that_is_not_a_bit(sample_views):
+    setting, planner = kit_setting(LATCH, sample_views)
+    predicted = types.SimpleNamespace(pin="D", pin_edge="rise", reference="GATE", reference_edge="fall", when=None)
+    check = constraints.plan_check(LATCH, planner, predicted, "setup_falling")
+    frame = constraints.frame(setting, planner, check, 10 * PS, 10 * PS)
+    net = setting.storage_nets[0]
+    garbled = dataclasses.replace(frame, start=dict(frame.start, storage=dict(frame.start["storage"], **{net: "x"})))
+    with pytest.raises(PlanError, match=f"the stored level of {re.escape(net)} is 'x', not 0 or 1"):
+        constraints.bisection_deck(setting, check.name, "garbled", [constraints.deck_point(setting, garbled, 100 * PS)])

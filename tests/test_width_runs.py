@@ -98,5 +98,5 @@ def test_width_deck_holds_one_start(bisected):
                                                                         for volts in frame.start["nodeset"]]))
     for frames in ((frame, other), (other, frame)):
         points = [widths.deck_point(setting, one, delay, index=index) for index, one in enumerate(frames)]
-        with pytest.raises(stimulus.PlanError, match="start from more than one state"):
+        with pytest.raises(stimulus.PlanError, match="start from 2 states, and its .nodeset holds one"):
             widths.width_request(setting, frame.pulse, "two-starts", points)
