@@ -334,8 +334,8 @@ Findings of the fourth review
      - A fixed list of constraint tables for CI (``.ci/constraint-tables``, read by the Makefile) and every table in
        ``make library``.
      - ``tests/test_table_list.py`` (an unknown table name fails in one line). ``.ci/run`` of 198702d took 20.1
-       minutes under ``taskset -c 0,1``, with 9,197 constraint transients, and that of dead37a 20.5 minutes
-       (``reports/ci-time-2cores.json``). The eight tables of ``make library`` at 198702d took 18,418.
+       minutes under ``taskset -c 0,1``, with 9,197 constraint transients, and that of 3d59bde, which also measures
+       the two pulse widths of the CI sample, 29.8 minutes (``reports/ci-time-2cores.json``). The eight tables of ``make library`` at 198702d took 18,418.
    * - X5
      - The brief's 25% median against the kit is per arc type, and nothing gated it. rising_edge stood at 23.6% (its
        delays alone at 29.6%, every one faster than the kit's). A miss that stripped the type's arcs would leave

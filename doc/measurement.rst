@@ -545,9 +545,10 @@ slews alone are printed beside it and are not gated.
 The per-table rule of the constraint tables comes first. A constraint table whose own median misses 25% is left out of
 the Liberty, so it is in neither the reference table nor the arc type's median.
 
-The ``.ci/run`` of dead37a on two cores gave these medians (``reports/tt.md``, which also gives a text histogram of
-each type; ``make report`` draws a PNG of each in ``build/plots/``). ``make library`` in the six-core clone of the same
-commit gave the same figures, because the four tables that it adds are left out by the per-table rule.
+The ``.ci/run`` of 3d59bde on two cores gave these medians (``reports/tt.md``, which also gives a text histogram of
+each type; ``make report`` draws a PNG of each in ``build/plots/``). The same figures came from the ``.ci/run`` of
+dead37a, before the pulse widths. ``make library`` of the four cells gives its own in ``reports/library-tt.md``
+(rising_edge the same 23.5%, and no type above it).
 
 .. list-table::
    :header-rows: 1
@@ -585,6 +586,11 @@ commit gave the same figures, because the four tables that it adds are left out 
    * - hold_rising
      - 72
      - 12.9
+     -
+     -
+   * - min_pulse_width
+     - 5
+     - 11.6
      -
      -
 

@@ -95,8 +95,8 @@ gates, and writes the Liberty again without the cells left out. A disagreement a
 result and is reported, not failed. `JOBS=N` sets the number of ngspice workers; the default is the number of cores this
 process may use.
 
-From an empty `build/`, `.ci/run` on a clean clone of commit dead37a took 20.5 minutes on two cores
-(`taskset -c 0,1`) and 16.1 minutes on six (`taskset -c 2-7`), the two running at the same time. The constraint tables
+From an empty `build/`, `.ci/run` on a clean clone of commit 3d59bde took 29.8 minutes on two cores
+(`taskset -c 0,1`) and 20.5 minutes on six (`taskset -c 2-7`), the two running at the same time. The constraint tables
 refine in rounds that depend on each other, so more cores gain little. The figures of `.ci/run` are kept in
 `reports/ci-time-*.json`. From an empty `build/`, `make library` of the four cells ran 26.7 minutes on eight cores at
 commit 26fe669 up to the gate, 24.8 of them in `catra characterise`, and its signoff run and summary took 2.5 minutes

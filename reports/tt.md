@@ -4,8 +4,8 @@ Written by `python -m catra report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_f
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit dead37a on CPUs 0-1 (2 workers), 2026-12-21 03:40:02 UTC | commit dead37a on CPUs 0-1 (2 workers), 2026-12-21 03:40:02 UTC: 1201 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit dead37a on CPUs 0-1 (2 workers), 2026-12-21 03:40:02 UTC | commit dead37a on CPUs 0-1 (2 workers), 2026-12-21 03:40:02 UTC: 1347 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC: 1241 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC: 1395 points |
 
 ## Arcs
 
@@ -113,9 +113,16 @@ Every setup, hold and clock-gating table of the records is listed with its bisec
 | sky130_fd_sc_hd__dlclkp_4 | GATE fall | setup_rising | CLK rise | stay | 10x8 | 223 | 2133 | 24.6 | 1.20 | 1500.0, 47.5 | 15.6 | yes |
 | sky130_fd_sc_hd__dlclkp_4 | GATE fall | hold_rising | CLK rise | switch | 9x8 | 206 | 2181 | 24.0 | 1.20 | 1500.0, 47.5 | 12.9 | yes |
 
-The worst held-out error over every setup, hold and clock-gating table is 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE at related_pin_transition 352.1 ps, constrained_pin_transition 466.9 ps. The tables of sky130_fd_sc_hd__dlxtp_1 were written by commit dead37a on CPUs 0-1 (2 workers), 2026-12-21 03:40:02 UTC.
+Every pulse-width table of the records is listed with its bisected points and their ngspice transients, confirmations included. A table is written to the Liberty on the same terms as a setup or hold table, as the rise_constraint of a min_pulse_width group for a high pulse and as the fall_constraint for a low one. It is written as a scalar of its greatest value when every value lies within 3.0 ps of that. Each of our widths stands beside the kit's, from the kit's min_pulse_width table of the same pin and level in its `sky130_fd_sc_hd__tt_025C_1v80.lib`, interpolated linearly in related_pin_transition. The kit's value reads none where the kit has no such table and outside where the slew lies outside its index.
 
-Constraint tables written to the Liberty: 4, worst held-out error 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE; 0 tables left out.
+| cell | pin | level | cases | points bisected | transients | worst held-out error (ps) | at related_pin_transition (ps) | median error against the kit (%) | written to the Liberty | width at related_pin_transition (ps), ours / kit's |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | GATE | high | D=0 GATE=0 buf_Q=1; D=1 GATE=0 buf_Q=0 | 20 | 253 | 0.60 | 28.7 | 36.6 | no: median error 36.6% against the kit's table, over 25% | 10.0: 114.5 / 177.5; 66.2: 111.0 / 252.7; 122.5: 204.1 / 328.0; 1500.0: 2500.0 / 2500.0 |
+| sky130_fd_sc_hd__dlclkp_4 | CLK | low | GATE=0 CLK=1 m0=1; GATE=1 CLK=1 m0=0 | 24 | 308 | 1.07 | 19.4 | 11.6 | yes | 10.0: 150.4 / 135.2; 38.1: 154.9 / 175.3; 66.2: 168.2 / 215.4; 122.5: 204.1 / 295.5; 1500.0: 2500.0 / 2500.0 |
+
+The worst held-out error over the 4 setup, hold or clock-gating tables and 2 pulse-width tables with held-out points is 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE at related_pin_transition 352.1 ps, constrained_pin_transition 466.9 ps. The tables of sky130_fd_sc_hd__dlxtp_1 were written by commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC.
+
+Constraint tables written to the Liberty: 5 (4 setup, hold or clock-gating tables and 1 pulse-width table), worst held-out error 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE; 1 table left out (0 setup, hold or clock-gating tables and 1 pulse-width table).
 
 signoff's report `build/signoff/ci/report.json` of `make test` gives a median error of 11.3% against the kit's tt constraint tables (kit_median_error_tt_constraints_pct), within the goal of at most 25%.
 
@@ -155,13 +162,14 @@ Every delay, slew and constraint entry of the written arcs, against the kit's ta
 | combinational | 684 | 2 | 15.6 | 14.9 | 17.0 |
 | hold_falling | 72 | 1 | 13.6 |  |  |
 | hold_rising | 72 | 1 | 12.9 |  |  |
+| min_pulse_width | 5 | 1 | 11.6 |  |  |
 | rising_edge | 196 | 1 | 23.5 | 30.7 | 12.5 |
 | setup_falling | 81 | 1 | 8.0 |  |  |
 | setup_rising | 80 | 1 | 15.6 |  |  |
 
 The gate left no cell out: every arc type's median over every cell is within 25%.
 
-Histograms of the error in percent, in 5% bins (PNG plots of the same in `build/plots`, kit-combinational.png, kit-hold_falling.png, kit-hold_rising.png, kit-rising_edge.png, kit-setup_falling.png, kit-setup_rising.png):
+Histograms of the error in percent, in 5% bins (PNG plots of the same in `build/plots`, kit-combinational.png, kit-hold_falling.png, kit-hold_rising.png, kit-min_pulse_width.png, kit-rising_edge.png, kit-setup_falling.png, kit-setup_rising.png):
 
 combinational, 684 entries:
 
@@ -209,6 +217,22 @@ hold_rising, 72 entries:
     40 to 45 %      1  ##
     45 to 50 %      1  ##
  50 and over %     18  ##################################
+```
+
+min_pulse_width, 5 entries:
+
+```
+      0 to 5 %      1  ####################
+     5 to 10 %      0  
+    10 to 15 %      2  ########################################
+    15 to 20 %      0  
+    20 to 25 %      1  ####################
+    25 to 30 %      0  
+    30 to 35 %      1  ####################
+    35 to 40 %      0  
+    40 to 45 %      0  
+    45 to 50 %      0  
+ 50 and over %      0  
 ```
 
 rising_edge, 196 entries:
@@ -270,6 +294,7 @@ signoff's `reference` check, status pass, gives a median error of 16.2% against 
 | sky130_fd_sc_hd__dlclkp_4 | combinational | fall_transition | 188 | 18.4 |
 | sky130_fd_sc_hd__dlclkp_4 | combinational | rise_transition | 56 | 17.0 |
 | sky130_fd_sc_hd__dlclkp_4 | hold_rising | fall_constraint | 72 | 12.9 |
+| sky130_fd_sc_hd__dlclkp_4 | min_pulse_width | fall_constraint | 5 | 11.6 |
 | sky130_fd_sc_hd__dlclkp_4 | setup_rising | fall_constraint | 80 | 15.6 |
 | sky130_fd_sc_hd__dlxtp_1 | combinational | cell_fall | 49 | 18.5 |
 | sky130_fd_sc_hd__dlxtp_1 | combinational | cell_rise | 49 | 23.5 |
@@ -286,5 +311,5 @@ signoff's `reference` check, status pass, gives a median error of 16.2% against 
 
 | CPUs (taskset list) | usable cores | wall time of .ci/run (min) | exit status | commit | date |
 |---|---|---|---|---|---|
-| 0,1 | 2 | 20.5 | 0 | dead37a | 2026-12-21 |
-| 2-7 | 6 | 16.1 | 0 | dead37a | 2026-12-21 |
+| 0,1 | 2 | 29.8 | 0 | 3d59bde | 2026-12-21 |
+| 2-7 | 6 | 20.5 | 0 | 3d59bde | 2026-12-21 |
