@@ -90,30 +90,6 @@ def width_key(table):
     return f"{table.cell}/{table.pin}/min_pulse_width/{width_edge(table)}_constraint"
 
 
-def constraint_misses(record, listed=frozenset()):
-    """(table, reasons) for every constraint table that cannot be written and whose row is not in listed."""
-    found = []
-    for table in record.constraints:
-        if constraint_key(table) in listed:
-            continue
-        reasons = constraints.table_misses(table)
-        if reasons:
-            found.append((table, reasons))
-    return found
-
-
-def width_misses(record, listed=frozenset()):
-    """(table, reasons) for every pulse-width table that cannot be written and whose row is not in listed."""
-    found = []
-    for table in record.widths:
-        if width_key(table) in listed:
-            continue
-        reasons = widths.table_misses(table)
-        if reasons:
-            found.append((table, reasons))
-    return found
-
-
 # CONSTRAINT AND PULSE-WIDTH TABLES ALIKE
 
 def checks(records):
@@ -200,10 +176,10 @@ def misses(records, listed=frozenset()):
         for arc, key, change in convergence_misses(record):
             lines.append(f"{label(record, arc)} {key}: halving the step moved it "
                          f"{change / PS:.3f} ps, not under {CONVERGENCE_LIMIT / PS:.1f} ps")
-        for table, reasons in constraint_misses(record, listed):
-            lines.append(f"{constraint_label(record, table)}: " + "; ".join(reasons))
-        for table, reasons in width_misses(record, listed):
-            lines.append(f"{width_label(record, table)}: " + "; ".join(reasons))
+        for _, table in checks([record]):
+            reasons = [] if check_key(table) in listed else check_misses(table)
+            if reasons:
+                lines.append(f"{check_label(record, table)}: " + "; ".join(reasons))
     return lines
 
 
