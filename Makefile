@@ -23,7 +23,7 @@ MODEL_CELLS = sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_
               sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__sedfxtp_1
 
 .PHONY: test library models characterise unit report library-report equivalence-report predictions-report \
-        calibration-report cost-report step-report history-report extraction-report clean
+        calibration-report cost-report step-report history-report extraction-report library-sample clean
 
 test: unit
 	$(MAKE) models CELLS="$(MODEL_CELLS)"
@@ -60,6 +60,11 @@ report: $(SETUP)
 
 library-report: $(SETUP)
 	$(CATRA) library-report --corner $(CORNER) $(LIBRARY_CELLS)
+
+# the Liberty and Verilog view of sdlclkp_2 alone, written from the tables of the last make library into
+# tests/cases/library, where tests/test_library_points.py reads them
+library-sample: $(SETUP)
+	$(CATRA) liberty --corner $(CORNER) --out tests/cases/library sky130_fd_sc_hd__sdlclkp_2
 
 equivalence-report: $(SETUP)
 	$(CATRA) equivalence-report $(MODEL_CELLS)

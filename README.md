@@ -69,6 +69,7 @@ It leaves out the following, each with its row of `signoff/pending` where one li
 | `make models CELLS=...` | the views of the named cells, the calibration fights of the strength rule (`python -m catra calibrate`), the cells' equivalence decisions and playback (`python -m catra equivalence`), into `build/models/`, and their predicted checks and paths (`python -m catra predictions`), into `build/predictions/`, which `python -m catra characterise` reads for the checks it measures |
 | `make report` | `reports/tt.md` from the tables and signoff report of the last `make test`, with the wall-time records in `reports/` |
 | `make library-report` | `reports/library-tt.md` from the tables and signoff report (`build/signoff/catra/report.json`) of the last `make library`, and the table of the library's contents above, between its two marker lines, generated from those tables and `signoff/pending` |
+| `make library-sample` | `tests/cases/library/`: the Liberty and Verilog view of sdlclkp_2 alone, from the tables of the last `make library`, which `tests/test_library_points.py` runs again in ngspice at the points of `tests/cases/library_points.csv` |
 | `make equivalence-report` | `reports/equivalence.md` from the equivalence records of the last `make test` |
 | `make predictions-report` | `reports/predictions.md` from the prediction records of the last `make test` |
 | `make calibration-report` | `reports/strengths.md` from the calibration record of the last `make test` |
