@@ -243,14 +243,16 @@ def slowest(candidates, delays):
 
 
 def spread_exceeds(values_by_side, pct, floor):
-    """True where, at some corner, the side states' delays differ by more than the bound of the slowest."""
+    """True where, at some corner, the side states' values differ by more than the bound of the greatest."""
     columns = zip(*values_by_side)
     return any(max(column) - min(column) > tables.bound(max(column), pct, floor) for column in columns)
 
 
-def group_sides(model, sides, delays, pct=HELDOUT_PCT, floor=HELDOUT_FLOOR):
-    """(when, {edge: side}) groups: one when the side states agree within the bound, else one per when condition."""
-    split = any(spread_exceeds([delays[side] for side in found], pct, floor) for found in sides.values())
+def group_sides(model, sides, delays, transitions, pct=HELDOUT_PCT, floor=HELDOUT_FLOOR):
+    """(when, {edge: side}) groups: one when the side states' delays and their output transitions both agree within
+    the bound at every corner, else one per when condition."""
+    split = any(spread_exceeds([measured[side] for side in found], pct, floor)
+                for measured in (delays, transitions) for found in sides.values())
     if not split:
         return [(None, {edge: slowest(found, delays) for edge, found in sides.items()})]
     conditions = sorted({side.when(model) for found in sides.values() for side in found})
@@ -286,10 +288,10 @@ def scan_flow(setting, planner, arc, max_capacitance, scale, max_slew):
         delays[side] = [event["delay"] for event in events]
         transitions[side] = [event["transition"] for event in events]
     model = planner.model
-    rows = [ScanRow(edge, side.label(model), side.when(model), delays[side]) for edge, found in sides.items()
-            for side in found]
+    rows = [ScanRow(edge, side.label(model), side.when(model), delays[side], transitions[side])
+            for edge, found in sides.items() for side in found]
 
-    groups = group_sides(model, sides, delays)
+    groups = group_sides(model, sides, delays, transitions)
     return Scan(arc, [float(slew) for slew in slews], [float(load) for load in loads], corners, rows, groups,
                 transitions)
 

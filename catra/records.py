@@ -310,11 +310,12 @@ class RefinementSummary:
 
 @dataclasses.dataclass
 class ScanRow:
-    """One side state's delays at the grid corners."""
+    """One side state's delays and output transitions at the grid corners."""
     edge: str                              # output edge
     side: str                              # its label: other inputs and state bits
     when: str                              # the condition on the other inputs
     delays: list[float]
+    transitions: list[float]
 
 
 @dataclasses.dataclass

@@ -50,10 +50,13 @@ def arc_section(record):
                          f"{slew / PS:.1f}, {load / FF:.2f} |")
         scope = f"the side states that `when {arc.when}` allows" if arc.when else "every side state"
         corners = " | ".join(f"{slew / PS:.1f} ps, {load / FF:.2f} fF" for slew, load in arc.scan.corners)
-        lines += ["", f"Delays of {scope} at the grid corners (ps), from the scan that chose the groups:", "",
-                  f"| edge | side state | {corners} |", "|---|---|" + "---|" * len(arc.scan.corners)]
+        lines += ["", f"Delays and output transitions of {scope} at the grid corners (ps), from the scan that chose "
+                  "the groups:", "",
+                  f"| edge | side state | quantity | {corners} |", "|---|---|---|" + "---|" * len(arc.scan.corners)]
         for row in arc.scan.rows:
-            lines.append(f"| {row.edge} | {row.side} | " + " | ".join(f"{delay / PS:.1f}" for delay in row.delays) + " |")
+            for quantity, values in (("delay", row.delays), ("transition", row.transitions)):
+                lines.append(f"| {row.edge} | {row.side} | {quantity} | "
+                             + " | ".join(f"{value / PS:.1f}" for value in values) + " |")
         lines += ["", f"Halving the time step moved no delay or slew by more than {max(arc.convergence.values()) / PS:.3f} "
                   "ps at the four grid corners.", ""]
     return lines

@@ -224,24 +224,47 @@ def test_spread_equal_to_the_bound_does_not_split(slow, fast):
     assert arcs.spread_exceeds([[slow] * 3 + [fast], [slow] * 4], 5.0, 2.0) is False
 
 
-def group_case(gap):
+def group_case(gap, transition_gap=0.0):
+    """Two side states an edge, GATE and !GATE; the rise delays and the fall transitions are gap and transition_gap
+    apart, and every other pair agrees."""
     rise_first, rise_second = FakeSide("rise first", "GATE"), FakeSide("rise second", "!GATE")
     fall_first, fall_second = FakeSide("fall first", "GATE"), FakeSide("fall second", "!GATE")
     delays = {rise_first: [100 * PS] * 4, rise_second: [100 * PS - gap] * 4,
               fall_first: [80 * PS] * 4, fall_second: [81 * PS] * 4}
+    transitions = {rise_first: [60 * PS] * 4, rise_second: [60 * PS] * 4,
+                   fall_first: [50 * PS] * 4, fall_second: [50 * PS] * 3 + [50 * PS + transition_gap]}
     sides = {"rise": [rise_first, rise_second], "fall": [fall_first, fall_second]}
-    return sides, delays, (rise_first, rise_second, fall_first, fall_second)
+    return sides, delays, transitions, (rise_first, rise_second, fall_first, fall_second)
 
 
 def test_group_sides_within_bound():
-    sides, delays, (rise_first, _, _, fall_second) = group_case(4.9 * PS)
-    assert arcs.group_sides(None, sides, delays) == [(None, {"rise": rise_first, "fall": fall_second})]
+    sides, delays, transitions, (rise_first, _, _, fall_second) = group_case(4.9 * PS, 2.6 * PS)
+    assert arcs.group_sides(None, sides, delays, transitions) == [(None, {"rise": rise_first, "fall": fall_second})]
 
 
 def test_group_sides_split_by_when():
-    sides, delays, (rise_first, rise_second, fall_first, fall_second) = group_case(5.1 * PS)
-    assert arcs.group_sides(None, sides, delays) == [("!GATE", {"rise": rise_second, "fall": fall_second}),
-                                                     ("GATE", {"rise": rise_first, "fall": fall_first})]
+    sides, delays, transitions, (rise_first, rise_second, fall_first, fall_second) = group_case(5.1 * PS)
+    assert arcs.group_sides(None, sides, delays, transitions) == [
+        ("!GATE", {"rise": rise_second, "fall": fall_second}), ("GATE", {"rise": rise_first, "fall": fall_first})]
+
+
+@pytest.mark.parametrize("gap", [2.8 * PS, -2.8 * PS], ids=["second slower", "first slower"])
+def test_group_sides_split_by_transitions_alone(gap):
+    # the delays agree; the fall transitions at one corner are 2.8 ps apart, past 5% of 52.8 ps (2.64 ps), in either
+    # order of the two states
+    sides, delays, transitions, (rise_first, rise_second, fall_first, fall_second) = group_case(0.0)
+    fall_slow, fall_fast = (fall_second, fall_first) if gap > 0 else (fall_first, fall_second)
+    transitions[fall_slow] = [50 * PS] * 3 + [52.8 * PS]
+    transitions[fall_fast] = [50 * PS] * 4
+    assert arcs.group_sides(None, sides, delays, transitions) == [
+        ("!GATE", {"rise": rise_second, "fall": fall_second}), ("GATE", {"rise": rise_first, "fall": fall_first})]
+
+
+def test_group_sides_transitions_just_inside_the_bound_share_a_group():
+    # 2.6 ps apart at 52.6 ps: inside 5% of it (2.63 ps)
+    sides, delays, transitions, (rise_first, _, _, fall_second) = group_case(0.0, 2.6 * PS)
+    (group,) = arcs.group_sides(None, sides, delays, transitions)
+    assert group[0] is None
 
 
 # SIDE-STATE SCAN

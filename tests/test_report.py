@@ -54,8 +54,10 @@ def constraint(error=1.5 * PS, pin_edge="rise", when=None, void=(), limited=()):
 def project(tmp_path, figure=16.4, times=True, reference=True, configuration="ci", name="ci", constraints=(),
             constraint_figure=None, widths=()):
     """The tables of cell_a and signoff's report of signoff/CONFIGURATION.toml, whose name field is name."""
-    low = ScanRow("fall", "GATE=0 m0=1", "!GATE", [209e-12, 1260e-12, 241e-12, 1292e-12])
-    high = ScanRow("fall", "GATE=1 m0=1", "GATE", [200e-12, 1250e-12, 230e-12, 1100e-12])
+    low = ScanRow("fall", "GATE=0 m0=1", "!GATE", [209e-12, 1260e-12, 241e-12, 1292e-12],
+                  [20e-12, 1100e-12, 41e-12, 1150e-12])
+    high = ScanRow("fall", "GATE=1 m0=1", "GATE", [200e-12, 1250e-12, 230e-12, 1100e-12],
+                   [21e-12, 1101e-12, 52e-12, 1160e-12])
     caps = PinCapacitance(capacitance=1.33 * FF, rise_capacitance=1.34 * FF, fall_capacitance=1.32 * FF, states=[])
     record = CellTables(cell="cell_a", corner="tt", inputs=["CLK", "GATE"], outputs=["GCLK"], capacitance={"CLK": caps},
                         max_capacitance={"GCLK": MaxCapacitance(142e-15, 1.5e-9, [], [])},
@@ -130,11 +132,14 @@ def test_each_group_lists_its_own_side_states(tmp_path):
     text = write_report(project(tmp_path)).read_text()
     low = text.index("### cell_a CLK->GCLK when !GATE")
     high = text.index("### cell_a CLK->GCLK when GATE")
-    assert "| fall | GATE=0 m0=1 | 209.0 | 1260.0 | 241.0 | 1292.0 |" in text[low:high]
+    assert "| fall | GATE=0 m0=1 | delay | 209.0 | 1260.0 | 241.0 | 1292.0 |" in text[low:high]
+    assert "| fall | GATE=0 m0=1 | transition | 20.0 | 1100.0 | 41.0 | 1150.0 |" in text[low:high]
     assert "GATE=1 m0=1" not in text[low:high]
-    assert "| fall | GATE=1 m0=1 | 200.0 | 1250.0 | 230.0 | 1100.0 |" in text[high:]
+    assert "| fall | GATE=1 m0=1 | delay | 200.0 | 1250.0 | 230.0 | 1100.0 |" in text[high:]
+    assert "| fall | GATE=1 m0=1 | transition | 21.0 | 1101.0 | 52.0 | 1160.0 |" in text[high:]
     assert "GATE=0 m0=1" not in text[high:].split("| edge |")[1]
-    assert "| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.00 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.00 fF |" in text
+    assert ("| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 142.00 fF | 1500.0 ps, 0.50 fF | "
+            "1500.0 ps, 142.00 fF |") in text
 
 
 def test_report_names_the_runs_that_simulated_the_tables(tmp_path):
