@@ -4,7 +4,7 @@ Design review findings
 The findings below come from the design review of the plan (R1 to R11), from a second review of the plan and the
 specification (S1 and S2), from the review of the revised plan (V1 to V4), from building the switch-level model (B1),
 from the third review, which ran netlist copies with planted changes through the landed models (W1 to W7), and from
-the fourth review of the constraint landing (X1 to X5). Every
+the fourth review of the constraint landing (X1 to X5), and from a direct run against the written library (L1). Every
 finding has a row with the part that answers it. A finding whose part is not built yet says so, and its part stands in
 ``signoff/pending`` until it is built.
 
@@ -352,3 +352,21 @@ Findings of the fourth review
        ``test_gate_leaves_a_cell_out_whole_and_needs_its_pending_row``. ``tests/test_liberty.py``:
        ``test_a_library_with_a_cell_left_out_whole_reads_without_warning``. The medians of each run stand in
        ``reports/tt.md`` under "Against the kit by arc type".
+
+Case found against the written library
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - L1
+     - sdlclkp_2, GATE=1 SCE=0, 1.5 ns, 14.7 fF: GCLK fall_transition written 53.4 ps, direct 79.8 ps.
+     - high
+     - Side states share a group only when delays and transitions agree.
+     - ``tests/test_library_points.py``; ``tests/test_arcs.py``: ``test_group_sides_split_by_transitions_alone``.

@@ -224,13 +224,22 @@ which fails CI.
 Side states and timing groups
 -----------------------------
 
-Every legal side state of an arc is run at the grid's four corners. When the states agree within the held-out bound at
-every corner, the slowest one (the largest delay at most corners, then the largest sum) gives the arc's single timing
-group. When they differ by more, each ``when`` condition of the other inputs gets its own timing group with its own
-grid, refinement and held-out points. Each such group also carries the same condition as ``sdf_cond`` in SDF form
-(``GATE == 1'b1``, terms joined by ``&&``), so that an SDF file with ``COND`` entries annotates each group on its own. In this release dlclkp_4's falling GCLK splits this way. With GATE low while CLK
-is high, the latch opens during a slow falling CLK and pulls GCLK down sooner. The scan table of ``reports/tt.md``
-gives the two delays at a 1.5 ns clock slew and the largest load, where they differ by more than 5%.
+Every legal side state of an arc is run at the grid's four corners, each run giving a delay and an output transition.
+When the states' delays and their transitions both agree within the held-out bound at every corner, the slowest state
+(the largest delay at most corners, then the largest sum) gives the arc's single timing group. When either differs by
+more, each ``when`` condition of the other inputs gets its own timing group with its own grid, refinement and held-out
+points. Each such group also carries the same condition as ``sdf_cond`` in SDF form (``GATE == 1'b1``, terms joined by
+``&&``), so that an SDF file with ``COND`` entries annotates each group on its own.
+
+In the library, the falling GCLK of both clock gates splits this way. With the enable low while CLK is high, the latch
+opens during a slow falling CLK and pulls GCLK down sooner. In dlclkp_4 the two delays differ by more than 5% at a
+1.5 ns clock slew and the largest load. In sdlclkp_2 the delays agree and the transitions do not: in the scan of
+``make library`` at commit e75b80a, the fall transition at a 1.5 ns clock slew and 0.5 fF is 53.2 ps with SCE and GATE
+low and 45.0 ps in each of the three enabled states, 8.2 ps apart against a bound of 2.7 ps. The clock gate's CLK to
+GCLK therefore has four groups, one for each ``when`` of SCE and GATE, and the disabled one holds only the fall. The
+scan tables of ``reports/tt.md`` and ``reports/library-tt.md`` give both quantities of every side state.
+``tests/test_library_points.py`` runs sdlclkp_2's falling GCLK in each state at a 1.5 ns clock slew and 14.7 fF, and the
+state SCE=0 GATE=1 at three more points, against the group of a Liberty sample written from the same tables.
 
 Pins
 ----
@@ -437,7 +446,7 @@ whose values all lie within 3 ps of its greatest is written as a scalar. As for 
 whose median error against the kit's table at our slews exceeds 25% is left out of the Liberty and stands in
 ``signoff/pending`` with that median.
 
-The ``make library`` of commit 26fe669 on eight cores simulated these widths (``reports/library-tt.md``). Each is the
+The ``make library`` of commit e75b80a on eight cores simulated these widths (``reports/library-tt.md``). Each is the
 table's value, the greater of the bisected width and the full-swing pulse, beside the kit's value interpolated at the
 same slew. All four tables meet the 3 ps bound at their held-out slews.
 

@@ -1,12 +1,12 @@
 /* catra_tt: written by catra.liberty from CATRA's own ngspice runs at corner tt */
 /*
  * What this library holds and leaves out, from the measured records of its cells and the rows of signoff/pending.
- * run: commit 4b17a68, 2026-12-21 15:04:22 UTC
+ * run: commit e75b80a, 2026-12-21 15:32:36 UTC
  * corner: tt
  * cells: sky130_fd_sc_hd__sdlclkp_2
  *
  * sky130_fd_sc_hd__sdlclkp_2
- *   timing arcs: 1 (combinational 1)
+ *   timing arcs: 4 (combinational 4)
  *   constraint tables: GATE setup_rising fall_constraint when !SCE, GATE hold_rising fall_constraint when !SCE, SCE
  *       setup_rising fall_constraint when !GATE, SCE hold_rising fall_constraint when !GATE
  *   pulse widths: none
@@ -99,11 +99,29 @@ library ("catra_tt") {
             "0, 1.0730714, 2.1461428", \
             "0, 1.2500000, 2.5000000");
     }
-    lu_table_template ("catra_sdlclkp_2_CLK_GCLK") {
+    lu_table_template ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_not_GATE") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 0.8630571, 1.0753714, 1.2876857, 1.5000000");
         index_2("0.0005000, 0.0014389, 0.0041410, 0.0080292, 0.0119174, 0.0175122, 0.0231070, 0.0342966, 0.0987008, 0.2840474");
+    }
+    lu_table_template ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_GATE") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+        index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+    }
+    lu_table_template ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_not_GATE") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+        index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+    }
+    lu_table_template ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_GATE") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+        index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
     }
     lu_table_template ("catra_sdlclkp_2_GATE_CLK_setup_rising_fall_when_not_SCE") {
         variable_1 : related_pin_transition;
@@ -280,39 +298,9 @@ library ("catra_tt") {
                 related_pin : "CLK";
                 timing_sense : positive_unate;
                 timing_type : combinational;
-                cell_rise ("catra_sdlclkp_2_CLK_GCLK") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 0.8630571, 1.0753714, 1.2876857, 1.5000000");
-                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0080292, 0.0119174, 0.0175122, 0.0231070, 0.0342966, 0.0987008, 0.2840474");
-                    values( \
-                        "0.0804709, 0.0870140, 0.1016392, 0.1189963, 0.1348222, 0.1565414, 0.1777361, 0.2195278, 0.4574207, 1.1397338", \
-                        "0.0843501, 0.0908845, 0.1055007, 0.1228590, 0.1386870, 0.1604082, 0.1816025, 0.2234011, 0.4613027, 1.1436119", \
-                        "0.0925230, 0.0990543, 0.1136648, 0.1310047, 0.1468174, 0.1685251, 0.1897123, 0.2315112, 0.4694578, 1.1517830", \
-                        "0.1112106, 0.1177696, 0.1323875, 0.1496889, 0.1654641, 0.1871346, 0.2083082, 0.2501068, 0.4881617, 1.1705866", \
-                        "0.1294640, 0.1363692, 0.1514937, 0.1691067, 0.1849730, 0.2067043, 0.2278849, 0.2696767, 0.5077965, 1.1903218", \
-                        "0.1443838, 0.1515989, 0.1671908, 0.1851173, 0.2011891, 0.2230668, 0.2443177, 0.2861429, 0.5242545, 1.2068542", \
-                        "0.1877450, 0.1965641, 0.2144911, 0.2338989, 0.2507110, 0.2730904, 0.2945284, 0.3364520, 0.5748671, 1.2574556", \
-                        "0.2020905, 0.2117935, 0.2312033, 0.2515127, 0.2688032, 0.2915210, 0.3130927, 0.3550890, 0.5933491, 1.2760830", \
-                        "0.2120915, 0.2225589, 0.2434171, 0.2647470, 0.2824975, 0.3055692, 0.3273214, 0.3694092, 0.6075420, 1.2903758", \
-                        "0.2190133, 0.2301473, 0.2523545, 0.2747403, 0.2930246, 0.3164826, 0.3384149, 0.3806280, 0.6186414, 1.3015376", \
-                        "0.2236086, 0.2353364, 0.2587723, 0.2822609, 0.3010896, 0.3249731, 0.3471165, 0.3894936, 0.6273894, 1.3103247");
-                }
-                rise_transition ("catra_sdlclkp_2_CLK_GCLK") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 0.8630571, 1.0753714, 1.2876857, 1.5000000");
-                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0080292, 0.0119174, 0.0175122, 0.0231070, 0.0342966, 0.0987008, 0.2840474");
-                    values( \
-                        "0.0181696, 0.0234963, 0.0372805, 0.0563541, 0.0755801, 0.1036888, 0.1322331, 0.1900383, 0.5270910, 1.4990651", \
-                        "0.0181679, 0.0234944, 0.0372861, 0.0563673, 0.0755586, 0.1036835, 0.1322350, 0.1900374, 0.5270911, 1.4990652", \
-                        "0.0181574, 0.0234871, 0.0372762, 0.0563717, 0.0755720, 0.1036966, 0.1322424, 0.1900386, 0.5270913, 1.4990652", \
-                        "0.0185668, 0.0238167, 0.0375052, 0.0565281, 0.0756872, 0.1037649, 0.1322904, 0.1900606, 0.5270915, 1.4990652", \
-                        "0.0200220, 0.0253284, 0.0389388, 0.0576078, 0.0765118, 0.1043320, 0.1326614, 0.1902251, 0.5270925, 1.4990652", \
-                        "0.0214845, 0.0267944, 0.0403070, 0.0588902, 0.0776694, 0.1051864, 0.1333584, 0.1906677, 0.5271012, 1.4990652", \
-                        "0.0286924, 0.0340819, 0.0469443, 0.0644907, 0.0823634, 0.1088910, 0.1362580, 0.1925957, 0.5277580, 1.4990673", \
-                        "0.0323963, 0.0381271, 0.0509377, 0.0678831, 0.0852270, 0.1111224, 0.1380071, 0.1936787, 0.5281155, 1.4992772", \
-                        "0.0357257, 0.0418442, 0.0548992, 0.0713948, 0.0882212, 0.1134680, 0.1398608, 0.1948706, 0.5284250, 1.4994973", \
-                        "0.0387293, 0.0452501, 0.0587491, 0.0749835, 0.0913379, 0.1159440, 0.1418225, 0.1961505, 0.5286168, 1.4996868", \
-                        "0.0415027, 0.0483720, 0.0623604, 0.0785927, 0.0945344, 0.1185302, 0.1439107, 0.1975222, 0.5288476, 1.4998603");
-                }
-                cell_fall ("catra_sdlclkp_2_CLK_GCLK") {
+                when : "!SCE&!GATE";
+                sdf_cond : "SCE == 1'b0 && GATE == 1'b0";
+                cell_fall ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_not_GATE") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 0.8630571, 1.0753714, 1.2876857, 1.5000000");
                     index_2("0.0005000, 0.0014389, 0.0041410, 0.0080292, 0.0119174, 0.0175122, 0.0231070, 0.0342966, 0.0987008, 0.2840474");
                     values( \
@@ -328,7 +316,7 @@ library ("catra_tt") {
                         "0.4755444, 0.4856106, 0.5063114, 0.5221218, 0.5319334, 0.5433270, 0.5535143, 0.5725080, 0.6762976, 0.9741043", \
                         "0.5186824, 0.5297398, 0.5494461, 0.5626538, 0.5718294, 0.5829564, 0.5930587, 0.6120294, 0.7158868, 1.0137072");
                 }
-                fall_transition ("catra_sdlclkp_2_CLK_GCLK") {
+                fall_transition ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_not_GATE") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 0.8630571, 1.0753714, 1.2876857, 1.5000000");
                     index_2("0.0005000, 0.0014389, 0.0041410, 0.0080292, 0.0119174, 0.0175122, 0.0231070, 0.0342966, 0.0987008, 0.2840474");
                     values( \
@@ -343,6 +331,195 @@ library ("catra_tt") {
                         "0.0414266, 0.0462756, 0.0534817, 0.0560068, 0.0582014, 0.0624538, 0.0684444, 0.0855071, 0.2142619, 0.6048894", \
                         "0.0478599, 0.0520329, 0.0542335, 0.0542891, 0.0551099, 0.0587742, 0.0656618, 0.0843468, 0.2142611, 0.6050591", \
                         "0.0532072, 0.0540259, 0.0526050, 0.0508123, 0.0509295, 0.0558666, 0.0640430, 0.0837206, 0.2142876, 0.6052024");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                when : "!SCE&GATE";
+                sdf_cond : "SCE == 1'b0 && GATE == 1'b1";
+                cell_rise ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0804709, 0.0870140, 0.1016392, 0.1348222, 0.2195278, 0.4574207, 1.1397338", \
+                        "0.0843501, 0.0908845, 0.1055007, 0.1386870, 0.2234011, 0.4613027, 1.1436119", \
+                        "0.0925230, 0.0990543, 0.1136648, 0.1468174, 0.2315112, 0.4694578, 1.1517830", \
+                        "0.1112106, 0.1177696, 0.1323875, 0.1654641, 0.2501068, 0.4881617, 1.1705866", \
+                        "0.1294640, 0.1363692, 0.1514937, 0.1849730, 0.2696767, 0.5077965, 1.1903218", \
+                        "0.1443838, 0.1515989, 0.1671908, 0.2011891, 0.2861429, 0.5242545, 1.2068542", \
+                        "0.1877450, 0.1965641, 0.2144911, 0.2507110, 0.3364520, 0.5748671, 1.2574556", \
+                        "0.2120915, 0.2225589, 0.2434171, 0.2824975, 0.3694092, 0.6075420, 1.2903758", \
+                        "0.2236086, 0.2353364, 0.2587723, 0.3010896, 0.3894936, 0.6273894, 1.3103247");
+                }
+                rise_transition ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0181696, 0.0234963, 0.0372805, 0.0755801, 0.1900383, 0.5270910, 1.4990651", \
+                        "0.0181679, 0.0234944, 0.0372861, 0.0755586, 0.1900374, 0.5270911, 1.4990652", \
+                        "0.0181574, 0.0234871, 0.0372762, 0.0755720, 0.1900386, 0.5270913, 1.4990652", \
+                        "0.0185668, 0.0238167, 0.0375052, 0.0756872, 0.1900606, 0.5270915, 1.4990652", \
+                        "0.0200220, 0.0253284, 0.0389388, 0.0765118, 0.1902251, 0.5270925, 1.4990652", \
+                        "0.0214845, 0.0267944, 0.0403070, 0.0776694, 0.1906677, 0.5271012, 1.4990652", \
+                        "0.0286924, 0.0340819, 0.0469443, 0.0823634, 0.1925957, 0.5277580, 1.4990673", \
+                        "0.0357257, 0.0418442, 0.0548992, 0.0882212, 0.1948706, 0.5284250, 1.4994973", \
+                        "0.0415027, 0.0483720, 0.0623604, 0.0945344, 0.1975222, 0.5288476, 1.4998603");
+                }
+                cell_fall ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0890881, 0.0941552, 0.1045403, 0.1246172, 0.1666829, 0.2720707, 0.5699922", \
+                        "0.0947157, 0.0997855, 0.1101687, 0.1302506, 0.1723241, 0.2777132, 0.5756340", \
+                        "0.1081778, 0.1132415, 0.1236167, 0.1436852, 0.1857681, 0.2911674, 0.5890916", \
+                        "0.1400798, 0.1451295, 0.1554580, 0.1754829, 0.2175988, 0.3230403, 0.6209894", \
+                        "0.1769258, 0.1819983, 0.1923442, 0.2123924, 0.2545773, 0.3600848, 0.6580628", \
+                        "0.2102816, 0.2158493, 0.2269355, 0.2475966, 0.2900971, 0.3956695, 0.6936531", \
+                        "0.3276950, 0.3350927, 0.3496756, 0.3751364, 0.4216602, 0.5290173, 0.8268483", \
+                        "0.4296864, 0.4384825, 0.4559791, 0.4861942, 0.5375804, 0.6470082, 0.9452409", \
+                        "0.5153439, 0.5251499, 0.5448543, 0.5788868, 0.6350036, 0.7468842, 1.0449114");
+                }
+                fall_transition ("catra_sdlclkp_2_CLK_GCLK_when_not_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0159679, 0.0188727, 0.0253886, 0.0413169, 0.0850396, 0.2164027, 0.6066358", \
+                        "0.0159692, 0.0188736, 0.0253837, 0.0413151, 0.0850289, 0.2164026, 0.6066361", \
+                        "0.0159662, 0.0188756, 0.0253962, 0.0413381, 0.0850306, 0.2164029, 0.6066361", \
+                        "0.0159754, 0.0188931, 0.0254467, 0.0414049, 0.0850580, 0.2164049, 0.6066358", \
+                        "0.0165923, 0.0194116, 0.0258428, 0.0416562, 0.0851572, 0.2164207, 0.6066371", \
+                        "0.0191652, 0.0220054, 0.0281278, 0.0430919, 0.0857462, 0.2165232, 0.6066420", \
+                        "0.0290478, 0.0326230, 0.0396207, 0.0538896, 0.0932124, 0.2193812, 0.6069316", \
+                        "0.0378255, 0.0420211, 0.0502169, 0.0653041, 0.1020683, 0.2232360, 0.6081991", \
+                        "0.0450468, 0.0496908, 0.0589003, 0.0751307, 0.1107719, 0.2272505, 0.6094077");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                when : "SCE&!GATE";
+                sdf_cond : "SCE == 1'b1 && GATE == 1'b0";
+                cell_rise ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_not_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0804708, 0.0870139, 0.1016392, 0.1348222, 0.2195284, 0.4574207, 1.1397337", \
+                        "0.0843501, 0.0908845, 0.1055006, 0.1386871, 0.2234016, 0.4613027, 1.1436116", \
+                        "0.0925230, 0.0990543, 0.1136649, 0.1468175, 0.2315112, 0.4694578, 1.1517830", \
+                        "0.1112106, 0.1177701, 0.1323875, 0.1654646, 0.2501068, 0.4881617, 1.1705866", \
+                        "0.1294640, 0.1363692, 0.1514936, 0.1849730, 0.2696767, 0.5077965, 1.1903218", \
+                        "0.1443838, 0.1515989, 0.1671908, 0.2011891, 0.2861429, 0.5242545, 1.2068542", \
+                        "0.1877450, 0.1965641, 0.2144911, 0.2507110, 0.3364520, 0.5748671, 1.2574556", \
+                        "0.2120915, 0.2225589, 0.2434171, 0.2824976, 0.3694092, 0.6075420, 1.2903758", \
+                        "0.2236086, 0.2353363, 0.2587723, 0.3010896, 0.3894936, 0.6273894, 1.3103247");
+                }
+                rise_transition ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_not_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0181694, 0.0234963, 0.0372806, 0.0755801, 0.1900378, 0.5270910, 1.4990651", \
+                        "0.0181681, 0.0234944, 0.0372861, 0.0755588, 0.1900367, 0.5270911, 1.4990652", \
+                        "0.0181574, 0.0234871, 0.0372762, 0.0755725, 0.1900385, 0.5270913, 1.4990652", \
+                        "0.0185668, 0.0238182, 0.0375052, 0.0756887, 0.1900605, 0.5270915, 1.4990652", \
+                        "0.0200220, 0.0253283, 0.0389388, 0.0765119, 0.1902251, 0.5270925, 1.4990652", \
+                        "0.0214845, 0.0267944, 0.0403070, 0.0776694, 0.1906677, 0.5271012, 1.4990652", \
+                        "0.0286924, 0.0340819, 0.0469443, 0.0823634, 0.1925957, 0.5277580, 1.4990673", \
+                        "0.0357257, 0.0418442, 0.0548993, 0.0882213, 0.1948706, 0.5284250, 1.4994973", \
+                        "0.0415027, 0.0483719, 0.0623604, 0.0945344, 0.1975222, 0.5288476, 1.4998603");
+                }
+                cell_fall ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_not_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0890882, 0.0941550, 0.1045403, 0.1246172, 0.1666829, 0.2720707, 0.5699922", \
+                        "0.0947156, 0.0997855, 0.1101687, 0.1302505, 0.1723240, 0.2777132, 0.5756340", \
+                        "0.1081778, 0.1132415, 0.1236167, 0.1436870, 0.1857681, 0.2911674, 0.5890916", \
+                        "0.1400798, 0.1451295, 0.1554579, 0.1754828, 0.2175990, 0.3230404, 0.6209895", \
+                        "0.1769256, 0.1819983, 0.1923443, 0.2123924, 0.2545773, 0.3600848, 0.6580628", \
+                        "0.2102816, 0.2158492, 0.2269355, 0.2475997, 0.2900971, 0.3956695, 0.6936531", \
+                        "0.3276950, 0.3350927, 0.3496756, 0.3751364, 0.4216602, 0.5290173, 0.8268483", \
+                        "0.4296864, 0.4384825, 0.4559790, 0.4861943, 0.5375804, 0.6470082, 0.9452409", \
+                        "0.5153439, 0.5251499, 0.5448543, 0.5788868, 0.6350036, 0.7468842, 1.0449114");
+                }
+                fall_transition ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_not_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0159649, 0.0188730, 0.0253886, 0.0413168, 0.0850397, 0.2164027, 0.6066358", \
+                        "0.0159682, 0.0188737, 0.0253837, 0.0413171, 0.0850286, 0.2164026, 0.6066361", \
+                        "0.0159663, 0.0188757, 0.0253962, 0.0413267, 0.0850306, 0.2164029, 0.6066361", \
+                        "0.0159754, 0.0188931, 0.0254469, 0.0414050, 0.0850578, 0.2164049, 0.6066359", \
+                        "0.0165919, 0.0194115, 0.0258426, 0.0416562, 0.0851572, 0.2164207, 0.6066371", \
+                        "0.0191652, 0.0220047, 0.0281277, 0.0430965, 0.0857461, 0.2165233, 0.6066420", \
+                        "0.0290478, 0.0326230, 0.0396207, 0.0538892, 0.0932124, 0.2193812, 0.6069316", \
+                        "0.0378255, 0.0420211, 0.0502170, 0.0653041, 0.1020683, 0.2232360, 0.6081991", \
+                        "0.0450468, 0.0496908, 0.0589003, 0.0751308, 0.1107719, 0.2272505, 0.6094077");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                when : "SCE&GATE";
+                sdf_cond : "SCE == 1'b1 && GATE == 1'b1";
+                cell_rise ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0804387, 0.0869840, 0.1016103, 0.1347960, 0.2195024, 0.4573976, 1.1397098", \
+                        "0.0843216, 0.0908569, 0.1054799, 0.1386687, 0.2233826, 0.4612864, 1.1435939", \
+                        "0.0925192, 0.0990513, 0.1136651, 0.1468203, 0.2315160, 0.4694596, 1.1517854", \
+                        "0.1112153, 0.1177750, 0.1323974, 0.1654764, 0.2501184, 0.4881731, 1.1705981", \
+                        "0.1294677, 0.1363760, 0.1514993, 0.1849805, 0.2696832, 0.5078005, 1.1903295", \
+                        "0.1443856, 0.1516012, 0.1671932, 0.2011928, 0.2861475, 0.5242590, 1.2068541", \
+                        "0.1877460, 0.1965654, 0.2144984, 0.2507126, 0.3364557, 0.5748687, 1.2574571", \
+                        "0.2120936, 0.2225640, 0.2434149, 0.2824996, 0.3694140, 0.6075448, 1.2903776", \
+                        "0.2236140, 0.2353373, 0.2587736, 0.3011007, 0.3894744, 0.6273908, 1.3103285");
+                }
+                rise_transition ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0181750, 0.0235053, 0.0372857, 0.0755693, 0.1900388, 0.5270913, 1.4990652", \
+                        "0.0181720, 0.0235008, 0.0372841, 0.0755743, 0.1900362, 0.5270913, 1.4990652", \
+                        "0.0181665, 0.0235000, 0.0372823, 0.0755709, 0.1900420, 0.5270913, 1.4990652", \
+                        "0.0185727, 0.0238218, 0.0375099, 0.0756867, 0.1900611, 0.5270913, 1.4990652", \
+                        "0.0200282, 0.0253371, 0.0389345, 0.0765157, 0.1902291, 0.5270926, 1.4990651", \
+                        "0.0214866, 0.0267972, 0.0403063, 0.0776714, 0.1906665, 0.5271012, 1.4990652", \
+                        "0.0286935, 0.0340830, 0.0469413, 0.0823636, 0.1925931, 0.5277582, 1.4990673", \
+                        "0.0357178, 0.0418360, 0.0549077, 0.0882339, 0.1948692, 0.5284233, 1.4994973", \
+                        "0.0415013, 0.0483990, 0.0623778, 0.0945138, 0.1975160, 0.5288475, 1.4998603");
+                }
+                cell_fall ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0890862, 0.0941546, 0.1045418, 0.1246189, 0.1666830, 0.2720697, 0.5699916", \
+                        "0.0947125, 0.0997843, 0.1101662, 0.1302496, 0.1723235, 0.2777128, 0.5756338", \
+                        "0.1081749, 0.1132417, 0.1236183, 0.1436843, 0.1857679, 0.2911666, 0.5890935", \
+                        "0.1400787, 0.1451288, 0.1554590, 0.1754823, 0.2175970, 0.3230396, 0.6209891", \
+                        "0.1769271, 0.1819979, 0.1923470, 0.2123918, 0.2545786, 0.3600866, 0.6580622", \
+                        "0.2102845, 0.2158523, 0.2269362, 0.2475997, 0.2900951, 0.3956687, 0.6936550", \
+                        "0.3276985, 0.3350954, 0.3496756, 0.3751346, 0.4216609, 0.5290162, 0.8268466", \
+                        "0.4296885, 0.4384861, 0.4559820, 0.4861921, 0.5375841, 0.6469932, 0.9452433", \
+                        "0.5153441, 0.5251506, 0.5448546, 0.5788826, 0.6350045, 0.7468782, 1.0449150");
+                }
+                fall_transition ("catra_sdlclkp_2_CLK_GCLK_when_SCE_and_GATE") {
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2023926, 0.2823108, 0.6507428, 1.0753714, 1.5000000");
+                    index_2("0.0005000, 0.0014389, 0.0041410, 0.0119174, 0.0342966, 0.0987008, 0.2840474");
+                    values( \
+                        "0.0159705, 0.0188771, 0.0253832, 0.0413134, 0.0850403, 0.2164004, 0.6066359", \
+                        "0.0159733, 0.0188774, 0.0253907, 0.0413258, 0.0850380, 0.2164030, 0.6066358", \
+                        "0.0159739, 0.0188771, 0.0253915, 0.0413292, 0.0850406, 0.2164032, 0.6066363", \
+                        "0.0159808, 0.0188962, 0.0254438, 0.0413951, 0.0850580, 0.2164053, 0.6066359", \
+                        "0.0165958, 0.0194083, 0.0258398, 0.0416484, 0.0851588, 0.2164179, 0.6066371", \
+                        "0.0191642, 0.0219998, 0.0281300, 0.0430871, 0.0857637, 0.2165232, 0.6066418", \
+                        "0.0290378, 0.0326097, 0.0396127, 0.0538853, 0.0932022, 0.2193808, 0.6069316", \
+                        "0.0378150, 0.0420124, 0.0502171, 0.0652815, 0.1020878, 0.2232347, 0.6081990", \
+                        "0.0450440, 0.0496890, 0.0588979, 0.0751422, 0.1107706, 0.2272502, 0.6094077");
                 }
             }
         }

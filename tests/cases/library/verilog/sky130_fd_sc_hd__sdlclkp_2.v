@@ -46,7 +46,7 @@ module sky130_fd_sc_hd__sdlclkp_2 (
     and                           and0    (GCLK    , m0n, CLK       );
 
     specify
-        (CLK +=> GCLK) = (0.0805:0.2231:1.3103, 0.0888:0.2595:1.0137);
+        (CLK +=> GCLK) = (0.0804:0.1850:1.3103, 0.0888:0.2595:1.0449);
         $setuphold(posedge CLK &&& (SCE == 1'b0), negedge GATE &&& (SCE == 1'b0), 0.0677:0.2534:0.5507, -0.5057:-0.2908:-0.0609);
         $setuphold(posedge CLK &&& (GATE == 1'b0), negedge SCE &&& (GATE == 1'b0), 0.0796:0.2949:0.5268, -0.4880:-0.2839:-0.0730);
     endspecify

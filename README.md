@@ -23,14 +23,14 @@ their unateness, and sets them beside the kit's `specify` blocks (`doc/predictio
 Everything else of the study stands in `signoff/pending`, a row each.
 
 <!-- library contents: written by python -m catra library-report; do not edit -->
-The Liberty `catra_tt` of the last `make library` holds 4 cells at the tt corner. Its tables were written by commit 388e72f on 2026-12-21 05:08:20 UTC.
+The Liberty `catra_tt` of the last `make library` holds 4 cells at the tt corner. Its tables were written by commit e75b80a on 2026-12-21 15:32:36 UTC.
 
 | cell | timing arcs | constraint tables | pulse widths |
 |---|---|---|---|
 | sky130_fd_sc_hd__dlxtp_1 | 2 (combinational 1, rising_edge 1) | D setup_falling fall_constraint, D hold_falling fall_constraint | none |
 | sky130_fd_sc_hd__dlclkp_4 | 2 (combinational 2) | GATE setup_rising fall_constraint, GATE hold_rising fall_constraint | CLK min_pulse_width low |
 | sky130_fd_sc_hd__dlxtn_2 | 2 (combinational 1, falling_edge 1) | D setup_rising fall_constraint, D hold_rising fall_constraint | none |
-| sky130_fd_sc_hd__sdlclkp_2 | 1 (combinational 1) | GATE setup_rising fall_constraint when !SCE, GATE hold_rising fall_constraint when !SCE, SCE setup_rising fall_constraint when !GATE, SCE hold_rising fall_constraint when !GATE | none |
+| sky130_fd_sc_hd__sdlclkp_2 | 4 (combinational 4) | GATE setup_rising fall_constraint when !SCE, GATE hold_rising fall_constraint when !SCE, SCE setup_rising fall_constraint when !GATE, SCE hold_rising fall_constraint when !GATE | none |
 
 It leaves out the following, each with its row of `signoff/pending` where one lists it.
 
@@ -99,9 +99,9 @@ process may use.
 From an empty `build/`, `.ci/run` on a clean clone of commit 3d59bde took 29.8 minutes on two cores
 (`taskset -c 0,1`) and 20.5 minutes on six (`taskset -c 2-7`), the two running at the same time. The constraint tables
 refine in rounds that depend on each other, so more cores gain little. The figures of `.ci/run` are kept in
-`reports/ci-time-*.json`. From an empty `build/`, `make library` of the four cells ran 26.7 minutes on eight cores at
-commit 26fe669 up to the gate, 24.8 of them in `catra characterise`, and its signoff run and summary took 2.5 minutes
-more in a second run that read every deck from the cache.
+`reports/ci-time-*.json`. On a clean clone of commit e75b80a, `make library` of the four cells ran 24.8 minutes on
+eight cores from an empty `build/`, the making of `.venv` and the whole signoff run included, 22.0 of them in
+`catra characterise`.
 
 A deck whose cache key is already in `build/cache` is read, not run. A characterisation is therefore fresh only when it
 starts from an empty `build/`, which `make clean` gives and which `.ci/run` has on a clean clone. A `make test` after

@@ -4,10 +4,10 @@ Written by `python -m catra library-report --corner tt sky130_fd_sc_hd__dlxtp_1 
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 1905 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 2137 points |
-| sky130_fd_sc_hd__dlxtn_2 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 2013 points |
-| sky130_fd_sc_hd__sdlclkp_2 | commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC | commit 26fe669 on CPUs 0-7 (8 workers), 2026-12-21 04:30:24 UTC: 3639 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC: 1905 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC: 2137 points |
+| sky130_fd_sc_hd__dlxtn_2 | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC: 2013 points |
+| sky130_fd_sc_hd__sdlclkp_2 | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC | commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC: 4324 points |
 
 ## Arcs
 
@@ -26,12 +26,14 @@ Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 95; cells left at 
 | cell_fall | 4.85 | 19.57 | 933.8, 5.01 |
 | fall_transition | 0.05 | 2.00 | 14.4, 5.01 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
-|---|---|---|---|---|---|
-| rise | GATE=1 buf_Q=0 | 211.1 | 1261.1 | 243.6 | 1293.6 |
-| fall | GATE=1 buf_Q=1 | 139.4 | 605.9 | 457.1 | 923.6 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
+|---|---|---|---|---|---|---|
+| rise | GATE=1 buf_Q=0 | delay | 211.1 | 1261.1 | 243.6 | 1293.6 |
+| rise | GATE=1 buf_Q=0 | transition | 15.0 | 1500.0 | 15.0 | 1500.0 |
+| fall | GATE=1 buf_Q=1 | delay | 139.4 | 605.9 | 457.1 | 923.6 |
+| fall | GATE=1 buf_Q=1 | transition | 10.5 | 605.2 | 10.6 | 605.2 |
 
 Halving the time step moved no delay or slew by more than 0.044 ps at the four grid corners.
 
@@ -50,12 +52,14 @@ Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 98; cells left at 
 | cell_fall | 4.76 | 11.28 | 933.8, 0.76 |
 | fall_transition | 0.05 | 2.00 | 14.4, 0.76 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
-|---|---|---|---|---|---|
-| rise | D=1 buf_Q=0 | 182.5 | 1232.7 | 271.5 | 1321.7 |
-| fall | D=0 buf_Q=1 | 145.9 | 612.5 | 218.5 | 685.1 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
+|---|---|---|---|---|---|---|
+| rise | D=1 buf_Q=0 | delay | 182.5 | 1232.7 | 271.5 | 1321.7 |
+| rise | D=1 buf_Q=0 | transition | 14.9 | 1500.0 | 15.0 | 1500.0 |
+| fall | D=0 buf_Q=1 | delay | 145.9 | 612.5 | 218.5 | 685.1 |
+| fall | D=0 buf_Q=1 | transition | 10.8 | 605.2 | 10.8 | 605.2 |
 
 Halving the time step moved no delay or slew by more than 0.044 ps at the four grid corners.
 
@@ -72,11 +76,12 @@ Grid of 12 slews by 12 loads; refinement rounds: 6; fit points: 344; cells left 
 | cell_fall | 1.15 | 18.02 | 527.9, 19.98 |
 | fall_transition | 0.79 | 2.62 | 527.9, 19.98 |
 
-Delays of the side states that `when !GATE` allows at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of the side states that `when !GATE` allows at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
-|---|---|---|---|---|---|
-| fall | GATE=0 m0=1 | 101.1 | 591.1 | 565.8 | 1045.1 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
+|---|---|---|---|---|---|---|
+| fall | GATE=0 m0=1 | delay | 101.1 | 591.1 | 565.8 | 1045.1 |
+| fall | GATE=0 m0=1 | transition | 18.1 | 604.7 | 28.3 | 605.5 |
 
 Halving the time step moved no delay or slew by more than 0.041 ps at the four grid corners.
 
@@ -95,12 +100,14 @@ Grid of 8 slews by 8 loads; refinement rounds: 3; fit points: 147; cells left at
 | cell_fall | 1.94 | 27.25 | 1216.9, 12.97 |
 | fall_transition | 0.62 | 2.00 | 175.8, 0.87 |
 
-Delays of the side states that `when GATE` allows at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of the side states that `when GATE` allows at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
-|---|---|---|---|---|---|
-| rise | GATE=1 m0=1 | 88.6 | 1152.9 | 246.6 | 1341.7 |
-| fall | GATE=1 m0=1 | 101.2 | 590.3 | 563.1 | 1105.3 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
+|---|---|---|---|---|---|---|
+| rise | GATE=1 m0=1 | delay | 88.6 | 1152.9 | 246.6 | 1341.7 |
+| rise | GATE=1 m0=1 | transition | 18.6 | 1499.3 | 42.4 | 1500.1 |
+| fall | GATE=1 m0=1 | delay | 101.2 | 590.3 | 563.1 | 1105.3 |
+| fall | GATE=1 m0=1 | transition | 18.1 | 607.5 | 48.2 | 610.2 |
 
 Halving the time step moved no delay or slew by more than 0.131 ps at the four grid corners.
 
@@ -119,12 +126,14 @@ Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 95; cells left at 
 | cell_fall | 5.10 | 20.31 | 933.8, 6.74 |
 | fall_transition | 0.17 | 2.00 | 76.2, 6.74 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 284.67 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.67 fF |
-|---|---|---|---|---|---|
-| rise | GATE_N=0 buf_Q=0 | 223.0 | 1276.8 | 255.4 | 1309.2 |
-| fall | GATE_N=0 buf_Q=1 | 155.5 | 631.3 | 473.3 | 949.1 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 284.67 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.67 fF |
+|---|---|---|---|---|---|---|
+| rise | GATE_N=0 buf_Q=0 | delay | 223.0 | 1276.8 | 255.4 | 1309.2 |
+| rise | GATE_N=0 buf_Q=0 | transition | 14.4 | 1500.0 | 14.4 | 1500.0 |
+| fall | GATE_N=0 buf_Q=1 | delay | 155.5 | 631.3 | 473.3 | 949.1 |
+| fall | GATE_N=0 buf_Q=1 | transition | 12.8 | 606.2 | 12.9 | 606.2 |
 
 Halving the time step moved no delay or slew by more than 0.042 ps at the four grid corners.
 
@@ -143,43 +152,116 @@ Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 96; cells left at 
 | cell_fall | 7.00 | 22.66 | 933.8, 6.74 |
 | fall_transition | 0.14 | 2.00 | 933.8, 6.74 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 284.67 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.67 fF |
-|---|---|---|---|---|---|
-| rise | D=1 buf_Q=0 | 243.9 | 1297.8 | 577.4 | 1631.3 |
-| fall | D=0 buf_Q=1 | 162.5 | 638.6 | 533.4 | 1009.7 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 284.67 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.67 fF |
+|---|---|---|---|---|---|---|
+| rise | D=1 buf_Q=0 | delay | 243.9 | 1297.8 | 577.4 | 1631.3 |
+| rise | D=1 buf_Q=0 | transition | 14.4 | 1500.0 | 14.3 | 1500.0 |
+| fall | D=0 buf_Q=1 | delay | 162.5 | 638.6 | 533.4 | 1009.7 |
+| fall | D=0 buf_Q=1 | transition | 13.1 | 606.2 | 13.3 | 606.2 |
 
 Halving the time step moved no delay or slew by more than 0.043 ps at the four grid corners.
 
-### sky130_fd_sc_hd__sdlclkp_2 CLK->GCLK
+### sky130_fd_sc_hd__sdlclkp_2 CLK->GCLK when !SCE&!GATE
 
-combinational, positive_unate; side state rise: SCE=0 GATE=1 m0=0, fall: SCE=0 GATE=0 m0=0.
-Grid of 11 slews by 10 loads; refinement rounds: 7; fit points: 249; cells left at the point limit: 0.
+combinational, positive_unate; side state fall: SCE=0 GATE=0 m0=0.
+Grid of 11 slews by 10 loads; refinement rounds: 7; fit points: 248; cells left at the point limit: 0.
 
 - slews (ps): 10.0, 23.1, 53.1, 122.5, 202.4, 282.3, 650.7, 863.1, 1075.4, 1287.7, 1500.0
 - loads (fF): 0.50, 1.44, 4.14, 8.03, 11.92, 17.51, 23.11, 34.30, 98.70, 284.05
 
 | table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
 |---|---|---|---|
-| cell_rise | 0.52 | 6.86 | 229.0, 0.81 |
-| rise_transition | 0.23 | 2.11 | 1358.5, 0.81 |
 | cell_fall | 0.71 | 9.51 | 229.0, 0.81 |
 | fall_transition | 0.81 | 2.57 | 1358.5, 0.81 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of the side states that `when !SCE&!GATE` allows at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 284.05 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.05 fF |
-|---|---|---|---|---|---|
-| rise | SCE=0 GATE=1 m0=0 | 80.5 | 1139.7 | 223.6 | 1310.3 |
-| rise | SCE=1 GATE=0 m0=0 | 80.5 | 1139.7 | 223.6 | 1310.3 |
-| rise | SCE=1 GATE=1 m0=0 | 80.4 | 1139.7 | 223.6 | 1310.3 |
-| fall | SCE=0 GATE=0 m0=0 | 88.8 | 571.3 | 518.7 | 1013.7 |
-| fall | SCE=0 GATE=1 m0=0 | 89.1 | 570.0 | 515.3 | 1044.9 |
-| fall | SCE=1 GATE=0 m0=0 | 89.1 | 570.0 | 515.3 | 1044.9 |
-| fall | SCE=1 GATE=1 m0=0 | 89.1 | 570.0 | 515.3 | 1044.9 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 284.05 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.05 fF |
+|---|---|---|---|---|---|---|
+| fall | SCE=0 GATE=0 m0=0 | delay | 88.8 | 571.3 | 518.7 | 1013.7 |
+| fall | SCE=0 GATE=0 m0=0 | transition | 16.1 | 604.4 | 53.2 | 605.2 |
+
+Halving the time step moved no delay or slew by more than 0.042 ps at the four grid corners.
+
+### sky130_fd_sc_hd__sdlclkp_2 CLK->GCLK when !SCE&GATE
+
+combinational, positive_unate; side state rise: SCE=0 GATE=1 m0=0, fall: SCE=0 GATE=1 m0=0.
+Grid of 9 slews by 7 loads; refinement rounds: 4; fit points: 145; cells left at the point limit: 0.
+
+- slews (ps): 10.0, 23.1, 53.1, 122.5, 202.4, 282.3, 650.7, 1075.4, 1500.0
+- loads (fF): 0.50, 1.44, 4.14, 11.92, 34.30, 98.70, 284.05
+
+| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
+|---|---|---|---|
+| cell_rise | 3.11 | 13.25 | 1216.9, 6.73 |
+| rise_transition | 0.31 | 2.00 | 1216.9, 0.81 |
+| cell_fall | 0.88 | 5.70 | 14.4, 6.73 |
+| fall_transition | 0.92 | 2.96 | 1216.9, 6.73 |
+
+Delays and output transitions of the side states that `when !SCE&GATE` allows at the grid corners (ps), from the scan that chose the groups:
+
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 284.05 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.05 fF |
+|---|---|---|---|---|---|---|
+| rise | SCE=0 GATE=1 m0=0 | delay | 80.5 | 1139.7 | 223.6 | 1310.3 |
+| rise | SCE=0 GATE=1 m0=0 | transition | 18.2 | 1499.1 | 41.5 | 1499.9 |
+| fall | SCE=0 GATE=1 m0=0 | delay | 89.1 | 570.0 | 515.3 | 1044.9 |
+| fall | SCE=0 GATE=1 m0=0 | transition | 16.0 | 606.6 | 45.0 | 609.4 |
 
 Halving the time step moved no delay or slew by more than 0.096 ps at the four grid corners.
+
+### sky130_fd_sc_hd__sdlclkp_2 CLK->GCLK when SCE&!GATE
+
+combinational, positive_unate; side state rise: SCE=1 GATE=0 m0=0, fall: SCE=1 GATE=0 m0=0.
+Grid of 9 slews by 7 loads; refinement rounds: 4; fit points: 145; cells left at the point limit: 0.
+
+- slews (ps): 10.0, 23.1, 53.1, 122.5, 202.4, 282.3, 650.7, 1075.4, 1500.0
+- loads (fF): 0.50, 1.44, 4.14, 11.92, 34.30, 98.70, 284.05
+
+| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
+|---|---|---|---|
+| cell_rise | 3.11 | 13.25 | 1216.9, 6.73 |
+| rise_transition | 0.31 | 2.00 | 1216.9, 0.81 |
+| cell_fall | 0.88 | 5.70 | 14.4, 6.73 |
+| fall_transition | 0.92 | 2.96 | 1216.9, 6.73 |
+
+Delays and output transitions of the side states that `when SCE&!GATE` allows at the grid corners (ps), from the scan that chose the groups:
+
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 284.05 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.05 fF |
+|---|---|---|---|---|---|---|
+| rise | SCE=1 GATE=0 m0=0 | delay | 80.5 | 1139.7 | 223.6 | 1310.3 |
+| rise | SCE=1 GATE=0 m0=0 | transition | 18.2 | 1499.1 | 41.5 | 1499.9 |
+| fall | SCE=1 GATE=0 m0=0 | delay | 89.1 | 570.0 | 515.3 | 1044.9 |
+| fall | SCE=1 GATE=0 m0=0 | transition | 16.0 | 606.6 | 45.0 | 609.4 |
+
+Halving the time step moved no delay or slew by more than 0.096 ps at the four grid corners.
+
+### sky130_fd_sc_hd__sdlclkp_2 CLK->GCLK when SCE&GATE
+
+combinational, positive_unate; side state rise: SCE=1 GATE=1 m0=0, fall: SCE=1 GATE=1 m0=0.
+Grid of 9 slews by 7 loads; refinement rounds: 4; fit points: 145; cells left at the point limit: 0.
+
+- slews (ps): 10.0, 23.1, 53.1, 122.5, 202.4, 282.3, 650.7, 1075.4, 1500.0
+- loads (fF): 0.50, 1.44, 4.14, 11.92, 34.30, 98.70, 284.05
+
+| table | worst held-out error (ps) | its bound (ps) | at slew (ps), load (fF) |
+|---|---|---|---|
+| cell_rise | 3.11 | 13.25 | 1216.9, 6.73 |
+| rise_transition | 0.31 | 2.00 | 1216.9, 0.81 |
+| cell_fall | 0.88 | 5.70 | 14.4, 6.73 |
+| fall_transition | 0.95 | 2.96 | 1216.9, 6.73 |
+
+Delays and output transitions of the side states that `when SCE&GATE` allows at the grid corners (ps), from the scan that chose the groups:
+
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 284.05 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 284.05 fF |
+|---|---|---|---|---|---|---|
+| rise | SCE=1 GATE=1 m0=0 | delay | 80.4 | 1139.7 | 223.6 | 1310.3 |
+| rise | SCE=1 GATE=1 m0=0 | transition | 18.2 | 1499.1 | 41.5 | 1499.9 |
+| fall | SCE=1 GATE=1 m0=0 | delay | 89.1 | 570.0 | 515.3 | 1044.9 |
+| fall | SCE=1 GATE=1 m0=0 | transition | 16.0 | 606.6 | 45.0 | 609.4 |
+
+Halving the time step moved no delay or slew by more than 0.099 ps at the four grid corners.
 
 ## Constraints
 
@@ -217,7 +299,7 @@ Every pulse-width table of the records is listed with its bisected points and th
 | sky130_fd_sc_hd__dlxtn_2 | GATE_N | low | D=0 GATE_N=1 buf_Q=1; D=1 GATE_N=1 buf_Q=0 | 28 | 343 | 0.67 | 28.7 | 28.2 | no: median error 28.2% against the kit's table, over 25% | 10.0: 168.8 / 146.7; 66.2: 172.8 / 225.5; 94.4: 177.8 / 264.9; 108.4: 180.7 / 284.6; 122.5: 204.1 / 304.3; 1500.0: 2500.0 / 2500.0 |
 | sky130_fd_sc_hd__sdlclkp_2 | CLK | low | SCE=0 GATE=0 CLK=1 m0=0; SCE=0 GATE=1 CLK=1 m0=1 | 36 | 423 | 0.40 | 19.4 | 31.2 | no: median error 31.2% against the kit's table, over 25% | 10.0: 128.1 / 131.6; 38.1: 130.1 / 171.9; 66.2: 143.8 / 212.1; 94.4: 162.8 / 252.4; 101.4: 169.0 / 262.5; 108.4: 180.7 / 272.5; 122.5: 204.1 / 292.7; 1500.0: 2500.0 / 2500.0 |
 
-The worst held-out error over the 20 setup, hold or clock-gating tables and 4 pulse-width tables with held-out points is 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__sdlclkp_2 SCE fall_constraint hold_rising related_pin CLK when !GATE at related_pin_transition 47.5 ps, constrained_pin_transition 1500.0 ps. The tables of sky130_fd_sc_hd__sdlclkp_2 were written by commit 388e72f on CPUs 0-7 (8 workers), 2026-12-21 05:08:20 UTC.
+The worst held-out error over the 20 setup, hold or clock-gating tables and 4 pulse-width tables with held-out points is 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__sdlclkp_2 SCE fall_constraint hold_rising related_pin CLK when !GATE at related_pin_transition 47.5 ps, constrained_pin_transition 1500.0 ps. The tables of sky130_fd_sc_hd__sdlclkp_2 were written by commit e75b80a on CPUs 0-7 (8 workers), 2026-12-21 15:32:36 UTC.
 
 Constraint tables written to the Liberty: 11 (10 setup, hold or clock-gating tables and 1 pulse-width table), worst held-out error 2.40 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__sdlclkp_2 SCE fall_constraint hold_rising related_pin CLK when !GATE; 13 tables left out (10 setup, hold or clock-gating tables and 3 pulse-width tables).
 
@@ -263,7 +345,7 @@ Every delay, slew and constraint entry of the written arcs, against the kit's ta
 
 | timing_type | entries | cells | median (%) | delays alone (%) | slews alone (%) |
 |---|---|---|---|---|---|
-| combinational | 1320 | 4 | 13.9 | 14.3 | 13.5 |
+| combinational | 1856 | 4 | 13.1 | 13.6 | 12.4 |
 | falling_edge | 196 | 1 | 18.3 | 22.1 | 11.4 |
 | hold_falling | 72 | 1 | 13.6 |  |  |
 | hold_rising | 317 | 3 | 14.1 |  |  |
@@ -276,18 +358,18 @@ The gate left no cell out: every arc type's median over every cell is within 25%
 
 Histograms of the error in percent, in 5% bins (PNG plots of the same in `build/plots`, kit-combinational.png, kit-falling_edge.png, kit-hold_falling.png, kit-hold_rising.png, kit-min_pulse_width.png, kit-rising_edge.png, kit-setup_falling.png, kit-setup_rising.png):
 
-combinational, 1320 entries:
+combinational, 1856 entries:
 
 ```
-      0 to 5 %    141  ###############
-     5 to 10 %    221  ########################
-    10 to 15 %    375  ########################################
-    15 to 20 %    234  #########################
-    20 to 25 %    176  ###################
-    25 to 30 %     95  ##########
-    30 to 35 %     34  ####
-    35 to 40 %     26  ###
-    40 to 45 %      5  #
+      0 to 5 %    238  ###################
+     5 to 10 %    375  ##############################
+    10 to 15 %    499  ########################################
+    15 to 20 %    322  ##########################
+    20 to 25 %    243  ###################
+    25 to 30 %    101  ########
+    30 to 35 %     34  ###
+    35 to 40 %     26  ##
+    40 to 45 %      5  
     45 to 50 %      4  
  50 and over %      9  #
 ```
@@ -406,7 +488,7 @@ setup_rising, 345 entries:
 
 ## Against the kit by table
 
-signoff's `reference` check, status pass, gives a median error of 14.5% against the kit's tt tables (tt/plain: 14.51 % (at most 25), the median of 1712 entries; sky130_fd_sc_hd__dlxtp_1 is furthest, at 19.7%).
+signoff's `reference` check, status pass, gives a median error of 13.7% against the kit's tt tables (tt/plain: 13.67 % (at most 25), the median of 2248 entries; sky130_fd_sc_hd__dlxtp_1 is furthest, at 19.7%).
 
 | cell | timing_type | table | entries | median error against the kit (%) |
 |---|---|---|---|---|
@@ -437,9 +519,9 @@ signoff's `reference` check, status pass, gives a median error of 14.5% against 
 | sky130_fd_sc_hd__dlxtp_1 | rising_edge | fall_transition | 49 | 15.3 |
 | sky130_fd_sc_hd__dlxtp_1 | rising_edge | rise_transition | 49 | 12.2 |
 | sky130_fd_sc_hd__dlxtp_1 | setup_falling | fall_constraint | 81 | 8.0 |
-| sky130_fd_sc_hd__sdlclkp_2 | combinational | cell_fall | 110 | 9.9 |
-| sky130_fd_sc_hd__sdlclkp_2 | combinational | cell_rise | 110 | 13.2 |
-| sky130_fd_sc_hd__sdlclkp_2 | combinational | fall_transition | 110 | 11.4 |
-| sky130_fd_sc_hd__sdlclkp_2 | combinational | rise_transition | 110 | 5.7 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | cell_fall | 299 | 10.1 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | cell_rise | 189 | 14.1 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | fall_transition | 299 | 10.4 |
+| sky130_fd_sc_hd__sdlclkp_2 | combinational | rise_transition | 189 | 6.1 |
 | sky130_fd_sc_hd__sdlclkp_2 | hold_rising | fall_constraint | 164 | 15.4 |
 | sky130_fd_sc_hd__sdlclkp_2 | setup_rising | fall_constraint | 184 | 15.4 |
