@@ -4,8 +4,8 @@ Written by `python -m catra report --corner tt sky130_fd_sc_hd__dlxtp_1 sky130_f
 
 | cell | tables written by | points simulated by |
 |---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC: 1241 points |
-| sky130_fd_sc_hd__dlclkp_4 | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC | commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC: 1395 points |
+| sky130_fd_sc_hd__dlxtp_1 | commit 9c095f5 on CPUs 0-7 (8 workers), 2026-12-21 16:07:28 UTC | commit 9c095f5 on CPUs 0-7 (8 workers), 2026-12-21 16:07:28 UTC: 1241 points |
+| sky130_fd_sc_hd__dlclkp_4 | commit 9c095f5 on CPUs 0-7 (8 workers), 2026-12-21 16:07:28 UTC | commit 9c095f5 on CPUs 0-7 (8 workers), 2026-12-21 16:07:28 UTC: 1395 points |
 
 ## Arcs
 
@@ -24,12 +24,14 @@ Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 95; cells left at 
 | cell_fall | 4.85 | 19.57 | 933.8, 5.01 |
 | fall_transition | 0.05 | 2.00 | 14.4, 5.01 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
-|---|---|---|---|---|---|
-| rise | GATE=1 buf_Q=0 | 211.1 | 1261.1 | 243.6 | 1293.6 |
-| fall | GATE=1 buf_Q=1 | 139.4 | 605.9 | 457.1 | 923.6 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
+|---|---|---|---|---|---|---|
+| rise | GATE=1 buf_Q=0 | delay | 211.1 | 1261.1 | 243.6 | 1293.6 |
+| rise | GATE=1 buf_Q=0 | transition | 15.0 | 1500.0 | 15.0 | 1500.0 |
+| fall | GATE=1 buf_Q=1 | delay | 139.4 | 605.9 | 457.1 | 923.6 |
+| fall | GATE=1 buf_Q=1 | transition | 10.5 | 605.2 | 10.6 | 605.2 |
 
 Halving the time step moved no delay or slew by more than 0.044 ps at the four grid corners.
 
@@ -48,12 +50,14 @@ Grid of 7 slews by 7 loads; refinement rounds: 2; fit points: 98; cells left at 
 | cell_fall | 4.76 | 11.28 | 933.8, 0.76 |
 | fall_transition | 0.05 | 2.00 | 14.4, 0.76 |
 
-Delays of every side state at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of every side state at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
-|---|---|---|---|---|---|
-| rise | D=1 buf_Q=0 | 182.5 | 1232.7 | 271.5 | 1321.7 |
-| fall | D=0 buf_Q=1 | 145.9 | 612.5 | 218.5 | 685.1 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 142.38 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 142.38 fF |
+|---|---|---|---|---|---|---|
+| rise | D=1 buf_Q=0 | delay | 182.5 | 1232.7 | 271.5 | 1321.7 |
+| rise | D=1 buf_Q=0 | transition | 14.9 | 1500.0 | 15.0 | 1500.0 |
+| fall | D=0 buf_Q=1 | delay | 145.9 | 612.5 | 218.5 | 685.1 |
+| fall | D=0 buf_Q=1 | transition | 10.8 | 605.2 | 10.8 | 605.2 |
 
 Halving the time step moved no delay or slew by more than 0.044 ps at the four grid corners.
 
@@ -70,11 +74,12 @@ Grid of 12 slews by 12 loads; refinement rounds: 6; fit points: 344; cells left 
 | cell_fall | 1.15 | 18.02 | 527.9, 19.98 |
 | fall_transition | 0.79 | 2.62 | 527.9, 19.98 |
 
-Delays of the side states that `when !GATE` allows at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of the side states that `when !GATE` allows at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
-|---|---|---|---|---|---|
-| fall | GATE=0 m0=1 | 101.1 | 591.1 | 565.8 | 1045.1 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
+|---|---|---|---|---|---|---|
+| fall | GATE=0 m0=1 | delay | 101.1 | 591.1 | 565.8 | 1045.1 |
+| fall | GATE=0 m0=1 | transition | 18.1 | 604.7 | 28.3 | 605.5 |
 
 Halving the time step moved no delay or slew by more than 0.041 ps at the four grid corners.
 
@@ -93,12 +98,14 @@ Grid of 8 slews by 8 loads; refinement rounds: 3; fit points: 147; cells left at
 | cell_fall | 1.94 | 27.25 | 1216.9, 12.97 |
 | fall_transition | 0.62 | 2.00 | 175.8, 0.87 |
 
-Delays of the side states that `when GATE` allows at the grid corners (ps), from the scan that chose the groups:
+Delays and output transitions of the side states that `when GATE` allows at the grid corners (ps), from the scan that chose the groups:
 
-| edge | side state | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
-|---|---|---|---|---|---|
-| rise | GATE=1 m0=1 | 88.6 | 1152.9 | 246.6 | 1341.7 |
-| fall | GATE=1 m0=1 | 101.2 | 590.3 | 563.1 | 1105.3 |
+| edge | side state | quantity | 10.0 ps, 0.50 fF | 10.0 ps, 567.91 fF | 1500.0 ps, 0.50 fF | 1500.0 ps, 567.91 fF |
+|---|---|---|---|---|---|---|
+| rise | GATE=1 m0=1 | delay | 88.6 | 1152.9 | 246.6 | 1341.7 |
+| rise | GATE=1 m0=1 | transition | 18.6 | 1499.3 | 42.4 | 1500.1 |
+| fall | GATE=1 m0=1 | delay | 101.2 | 590.3 | 563.1 | 1105.3 |
+| fall | GATE=1 m0=1 | transition | 18.1 | 607.5 | 48.2 | 610.2 |
 
 Halving the time step moved no delay or slew by more than 0.131 ps at the four grid corners.
 
@@ -120,7 +127,7 @@ Every pulse-width table of the records is listed with its bisected points and th
 | sky130_fd_sc_hd__dlxtp_1 | GATE | high | D=0 GATE=0 buf_Q=1; D=1 GATE=0 buf_Q=0 | 20 | 253 | 0.60 | 28.7 | 36.6 | no: median error 36.6% against the kit's table, over 25% | 10.0: 114.5 / 177.5; 66.2: 111.0 / 252.7; 122.5: 204.1 / 328.0; 1500.0: 2500.0 / 2500.0 |
 | sky130_fd_sc_hd__dlclkp_4 | CLK | low | GATE=0 CLK=1 m0=1; GATE=1 CLK=1 m0=0 | 24 | 308 | 1.07 | 19.4 | 11.6 | yes | 10.0: 150.4 / 135.2; 38.1: 154.9 / 175.3; 66.2: 168.2 / 215.4; 122.5: 204.1 / 295.5; 1500.0: 2500.0 / 2500.0 |
 
-The worst held-out error over the 4 setup, hold or clock-gating tables and 2 pulse-width tables with held-out points is 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE at related_pin_transition 352.1 ps, constrained_pin_transition 466.9 ps. The tables of sky130_fd_sc_hd__dlxtp_1 were written by commit 3d59bde on CPUs 0-1 (2 workers), 2026-12-21 05:43:59 UTC.
+The worst held-out error over the 4 setup, hold or clock-gating tables and 2 pulse-width tables with held-out points is 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE at related_pin_transition 352.1 ps, constrained_pin_transition 466.9 ps. The tables of sky130_fd_sc_hd__dlxtp_1 were written by commit 9c095f5 on CPUs 0-7 (8 workers), 2026-12-21 16:07:28 UTC.
 
 Constraint tables written to the Liberty: 5 (4 setup, hold or clock-gating tables and 1 pulse-width table), worst held-out error 1.20 ps, within the bound of 3.0 ps, in sky130_fd_sc_hd__dlxtp_1 D fall_constraint setup_falling related_pin GATE; 1 table left out (0 setup, hold or clock-gating tables and 1 pulse-width table).
 
