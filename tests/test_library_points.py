@@ -12,7 +12,7 @@ import pytest
 
 from catra import arcs, flow, ngspice, tables
 from catra.functions import evaluate
-from catra.kit import Kit, KitError, _liberty_numbers, liberty_timing_groups, parse_liberty_header
+from catra.kit import TIME_UNITS, Kit, KitError, _liberty_numbers, liberty_timing_groups, parse_liberty_header
 
 from conftest import TEST_ORIGIN
 
@@ -22,7 +22,7 @@ ROWS = CASES / "library_points.csv"
 COLUMNS = ["cell", "pin", "output", "side_state", "table", "slew_ps", "load_ff"]
 TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
           "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
-UNITS = {"1ns": 1e-9, "1ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
+LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
 PS, FF = 1e-12, 1e-15
 
 
@@ -50,7 +50,7 @@ def units(text):
     header = parse_liberty_header(text)
     scale, unit = header["capacitive_load_unit"]
     try:
-        return UNITS[header["time_unit"]], scale * UNITS[unit.lower()]
+        return TIME_UNITS[header["time_unit"]], scale * LOAD_UNITS[unit.lower()]
     except KeyError as missing:
         raise KitError(f"unknown Liberty unit {missing}") from None
 
@@ -155,6 +155,14 @@ def test_state_needs_exactly_one_group(change, message):
     groups = liberty_timing_groups("changed", change(TWO_GROUPS), "c")
     with pytest.raises(KitError, match=message):
         applying_group(groups, "A", "Y", "fall_transition", {"B": True})
+
+
+@pytest.mark.parametrize("old, new", [('time_unit : "1ns";', 'time_unit : "1fs";'),
+                                      ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nf);")],
+                         ids=["time", "load"])
+def test_unknown_unit_fails(old, new):
+    with pytest.raises(KitError, match="unknown Liberty unit"):
+        units(TWO_GROUPS.replace(old, new))
 
 
 # THE ROWS
