@@ -366,7 +366,8 @@ Case found against the written library
      - fix, or the reason for none
      - test or run
    * - L1
-     - sdlclkp_2, GATE=1 SCE=0, 1.5 ns, 14.7 fF: GCLK fall_transition written 53.4 ps, direct 79.8 ps.
+     - sdlclkp_2, GATE=1 SCE=0, 1.5 ns, 14.7 fF: GCLK fall_transition written 53.4 ps (``make library`` of
+       4b17a68), direct 79.8 ps.
      - high
      - Side states share a group only when delays and transitions agree.
      - ``tests/test_library_points.py``; ``tests/test_arcs.py``: ``test_group_sides_split_by_transitions_alone``.
